@@ -1,0 +1,334 @@
+# Timing arcs and side states from Liberty function strings
+
+namespace eval ::actis::arcs {
+    namespace export parse variables evaluate side_states unused_inputs \
+        groups state_name
+
+    # Parser state, set by parse for the string being read
+    variable Text ""
+    variable Tokens {}
+    variable Index 0
+}
+
+# Tokens
+
+proc ::actis::arcs::Tokenize {text} {
+    set tokens {}
+    set length [string length $text]
+    set i 0
+    while {$i < $length} {
+        set char [string index $text $i]
+        if {[string is space $char]} {
+            incr i
+            continue
+        }
+        if {[string match {[A-Za-z0-9_]} $char]} {
+            set end $i
+            while {$end + 1 < $length
+                    && [string match {[A-Za-z0-9_]} [string index $text [expr {$end + 1}]]]} {
+                incr end
+            }
+            set word [string range $text $i $end]
+            if {$word in {0 1}} {
+                lappend tokens [list const $word $i]
+            } elseif {[regexp {^[A-Za-z_][A-Za-z0-9_]*$} $word]} {
+                lappend tokens [list pin $word $i]
+            } else {
+                Fail "bad pin name '$word' at character [expr {$i + 1}]"
+            }
+            set i [expr {$end + 1}]
+            continue
+        }
+        if {$char in {! ' & * | + ^ ( )}} {
+            lappend tokens [list $char $char $i]
+            incr i
+            continue
+        }
+        Fail "unknown character '$char' at character [expr {$i + 1}]"
+    }
+    lappend tokens [list end "" $length]
+    return $tokens
+}
+
+proc ::actis::arcs::Fail {message} {
+    variable Text
+    return -code error -errorcode {ACTIS ARCS FUNCTION} \
+        "function '$Text': $message"
+}
+
+proc ::actis::arcs::Peek {} {
+    variable Tokens
+    variable Index
+    return [lindex $Tokens $Index]
+}
+
+proc ::actis::arcs::Advance {} {
+    variable Tokens
+    variable Index
+    set token [lindex $Tokens $Index]
+    incr Index
+    return $token
+}
+
+proc ::actis::arcs::Describe {token} {
+    lassign $token type text position
+    if {$type eq "end"} {
+        return "end of text"
+    }
+    return "'$text' at character [expr {$position + 1}]"
+}
+
+# Grammar, loosest first: | + then & * juxtaposition, then ^, then ! and '
+
+proc ::actis::arcs::parse {function} {
+    variable Text $function
+    variable Tokens [Tokenize $function]
+    variable Index 0
+
+    if {[lindex [Peek] 0] eq "end"} {
+        Fail "empty function"
+    }
+    set tree [ParseOr]
+
+    set token [Peek]
+    switch -- [lindex $token 0] {
+        end {}
+        ) {
+            Fail "unbalanced parenthesis, [Describe $token] has no matching '('"
+        }
+        default {
+            Fail "unexpected [Describe $token]"
+        }
+    }
+    return $tree
+}
+
+proc ::actis::arcs::ParseOr {} {
+    set tree [ParseAnd]
+    while {[lindex [Peek] 0] in {| +}} {
+        Advance
+        set tree [list or $tree [ParseAnd]]
+    }
+    return $tree
+}
+
+proc ::actis::arcs::ParseAnd {} {
+    set tree [ParseXor]
+    while 1 {
+        set type [lindex [Peek] 0]
+        if {$type in {& *}} {
+            Advance
+        } elseif {$type ni {pin const ( !}} {
+            break
+        }
+        set tree [list and $tree [ParseXor]]
+    }
+    return $tree
+}
+
+proc ::actis::arcs::ParseXor {} {
+    set tree [ParseUnary]
+    while {[lindex [Peek] 0] eq "^"} {
+        Advance
+        set tree [list xor $tree [ParseUnary]]
+    }
+    return $tree
+}
+
+proc ::actis::arcs::ParseUnary {} {
+    if {[lindex [Peek] 0] eq "!"} {
+        Advance
+        return [list not [ParseUnary]]
+    }
+    set tree [ParsePrimary]
+    while {[lindex [Peek] 0] eq "'"} {
+        Advance
+        set tree [list not $tree]
+    }
+    return $tree
+}
+
+proc ::actis::arcs::ParsePrimary {} {
+    variable Tokens
+    variable Index
+
+    set token [Peek]
+    lassign $token type text position
+    switch -- $type {
+        pin - const {
+            Advance
+            return [list $type $text]
+        }
+        ( {
+            Advance
+            set tree [ParseOr]
+            set closing [Peek]
+            switch -- [lindex $closing 0] {
+                ) {
+                    Advance
+                    return $tree
+                }
+                end {
+                    Fail "unbalanced parenthesis, '(' at character\
+                        [expr {$position + 1}] is not closed"
+                }
+                default {
+                    Fail "expected ')' for '(' at character\
+                        [expr {$position + 1}], found [Describe $closing]"
+                }
+            }
+        }
+    }
+
+    if {$Index > 0} {
+        set previous [lindex $Tokens [expr {$Index - 1}]]
+        Fail "operand expected after [Describe $previous], found [Describe $token]"
+    }
+    Fail "operand expected, found [Describe $token]"
+}
+
+# Trees
+
+proc ::actis::arcs::variables {tree} {
+    return [lsort -unique [CollectPins $tree]]
+}
+
+proc ::actis::arcs::CollectPins {tree} {
+    switch -- [lindex $tree 0] {
+        pin {
+            return [list [lindex $tree 1]]
+        }
+        const {
+            return {}
+        }
+        default {
+            set pins {}
+            foreach operand [lrange $tree 1 end] {
+                lappend pins {*}[CollectPins $operand]
+            }
+            return $pins
+        }
+    }
+}
+
+proc ::actis::arcs::evaluate {tree assignment} {
+    lassign $tree node left right
+    switch -- $node {
+        pin {
+            if {![dict exists $assignment $left]} {
+                return -code error -errorcode {ACTIS ARCS ASSIGNMENT} \
+                    "pin '$left' has no value in the assignment"
+            }
+            set value [dict get $assignment $left]
+            if {$value ni {0 1}} {
+                return -code error -errorcode {ACTIS ARCS ASSIGNMENT} \
+                    "pin '$left' has value '$value', expected 0 or 1"
+            }
+            return $value
+        }
+        const {
+            return $left
+        }
+        not {
+            return [expr {![evaluate $left $assignment]}]
+        }
+        and {
+            return [expr {[evaluate $left $assignment] & [evaluate $right $assignment]}]
+        }
+        or {
+            return [expr {[evaluate $left $assignment] | [evaluate $right $assignment]}]
+        }
+        xor {
+            return [expr {[evaluate $left $assignment] ^ [evaluate $right $assignment]}]
+        }
+        default {
+            return -code error -errorcode {ACTIS ARCS TREE} \
+                "malformed expression tree node '$node'"
+        }
+    }
+}
+
+# Side states
+
+proc ::actis::arcs::side_states {function inputs} {
+    set tree [parse $function]
+
+    foreach input $inputs {
+        if {[llength [lsearch -all -exact $inputs $input]] > 1} {
+            return -code error -errorcode {ACTIS ARCS INPUTS} \
+                "function '$function': input '$input' appears more than once in the input list {$inputs}"
+        }
+    }
+    foreach pin [variables $tree] {
+        if {$pin ni $inputs} {
+            return -code error -errorcode {ACTIS ARCS INPUTS} \
+                "function '$function': pin '$pin' is not in the input list {$inputs}"
+        }
+    }
+
+    set states {}
+    foreach pin $inputs {
+        set others [lsearch -all -inline -not -exact $inputs $pin]
+        set count [llength $others]
+
+        # First other input is the most significant bit
+        for {set code 0} {$code < (1 << $count)} {incr code} {
+            set state {}
+            for {set bit 0} {$bit < $count} {incr bit} {
+                dict set state [lindex $others $bit] \
+                    [expr {($code >> ($count - 1 - $bit)) & 1}]
+            }
+            set low [evaluate $tree [dict replace $state $pin 0]]
+            set high [evaluate $tree [dict replace $state $pin 1]]
+            if {$low == $high} {
+                continue
+            }
+            set sense [expr {$high ? "positive_unate" : "negative_unate"}]
+            lappend states [dict create pin $pin state $state sense $sense \
+                output_at_low $low output_at_high $high]
+        }
+    }
+    return $states
+}
+
+# Inputs without a single side state, so the output does not depend on them
+proc ::actis::arcs::unused_inputs {function inputs} {
+    set used {}
+    foreach state [side_states $function $inputs] {
+        dict set used [dict get $state pin] 1
+    }
+    set unused {}
+    foreach input $inputs {
+        if {![dict exists $used $input]} {
+            lappend unused $input
+        }
+    }
+    return $unused
+}
+
+proc ::actis::arcs::groups {states} {
+    set byKey {}
+    foreach state $states {
+        dict lappend byKey [list [dict get $state pin] [dict get $state sense]] $state
+    }
+    set result {}
+    dict for {key members} $byKey {
+        lassign $key pin sense
+        lappend result [dict create pin $pin sense $sense states $members]
+    }
+    return $result
+}
+
+# Name is the pin, then .OTHER-VALUE per side input (A1_N.A2_N-1.B1-0.B2-1)
+proc ::actis::arcs::state_name {state} {
+    set parts [list [dict get $state pin]]
+    dict for {other value} [dict get $state state] {
+        lappend parts $other-$value
+    }
+    set name [join $parts .]
+    if {![regexp {^[A-Za-z0-9_.-]+$} $name]} {
+        return -code error -errorcode {ACTIS ARCS NAME} \
+            "state name '$name' holds characters that are unsafe in a file name"
+    }
+    return $name
+}

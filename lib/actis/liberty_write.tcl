@@ -1,0 +1,253 @@
+# Liberty writer for direct libraries
+
+package require sha256
+
+namespace eval ::actis::liberty_write {
+    namespace export direct table_columns pin_columns
+    variable tables {cell_rise cell_fall rise_transition fall_transition}
+    variable tableColumns {corner cell pin related_pin sense table index_1 index_2 slew load value state}
+    variable tableNumeric {index_1 index_2 slew load value}
+    variable pinColumns {corner cell pin rise_capacitance fall_capacitance capacitance}
+    variable pinNumeric {rise_capacitance fall_capacitance capacitance}
+}
+
+proc ::actis::liberty_write::table_columns {} {
+    variable tableColumns
+    return $tableColumns
+}
+
+proc ::actis::liberty_write::pin_columns {} {
+    variable pinColumns
+    return $pinColumns
+}
+
+proc ::actis::liberty_write::Quote {text} {
+    return "\"$text\""
+}
+
+proc ::actis::liberty_write::Vector {values} {
+    set formatted {}
+    foreach value $values {
+        lappend formatted [format %.7g $value]
+    }
+    return "\"[join $formatted {, }]\""
+}
+
+# Reads the direct results of one corner and writes its library
+#   options: plan netlist corner facts areas tables_file pins_file output ngspice model
+proc ::actis::liberty_write::direct {options} {
+    variable tables
+    variable tableColumns
+    variable tableNumeric
+    variable pinColumns
+    variable pinNumeric
+    set plan [dict get $options plan]
+    set netlist [dict get $options netlist]
+    set corner [dict get $options corner]
+    set cornerName [dict get $corner name]
+    set header [dict get $options facts header]
+    set tablesFile [dict get $options tables_file]
+    set pinsFile [dict get $options pins_file]
+
+    set tableRows [::actis::tsv::read $tablesFile $tableColumns $tableNumeric]
+    set pinRows [::actis::tsv::read $pinsFile $pinColumns $pinNumeric]
+
+    # Collect entries per timing group
+    set groups {}
+    foreach row $tableRows {
+        if {[dict get $row corner] ne $cornerName} {
+            continue
+        }
+        set key [list [dict get $row cell] [dict get $row pin] [dict get $row related_pin] [dict get $row sense]]
+        set entry [list [dict get $row table] [dict get $row index_1] [dict get $row index_2]]
+        if {[dict exists $groups $key $entry]} {
+            error "$tablesFile: $key [dict get $row table] \[[dict get $row index_1],[dict get $row index_2]\] is given twice"
+        }
+        dict set groups $key $entry [dict get $row value]
+        dict set groups $key index_1 [dict get $row index_1] [dict get $row slew]
+        dict set groups $key index_2 [dict get $row index_2] [dict get $row load]
+    }
+    set capacitances {}
+    foreach row $pinRows {
+        if {[dict get $row corner] eq $cornerName} {
+            dict set capacitances [dict get $row cell] [dict get $row pin] $row
+        }
+    }
+
+    set run [sha2::sha256 -hex -- "[Slurp $tablesFile]\n[Slurp $pinsFile]"]
+    set libraryName "actis_${netlist}_$cornerName"
+    set lines {}
+    lappend lines "/* $libraryName"
+    lappend lines "   Written by actis liberty. Method: direct ngspice characterisation of every table."
+    lappend lines "   Plan [dict get $plan name] ([dict get $plan file]), netlist $netlist, corner $cornerName ([format %.2f [dict get $corner supply]] V, [dict get $corner temperature] C)."
+    lappend lines "   Run [string range $run 0 15] ([dict get $options ngspice], models [dict get $options model] [dict get $plan process])."
+    lappend lines "   Thresholds, units and index grids are read from the kit Liberty of [dict get $options facts library]. */"
+    lappend lines "library ($libraryName) {"
+    lappend lines "    technology (cmos);"
+    lappend lines "    delay_model : table_lookup;"
+    foreach attribute {time_unit voltage_unit current_unit pulling_resistance_unit leakage_power_unit} {
+        lappend lines "    $attribute : [Quote [dict get $header $attribute]];"
+    }
+    lassign [dict get $header capacitive_load_unit] scale unit
+    lappend lines "    capacitive_load_unit ([format %g $scale], $unit);"
+    foreach attribute {
+        input_threshold_pct_rise input_threshold_pct_fall output_threshold_pct_rise output_threshold_pct_fall
+        slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
+        slew_derate_from_library
+    } {
+        lappend lines "    $attribute : [format %g [dict get $header $attribute]];"
+    }
+    set supply [format %.4g [dict get $corner supply]]
+    set temperature [format %g [dict get $corner temperature]]
+    lappend lines "    nom_process : 1;"
+    lappend lines "    nom_voltage : $supply;"
+    lappend lines "    nom_temperature : $temperature;"
+    lappend lines "    operating_conditions ($cornerName) {"
+    lappend lines "        process : 1;"
+    lappend lines "        voltage : $supply;"
+    lappend lines "        temperature : $temperature;"
+    lappend lines "    }"
+    lappend lines "    default_operating_conditions : $cornerName;"
+    foreach {name value} [list VPWR $supply VPB $supply VGND 0 VNB 0] {
+        lappend lines "    voltage_map ($name, $value);"
+    }
+
+    # One template for each grid size
+    set templates {}
+    dict for {key group} $groups {
+        set size "[dict size [dict get $group index_1]]x[dict size [dict get $group index_2]]"
+        dict set templates $size 1
+    }
+    foreach size [lsort [dict keys $templates]] {
+        lassign [split $size x] rows columns
+        lappend lines "    lu_table_template (delay_template_$size) {"
+        lappend lines "        variable_1 : input_net_transition;"
+        lappend lines "        variable_2 : total_output_net_capacitance;"
+        lappend lines "        index_1 ([Vector [Count $rows]]);"
+        lappend lines "        index_2 ([Vector [Count $columns]]);"
+        lappend lines "    }"
+    }
+
+    foreach cell [dict get $plan cells] {
+        lappend lines {*}[Cell $options $cell $groups $capacitances]
+    }
+    lappend lines "}"
+
+    set output [dict get $options output]
+    file mkdir [file dirname $output]
+    set temporary $output.[pid].tmp
+    set channel [open $temporary w]
+    puts $channel [join $lines \n]
+    close $channel
+    file rename -force $temporary $output
+    return $output
+}
+
+proc ::actis::liberty_write::Count {count} {
+    set values {}
+    for {set index 1} {$index <= $count} {incr index} {
+        lappend values $index
+    }
+    return $values
+}
+
+proc ::actis::liberty_write::Slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc ::actis::liberty_write::Cell {options cell groups capacitances} {
+    variable tables
+    set cornerName [dict get $options corner name]
+    set cellFacts [dict get $options facts cells $cell]
+    set lines {}
+    lappend lines "    cell ($cell) {"
+    lappend lines "        area : [format %.6g [dict get $options areas $cell]];"
+    foreach {pgPin type} {VGND primary_ground VNB pwell VPB nwell VPWR primary_power} {
+        lappend lines "        pg_pin ($pgPin) {"
+        lappend lines "            pg_type : $type;"
+        lappend lines "            voltage_name : $pgPin;"
+        lappend lines "        }"
+    }
+    dict for {pin facts} [dict get $cellFacts pins] {
+        set direction [dict get $facts direction]
+        lappend lines "        pin ($pin) {"
+        lappend lines "            direction : $direction;"
+        lappend lines "            related_power_pin : VPWR;"
+        lappend lines "            related_ground_pin : VGND;"
+        if {$direction eq "input"} {
+            if {![dict exists $capacitances $cell $pin]} {
+                error "$cell/$pin: no pin capacitance at $cornerName"
+            }
+            set row [dict get $capacitances $cell $pin]
+            foreach attribute {capacitance rise_capacitance fall_capacitance} {
+                lappend lines "            $attribute : [format %.6g [dict get $row $attribute]];"
+            }
+        } else {
+            lappend lines "            function : [Quote [dict get $facts function]];"
+            set written 0
+            dict for {key group} $groups {
+                lassign $key groupCell groupPin relatedPin sense
+                if {$groupCell ne $cell || $groupPin ne $pin} {
+                    continue
+                }
+                if {!$written} {
+                    set loads [dict values [dict get $group index_2]]
+                    lappend lines "            max_capacitance : [format %.7g [lindex [lsort -real $loads] end]];"
+                    set written 1
+                }
+                lappend lines {*}[Timing $cell $pin $relatedPin $sense $group]
+            }
+            if {!$written} {
+                error "$cell/$pin: no timing group at $cornerName"
+            }
+        }
+        lappend lines "        }"
+    }
+    lappend lines "    }"
+    return $lines
+}
+
+proc ::actis::liberty_write::Timing {cell pin relatedPin sense group} {
+    variable tables
+    set slews [dict get $group index_1]
+    set loads [dict get $group index_2]
+    set rowIndices [lsort -integer [dict keys $slews]]
+    set columnIndices [lsort -integer [dict keys $loads]]
+    set size "[llength $rowIndices]x[llength $columnIndices]"
+    set lines {}
+    lappend lines "            timing () {"
+    lappend lines "                related_pin : [Quote $relatedPin];"
+    lappend lines "                timing_sense : $sense;"
+    lappend lines "                timing_type : combinational;"
+    foreach table $tables {
+        set rows {}
+        foreach i $rowIndices {
+            set values {}
+            foreach j $columnIndices {
+                if {![dict exists $group [list $table $i $j]]} {
+                    error "$cell/$pin from $relatedPin ($sense): $table \[$i,$j\] has no value"
+                }
+                lappend values [dict get $group [list $table $i $j]]
+            }
+            lappend rows [Vector $values]
+        }
+        set slewValues {}
+        foreach i $rowIndices {
+            lappend slewValues [dict get $slews $i]
+        }
+        set loadValues {}
+        foreach j $columnIndices {
+            lappend loadValues [dict get $loads $j]
+        }
+        lappend lines "                $table (delay_template_$size) {"
+        lappend lines "                    index_1 ([Vector $slewValues]);"
+        lappend lines "                    index_2 ([Vector $loadValues]);"
+        lappend lines "                    values ([join $rows ", \\\n                        "]);"
+        lappend lines "                }"
+    }
+    lappend lines "            }"
+    return $lines
+}

@@ -1,0 +1,183 @@
+# Corner plans, read in a safe interpreter
+
+namespace eval ::actis::plan {
+    namespace export read corner_name parse_corner
+}
+
+# Corner names follow the kit: tt_025C_1v80, tt_n40C_1v20
+proc ::actis::plan::corner_name {process temperature supply} {
+    set temp [expr {round($temperature)}]
+    if {$temp < 0} {
+        set tempText [format n%02d [expr {-$temp}]]
+    } else {
+        set tempText [format %03d $temp]
+    }
+    set millivolts [expr {round($supply * 100)}]
+    set voltText [format %dv%02d [expr {$millivolts / 100}] [expr {$millivolts % 100}]]
+    return ${process}_${tempText}C_$voltText
+}
+
+proc ::actis::plan::parse_corner {name} {
+    if {![regexp {^([a-z]{2})_(n?)([0-9]{2,3})C_([0-9])v([0-9]{2})$} $name -> process minus temp volts hundredths]} {
+        error "corner '$name' is not of the form tt_025C_1v80"
+    }
+    set temperature [scan $temp %d]
+    if {$minus ne ""} {
+        set temperature [expr {-$temperature}]
+    }
+    set supply [expr {$volts + [scan $hundredths %d] / 100.0}]
+    return [dict create name $name process $process temperature $temperature supply $supply]
+}
+
+proc ::actis::plan::read {path} {
+    if {![file readable $path]} {
+        error "plan $path: file not found"
+    }
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+
+    set interp [interp create -safe]
+    variable current [dict create file $path netlists {} grids {} allow_extrapolation 0]
+    foreach command {process kit model supplies temperatures cells netlist grid allow_extrapolation} {
+        interp alias $interp $command {} ::actis::plan::Command_$command
+    }
+    set failed [catch {interp eval $interp $text} message options]
+    interp delete $interp
+    if {$failed} {
+        set line [dict get $options -errorinfo]
+        regexp {line ([0-9]+)\)} $line -> lineNumber
+        if {[info exists lineNumber]} {
+            error "plan $path:$lineNumber: $message"
+        }
+        error "plan $path: $message"
+    }
+
+    set plan $current
+    foreach key {process kit model supplies temperatures cells} {
+        if {![dict exists $plan $key]} {
+            error "plan $path: '$key' is not given"
+        }
+    }
+    if {[dict size [dict get $plan netlists]] == 0} {
+        error "plan $path: no netlist is given"
+    }
+    dict set plan name [file rootname [file tail $path]]
+    dict set plan corners [Corners $plan]
+    return $plan
+}
+
+proc ::actis::plan::Corners {plan} {
+    set path [dict get $plan file]
+    set corners {}
+    dict for {netlist settings} [dict get $plan netlists] {
+        foreach role {training heldout direct} {
+            foreach name [dict get $settings $role] {
+                set corner [parse_corner $name]
+                if {[dict get $corner process] ne [dict get $plan process]} {
+                    error "plan $path: corner $name is not of process [dict get $plan process]"
+                }
+                if {[lsearch -exact -real [dict get $plan supplies] [dict get $corner supply]] < 0} {
+                    error "plan $path: corner $name has a supply that is not in 'supplies'"
+                }
+                if {[lsearch -exact -real [dict get $plan temperatures] [dict get $corner temperature]] < 0} {
+                    error "plan $path: corner $name has a temperature that is not in 'temperatures'"
+                }
+                set temperature [dict get $corner temperature]
+                if {($temperature < -40 || $temperature > 125) && ![dict get $plan allow_extrapolation]} {
+                    error "plan $path: corner $name lies outside -40 to 125 C, the range of the device models; use allow_extrapolation"
+                }
+                dict set corner role $role
+                dict set corner netlist $netlist
+                lappend corners $corner
+            }
+        }
+    }
+    return $corners
+}
+
+# Plan commands
+
+proc ::actis::plan::Command_process {name} {
+    variable current
+    if {![regexp {^(tt|ss|ff|sf|fs)$} $name]} {
+        error "process '$name' is not one of tt ss ff sf fs"
+    }
+    dict set current process $name
+}
+
+proc ::actis::plan::Command_kit {name} {
+    variable current
+    dict set current kit $name
+}
+
+proc ::actis::plan::Command_model {path} {
+    variable current
+    dict set current model $path
+}
+
+proc ::actis::plan::Numbers {what values} {
+    if {[llength $values] == 0} {
+        error "$what: no value"
+    }
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "$what: '$value' is not a number"
+        }
+    }
+    return $values
+}
+
+proc ::actis::plan::Command_supplies {args} {
+    variable current
+    dict set current supplies [Numbers supplies $args]
+}
+
+proc ::actis::plan::Command_temperatures {args} {
+    variable current
+    dict set current temperatures [Numbers temperatures $args]
+}
+
+proc ::actis::plan::Command_allow_extrapolation {} {
+    variable current
+    dict set current allow_extrapolation 1
+}
+
+proc ::actis::plan::Command_cells {args} {
+    variable current
+    if {[llength $args] == 0} {
+        error "cells: no cell"
+    }
+    dict set current cells $args
+}
+
+proc ::actis::plan::Command_netlist {name args} {
+    variable current
+    if {$name ni {kit extracted}} {
+        error "netlist '$name' is not kit or extracted"
+    }
+    set settings [dict create training {} heldout {} direct {}]
+    foreach {option value} $args {
+        switch -- $option {
+            -training { dict set settings training $value }
+            -heldout { dict set settings heldout $value }
+            -direct { dict set settings direct $value }
+            default { error "netlist $name: unknown option '$option'" }
+        }
+    }
+    dict set current netlists $name $settings
+}
+
+# A refined index grid for one cell, written by the grid study
+proc ::actis::plan::Command_grid {cell args} {
+    variable current
+    set grid {}
+    foreach {option value} $args {
+        switch -- $option {
+            -slew { dict set grid index_1 [Numbers "grid $cell -slew" $value] }
+            -load { dict set grid index_2 [Numbers "grid $cell -load" $value] }
+            default { error "grid $cell: unknown option '$option'" }
+        }
+    }
+    dict set current grids $cell $grid
+}

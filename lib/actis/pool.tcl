@@ -1,0 +1,131 @@
+# Worker pool of ngspice batch runs, one run folder a worker
+
+namespace eval ::actis::pool {
+    namespace export run ngspice_version cores
+    variable state {}
+    variable simulator ngspice
+    variable cpuSeconds 0.0
+    variable runs 0
+    variable peakKb 0
+}
+
+proc ::actis::pool::cores {} {
+    if {![catch {exec nproc} count] && [string is integer -strict $count] && $count > 0} {
+        return $count
+    }
+    return 1
+}
+
+proc ::actis::pool::ngspice_version {} {
+    variable simulator
+    if {[auto_execok $simulator] eq ""} {
+        error "ngspice: '$simulator' is not on PATH"
+    }
+    if {[catch {exec $simulator --version 2>@1} text]} {
+        error "ngspice: '$simulator --version' failed: $text"
+    }
+    if {![regexp {ngspice-([0-9]+)} $text version]} {
+        error "ngspice: no version in '$text'"
+    }
+    return $version
+}
+
+# jobs: list of {id deckText}; returns dict id -> {exit CODE stdout TEXT stderr TEXT seconds S}
+proc ::actis::pool::run {jobs workers folder} {
+    variable state
+    variable simulator
+    foreach tool [list $simulator time] {
+        if {[auto_execok $tool] eq ""} {
+            error "pool: '$tool' is not on PATH"
+        }
+    }
+    set state [dict create queue $jobs busy {} results {} free {}]
+    for {set worker 0} {$worker < $workers} {incr worker} {
+        set workerFolder [file normalize [file join $folder worker-$worker]]
+        file mkdir $workerFolder
+        dict lappend state free $workerFolder
+    }
+
+    Fill
+    while {[dict size [dict get $state busy]] > 0} {
+        vwait ::actis::pool::state
+    }
+    return [dict get $state results]
+}
+
+proc ::actis::pool::Fill {} {
+    variable state
+    variable simulator
+    while {[llength [dict get $state queue]] > 0 && [llength [dict get $state free]] > 0} {
+        set job [lindex [dict get $state queue] 0]
+        dict set state queue [lrange [dict get $state queue] 1 end]
+        set workerFolder [lindex [dict get $state free] 0]
+        dict set state free [lrange [dict get $state free] 1 end]
+
+        lassign $job id text
+        foreach name {deck.sp stdout.txt stderr.txt usage.txt} {
+            file delete [file join $workerFolder $name]
+        }
+        set channel [open [file join $workerFolder deck.sp] w]
+        puts -nonewline $channel $text
+        close $channel
+
+        set command [list sh -c {cd "$1" && exec time -f "%U %S %M" -o usage.txt "$2" -b deck.sp >stdout.txt 2>stderr.txt} sh $workerFolder $simulator]
+        set pipe [open |$command r]
+        fconfigure $pipe -blocking 0
+        dict set state busy $pipe [list $id $workerFolder [clock milliseconds]]
+        fileevent $pipe readable [list ::actis::pool::Done $pipe]
+    }
+}
+
+proc ::actis::pool::Done {pipe} {
+    variable state
+    variable cpuSeconds
+    variable runs
+    read $pipe
+    if {![eof $pipe]} {
+        return
+    }
+    fconfigure $pipe -blocking 1
+    set exitCode 0
+    if {[catch {close $pipe} message options]} {
+        set code [lindex [dict get $options -errorcode] 0]
+        if {$code eq "CHILDSTATUS"} {
+            set exitCode [lindex [dict get $options -errorcode] 2]
+        } elseif {$code eq "CHILDKILLED"} {
+            set exitCode "killed [lindex [dict get $options -errorcode] 2]"
+        }
+    }
+    lassign [dict get $state busy $pipe] id workerFolder started
+    dict unset state busy $pipe
+    dict lappend state free $workerFolder
+
+    set result [dict create exit $exitCode \
+        stdout [Slurp [file join $workerFolder stdout.txt]] \
+        stderr [Slurp [file join $workerFolder stderr.txt]] \
+        seconds [expr {([clock milliseconds] - $started) / 1000.0}]]
+    set usage [Slurp [file join $workerFolder usage.txt]]
+    if {[regexp {([0-9.]+) ([0-9.]+) ([0-9]+)\s*$} $usage -> user system peak]} {
+        set cpuSeconds [expr {$cpuSeconds + $user + $system}]
+        dict set result cpu [expr {$user + $system}]
+        dict set result peak_kb $peak
+        variable peakKb
+        set peakKb [expr {max($peakKb, $peak)}]
+    } else {
+        dict set result cpu {}
+        dict set result peak_kb {}
+    }
+    incr runs
+    dict set state results $id $result
+    Fill
+}
+
+proc ::actis::pool::Slurp {path} {
+    if {![file exists $path]} {
+        return ""
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}

@@ -1,0 +1,12 @@
+# CI sample: the mapping base and o2bb2ai_1 at the shipped tt corners
+
+process tt
+kit sky130_fd_sc_hd
+model libs.tech/combined/sky130.lib.spice
+
+supplies 1.80
+temperatures 25 100
+
+cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__o2bb2ai_1
+
+netlist kit -direct {tt_025C_1v80 tt_100C_1v80}

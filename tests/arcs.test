@@ -1,0 +1,182 @@
+# Tests for lib/actis/arcs.tcl
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+source [file join [file dirname [file normalize [info script]]] .. lib actis arcs.tcl]
+
+# Helpers
+
+proc pinsOf {states} {
+    lmap state $states {dict get $state pin}
+}
+
+proc statesOf {states pin} {
+    lmap state $states {
+        if {[dict get $state pin] ne $pin} continue
+        dict get $state state
+    }
+}
+
+proc sensesOf {states pin} {
+    lmap state $states {
+        if {[dict get $state pin] ne $pin} continue
+        dict get $state sense
+    }
+}
+
+proc countOf {items value} {
+    llength [lsearch -all -exact $items $value]
+}
+
+# Binary counting over every assignment of the pins, first pin most significant
+proc assignments {pins} {
+    set count [llength $pins]
+    set result {}
+    for {set code 0} {$code < (1 << $count)} {incr code} {
+        set assignment {}
+        for {set bit 0} {$bit < $count} {incr bit} {
+            dict set assignment [lindex $pins $bit] [expr {($code >> ($count - 1 - $bit)) & 1}]
+        }
+        lappend result $assignment
+    }
+    return $result
+}
+
+proc truth {condition assignment} {
+    dict with assignment {}
+    expr $condition
+}
+
+# Side states by brute force from a Tcl expr, independent of the module
+proc bruteStates {condition inputs} {
+    set states {}
+    foreach pin $inputs {
+        set others [lsearch -all -inline -not -exact $inputs $pin]
+        foreach state [assignments $others] {
+            set low [truth $condition [dict replace $state $pin 0]]
+            set high [truth $condition [dict replace $state $pin 1]]
+            if {$low != $high} {
+                lappend states [list $pin $state [expr {$high ? "positive_unate" : "negative_unate"}]]
+            }
+        }
+    }
+    return $states
+}
+
+proc flatten {states} {
+    lmap state $states {
+        list [dict get $state pin] [dict get $state state] [dict get $state sense]
+    }
+}
+
+# o2bb2ai
+
+test arcs-o2bb2ai-1 {o2bb2ai has 3 side states on each of its 4 pins} -body {
+    set states [::actis::arcs::side_states "(!B1&!B2) | (A1_N&A2_N)" {A1_N A2_N B1 B2}]
+    list [llength $states] [lmap pin {A1_N A2_N B1 B2} {countOf [pinsOf $states] $pin}]
+} -result {12 {3 3 3 3}}
+
+test arcs-o2bb2ai-2 {o2bb2ai senses} -body {
+    set states [::actis::arcs::side_states "(!B1&!B2) | (A1_N&A2_N)" {A1_N A2_N B1 B2}]
+    lmap pin {A1_N A2_N B1 B2} {lsort -unique [sensesOf $states $pin]}
+} -result {positive_unate positive_unate negative_unate negative_unate}
+
+test arcs-o2bb2ai-3 {o2bb2ai A1_N states hold A2_N high and B1 B2 not both low} -body {
+    set states [::actis::arcs::side_states "(!B1&!B2) | (A1_N&A2_N)" {A1_N A2_N B1 B2}]
+    statesOf $states A1_N
+} -result {{A2_N 1 B1 0 B2 1} {A2_N 1 B1 1 B2 0} {A2_N 1 B1 1 B2 1}}
+
+# Single-stage cells
+
+test arcs-nand2-1 {nand2 has one negative state per pin with the other input high} -body {
+    ::actis::arcs::side_states "!(A&B)" {A B}
+} -result [list \
+    {pin A state {B 1} sense negative_unate output_at_low 1 output_at_high 0} \
+    {pin B state {A 1} sense negative_unate output_at_low 1 output_at_high 0}]
+
+test arcs-inv-1 {inv has one negative state} -body {
+    set states [::actis::arcs::side_states "!A" {A}]
+    list [llength $states] [sensesOf $states A]
+} -result {1 negative_unate}
+
+test arcs-buf-1 {buf has one positive state} -body {
+    set states [::actis::arcs::side_states "A" {A}]
+    list [llength $states] [sensesOf $states A]
+} -result {1 positive_unate}
+
+# xor3
+
+test arcs-xor3-1 {xor3 has 2 positive and 2 negative states per pin} -body {
+    set states [::actis::arcs::side_states "(A^B^C)" {A B C}]
+    lmap pin {A B C} {
+        set senses [sensesOf $states $pin]
+        list [countOf $senses positive_unate] [countOf $senses negative_unate]
+    }
+} -result {{2 2} {2 2} {2 2}}
+
+test arcs-xor3-2 {xor3 gives two groups per pin} -body {
+    set groups [::actis::arcs::groups [::actis::arcs::side_states "(A^B^C)" {A B C}]]
+    lmap group $groups {
+        list [dict get $group pin] [dict get $group sense] [llength [dict get $group states]]
+    }
+} -result {{A positive_unate 2} {A negative_unate 2} {B positive_unate 2} {B negative_unate 2} {C positive_unate 2} {C negative_unate 2}}
+
+# Parser
+
+test arcs-parse-1 {postfix NOT and juxtaposition follow the truth table} -body {
+    set tree [::actis::arcs::parse "A' B + C"]
+    set mismatches {}
+    foreach assignment [assignments {A B C}] {
+        if {[::actis::arcs::evaluate $tree $assignment] != [truth {(!$A && $B) || $C} $assignment]} {
+            lappend mismatches $assignment
+        }
+    }
+    list [::actis::arcs::variables $tree] $mismatches
+} -result {{A B C} {}}
+
+test arcs-parse-2 {unclosed parenthesis is refused} -body {
+    ::actis::arcs::parse "(A&B"
+} -returnCodes error -match glob -result {function '(A&B': *character 1*}
+
+test arcs-parse-3 {dangling operator is refused} -body {
+    ::actis::arcs::parse "A&"
+} -returnCodes error -match glob -result {function 'A&': *character 2*}
+
+test arcs-parse-4 {unknown character is refused} -body {
+    ::actis::arcs::parse "A # B"
+} -returnCodes error -match glob -result {function 'A # B': *'#'*character 3*}
+
+test arcs-evaluate-1 {a pin without a value is named} -body {
+    ::actis::arcs::evaluate [::actis::arcs::parse "A&B"] {A 1}
+} -returnCodes error -match glob -result {*'B'*}
+
+# Inputs
+
+test arcs-inputs-1 {an input list missing a pin of the function is refused} -body {
+    ::actis::arcs::side_states "A&B" {A}
+} -returnCodes error -match glob -result {*'B'*}
+
+test arcs-inputs-2 {inputs the output does not depend on} -body {
+    list [::actis::arcs::unused_inputs "A&!A | B" {A B C}] \
+        [lsort -unique [pinsOf [::actis::arcs::side_states "B" {A B C}]]]
+} -result {{A C} B}
+
+# mux2i cross-check
+
+test arcs-mux2i-1 {mux2i side states match a brute-force truth table} -body {
+    set inputs {A0 A1 S}
+    set expected [bruteStates {(!$A0 && !$S) || (!$A1 && $S)} $inputs]
+    set states [::actis::arcs::side_states "(!A0&!S) | (!A1&S)" $inputs]
+    list [expr {[flatten $states] eq $expected}] \
+        [lmap entry $expected {if {[lindex $entry 0] ne "S"} continue; lrange $entry 1 2}]
+} -result {1 {{{A0 0 A1 1} negative_unate} {{A0 1 A1 0} positive_unate}}}
+
+# Names
+
+test arcs-name-1 {state names are safe in file names} -body {
+    set states [::actis::arcs::side_states "(!B1&!B2) | (A1_N&A2_N)" {A1_N A2_N B1 B2}]
+    ::actis::arcs::state_name [lindex $states 0]
+} -result {A1_N.A2_N-1.B1-0.B2-1}
+
+cleanupTests
