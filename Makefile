@@ -3,9 +3,8 @@
 PLAN ?= plans/ci.tcl
 JOBS ?= $(shell nproc)
 TCLSH ?= tclsh
-LIBS = $(wildcard build/ci/kit/lib/*.lib)
 
-.PHONY: setup run test unit map signoff release clean
+.PHONY: setup run unit map signoff pending test clean
 
 setup:
 	sh tools/setup.sh
@@ -13,19 +12,19 @@ setup:
 run: setup
 	$(TCLSH) bin/actis run -plan $(PLAN) -jobs $(JOBS)
 
-unit:
+unit: setup
 	$(TCLSH) tests/all.tcl
 
 map: run
-	$(TCLSH) synth/map.tcl build/ci/kit/lib/*.lib
+	$(TCLSH) synth/map.tcl build/ci/kit/lib/tt_025C_1v80.lib build/ci/kit/lib/tt_100C_1v80.lib
 
 signoff: run
 	signoff run signoff/ci_kit.toml
 
-test: setup
-	$(TCLSH) tests/all.tcl
-	$(MAKE) run map
-	signoff run signoff/ci_kit.toml
+pending:
+	$(TCLSH) tools/pending.tcl signoff/pending
+
+test: unit run map signoff pending
 
 clean:
 	rm -rf build

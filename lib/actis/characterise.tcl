@@ -359,14 +359,8 @@ proc ::actis::characterise::GroupKey {arc} {
     return [list [dict get $arc cell] [dict get $arc output] [dict get $arc pin] [dict get $arc sense]]
 }
 
-# Main entry: returns dict with tables, pins, probes, failures, counts
-proc ::actis::characterise::run {plan netlist options} {
-    variable tables
-    variable keepMargin
-    variable simulated
-    set simulated 0
-    set startCpu $::actis::pool::cpuSeconds
-
+# Deck headers, grids and arcs of every cell of the plan, for one netlist
+proc ::actis::characterise::context {plan netlist options} {
     set facts [dict get $options facts]
     set header [dict get $facts header]
     set context [dict create \
@@ -379,11 +373,13 @@ proc ::actis::characterise::run {plan netlist options} {
         version [dict get $options version] \
         jobs [dict get $options jobs] \
         run_folder [dict get $options run_folder] \
-        arcs {} headers {} header_hashes {} netlist_hashes {} grids {} centre_i {} centre_j {} corner_facts {}]
+        arcs {} arc_ids {} headers {} header_hashes {} netlist_hashes {} grids {} centre_i {} centre_j {} \
+        corners {} corner_facts {}]
+    if {![string is integer -strict [dict get $options jobs]] || [dict get $options jobs] < 1} {
+        error "jobs '[dict get $options jobs]' is not a positive whole number"
+    }
     set thresholds [Thresholds $header]
 
-    # Netlists, grids and arcs
-    set arcIds {}
     foreach cell [dict get $plan cells] {
         set netlistFacts [dict get $options netlists $cell]
         set channel [open [dict get $netlistFacts file] r]
@@ -408,19 +404,31 @@ proc ::actis::characterise::run {plan netlist options} {
             set headerText [::actis::deck::render_header $arc]
             dict set context headers $arcId $headerText
             dict set context header_hashes $arcId [sha2::sha256 -hex -- $headerText]
-            lappend arcIds $arcId
+            dict lappend context arc_ids $arcId
         }
     }
-    set corners {}
     foreach corner [dict get $plan corners] {
         if {[dict get $corner netlist] eq $netlist} {
-            lappend corners $corner
+            dict lappend context corners $corner
             dict set context corner_facts [dict get $corner name] $corner
         }
     }
-    if {[llength $corners] == 0} {
+    if {[llength [dict get $context corners]] == 0} {
         error "plan [dict get $plan file]: netlist $netlist has no corner"
     }
+    return $context
+}
+
+# Main entry: returns dict with tables, pins, probes, failures, counts
+proc ::actis::characterise::run {plan netlist options} {
+    variable tables
+    variable keepMargin
+    variable simulated
+    set simulated 0
+    set startCpu $::actis::pool::cpuSeconds
+    set context [context $plan $netlist $options]
+    set arcIds [dict get $context arc_ids]
+    set corners [dict get $context corners]
 
     # Centre probes
     set failures {}

@@ -42,15 +42,28 @@ proc ::actis::plan::read {path} {
     foreach command {process kit model supplies temperatures cells netlist grid allow_extrapolation} {
         interp alias $interp $command {} ::actis::plan::Command_$command
     }
-    set failed [catch {interp eval $interp $text} message options]
-    interp delete $interp
-    if {$failed} {
-        set line [dict get $options -errorinfo]
-        regexp {line ([0-9]+)\)} $line -> lineNumber
-        if {[info exists lineNumber]} {
-            error "plan $path:$lineNumber: $message"
+    # Command by command, so that an error names its line
+    set command ""
+    set lineNumber 0
+    set commandLine 1
+    foreach line [split $text \n] {
+        incr lineNumber
+        if {$command eq ""} {
+            set commandLine $lineNumber
         }
-        error "plan $path: $message"
+        append command $line \n
+        if {![info complete $command]} {
+            continue
+        }
+        if {[catch {interp eval $interp $command} message]} {
+            interp delete $interp
+            error "plan $path:$commandLine: $message"
+        }
+        set command ""
+    }
+    interp delete $interp
+    if {$command ne ""} {
+        error "plan $path:$commandLine: command is not complete"
     }
 
     set plan $current

@@ -1,0 +1,99 @@
+# ngspice runs of inv_1: corners as simulated, failed points, and a second deck
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require actis
+
+set scratch [file join [temporaryDirectory] actis-characterise-[pid]]
+file mkdir $scratch
+set ::actis::cache::root [file join $scratch cache]
+
+set setup [::actis::setup [file join $root tests cases plans inv_two_temperatures.tcl]]
+set plan [dict get $setup plan]
+set cell sky130_fd_sc_hd__inv_1
+set netlists [dict create $cell [::actis::characterise::kit_netlist \
+    [::actis::kit::spice_file sky130_fd_sc_hd] $cell [file join $scratch netlist]]]
+set context [::actis::characterise::context $plan kit [dict create \
+    facts [dict get $setup facts] model [dict get $setup model] netlists $netlists \
+    version [::actis::pool::ngspice_version] jobs 2 run_folder [file join $scratch run]]]
+set arcId [lindex [dict get $context arc_ids] 0]
+set warm [dict get $context corner_facts tt_025C_1v80]
+set hot [dict get $context corner_facts tt_100C_1v80]
+
+proc centre {corner {tau 200e-12}} {
+    global context arcId
+    return [::actis::characterise::Point $context $arcId $corner 3 3 $tau 0]
+}
+
+proc tablesAt {outcome corner} {
+    global context arcId
+    set entry [dict get $outcome results [list $arcId [dict get $corner name] 3 3]]
+    return [::actis::characterise::TableValues $context [dict get $context arcs $arcId] [dict get $entry values]]
+}
+
+# Design review R3: each point runs at its own corner
+
+test corner-two-temperatures {the same point at 25 C and 100 C gives different delays} -body {
+    set outcome [::actis::characterise::RunPoints $context [list [centre $warm] [centre $hot]]]
+    set fallWarm [dict get [tablesAt $outcome $warm] cell_fall]
+    set fallHot [dict get [tablesAt $outcome $hot] cell_fall]
+    list [dict size [dict get $outcome failures]] [expr {abs($fallHot - $fallWarm) / $fallWarm > 0.02}]
+} -result {0 1}
+
+test corner-temperature-lost {option temp ahead of reset runs at 27 C, and the run fails} -setup {
+    rename ::actis::deck::render_point ::actis::deck::render_point_kept
+    proc ::actis::deck::render_point {arc point} {
+        set block [::actis::deck::render_point_kept $arc $point]
+        regexp -line {^option temp=.*$} $block option
+        set block [string map [list "\n$option" ""] $block]
+        return [string map [list "reset\n" "$option\nreset\n"] $block]
+    }
+} -body {
+    set outcome [::actis::characterise::RunPoints $context [list [centre $hot 201e-12]]]
+    dict values [dict get $outcome failures]
+} -cleanup {
+    rename ::actis::deck::render_point {}
+    rename ::actis::deck::render_point_kept ::actis::deck::render_point
+} -match glob -result {{run failed: simulator temperature 27* C, corner 100 C}}
+
+# Design review R7: a point that never crosses fails alone
+
+test point-never-crosses {a window far too short fails after three retries, the other point keeps its result} -body {
+    set short [centre $warm 1e-15]
+    set outcome [::actis::characterise::RunPoints $context [list $short [centre $warm 202e-12]]]
+    list [dict size [dict get $outcome results]] [dict values [dict get $outcome failures]]
+} -match glob -result {1 {{*after 3 retries*}}}
+
+# One delay and one pin capacitance against a second deck
+
+test second-deck {inv_1 cell_fall and rise capacitance at 0.122 ns and 9.5 fF agree with a deck written apart} -body {
+    set outcome [::actis::characterise::RunPoints $context [list [centre $warm]]]
+    set tables [tablesAt $outcome $warm]
+    set values [dict get $outcome results [list $arcId tt_025C_1v80 3 3] values]
+    set capacitance [expr {-[dict get $values charge_1] / 1.8}]
+
+    set channel [open [file join $root tests cases decks inv_1_second.sp] r]
+    set text [string map [list @MODEL@ [dict get $setup model] @NETLIST@ [dict get $netlists $cell file]] [read $channel]]
+    close $channel
+    set deck [file join $scratch second.sp]
+    set channel [open $deck w]
+    puts $channel $text
+    close $channel
+    set output [exec ngspice -b $deck 2>@1]
+    regexp -line {^fall_delay\s*=\s*(\S+)} $output -> fallDelay
+    regexp -line {^rise_delay\s*=\s*(\S+)} $output -> riseDelay
+    regexp -line {^rise_charge\s*=\s*(\S+)} $output -> riseCharge
+    set secondCapacitance [expr {$riseCharge / 1.8}]
+
+    # Rise and fall differ by more than the bound here, so a swapped edge fails too
+    list [expr {abs([dict get $tables cell_fall] - $fallDelay) / $fallDelay < 0.01}] \
+        [expr {abs([dict get $tables cell_rise] - $riseDelay) / $riseDelay < 0.01}] \
+        [expr {abs($riseDelay - $fallDelay) / $fallDelay > 0.1}] \
+        [expr {abs($capacitance - $secondCapacitance) / $secondCapacitance < 0.05}]
+} -result {1 1 1 1}
+
+file delete -force $scratch
+cleanupTests
