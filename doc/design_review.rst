@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the requirements and the plan. Each finding below has its failing case, the fix that went into the plan, and the test or run that covers it in this project. Findings whose part is not built yet say so, and the part stands in ``signoff/pending``.
+Each finding of the plan's design review is listed below with its failing case, the fix that went into the plan, and the test or run that covers it in this project. Findings whose part is not built yet say so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
