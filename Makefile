@@ -16,10 +16,11 @@ unit: setup
 	$(TCLSH) tests/all.tcl
 
 map: run
-	$(TCLSH) synth/map.tcl build/ci/kit/lib/tt_025C_1v80.lib build/ci/kit/lib/tt_100C_1v80.lib
+	$(TCLSH) synth/map.tcl build/ci/kit/lib/*.lib build/ci/extracted/lib/*.lib
 
 signoff: run
 	signoff run signoff/ci_kit.toml
+	signoff run signoff/ci_extracted.toml
 
 pending:
 	$(TCLSH) tools/pending.tcl signoff/pending

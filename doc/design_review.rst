@@ -36,7 +36,7 @@ Each finding of the plan's design review is listed below with its failing case, 
      - CI at 4 cells, 12 corners and 2 netlists was about 48 minutes on 2 cores before signoff.
      - high
      - The fit runs on the extracted netlist only, the kit netlist runs at two corners, step and stop time per corner come from the centre probe.
-     - Step and window from the centre probe are built. ``actis characterise`` prints its transient count, ngspice CPU time and peak memory, and ``.ci/run`` prints its wall time. The timed run under ``taskset -c 0,1`` is given in the issue's closing note.
+     - Step and window come from the centre probe, scaled by each point's load. ``actis characterise`` prints its transient count, ngspice CPU time and peak memory per netlist, and ``.ci/run`` prints its wall time. The timed runs under ``taskset -c 0,1`` are given in the issues' closing note.
    * - R6
      - The ebufn_8 disable delay against a pull resistor cannot be measured at 1.00 V and -40 C, and a large resistor makes the delay a property of the resistor.
      - high
@@ -61,7 +61,7 @@ Each finding of the plan's design review is listed below with its failing case, 
      - The signoff budget was extrapolated from one 6 s run of 2 cells at one corner.
      - medium
      - Faults only in the extracted configuration.
-     - The timed CI run in the issue's closing note gives the signoff time of ``ci_kit``.
+     - ``make test`` runs ``ci_kit`` and ``ci_extracted`` whole, the latter at all twelve corners, and the timed CI run in the closing note covers both. No fault is planted yet.
    * - R11
      - A left-out arc listed under a row that names ``actis validate`` would fail CI on every landing.
      - medium

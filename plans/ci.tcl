@@ -1,12 +1,16 @@
-# CI sample: the mapping base and o2bb2ai_1 at the shipped tt corners
+# CI sample: the mapping base and o2bb2ai_1
 
 process tt
 kit sky130_fd_sc_hd
 model libs.tech/combined/sky130.lib.spice
 
-supplies 1.80
-temperatures 25 100
+supplies 1.80 1.40 1.20 1.10
+temperatures -40 25 100 125
 
 cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__o2bb2ai_1
 
 netlist kit -direct {tt_025C_1v80 tt_100C_1v80}
+
+netlist extracted \
+    -training {tt_n40C_1v80 tt_025C_1v80 tt_125C_1v80 tt_n40C_1v40 tt_025C_1v40 tt_125C_1v40 tt_n40C_1v10 tt_025C_1v10 tt_125C_1v10} \
+    -heldout {tt_100C_1v80 tt_n40C_1v20 tt_125C_1v20}

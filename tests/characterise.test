@@ -67,33 +67,71 @@ test point-never-crosses {a window far too short fails after three retries, the 
     list [dict size [dict get $outcome results]] [dict values [dict get $outcome failures]]
 } -match glob -result {1 {{*after 3 retries*}}}
 
-# One delay and one pin capacitance against a second deck
-
-test second-deck {inv_1 cell_fall and rise capacitance at 0.122 ns and 9.5 fF agree with a deck written apart} -body {
-    set outcome [::actis::characterise::RunPoints $context [list [centre $warm]]]
-    set tables [tablesAt $outcome $warm]
-    set values [dict get $outcome results [list $arcId tt_025C_1v80 3 3] values]
-    set capacitance [expr {-[dict get $values charge_1] / 1.8}]
-
+# Second deck: the test fills in supply and temperature, and returns its four measures
+proc secondDeck {netlistFile vdd temperature half} {
+    global root setup scratch
     set channel [open [file join $root tests cases decks inv_1_second.sp] r]
-    set text [string map [list @MODEL@ [dict get $setup model] @NETLIST@ [dict get $netlists $cell file]] [read $channel]]
+    set text [string map [list @MODEL@ [dict get $setup model] @NETLIST@ $netlistFile \
+        @VDD@ $vdd @MID@ [expr {$vdd / 2.0}] @TEMP@ $temperature @HALF@ $half] [read $channel]]
     close $channel
     set deck [file join $scratch second.sp]
     set channel [open $deck w]
     puts $channel $text
     close $channel
     set output [exec ngspice -b $deck 2>@1]
-    regexp -line {^fall_delay\s*=\s*(\S+)} $output -> fallDelay
-    regexp -line {^rise_delay\s*=\s*(\S+)} $output -> riseDelay
-    regexp -line {^rise_charge\s*=\s*(\S+)} $output -> riseCharge
-    set secondCapacitance [expr {$riseCharge / 1.8}]
+    set measures {}
+    foreach name {fall_delay rise_delay rise_charge fall_charge} {
+        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $output -> value]} {
+            error "second deck: no $name"
+        }
+        dict set measures $name $value
+    }
+    return $measures
+}
+
+proc close_to {first second bound} {
+    expr {abs($first - $second) / abs($second) < $bound}
+}
+
+test second-deck {inv_1 cell_fall, cell_rise and rise capacitance at 0.122 ns and 9.5 fF agree with a deck written apart} -body {
+    set outcome [::actis::characterise::RunPoints $context [list [centre $warm]]]
+    set tables [tablesAt $outcome $warm]
+    set values [dict get $outcome results [list $arcId tt_025C_1v80 3 3] values]
+    set capacitance [expr {-[dict get $values charge_1] / 1.8}]
+    set second [secondDeck [dict get $netlists $cell file] 1.8 25 3n]
 
     # Rise and fall differ by more than the bound here, so a swapped edge fails too
-    list [expr {abs([dict get $tables cell_fall] - $fallDelay) / $fallDelay < 0.01}] \
-        [expr {abs([dict get $tables cell_rise] - $riseDelay) / $riseDelay < 0.01}] \
-        [expr {abs($riseDelay - $fallDelay) / $fallDelay > 0.1}] \
-        [expr {abs($capacitance - $secondCapacitance) / $secondCapacitance < 0.05}]
-} -result {1 1 1 1}
+    list [close_to [dict get $tables cell_fall] [dict get $second fall_delay] 0.01] \
+        [close_to [dict get $tables cell_rise] [dict get $second rise_delay] 0.01] \
+        [close_to [dict get $second rise_delay] [dict get $second fall_delay] 0.1] \
+        [close_to $capacitance [expr {[dict get $second rise_charge] / 1.8}] 0.05]
+} -result {1 1 0 1}
+
+# Extracted inv_1 at tt_n40C_1v10, where the hvt pull-up is near threshold
+
+set lowSetup [::actis::setup [file join $root tests cases plans inv_low_supply.tcl]]
+set extracted [::actis::extract::cell $cell sky130_fd_sc_hd [file join $scratch extracted]]
+set lowContext [::actis::characterise::context [dict get $lowSetup plan] extracted [dict create \
+    facts [dict get $lowSetup facts] model [dict get $lowSetup model] netlists [dict create $cell $extracted] \
+    version [::actis::pool::ngspice_version] jobs 2 run_folder [file join $scratch run]]]
+
+test second-deck-low-supply {extracted inv_1 at 1.10 V and -40 C agrees with the second deck, and differs from 25 C} -body {
+    set lowArc [lindex [dict get $lowContext arc_ids] 0]
+    set cold [dict get $lowContext corner_facts tt_n40C_1v10]
+    set mild [dict get $lowContext corner_facts tt_025C_1v10]
+    set outcome [::actis::characterise::RunPoints $lowContext [list \
+        [::actis::characterise::Point $lowContext $lowArc $cold 3 3 {} 0] \
+        [::actis::characterise::Point $lowContext $lowArc $mild 3 3 {} 0]]]
+    set coldTables [::actis::characterise::TableValues $lowContext [dict get $lowContext arcs $lowArc] \
+        [dict get $outcome results [list $lowArc tt_n40C_1v10 3 3] values]]
+    set mildTables [::actis::characterise::TableValues $lowContext [dict get $lowContext arcs $lowArc] \
+        [dict get $outcome results [list $lowArc tt_025C_1v10 3 3] values]]
+    set second [secondDeck [dict get $extracted file] 1.1 -40 20n]
+    list [close_to [dict get $coldTables cell_rise] [dict get $second rise_delay] 0.01] \
+        [close_to [dict get $coldTables cell_fall] [dict get $second fall_delay] 0.01] \
+        [close_to [dict get $coldTables cell_rise] [dict get $mildTables cell_rise] 0.05] \
+        [close_to [dict get $second rise_delay] [dict get $second fall_delay] 0.1]
+} -result {1 1 0 0}
 
 file delete -force $scratch
 cleanupTests

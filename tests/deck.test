@@ -20,6 +20,8 @@ actis p0 delay_2 = 8.0e-11
 actis p0 transition_2 = 7.0e-11
 actis p0 level_2 = 1.7999
 actis p0 charge_2 = 3.5e-15
+actis p0 temper_2 = 25
+actis p0 supply_2 = 1.8
 }
 set point [dict create vdd 1.8 temperature 25]
 
@@ -28,7 +30,7 @@ set point [dict create vdd 1.8 temperature 25]
 test parse-good {every key of a point is read} -body {
     set parsed [::actis::deck::parse_output $good ""]
     list [dict get $parsed errors] [dict size [dict get $parsed points p0]] [dict get $parsed points p0 delay_1]
-} -result {{} 10 4.5e-11}
+} -result {{} 12 4.5e-11}
 
 test parse-measure-error {a failed measure voids only its key} -body {
     set text [string map {"delay_1 = 4.5e-11" "delay_1 = "} $good]
@@ -64,15 +66,15 @@ test judge-not-number {a value that is not a number fails the point} -body {
 # Corner as printed by the simulator (design review R3)
 
 test mismatch-temperature {a printed temperature off the corner fails} -body {
-    ::actis::characterise::RunMismatch [dict create vdd 1.8 temperature 100] [dict create temper 27 supply 1.8]
+    ::actis::characterise::RunMismatch [dict create vdd 1.8 temperature 100] [dict create temper 27 supply 1.8 temper_2 27 supply_2 1.8]
 } -result {simulator temperature 27 C, corner 100 C}
 
 test mismatch-supply {a measured supply off the corner fails} -body {
-    ::actis::characterise::RunMismatch [dict create vdd 1.2 temperature 25] [dict create temper 25 supply 1.8]
+    ::actis::characterise::RunMismatch [dict create vdd 1.2 temperature 25] [dict create temper 25 supply 1.8 temper_2 25 supply_2 1.8]
 } -result {measured supply 1.8 V, corner 1.2 V}
 
 test mismatch-none {a point on its corner passes} -body {
-    ::actis::characterise::RunMismatch [dict create vdd 1.8 temperature -40] [dict create temper -40.0 supply 1.8]
+    ::actis::characterise::RunMismatch [dict create vdd 1.8 temperature -40] [dict create temper -40.0 supply 1.8 temper_2 -40.0 supply_2 1.8]
 } -result {}
 
 # Cache

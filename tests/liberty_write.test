@@ -9,7 +9,7 @@ package require actis
 
 set cases [file join $root tests cases liberty_write]
 set scratch [file join [temporaryDirectory] actis-liberty-[pid]]
-set facts [::actis::liberty_read::read [file join $root tests cases header good.lib] made_up__inv]
+set facts [::actis::liberty_read::read [file join $root tests cases liberty_write header.lib] made_up__inv]
 set plan [dict create name sample file plans/sample.tcl process tt cells made_up__inv]
 set corner [::actis::plan::parse_corner tt_025C_1v80]
 

@@ -12,14 +12,14 @@ set tables [file join $root tests cases tsv]
 
 # Plans
 
-test plan-ci {the ci plan runs the kit netlist at the two shipped tt corners} -body {
+test plan-ci {the ci plan runs the kit netlist at two corners and the extracted one at twelve} -body {
     set plan [::actis::plan::read [file join $root plans ci.tcl]]
-    set names {}
+    set roles {}
     foreach corner [dict get $plan corners] {
-        lappend names [dict get $corner name] [dict get $corner role]
+        dict incr roles "[dict get $corner netlist] [dict get $corner role]"
     }
-    list [dict get $plan name] [llength [dict get $plan cells]] $names
-} -result {ci 4 {tt_025C_1v80 direct tt_100C_1v80 direct}}
+    list [dict get $plan name] [llength [dict get $plan cells]] $roles
+} -result {ci 4 {{kit direct} 2 {extracted training} 9 {extracted heldout} 3}}
 
 test plan-safe {a plan cannot run a command outside the plan language} -body {
     ::actis::plan::read [file join $plans bad_command.tcl]

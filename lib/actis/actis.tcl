@@ -4,7 +4,7 @@ namespace eval ::actis {
     variable libraryDir [file dirname [file normalize [info script]]]
 }
 
-foreach part {kit plan tsv liberty_read lef_read arcs deck cache pool characterise liberty_write} {
+foreach part {kit plan tsv liberty_read lef_read arcs deck cache pool extract characterise grid liberty_write} {
     source [file join $::actis::libraryDir $part.tcl]
 }
 unset part
@@ -32,12 +32,56 @@ proc ::actis::netlists {setup netlist} {
                 dict set netlists $cell [::actis::characterise::kit_netlist \
                     [::actis::kit::spice_file [dict get $plan kit]] $cell [file join build netlist kit]]
             }
+            extracted {
+                set file [file join build netlist extracted $cell.spice]
+                if {![file readable $file]} {
+                    error "netlist extracted: no $file; run actis extract first"
+                }
+                set ports [::actis::extract::kit_subckt [::actis::kit::spice_file [dict get $plan kit]] $cell]
+                dict set netlists $cell [dict create file [file normalize $file] ports [dict get $ports ports]]
+            }
             default {
-                error "netlist $netlist: not built yet"
+                error "netlist $netlist: unknown"
             }
         }
     }
     return $netlists
+}
+
+# Extracted netlists of the plan's cells, with device and capacitance counts beside the kit's
+proc ::actis::extract_report {setup jobs} {
+    set plan [dict get $setup plan]
+    set folder [file join build netlist extracted]
+    set rows {}
+    foreach cell [dict get $plan cells] {
+        set extracted [::actis::extract::cell $cell [dict get $plan kit] $folder]
+        set kit [::actis::extract::kit_subckt [::actis::kit::spice_file [dict get $plan kit]] $cell]
+        set kitCapacitance 0.0
+        foreach line [split [dict get $kit text] \n] {
+            if {[regexp -nocase {^\s*c\S*\s+\S+\s+\S+\s+(\S+)} $line -> value]} {
+                set kitCapacitance [expr {$kitCapacitance + [::actis::extract::Number $value]}]
+            }
+        }
+        lappend rows [list $cell [dict get $extracted kit_devices] [dict get $extracted devices] \
+            [format %.3f [expr {$kitCapacitance * 1e15}]] [format %.3f [expr {[dict get $extracted capacitance_f] * 1e15}]]]
+    }
+    set columns {cell kit_devices extracted_devices kit_capacitance_ff extracted_capacitance_ff}
+    set report [file join [dict get $setup build] report extraction.tsv]
+    ::actis::tsv::write $report $columns $rows
+    puts "actis extract: [llength $rows] cells, written to $folder"
+    puts [format "%-28s %12s %18s %19s %25s" {*}$columns]
+    foreach row $rows {
+        puts [format "%-28s %12s %18s %19s %25s" {*}$row]
+    }
+    return $rows
+}
+
+# Held-out corners keep their direct runs apart, as validation runs of the fit
+proc ::actis::results_folder {corner} {
+    if {[dict get $corner role] eq "heldout"} {
+        return validation
+    }
+    return direct
 }
 
 package provide actis 0.1

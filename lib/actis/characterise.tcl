@@ -13,11 +13,14 @@ namespace eval ::actis::characterise {
     # First guess of a corner's output time constant, before its centre probe
     variable firstTau 0.25e-9
     variable settleFactor 4.0
+    variable minimumSettle 0.25
+    variable minimumStep 0.1
     variable retryFactor 4.0
     variable retries 3
     variable settleTolerance 0.02
-    variable sessionPoints 60
+    variable sessionPoints 600
     variable simulated 0
+    variable transientsPerPoint 2
 }
 
 # Liberty units in SI
@@ -121,16 +124,33 @@ proc ::actis::characterise::Thresholds {header} {
     return $result
 }
 
+# Index value at a grid position; a half position is the midpoint of its interval
+proc ::actis::characterise::IndexValue {index position} {
+    if {[string is integer -strict $position]} {
+        if {$position < 0 || $position >= [llength $index]} {
+            error "grid position $position is outside an index of [llength $index] values"
+        }
+        return [lindex $index $position]
+    }
+    set lower [expr {int(floor($position))}]
+    if {$position != $lower + 0.5 || $lower < 0 || $lower + 1 >= [llength $index]} {
+        error "grid position $position is not the midpoint of an interval"
+    }
+    return [expr {([lindex $index $lower] + [lindex $index $lower+1]) / 2.0}]
+}
+
 # Point of one arc at one corner and grid entry; windows follow the corner's time constant
 proc ::actis::characterise::Point {context arcId corner i j tau retry} {
     variable settleFactor
     variable retryFactor
     variable firstTau
+    variable minimumSettle
+    variable minimumStep
     set arc [dict get $context arcs $arcId]
     set grid [dict get $context grids [dict get $arc cell]]
     set units [dict get $context units]
-    set slew [expr {[lindex [dict get $grid index_1] $i] * [dict get $units time]}]
-    set load [expr {[lindex [dict get $grid index_2] $j] * [dict get $units load]}]
+    set slew [expr {[IndexValue [dict get $grid index_1] $i] * [dict get $units time]}]
+    set load [expr {[IndexValue [dict get $grid index_2] $j] * [dict get $units load]}]
     set tfullRise [expr {$slew * [dict get $context full_swing rise]}]
     set tfullFall [expr {$slew * [dict get $context full_swing fall]}]
 
@@ -139,17 +159,18 @@ proc ::actis::characterise::Point {context arcId corner i j tau retry} {
         set settle [expr {$settleFactor * $firstTau * $scale}]
         set step [expr {$settle / 400.0}]
     } else {
+        # Window and step follow the load, because a small load switches many times
+        # faster than the centre probe at low supply (a 50 ps edge against a 1.5 ns centre)
         set centreLoad [expr {[lindex [dict get $grid index_2] [dict get $context centre_j [dict get $arc cell]]] * [dict get $units load]}]
-        set settle [expr {$settleFactor * $tau * max(1.0, $load / $centreLoad) * $scale}]
-        set step [expr {min(max($tau / 100.0, 0.2e-12), 50e-12)}]
+        set ratio [expr {$load / $centreLoad}]
+        set settle [expr {$settleFactor * $tau * max($minimumSettle, $ratio) * $scale}]
+        set step [expr {min(max($tau / 100.0 * max($minimumStep, min(1.0, $ratio)), 0.2e-12), 50e-12)}]
     }
     set t1 20e-12
-    set t2 [expr {$t1 + $tfullRise + $settle}]
-    set tstop [expr {$t2 + $tfullFall + $settle}]
     return [dict create arc $arcId corner [dict get $corner name] i $i j $j tau $tau retry $retry \
         vdd [dict get $corner supply] temperature [dict get $corner temperature] \
-        load_f $load tfull_rise $tfullRise tfull_fall $tfullFall \
-        t1 $t1 t2 $t2 tstop $tstop step $step]
+        load_f $load tfull_rise $tfullRise tfull_fall $tfullFall t1 $t1 \
+        tstop_1 [expr {$t1 + $tfullRise + $settle}] tstop_2 [expr {$t1 + $tfullFall + $settle}] step $step]
 }
 
 proc ::actis::characterise::PointName {context point} {
@@ -159,7 +180,7 @@ proc ::actis::characterise::PointName {context point} {
 
 # Judges one point's printed values: ok, retry or fail, with a reason
 proc ::actis::characterise::Judge {point values} {
-    foreach key {temper supply} {
+    foreach key {temper supply temper_2 supply_2} {
         if {![dict exists $values $key] || ![::actis::tsv::is_number [dict get $values $key]]} {
             return [list fail "$key not printed"]
         }
@@ -182,13 +203,15 @@ proc ::actis::characterise::Judge {point values} {
 
 # Whole-run checks: temperature and supply as the corner says (design review R3)
 proc ::actis::characterise::RunMismatch {point values} {
-    set temper [dict get $values temper]
-    if {abs($temper - [dict get $point temperature]) > 0.01} {
-        return "simulator temperature $temper C, corner [dict get $point temperature] C"
-    }
-    set supply [dict get $values supply]
-    if {abs($supply - [dict get $point vdd]) > 1e-3} {
-        return "measured supply $supply V, corner [dict get $point vdd] V"
+    foreach suffix {"" _2} {
+        set temper [dict get $values temper$suffix]
+        if {abs($temper - [dict get $point temperature]) > 0.01} {
+            return "simulator temperature $temper C, corner [dict get $point temperature] C"
+        }
+        set supply [dict get $values supply$suffix]
+        if {abs($supply - [dict get $point vdd]) > 1e-3} {
+            return "measured supply $supply V, corner [dict get $point vdd] V"
+        }
     }
     return ""
 }
@@ -212,6 +235,7 @@ proc ::actis::characterise::Settled {context point values} {
 
 # Runs points through the cache and the pool, with retries at four times the window
 proc ::actis::characterise::RunPoints {context points} {
+    variable transientsPerPoint
     variable retries
     variable sessionPoints
     variable simulated
@@ -272,11 +296,11 @@ proc ::actis::characterise::RunPoints {context points} {
                 lappend runErrors "ngspice exit status [dict get $output exit]"
             }
             dict for {id point} $members {
-                incr simulated
+                incr simulated $transientsPerPoint
                 if {[dict exists $parsed points $id]} {
                     set values [dict get $parsed points $id]
                     lassign [Judge $point $values] verdict reason
-                    if {$verdict ne "fail" && [dict exists $values temper] && [dict exists $values supply]} {
+                    if {$verdict ne "fail"} {
                         set mismatch [RunMismatch $point $values]
                         if {$mismatch ne ""} {
                             lappend runErrors $mismatch
@@ -315,7 +339,7 @@ proc ::actis::characterise::RunPoints {context points} {
                                 [dict get $point i] [dict get $point j] [dict get $point tau] [expr {[dict get $point retry] + 1}]]
                             lappend pending $again
                         } else {
-                            dict set failures $name "$reason after $retries retries (stop time [format %.3g [dict get $point tstop]] s)"
+                            dict set failures $name "$reason after $retries retries (stop time [format %.3g [dict get $point tstop_1]] s)"
                         }
                     }
                     fail {
@@ -524,7 +548,8 @@ proc ::actis::characterise::run {plan netlist options} {
 
     return [dict create tables $tableRows pins $pinRows probes $probeRows failures $failures \
         transients $simulated cpu [expr {$::actis::pool::cpuSeconds - $startCpu}] \
-        peak_kb $::actis::pool::peakKb grids [dict get $context grids]]
+        peak_kb $::actis::pool::peakKb grids [dict get $context grids] \
+        context $context results $results kept $kept taus $taus groups $groups]
 }
 
 proc ::actis::characterise::CellGrid {plan cell cellFacts} {

@@ -79,7 +79,7 @@ proc ::actis::deck::Node {port} {
 }
 
 # One point: corner, input slew and load, with its time window
-#   point: vdd temperature load_f tfull_rise tfull_fall t1 t2 tstop step
+#   point: vdd temperature load_f tfull_rise tfull_fall t1 tstop_1 tstop_2 step
 #   thresholds: fractions of the supply for the measures
 proc ::actis::deck::render_point {arc point} {
     set vdd [dict get $point vdd]
@@ -93,9 +93,9 @@ proc ::actis::deck::render_point {arc point} {
         set edge2 rise
     }
     set t1 [dict get $point t1]
-    set t2 [dict get $point t2]
-    set tstop [dict get $point tstop]
-    set guard [expr {min(1e-12, 0.01 * ($t2 - $t1))}]
+    set tstop1 [dict get $point tstop_1]
+    set tstop2 [dict get $point tstop_2]
+    set guard [expr {min(1e-12, 0.01 * ($tstop1 - $t1))}]
 
     set values [dict create \
         VDD [Number $vdd] \
@@ -103,13 +103,13 @@ proc ::actis::deck::render_point {arc point} {
         TFULL_RISE [Number [dict get $point tfull_rise]] \
         TFULL_FALL [Number [dict get $point tfull_fall]] \
         T1 [Number $t1] \
-        T2 [Number $t2] \
-        TSTOP [Number $tstop] \
+        TSTOP_1 [Number $tstop1] \
+        TSTOP_2 [Number $tstop2] \
         STEP [Number [dict get $point step]] \
         TEMP [Number [dict get $point temperature]] \
         T_SAMPLE [Number [expr {$t1 / 2.0}]] \
-        T_BEFORE_2 [Number [expr {$t2 - $guard}]] \
-        T_END [Number [expr {$tstop - $guard}]] \
+        T_END_1 [Number [expr {$tstop1 - $guard}]] \
+        T_END_2 [Number [expr {$tstop2 - $guard}]] \
         PIN_NODE [Node [dict get $arc pin]] \
         OUT_NODE [Node [dict get $arc output]] \
         VIN_RISE [Number [expr {$vdd * [dict get $thresholds input_rise]}]] \

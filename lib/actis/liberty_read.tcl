@@ -1,365 +1,609 @@
-# Header facts of the kit's shipped Liberty: thresholds, units, driver waveform, and per cell
-# its pins and index vectors; no table value is ever read
+# Header facts and cell interfaces of a kit Liberty file; no table value is read
 
 namespace eval ::actis::liberty_read {
-    namespace export kit_liberty read ramp_full_swing
     variable numberAttributes {
         input_threshold_pct_rise input_threshold_pct_fall output_threshold_pct_rise output_threshold_pct_fall
         slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
-        slew_derate_from_library nom_voltage nom_temperature nom_process
+        slew_derate_from_library
     }
-    variable stringAttributes {
-        time_unit voltage_unit current_unit leakage_power_unit pulling_resistance_unit default_operating_conditions
-    }
+    variable unitAttributes {time_unit voltage_unit current_unit leakage_power_unit pulling_resistance_unit}
+    variable nominalAttributes {nom_voltage nom_temperature nom_process}
     variable timingTables {cell_rise cell_fall rise_transition fall_transition}
+
+    # Text being parsed, its offset in the whole file, and the file
+    variable File ""
+    variable Whole ""
+    variable Text ""
+    variable Base 0
 }
 
 proc ::actis::liberty_read::kit_liberty {kit corner} {
-    set path [file join [::actis::kit::root] libs.ref $kit lib ${kit}__$corner.lib]
-    if {![file readable $path]} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "kit $kit: PDK_ROOT is not set, so there is no Liberty for corner $corner"
+    }
+    set pdk sky130A
+    if {[info exists ::env(PDK)] && $::env(PDK) ne ""} {
+        set pdk $::env(PDK)
+    }
+    set path [file normalize [file join $::env(PDK_ROOT) $pdk libs.ref $kit lib ${kit}__$corner.lib]]
+    if {![file isfile $path] || ![file readable $path]} {
         error "kit $kit: no Liberty for corner $corner at $path"
     }
     return $path
 }
 
-# Tokens of a piece of Liberty text: {kind text line}
-proc ::actis::liberty_read::Tokens {text firstLine file} {
-    set tokens {}
-    set line $firstLine
-    set position 0
-    set length [string length $text]
-    set pattern {\A(?:(\s+)|(/\*.*?\*/)|("(?:[^"\\]|\\.)*")|(\\\n)|([(){}:;,])|([^\s(){}:;,"\\]+))}
-    while {$position < $length} {
-        if {![regexp -start $position -indices -- $pattern $text all space comment string continuation punctuation word]} {
-            error "$file:$line: unreadable text '[string range $text $position [expr {$position + 20}]]'"
-        }
-        set piece [string range $text {*}$all]
-        if {[lindex $string 0] >= 0} {
-            lappend tokens [list string [string range $piece 1 end-1] $line]
-        } elseif {[lindex $punctuation 0] >= 0} {
-            lappend tokens [list $piece $piece $line]
-        } elseif {[lindex $word 0] >= 0} {
-            lappend tokens [list word $piece $line]
-        }
-        incr line [regexp -all {\n} $piece]
-        set position [expr {[lindex $all 1] + 1}]
+# Scanner
+
+proc ::actis::liberty_read::LineAt {position} {
+    variable Whole
+    variable Base
+    set offset [expr {$Base + $position}]
+    if {$offset <= 0} {
+        return 1
     }
-    return $tokens
+    return [expr {[regexp -all {\n} [string range $Whole 0 [expr {$offset - 1}]]] + 1}]
 }
 
-# Groups: {type T args A line L attributes {{name value line} ...} groups {...}}
-proc ::actis::liberty_read::Parse {tokens file} {
-    variable Tokens $tokens
-    variable Index 0
-    variable File $file
-    set groups {}
-    while {$Index < [llength $Tokens]} {
-        lappend groups [Statement]
-    }
-    return $groups
-}
-
-proc ::actis::liberty_read::Next {{expected ""}} {
-    variable Tokens
-    variable Index
+proc ::actis::liberty_read::Fail {position message} {
     variable File
-    if {$Index >= [llength $Tokens]} {
-        set last [lindex $Tokens end]
-        error "$File:[lindex $last 2]: text ends inside a group"
-    }
-    set token [lindex $Tokens $Index]
-    incr Index
-    if {$expected ne "" && [lindex $token 0] ne $expected} {
-        error "$File:[lindex $token 2]: '$expected' expected, found '[lindex $token 1]'"
-    }
-    return $token
+    error "$File:[LineAt $position]: $message"
 }
 
-proc ::actis::liberty_read::Peek {} {
-    variable Tokens
-    variable Index
-    return [lindex $Tokens $Index 0]
-}
-
-# name : value ;  |  name (args) ;  |  name (args) { ... }
-proc ::actis::liberty_read::Statement {} {
-    variable File
-    set head [Next word]
-    set name [lindex $head 1]
-    set line [lindex $head 2]
-    if {[Peek] eq ":"} {
-        Next :
-        set value {}
-        while {[Peek] ni {; \} ""}} {
-            lappend value [lindex [Next] 1]
-        }
-        if {[Peek] eq ";"} {
-            Next ;
-        }
-        return [list attribute $name [join $value " "] $line]
-    }
-    Next (
-    set arguments {}
-    while {[Peek] ne ")"} {
-        set token [Next]
-        if {[lindex $token 0] ne ","} {
-            lappend arguments [lindex $token 1]
-        }
-    }
-    Next )
-    if {[Peek] eq "\{"} {
-        Next "\{"
-        set children {}
-        while {[Peek] ne "\}"} {
-            if {[Peek] eq ""} {
-                error "$File:$line: group $name is not closed"
+# Next significant character at or after position, or -1 at the end
+proc ::actis::liberty_read::Skip {position} {
+    variable Text
+    while {[regexp -start $position -indices {[^ \t\r\n]} $Text match]} {
+        set position [lindex $match 0]
+        switch -- [string index $Text $position] {
+            / {
+                if {[string index $Text $position+1] ne "*"} {
+                    return $position
+                }
+                set close [string first */ $Text $position+2]
+                if {$close < 0} {
+                    Fail $position "comment is not closed"
+                }
+                set position [expr {$close + 2}]
             }
-            lappend children [Statement]
+            \\ {
+                if {![regexp -start [expr {$position + 1}] -indices {[^ \t\r]} $Text match]
+                        || [string index $Text [lindex $match 0]] ne "\n"} {
+                    return $position
+                }
+                set position [expr {[lindex $match 0] + 1}]
+            }
+            default {
+                return $position
+            }
         }
-        Next "\}"
-        return [list group $name $arguments $line $children]
     }
-    if {[Peek] eq ";"} {
-        Next ;
-    }
-    return [list complex $name $arguments $line]
+    return -1
 }
 
-proc ::actis::liberty_read::Number {file line name text} {
+# Closing quote of the string that opens at position
+proc ::actis::liberty_read::StringEnd {position} {
+    variable Text
+    set at $position
+    while {1} {
+        set at [string first \" $Text [expr {$at + 1}]]
+        if {$at < 0} {
+            Fail $position "string is not closed"
+        }
+        set slashes 0
+        while {[string index $Text [expr {$at - 1 - $slashes}]] eq "\\"} {
+            incr slashes
+        }
+        if {$slashes % 2 == 0} {
+            return $at
+        }
+    }
+}
+
+# Value of "name : value ;" from just after the colon: {value next}
+proc ::actis::liberty_read::Value {position name} {
+    variable Text
+    set start [Skip $position]
+    if {$start < 0} {
+        Fail $position "attribute $name has no value"
+    }
+    if {[string index $Text $start] eq "\""} {
+        set end [StringEnd $start]
+        set value [string range $Text $start+1 $end-1]
+        set next [expr {$end + 1}]
+    } else {
+        if {[regexp -start $start -indices {[;\n\}]} $Text match]} {
+            set next [lindex $match 0]
+        } else {
+            set next [string length $Text]
+        }
+        set value [string trim [string range $Text $start $next-1]]
+        if {$value eq ""} {
+            Fail $start "attribute $name has no value"
+        }
+    }
+    set after [Skip $next]
+    if {$after >= 0 && [string index $Text $after] eq ";"} {
+        set next [expr {$after + 1}]
+    }
+    return [list $value $next]
+}
+
+# Arguments of "name ( ... )" from just after the opening parenthesis: {arguments next}
+proc ::actis::liberty_read::Arguments {position} {
+    variable Text
+    set at $position
+    set depth 0
+    while {1} {
+        if {![regexp -start $at -indices {[()"]} $Text match]} {
+            Fail $position "parenthesis is not closed"
+        }
+        set at [lindex $match 0]
+        switch -- [string index $Text $at] {
+            \" { set at [StringEnd $at] }
+            ( { incr depth }
+            ) {
+                if {$depth == 0} {
+                    break
+                }
+                incr depth -1
+            }
+        }
+        incr at
+    }
+    set inner [string range $Text $position $at-1]
+    if {[string first /* $inner] >= 0} {
+        regsub -all {/\*.*?\*/} $inner " " inner
+    }
+    set arguments {}
+    foreach {all quoted bare} [regexp -all -inline {"((?:[^"\\]|\\.)*)"|([^,\s"\\]+)} $inner] {
+        if {[string index $all 0] eq "\""} {
+            lappend arguments $quoted
+        } else {
+            lappend arguments $bare
+        }
+    }
+    return [list $arguments [expr {$at + 1}]]
+}
+
+# One statement at position: {{kind name value position children} next closed}.
+# kind is attribute, complex or group; a group cut off by the end of the text has closed 0.
+proc ::actis::liberty_read::Statement {position} {
+    variable Text
+    if {![regexp -start $position -indices {[A-Za-z_][A-Za-z0-9_.]*} $Text match]
+            || [lindex $match 0] != $position} {
+        Fail $position "unexpected '[string range $Text $position $position+15]'"
+    }
+    set name [string range $Text {*}$match]
+    set at [Skip [expr {[lindex $match 1] + 1}]]
+    switch -- [expr {$at < 0 ? "" : [string index $Text $at]}] {
+        : {
+            lassign [Value [expr {$at + 1}] $name] value next
+            return [list [list attribute $name $value $position {}] $next 1]
+        }
+        ( {
+            lassign [Arguments [expr {$at + 1}]] arguments next
+            set after [Skip $next]
+            if {$after >= 0 && [string index $Text $after] eq "\{"} {
+                lassign [Body [expr {$after + 1}]] children next closed
+                return [list [list group $name $arguments $position $children] $next $closed]
+            }
+            if {$after >= 0 && [string index $Text $after] eq ";"} {
+                set next [expr {$after + 1}]
+            }
+            return [list [list complex $name $arguments $position {}] $next 1]
+        }
+        default {
+            Fail $position "':' or '(' expected after $name"
+        }
+    }
+}
+
+# Statements up to the closing brace: {statements next closed}
+proc ::actis::liberty_read::Body {position} {
+    variable Text
+    set statements {}
+    while {1} {
+        set position [Skip $position]
+        if {$position < 0} {
+            return [list $statements [string length $Text] 0]
+        }
+        if {[string index $Text $position] eq "\}"} {
+            return [list $statements [expr {$position + 1}] 1]
+        }
+        lassign [Statement $position] statement position closed
+        lappend statements $statement
+        if {!$closed} {
+            return [list $statements $position 0]
+        }
+    }
+}
+
+# Values
+
+proc ::actis::liberty_read::Number {position name text} {
     set text [string trim $text]
-    if {![string is double -strict $text]} {
-        error "$file:$line: $name '$text' is not a number"
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
+        Fail $position "$name '$text' is not a number"
     }
     return [expr {double($text)}]
 }
 
-proc ::actis::liberty_read::Vector {file line name text} {
-    set values {}
-    foreach field [split $text ,] {
-        lappend values [Number $file $line $name $field]
+# Index vector from the arguments of index_N, strictly increasing
+proc ::actis::liberty_read::Index {position name arguments} {
+    set vector {}
+    foreach field [split [join $arguments ,] ,] {
+        lappend vector [Number $position $name $field]
     }
-    return $values
-}
-
-# Where each wanted cell's group starts, and where the first cell starts
-proc ::actis::liberty_read::Locate {text file cells} {
-    set first [regexp -indices -- {\n\s*cell\s*\(} $text match]
-    if {!$first} {
-        error "$file: no cell group"
+    if {[llength $vector] == 0} {
+        Fail $position "$name is empty"
     }
-    set result [dict create header_end [lindex $match 0]]
-    foreach cell $cells {
-        set pattern "\\n\\s*cell\\s*\\(\\s*\"?[string map {. \\.} $cell]\"?\\s*\\)"
-        if {![regexp -indices -- $pattern $text match]} {
-            error "$file: cell $cell not found"
-        }
-        dict set result $cell [expr {[lindex $match 0] + 1}]
-    }
-    return $result
-}
-
-# Text of the group that starts at offset, by brace matching outside strings and comments
-proc ::actis::liberty_read::GroupText {text start file} {
-    set open [string first "\{" $text $start]
-    set depth 0
-    set position $open
-    set length [string length $text]
-    while {$position < $length} {
-        set character [string index $text $position]
-        switch -- $character {
-            "\"" {
-                set position [string first "\"" $text [expr {$position + 1}]]
-                if {$position < 0} {
-                    break
-                }
-            }
-            "/" {
-                if {[string index $text [expr {$position + 1}]] eq "*"} {
-                    set position [expr {[string first "*/" $text $position] + 1}]
-                    if {$position <= 0} {
-                        break
-                    }
-                }
-            }
-            "\{" { incr depth }
-            "\}" {
-                incr depth -1
-                if {$depth == 0} {
-                    return [string range $text $start $position]
-                }
-            }
-        }
-        incr position
-    }
-    set line [expr {[regexp -all {\n} [string range $text 0 $start]] + 1}]
-    error "$file:$line: group is not closed"
-}
-
-proc ::actis::liberty_read::read {path cells} {
-    variable numberAttributes
-    variable stringAttributes
-    if {![file readable $path]} {
-        error "$path: file not found"
-    }
-    set channel [open $path r]
-    set text [::read $channel]
-    close $channel
-
-    set places [Locate $text $path $cells]
-    set headerText [string range $text 0 [dict get $places header_end]]
-    set headerTokens [Tokens $headerText 1 $path]
-    # The library group is still open here, so close it for the parser
-    set lastLine [lindex $headerTokens end 2]
-    lappend headerTokens [list "\}" "\}" $lastLine]
-    set library [lindex [Parse $headerTokens $path] 0]
-    if {[lindex $library 0] ne "group" || [lindex $library 1] ne "library"} {
-        error "$path:1: no library group"
-    }
-
-    # Header facts
-    set header [dict create file $path]
-    set seen {}
-    foreach statement [lindex $library 4] {
-        lassign $statement kind name value line
-        switch -- $kind {
-            attribute {
-                if {$name in $numberAttributes} {
-                    dict set header $name [Number $path $line $name $value]
-                } elseif {$name in $stringAttributes} {
-                    dict set header $name $value
-                }
-                dict set seen $name $line
-            }
-            complex {
-                if {$name eq "capacitive_load_unit"} {
-                    if {[llength $value] != 2} {
-                        error "$path:$line: capacitive_load_unit '$value' is not a scale and a unit"
-                    }
-                    dict set header capacitive_load_unit [list [Number $path $line $name [lindex $value 0]] [lindex $value 1]]
-                }
-            }
-            group {
-                if {$name eq "normalized_driver_waveform"} {
-                    dict set header driver_waveform [Waveform $path $statement]
-                }
-            }
+    foreach previous [lrange $vector 0 end-1] next [lrange $vector 1 end] {
+        if {$next <= $previous} {
+            Fail $position "$name '[join $arguments ,]' does not increase"
         }
     }
-    foreach name [concat $numberAttributes $stringAttributes capacitive_load_unit driver_waveform] {
-        if {![dict exists $header $name]} {
-            error "$path: attribute $name is missing from the library header"
-        }
-    }
-
-    # Cells
-    set cellFacts {}
-    foreach cell $cells {
-        set start [dict get $places $cell]
-        set firstLine [expr {[regexp -all {\n} [string range $text 0 $start-1]] + 1}]
-        set group [lindex [Parse [Tokens [GroupText $text $start $path] $firstLine $path] $path] 0]
-        dict set cellFacts $cell [Cell $path $cell $group]
-    }
-    return [dict create file $path library [lindex $library 2 0] header $header cells $cellFacts]
+    return $vector
 }
 
-proc ::actis::liberty_read::Waveform {path group} {
+# First statement of each attribute and complex name: name -> statement
+proc ::actis::liberty_read::Named {statements} {
+    set named {}
+    foreach statement $statements {
+        lassign $statement kind name
+        if {$kind ne "group" && ![dict exists $named $name]} {
+            dict set named $name $statement
+        }
+    }
+    return $named
+}
+
+# Index vectors of a table group, from the group or else its template: {index_1 {vector position} ...}
+proc ::actis::liberty_read::TableIndex {table templates what} {
+    lassign $table kind name arguments position children
+    set named [Named $children]
+    set template [lindex $arguments 0]
     set result {}
-    foreach statement [lindex $group 4] {
-        lassign $statement kind name value line
-        if {$kind eq "complex" && $name in {index_1 index_2}} {
-            dict set result $name [Vector $path $line $name [join $value ,]]
-        } elseif {$kind eq "complex" && $name eq "values"} {
-            set rows {}
-            foreach row $value {
-                lappend rows [Vector $path $line values $row]
-            }
-            dict set result values $rows
-        }
-    }
-    foreach name {index_1 index_2 values} {
-        if {![dict exists $result $name]} {
-            error "$path:[lindex $group 3]: normalized_driver_waveform has no $name"
+    foreach key {index_1 index_2} {
+        if {[dict exists $named $key]} {
+            set statement [dict get $named $key]
+            set at [lindex $statement 3]
+            dict set result $key [list [Index $at "$what $key" [lindex $statement 2]] $at]
+        } elseif {[dict exists $templates $template $key]} {
+            dict set result $key [list [dict get $templates $template $key] $position]
         }
     }
     return $result
 }
 
-proc ::actis::liberty_read::Cell {path cell group} {
-    variable timingTables
-    set pins {}
-    foreach statement [lindex $group 4] {
-        lassign $statement kind name arguments line children
-        if {$kind ne "group" || $name ne "pin"} {
+proc ::actis::liberty_read::Templates {statements} {
+    set templates {}
+    foreach statement $statements {
+        lassign $statement kind name arguments position children
+        if {$kind ne "group" || $name ni {lu_table_template power_lut_template}} {
             continue
         }
-        set pin [lindex $arguments 0]
-        set facts {}
-        foreach child $children {
-            lassign $child childKind childName childValue childLine grandchildren
-            if {$childKind eq "attribute" && $childName in {direction function three_state}} {
-                dict set facts $childName $childValue
-            }
-            if {$childKind eq "group" && $childName eq "timing"} {
-                foreach table $grandchildren {
-                    lassign $table tableKind tableName tableArguments tableLine tableChildren
-                    if {$tableKind ne "group" || $tableName ni $timingTables} {
-                        continue
-                    }
-                    foreach entry $tableChildren {
-                        lassign $entry entryKind entryName entryValue entryLine
-                        if {$entryKind ne "complex" || $entryName ni {index_1 index_2}} {
-                            continue
-                        }
-                        set vector [Vector $path $entryLine "$cell/$pin $tableName $entryName" [join $entryValue ,]]
-                        if {[dict exists $facts $entryName]} {
-                            if {![Same [dict get $facts $entryName] $vector]} {
-                                error "$path:$entryLine: $cell/$pin $tableName $entryName differs from the other tables of the pin"
-                            }
-                        } else {
-                            dict set facts $entryName $vector
-                        }
-                    }
-                }
+        set template {}
+        dict for {key entry} [Named $children] {
+            switch -glob -- $key {
+                variable_* { dict set template $key [lindex $entry 2] }
+                index_? { dict set template $key [Index [lindex $entry 3] "[lindex $arguments 0] $key" [lindex $entry 2]] }
             }
         }
-        if {![dict exists $facts direction]} {
-            error "$path:$line: $cell/$pin has no direction"
-        }
-        dict set pins $pin $facts
+        dict set templates [lindex $arguments 0] $template
     }
-    if {[dict size $pins] == 0} {
-        error "$path:[lindex $group 3]: cell $cell has no pin"
+    return $templates
+}
+
+proc ::actis::liberty_read::Waveform {group templates} {
+    variable File
+    lassign $group kind name arguments position children
+    set index [TableIndex $group $templates normalized_driver_waveform]
+    foreach key {index_1 index_2} {
+        if {![dict exists $index $key]} {
+            Fail $position "normalized_driver_waveform has no $key"
+        }
+    }
+    set named [Named $children]
+    if {![dict exists $named values]} {
+        Fail $position "normalized_driver_waveform has no values"
+    }
+    set at [lindex [dict get $named values] 3]
+    set slews [lindex [dict get $index index_1] 0]
+    set voltages [lindex [dict get $index index_2] 0]
+    set rows {}
+    foreach row [lindex [dict get $named values] 2] {
+        set times {}
+        foreach field [split $row ,] {
+            lappend times [Number $at values $field]
+        }
+        if {[llength $times] != [llength $voltages]} {
+            Fail $at "normalized_driver_waveform row [expr {[llength $rows] + 1}] has [llength $times] values for [llength $voltages] voltages"
+        }
+        lappend rows $times
+    }
+    if {[llength $rows] != [llength $slews]} {
+        Fail $at "normalized_driver_waveform has [llength $rows] rows for [llength $slews] slews"
+    }
+    return [dict create index_1 $slews index_2 $voltages values $rows file $File line [LineAt $position]]
+}
+
+proc ::actis::liberty_read::Header {statements} {
+    variable File
+    variable numberAttributes
+    variable unitAttributes
+    variable nominalAttributes
+
+    set named [Named $statements]
+    set templates [Templates $statements]
+    foreach name [concat $numberAttributes $unitAttributes capacitive_load_unit $nominalAttributes default_operating_conditions] {
+        if {![dict exists $named $name]} {
+            error "$File: attribute $name is missing from the library header"
+        }
+    }
+
+    set header {}
+    foreach name [concat $numberAttributes $nominalAttributes] {
+        lassign [dict get $named $name] kind name value position
+        if {$kind ne "attribute"} {
+            Fail $position "$name is not written as '$name : value ;'"
+        }
+        dict set header $name [Number $position $name $value]
+    }
+    foreach name $unitAttributes {
+        lassign [dict get $named $name] kind name value position
+        if {$kind ne "attribute" || ![regexp {^([0-9]+\.?[0-9]*|\.[0-9]+)[A-Za-z]+$} $value]} {
+            Fail $position "$name '$value' is not a unit"
+        }
+        dict set header $name $value
+    }
+    lassign [dict get $named capacitive_load_unit] kind name arguments position
+    if {$kind ne "complex" || [llength $arguments] != 2 || ![regexp {^[A-Za-z]+$} [lindex $arguments 1]]} {
+        Fail $position "capacitive_load_unit '[join $arguments {, }]' is not a scale and a unit"
+    }
+    dict set header capacitive_load_unit [list [Number $position capacitive_load_unit [lindex $arguments 0]] [lindex $arguments 1]]
+    lassign [dict get $named default_operating_conditions] kind name value position
+    if {$kind ne "attribute" || $value eq ""} {
+        Fail $position "default_operating_conditions is empty"
+    }
+    dict set header default_operating_conditions $value
+
+    set waveforms {}
+    foreach statement $statements {
+        if {[lindex $statement 0] eq "group" && [lindex $statement 1] eq "normalized_driver_waveform"} {
+            lappend waveforms $statement
+        }
+    }
+    if {[llength $waveforms] == 0} {
+        error "$File: attribute normalized_driver_waveform is missing from the library header"
+    }
+    # Cells name their waveform only to pick one of several, and we simulate a single ramp
+    if {[llength $waveforms] > 1} {
+        Fail [lindex $waveforms 1 3] "more than one normalized_driver_waveform"
+    }
+    dict set header driver_waveform [Waveform [lindex $waveforms 0] $templates]
+    return [list $header $templates]
+}
+
+proc ::actis::liberty_read::Cell {cell group templates} {
+    lassign $group kind name arguments position children
+    set pins {}
+    foreach statement $children {
+        lassign $statement kind name arguments at body
+        if {$kind ne "group"} {
+            continue
+        }
+        if {$name in {bus bundle}} {
+            Fail $at "cell $cell: $name groups are not read"
+        }
+        if {$name ne "pin"} {
+            continue
+        }
+        if {[llength $arguments] == 0} {
+            Fail $at "cell $cell: pin without a name"
+        }
+        set facts [Pin $cell [lindex $arguments 0] $statement $templates]
+        if {$facts eq ""} {
+            continue
+        }
+        foreach pin $arguments {
+            if {[dict exists $pins $pin]} {
+                Fail $at "cell $cell: pin $pin is given twice"
+            }
+            dict set pins $pin $facts
+        }
     }
     return [dict create pins $pins]
 }
 
-# Index vectors of one pin agree to 1e-5 relative; the kit rounds some of them differently
-proc ::actis::liberty_read::Same {first second} {
-    if {[llength $first] != [llength $second]} {
-        return 0
+# Direction, function, three_state and timing index of one pin; empty for an internal node
+proc ::actis::liberty_read::Pin {cell pin group templates} {
+    variable timingTables
+    lassign $group kind name arguments position children
+    set named [Named $children]
+    if {![dict exists $named direction]} {
+        Fail $position "$cell/$pin has no direction"
     }
-    foreach a $first b $second {
-        if {abs($a - $b) > 1e-5 * max(abs($a), abs($b))} {
-            return 0
+    set direction [lindex [dict get $named direction] 2]
+    if {$direction eq "internal"} {
+        return ""
+    }
+    if {$direction ni {input output inout}} {
+        Fail [lindex [dict get $named direction] 3] "$cell/$pin direction '$direction' is not input, output or inout"
+    }
+    set facts [dict create direction $direction]
+    foreach key {function three_state} {
+        if {[dict exists $named $key]} {
+            dict set facts $key [lindex [dict get $named $key] 2]
         }
     }
-    return 1
+    if {$direction eq "input"} {
+        return $facts
+    }
+
+    # Index vectors, which must agree over every timing table of the pin
+    set first {}
+    foreach timing $children {
+        if {[lindex $timing 0] ne "group" || [lindex $timing 1] ne "timing"} {
+            continue
+        }
+        foreach table [lindex $timing 4] {
+            lassign $table tableKind tableName tableArguments tablePosition
+            if {$tableKind ne "group" || $tableName ni $timingTables} {
+                continue
+            }
+            set template [lindex $tableArguments 0]
+            if {[dict exists $templates $template]} {
+                set variables {}
+                foreach key {variable_1 variable_2} {
+                    if {[dict exists $templates $template $key]} {
+                        lappend variables [dict get $templates $template $key]
+                    }
+                }
+                if {[lindex $variables 0] ne "input_net_transition"
+                        || [lindex $variables 1] ni {"" total_output_net_capacitance}} {
+                    Fail $tablePosition "$cell/$pin $tableName template $template has variables '$variables', not input_net_transition and total_output_net_capacitance"
+                }
+            }
+            set index [TableIndex $table $templates "$cell/$pin $tableName"]
+            if {![dict exists $index index_1]} {
+                if {$template eq "scalar" || [dict exists $templates $template]} {
+                    continue
+                }
+                Fail $tablePosition "$cell/$pin $tableName has no index_1 and no template that gives one"
+            }
+            foreach key {index_1 index_2} {
+                if {![dict exists $index $key]} {
+                    continue
+                }
+                lassign [dict get $index $key] vector at
+                if {![dict exists $first $key]} {
+                    dict set first $key [list $vector $tableName $at]
+                    dict set facts $key $vector
+                    continue
+                }
+                lassign [dict get $first $key] firstVector firstTable firstAt
+                if {$vector ne $firstVector} {
+                    Fail $at "$cell/$pin $tableName $key differs from the other tables of the pin ($firstTable at line [LineAt $firstAt])"
+                }
+            }
+        }
+    }
+    return $facts
 }
 
-# Full 0 to 100% ramp time per unit of slew, after checking the kit's driver waveform is that ramp
+proc ::actis::liberty_read::read {path cells} {
+    variable File
+    variable Whole
+    variable Text
+    variable Base
+
+    if {![file isfile $path] || ![file readable $path]} {
+        error "$path: file not found"
+    }
+    set channel [open $path r]
+    set whole [::read $channel]
+    close $channel
+
+    try {
+        set File $path
+        set Whole $whole
+
+        # Cell groups sit only at library level, so a pattern finds them without parsing
+        set starts {}
+        set offsets {}
+        foreach {match name} [regexp -all -indices -inline {\mcell\s*\(\s*"?([^"\s)]+)"?\s*\)\s*\{} $whole] {
+            set cell [string range $whole {*}$name]
+            if {![dict exists $starts $cell]} {
+                dict set starts $cell [lindex $match 0]
+            }
+            lappend offsets [lindex $match 0]
+        }
+        lappend offsets [string length $whole]
+
+        # Library statements before the first cell
+        set Base 0
+        set Text [string range $whole 0 [lindex $offsets 0]-1]
+        set position [Skip 0]
+        if {$position < 0} {
+            error "$path: no library group"
+        }
+        set library [lindex [Statement $position] 0]
+        lassign $library kind name arguments position statements
+        if {$kind ne "group" || $name ne "library"} {
+            Fail $position "library group expected"
+        }
+        lassign [Header $statements] header templates
+
+        set facts {}
+        foreach cell $cells {
+            if {[dict exists $facts $cell]} {
+                continue
+            }
+            if {![dict exists $starts $cell]} {
+                error "$path: cell $cell not found"
+            }
+            set Base [dict get $starts $cell]
+            set end [lindex $offsets [lsearch -sorted -integer -exact $offsets $Base]+1]
+            set Text [string range $whole $Base $end-1]
+            lassign [Statement 0] group next closed
+            if {!$closed} {
+                Fail 0 "cell $cell is not closed"
+            }
+            dict set facts $cell [Cell $cell $group $templates]
+        }
+    } finally {
+        set Whole ""
+        set Text ""
+    }
+    return [dict create file $path library [lindex $arguments 0] header $header cells $facts]
+}
+
+# Input ramp time from 0 to 100% per unit of Liberty slew, once the driver waveform is checked
+# to be exactly that straight ramp
 proc ::actis::liberty_read::ramp_full_swing {header edge} {
+    if {$edge ni {rise fall}} {
+        error "ramp_full_swing: edge '$edge' is not rise or fall"
+    }
+    foreach key [list slew_lower_threshold_pct_$edge slew_upper_threshold_pct_$edge slew_derate_from_library driver_waveform] {
+        if {![dict exists $header $key]} {
+            error "ramp_full_swing: header has no $key"
+        }
+    }
     set lower [dict get $header slew_lower_threshold_pct_$edge]
     set upper [dict get $header slew_upper_threshold_pct_$edge]
-    set factor [expr {[dict get $header slew_derate_from_library] / (($upper - $lower) / 100.0)}]
+    set derate [dict get $header slew_derate_from_library]
+    if {$upper <= $lower || $derate <= 0} {
+        error "ramp_full_swing: slew thresholds $lower to $upper % with derate $derate give no ramp"
+    }
+    set factor [expr {$derate / (($upper - $lower) / 100.0)}]
+
     set waveform [dict get $header driver_waveform]
-    set row 0
-    foreach slew [dict get $waveform index_1] times [dict get $waveform values] {
-        incr row
-        set full [expr {$slew * $factor}]
-        foreach voltage [dict get $waveform index_2] time $times {
-            if {abs($time - $voltage * $full) > 1e-3 * $full} {
-                error "[dict get $header file]: normalized_driver_waveform is not a straight ramp at row $row"
+    set file driver_waveform
+    if {[dict exists $waveform file]} {
+        set file [dict get $waveform file]
+    }
+    set voltages [dict get $waveform index_2]
+    set slews [dict get $waveform index_1]
+    set rows [dict get $waveform values]
+    set count [expr {max([llength $slews], [llength $rows])}]
+    for {set row 0} {$row < $count} {incr row} {
+        set slew [lindex $slews $row]
+        set times [lindex $rows $row]
+        set straight [expr {[llength $times] == [llength $voltages] && [llength $times] >= 2 && $slew ne ""
+            && abs([lindex $voltages 0]) < 1e-9 && abs([lindex $voltages end] - 1.0) < 1e-9}]
+        if {$straight} {
+            set start [lindex $times 0]
+            set full [expr {[lindex $times end] - $start}]
+            set expected [expr {$slew * $factor}]
+            set straight [expr {$expected > 0 && abs($full - $expected) <= 1e-3 * $expected}]
+            foreach voltage $voltages time $times {
+                if {abs($time - $start - $voltage * $full) > 1e-3 * $full} {
+                    set straight 0
+                }
             }
+        }
+        if {!$straight} {
+            error "$file: normalized_driver_waveform is not a straight ramp at row [expr {$row + 1}]"
         }
     }
     return $factor

@@ -1,4 +1,4 @@
-/* Two small cells with made-up values for the header reader tests */
+/* A small library with made-up values for the Liberty writer tests */
 library (made_up) {
     time_unit : "1ns";
     voltage_unit : "1V";
@@ -23,7 +23,7 @@ library (made_up) {
         index_1("0.1, 1.0");
         index_2("0.0, 0.5, 1.0");
         values("0.0, 0.0625, 0.125", \
-            "0.0, 0.7, 1.25");
+            "0.0, 0.625, 1.25");
     }
     cell ("made_up__inv") {
         area : 1.0;
