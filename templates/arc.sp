@@ -1,19 +1,19 @@
 ACTIS arc deck @CELL@ @NETLIST@ @STATE@
-* Input @PIN@ ramps from vstart to vend at t1, from its DC operating point; the side inputs hold the state's levels.
+* Input @PIN@ ramps at t1 from its DC operating point while the side inputs hold the state's levels.
+* Every point alters the ramp, load, supplies and temperature itself and never calls reset,
+* because reset re-reads the circuit and drops an earlier option temp and alter.
 
 .lib "@MODEL@" @PROCESS@
 .include "@NETLIST_FILE@"
 
-.param vdd=1.8 vstart=0 vend=1.8 tfull=10p t1=20p cload=1f
-
-vvpwr vpwr 0 {vdd}
-vvpb vpb 0 {vdd}
+vvpwr vpwr 0 1.8
+vvpb vpb 0 1.8
 vvgnd vgnd 0 0
 vvnb vnb 0 0
-vin @PIN_NODE@ 0 pwl(0 {vstart} {t1} {vstart} {t1+tfull} {vend})
+vin @PIN_NODE@ 0 pwl(0 0 20p 0 30p 1.8)
 @SIDE_SOURCES@
 xdut @PORTS@ @CELL@
-cload @OUT_NODE@ 0 {cload}
+cload @OUT_NODE@ 0 1f
 btemper temper 0 v=temper
 
 .control

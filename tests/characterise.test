@@ -23,49 +23,75 @@ set arcId [lindex [dict get $context arc_ids] 0]
 set warm [dict get $context corner_facts tt_025C_1v80]
 set hot [dict get $context corner_facts tt_100C_1v80]
 
-proc centre {corner {tau 200e-12}} {
+# Both edges of the centre entry; the scale sets window and step as in a full run
+proc centre {corner {scale 200e-12}} {
     global context arcId
-    return [::actis::characterise::Point $context $arcId $corner 3 3 $tau 0]
+    return [list [::actis::characterise::Point $context $arcId $corner 3 3 rise $scale 100 0] \
+        [::actis::characterise::Point $context $arcId $corner 3 3 fall $scale 100 0]]
 }
 
 proc tablesAt {outcome corner} {
     global context arcId
-    set entry [dict get $outcome results [list $arcId [dict get $corner name] 3 3]]
-    return [::actis::characterise::TableValues $context [dict get $context arcs $arcId] [dict get $entry values]]
+    set tables {}
+    foreach edge {rise fall} {
+        set entry [dict get $outcome results [list $arcId [dict get $corner name] 3 3 $edge]]
+        set tables [dict merge $tables [::actis::characterise::TableValues $context [dict get $context arcs $arcId] $edge [dict get $entry values]]]
+    }
+    return $tables
 }
 
 # Design review R3: each point runs at its own corner
 
 test corner-two-temperatures {the same point at 25 C and 100 C gives different delays} -body {
-    set outcome [::actis::characterise::RunPoints $context [list [centre $warm] [centre $hot]]]
+    set outcome [::actis::characterise::RunPoints $context [concat [centre $warm] [centre $hot]]]
     set fallWarm [dict get [tablesAt $outcome $warm] cell_fall]
     set fallHot [dict get [tablesAt $outcome $hot] cell_fall]
     list [dict size [dict get $outcome failures]] [expr {abs($fallHot - $fallWarm) / $fallWarm > 0.02}]
 } -result {0 1}
 
-test corner-temperature-lost {option temp ahead of reset runs at 27 C, and the run fails} -setup {
+test deck-has-no-reset {no point block calls reset, which would drop option temp and alter} -body {
+    set block [::actis::deck::render_point [dict get $context arcs $arcId] [lindex [centre $hot] 0]]
+    list [regexp -line {^\s*reset} $block] [regexp -line {^option temp=100$} $block] [regexp -line {^alter vvpwr dc=1.8$} $block]
+} -result {0 1 1}
+
+test corner-temperature-lost {a reset after option temp runs at 27 C, and the run fails} -setup {
     rename ::actis::deck::render_point ::actis::deck::render_point_kept
     proc ::actis::deck::render_point {arc point} {
         set block [::actis::deck::render_point_kept $arc $point]
-        regexp -line {^option temp=.*$} $block option
-        set block [string map [list "\n$option" ""] $block]
-        return [string map [list "reset\n" "$option\nreset\n"] $block]
+        return [regsub -line {^(option temp=.*)$} $block "\\1\nreset"]
     }
 } -body {
-    set outcome [::actis::characterise::RunPoints $context [list [centre $hot 201e-12]]]
-    dict values [dict get $outcome failures]
+    set outcome [::actis::characterise::RunPoints $context [centre $hot 201e-12]]
+    lsort -unique [dict values [dict get $outcome failures]]
 } -cleanup {
     rename ::actis::deck::render_point {}
     rename ::actis::deck::render_point_kept ::actis::deck::render_point
-} -match glob -result {{run failed: simulator temperature 27* C, corner 100 C}}
+} -match glob -result {{run failed: simulator temperature 27* C, corner 100 C*}}
 
-# Design review R7: a point that never crosses fails alone
+# Design review R7: a point that never crosses fails alone. A scale of 1 fs and a step
+# of 1 ps leave a window that ends before the output moves.
 
 test point-never-crosses {a window far too short fails after three retries, the other point keeps its result} -body {
-    set short [centre $warm 1e-15]
-    set outcome [::actis::characterise::RunPoints $context [list $short [centre $warm 202e-12]]]
+    set short [::actis::characterise::Point $context $arcId $warm 3 3 rise 1e-15 0.001 0]
+    set outcome [::actis::characterise::RunPoints $context [list $short [lindex [centre $warm 202e-12] 0]]]
     list [dict size [dict get $outcome results]] [dict values [dict get $outcome failures]]
 } -match glob -result {1 {{*after 3 retries*}}}
+
+test after-failed-transient {a point that follows a transient with no crossing gives the values it gives alone} -setup {
+    set saved $::actis::cache::root
+    set ::actis::cache::root [file join $scratch cache-alone]
+} -body {
+    set short [::actis::characterise::Point $context $arcId $hot 3 3 rise 1e-15 0.001 0]
+    set good [lindex [centre $hot 203e-12] 1]
+    set together [::actis::characterise::RunPoints $context [list $short $good]]
+    set ::actis::cache::root [file join $scratch cache-after]
+    set alone [::actis::characterise::RunPoints $context [list $good]]
+    set id [list $arcId tt_100C_1v80 3 3 fall]
+    list [dict size [dict get $together failures]] \
+        [expr {[dict get $together results $id values] eq [dict get $alone results $id values]}]
+} -cleanup {
+    set ::actis::cache::root $saved
+} -result {1 1}
 
 # Second deck: the test fills in supply and temperature, and returns its four measures
 proc secondDeck {netlistFile vdd temperature half} {
@@ -94,10 +120,10 @@ proc close_to {first second bound} {
 }
 
 test second-deck {inv_1 cell_fall, cell_rise and rise capacitance at 0.122 ns and 9.5 fF agree with a deck written apart} -body {
-    set outcome [::actis::characterise::RunPoints $context [list [centre $warm]]]
+    set outcome [::actis::characterise::RunPoints $context [centre $warm]]
     set tables [tablesAt $outcome $warm]
-    set values [dict get $outcome results [list $arcId tt_025C_1v80 3 3] values]
-    set capacitance [expr {-[dict get $values charge_1] / 1.8}]
+    set values [dict get $outcome results [list $arcId tt_025C_1v80 3 3 rise] values]
+    set capacitance [expr {-[dict get $values charge] / 1.8}]
     set second [secondDeck [dict get $netlists $cell file] 1.8 25 3n]
 
     # Rise and fall differ by more than the bound here, so a swapped edge fails too
@@ -119,13 +145,20 @@ test second-deck-low-supply {extracted inv_1 at 1.10 V and -40 C agrees with the
     set lowArc [lindex [dict get $lowContext arc_ids] 0]
     set cold [dict get $lowContext corner_facts tt_n40C_1v10]
     set mild [dict get $lowContext corner_facts tt_025C_1v10]
-    set outcome [::actis::characterise::RunPoints $lowContext [list \
-        [::actis::characterise::Point $lowContext $lowArc $cold 3 3 {} 0] \
-        [::actis::characterise::Point $lowContext $lowArc $mild 3 3 {} 0]]]
-    set coldTables [::actis::characterise::TableValues $lowContext [dict get $lowContext arcs $lowArc] \
-        [dict get $outcome results [list $lowArc tt_n40C_1v10 3 3] values]]
-    set mildTables [::actis::characterise::TableValues $lowContext [dict get $lowContext arcs $lowArc] \
-        [dict get $outcome results [list $lowArc tt_025C_1v10 3 3] values]]
+    set points {}
+    foreach corner [list $cold $mild] {
+        foreach edge {rise fall} {
+            lappend points [::actis::characterise::Point $lowContext $lowArc $corner 3 3 $edge {} 1 0]
+        }
+    }
+    set outcome [::actis::characterise::RunPoints $lowContext $points]
+    foreach name {tt_n40C_1v10 tt_025C_1v10} variable {coldTables mildTables} {
+        set $variable {}
+        foreach edge {rise fall} {
+            set $variable [dict merge [set $variable] [::actis::characterise::TableValues $lowContext \
+                [dict get $lowContext arcs $lowArc] $edge [dict get $outcome results [list $lowArc $name 3 3 $edge] values]]]
+        }
+    }
     set second [secondDeck [dict get $extracted file] 1.1 -40 20n]
     list [close_to [dict get $coldTables cell_rise] [dict get $second rise_delay] 0.01] \
         [close_to [dict get $coldTables cell_fall] [dict get $second fall_delay] 0.01] \

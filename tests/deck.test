@@ -12,31 +12,48 @@ file mkdir $scratch
 
 set good {actis p0 temper = 25
 actis p0 supply = 1.8
-actis p0 delay_1 = 4.5e-11
-actis p0 transition_1 = 3.1e-11
-actis p0 level_1 = 0.0001
-actis p0 charge_1 = -3.6e-15
-actis p0 delay_2 = 8.0e-11
-actis p0 transition_2 = 7.0e-11
-actis p0 level_2 = 1.7999
-actis p0 charge_2 = 3.5e-15
-actis p0 temper_2 = 25
-actis p0 supply_2 = 1.8
+actis p0 delay = 4.5e-11
+actis p0 transition = 3.1e-11
+actis p0 level = 0.0001
+actis p0 charge = -3.6e-15
 }
 set point [dict create vdd 1.8 temperature 25]
+
+# Rendering: a high side input follows the supply of each point
+
+set arc [dict create cell sky130_fd_sc_hd__nand2_1 netlist kit state_name B.A-1 pin B output Y \
+    state {A 1} output_first fall ports {A B VGND VNB VPB VPWR Y} model models.lib process tt \
+    netlist_file cell.spice thresholds {input_rise 0.5 input_fall 0.5 output_rise 0.5 output_fall 0.5
+        slew_lower_rise 0.2 slew_lower_fall 0.2 slew_upper_rise 0.8 slew_upper_fall 0.8}]
+set lowPoint [dict create edge fall vdd 1.1 temperature -40 load_f 2e-15 tfull 1e-10 t1 2e-11 tstop 1e-9 step 1e-12]
+
+test render-side-high {a side input held high is altered to the point's supply, and the ramp falls from it} -body {
+    set block [::actis::deck::render_point $arc $lowPoint]
+    list [regexp -line {^alter vside1 dc=1.1$} $block] [regexp -line {^alter @vin\[pwl\] = \[ 0 1.1 2e-11 1.1 1.2e-10 0 \]$} $block] \
+        [regexp -line {^option temp=-40$} $block] [string match "*\n\n*" $block]
+} -result {1 1 1 0}
+
+test render-output-edge {a negative state's falling input gives a rising output, measured to the rising thresholds} -body {
+    set block [::actis::deck::render_point $arc $lowPoint]
+    list [regexp {fall=1 targ v\(y\) val=0.55 td=2e-11 rise=1} $block] [regexp {val=0.22 td=2e-11 rise=1 targ v\(y\) val=0.88} $block]
+} -result {1 1}
+
+test render-header-levels {the header holds a high side input at 1.8 V until a point alters it} -body {
+    regexp -line {^vside1 a 0 1.8$} [::actis::deck::render_header $arc]
+} -result 1
 
 # Parser
 
 test parse-good {every key of a point is read} -body {
     set parsed [::actis::deck::parse_output $good ""]
-    list [dict get $parsed errors] [dict size [dict get $parsed points p0]] [dict get $parsed points p0 delay_1]
-} -result {{} 12 4.5e-11}
+    list [dict get $parsed errors] [dict size [dict get $parsed points p0]] [dict get $parsed points p0 delay]
+} -result {{} 6 4.5e-11}
 
 test parse-measure-error {a failed measure voids only its key} -body {
-    set text [string map {"delay_1 = 4.5e-11" "delay_1 = "} $good]
-    set parsed [::actis::deck::parse_output $text "\nError: measure  delay_1  trig(TRIG) : out of interval\nError: &delay_1: no such variable.\n"]
+    set text [string map {"delay = 4.5e-11" "delay = "} $good]
+    set parsed [::actis::deck::parse_output $text "\nError: measure  delay  trig(TRIG) : out of interval\nError: &delay: no such variable.\n"]
     list [dict get $parsed errors] [::actis::characterise::Judge $point [dict get $parsed points p0]]
-} -result {{} {retry {no crossing for delay_1}}}
+} -result {{} {retry {no crossing for delay}}}
 
 test parse-ngspice-error {any other ngspice error fails the run} -body {
     set parsed [::actis::deck::parse_output $good "Error: unknown subckt: x1 a y sky130_fd_sc_hd__nokit\n"]
@@ -49,32 +66,32 @@ test parse-timestep {a transient that gave up fails the run} -body {
 } -result 1
 
 test parse-unparsed {a garbled result line fails the run} -body {
-    set parsed [::actis::deck::parse_output "actis p0 delay_1 4.5e-11\n" ""]
+    set parsed [::actis::deck::parse_output "actis p0 delay 4.5e-11\n" ""]
     dict get $parsed errors
 } -match glob -result {*unparsed result line*}
 
 test judge-missing-key {a key that was never printed fails the point} -body {
-    set parsed [::actis::deck::parse_output [string map {"actis p0 charge_2 = 3.5e-15\n" ""} $good] ""]
+    set parsed [::actis::deck::parse_output [string map {"actis p0 charge = -3.6e-15\n" ""} $good] ""]
     ::actis::characterise::Judge $point [dict get $parsed points p0]
-} -result {fail {charge_2 not printed}}
+} -result {fail {charge not printed}}
 
 test judge-not-number {a value that is not a number fails the point} -body {
-    set parsed [::actis::deck::parse_output [string map {"level_1 = 0.0001" "level_1 = nan"} $good] ""]
+    set parsed [::actis::deck::parse_output [string map {"level = 0.0001" "level = nan"} $good] ""]
     ::actis::characterise::Judge $point [dict get $parsed points p0]
-} -result {fail {level_1 = 'nan' is not a number}}
+} -result {fail {level = 'nan' is not a number}}
 
 # Corner as printed by the simulator (design review R3)
 
 test mismatch-temperature {a printed temperature off the corner fails} -body {
-    ::actis::characterise::RunMismatch [dict create vdd 1.8 temperature 100] [dict create temper 27 supply 1.8 temper_2 27 supply_2 1.8]
+    ::actis::characterise::RunMismatch [dict create vdd 1.8 temperature 100] [dict create temper 27 supply 1.8]
 } -result {simulator temperature 27 C, corner 100 C}
 
 test mismatch-supply {a measured supply off the corner fails} -body {
-    ::actis::characterise::RunMismatch [dict create vdd 1.2 temperature 25] [dict create temper 25 supply 1.8 temper_2 25 supply_2 1.8]
+    ::actis::characterise::RunMismatch [dict create vdd 1.2 temperature 25] [dict create temper 25 supply 1.8]
 } -result {measured supply 1.8 V, corner 1.2 V}
 
 test mismatch-none {a point on its corner passes} -body {
-    ::actis::characterise::RunMismatch [dict create vdd 1.8 temperature -40] [dict create temper -40.0 supply 1.8 temper_2 -40.0 supply_2 1.8]
+    ::actis::characterise::RunMismatch [dict create vdd 1.8 temperature -40] [dict create temper -40.0 supply 1.8]
 } -result {}
 
 # Cache
@@ -101,6 +118,14 @@ test cache-failed-point {a point with a value that is not a number is not stored
     catch {::actis::cache::store $other [dict create delay_1 {}]} message
     list [file exists [::actis::cache::path $other]] $message
 } -match glob -result {0 {*is not a number*}}
+
+test cache-digests {the batch of digests from sha256sum equals tcllib's sha256 for each text, in order} -body {
+    set texts [list "actis p0\nalter cload c=1e-15" [string repeat "tran 1e-12 1e-9\n" 100] ""]
+    set expected [lmap text $texts {sha2::sha256 -hex -- $text}]
+    list [expr {[::actis::cache::digests $texts] eq $expected}] \
+        [expr {[::actis::cache::digests [lreverse $texts]] eq [lreverse $expected]}] \
+        [::actis::cache::digests {}] [glob -nocomplain -directory $::actis::cache::root hashing-*]
+} -result {1 1 {} {}}
 
 test cache-bad-key {a key that is not a digest is refused} -body {
     ::actis::cache::path ../../etc

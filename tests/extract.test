@@ -218,4 +218,10 @@ test extract-inv_1-delays {extracted inv_1 is slightly slower than the kit's} -b
 } -result {1 1}
 
 file delete -force $scratch
+test capacitors-canonical {capacitors come out sorted and numbered again, whatever order Magic gave} -body {
+    set first {{C0 Y VPWR 0.12759f} {C1 Y A 0.0476f} {C2 VGND Y 0.09986f}}
+    set second {{C0 VGND Y 0.09986f} {C1 Y VPWR 0.12759f} {C2 Y A 0.0476f}}
+    list [::actis::extract::Capacitors $first] [expr {[::actis::extract::Capacitors $first] eq [::actis::extract::Capacitors $second]}]
+} -result {{{C0 VGND Y 0.09986f} {C1 Y A 0.0476f} {C2 Y VPWR 0.12759f}} 1}
+
 cleanupTests

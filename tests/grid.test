@@ -58,4 +58,9 @@ test half-position-outside {a half position past the last interval fails} -body 
     ::actis::characterise::IndexValue {0.01 0.03 0.07} 2.5
 } -returnCodes error -match glob -result {*not the midpoint of an interval}
 
+test cap-keeps-old {an axis over the limit keeps every old value and the new ones in the widest intervals} -body {
+    list [::actis::grid::Cap {0.01 0.1 1.0} {0.01 0.03 0.05 0.1 0.5 1.0} 4] \
+        [::actis::grid::Cap {0.01 0.1 1.0} {0.01 0.03 0.05 0.1 0.5 1.0} 5]
+} -result {{0.01 0.1 0.5 1.0} {0.01 0.05 0.1 0.5 1.0}}
+
 cleanupTests

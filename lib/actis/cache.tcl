@@ -26,6 +26,54 @@ proc ::actis::cache::Encode {values} {
     return "$body\nsha256 [sha2::sha256 -hex -- $body]\n"
 }
 
+# SHA-256 of many texts at once. tcllib's sha256 takes about 4 ms for a point's
+# deck text in plain Tcl, which came to minutes over a plan, so the texts are
+# written to files and hashed by coreutils' sha256sum in chunks.
+proc ::actis::cache::digests {texts} {
+    variable root
+    if {[llength $texts] == 0} {
+        return {}
+    }
+    if {[auto_execok sha256sum] eq ""} {
+        error "cache: sha256sum is not on PATH"
+    }
+    set folder [file join $root hashing-[pid]]
+    file delete -force $folder
+    file mkdir $folder
+    set names {}
+    set index 0
+    foreach text $texts {
+        set name [format %07d $index]
+        incr index
+        set channel [open [file join $folder $name] w]
+        fconfigure $channel -translation binary
+        puts -nonewline $channel [encoding convertto utf-8 $text]
+        close $channel
+        lappend names $name
+    }
+    set byName {}
+    for {set first 0} {$first < [llength $names]} {incr first 1000} {
+        set chunk [lrange $names $first [expr {$first + 999}]]
+        set output [exec sha256sum -- {*}[lmap name $chunk {file join $folder $name}]]
+        foreach line [split $output \n] {
+            if {![regexp {^([0-9a-f]{64})  (.*)$} $line -> digest path]} {
+                file delete -force $folder
+                error "cache: unparsed sha256sum line '$line'"
+            }
+            dict set byName [file tail $path] $digest
+        }
+    }
+    file delete -force $folder
+    set result {}
+    foreach name $names {
+        if {![dict exists $byName $name]} {
+            error "cache: sha256sum gave no digest for text $name"
+        }
+        lappend result [dict get $byName $name]
+    }
+    return $result
+}
+
 proc ::actis::cache::store {key values} {
     dict for {name value} $values {
         if {![::actis::tsv::is_number $value]} {

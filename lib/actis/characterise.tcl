@@ -12,15 +12,24 @@ namespace eval ::actis::characterise {
 
     # First guess of a corner's output time constant, before its centre probe
     variable firstTau 0.25e-9
-    variable settleFactor 4.0
-    variable minimumSettle 0.25
-    variable minimumStep 0.1
+    variable settleFactor 3.0
     variable retryFactor 4.0
     variable retries 3
+    # A first guess starts at 0.75 ns, and the slow tail of an hvt pull-up at 1.10 V,
+    # -40 C and the largest load was still 5% short of the rail after 48 ns
+    variable firstRetries 5
     variable settleTolerance 0.02
     variable sessionPoints 600
+    # Transients longer than this many steps are refused, not run
+    variable maxSteps 200000
     variable simulated 0
-    variable transientsPerPoint 2
+
+    # Step divisors tried by the halving test, coarsest first; a step passes when
+    # halving it moves no delay or slew by more than a tenth of the arc bound
+    variable divisors {25 50 100 200 400 800}
+    variable halvingFraction 0.005
+    variable halvingFloor 0.2e-12
+    variable edges {rise fall}
 }
 
 # Liberty units in SI
@@ -139,58 +148,85 @@ proc ::actis::characterise::IndexValue {index position} {
     return [expr {([lindex $index $lower] + [lindex $index $lower+1]) / 2.0}]
 }
 
-# Point of one arc at one corner and grid entry; windows follow the corner's time constant
-proc ::actis::characterise::Point {context arcId corner i j tau retry} {
+# One transient of one arc at one corner, grid entry and input edge. scale is the
+# point's own output time constant ("" for a first guess); the window is a few of
+# them after the input ramp, and the step is scale / divisor.
+proc ::actis::characterise::Point {context arcId corner i j edge scale divisor retry} {
     variable settleFactor
     variable retryFactor
     variable firstTau
-    variable minimumSettle
-    variable minimumStep
     set arc [dict get $context arcs $arcId]
     set grid [dict get $context grids [dict get $arc cell]]
     set units [dict get $context units]
     set slew [expr {[IndexValue [dict get $grid index_1] $i] * [dict get $units time]}]
     set load [expr {[IndexValue [dict get $grid index_2] $j] * [dict get $units load]}]
-    set tfullRise [expr {$slew * [dict get $context full_swing rise]}]
-    set tfullFall [expr {$slew * [dict get $context full_swing fall]}]
+    set tfull [expr {$slew * [dict get $context full_swing $edge]}]
 
-    set scale [expr {pow($retryFactor, $retry)}]
-    if {$tau eq ""} {
-        set settle [expr {$settleFactor * $firstTau * $scale}]
+    set widen [expr {pow($retryFactor, $retry)}]
+    if {$scale eq ""} {
+        set settle [expr {$settleFactor * $firstTau * $widen}]
         set step [expr {$settle / 400.0}]
     } else {
-        # Window and step follow the load, because a small load switches many times
-        # faster than the centre probe at low supply (a 50 ps edge against a 1.5 ns centre)
-        set centreLoad [expr {[lindex [dict get $grid index_2] [dict get $context centre_j [dict get $arc cell]]] * [dict get $units load]}]
-        set ratio [expr {$load / $centreLoad}]
-        set settle [expr {$settleFactor * $tau * max($minimumSettle, $ratio) * $scale}]
-        set step [expr {min(max($tau / 100.0 * max($minimumStep, min(1.0, $ratio)), 0.2e-12), 50e-12)}]
+        set settle [expr {$settleFactor * $scale * $widen}]
+        set step [expr {$scale / $divisor}]
     }
     set t1 20e-12
-    return [dict create arc $arcId corner [dict get $corner name] i $i j $j tau $tau retry $retry \
+    return [dict create arc $arcId corner [dict get $corner name] i $i j $j edge $edge \
+        scale $scale divisor $divisor retry $retry \
         vdd [dict get $corner supply] temperature [dict get $corner temperature] \
-        load_f $load tfull_rise $tfullRise tfull_fall $tfullFall t1 $t1 \
-        tstop_1 [expr {$t1 + $tfullRise + $settle}] tstop_2 [expr {$t1 + $tfullFall + $settle}] step $step]
+        load_f $load tfull $tfull t1 $t1 tstop [expr {$t1 + $tfull + $settle}] step $step]
+}
+
+# Point whose time constant is read off its group's lattice of first runs
+proc ::actis::characterise::ScaledPoint {context scales arcId corner i j edge divisor} {
+    set arc [dict get $context arcs $arcId]
+    set lattice [dict get $scales [GroupKey $arc] [dict get $corner name] $edge]
+    set grid [dict get $context grids [dict get $arc cell]]
+    set scale [TimeScale $lattice [IndexValue [dict get $grid index_1] $i] [IndexValue [dict get $grid index_2] $j]]
+    return [Point $context $arcId $corner $i $j $edge $scale $divisor 0]
+}
+
+# Time constant at a slew and load, interpolated in the logarithms of all three
+# between the 3 x 3 lattice {slew load value ...} around it
+proc ::actis::characterise::TimeScale {lattice slew load} {
+    set slews [lsort -real -unique [lmap {x y value} $lattice {set x}]]
+    set loads [lsort -real -unique [lmap {x y value} $lattice {set y}]]
+    set table {}
+    foreach {x y value} $lattice {
+        if {![::actis::tsv::is_number $value] || $value <= 0} {
+            error "time constant '$value' at slew $x and load $y is not a positive number"
+        }
+        dict set table $x $y [expr {log($value)}]
+    }
+    if {[dict size $table] * [llength $loads] != [llength $lattice] / 3 || [dict size $table] != [llength $slews]} {
+        error "lattice of time constants is not complete: [llength $slews] slews, [llength $loads] loads, [expr {[llength $lattice] / 3}] values"
+    }
+    set logSlews [lmap value $slews {expr {log($value)}}]
+    set logLoads [lmap value $loads {expr {log($value)}}]
+    set values [lmap x $slews {lmap y $loads {dict get $table $x $y}}]
+    set logSlew [expr {log(min(max($slew, [lindex $slews 0]), [lindex $slews end]))}]
+    set logLoad [expr {log(min(max($load, [lindex $loads 0]), [lindex $loads end]))}]
+    return [expr {exp([::actis::grid::bilinear $logSlews $logLoads $values $logSlew $logLoad])}]
 }
 
 proc ::actis::characterise::PointName {context point} {
     set arc [dict get $context arcs [dict get $point arc]]
-    return "[dict get $arc cell]/[dict get $arc output]/[dict get $arc state_name]@[dict get $point corner]\[[dict get $point i],[dict get $point j]\]"
+    return "[dict get $arc cell]/[dict get $arc output]/[dict get $arc state_name]@[dict get $point corner]\[[dict get $point i],[dict get $point j]\] input [dict get $point edge]"
 }
 
-# Judges one point's printed values: ok, retry or fail, with a reason
+# Judges one transient's printed values: ok, retry or fail, with a reason
 proc ::actis::characterise::Judge {point values} {
-    foreach key {temper supply temper_2 supply_2} {
+    foreach key {temper supply} {
         if {![dict exists $values $key] || ![::actis::tsv::is_number [dict get $values $key]]} {
             return [list fail "$key not printed"]
         }
     }
-    foreach key {delay_1 transition_1 delay_2 transition_2} {
+    foreach key {delay transition} {
         if {![dict exists $values $key] || [dict get $values $key] eq ""} {
             return [list retry "no crossing for $key"]
         }
     }
-    foreach key {delay_1 transition_1 level_1 charge_1 delay_2 transition_2 level_2 charge_2} {
+    foreach key {delay transition level charge} {
         if {![dict exists $values $key]} {
             return [list fail "$key not printed"]
         }
@@ -203,15 +239,13 @@ proc ::actis::characterise::Judge {point values} {
 
 # Whole-run checks: temperature and supply as the corner says (design review R3)
 proc ::actis::characterise::RunMismatch {point values} {
-    foreach suffix {"" _2} {
-        set temper [dict get $values temper$suffix]
-        if {abs($temper - [dict get $point temperature]) > 0.01} {
-            return "simulator temperature $temper C, corner [dict get $point temperature] C"
-        }
-        set supply [dict get $values supply$suffix]
-        if {abs($supply - [dict get $point vdd]) > 1e-3} {
-            return "measured supply $supply V, corner [dict get $point vdd] V"
-        }
+    set temper [dict get $values temper]
+    if {abs($temper - [dict get $point temperature]) > 0.01} {
+        return "simulator temperature $temper C, corner [dict get $point temperature] C"
+    }
+    set supply [dict get $values supply]
+    if {abs($supply - [dict get $point vdd]) > 1e-3} {
+        return "measured supply $supply V, corner [dict get $point vdd] V"
     }
     return ""
 }
@@ -220,23 +254,18 @@ proc ::actis::characterise::Settled {context point values} {
     variable settleTolerance
     set arc [dict get $context arcs [dict get $point arc]]
     set vdd [dict get $point vdd]
-    if {[dict get $arc output_first] eq "rise"} {
-        set rails [list $vdd 0.0]
-    } else {
-        set rails [list 0.0 $vdd]
-    }
-    foreach key {level_1 level_2} rail $rails {
-        if {abs([dict get $values $key] - $rail) > $settleTolerance * $vdd} {
-            return "$key [dict get $values $key] V is not within [expr {$settleTolerance * 100}]% of the $rail V rail"
-        }
+    set rail [expr {[::actis::deck::output_edge $arc [dict get $point edge]] eq "rise" ? $vdd : 0.0}]
+    if {abs([dict get $values level] - $rail) > $settleTolerance * $vdd} {
+        return "output [dict get $values level] V is not within [expr {$settleTolerance * 100}]% of the $rail V rail"
     }
     return ""
 }
 
 # Runs points through the cache and the pool, with retries at four times the window
 proc ::actis::characterise::RunPoints {context points} {
-    variable transientsPerPoint
+    variable maxSteps
     variable retries
+    variable firstRetries
     variable sessionPoints
     variable simulated
     set results {}
@@ -248,13 +277,25 @@ proc ::actis::characterise::RunPoints {context points} {
         set jobs {}
         set jobPoints {}
         set byArc {}
+        set keyTexts {}
+        set blocks {}
+        set accepted {}
         foreach point $pending {
             set arcId [dict get $point arc]
-            set header [dict get $context headers $arcId]
+            if {[dict get $point tstop] / [dict get $point step] > $maxSteps} {
+                dict set failures [PointName $context $point] \
+                    "window of [format %.0f [expr {[dict get $point tstop] / [dict get $point step]}]] steps exceeds $maxSteps"
+                continue
+            }
             set block [::actis::deck::render_point [dict get $context arcs $arcId] $point]
-            set key [::actis::deck::point_key [dict get $context header_hashes $arcId] $block \
+            lappend keyTexts [::actis::deck::key_text [dict get $context header_hashes $arcId] $block \
                 [dict get $context netlist_hashes [dict get [dict get $context arcs $arcId] cell]] \
                 [dict get $context model] [dict get $context version]]
+            lappend blocks $block
+            lappend accepted $point
+        }
+        foreach point $accepted block $blocks key [::actis::cache::digests $keyTexts] {
+            set arcId [dict get $point arc]
             dict set point key $key
             set cached [::actis::cache::lookup $key]
             if {[dict size $cached] > 0} {
@@ -296,7 +337,7 @@ proc ::actis::characterise::RunPoints {context points} {
                 lappend runErrors "ngspice exit status [dict get $output exit]"
             }
             dict for {id point} $members {
-                incr simulated $transientsPerPoint
+                incr simulated
                 if {[dict exists $parsed points $id]} {
                     set values [dict get $parsed points $id]
                     lassign [Judge $point $values] verdict reason
@@ -334,12 +375,14 @@ proc ::actis::characterise::RunPoints {context points} {
                         dict set results [PointId $point] [dict create point $point values $values]
                     }
                     retry {
-                        if {[dict get $point retry] < $retries} {
-                            set again [Point $context [dict get $point arc] [dict get $context corner_facts [dict get $point corner]] \
-                                [dict get $point i] [dict get $point j] [dict get $point tau] [expr {[dict get $point retry] + 1}]]
-                            lappend pending $again
+                        set limit [expr {[dict get $point scale] eq "" ? $firstRetries : $retries}]
+                        if {[dict get $point retry] < $limit} {
+                            lappend pending [Point $context [dict get $point arc] \
+                                [dict get $context corner_facts [dict get $point corner]] \
+                                [dict get $point i] [dict get $point j] [dict get $point edge] \
+                                [dict get $point scale] [dict get $point divisor] [expr {[dict get $point retry] + 1}]]
                         } else {
-                            dict set failures $name "$reason after $retries retries (stop time [format %.3g [dict get $point tstop_1]] s)"
+                            dict set failures $name "$reason after $limit retries (stop time [format %.3g [dict get $point tstop]] s)"
                         }
                     }
                     fail {
@@ -353,30 +396,35 @@ proc ::actis::characterise::RunPoints {context points} {
 }
 
 proc ::actis::characterise::PointId {point} {
-    return [list [dict get $point arc] [dict get $point corner] [dict get $point i] [dict get $point j]]
+    return [list [dict get $point arc] [dict get $point corner] [dict get $point i] [dict get $point j] [dict get $point edge]]
 }
 
-# Table values of one simulated point in SI, by Liberty table name
-proc ::actis::characterise::TableValues {context arc values} {
-    set derate [dict get $context derate]
-    if {[dict get $arc output_first] eq "rise"} {
-        set first {cell_rise rise_transition}
-        set second {cell_fall fall_transition}
-    } else {
-        set first {cell_fall fall_transition}
-        set second {cell_rise rise_transition}
+# Liberty tables of an output edge
+proc ::actis::characterise::EdgeTables {outputEdge} {
+    return [list cell_$outputEdge ${outputEdge}_transition]
+}
+
+# Input edge of an arc that gives a table's output edge
+proc ::actis::characterise::InputEdge {arc table} {
+    set outputEdge [expr {$table in {cell_rise rise_transition} ? "rise" : "fall"}]
+    foreach edge {rise fall} {
+        if {[::actis::deck::output_edge $arc $edge] eq $outputEdge} {
+            return $edge
+        }
     }
-    return [dict create \
-        [lindex $first 0] [dict get $values delay_1] \
-        [lindex $first 1] [expr {[dict get $values transition_1] / $derate}] \
-        [lindex $second 0] [dict get $values delay_2] \
-        [lindex $second 1] [expr {[dict get $values transition_2] / $derate}]]
 }
 
-# Output time constant of an arc at a corner, from its centre probe
+# Table values of one simulated transient in SI, by Liberty table name
+proc ::actis::characterise::TableValues {context arc edge values} {
+    lassign [EdgeTables [::actis::deck::output_edge $arc $edge]] delayTable transitionTable
+    return [dict create $delayTable [dict get $values delay] \
+        $transitionTable [expr {[dict get $values transition] / [dict get $context derate]}]]
+}
+
+# Output time constant of one transient. Each edge keeps its own, because at 1.10 V
+# and -40 C the rise of o2bb2ai_1 is several times slower than its fall.
 proc ::actis::characterise::Tau {values} {
-    return [expr {max([dict get $values delay_1] + [dict get $values transition_1], \
-                      [dict get $values delay_2] + [dict get $values transition_2])}]
+    return [expr {abs([dict get $values delay]) + [dict get $values transition]}]
 }
 
 proc ::actis::characterise::GroupKey {arc} {
@@ -443,102 +491,98 @@ proc ::actis::characterise::context {plan netlist options} {
     return $context
 }
 
-# Main entry: returns dict with tables, pins, probes, failures, counts
+# Grid positions of the five probes: the centre, then the four corners
+proc ::actis::characterise::Probes {context cell} {
+    set last_i [expr {[llength [dict get $context grids $cell index_1]] - 1}]
+    set last_j [expr {[llength [dict get $context grids $cell index_2]] - 1}]
+    return [list [dict get $context centre_i $cell] [dict get $context centre_j $cell] \
+        0 0 0 $last_j $last_i 0 $last_i $last_j]
+}
+
+# Grid positions of the halving test: the five probes and the midpoints of the grid's
+# edges. The five probes alone missed the worst of inv_1, whose fast inputs at the
+# centre load moved 1.5% between divisors 25 and 800 while the probes moved 0.3%.
+proc ::actis::characterise::StepProbes {context cell} {
+    set last_i [expr {[llength [dict get $context grids $cell index_1]] - 1}]
+    set last_j [expr {[llength [dict get $context grids $cell index_2]] - 1}]
+    set positions {}
+    foreach i [lsort -integer -unique [list 0 [dict get $context centre_i $cell] $last_i]] {
+        foreach j [lsort -integer -unique [list 0 [dict get $context centre_j $cell] $last_j]] {
+            lappend positions $i $j
+        }
+    }
+    return $positions
+}
+
+# Main entry: returns dict with tables, pins, probes, steps, failures and counts
 proc ::actis::characterise::run {plan netlist options} {
-    variable tables
-    variable keepMargin
     variable simulated
+    variable edges
     set simulated 0
     set startCpu $::actis::pool::cpuSeconds
     set context [context $plan $netlist $options]
     set arcIds [dict get $context arc_ids]
     set corners [dict get $context corners]
+    set groups {}
+    foreach arcId $arcIds {
+        dict lappend groups [GroupKey [dict get $context arcs $arcId]] $arcId
+    }
 
-    # Centre probes
-    set failures {}
+    # First runs of each group's first state on a 3 x 3 lattice, for the time constants
+    set lattice [Lattice $context $groups]
+    set scales [dict get $lattice scales]
+    set failures [dict get $lattice failures]
+
+    # Step of each cell and corner from the halving test
+    set study [StepStudy $context $groups $scales]
+    set steps [dict get $study divisors]
+    set failures [dict merge $failures [dict get $study failures]]
+
+    # Probes of every side state at the chosen step
     set points {}
     foreach arcId $arcIds {
-        set cell [dict get $context arcs $arcId cell]
+        set arc [dict get $context arcs $arcId]
+        set cell [dict get $arc cell]
         foreach corner $corners {
-            lappend points [Point $context $arcId $corner [dict get $context centre_i $cell] [dict get $context centre_j $cell] {} 0]
+            set cornerName [dict get $corner name]
+            if {![dict exists $steps $cell $cornerName] || ![dict exists $scales [GroupKey $arc] $cornerName]} {
+                continue
+            }
+            foreach {i j} [Probes $context $cell] {
+                foreach edge $edges {
+                    lappend points [ScaledPoint $context $scales $arcId $corner $i $j $edge [dict get $steps $cell $cornerName]]
+                }
+            }
         }
     }
     set outcome [RunPoints $context $points]
     set results [dict get $outcome results]
     set failures [dict merge $failures [dict get $outcome failures]]
-    set taus {}
-    dict for {id entry} $results {
-        lassign $id arcId cornerName
-        dict set taus $arcId $cornerName [Tau [dict get $entry values]]
-    }
 
-    # Corner probes
-    set points {}
-    foreach arcId $arcIds {
-        set cell [dict get $context arcs $arcId cell]
-        set last_i [expr {[llength [dict get $context grids $cell index_1]] - 1}]
-        set last_j [expr {[llength [dict get $context grids $cell index_2]] - 1}]
-        foreach corner $corners {
-            set cornerName [dict get $corner name]
-            if {![dict exists $taus $arcId $cornerName]} {
-                continue
-            }
-            foreach {i j} [list 0 0 0 $last_j $last_i 0 $last_i $last_j] {
-                lappend points [Point $context $arcId $corner $i $j [dict get $taus $arcId $cornerName] 0]
-            }
-        }
-    }
-    set outcome [RunPoints $context $points]
-    set results [dict merge $results [dict get $outcome results]]
-    set failures [dict merge $failures [dict get $outcome failures]]
-
-    # Side states to keep, per group and corner
+    # Side states to keep, per group, corner and input edge
     set probeRows {}
     set kept {}
-    set groups {}
-    foreach arcId $arcIds {
-        dict lappend groups [GroupKey [dict get $context arcs $arcId]] $arcId
-    }
     dict for {groupKey members} $groups {
-        set cell [lindex $groupKey 0]
-        set last_i [expr {[llength [dict get $context grids $cell index_1]] - 1}]
-        set last_j [expr {[llength [dict get $context grids $cell index_2]] - 1}]
-        set probes [list [dict get $context centre_i $cell] [dict get $context centre_j $cell] 0 0 0 $last_j $last_i 0 $last_i $last_j]
+        set probes [Probes $context [lindex $groupKey 0]]
         foreach corner $corners {
             set cornerName [dict get $corner name]
-            set selection [SelectStates $context $members $cornerName $probes $results]
-            foreach arcId $members {
-                set margin [dict get $selection margins $arcId]
-                set keep [expr {$arcId in [dict get $selection kept]}]
-                if {$keep} {
-                    dict lappend kept $cornerName $arcId
+            foreach edge $edges {
+                set selection [SelectStates $context $members $cornerName $probes $edge $results]
+                foreach arcId $members {
+                    set keep [expr {$arcId in [dict get $selection kept]}]
+                    if {$keep} {
+                        dict lappend kept $cornerName [list $arcId $edge]
+                    }
+                    set outputEdge [::actis::deck::output_edge [dict get $context arcs $arcId] $edge]
+                    lappend probeRows [list $cornerName {*}$groupKey [dict get $context arcs $arcId state_name] \
+                        $outputEdge $keep [dict get $selection margins $arcId]]
                 }
-                lappend probeRows [list $cornerName {*}$groupKey [dict get $context arcs $arcId state_name] $keep $margin]
             }
         }
     }
 
-    # Full grids of the kept states
-    set points {}
-    foreach corner $corners {
-        set cornerName [dict get $corner name]
-        if {![dict exists $kept $cornerName]} {
-            continue
-        }
-        foreach arcId [dict get $kept $cornerName] {
-            set cell [dict get $context arcs $arcId cell]
-            if {![dict exists $taus $arcId $cornerName]} {
-                continue
-            }
-            set count_i [llength [dict get $context grids $cell index_1]]
-            set count_j [llength [dict get $context grids $cell index_2]]
-            for {set i 0} {$i < $count_i} {incr i} {
-                for {set j 0} {$j < $count_j} {incr j} {
-                    lappend points [Point $context $arcId $corner $i $j [dict get $taus $arcId $cornerName] 0]
-                }
-            }
-        }
-    }
+    # Full grids of the kept states and edges
+    set points [KeptPoints $context $kept $scales $steps 0]
     set outcome [RunPoints $context $points]
     set results [dict merge $results [dict get $outcome results]]
     set failures [dict merge $failures [dict get $outcome failures]]
@@ -546,10 +590,200 @@ proc ::actis::characterise::run {plan netlist options} {
     set tableRows [TableRows $context $groups $kept $corners $results]
     set pinRows [PinRows $context $arcIds $corners $results]
 
-    return [dict create tables $tableRows pins $pinRows probes $probeRows failures $failures \
-        transients $simulated cpu [expr {$::actis::pool::cpuSeconds - $startCpu}] \
+    return [dict create tables $tableRows pins $pinRows probes $probeRows steps [dict get $study rows] \
+        failures $failures transients $simulated cpu [expr {$::actis::pool::cpuSeconds - $startCpu}] \
         peak_kb $::actis::pool::peakKb grids [dict get $context grids] \
-        context $context results $results kept $kept taus $taus groups $groups]
+        context $context results $results kept $kept scales $scales steps_chosen $steps groups $groups]
+}
+
+# Runs the first state of each group at the 3 x 3 lattice of grid positions, both
+# edges, with first-guess windows. Returns scales {GROUP {CORNER {EDGE {SLEW LOAD TAU ...}}}}
+# for every group, corner and edge whose nine runs all passed, and the failures.
+proc ::actis::characterise::Lattice {context groups} {
+    variable edges
+    set points {}
+    dict for {groupKey members} $groups {
+        set cell [lindex $groupKey 0]
+        foreach corner [dict get $context corners] {
+            foreach {i j} [StepProbes $context $cell] {
+                foreach edge $edges {
+                    lappend points [Point $context [lindex $members 0] $corner $i $j $edge {} 1 0]
+                }
+            }
+        }
+    }
+    set outcome [RunPoints $context $points]
+    set gathered {}
+    dict for {id entry} [dict get $outcome results] {
+        lassign $id arcId cornerName i j edge
+        set arc [dict get $context arcs $arcId]
+        set grid [dict get $context grids [dict get $arc cell]]
+        dict lappend gathered [list [GroupKey $arc] $cornerName $edge] \
+            [lindex [dict get $grid index_1] $i] [lindex [dict get $grid index_2] $j] [Tau [dict get $entry values]]
+    }
+    set scales {}
+    dict for {key lattice} $gathered {
+        lassign $key groupKey cornerName edge
+        if {[llength $lattice] == 3 * [llength [StepProbes $context [lindex $groupKey 0]]] / 2} {
+            dict set scales $groupKey $cornerName $edge $lattice
+        }
+    }
+    # A corner is usable only with both edges
+    dict for {groupKey byCorner} $scales {
+        dict for {cornerName byEdge} $byCorner {
+            if {[dict size $byEdge] != [llength $edges]} {
+                dict unset scales $groupKey $cornerName
+            }
+        }
+    }
+    return [dict create scales $scales failures [dict get $outcome failures]]
+}
+
+# Points of every kept state and edge at one corner of the plan: each grid entry
+# (offset 0) or the centre of each interval (offset 0.5)
+proc ::actis::characterise::KeptPoints {context kept scales steps offset} {
+    set points {}
+    foreach corner [dict get $context corners] {
+        set cornerName [dict get $corner name]
+        if {![dict exists $kept $cornerName]} {
+            continue
+        }
+        foreach pair [dict get $kept $cornerName] {
+            lassign $pair arcId edge
+            set cell [dict get $context arcs $arcId cell]
+            if {![dict exists $steps $cell $cornerName] || ![dict exists $scales [GroupKey [dict get $context arcs $arcId]] $cornerName]} {
+                continue
+            }
+            set count_i [expr {[llength [dict get $context grids $cell index_1]] - 2 * $offset}]
+            set count_j [expr {[llength [dict get $context grids $cell index_2]] - 2 * $offset}]
+            for {set i 0} {$i < $count_i} {incr i} {
+                for {set j 0} {$j < $count_j} {incr j} {
+                    set position_i [expr {$offset ? "$i.5" : $i}]
+                    set position_j [expr {$offset ? "$j.5" : $j}]
+                    lappend points [ScaledPoint $context $scales $arcId $corner $position_i $position_j $edge \
+                        [dict get $steps $cell $cornerName]]
+                }
+            }
+        }
+    }
+    return $points
+}
+
+# Step of each cell and corner from the halving test: the first divisor pair at which
+# halving the step moves no delay or slew of the first side state of each group by
+# more than a tenth of the arc bound, at the nine lattice positions and both edges. Returns divisors {CELL {CORNER DIVISOR}},
+# report rows and failures.
+proc ::actis::characterise::StepStudy {context groups scales} {
+    variable divisors
+    variable edges
+    set tests {}
+    dict for {groupKey members} $groups {
+        set arcId [lindex $members 0]
+        set cell [lindex $groupKey 0]
+        foreach corner [dict get $context corners] {
+            set cornerName [dict get $corner name]
+            if {[dict exists $scales $groupKey $cornerName]} {
+                dict lappend tests [list $cell $cornerName] $arcId
+            }
+        }
+    }
+
+    set chosen {}
+    set rows {}
+    set failures {}
+    set open [dict keys $tests]
+    set level 0
+    set runs {}
+    while {[llength $open] > 0 && $level + 1 < [llength $divisors]} {
+        set coarse [lindex $divisors $level]
+        set fine [lindex $divisors $level+1]
+        # One pool run a divisor, because both steps of a probe share its point id
+        foreach divisor [list $coarse $fine] {
+            set points {}
+            foreach key $open {
+                if {[dict exists $runs $divisor $key]} {
+                    continue
+                }
+                lassign $key cell cornerName
+                set corner [dict get $context corner_facts $cornerName]
+                foreach arcId [dict get $tests $key] {
+                    foreach {i j} [StepProbes $context $cell] {
+                        foreach edge $edges {
+                            lappend points [ScaledPoint $context $scales $arcId $corner $i $j $edge $divisor]
+                        }
+                    }
+                }
+            }
+            set outcome [RunPoints $context $points]
+            dict for {id entry} [dict get $outcome results] {
+                lassign $id arcId cornerName
+                set cell [dict get $context arcs $arcId cell]
+                dict set runs $divisor [list $cell $cornerName] $id [dict get $entry values]
+            }
+            set failures [dict merge $failures [dict get $outcome failures]]
+        }
+
+        set stillOpen {}
+        foreach key $open {
+            lassign $key cell cornerName
+            set change [HalvingChange $runs $coarse $fine $key]
+            if {$change eq ""} {
+                # A failed probe is listed among the failures and ends the study of this corner
+                lappend rows [list $cornerName $cell "" "" "probe failed"]
+                continue
+            }
+            # The finer step of the pair is kept. Entries between the lattice positions
+            # moved up to 1% at the coarser one (nand2_1 at tt_n40C_1v10) and at most 0.46%
+            # at the finer one, against a step of a 800th, over four cells at three corners.
+            lassign $change worst within
+            if {$within} {
+                dict set chosen $cell $cornerName $fine
+                lappend rows [list $cornerName $cell $fine [format %.4g $worst] ok]
+            } else {
+                lappend stillOpen $key
+            }
+        }
+        set open $stillOpen
+        incr level
+    }
+    foreach key $open {
+        lassign $key cell cornerName
+        set finest [lindex $divisors end]
+        dict set failures "$cell@$cornerName step" "halving the step at divisor $finest still moves a delay or slew by more than a tenth of the arc bound"
+        lappend rows [list $cornerName $cell $finest "" "not converged"]
+    }
+    return [dict create divisors $chosen rows $rows failures $failures]
+}
+
+# Worst relative change between two steps over every probe of one cell and corner,
+# and whether every change lies within a tenth of the arc bound; "" if a probe is missing
+proc ::actis::characterise::HalvingChange {runs coarse fine key} {
+    variable halvingFraction
+    variable halvingFloor
+    if {![dict exists $runs $coarse $key] || ![dict exists $runs $fine $key]} {
+        return ""
+    }
+    set coarseRuns [dict get $runs $coarse $key]
+    set fineRuns [dict get $runs $fine $key]
+    if {[dict size $coarseRuns] != [dict size $fineRuns]} {
+        return ""
+    }
+    set worst 0.0
+    set within 1
+    dict for {id fineValues} $fineRuns {
+        if {![dict exists $coarseRuns $id]} {
+            return ""
+        }
+        foreach quantity {delay transition} {
+            set reference [dict get $fineValues $quantity]
+            set moved [expr {abs([dict get $coarseRuns $id $quantity] - $reference)}]
+            set worst [expr {max($worst, $moved / max(abs($reference), 1e-15))}]
+            if {$moved > max($halvingFraction * abs($reference), $halvingFloor)} {
+                set within 0
+            }
+        }
+    }
+    return [list $worst $within]
 }
 
 proc ::actis::characterise::CellGrid {plan cell cellFacts} {
@@ -569,23 +803,20 @@ proc ::actis::characterise::CellGrid {plan cell cellFacts} {
     return $grid
 }
 
-# Picks the slowest states at the probes, and the margin by which each dropped state missed
-proc ::actis::characterise::SelectStates {context members cornerName probes results} {
-    variable tables
+# Picks the slowest states for one input edge at the probes, on the two tables of
+# the output edge it gives, and the margin by which each dropped state missed
+proc ::actis::characterise::SelectStates {context members cornerName probes edge results} {
     variable keepMargin
     set worst {}
     set missing 0
     foreach arcId $members {
         foreach {i j} $probes {
-            set id [list $arcId $cornerName $i $j]
+            set id [list $arcId $cornerName $i $j $edge]
             if {![dict exists $results $id]} {
                 set missing 1
                 continue
             }
-            set values [TableValues $context [dict get $context arcs $arcId] [dict get $results $id values]]
-            foreach table $tables {
-                dict set worst $arcId $i,$j $table [dict get $values $table]
-            }
+            dict set worst $arcId $i,$j [TableValues $context [dict get $context arcs $arcId] $edge [dict get $results $id values]]
         }
     }
     set kept {}
@@ -597,7 +828,7 @@ proc ::actis::characterise::SelectStates {context members cornerName probes resu
     if {$missing || [llength $members] == 1} {
         return [dict create kept $members margins $margins]
     }
-    set best {}
+    set tables [EdgeTables [::actis::deck::output_edge [dict get $context arcs [lindex $members 0]] $edge]]
     foreach arcId $members {
         set closest Inf
         set keep 0
@@ -623,6 +854,33 @@ proc ::actis::characterise::SelectStates {context members cornerName probes resu
     return [dict create kept $kept margins $margins]
 }
 
+# Slowest kept state of a group at one corner, entry and table: value and state name;
+# "" when a kept state has no result there
+proc ::actis::characterise::Slowest {context members kept cornerName i j table results} {
+    set slowest ""
+    set which ""
+    set edge [InputEdge [dict get $context arcs [lindex $members 0]] $table]
+    set keptHere [expr {[dict exists $kept $cornerName] ? [dict get $kept $cornerName] : {}}]
+    foreach arcId $members {
+        if {[list $arcId $edge] ni $keptHere} {
+            continue
+        }
+        set id [list $arcId $cornerName $i $j $edge]
+        if {![dict exists $results $id]} {
+            return ""
+        }
+        set value [dict get [TableValues $context [dict get $context arcs $arcId] $edge [dict get $results $id values]] $table]
+        if {$slowest eq "" || $value > $slowest} {
+            set slowest $value
+            set which [dict get $context arcs $arcId state_name]
+        }
+    }
+    if {$slowest eq ""} {
+        return ""
+    }
+    return [list $slowest $which]
+}
+
 proc ::actis::characterise::TableRows {context groups kept corners results} {
     variable tables
     set units [dict get $context units]
@@ -632,40 +890,18 @@ proc ::actis::characterise::TableRows {context groups kept corners results} {
         set grid [dict get $context grids $cell]
         foreach corner $corners {
             set cornerName [dict get $corner name]
-            if {![dict exists $kept $cornerName]} {
-                continue
-            }
-            set states {}
-            foreach arcId $members {
-                if {$arcId in [dict get $kept $cornerName]} {
-                    lappend states $arcId
-                }
-            }
             foreach table $tables {
                 for {set i 0} {$i < [llength [dict get $grid index_1]]} {incr i} {
                     for {set j 0} {$j < [llength [dict get $grid index_2]]} {incr j} {
-                        set slowest ""
-                        set which ""
-                        set complete 1
-                        foreach arcId $states {
-                            set id [list $arcId $cornerName $i $j]
-                            if {![dict exists $results $id]} {
-                                set complete 0
-                                break
-                            }
-                            set value [dict get [TableValues $context [dict get $context arcs $arcId] [dict get $results $id values]] $table]
-                            if {$slowest eq "" || $value > $slowest} {
-                                set slowest $value
-                                set which [dict get $context arcs $arcId state_name]
-                            }
-                        }
                         # An entry with a failed state is left out, and the failure is listed
-                        if {!$complete || $slowest eq ""} {
+                        set slowest [Slowest $context $members $kept $cornerName $i $j $table $results]
+                        if {$slowest eq ""} {
                             continue
                         }
+                        lassign $slowest value which
                         lappend rows [list $cornerName $cell $output $pin $sense $table $i $j \
                             [lindex [dict get $grid index_1] $i] [lindex [dict get $grid index_2] $j] \
-                            [format %.6g [expr {$slowest / [dict get $units time]}]] $which]
+                            [format %.6g [expr {$value / [dict get $units time]}]] $which]
                     }
                 }
             }
@@ -683,32 +919,32 @@ proc ::actis::characterise::PinRows {context arcIds corners results} {
         set cell [dict get $arc cell]
         foreach corner $corners {
             set cornerName [dict get $corner name]
-            set id [list $arcId $cornerName [dict get $context centre_i $cell] [dict get $context centre_j $cell]]
-            if {![dict exists $results $id]} {
+            set rise [list $arcId $cornerName [dict get $context centre_i $cell] [dict get $context centre_j $cell] rise]
+            set fall [lreplace $rise end end fall]
+            if {![dict exists $results $rise] || ![dict exists $results $fall]} {
                 continue
             }
-            set values [dict get $results $id values]
             set vdd [dict get $corner supply]
-            set rise [expr {-[dict get $values charge_1] / $vdd}]
-            set fall [expr {[dict get $values charge_2] / $vdd}]
+            set riseCap [expr {-[dict get $results $rise values charge] / $vdd}]
+            set fallCap [expr {[dict get $results $fall values charge] / $vdd}]
             set key [list $cornerName $cell [dict get $arc pin]]
             if {![dict exists $largest $key]} {
-                dict set largest $key [list $rise $fall]
+                dict set largest $key [list $riseCap $fallCap]
             } else {
                 lassign [dict get $largest $key] oldRise oldFall
-                dict set largest $key [list [expr {max($oldRise, $rise)}] [expr {max($oldFall, $fall)}]]
+                dict set largest $key [list [expr {max($oldRise, $riseCap)}] [expr {max($oldFall, $fallCap)}]]
             }
         }
     }
     set rows {}
     dict for {key pair} $largest {
-        lassign $pair rise fall
-        if {$rise <= 0 || $fall <= 0} {
-            error "pin [lindex $key 1]/[lindex $key 2] at [lindex $key 0]: charge over swing is not positive (rise $rise F, fall $fall F)"
+        lassign $pair riseCap fallCap
+        if {$riseCap <= 0 || $fallCap <= 0} {
+            error "pin [lindex $key 1]/[lindex $key 2] at [lindex $key 0]: charge over swing is not positive (rise $riseCap F, fall $fallCap F)"
         }
         set scale [dict get $units load]
-        lappend rows [list {*}$key [format %.6g [expr {$rise / $scale}]] [format %.6g [expr {$fall / $scale}]] \
-            [format %.6g [expr {($rise + $fall) / 2.0 / $scale}]]]
+        lappend rows [list {*}$key [format %.6g [expr {$riseCap / $scale}]] [format %.6g [expr {$fallCap / $scale}]] \
+            [format %.6g [expr {($riseCap + $fallCap) / 2.0 / $scale}]]]
     }
     return $rows
 }

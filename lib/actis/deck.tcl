@@ -45,14 +45,8 @@ proc ::actis::deck::Number {value} {
 # Header of an arc deck for one cell, netlist and side state
 proc ::actis::deck::render_header {arc} {
     set sides {}
-    set index 0
-    dict for {pin level} [dict get $arc state] {
-        incr index
-        if {$level} {
-            lappend sides "vside$index [Node $pin] 0 {vdd}"
-        } else {
-            lappend sides "vside$index [Node $pin] 0 0"
-        }
+    foreach {name node level} [Sides $arc] {
+        lappend sides "$name $node 0 [expr {$level ? 1.8 : 0}]"
     }
     set ports {}
     foreach port [dict get $arc ports] {
@@ -73,71 +67,97 @@ proc ::actis::deck::render_header {arc} {
     return [Fill arc.sp [template arc.sp] $values @POINTS@]
 }
 
+# Side sources of a state: name, node and level, in the state's pin order
+proc ::actis::deck::Sides {arc} {
+    set sides {}
+    set index 0
+    dict for {pin level} [dict get $arc state] {
+        incr index
+        lappend sides vside$index [Node $pin] $level
+    }
+    return $sides
+}
+
 # Port names become lower-case nodes; supplies keep their kit names
 proc ::actis::deck::Node {port} {
     return [string tolower $port]
 }
 
-# One point: corner, input slew and load, with its time window
-#   point: vdd temperature load_f tfull_rise tfull_fall t1 tstop_1 tstop_2 step
-#   thresholds: fractions of the supply for the measures
+# Output edge that an input edge gives in this side state
+proc ::actis::deck::output_edge {arc inputEdge} {
+    set first [dict get $arc output_first]
+    if {$inputEdge eq "rise"} {
+        return $first
+    }
+    return [expr {$first eq "rise" ? "fall" : "rise"}]
+}
+
+# One transient: corner, input edge, slew and load, with its time window
+#   point: edge vdd temperature load_f tfull t1 tstop step
 proc ::actis::deck::render_point {arc point} {
     set vdd [dict get $point vdd]
     set thresholds [dict get $arc thresholds]
-    set outputFirst [dict get $arc output_first]
-    if {$outputFirst eq "rise"} {
-        set edge1 rise
-        set edge2 fall
-    } else {
-        set edge1 fall
-        set edge2 rise
-    }
+    set edge [dict get $point edge]
+    set outEdge [output_edge $arc $edge]
     set t1 [dict get $point t1]
-    set tstop1 [dict get $point tstop_1]
-    set tstop2 [dict get $point tstop_2]
-    set guard [expr {min(1e-12, 0.01 * ($tstop1 - $t1))}]
+    set tstop [dict get $point tstop]
+    set guard [expr {min(1e-12, 0.01 * ($tstop - $t1))}]
+    if {$edge eq "rise"} {
+        lassign [list 0 $vdd] start end
+    } else {
+        lassign [list $vdd 0] start end
+    }
+    set alters {}
+    foreach {name node level} [Sides $arc] {
+        if {$level} {
+            lappend alters "alter $name dc=[Number $vdd]"
+        }
+    }
+    set lower [expr {$vdd * [dict get $thresholds slew_lower_$outEdge]}]
+    set upper [expr {$vdd * [dict get $thresholds slew_upper_$outEdge]}]
+    if {$outEdge eq "rise"} {
+        lassign [list $lower $upper] from to
+    } else {
+        lassign [list $upper $lower] from to
+    }
 
     set values [dict create \
+        EDGE $edge \
+        OUT_EDGE $outEdge \
         VDD [Number $vdd] \
+        VSTART [Number $start] \
+        VEND [Number $end] \
         LOAD [Number [dict get $point load_f]] \
-        TFULL_RISE [Number [dict get $point tfull_rise]] \
-        TFULL_FALL [Number [dict get $point tfull_fall]] \
         T1 [Number $t1] \
-        TSTOP_1 [Number $tstop1] \
-        TSTOP_2 [Number $tstop2] \
+        T2 [Number [expr {$t1 + [dict get $point tfull]}]] \
+        TSTOP [Number $tstop] \
         STEP [Number [dict get $point step]] \
         TEMP [Number [dict get $point temperature]] \
         T_SAMPLE [Number [expr {$t1 / 2.0}]] \
-        T_END_1 [Number [expr {$tstop1 - $guard}]] \
-        T_END_2 [Number [expr {$tstop2 - $guard}]] \
+        T_END [Number [expr {$tstop - $guard}]] \
+        SIDE_ALTERS [join $alters \n] \
         PIN_NODE [Node [dict get $arc pin]] \
         OUT_NODE [Node [dict get $arc output]] \
-        VIN_RISE [Number [expr {$vdd * [dict get $thresholds input_rise]}]] \
-        VIN_FALL [Number [expr {$vdd * [dict get $thresholds input_fall]}]] \
-        EDGE_1 $edge1 \
-        EDGE_2 $edge2 \
-        VOUT_1 [Number [expr {$vdd * [dict get $thresholds output_$edge1]}]] \
-        VOUT_2 [Number [expr {$vdd * [dict get $thresholds output_$edge2]}]]]
-    foreach number {1 2} edge [list $edge1 $edge2] {
-        set lower [expr {$vdd * [dict get $thresholds slew_lower_$edge]}]
-        set upper [expr {$vdd * [dict get $thresholds slew_upper_$edge]}]
-        if {$edge eq "rise"} {
-            dict set values TR_FROM_$number [Number $lower]
-            dict set values TR_TO_$number [Number $upper]
-        } else {
-            dict set values TR_FROM_$number [Number $upper]
-            dict set values TR_TO_$number [Number $lower]
-        }
-    }
-    return [Fill arc_point.sp [template arc_point.sp] $values @ID@]
+        VIN [Number [expr {$vdd * [dict get $thresholds input_$edge]}]] \
+        VOUT [Number [expr {$vdd * [dict get $thresholds output_$outEdge]}]] \
+        TR_FROM [Number $from] \
+        TR_TO [Number $to]]
+    set block [Fill arc_point.sp [template arc_point.sp] $values @ID@]
+    # A state with no high side input leaves an empty line
+    return [regsub -all {\n\n+} $block \n]
 }
 
 proc ::actis::deck::assemble {header blocks} {
     return [string map [list @POINTS@ [join $blocks \n]] $header]
 }
 
+# Text whose SHA-256 keys a point in the cache
+proc ::actis::deck::key_text {headerHash block netlistHash model version} {
+    return [join [list $headerHash $block $netlistHash $model $version] \n]
+}
+
 proc ::actis::deck::point_key {headerHash block netlistHash model version} {
-    return [sha2::sha256 -hex -- [join [list $headerHash $block $netlistHash $model $version] \n]]
+    return [sha2::sha256 -hex -- [key_text $headerHash $block $netlistHash $model $version]]
 }
 
 # Measure errors stand for a missing key of one point; any other error voids the run

@@ -285,6 +285,19 @@ proc ::actis::extract::Checked {cell kitCell path} {
     return $extracted
 }
 
+# Capacitors sorted by nodes and value and numbered again. Magic lists them in a
+# different order from run to run, and the netlist text keys the result cache.
+proc ::actis::extract::Capacitors {lines} {
+    set rest [lmap line $lines {lrange [regexp -all -inline {\S+} $line] 1 end}]
+    set sorted {}
+    set index 0
+    foreach words [lsort -dictionary $rest] {
+        lappend sorted "C$index [join $words]"
+        incr index
+    }
+    return $sorted
+}
+
 # Extracted netlist of one cell in FOLDER/CELL.spice, ports in the kit's order
 proc ::actis::extract::cell {cell kit folder} {
     variable templateFile
@@ -322,7 +335,7 @@ proc ::actis::extract::cell {cell kit folder} {
     set target [file join $folder $cell.spice]
     set kitPorts [dict get $kitCell ports]
     set lines [list "* $cell extracted by Magic from $kit/mag/$cell.mag" ".subckt $cell $kitPorts"]
-    lappend lines {*}[dict get $extracted devices] {*}[dict get $extracted capacitors] .ends
+    lappend lines {*}[dict get $extracted devices] {*}[Capacitors [dict get $extracted capacitors]] .ends
     set written [file join $work $cell.spice]
     set channel [open $written w]
     puts $channel [join $lines \n]

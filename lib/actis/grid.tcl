@@ -48,87 +48,69 @@ proc ::actis::grid::Misses {direct interpolated} {
     return [expr {abs($interpolated - $direct) > max($fraction * abs($direct), $floor)}]
 }
 
-# Slowest kept state's table value at a grid position, in seconds
-proc ::actis::grid::Slowest {context states cornerName i j results table} {
-    set slowest ""
-    foreach arcId $states {
-        set id [list $arcId $cornerName $i $j]
-        if {![dict exists $results $id]} {
-            error "grid study: no result for $arcId at $cornerName \[$i,$j\]"
-        }
-        set value [dict get [::actis::characterise::TableValues $context [dict get $context arcs $arcId] [dict get $results $id values]] $table]
-        if {$slowest eq "" || $value > $slowest} {
-            set slowest $value
-        }
+proc ::actis::grid::Slowest {context members kept cornerName i j results table} {
+    set slowest [::actis::characterise::Slowest $context $members $kept $cornerName $i $j $table $results]
+    if {$slowest eq ""} {
+        error "grid study: no result for [lindex $members 0] at $cornerName \[$i,$j\] ($table)"
     }
-    return $slowest
+    return [lindex $slowest 0]
+}
+
+# Fails on any failed point, naming each
+proc ::actis::grid::Run {context points what} {
+    set run [::actis::characterise::RunPoints $context $points]
+    set failures [dict get $run failures]
+    if {[dict size $failures] > 0} {
+        error "grid study: [dict size $failures] $what failed: [join [dict keys $failures] {, }]"
+    }
+    return [dict get $run results]
 }
 
 # Simulates the centre of every grid interval and, where interpolation misses half the bound there,
-# the midpoints of its edges to find the axis that needs a point
-proc ::actis::grid::study {outcome} {
+# the midpoints of its edges to find the axis that needs a point. Returns the misses, the refined
+# index of each cell (at most maxPoints values an axis) and the counts of simulated points.
+proc ::actis::grid::study {outcome {maxPoints 15}} {
     set context [dict get $outcome context]
     set results [dict get $outcome results]
     set kept [dict get $outcome kept]
-    set taus [dict get $outcome taus]
+    set scales [dict get $outcome scales]
+    set steps [dict get $outcome steps_chosen]
+    set groups [dict get $outcome groups]
     set tables $::actis::characterise::tables
 
-    # Centres of the intervals
-    set points {}
-    set jobs {}
-    set stateSets {}
-    dict for {groupKey members} [dict get $outcome groups] {
-        set cell [lindex $groupKey 0]
-        set grid [dict get $context grids $cell]
-        set rows [llength [dict get $grid index_1]]
-        set columns [llength [dict get $grid index_2]]
-        foreach corner [dict get $context corners] {
-            set cornerName [dict get $corner name]
-            set states {}
-            foreach arcId $members {
-                if {[dict exists $kept $cornerName] && $arcId in [dict get $kept $cornerName]} {
-                    lappend states $arcId
-                }
-            }
-            lappend jobs [list $groupKey $cornerName $states]
-            dict set stateSets [list $groupKey $cornerName] $states
-            foreach arcId $states {
-                for {set i 0} {$i < $rows - 1} {incr i} {
-                    for {set j 0} {$j < $columns - 1} {incr j} {
-                        lappend points [::actis::characterise::Point $context $arcId $corner $i.5 $j.5 [dict get $taus $arcId $cornerName] 0]
-                    }
-                }
-            }
-        }
-    }
-    set run [::actis::characterise::RunPoints $context $points]
-    if {[dict size [dict get $run failures]] > 0} {
-        error "grid study: [dict size [dict get $run failures]] points failed: [dict keys [dict get $run failures]]"
-    }
-    set results [dict merge $results [dict get $run results]]
+    # Centres of the intervals, for every kept state and edge
+    set points [::actis::characterise::KeptPoints $context $kept $scales $steps 0.5]
+    set results [dict merge $results [Run $context $points "interval centres"]]
 
     set misses {}
     set edgePoints {}
-    foreach job $jobs {
-        lassign $job groupKey cornerName states
+    dict for {groupKey members} $groups {
         set cell [lindex $groupKey 0]
         set grid [dict get $context grids $cell]
-        for {set i 0} {$i < [llength [dict get $grid index_1]] - 1} {incr i} {
-            for {set j 0} {$j < [llength [dict get $grid index_2]] - 1} {incr j} {
-                foreach table $tables {
-                    set direct [Slowest $context $states $cornerName $i.5 $j.5 $results $table]
-                    set corners [expr {([Slowest $context $states $cornerName $i $j $results $table] \
-                        + [Slowest $context $states $cornerName [expr {$i + 1}] $j $results $table] \
-                        + [Slowest $context $states $cornerName $i [expr {$j + 1}] $results $table] \
-                        + [Slowest $context $states $cornerName [expr {$i + 1}] [expr {$j + 1}] $results $table]) / 4.0}]
-                    if {[Misses $direct $corners]} {
-                        lappend misses [list $groupKey $cornerName $table $i $j $direct $corners]
-                        foreach arcId $states {
-                            set corner [dict get $context corner_facts $cornerName]
-                            set tau [dict get $taus $arcId $cornerName]
+        foreach corner [dict get $context corners] {
+            set cornerName [dict get $corner name]
+            for {set i 0} {$i < [llength [dict get $grid index_1]] - 1} {incr i} {
+                for {set j 0} {$j < [llength [dict get $grid index_2]] - 1} {incr j} {
+                    foreach table $tables {
+                        set direct [Slowest $context $members $kept $cornerName $i.5 $j.5 $results $table]
+                        set around 0.0
+                        foreach {ii jj} [list $i $j [expr {$i + 1}] $j $i [expr {$j + 1}] [expr {$i + 1}] [expr {$j + 1}]] {
+                            set around [expr {$around + [Slowest $context $members $kept $cornerName $ii $jj $results $table]}]
+                        }
+                        set interpolated [expr {$around / 4.0}]
+                        if {![Misses $direct $interpolated]} {
+                            continue
+                        }
+                        lappend misses [list $groupKey $cornerName $table $i $j $direct $interpolated]
+                        set edge [::actis::characterise::InputEdge [dict get $context arcs [lindex $members 0]] $table]
+                        foreach arcId $members {
+                            if {[list $arcId $edge] ni [dict get $kept $cornerName]} {
+                                continue
+                            }
                             foreach {edgeI edgeJ} [list $i.5 $j $i.5 [expr {$j + 1}] $i $j.5 [expr {$i + 1}] $j.5] {
-                                dict set edgePoints [list $arcId $cornerName $edgeI $edgeJ] \
-                                    [::actis::characterise::Point $context $arcId $corner $edgeI $edgeJ $tau 0]
+                                dict set edgePoints [list $arcId $cornerName $edgeI $edgeJ $edge] \
+                                    [::actis::characterise::ScaledPoint $context $scales $arcId $corner $edgeI $edgeJ $edge \
+                                        [dict get $steps $cell $cornerName]]
                             }
                         }
                     }
@@ -138,30 +120,28 @@ proc ::actis::grid::study {outcome} {
     }
 
     # Edges of the intervals that missed
-    set run [::actis::characterise::RunPoints $context [dict values $edgePoints]]
-    if {[dict size [dict get $run failures]] > 0} {
-        error "grid study: [dict size [dict get $run failures]] edge points failed: [dict keys [dict get $run failures]]"
-    }
-    set results [dict merge $results [dict get $run results]]
+    set results [dict merge $results [Run $context [dict values $edgePoints] "edge midpoints"]]
 
     set added {}
     set rows {}
     foreach miss $misses {
         lassign $miss groupKey cornerName table i j direct interpolated
         set cell [lindex $groupKey 0]
-        set states [dict get $stateSets [list $groupKey $cornerName]]
+        set members [dict get $groups $groupKey]
         set slewEdge 0
         foreach jj [list $j [expr {$j + 1}]] {
-            set mid [Slowest $context $states $cornerName $i.5 $jj $results $table]
-            set ends [expr {([Slowest $context $states $cornerName $i $jj $results $table] + [Slowest $context $states $cornerName [expr {$i + 1}] $jj $results $table]) / 2.0}]
+            set mid [Slowest $context $members $kept $cornerName $i.5 $jj $results $table]
+            set ends [expr {([Slowest $context $members $kept $cornerName $i $jj $results $table] \
+                + [Slowest $context $members $kept $cornerName [expr {$i + 1}] $jj $results $table]) / 2.0}]
             if {[Misses $mid $ends]} {
                 set slewEdge 1
             }
         }
         set loadEdge 0
         foreach ii [list $i [expr {$i + 1}]] {
-            set mid [Slowest $context $states $cornerName $ii $j.5 $results $table]
-            set ends [expr {([Slowest $context $states $cornerName $ii $j $results $table] + [Slowest $context $states $cornerName $ii [expr {$j + 1}] $results $table]) / 2.0}]
+            set mid [Slowest $context $members $kept $cornerName $ii $j.5 $results $table]
+            set ends [expr {([Slowest $context $members $kept $cornerName $ii $j $results $table] \
+                + [Slowest $context $members $kept $cornerName $ii [expr {$j + 1}] $results $table]) / 2.0}]
             if {[Misses $mid $ends]} {
                 set loadEdge 1
             }
@@ -182,20 +162,86 @@ proc ::actis::grid::study {outcome} {
             [expr {$slewEdge ? "slew" : ""}][expr {$slewEdge && $loadEdge ? "+" : ""}][expr {$loadEdge ? "load" : ""}]]
     }
 
-    # Refined index of each cell
+    # Refined index of each cell, capped at maxPoints an axis
     set refined {}
+    set capped {}
     dict for {cell grid} [dict get $context grids] {
-        set slews [dict get $grid index_1]
-        set loads [dict get $grid index_2]
-        if {[dict exists $added $cell slew]} {
-            set slews [lsort -real -unique [concat $slews [dict keys [dict get $added $cell slew]]]]
+        set axes {}
+        foreach axis {slew load} index [list [dict get $grid index_1] [dict get $grid index_2]] {
+            set values $index
+            if {[dict exists $added $cell $axis]} {
+                set values [lsort -real -unique [concat $values [dict keys [dict get $added $cell $axis]]]]
+            }
+            if {[llength $values] > $maxPoints} {
+                lappend capped "$cell $axis"
+                set values [Cap $index $values $maxPoints]
+            }
+            lappend axes $values
         }
-        if {[dict exists $added $cell load]} {
-            set loads [lsort -real -unique [concat $loads [dict keys [dict get $added $cell load]]]]
-        }
-        dict set refined $cell [dict create index_1 $slews index_2 $loads]
+        dict set refined $cell [dict create index_1 [lindex $axes 0] index_2 [lindex $axes 1]]
     }
-    return [dict create misses $rows refined $refined centres [llength $points] edges [dict size $edgePoints]]
+    return [dict create misses $rows refined $refined capped $capped \
+        centres [llength $points] edges [dict size $edgePoints]]
+}
+
+# Keeps every old value and as many new ones as fit, the new ones taken from the
+# largest interval down, so that the coarsest parts of the axis are split first
+proc ::actis::grid::Cap {old values maxPoints} {
+    set room [expr {$maxPoints - [llength $old]}]
+    set new {}
+    for {set position 0} {$position < [llength $values]} {incr position} {
+        set value [lindex $values $position]
+        if {[lsearch -exact -real $old $value] >= 0} {
+            continue
+        }
+        set width [expr {[lindex $values $position+1] - [lindex $values $position-1]}]
+        lappend new [list $value [expr {$width / abs($value)}]]
+    }
+    set chosen [lrange [lsort -real -decreasing -index 1 $new] 0 [expr {$room - 1}]]
+    return [lsort -real [concat $old [lmap pair $chosen {lindex $pair 0}]]]
+}
+
+# Short Markdown report of the rounds of a grid study
+proc ::actis::grid::report {rounds planFile netlist} {
+    set last [lindex $rounds end]
+    set lines {}
+    lappend lines "# Grid study of the $netlist netlist" ""
+    lappend lines "Generated by `actis grid-study -plan $planFile -netlist $netlist`, which also wrote the refined grids into the plan between its marker lines."
+    lappend lines "Each round characterised the plan on its current grids, simulated the centre of every interval of every table for the side states and edges kept at each corner, and compared it with bilinear interpolation of the four entries around it."
+    lappend lines "Where interpolation missed max(2.5%, 1 ps), half the arc bound, the four edge midpoints of that interval were simulated as well, and a point was added on the axis whose edge missed, or on both axes where neither edge did."
+    lappend lines "A round whose grids gave no miss ends the study, which stops after three rounds at most. An axis holds 15 values at most."
+    lappend lines "Transients found in the cache are not counted, so a round that reuses an earlier run counts fewer." ""
+    lappend lines "| Round | Transients simulated for the tables | Interval centres | Edge midpoints | Intervals that missed |" "|---|---|---|---|---|"
+    set number 0
+    foreach round $rounds {
+        incr number
+        set study [dict get $round study]
+        lappend lines "| $number | [dict get $round transients] | [dict get $study centres] | [dict get $study edges] | [llength [dict get $study misses]] |"
+    }
+    lappend lines "" "Grids studied in the last round:" ""
+    lappend lines "| Cell | Slew index (ns) | Load index (pF) |" "|---|---|---|"
+    dict for {cell grid} [dict get $last grids] {
+        lappend lines "| $cell | [join [lmap value [dict get $grid index_1] {format %.5g $value}] {, }] | [join [lmap value [dict get $grid index_2] {format %.5g $value}] {, }] |"
+    }
+    set misses [dict get $last study misses]
+    if {[llength $misses] == 0} {
+        lappend lines "" "No interval of the last round missed half the bound."
+        return $lines
+    }
+    if {[llength [dict get $last study capped]] > 0} {
+        lappend lines "" "Axes that reached 15 values: [join [dict get $last study capped] {, }]."
+    }
+    set worst [lsort -real -decreasing -index end [lmap row $misses {
+        lassign $row corner cell output pin sense table i j direct interpolated axis
+        list {*}$row [expr {abs($interpolated - $direct) / max(abs($direct), 1.0)}]
+    }]]
+    lappend lines "" "The last round still missed in [llength $misses] intervals. The twenty worst:" ""
+    lappend lines "| Corner | Cell | Arc | Table | Interval | Direct (ps) | Interpolated (ps) | Axis |" "|---|---|---|---|---|---|---|---|"
+    foreach row [lrange $worst 0 19] {
+        lassign $row corner cell output pin sense table i j direct interpolated axis
+        lappend lines "| $corner | $cell | $pin to $output ($sense) | $table | \[$i,$j\] | $direct | $interpolated | $axis |"
+    }
+    return $lines
 }
 
 # Replaces the plan's block of refined grids, keeping every other line

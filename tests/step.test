@@ -1,0 +1,97 @@
+# Step from the halving test, and the time constant read off the probe lattice
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require actis
+
+# Halving test on one probe of one cell and corner
+
+proc runs {coarseDelay fineDelay {transition 50e-12}} {
+    set key {cell tt}
+    set id {arc tt 0 0 rise}
+    return [dict create \
+        25 [dict create $key [dict create $id [dict create delay $coarseDelay transition $transition]]] \
+        50 [dict create $key [dict create $id [dict create delay $fineDelay transition $transition]]]]
+}
+
+proc within {coarseDelay fineDelay} {
+    lindex [::actis::characterise::HalvingChange [runs $coarseDelay $fineDelay] 25 50 {cell tt}] 1
+}
+
+test halving-relative {0.49% passes and 0.51% fails at a 100 ps delay, the coarse step slower or faster} -body {
+    list [within 100.49e-12 100e-12] [within 100.51e-12 100e-12] [within 99.51e-12 100e-12] [within 99.49e-12 100e-12]
+} -result {1 0 1 0}
+
+test halving-absolute {0.19 ps passes and 0.21 ps fails at a 10 ps delay, in both senses} -body {
+    list [within 10.19e-12 10e-12] [within 10.21e-12 10e-12] [within 9.81e-12 10e-12] [within 9.79e-12 10e-12]
+} -result {1 0 1 0}
+
+test halving-transition {a slew that moves past the bound fails although the delay holds} -body {
+    set moved [dict create \
+        25 [dict create {cell tt} [dict create {arc tt 0 0 rise} [dict create delay 100e-12 transition 101e-12]]] \
+        50 [dict create {cell tt} [dict create {arc tt 0 0 rise} [dict create delay 100e-12 transition 100e-12]]]]
+    lassign [::actis::characterise::HalvingChange $moved 25 50 {cell tt}] worst within
+    list [format %.4f $worst] $within
+} -result {0.0100 0}
+
+test halving-worst {the worst of two probes is reported, whichever comes first} -body {
+    set first [dict create {arc tt 0 0 rise} {delay 100.3e-12 transition 50e-12} {arc tt 6 6 rise} {delay 200.2e-12 transition 80e-12}]
+    set second [dict create {arc tt 6 6 rise} {delay 200.2e-12 transition 80e-12} {arc tt 0 0 rise} {delay 100.3e-12 transition 50e-12}]
+    set fine [dict create {arc tt 0 0 rise} {delay 100e-12 transition 50e-12} {arc tt 6 6 rise} {delay 200e-12 transition 80e-12}]
+    list [format %.4f [lindex [::actis::characterise::HalvingChange [dict create 25 [dict create k $first] 50 [dict create k $fine]] 25 50 k] 0]] \
+        [format %.4f [lindex [::actis::characterise::HalvingChange [dict create 25 [dict create k $second] 50 [dict create k $fine]] 25 50 k] 0]]
+} -result {0.0030 0.0030}
+
+test halving-missing {a probe missing at either step gives no answer} -body {
+    set partial [runs 100e-12 100e-12]
+    dict set partial 50 {cell tt} {}
+    list [::actis::characterise::HalvingChange $partial 25 50 {cell tt}] \
+        [::actis::characterise::HalvingChange [runs 100e-12 100e-12] 25 100 {cell tt}]
+} -result {{} {}}
+
+# Time constant between lattice points: log T = 1 + 0.3 ln s + 0.5 ln c + 0.1 ln s ln c is
+# bilinear in the logarithms, so the interpolation is exact and every lattice value differs
+
+proc exactScale {slew load} {
+    expr {1e-10 * exp(1 + 0.3 * log($slew) + 0.5 * log($load) + 0.1 * log($slew) * log($load))}
+}
+set lattice {}
+foreach slew {0.01 0.1 1.5} {
+    foreach load {0.0005 0.005 0.08} {
+        lappend lattice $slew $load [exactScale $slew $load]
+    }
+}
+proc scaleError {slew load} {
+    global lattice
+    expr {abs([::actis::characterise::TimeScale $lattice $slew $load] / [exactScale $slew $load] - 1)}
+}
+
+test timescale-first {off the lattice in both axes, first interval} -body {
+    expr {[scaleError 0.03 0.001] < 1e-12}
+} -result 1
+
+test timescale-last {off the lattice in both axes, last interval} -body {
+    expr {[scaleError 0.9 0.05] < 1e-12}
+} -result 1
+
+test timescale-order {the lattice may come in any order} -body {
+    set reversed [concat {*}[lreverse [lmap {x y value} $lattice {list $x $y $value}]]]
+    expr {abs([::actis::characterise::TimeScale $reversed 0.9 0.05] / [exactScale 0.9 0.05] - 1) < 1e-12}
+} -result 1
+
+test timescale-clamped {a point past the lattice takes the value at its edge} -body {
+    expr {abs([::actis::characterise::TimeScale $lattice 2.0 0.08] / [exactScale 1.5 0.08] - 1) < 1e-12}
+} -result 1
+
+test timescale-garbled {a lattice with a value that is not positive fails} -body {
+    ::actis::characterise::TimeScale [lreplace $lattice 2 2 0.0] 0.03 0.001
+} -returnCodes error -match glob -result {*is not a positive number}
+
+test timescale-incomplete {a lattice with a point missing fails} -body {
+    ::actis::characterise::TimeScale [lrange $lattice 3 end] 0.03 0.001
+} -returnCodes error -match glob -result {*not complete*}
+
+cleanupTests

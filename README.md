@@ -17,11 +17,15 @@ The project needs the `signoff` command installed on the machine. `make test` ru
 
 A plan (`plans/ci.tcl`) names the process, supplies, temperatures, cells and netlists. It is read in a safe interpreter, so it can only call the plan commands. The thresholds, slew derate, units, driver waveform and index grids are read from the kit's Liberty header at the nominal corner. Table values of the kit's Liberty are never read.
 
-Arcs come from each output's Boolean function. Every assignment of the other inputs under which the output depends on a pin is a side state. Every side state is simulated at the centre of the grid and its four corners at each corner of the plan. States within 1% of the slowest at any of those probes are simulated over the whole grid, and each table entry takes the slowest of them. The centre probe also sets the time window and step of the other points, both scaled by the point's load against the centre load (at least a quarter of the window and a tenth of the step). A small load at low supply switches many times faster than the centre, and a step set by the centre alone put one slew 5.4% off at tt_n40C_1v10.
+Arcs come from each output's Boolean function. Every assignment of the other inputs under which the output depends on a pin is a side state. Every side state is simulated at the centre of the grid and its four corners, both input edges, at each corner of the plan. A state is kept for one input edge when it comes within 1% of the slowest state at any of those probes, on either table of the output edge it drives (cell_fall and fall_transition for the rising input of an inverting arc). Kept states are simulated over the whole grid for that edge, and each table entry takes the slowest of them. The margin of every dropped state goes to `probes.tsv`.
+
+Each transient gets a window and a step from its own output time constant, the sum of its delay and 20 to 80% transition. Before the probes, the first side state of each timing group is run once at the nine points of a 3 by 3 lattice (the grid's corners, edge midpoints and centre) at a generous first-guess window. The time constant of any other entry is interpolated between these in the logarithms of slew, load and time. The window is the input ramp plus three time constants, and the step is the time constant over a divisor. A single constant per corner was not enough, because a fast edge at the smallest load switches many times faster than the centre, and at 1.10 V and -40 C the rise of o2bb2ai_1 is several times slower than its fall.
+
+The divisor of each cell and corner comes from a halving test on the lattice. The divisor pairs 25 and 50, 50 and 100, and so on up to 400 and 800 are tried in turn. The first pair at which halving the step moves no delay or slew by more than 0.5% or 0.2 ps (a tenth of the arc bound) gives the finer of the two. The lattice does not bound the entries between its points: at the coarser step of the passing pair some of them moved by up to 1%, at the finer one by at most 0.46% against a step of an 800th (four cells at three corners of the extracted netlist). The chosen divisors are written to `steps.tsv`, and a cell and corner that has not passed by 800 fails.
 
 `actis extract` runs Magic on each cell's layout with the kit's magicrc (`templates/extract.tcl`), extracting device junctions and parasitic capacitance but no resistance. It writes `build/netlist/extracted/CELL.spice` in the kit netlist's port order and fails when a port, a device or all capacitance is missing. Its device and capacitance counts beside the kit netlist's go to `build/ci/report/extraction.tsv`.
 
-One deck covers one cell, side state and netlist (`templates/arc.sp` with one `templates/arc_point.sp` block per point). Each point runs two transients, the input rising and then falling, each from its DC operating point so that internal stack nodes start settled. Each transient does `alterparam`, `reset`, `alter` and `option temp`, then `tran`, its measures and `destroy all`, in that order, because `reset` discards an earlier `option temp`. Every point prints the simulator's temperature and the measured supply, and the run fails if either is off the corner. A measure that finds no crossing, or an output that has not settled to within 2% of its rail, is rerun with four times the window, at most three times. Failed points get no value and are listed in `build/PLAN/NETLIST/direct/failures.tsv`, and the stage then fails.
+One deck covers one cell, side state and netlist (`templates/arc.sp` with one `templates/arc_point.sp` block per transient). Each transient starts from its DC operating point, so that internal stack nodes start settled. It alters the input ramp (`alter @vin[pwl]`), the load, the supplies and the side inputs held high, then sets `option temp`, runs `tran`, its measures and `destroy all`. The loop never calls `reset`, because in ngspice 45 `reset` re-reads the circuit and drops an earlier `option temp` and `alter`. Dropping it left every delay and slew of a deck identical to six digits. Every transient prints the simulator's temperature and the measured supply, and the run fails if either is off the corner. A measure that finds no crossing, or an output that has not settled to within 2% of its rail, is rerun with four times the window, at most three times. A transient of more than 200,000 steps is refused before it runs. Failed points get no value and are listed in `build/PLAN/NETLIST/direct/failures.tsv`, and the stage then fails.
 
 Results are cached per point in `build/cache/` under the SHA-256 of the point's deck text, the netlist text, the model path and the ngspice version. Each run uses one ngspice thread in its own folder, and `actis characterise -jobs N` keeps N runs busy (default: the number of cores).
 
@@ -29,13 +33,14 @@ Results are cached per point in `build/cache/` under the SHA-256 of the point's 
 |---|---|
 | `build/ci/kit/direct/CORNER.tsv` | every table entry with the side state that set it |
 | `build/ci/kit/direct/CORNER.pins.tsv` | pin capacitance, charge over swing at the centre probe |
-| `build/ci/kit/direct/probes.tsv` | side states kept and their margin at the probes |
+| `build/ci/kit/direct/probes.tsv` | side states kept per output edge and their margin at the probes |
+| `build/ci/kit/direct/steps.tsv` | step divisor of each cell and corner, and the largest change its halving test saw |
 | `build/ci/kit/lib/CORNER.lib` | library `actis_kit_CORNER` |
 | `build/ci/extracted/validation/CORNER.tsv` | direct runs at held-out corners, kept apart for the fit's validation |
 
 Until the fit exists, every corner of the extracted netlist, held-out ones included, gets a direct library.
 
-`actis grid-study -plan plans/ci.tcl -netlist extracted` simulates the centre of every interval of every table and compares it with bilinear interpolation. Where that misses half the arc bound, it adds a point on the axis that needs one, writes the refined grids into the plan between marker lines and writes a short report to `reports/`.
+`actis grid-study -plan plans/ci.tcl -netlist extracted` simulates the centre of every interval of every table and compares it with bilinear interpolation of the four entries around it. Where that misses half the arc bound (2.5% or 1 ps), it simulates the midpoints of the interval's edges and adds a point on the axis whose edge missed. It writes the refined grids into the plan between marker lines and studies them again, until no interval misses or three rounds have run, with 15 values an axis at most. Its short report goes to `reports/grid_study_extracted.md`. Half the bound is kept for interpolation because a fitted library will carry its fit error on top.
 
 ## Layout
 
