@@ -36,7 +36,7 @@ Each finding of the design review is listed below with its failing case, the fix
      - CI at 4 cells, 12 corners and 2 netlists was about 48 minutes on 2 cores before signoff.
      - high
      - The fit runs on the extracted netlist only, the kit netlist runs at two corners, and window and step come from each point's own time constant.
-     - ``actis characterise`` prints its transient count, ngspice CPU time and peak memory per netlist, and ``.ci/run`` prints its wall time. The timed runs under ``taskset -c 0,1`` are given in the issues' closing notes.
+     - ``actis characterise`` prints its transient count, ngspice CPU time and peak memory per netlist, and ``.ci/run`` prints its wall time. On a clean clone of commit 36d7587 under ``taskset -c 0,1``, ``.ci/run`` took 2,041 s (README, cost of the ci plan).
    * - R6
      - The ebufn_8 disable delay against a pull resistor cannot be measured at 1.00 V and -40 C, and a large resistor makes the delay a property of the resistor.
      - high
@@ -56,7 +56,7 @@ Each finding of the design review is listed below with its failing case, the fix
      - A session of 588 transients keeps every plot, about 1.7 GB a process.
      - medium
      - ``destroy all`` after each transient.
-     - ``destroy all`` ends every block of ``templates/arc_point.sp``. The pool reads each run's peak memory from ``time``, and ``actis characterise`` prints the largest.
+     - ``destroy all`` ends every block of ``templates/arc_point.sp``. The pool reads each run's peak memory from ``time``, and ``actis characterise`` prints the largest: 79 MB for decks of up to 600 transients in the run of commit 36d7587.
    * - R10
      - The signoff budget was extrapolated from one 6 s run of 2 cells at one corner.
      - medium
@@ -101,7 +101,7 @@ Each finding of the design review is listed below with its failing case, the fix
      - The kit's 7 by 7 grids miss by up to 20% between entries, and refined grids of about 2.5 times the points would take CI past 60 minutes on 2 cores at the first runs' rate.
      - high
      - No ``reset`` in the loop, window and step from each point's own time constant with the step from a halving test, and side states kept per input edge.
-     - ``tests/step.test``, ``tests/select.test`` (select-per-edge), the grid study, and ``.ci/run`` timed under ``taskset -c 0,1``.
+     - ``tests/step.test``, ``tests/select.test`` (select-per-edge), the three rounds of the grid study (``reports/grid_study_extracted.md``), and ``.ci/run`` on the refined grids in 2,041 s under ``taskset -c 0,1``.
    * - S7
      - When leave-one-out picks the residual variant, the alpha-power part can miss held-out corners while the written table passes, and the k_T fault then goes through.
      - high

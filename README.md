@@ -9,6 +9,8 @@ ACTIS characterises sky130_fd_sc_hd standard cells over supply and temperature w
 
 Both install what they use on a fresh machine (`tools/setup.sh` installs the Debian packages tcl8.6, tcllib and time when they are missing). ngspice 45, Yosys, OpenSTA and the PDK under `$PDK_ROOT` come with the machine image and are checked, not installed, because Debian's ngspice is version 44.
 
+An error of `bin/actis` prints its message, and with `ACTIS_TRACE` set in the environment the Tcl stack as well.
+
 ## Sign-off
 
 The project needs the `signoff` command installed on the machine. `make test` runs `signoff run signoff/ci_kit.toml` and `signoff run signoff/ci_extracted.toml` whole on the libraries it has just built. The extracted configuration points signoff at the same extracted netlists that ACTIS characterised. Only SIGNOFF PASS on its last line is signed off. The files `signoff/*.limits.toml` are the locked specification and are never edited.
@@ -41,6 +43,17 @@ Results are cached per point in `build/cache/` under the SHA-256 of the point's 
 Until the fit exists, every corner of the extracted netlist, held-out ones included, gets a direct library.
 
 `actis grid-study -plan plans/ci.tcl -netlist extracted` simulates the centre of every interval of every table and compares it with bilinear interpolation of the four entries around it. Where that misses half the arc bound (2.5% or 1 ps), it simulates the midpoints of the interval's edges and adds a point on the axis whose edge missed. It writes the refined grids into the plan between marker lines and studies them again, until no interval misses or three rounds have run, with 15 values an axis at most. Its short report goes to `reports/grid_study_extracted.md`. Half the bound is kept for interpolation because a fitted library will carry its fit error on top.
+
+## Cost of the ci plan
+
+The figures below come from `.ci/run` on a clean clone of commit 36d7587, under `taskset -c 0,1` with an empty HOME. Both `signoff run` verdicts were SIGNOFF PASS.
+
+| Netlist | Corners | Transients | ngspice CPU time | Peak ngspice memory |
+|---|---|---|---|---|
+| kit | 2 | 8,431 | 656 s | 79 MB |
+| extracted | 12 | 52,097 | 2,784 s | 79 MB |
+
+The whole of `.ci/run` took 2,041 s on the two cores. Point keys are hashed by coreutils' `sha256sum` in batches, because tcllib's plain-Tcl SHA-256 took about 4 ms a point and came to minutes a run.
 
 ## Layout
 
