@@ -127,6 +127,17 @@ test cache-digests {the batch of digests from sha256sum equals tcllib's sha256 f
         [::actis::cache::digests {}] [glob -nocomplain -directory $::actis::cache::root hashing-*]
 } -result {1 1 {} {}}
 
+test cache-digests-no-tool {without sha256sum on PATH the digests fail instead of keying points} -setup {
+    set savedPath $::env(PATH)
+    set ::env(PATH) [file join $scratch empty]
+    array unset ::auto_execs
+} -body {
+    ::actis::cache::digests {text}
+} -cleanup {
+    set ::env(PATH) $savedPath
+    array unset ::auto_execs
+} -returnCodes error -result {cache: sha256sum is not on PATH}
+
 test cache-bad-key {a key that is not a digest is refused} -body {
     ::actis::cache::path ../../etc
 } -returnCodes error -match glob -result {*not a SHA-256*}

@@ -54,7 +54,10 @@ proc ::actis::cache::digests {texts} {
     set byName {}
     for {set first 0} {$first < [llength $names]} {incr first 1000} {
         set chunk [lrange $names $first [expr {$first + 999}]]
-        set output [exec sha256sum -- {*}[lmap name $chunk {file join $folder $name}]]
+        if {[catch {exec sha256sum -- {*}[lmap name $chunk {file join $folder $name}]} output]} {
+            file delete -force $folder
+            error "cache: sha256sum failed: $output"
+        }
         foreach line [split $output \n] {
             if {![regexp {^([0-9a-f]{64})  (.*)$} $line -> digest path]} {
                 file delete -force $folder

@@ -3,7 +3,7 @@
 package require sha256
 
 namespace eval ::actis::deck {
-    namespace export template render_header render_point parse_output
+    namespace export template render_header render_point parse_output key_text output_edge
     variable templateDir [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] templates]
     variable templates {}
 }
@@ -154,10 +154,6 @@ proc ::actis::deck::assemble {header blocks} {
 # Text whose SHA-256 keys a point in the cache
 proc ::actis::deck::key_text {headerHash block netlistHash model version} {
     return [join [list $headerHash $block $netlistHash $model $version] \n]
-}
-
-proc ::actis::deck::point_key {headerHash block netlistHash model version} {
-    return [sha2::sha256 -hex -- [key_text $headerHash $block $netlistHash $model $version]]
 }
 
 # Measure errors stand for a missing key of one point; any other error voids the run
