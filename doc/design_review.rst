@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding of the design review is listed below with its failing case, the fix that went into the plan, and the test or run that covers it in this project. R1 to R12 come from the first round and S1 to S12 from the second. Issue 9 raised S1 to S5 again, and each of those cases was worked through once more here. Findings whose part is not built yet say so, and the part stands in ``signoff/pending``.
+Each finding of the design review is listed below with its failing case, the fix that went into the plan, and the test or run that covers it in this project. R1 to R12 come from the first round and S1 to S12 from the second. Issue 9 raised S1 to S5 again, and each of those cases was worked through once more here. Findings whose part is not built yet say so, and the part stands in ``signoff/pending``. The revised fit (error in units of the bound, the variant chosen by left-out points within the bound, the residual, and the warm start with four extra starts) was read against the requirements and the plan by one reviewer who saw nothing else. Its findings are rows F1 to F6.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ Each finding of the design review is listed below with its failing case, the fix
      - A plain log-space fit from nine training corners missed held-out tt_n40C_1v20 by 11 to 15% (inv_1 cell_rise at the fastest entry, o2bb2ai_1 cell_fall at 1.5 ns and 0.076 pF).
      - high
      - Lowest training supply at 1.10 V, fit on relative error refined on the worst error, overdrive below 0.1 V outside the model's domain.
-     - Not built yet (the fit). The two cases go into ``tests/cases`` with the fit.
+     - The fit weights each corner by one over the arc bound and refines on the worst error (``lib/actis/fit.tcl``). ``build/ci/extracted/fit/overdrive.tsv`` gives V - V_T at every training and held-out corner. The fit study (``reports/fit_study_extracted.md``) kept 1.10 V as the lowest training supply. The two held-out cases go into ``tests/cases`` with ``actis validate``, which is not built yet.
    * - R2
      - Delay is negative at large input slew and small load, so a pure power law and its logarithm fail. Disable delays are negative in the kit's tables.
      - high
      - Input-slope term beside the load term, linear per entry. Disable and scalar tables stay direct at every corner.
-     - Not built yet (the fit, ebufn_8). The direct tables keep negative values, because no measure is clipped (``tests/select.test``: entry-negative).
+     - ``tests/fit.test``: sign-change-full (an entry negative at 1.80 V and positive at 1.10 V is fitted within 0.05 of the bound) and sign-change-plain (the plain form misses it). The direct tables keep negative values, because no measure is clipped (``tests/select.test``: entry-negative). Disable arcs are not built yet (ebufn_8).
    * - R3
      - ngspice 45's ``reset`` discards an earlier ``option temp`` and ``alter``, so every corner silently runs at 27 C.
      - high
@@ -86,12 +86,12 @@ Each finding of the design review is listed below with its failing case, the fix
      - The crossover depends on the entry. With the guide's toy parameters an entry with S = 0 crosses at 0.61 V and one with S = 105 ps and K = 10 ps at 0.90 V, so at 0.80 V their slower extremes are 125 C and -40 C (issue 9, case 3, recomputed here as 0.608 V and 0.900 V).
      - medium
      - Crossover and extreme temperatures at five named entries and as a range over the table, the bisection at the centre entry.
-     - Not built yet (the model and its report). A test on the two toy entries comes with the model.
+     - ``tests/alpha.test``: toy-crossover-load-term and toy-crossover-slope-term against hand calculations, toy-slower-end-at-0v80. ``actis fit`` writes the figures at the five named entries and their range over each table. The same test shows that the slope-term entry is slowest at -32 C at 0.80 V, between the ends (toy-slowest-at-0v80). The bisection (``actis check-crossover``) is not built yet.
    * - S4
      - A residual interpolated between training corners hides a missing V_T temperature term from ``check-trend`` and from the held-out comparison (issue 9, case 4, a worked case).
      - high
      - ``check-trend`` and the k_T fault's held-out comparison read the alpha-power part alone.
-     - Not built yet (the fit and the fault).
+     - The fit keeps the alpha-power part apart from the residual (``::actis::fit::alpha_part`` against ``::actis::fit::predict``, ``tests/fit.test``: synthetic-residual). ``check-trend`` and the fault are not built yet.
    * - S5
      - A miss key without netlist and sense names two xor3_1 groups and both netlists, so no pending list can pass when one misses and the other passes (issue 9, case 5).
      - medium
@@ -130,5 +130,35 @@ Each finding of the design review is listed below with its failing case, the fix
    * - S12
      - The fit's own cost was not budgeted: a cold search of every refined entry, variant and fold would take about 9 CPU hours.
      - high
-     - The variant study runs outside CI on 7 by 7 entries; CI refits the chosen variant warm-started from each entry's neighbour with at most 300 evaluations.
-     - Not built yet (the fit).
+     - The variant study runs outside CI on 7 by 7 entries; CI refits the chosen variant warm-started from each entry's neighbour. Measured here, the neighbour's optimum alone with 300 evaluations left inv_1 cell_rise's worst error 4.6% above a cold search. Each warm entry therefore runs 200 evaluations from the neighbour's optimum and from each of the four fixed starts that score best at their first evaluation, then 500 on the worst error, at most 1,516 evaluations an entry.
+     - ``tests/fit.test``: warm-against-cold-inv_1_cell_rise and warm-against-cold-inv_1_cell_fall (the table's worst error within 1% of the cold search), warm-neighbour-only. ``actis fit`` prints its evaluation count and CPU time: 6.4 million evaluations and 227 s of CPU time on the CI sample under ``taskset -c 0,1`` (README, Fit). The fit study took 45 CPU minutes outside CI.
+   * - F1
+     - Choosing the variant by left-out points within the bound rewards a variant that misses one entry of every arc over one that misses every entry of two arcs, and a fit error of 0.9 bounds at an entry leaves no room for the interpolation error that validation adds.
+     - high
+     - The study ranks variants by arc and fold pairs that pass at every entry, then by points within the bound, then by the worst error. The interval rule, which charges the interpolation error, is applied by ``actis validate`` to the written tables, not by the study.
+     - ``tests/fit.test``: choose-more-passes, choose-more-within, choose-worst-breaks-tie (each in both orders), choose-full-tie. ``reports/fit_study_extracted.md``.
+   * - F2
+     - A residual that passes through every training corner can turn a pass into a miss: inv_1 cell_fall at 1.5 ns and 0.5 fF at tt_n40C_1v20 came to -1.12 bounds with the residual and +0.33 with the alpha-power part alone (a trial fit on the kit netlist).
+     - medium
+     - None yet. The held-out comparison of ``actis validate`` gives the alpha-power part and the written variant side by side at every entry, so the case is measured there. A smoothed residual would be a further variant of the study.
+     - Not built yet (``actis validate``). The case goes into ``tests/cases`` with it.
+   * - F3
+     - Without a domain limit the search put V_T within microvolts of the 1.10 V supply and followed the slowdown near threshold with the pole of g (inv_1 rise_transition at 0.28 ns and 1.34 fF in a trial fit). In the first CI-sample fit, 60 of 384 table and corner pairs had an entry below 0.1 V of overdrive at a training corner.
+     - high
+     - The fit refuses parameters that leave any fitted corner below 0.1 V of overdrive, so every training corner lies inside the domain, and parameters outside physical ranges (alpha 1.0 to 2.5, V_T0 0.1 to 1.2 V, k_T -4 to 0 mV/C, m 0 to 3). No power of a negative overdrive is taken, because the terms are refused first. The crossover is searched from 0.1 V above the higher threshold. In the CI-sample fit no arc lies outside the domain at any training or held-out corner.
+     - ``tests/fit.test``: fit-domain, fit-limits. ``tests/alpha.test``: value-below-threshold, crossover-domain-start.
+   * - F4
+     - The warm-start test was not defined, and per entry 3 of 49 rise and 31 of 49 fall entries of inv_1 end more than 1% above the cold search, which is not a global optimum either.
+     - medium
+     - The test compares each table's worst error, the figure the gate reads, on one rise and one fall table, and shows that the neighbour's optimum alone with 300 evaluations fails it. Per entry, 5 of 49 rise and 20 of 49 fall entries still end more than 1% above the cold search.
+     - ``tests/fit.test``: warm-against-cold-inv_1_cell_rise, warm-against-cold-inv_1_cell_fall, warm-neighbour-only. The per-entry spread is stated in the README.
+   * - F5
+     - The plan's fit budgets (1 minute in CI, 15 minutes for the study) did not count the warm start's extra starts, the shared variants' cost per evaluation or the refits of the fault builds.
+     - low
+     - Budgets from measured runs: ``actis fit`` prints its evaluation count and CPU time, and the study report gives its own. The fault builds are not built yet and will be timed when they are.
+     - The timed CI run in the closing note, and ``reports/fit_study_extracted.md``.
+   * - F6
+     - Interpolating the residual in temperature first held a value constant where a left-out corner's own supply row does not bracket it (125 C at 1.40 V left out), although the supply axis did (3.89 bounds against 0.79 in a trial).
+     - low
+     - Where the temperature-first order holds an end value and the supply-first order does not, the supply-first order is taken. On a full training grid both orders give the same bilinear value.
+     - ``tests/fit.test``: residual-hole-edge, residual-hole, residual-first-interval, residual-last-interval.

@@ -26,3 +26,8 @@ grid sky130_fd_sc_hd__nand2_1 -slew {0.01 0.0230506 0.0531329 0.08780345 0.12247
 grid sky130_fd_sc_hd__o2bb2ai_1 -slew {0.01 0.0230506 0.0531329 0.122474 0.2023925 0.282311 0.466527 0.650743 1.075371 1.5} \
     -load {0.0005 0.00115507 0.00191173 0.00266839 0.004416375 0.00616436 0.01020248 0.0142406 0.0235692 0.0328978 0.05444825 0.0759987}
 # End of refined index grids
+
+# Fit variants, written by actis fit-study
+# actis fit-study -plan plans/ci.tcl -netlist extracted
+fit -rise entry -fall entry -transition smooth+residual
+# End of fit variants

@@ -38,8 +38,8 @@ proc ::actis::plan::read {path} {
     close $channel
 
     set interp [interp create -safe]
-    variable current [dict create file $path netlists {} grids {} allow_extrapolation 0]
-    foreach command {process kit model supplies temperatures cells netlist grid allow_extrapolation} {
+    variable current [dict create file $path netlists {} grids {} fit {} allow_extrapolation 0]
+    foreach command {process kit model supplies temperatures cells netlist grid fit allow_extrapolation} {
         interp alias $interp $command {} ::actis::plan::Command_$command
     }
     # Command by command, so that an error names its line
@@ -193,4 +193,27 @@ proc ::actis::plan::Command_grid {cell args} {
         }
     }
     dict set current grids $cell $grid
+}
+
+# Fit variant of each arc class, written by the fit study
+proc ::actis::plan::Command_fit {args} {
+    variable current
+    set choice {}
+    foreach {option value} $args {
+        switch -- $option {
+            -rise - -fall - -transition {
+                if {$value ni $::actis::fit::variants} {
+                    error "fit $option: '$value' is not one of [join $::actis::fit::variants {, }]"
+                }
+                dict set choice [string range $option 1 end] $value
+            }
+            default { error "fit: unknown option '$option'" }
+        }
+    }
+    foreach class {rise fall transition} {
+        if {![dict exists $choice $class]} {
+            error "fit: no variant for -$class"
+        }
+    }
+    dict set current fit $choice
 }

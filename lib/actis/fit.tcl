@@ -1,0 +1,867 @@
+# Fitting the alpha-power model to the training corners, its variants and their residuals
+
+package require math::optimize
+
+namespace eval ::actis::fit {
+    namespace export variants entry table predict alpha_part residuals bound
+    # Variants as base form plus an optional residual between training corners
+    variable variants {plain shared entry smooth shared+residual entry+residual smooth+residual}
+    variable fraction 0.05
+    variable floor 0.002
+    # Fixed cold-start grid over alpha, V_T0 (V), k_T (V/C) and m
+    variable startGrid {{1.2 1.8} {0.35 0.6} {-0.0005 -0.002} {0.5 1.5}}
+    variable startScale {0.1 0.05 0.0003 0.3}
+    # Physical ranges of alpha, V_T0 (V), k_T (V/C) and m; V_T falls with temperature and
+    # mobility falls as T^-m
+    variable limits {{1.0 2.5} {0.1 1.2} {-0.004 0.0} {0.0 3.0}}
+    variable coldPerStart 300
+    variable coldPolish 1000
+    variable coldWorst 1200
+    variable warmSquares 200
+    variable warmWorst 500
+    variable warmScreened 4
+    variable penalty 1e30
+    variable minimumOverdrive 0.1
+    variable entryColumns {cell pin related_pin sense table variant index_1 index_2 slew load alpha vt0 kt m slope scale worst evaluations}
+    variable residualColumns {cell pin related_pin sense table index_1 index_2 corner residual}
+    variable figureColumns {cell pin related_pin sense table index_1 index_2 slew load crossover crossings trend supply min_temperature min_interior min_stationary max_temperature max_interior max_stationary}
+    variable overdriveColumns {cell pin related_pin sense table corner role min_overdrive max_overdrive entries_outside domain}
+    variable rangeColumns {cell pin related_pin sense table supply entries crossover_low crossover_high entries_without_crossover min_temperature_low min_temperature_high min_interior_entries max_temperature_low max_temperature_high max_interior_entries}
+}
+
+# Arc bound of the validation, in ns
+proc ::actis::fit::bound {value} {
+    variable fraction
+    variable floor
+    return [expr {max($fraction * abs($value), $floor)}]
+}
+
+proc ::actis::fit::Base {variant} {
+    variable variants
+    if {$variant ni $variants} {
+        error "fit variant '$variant' is not one of [join $variants {, }]"
+    }
+    return [lindex [split $variant +] 0]
+}
+
+proc ::actis::fit::has_residual {variant} {
+    Base $variant
+    return [string match *+residual $variant]
+}
+
+# Problem state read by Objective, which Nelder-Mead calls with the four shared parameters
+proc ::actis::fit::Load {corners targets base} {
+    variable P
+    variable variants
+    array unset P
+    set P(supplies) {}
+    set P(offsets) {}
+    set P(ratios) {}
+    set P(scales) {}
+    foreach corner $corners {
+        set temperature [dict get $corner temperature]
+        lappend P(supplies) [expr {double([dict get $corner supply])}]
+        lappend P(offsets) [expr {$temperature - 25.0}]
+        lappend P(ratios) [expr {($temperature + $::actis::alpha::kelvin) / $::actis::alpha::reference}]
+        lappend P(scales) [expr {2.0 * $::actis::alpha::slopeFactor * $::actis::alpha::thermalVoltage \
+            * ($temperature + $::actis::alpha::kelvin)}]
+    }
+    set P(targets) $targets
+    set P(weights) {}
+    foreach ys $targets {
+        if {[llength $ys] != [llength $corners]} {
+            error "fit: [llength $ys] values for [llength $corners] corners"
+        }
+        set weights {}
+        foreach y $ys {
+            lappend weights [expr {1.0 / [bound $y]}]
+        }
+        lappend P(weights) $weights
+    }
+    set P(plain) [expr {$base eq "plain"}]
+    set P(smooth) [expr {$base eq "smooth"}]
+    set P(mode) squares
+    set P(count) 0
+    set P(budget) 0
+    set P(best) ""
+    set P(bestAt) ""
+}
+
+# Slope and load terms at every loaded corner, or an empty list outside the parameters' ranges.
+# Every fitted corner must keep V - V_T(T) at 0.1 V or more, the model's domain, because
+# otherwise the search follows the slowdown near threshold with the pole of g.
+proc ::actis::fit::Terms {alpha vt0 kt m} {
+    variable P
+    variable minimumOverdrive
+    variable limits
+    lassign $limits alphaLimits vt0Limits ktLimits mLimits
+    if {$alpha < [lindex $alphaLimits 0] || $alpha > [lindex $alphaLimits 1]
+            || $vt0 < [lindex $vt0Limits 0] || $vt0 > [lindex $vt0Limits 1]
+            || $kt < [lindex $ktLimits 0] || $kt > [lindex $ktLimits 1]
+            || $m < [lindex $mLimits 0] || $m > [lindex $mLimits 1]} {
+        return {}
+    }
+    set sigmas {}
+    set loads {}
+    foreach supply $P(supplies) offset $P(offsets) ratio $P(ratios) scale $P(scales) {
+        set drive [expr {$supply - $vt0 - $kt * $offset}]
+        if {$drive < $minimumOverdrive} {
+            return {}
+        }
+        if {$P(smooth)} {
+            set x [expr {$drive / $scale}]
+            if {$x > 40.0} {
+                set drive [expr {$drive + $scale * log(1.0 + exp(-$x))}]
+            } elseif {$x < -700.0} {
+                return {}
+            } else {
+                set drive [expr {$scale * log(1.0 + exp($x))}]
+            }
+        }
+        if {$drive <= 1e-3} {
+            return {}
+        }
+        lappend sigmas [expr {0.5 - ($drive / $supply) / (1.0 + $alpha)}]
+        lappend loads [expr {$supply * pow($ratio, $m) / pow($drive, $alpha)}]
+    }
+    return [list $sigmas $loads]
+}
+
+# Slope weight and load scale of one entry by weighted least squares, S fixed at zero in the plain form
+proc ::actis::fit::Solve {sigmas loads ys weights plain} {
+    set a11 0.0
+    set a12 0.0
+    set a22 0.0
+    set b1 0.0
+    set b2 0.0
+    foreach sigma $sigmas load $loads y $ys w $weights {
+        set w2 [expr {$w * $w}]
+        set a22 [expr {$a22 + $w2 * $load * $load}]
+        set b2 [expr {$b2 + $w2 * $load * $y}]
+        if {!$plain} {
+            set a11 [expr {$a11 + $w2 * $sigma * $sigma}]
+            set a12 [expr {$a12 + $w2 * $sigma * $load}]
+            set b1 [expr {$b1 + $w2 * $sigma * $y}]
+        }
+    }
+    if {$plain} {
+        if {$a22 <= 0.0} {
+            return {}
+        }
+        return [list 0.0 [expr {$b2 / $a22}]]
+    }
+    set determinant [expr {$a11 * $a22 - $a12 * $a12}]
+    if {$determinant <= 1e-12 * $a11 * $a22} {
+        return {}
+    }
+    return [list [expr {($b1 * $a22 - $b2 * $a12) / $determinant}] [expr {($a11 * $b2 - $a12 * $b1) / $determinant}]]
+}
+
+proc ::actis::fit::Objective {alpha vt0 kt m} {
+    variable P
+    variable penalty
+    if {$P(count) >= $P(budget)} {
+        return -code error -errorcode {ACTIS FIT BUDGET} "fit: evaluation budget spent"
+    }
+    incr P(count)
+    set terms [Terms $alpha $vt0 $kt $m]
+    if {$terms eq ""} {
+        return $penalty
+    }
+    lassign $terms sigmas loads
+    set total 0.0
+    foreach ys $P(targets) weights $P(weights) {
+        set solution [Solve $sigmas $loads $ys $weights $P(plain)]
+        if {$solution eq ""} {
+            return $penalty
+        }
+        lassign $solution slope scale
+        foreach sigma $sigmas load $loads y $ys w $weights {
+            set error [expr {abs(($slope * $sigma + $scale * $load - $y) * $w)}]
+            if {$P(mode) eq "squares"} {
+                set total [expr {$total + $error * $error}]
+            } elseif {$error > $total} {
+                set total $error
+            }
+        }
+    }
+    if {$P(best) eq "" || $total < $P(best)} {
+        set P(best) $total
+        set P(bestAt) [list $alpha $vt0 $kt $m]
+    }
+    return $total
+}
+
+# Nelder-Mead from one start under a count of evaluations; returns the best point seen and its value
+proc ::actis::fit::Search {start mode budget} {
+    variable P
+    variable startScale
+    set P(mode) $mode
+    set P(best) ""
+    set P(bestAt) ""
+    set P(budget) [expr {$P(count) + $budget}]
+    set status [catch {
+        ::math::optimize::nelderMead ::actis::fit::Objective $start -scale $startScale -ftol 1e-10 -maxiter 1000000
+    } message options]
+    if {$status && [dict get $options -errorcode] ne {ACTIS FIT BUDGET}} {
+        return -options $options $message
+    }
+    return [list $P(bestAt) $P(best)]
+}
+
+proc ::actis::fit::ColdStarts {} {
+    variable startGrid
+    set starts {}
+    foreach alpha [lindex $startGrid 0] {
+        foreach vt0 [lindex $startGrid 1] {
+            foreach kt [lindex $startGrid 2] {
+                foreach m [lindex $startGrid 3] {
+                    lappend starts [list $alpha $vt0 $kt $m]
+                }
+            }
+        }
+    }
+    return $starts
+}
+
+# Best point of a sum-of-squares search from each start in turn
+proc ::actis::fit::BestStart {starts budget} {
+    set best ""
+    foreach start $starts {
+        lassign [Search $start squares $budget] point value
+        if {$point ne "" && ($best eq "" || $value < $bestValue)} {
+            set best $point
+            set bestValue $value
+        }
+    }
+    return $best
+}
+
+# Shared parameters for the loaded targets: a cold search from the start grid, or a warm one
+# from a given point. Returns parameters, worst error in bounds and evaluations spent.
+proc ::actis::fit::Shared {start} {
+    variable P
+    variable coldPerStart
+    variable coldPolish
+    variable coldWorst
+    variable warmSquares
+    variable warmWorst
+    set P(count) 0
+    if {$start eq ""} {
+        set best [BestStart [ColdStarts] $coldPerStart]
+        if {$best eq ""} {
+            error "fit: no start of the cold grid gives a finite objective"
+        }
+        lassign [Search $best squares $coldPolish] point value
+        set worstBudget $coldWorst
+    } else {
+        # The objective has several basins, so the neighbour's optimum competes with the
+        # cold-grid starts that score best at their first evaluation
+        variable warmScreened
+        set screened {}
+        foreach candidate [ColdStarts] {
+            set P(mode) squares
+            set P(budget) [expr {$P(count) + 1}]
+            lappend screened [list [Objective {*}$candidate] $candidate]
+        }
+        set candidates [concat [list $start] [lmap item [lrange [lsort -real -index 0 $screened] 0 $warmScreened-1] {lindex $item 1}]]
+        set point [BestStart $candidates $warmSquares]
+        if {$point eq ""} {
+            error "fit: the warm start [list $start] gives no finite objective"
+        }
+        set worstBudget $warmWorst
+    }
+    lassign [Search $point worst $worstBudget] worstPoint worstValue
+    if {$worstPoint eq ""} {
+        error "fit: no finite worst error"
+    }
+    return [dict create parameters $worstPoint worst $worstValue evaluations $P(count)]
+}
+
+# Slope weight and load scale of every loaded target at the given parameters
+proc ::actis::fit::Coefficients {parameters} {
+    variable P
+    set terms [Terms {*}$parameters]
+    if {$terms eq ""} {
+        error "fit: parameters [list $parameters] lie outside the model's range"
+    }
+    lassign $terms sigmas loads
+    set result {}
+    foreach ys $P(targets) weights $P(weights) {
+        set solution [Solve $sigmas $loads $ys $weights $P(plain)]
+        if {$solution eq ""} {
+            error "fit: slope and load terms are collinear at [list $parameters]"
+        }
+        lappend result $solution
+    }
+    return $result
+}
+
+# One entry, or one group of entries sharing parameters. corners are dicts with supply and
+# temperature, targets one list of values (ns) per entry in the order of corners.
+proc ::actis::fit::entry {corners targets variant {start ""}} {
+    set base [Base $variant]
+    Load $corners $targets $base
+    set fit [Shared $start]
+    set coefficients [Coefficients [dict get $fit parameters]]
+    dict set fit coefficients $coefficients
+    dict set fit variant $variant
+    dict set fit smooth [expr {$base eq "smooth"}]
+    dict set fit corners $corners
+    if {[has_residual $variant]} {
+        set residuals {}
+        foreach ys $targets pair $coefficients {
+            lappend residuals [residuals $corners $ys [dict get $fit parameters] {*}$pair [dict get $fit smooth]]
+        }
+        dict set fit residuals $residuals
+    }
+    return $fit
+}
+
+# Entry order of a table fit: the centre first, then outward by grid distance, each entry
+# starting from a neighbour one step nearer the centre
+proc ::actis::fit::Order {rows columns} {
+    set centreRow [expr {$rows / 2}]
+    set centreColumn [expr {$columns / 2}]
+    set entries {}
+    for {set i 0} {$i < $rows} {incr i} {
+        for {set j 0} {$j < $columns} {incr j} {
+            lappend entries [list [expr {abs($i - $centreRow) + abs($j - $centreColumn)}] $i $j]
+        }
+    }
+    set order {}
+    foreach item [lsort -integer -index 0 [lsort -integer -index 2 [lsort -integer -index 1 $entries]]] {
+        lassign $item distance i j
+        if {$distance == 0} {
+            lappend order [list $i $j {}]
+            continue
+        }
+        if {$i != $centreRow} {
+            set from [list [expr {$i > $centreRow ? $i - 1 : $i + 1}] $j]
+        } else {
+            set from [list $i [expr {$j > $centreColumn ? $j - 1 : $j + 1}]]
+        }
+        lappend order [list $i $j $from]
+    }
+    return $order
+}
+
+# Every entry of a table. values holds, per corner, the table as a list of rows. A shared
+# variant fits the four parameters once for the whole table; the others fit entry by entry
+# in the warm-started order.
+proc ::actis::fit::table {corners values variant {cold 0}} {
+    set rows [llength [lindex $values 0]]
+    set columns [llength [lindex $values 0 0]]
+    foreach corner $corners table $values {
+        if {[llength $table] != $rows || [llength [lindex $table 0]] != $columns} {
+            error "fit: the table at [dict get $corner name] is not $rows x $columns"
+        }
+    }
+    set base [Base $variant]
+    set entries {}
+    set evaluations 0
+    if {$base in {plain shared}} {
+        set targets {}
+        for {set i 0} {$i < $rows} {incr i} {
+            for {set j 0} {$j < $columns} {incr j} {
+                set ys {}
+                foreach table $values {
+                    lappend ys [lindex $table $i $j]
+                }
+                lappend targets $ys
+            }
+        }
+        set fit [entry $corners $targets $variant]
+        set evaluations [dict get $fit evaluations]
+        set position 0
+        for {set i 0} {$i < $rows} {incr i} {
+            for {set j 0} {$j < $columns} {incr j} {
+                set item [dict create parameters [dict get $fit parameters] \
+                    coefficients [lindex [dict get $fit coefficients] $position] \
+                    smooth 0 variant $variant worst [dict get $fit worst] \
+                    evaluations [expr {$position == 0 ? $evaluations : 0}]]
+                if {[dict exists $fit residuals]} {
+                    dict set item residuals [lindex [dict get $fit residuals] $position]
+                }
+                dict set entries [list $i $j] $item
+                incr position
+            }
+        }
+        return [dict create entries $entries evaluations $evaluations rows $rows columns $columns corners $corners]
+    }
+
+    foreach step [Order $rows $columns] {
+        lassign $step i j from
+        set ys {}
+        foreach table $values {
+            lappend ys [lindex $table $i $j]
+        }
+        set start ""
+        if {$from ne "" && !$cold} {
+            set start [dict get $entries $from parameters]
+        }
+        set fit [entry $corners [list $ys] $variant $start]
+        incr evaluations [dict get $fit evaluations]
+        set item [dict create parameters [dict get $fit parameters] coefficients [lindex [dict get $fit coefficients] 0] \
+            smooth [dict get $fit smooth] variant $variant worst [dict get $fit worst] evaluations [dict get $fit evaluations]]
+        if {[dict exists $fit residuals]} {
+            dict set item residuals [lindex [dict get $fit residuals] 0]
+        }
+        dict set entries [list $i $j] $item
+    }
+    return [dict create entries $entries evaluations $evaluations rows $rows columns $columns corners $corners]
+}
+
+# Residual of the alpha-power part at each corner, as a fraction of its two terms' magnitude
+proc ::actis::fit::residuals {corners ys parameters slope scale smooth} {
+    set result {}
+    foreach corner $corners y $ys {
+        lassign [::actis::alpha::terms $parameters [dict get $corner supply] [dict get $corner temperature] $smooth] sigma load
+        set size [expr {abs($slope * $sigma) + abs($scale * $load)}]
+        lappend result [expr {($y - $slope * $sigma - $scale * $load) / $size}]
+    }
+    return $result
+}
+
+# Piecewise-linear interpolation between the fitted corners, held constant beyond the end points.
+# Temperature is interpolated along each supply first, then supply across them. Where a corner is
+# left out, its row may not bracket the point, so the other order is taken when it holds nothing
+# constant and this one does.
+proc ::actis::fit::Interpolate {corners residuals supply temperature} {
+    lassign [Separable $corners $residuals supply temperature $supply $temperature] value held
+    if {!$held} {
+        return $value
+    }
+    lassign [Separable $corners $residuals temperature supply $temperature $supply] other otherHeld
+    return [expr {$otherHeld ? $value : $other}]
+}
+
+# Interpolates along the inner key within each row of the outer key, then across the rows.
+# Returns the value and whether any step held an end value.
+proc ::actis::fit::Separable {corners residuals outer inner outerValue innerValue} {
+    set rows {}
+    foreach corner $corners residual $residuals {
+        dict lappend rows [expr {double([dict get $corner $outer])}] [list [dict get $corner $inner] $residual]
+    }
+    set held 0
+    set column {}
+    foreach rowKey [lsort -real [dict keys $rows]] {
+        lassign [Linear [lsort -real -index 0 [dict get $rows $rowKey]] $innerValue] value rowHeld
+        lappend column [list $rowKey $value]
+        set held [expr {$held || $rowHeld}]
+    }
+    lassign [Linear $column $outerValue] value columnHeld
+    return [list $value [expr {$held || $columnHeld}]]
+}
+
+# Value and whether it was held at an end point
+proc ::actis::fit::Linear {points x} {
+    if {$x < [lindex $points 0 0]} {
+        return [list [lindex $points 0 1] 1]
+    }
+    if {$x > [lindex $points end 0]} {
+        return [list [lindex $points end 1] 1]
+    }
+    if {[llength $points] == 1} {
+        return [list [lindex $points 0 1] 0]
+    }
+    for {set k 1} {$k < [llength $points]} {incr k} {
+        lassign [lindex $points $k-1] x0 y0
+        lassign [lindex $points $k] x1 y1
+        if {$x <= $x1} {
+            return [list [expr {$y0 + ($y1 - $y0) * ($x - $x0) / double($x1 - $x0)}] 0]
+        }
+    }
+}
+
+# Alpha-power part of one fitted entry at a supply and temperature
+proc ::actis::fit::alpha_part {item supply temperature} {
+    lassign [dict get $item coefficients] slope scale
+    return [::actis::alpha::value [dict get $item parameters] $slope $scale $supply $temperature [dict get $item smooth]]
+}
+
+# The variant's value: the alpha-power part, plus the interpolated residual where the variant has one
+proc ::actis::fit::predict {item corners supply temperature} {
+    set value [alpha_part $item $supply $temperature]
+    if {![dict exists $item residuals]} {
+        return $value
+    }
+    lassign [dict get $item coefficients] slope scale
+    lassign [::actis::alpha::terms [dict get $item parameters] $supply $temperature [dict get $item smooth]] sigma load
+    set size [expr {abs($slope * $sigma) + abs($scale * $load)}]
+    return [expr {$value + $size * [Interpolate $corners [dict get $item residuals] $supply $temperature]}]
+}
+
+# Direct tables of the given corners, keyed by {cell pin related_pin sense table}. Each holds its
+# index vectors and, per corner in the given order, the values as a list of rows.
+proc ::actis::fit::load_tables {folder cornerNames} {
+    set columns [::actis::liberty_write::table_columns]
+    set tables {}
+    foreach name $cornerNames {
+        set path [file join $folder $name.tsv]
+        set grid {}
+        foreach row [::actis::tsv::read $path $columns {index_1 index_2 slew load value}] {
+            if {[dict get $row corner] ne $name} {
+                error "$path: a row of corner [dict get $row corner]"
+            }
+            set key [list [dict get $row cell] [dict get $row pin] [dict get $row related_pin] \
+                [dict get $row sense] [dict get $row table]]
+            set i [dict get $row index_1]
+            set j [dict get $row index_2]
+            if {[dict exists $grid $key cells $i $j]} {
+                error "$path: two rows for [join $key /] \[$i,$j\]"
+            }
+            dict set grid $key cells $i $j [dict get $row value]
+            dict set grid $key slew $i [dict get $row slew]
+            dict set grid $key load $j [dict get $row load]
+        }
+        dict for {key table} $grid {
+            set rows [dict size [dict get $table slew]]
+            set columnCount [dict size [dict get $table load]]
+            set index1 {}
+            set index2 {}
+            for {set i 0} {$i < $rows} {incr i} {
+                if {![dict exists $table slew $i]} {
+                    error "$path: [join $key /] has no row $i"
+                }
+                lappend index1 [dict get $table slew $i]
+            }
+            for {set j 0} {$j < $columnCount} {incr j} {
+                if {![dict exists $table load $j]} {
+                    error "$path: [join $key /] has no column $j"
+                }
+                lappend index2 [dict get $table load $j]
+            }
+            set values {}
+            for {set i 0} {$i < $rows} {incr i} {
+                set line {}
+                for {set j 0} {$j < $columnCount} {incr j} {
+                    if {![dict exists $table cells $i $j]} {
+                        error "$path: [join $key /] has no entry \[$i,$j\]"
+                    }
+                    lappend line [dict get $table cells $i $j]
+                }
+                lappend values $line
+            }
+            if {[dict exists $tables $key]} {
+                if {[dict get $tables $key index_1] ne $index1 || [dict get $tables $key index_2] ne $index2} {
+                    error "$path: [join $key /] has other index vectors than at the corners before it"
+                }
+            } else {
+                dict set tables $key [dict create index_1 $index1 index_2 $index2 values {}]
+            }
+            set perCorner [dict get $tables $key values]
+            lappend perCorner $values
+            dict set tables $key values $perCorner
+        }
+    }
+    dict for {key table} $tables {
+        if {[llength [dict get $table values]] != [llength $cornerNames]} {
+            error "fit: [join $key /] is missing at [expr {[llength $cornerNames] - [llength [dict get $table values]]}] of the corners [join $cornerNames {, }]"
+        }
+    }
+    return $tables
+}
+
+# Runs tasks in child tclsh processes, up to jobs at a time. Each task is a list of arguments
+# to bin/actis; the children write their own result files.
+proc ::actis::fit::parallel {jobs tasks} {
+    variable Running
+    set program [file normalize [file join $::actis::libraryDir .. .. bin actis]]
+    set Running [dict create queue $tasks busy {} failures {}]
+    ParallelFill $jobs $program
+    while {[dict size [dict get $Running busy]] > 0} {
+        vwait ::actis::fit::Running
+        ParallelFill $jobs $program
+    }
+    if {[llength [dict get $Running failures]] > 0} {
+        error "fit: [llength [dict get $Running failures]] child processes failed:\n[join [dict get $Running failures] \n]"
+    }
+}
+
+proc ::actis::fit::ParallelFill {jobs program} {
+    variable Running
+    while {[llength [dict get $Running queue]] > 0 && [dict size [dict get $Running busy]] < $jobs} {
+        set task [lindex [dict get $Running queue] 0]
+        dict set Running queue [lrange [dict get $Running queue] 1 end]
+        set pipe [open |[list [info nameofexecutable] $program {*}$task 2>@1] r]
+        fconfigure $pipe -blocking 0
+        dict set Running busy $pipe [dict create task $task output ""]
+        fileevent $pipe readable [list ::actis::fit::ParallelDone $pipe]
+    }
+}
+
+proc ::actis::fit::ParallelDone {pipe} {
+    variable Running
+    dict set Running busy $pipe output "[dict get $Running busy $pipe output][read $pipe]"
+    if {![eof $pipe]} {
+        return
+    }
+    fconfigure $pipe -blocking 1
+    set record [dict get $Running busy $pipe]
+    dict unset Running busy $pipe
+    if {[catch {close $pipe}]} {
+        dict lappend Running failures "[dict get $record task]: [string trim [dict get $record output]]"
+    }
+}
+
+# CPU seconds of this process so far, from /proc; a figure that can't be read is an error
+proc ::actis::fit::cpu_seconds {} {
+    set channel [open /proc/self/stat r]
+    set text [read $channel]
+    close $channel
+    set fields [split [string range $text [expr {[string last ")" $text] + 2}] end]]
+    set user [lindex $fields 11]
+    set system [lindex $fields 12]
+    if {![string is integer -strict $user] || ![string is integer -strict $system]} {
+        error "fit: no CPU time in /proc/self/stat"
+    }
+    set ticks [exec getconf CLK_TCK]
+    return [expr {($user + $system) / double($ticks)}]
+}
+
+# Corners of one netlist in a role, as dicts with name, supply and temperature
+proc ::actis::fit::corners_of {plan netlist roles} {
+    set corners {}
+    foreach corner [dict get $plan corners] {
+        if {[dict get $corner netlist] eq $netlist && [dict get $corner role] in $roles} {
+            lappend corners $corner
+        }
+    }
+    return $corners
+}
+
+# The kit's own index vectors of a cell, before any refinement
+proc ::actis::fit::kit_index {facts cell} {
+    return [::actis::characterise::CellGrid {} $cell [dict get $facts cells $cell]]
+}
+
+proc ::actis::fit::WriteList {path value} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $value
+    close $channel
+}
+
+proc ::actis::fit::ReadList {path} {
+    if {![file readable $path]} {
+        error "fit: $path not found"
+    }
+    set channel [open $path r]
+    set value [read $channel]
+    close $channel
+    return $value
+}
+
+# Named entries of the derived figures: the grid centre and its four corners
+proc ::actis::fit::named_entries {rows columns} {
+    set lastRow [expr {$rows - 1}]
+    set lastColumn [expr {$columns - 1}]
+    return [list centre [list [expr {$rows / 2}] [expr {$columns / 2}]] \
+        low_slew_low_load {0 0} low_slew_high_load [list 0 $lastColumn] \
+        high_slew_low_load [list $lastRow 0] high_slew_high_load [list $lastRow $lastColumn]]
+}
+
+
+# One table in a child process: the chosen variant at every entry, its residuals, the derived
+# figures of every entry at each supply, and the overdrive at each training and target corner
+proc ::actis::fit::part {input output} {
+    variable entryColumns
+    variable residualColumns
+    variable figureColumns
+    variable overdriveColumns
+    lassign [ReadList $input] key table corners variant supplies targets
+    set fit [table $corners [dict get $table values] $variant]
+    set index1 [dict get $table index_1]
+    set index2 [dict get $table index_2]
+
+    set entryRows {}
+    set residualRows {}
+    set figureRows {}
+    dict for {position item} [dict get $fit entries] {
+        lassign $position i j
+        lassign [dict get $item coefficients] slope scale
+        lappend entryRows [concat $key [list $variant $i $j [lindex $index1 $i] [lindex $index2 $j]] \
+            [dict get $item parameters] [list $slope $scale [dict get $item worst] [dict get $item evaluations]]]
+        if {[dict exists $item residuals]} {
+            foreach corner $corners residual [dict get $item residuals] {
+                lappend residualRows [concat $key [list $i $j [dict get $corner name] $residual]]
+            }
+        }
+        set crossover [::actis::alpha::crossover [dict get $item parameters] $slope $scale [dict get $item smooth]]
+        set crossings [dict get $crossover crossings]
+        set first [expr {[llength $crossings] ? [lindex $crossings 0] : "none"}]
+        set trend [dict get {1 hot_slower -1 cold_slower 0 flat} [dict get $crossover trend]]
+        foreach supply $supplies {
+            set figures [::actis::alpha::temperature_figures [dict get $item parameters] $slope $scale $supply [dict get $item smooth]]
+            lappend figureRows [concat $key [list $i $j [lindex $index1 $i] [lindex $index2 $j] $first [llength $crossings] $trend $supply \
+                [dict get $figures min_temperature] [dict get $figures min_interior] [Dash [dict get $figures min_stationary]] \
+                [dict get $figures max_temperature] [dict get $figures max_interior] [Dash [dict get $figures max_stationary]]]]
+        }
+    }
+
+    set overdriveRows {}
+    foreach corner $targets {
+        set least ""
+        set greatest ""
+        set outside 0
+        dict for {position item} [dict get $fit entries] {
+            set drive [expr {[dict get $corner supply] - [::actis::alpha::threshold [dict get $item parameters] [dict get $corner temperature]]}]
+            if {$least eq "" || $drive < $least} {
+                set least $drive
+            }
+            if {$greatest eq "" || $drive > $greatest} {
+                set greatest $drive
+            }
+            if {$drive < $::actis::fit::minimumOverdrive} {
+                incr outside
+            }
+        }
+        lappend overdriveRows [concat $key [list [dict get $corner name] [dict get $corner role] $least $greatest $outside \
+            [expr {$outside ? "outside" : "inside"}]]]
+    }
+
+    ::actis::tsv::write $output.entries.tsv $entryColumns $entryRows
+    ::actis::tsv::write $output.residuals.tsv $residualColumns $residualRows
+    ::actis::tsv::write $output.figures.tsv $figureColumns $figureRows
+    ::actis::tsv::write $output.overdrive.tsv $overdriveColumns $overdriveRows
+    ::actis::fit::WriteList $output.cpu [list [dict get $fit evaluations] [cpu_seconds]]
+}
+
+proc ::actis::fit::Dash {value} {
+    return [expr {$value eq "" ? "-" : $value}]
+}
+
+# The chosen variant of each arc class at every entry of every table, from the training corners
+proc ::actis::fit::run {setup netlist jobs} {
+    variable rangeColumns
+    variable entryColumns
+    variable residualColumns
+    variable figureColumns
+    variable overdriveColumns
+    set plan [dict get $setup plan]
+    set choice [dict get $plan fit]
+    if {$choice eq ""} {
+        error "plan [dict get $plan file]: no fit line; run actis fit-study first"
+    }
+    set training [corners_of $plan $netlist training]
+    if {[llength $training] == 0} {
+        error "plan [dict get $plan file]: netlist $netlist has no training corners to fit"
+    }
+    set targets [corners_of $plan $netlist {training heldout}]
+    set folder [file join [dict get $setup build] $netlist]
+    set tables [load_tables [file join $folder direct] [lmap corner $training {dict get $corner name}]]
+    set work [file join $folder fit work]
+    file delete -force $work
+    file mkdir $work
+
+    set tasks {}
+    set outputs {}
+    set number 0
+    dict for {key table} $tables {
+        set variant [dict get $choice [::actis::fit_study::class_of [lindex $key end]]]
+        set input [file join $work [incr number].in]
+        WriteList $input [list $key $table $training $variant [dict get $plan supplies] $targets]
+        lappend tasks [list fit-part -mode fit -input $input -output [file join $work $number]]
+        lappend outputs [file join $work $number]
+    }
+    set started [clock milliseconds]
+    parallel $jobs $tasks
+
+    set byCell {}
+    set residualRows {}
+    set figureRows {}
+    set overdriveRows {}
+    set evaluations 0
+    set cpu 0.0
+    foreach output $outputs {
+        foreach row [::actis::tsv::read $output.entries.tsv $entryColumns] {
+            dict lappend byCell [dict get $row cell] [dict values $row]
+        }
+        foreach {name suffix columns} [list residualRows residuals $residualColumns figureRows figures $figureColumns \
+                overdriveRows overdrive $overdriveColumns] {
+            foreach row [::actis::tsv::read $output.$suffix.tsv $columns] {
+                lappend $name [dict values $row]
+            }
+        }
+        lassign [ReadList $output.cpu] count seconds
+        incr evaluations $count
+        set cpu [expr {$cpu + $seconds}]
+    }
+    set fitFolder [file join $folder fit]
+    dict for {cell rows} $byCell {
+        ::actis::tsv::write [file join $fitFolder $cell.tsv] $entryColumns $rows
+    }
+    ::actis::tsv::write [file join $fitFolder residuals.tsv] $residualColumns $residualRows
+    ::actis::tsv::write [file join $fitFolder figures.tsv] $figureColumns $figureRows
+    ::actis::tsv::write [file join $fitFolder overdrive.tsv] $overdriveColumns $overdriveRows
+    set named [named_figures $tables $figureRows]
+    ::actis::tsv::write [file join $fitFolder figures_named.tsv] [concat entry $figureColumns] [dict get $named named]
+    ::actis::tsv::write [file join $fitFolder figures_range.tsv] $rangeColumns [dict get $named range]
+    file delete -force $work
+
+    set outside 0
+    foreach row $overdriveRows {
+        if {[lindex $row end] eq "outside"} {
+            incr outside
+        }
+    }
+    puts "actis fit [dict get $plan name]/$netlist: [dict size $tables] tables,\
+        [dict size $byCell] cells, $evaluations evaluations, [format %.1f $cpu] s CPU time in $jobs processes\
+        ([format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s wall);\
+        $outside arc and corner pairs outside the model's domain"
+    return [dict create evaluations $evaluations cpu $cpu]
+}
+
+
+# Figures at the five named entries of each table, and their range over every entry
+proc ::actis::fit::named_figures {tables figureRows} {
+    variable figureColumns
+    set byTable {}
+    foreach row $figureRows {
+        dict lappend byTable [lrange $row 0 4] $row
+    }
+    set named {}
+    set range {}
+    dict for {key rows} $byTable {
+        set table [dict get $tables $key]
+        set entries [named_entries [llength [dict get $table index_1]] [llength [dict get $table index_2]]]
+        set bySupply {}
+        foreach row $rows {
+            set record [dict create {*}[concat {*}[lmap column $figureColumns value $row {list $column $value}]]]
+            dict for {name position} $entries {
+                if {[dict get $record index_1] == [lindex $position 0] && [dict get $record index_2] == [lindex $position 1]} {
+                    lappend named [concat $name $row]
+                }
+            }
+            dict lappend bySupply [dict get $record supply] $record
+        }
+        dict for {supply records} $bySupply {
+            set crossovers {}
+            set without 0
+            set minimum {}
+            set maximum {}
+            set minInterior 0
+            set maxInterior 0
+            foreach record $records {
+                if {[dict get $record crossover] eq "none"} {
+                    incr without
+                } else {
+                    lappend crossovers [dict get $record crossover]
+                }
+                lappend minimum [dict get $record min_temperature]
+                lappend maximum [dict get $record max_temperature]
+                incr minInterior [dict get $record min_interior]
+                incr maxInterior [dict get $record max_interior]
+            }
+            set crossovers [lsort -real $crossovers]
+            set minimum [lsort -real $minimum]
+            set maximum [lsort -real $maximum]
+            lappend range [concat $key [list $supply [llength $records] \
+                [Dash [lindex $crossovers 0]] [Dash [lindex $crossovers end]] $without \
+                [lindex $minimum 0] [lindex $minimum end] $minInterior \
+                [lindex $maximum 0] [lindex $maximum end] $maxInterior]]
+        }
+    }
+    return [dict create named $named range $range]
+}

@@ -1,0 +1,392 @@
+# Fit variants compared by leaving one training corner out at a time
+
+namespace eval ::actis::fit_study {
+    namespace export table_rows summarise choose report write_plan
+    variable bases {plain shared entry smooth}
+    variable classes {rise {cell_rise} fall {cell_fall} transition {rise_transition fall_transition}}
+    variable columns {cell pin related_pin sense table base fold index_1 index_2 corner direct alpha residual overdrive evaluations}
+    variable beginMarker "# Fit variants, written by actis fit-study"
+    variable endMarker "# End of fit variants"
+}
+
+proc ::actis::fit_study::class_of {tableName} {
+    variable classes
+    dict for {class tables} $classes {
+        if {$tableName in $tables} {
+            return $class
+        }
+    }
+    error "fit study: table '$tableName' belongs to no arc class"
+}
+
+# Positions of the kit's index values within a refined index
+proc ::actis::fit_study::Positions {index kitIndex what} {
+    set positions {}
+    foreach value $kitIndex {
+        set found -1
+        set k 0
+        foreach candidate $index {
+            if {abs($candidate - $value) <= 1e-9 * abs($value)} {
+                set found $k
+                break
+            }
+            incr k
+        }
+        if {$found < 0} {
+            error "fit study: the kit's $what value $value is not in the grid $index"
+        }
+        lappend positions $found
+    }
+    return $positions
+}
+
+# All folds of one table at the kit's entries: the fit on every training corner, and one fit
+# with each corner left out, judged at that corner. Every base form is fitted once with its
+# residual, so its row gives the alpha-power part and the variant with the residual together.
+proc ::actis::fit_study::table_rows {key table corners kitIndex1 kitIndex2 {bases ""}} {
+    if {$bases eq ""} {
+        set bases $::actis::fit_study::bases
+    }
+    set rowsAt [Positions [dict get $table index_1] $kitIndex1 slew]
+    set columnsAt [Positions [dict get $table index_2] $kitIndex2 load]
+    set reduced {}
+    foreach values [dict get $table values] {
+        set part {}
+        foreach i $rowsAt {
+            set line {}
+            foreach j $columnsAt {
+                lappend line [lindex $values $i $j]
+            }
+            lappend part $line
+        }
+        lappend reduced $part
+    }
+
+    set output {}
+    foreach base $bases {
+        set variant [expr {$base eq "plain" ? "plain" : "$base+residual"}]
+        foreach fold [concat all [lmap corner $corners {dict get $corner name}]] {
+            set fitCorners {}
+            set fitValues {}
+            set judged {}
+            foreach corner $corners values $reduced {
+                if {[dict get $corner name] eq $fold} {
+                    lappend judged [list $corner $values]
+                } else {
+                    lappend fitCorners $corner
+                    lappend fitValues $values
+                }
+            }
+            if {$fold eq "all"} {
+                set judged [lmap corner $corners values $reduced {list $corner $values}]
+            }
+            set fit [::actis::fit::table $fitCorners $fitValues $variant]
+            set evaluations [dict get $fit evaluations]
+            foreach pair $judged {
+                lassign $pair corner values
+                set supply [dict get $corner supply]
+                set temperature [dict get $corner temperature]
+                dict for {position item} [dict get $fit entries] {
+                    lassign $position i j
+                    set direct [lindex $values $i $j]
+                    set overdrive [expr {$supply - [::actis::alpha::threshold [dict get $item parameters] $temperature]}]
+                    set alpha -
+                    set residual -
+                    if {![catch {::actis::fit::alpha_part $item $supply $temperature} value]} {
+                        set alpha $value
+                        if {[dict exists $item residuals]} {
+                            set residual [::actis::fit::predict $item $fitCorners $supply $temperature]
+                        }
+                    }
+                    lappend output [concat $key [list $base $fold [lindex $rowsAt $i] [lindex $columnsAt $j] \
+                        [dict get $corner name] $direct $alpha $residual $overdrive $evaluations]]
+                    set evaluations 0
+                }
+            }
+        }
+    }
+    return $output
+}
+
+# Leave-one-out figures of every variant and arc class from the study rows (dicts with the
+# study's columns)
+proc ::actis::fit_study::summarise {rows} {
+    set variants $::actis::fit::variants
+    set points {}
+    set evaluations 0
+    foreach row $rows {
+        incr evaluations [dict get $row evaluations]
+        if {[dict get $row fold] eq "all"} {
+            continue
+        }
+        set class [class_of [dict get $row table]]
+        set arc [list [dict get $row cell] [dict get $row pin] [dict get $row related_pin] [dict get $row sense] [dict get $row table]]
+        foreach variant $variants {
+            if {[::actis::fit::Base $variant] ne [dict get $row base]} {
+                continue
+            }
+            set column [expr {[::actis::fit::has_residual $variant] ? "residual" : "alpha"}]
+            set direct [dict get $row direct]
+            set value [dict get $row $column]
+            set outside [expr {$value eq "-" || [dict get $row overdrive] < $::actis::fit::minimumOverdrive}]
+            set error ""
+            if {$value ne "-"} {
+                set error [expr {abs($value - $direct) / [::actis::fit::bound $direct]}]
+            }
+            dict lappend points [list $variant $class] [list $arc [dict get $row fold] [dict get $row index_1] \
+                [dict get $row index_2] $direct $value $error $outside]
+        }
+    }
+
+    set summary {}
+    dict for {variantClass list} $points {
+        set count 0
+        set outsideCount 0
+        set within 0
+        set errors {}
+        set worst ""
+        set arcFolds {}
+        foreach point $list {
+            lassign $point arc fold i j direct value error outside
+            incr count
+            set pass [expr {!$outside && $error <= 1.0}]
+            if {$outside} {
+                incr outsideCount
+            } else {
+                lappend errors $error
+                if {$error <= 1.0} {
+                    incr within
+                }
+                if {$worst eq "" || $error > [lindex $worst 0]} {
+                    set worst [list $error $arc $fold $i $j $direct $value]
+                }
+            }
+            set arcFold [list $arc $fold]
+            if {![dict exists $arcFolds $arcFold]} {
+                dict set arcFolds $arcFold 1
+            }
+            if {!$pass} {
+                dict set arcFolds $arcFold 0
+            }
+        }
+        set passes 0
+        foreach value [dict values $arcFolds] {
+            incr passes $value
+        }
+        set errors [lsort -real $errors]
+        set median [expr {[llength $errors] ? [lindex $errors [expr {[llength $errors] / 2}]] : ""}]
+        dict set summary $variantClass [dict create points $count outside $outsideCount within $within \
+            median $median worst $worst arc_folds [dict size $arcFolds] arc_fold_passes $passes]
+    }
+    return [dict create summary $summary evaluations $evaluations]
+}
+
+# Per arc class, the variant with the most arc and fold pairs that pass at every entry, then the
+# most left-out points inside the domain and within the bound, then the smaller worst error.
+# Ties go to the earlier variant of the list.
+proc ::actis::fit_study::choose {summary} {
+    variable classes
+    set choice {}
+    foreach class [dict keys $classes] {
+        set best ""
+        foreach variant $::actis::fit::variants {
+            set key [list $variant $class]
+            if {![dict exists $summary $key]} {
+                error "fit study: no leave-one-out result for $variant on $class arcs"
+            }
+            set figures [dict get $summary $key]
+            set worst [dict get $figures worst]
+            set rank [list [dict get $figures arc_fold_passes] [dict get $figures within] \
+                [expr {$worst eq "" ? -Inf : -[lindex $worst 0]}]]
+            if {$best eq "" || [Better $rank $bestRank]} {
+                set best $variant
+                set bestRank $rank
+            }
+        }
+        dict set choice $class $best
+    }
+    return $choice
+}
+
+# Lexical comparison of two ranks, larger first
+proc ::actis::fit_study::Better {rank other} {
+    foreach value $rank otherValue $other {
+        if {$value > $otherValue} {
+            return 1
+        }
+        if {$value < $otherValue} {
+            return 0
+        }
+    }
+    return 0
+}
+
+# The plan's fit line between marker lines, replacing an earlier one
+proc ::actis::fit_study::write_plan {planFile choice note} {
+    variable beginMarker
+    variable endMarker
+    set channel [open $planFile r]
+    set text [read $channel]
+    close $channel
+    set lines [split [string trimright $text \n] \n]
+    set begin [lsearch -exact $lines $beginMarker]
+    set end [lsearch -exact $lines $endMarker]
+    set block [list $beginMarker "# $note" \
+        "fit -rise [dict get $choice rise] -fall [dict get $choice fall] -transition [dict get $choice transition]" \
+        $endMarker]
+    if {$begin >= 0 && $end > $begin} {
+        set lines [lreplace $lines $begin $end {*}$block]
+    } elseif {$begin < 0 && $end < 0} {
+        lappend lines "" {*}$block
+    } else {
+        error "plan $planFile: the fit variant markers are not a pair"
+    }
+    set temporary $planFile.[pid].tmp
+    set channel [open $temporary w]
+    puts $channel [join $lines \n]
+    close $channel
+    file rename -force $temporary $planFile
+}
+
+# Study child: every fold of one table at the kit's entries
+proc ::actis::fit_study::part {input output} {
+    variable columns
+    lassign [::actis::fit::ReadList $input] key table corners kitIndex1 kitIndex2
+    set rows [table_rows $key $table $corners $kitIndex1 $kitIndex2]
+    ::actis::tsv::write $output.tsv $columns $rows
+    ::actis::fit::WriteList $output.cpu [list 0 [::actis::fit::cpu_seconds]]
+}
+
+proc ::actis::fit_study::run {setup netlist jobs planFile} {
+    variable columns
+    set plan [dict get $setup plan]
+    set training [::actis::fit::corners_of $plan $netlist training]
+    if {[llength $training] == 0} {
+        error "plan [dict get $plan file]: netlist $netlist has no training corners to study"
+    }
+    set folder [file join [dict get $setup build] $netlist]
+    set tables [::actis::fit::load_tables [file join $folder direct] [lmap corner $training {dict get $corner name}]]
+    set work [file join $folder fit_study]
+    file delete -force $work
+    file mkdir $work
+    set tasks {}
+    set outputs {}
+    set number 0
+    dict for {key table} $tables {
+        set kit [::actis::fit::kit_index [dict get $setup facts] [lindex $key 0]]
+        set input [file join $work [incr number].in]
+        ::actis::fit::WriteList $input [list $key $table $training [dict get $kit index_1] [dict get $kit index_2]]
+        lappend tasks [list fit-part -mode study -input $input -output [file join $work $number]]
+        lappend outputs [file join $work $number]
+    }
+    set started [clock milliseconds]
+    ::actis::fit::parallel $jobs $tasks
+    set rows {}
+    set cpu 0.0
+    foreach output $outputs {
+        lappend rows {*}[::actis::tsv::read $output.tsv $columns]
+        set cpu [expr {$cpu + [lindex [::actis::fit::ReadList $output.cpu] 1]}]
+    }
+    set wall [expr {([clock milliseconds] - $started) / 1000.0}]
+    set result [summarise $rows]
+    set choice [choose [dict get $result summary]]
+    set note "actis fit-study -plan $planFile -netlist $netlist"
+    write_plan $planFile $choice $note
+    file mkdir reports
+    set path [file join reports fit_study_$netlist.md]
+    set channel [open $path w]
+    puts $channel [join [report $result $choice $rows $training $note $cpu $wall $jobs] \n]
+    close $channel
+    puts "actis fit-study: [dict get $result evaluations] evaluations, [format %.0f $cpu] s CPU time;\
+        chose rise [dict get $choice rise], fall [dict get $choice fall], transition [dict get $choice transition];\
+        wrote $planFile and $path"
+}
+
+proc ::actis::fit_study::Describe {worst} {
+    if {$worst eq ""} {
+        return "-"
+    }
+    lassign $worst error arc fold i j direct value
+    set cell [string map {sky130_fd_sc_hd__ ""} [lindex $arc 0]]
+    set relative [expr {abs($direct) > 0 ? 100.0 * ($value - $direct) / abs($direct) : 0.0}]
+    return [format "%.2f (%s %s-%s %s \[%d,%d\] at %s, %.1f ps against %.1f ps, %+.1f%%)" $error $cell \
+        [lindex $arc 1] [lindex $arc 2] [lindex $arc 4] $i $j $fold [expr {$value * 1000}] [expr {$direct * 1000}] $relative]
+}
+
+proc ::actis::fit_study::report {result choice rows training note cpu wall jobs} {
+    variable classes
+    set summary [dict get $result summary]
+    set lines {}
+    lappend lines "# Fit study, extracted netlist" ""
+    lappend lines "Generated by `$note` (lib/actis/fit_study.tcl). Every table of the CI sample was fitted at the kit's own 7 x 7 entries\
+        from the nine training corners, once on all nine and once with each corner left out. Each fit with a corner left\
+        out was judged at that corner only. The held-out corners were not read."
+    lappend lines "" "The run took [dict get $result evaluations] objective evaluations and [format %.0f $cpu] s of CPU time\
+        in $jobs processes ([format %.0f $wall] s wall)."
+    lappend lines "" "An error is |fit - direct| over the arc bound max(5% of |direct|, 2 ps), so 1.00 is at the bound.\
+        A point is outside the domain when V - V_T(T) of its fitted parameters is below 0.1 V there.\
+        An arc and fold pair passes when every entry of the arc is inside the domain and within the bound at the left-out corner."
+    lappend lines "" "The variant of each class is the one with the most passing arc and fold pairs, then the most points\
+        within the bound, then the smaller worst error. A left-out corner at the edge of the training range is an\
+        extrapolation, and the residual is then held at its nearest value."
+    foreach class [dict keys $classes] {
+        lappend lines "" "## [string totitle $class] arcs ([join [dict get $classes $class] {, }])" ""
+        lappend lines "| Variant | Points | Outside domain | Within bound | Passing arc and fold pairs | Median error | Worst error |"
+        lappend lines "|---|---|---|---|---|---|---|"
+        foreach variant $::actis::fit::variants {
+            set figures [dict get $summary [list $variant $class]]
+            set name $variant
+            if {[dict get $choice $class] eq $variant} {
+                set name "**$variant** (chosen)"
+            }
+            set median [dict get $figures median]
+            lappend lines "| $name | [dict get $figures points] | [dict get $figures outside] | [dict get $figures within] |\
+                [dict get $figures arc_fold_passes] of [dict get $figures arc_folds] |\
+                [expr {$median eq "" ? "-" : [format %.2f $median]}] | [Describe [dict get $figures worst]] |"
+        }
+    }
+
+    # Worst error of each variant per left-out corner
+    lappend lines "" "## Worst error per left-out corner" ""
+    set header "| Variant |"
+    set rule "|---|"
+    foreach corner $training {
+        append header " [dict get $corner name] |"
+        append rule "---|"
+    }
+    lappend lines $header $rule
+    set worst {}
+    foreach row $rows {
+        if {[dict get $row fold] eq "all"} {
+            continue
+        }
+        foreach variant $::actis::fit::variants {
+            if {[::actis::fit::Base $variant] ne [dict get $row base]} {
+                continue
+            }
+            set value [dict get $row [expr {[::actis::fit::has_residual $variant] ? "residual" : "alpha"}]]
+            set key [list $variant [dict get $row fold]]
+            if {$value eq "-" || [dict get $row overdrive] < $::actis::fit::minimumOverdrive} {
+                dict set outside $key 1
+                continue
+            }
+            set error [expr {abs($value - [dict get $row direct]) / [::actis::fit::bound [dict get $row direct]]}]
+            if {![dict exists $worst $key] || $error > [dict get $worst $key]} {
+                dict set worst $key $error
+            }
+        }
+    }
+    foreach variant $::actis::fit::variants {
+        set line "| $variant |"
+        foreach corner $training {
+            set key [list $variant [dict get $corner name]]
+            set text [expr {[dict exists $worst $key] ? [format %.2f [dict get $worst $key]] : "-"}]
+            if {[info exists outside] && [dict exists $outside $key]} {
+                append text " (some outside)"
+            }
+            append line " $text |"
+        }
+        lappend lines $line
+    }
+    return $lines
+}
