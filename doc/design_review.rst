@@ -131,7 +131,7 @@ Each finding of the design review is listed below with its failing case, the fix
      - The fit's own cost was not budgeted: a cold search of every refined entry, variant and fold would take about 9 CPU hours.
      - high
      - The variant study runs outside CI on 7 by 7 entries; CI refits the chosen variant warm-started from each entry's neighbour. Measured here, the neighbour's optimum alone with 300 evaluations left inv_1 cell_rise's worst error 4.6% above a cold search. Each warm entry therefore runs 200 evaluations from the neighbour's optimum and from each of the four fixed starts that score best at their first evaluation, then 500 on the worst error, at most 1,516 evaluations an entry.
-     - ``tests/fit.test``: warm-against-cold-inv_1_cell_rise and warm-against-cold-inv_1_cell_fall (the table's worst error within 1% of the cold search), warm-neighbour-only. ``actis fit`` prints its evaluation count and CPU time: 6.4 million evaluations and 227 s of CPU time on the CI sample under ``taskset -c 0,1`` (README, Fit). The fit study took 45 CPU minutes outside CI.
+     - ``tests/fit.test``: warm-against-cold-inv_1_cell_rise and warm-against-cold-inv_1_cell_fall (the table's worst error within 1% of the cold search), warm-neighbour-only. ``actis fit`` prints its evaluation count and CPU time: 6.4 million evaluations and 208 s of CPU time in ``.ci/run`` on a clean clone of commit 6fde35c under ``taskset -c 0,1`` (README, Fit). The fit study took 45 CPU minutes outside CI.
    * - F1
      - Choosing the variant by left-out points within the bound rewards a variant that misses one entry of every arc over one that misses every entry of two arcs, and a fit error of 0.9 bounds at an entry leaves no room for the interpolation error that validation adds.
      - high

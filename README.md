@@ -59,7 +59,7 @@ The variants differ in what they share and add. `plain` and `shared` share the f
 
 `actis fit-study -plan plans/ci.tcl` compares the seven variants on the kit's own 7 x 7 entries of every table. Each is fitted on all nine training corners and once with each corner left out, and judged at the corner left out. Held-out corners are not read. The variant of each arc class (rise delay, fall delay, transition) is the one with the most arc and fold pairs that pass at every entry, then the most points within the bound, then the smaller worst error. The choice goes into the plan between marker lines, with the study's report in `reports/fit_study_extracted.md`. The study whose choice is committed took 53 million evaluations and 45 CPU minutes (7 minutes on 7 cores). It chose `entry` for rise and fall delay and `smooth+residual` for transitions.
 
-`actis fit` (part of `make run`) refits the chosen variant at every entry of the refined grids. A shared variant searches each table's four parameters from 16 fixed starts. A per-entry variant does the same at the centre entry of each table, and starts every other entry from the optimum of its neighbour one step nearer the centre and from the four fixed starts that score best at their first evaluation. The objective has several basins. With the four extra starts both inv_1 delay tables came within 1% of the cold search on their worst error, where the neighbour alone with 300 evaluations was 4.6% above it on cell_rise (`tests/fit.test`). Entry by entry the two searches still end in different basins: 5 of 49 rise entries and 20 of 49 fall entries of inv_1 end more than 1% above the cold search, and some below it. `actis fit` prints its evaluation count and CPU time. On the CI sample it took 6.4 million evaluations and 227 s of CPU time in two processes (118 s wall under `taskset -c 0,1`). No arc fell outside the domain at any training or held-out corner.
+`actis fit` (part of `make run`) refits the chosen variant at every entry of the refined grids. A shared variant searches each table's four parameters from 16 fixed starts. A per-entry variant does the same at the centre entry of each table, and starts every other entry from the optimum of its neighbour one step nearer the centre and from the four fixed starts that score best at their first evaluation. The objective has several basins. With the four extra starts both inv_1 delay tables came within 1% of the cold search on their worst error, where the neighbour alone with 300 evaluations was 4.6% above it on cell_rise (`tests/fit.test`). Entry by entry the two searches still end in different basins: 5 of 49 rise entries and 20 of 49 fall entries of inv_1 end more than 1% above the cold search, and some below it. `actis fit` prints its evaluation count and CPU time. In `.ci/run` on a clean clone of commit 6fde35c it took 6.4 million evaluations and 208 s of CPU time in two processes (108 s wall under `taskset -c 0,1`). No arc fell outside the domain at any training or held-out corner.
 
 | Class | Chosen | Passing arc and fold pairs | Median error | Worst error |
 |---|---|---|---|---|
@@ -75,7 +75,7 @@ These are left-out figures on the training corners only. Most points lie within 
 | `build/ci/extracted/fit/CELL.tsv` | variant, parameters, S and K, and training worst error of every entry |
 | `build/ci/extracted/fit/residuals.tsv` | residual of the residual variants at each training corner |
 | `build/ci/extracted/fit/overdrive.tsv` | least and greatest V - V_T(T) over each table's entries at every training and held-out corner; below 0.1 V the arc is outside the model's domain there |
-| `build/ci/extracted/fit/figures.tsv` | per entry, the crossover supply (where -40 C and 125 C give equal delay, searched from V_T to 1.95 V) and, at each supply of the plan, the temperatures of least and greatest delay from a 1 C scan, with the stationary point where the extreme lies between -40 C and 125 C |
+| `build/ci/extracted/fit/figures.tsv` | per entry, the crossover supply (where -40 C and 125 C give equal delay, searched from 0.1 V above the higher of V_T(-40 C) and V_T(125 C) up to 1.95 V) and, at each supply of the plan, the temperatures of least and greatest delay from a 1 C scan, with the stationary point where the extreme lies between -40 C and 125 C |
 | `build/ci/extracted/fit/figures_named.tsv` | the same at the grid centre and its four corners |
 | `build/ci/extracted/fit/figures_range.tsv` | the range of those figures over every entry of a table |
 
@@ -83,14 +83,15 @@ Derived figures come from the alpha-power part alone, before any residual. Worst
 
 ## Cost of the ci plan
 
-The figures below come from `.ci/run` on a clean clone of commit 36d7587, under `taskset -c 0,1` with an empty HOME. Both `signoff run` verdicts were SIGNOFF PASS.
+The figures below come from `.ci/run` on a clean clone of commit 6fde35c, under `taskset -c 0,1` with an empty HOME. Both `signoff run` verdicts were SIGNOFF PASS.
 
-| Netlist | Corners | Transients | ngspice CPU time | Peak ngspice memory |
-|---|---|---|---|---|
-| kit | 2 | 8,431 | 656 s | 79 MB |
-| extracted | 12 | 52,097 | 2,784 s | 79 MB |
+| Stage | Work | CPU time |
+|---|---|---|
+| characterise, kit netlist, 2 corners | 8,431 transients, peak ngspice memory 79 MB | 687 s of ngspice |
+| characterise, extracted netlist, 12 corners | 52,097 transients, peak ngspice memory 79 MB | 2,711 s of ngspice |
+| fit, extracted netlist | 6.4 million evaluations | 208 s |
 
-The whole of `.ci/run` took 2,041 s on the two cores. Point keys are hashed by coreutils' `sha256sum` in batches, because tcllib's plain-Tcl SHA-256 took about 4 ms a point and came to minutes a run.
+The whole of `.ci/run` took 2,243 s on the two cores. Point keys are hashed by coreutils' `sha256sum` in batches, because tcllib's plain-Tcl SHA-256 took about 4 ms a point and came to minutes a run.
 
 ## Layout
 
