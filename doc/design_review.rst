@@ -141,7 +141,7 @@ Each finding of the design review is listed below with its failing case, the fix
      - A residual that passes through every training corner can turn a pass into a miss: inv_1 cell_fall at 1.5 ns and 0.5 fF at tt_n40C_1v20 came to -1.12 bounds with the residual and +0.33 with the alpha-power part alone (a trial fit on the kit netlist).
      - medium
      - None yet. The held-out comparison of ``actis validate`` gives the alpha-power part and the written variant side by side at every entry, so the case is measured there. A smoothed residual would be a further variant of the study.
-     - Not built yet (``actis validate``). The case goes into ``tests/cases`` with it.
+     - Not built yet (``actis validate``). The case goes into ``tests/cases`` with it, and the finding stands in ``signoff/pending`` as ``actis:fit:exact_residual``.
    * - F3
      - Without a domain limit the search put V_T within microvolts of the 1.10 V supply and followed the slowdown near threshold with the pole of g (inv_1 rise_transition at 0.28 ns and 1.34 fF in a trial fit). In the first CI-sample fit, 60 of 384 table and corner pairs had an entry below 0.1 V of overdrive at a training corner.
      - high

@@ -362,6 +362,38 @@ test summarise-unknown-table {a row of a table outside every arc class fails} -b
     ::actis::fit_study::summarise [list [studyRow plain tt_025C_1v40 rise_power 0 0.1 0.1 0.1 0.5]]
 } -returnCodes error -result {fit study: table 'rise_power' belongs to no arc class}
 
+test study-point-garbled {a fitted value that is neither a number nor '-' fails} -body {
+    ::actis::fit_study::PointError [studyRow entry tt_025C_1v40 cell_rise 0 0.1 fast 0.1 0.5] entry
+} -returnCodes error -result {fit study: 'fast' is neither a number nor '-'}
+
+test study-point-no-value {a '-' value counts as outside the domain} -body {
+    ::actis::fit_study::PointError [studyRow entry tt_025C_1v40 cell_rise 0 0.1 - - 0.5] entry+residual
+} -result {- 1 {}}
+
+test study-rows-garbled {a study file whose direct value is not a number fails with its line} -setup {
+    set path [makeFile "[join $::actis::fit_study::columns \t]\n[join {c Y A negative_unate cell_rise entry all 0 0 tt_025C_1v80 x 0.1 - 0.5 10} \t]\n" study_rows.tsv]
+} -body {
+    ::actis::fit_study::read_rows $path
+} -cleanup {
+    removeFile study_rows.tsv
+} -returnCodes error -match glob -result {*study_rows.tsv:2: direct 'x' is not a number}
+
+# Child processes of actis fit: one good task and one whose input is garbled
+test dispatch-children {children write their outputs, and a failing child fails the run naming its task} -setup {
+    set work [makeDirectory fit_dispatch]
+} -body {
+    set tables [::actis::fit::load_tables [file join $root tests cases fit inv_1_cell_rise] $trainingNames]
+    set key [lindex [dict keys $tables] 0]
+    set targets [lmap corner $training {dict set corner role training}]
+    set good [list $key [dict get $tables $key] $training plain {1.80} $targets]
+    set result [::actis::fit::dispatch $work fit [list $good] 1]
+    set rows [llength [::actis::tsv::read [lindex [dict get $result outputs] 0].entries.tsv $::actis::fit::entryColumns]]
+    set failed [catch {::actis::fit::dispatch $work fit [list $good {garbled}] 2} message]
+    list $rows [expr {[dict get $result evaluations] > 0}] $failed [string match {*1 child processes failed*-input*2.in*} $message]
+} -cleanup {
+    removeDirectory fit_dispatch
+} -result {49 1 1 1}
+
 # Plan line of the fit variants
 test plan-fit-line {the plan's fit line gives a variant per class} -setup {
     set path [makeFile "process tt\nkit k\nmodel m\nsupplies 1.8\ntemperatures 25\ncells c\nnetlist kit -direct tt_025C_1v80\nfit -rise entry -fall smooth+residual -transition shared\n" fit_plan.tcl]

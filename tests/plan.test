@@ -69,4 +69,50 @@ test tsv-nan {nan is not a number here} -body {
     list [::actis::tsv::is_number nan] [::actis::tsv::is_number -Inf] [::actis::tsv::is_number 1e-12]
 } -result {0 0 1}
 
+# Marker blocks written into a plan by the studies
+proc blockFile {text} {
+    set path [makeFile {} block_plan.tcl]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+proc fileText {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test block-replace {the lines between the markers are replaced, markers kept} -body {
+    set path [blockFile "cells a\n# begin\nold 1\nold 2\n# end\nsupplies 1.8\n"]
+    ::actis::plan::write_block $path "# begin" "# end" {{new 1}}
+    fileText $path
+} -cleanup {
+    removeFile block_plan.tcl
+} -result "cells a\n# begin\nnew 1\n# end\nsupplies 1.8\n"
+
+test block-append {a plan without markers gets the block at its end} -body {
+    set path [blockFile "cells a\n"]
+    ::actis::plan::write_block $path "# begin" "# end" {{new 1}}
+    fileText $path
+} -cleanup {
+    removeFile block_plan.tcl
+} -result "cells a\n\n# begin\nnew 1\n# end\n"
+
+test block-unpaired {a begin marker without its end fails and leaves the plan as it was} -body {
+    set path [blockFile "cells a\n# begin\nold 1\n"]
+    list [catch {::actis::plan::write_block $path "# begin" "# end" {{new 1}}} message] \
+        [string match {*are not a pair} $message] [fileText $path]
+} -cleanup {
+    removeFile block_plan.tcl
+} -result [list 1 1 "cells a\n# begin\nold 1\n"]
+
+test block-reversed {markers in the wrong order fail} -body {
+    set path [blockFile "# end\nold 1\n# begin\n"]
+    ::actis::plan::write_block $path "# begin" "# end" {{new 1}}
+} -cleanup {
+    removeFile block_plan.tcl
+} -returnCodes error -match glob -result {*are not a pair}
+
 cleanupTests

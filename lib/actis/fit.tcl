@@ -3,7 +3,7 @@
 package require math::optimize
 
 namespace eval ::actis::fit {
-    namespace export variants entry table predict alpha_part residuals bound
+    namespace export entry table predict alpha_part residuals bound load_tables run
     # Variants as base form plus an optional residual between training corners
     variable variants {plain shared entry smooth shared+residual entry+residual smooth+residual}
     variable fraction 0.05
@@ -52,7 +52,6 @@ proc ::actis::fit::has_residual {variant} {
 # Problem state read by Objective, which Nelder-Mead calls with the four shared parameters
 proc ::actis::fit::Load {corners targets base} {
     variable P
-    variable variants
     array unset P
     set P(supplies) {}
     set P(offsets) {}
@@ -112,14 +111,9 @@ proc ::actis::fit::Terms {alpha vt0 kt m} {
             set x [expr {$drive / $scale}]
             if {$x > 40.0} {
                 set drive [expr {$drive + $scale * log(1.0 + exp(-$x))}]
-            } elseif {$x < -700.0} {
-                return {}
             } else {
                 set drive [expr {$scale * log(1.0 + exp($x))}]
             }
-        }
-        if {$drive <= 1e-3} {
-            return {}
         }
         lappend sigmas [expr {0.5 - ($drive / $supply) / (1.0 + $alpha)}]
         lappend loads [expr {$supply * pow($ratio, $m) / pow($drive, $alpha)}]
@@ -307,7 +301,6 @@ proc ::actis::fit::entry {corners targets variant {start ""}} {
     dict set fit coefficients $coefficients
     dict set fit variant $variant
     dict set fit smooth [expr {$base eq "smooth"}]
-    dict set fit corners $corners
     if {[has_residual $variant]} {
         set residuals {}
         foreach ys $targets pair $coefficients {
@@ -387,7 +380,7 @@ proc ::actis::fit::table {corners values variant {cold 0}} {
                 incr position
             }
         }
-        return [dict create entries $entries evaluations $evaluations rows $rows columns $columns corners $corners]
+        return [dict create entries $entries evaluations $evaluations]
     }
 
     foreach step [Order $rows $columns] {
@@ -409,7 +402,7 @@ proc ::actis::fit::table {corners values variant {cold 0}} {
         }
         dict set entries [list $i $j] $item
     }
-    return [dict create entries $entries evaluations $evaluations rows $rows columns $columns corners $corners]
+    return [dict create entries $entries evaluations $evaluations]
 }
 
 # Residual of the alpha-power part at each corner, as a fraction of its two terms' magnitude
@@ -605,6 +598,31 @@ proc ::actis::fit::ParallelDone {pipe} {
     }
 }
 
+# Writes one input file per task into a fresh work folder, runs fit-part on each in child
+# processes and returns the output stems in task order, with the children's summed CPU time
+proc ::actis::fit::dispatch {work mode inputs jobs} {
+    file delete -force $work
+    file mkdir $work
+    set tasks {}
+    set outputs {}
+    set number 0
+    foreach input $inputs {
+        set path [file join $work [incr number].in]
+        WriteList $path $input
+        lappend tasks [list fit-part -mode $mode -input $path -output [file join $work $number]]
+        lappend outputs [file join $work $number]
+    }
+    parallel $jobs $tasks
+    set cpu 0.0
+    set evaluations 0
+    foreach output $outputs {
+        lassign [ReadList $output.cpu] count seconds
+        incr evaluations $count
+        set cpu [expr {$cpu + $seconds}]
+    }
+    return [dict create outputs $outputs cpu $cpu evaluations $evaluations]
+}
+
 # CPU seconds of this process so far, from /proc; a figure that can't be read is an error
 proc ::actis::fit::cpu_seconds {} {
     set channel [open /proc/self/stat r]
@@ -752,29 +770,21 @@ proc ::actis::fit::run {setup netlist jobs} {
     set folder [file join [dict get $setup build] $netlist]
     set tables [load_tables [file join $folder direct] [lmap corner $training {dict get $corner name}]]
     set work [file join $folder fit work]
-    file delete -force $work
-    file mkdir $work
-
-    set tasks {}
-    set outputs {}
-    set number 0
+    set inputs {}
     dict for {key table} $tables {
         set variant [dict get $choice [::actis::fit_study::class_of [lindex $key end]]]
-        set input [file join $work [incr number].in]
-        WriteList $input [list $key $table $training $variant [dict get $plan supplies] $targets]
-        lappend tasks [list fit-part -mode fit -input $input -output [file join $work $number]]
-        lappend outputs [file join $work $number]
+        lappend inputs [list $key $table $training $variant [dict get $plan supplies] $targets]
     }
     set started [clock milliseconds]
-    parallel $jobs $tasks
+    set dispatched [dispatch $work fit $inputs $jobs]
+    set evaluations [dict get $dispatched evaluations]
+    set cpu [dict get $dispatched cpu]
 
     set byCell {}
     set residualRows {}
     set figureRows {}
     set overdriveRows {}
-    set evaluations 0
-    set cpu 0.0
-    foreach output $outputs {
+    foreach output [dict get $dispatched outputs] {
         foreach row [::actis::tsv::read $output.entries.tsv $entryColumns] {
             dict lappend byCell [dict get $row cell] [dict values $row]
         }
@@ -784,9 +794,6 @@ proc ::actis::fit::run {setup netlist jobs} {
                 lappend $name [dict values $row]
             }
         }
-        lassign [ReadList $output.cpu] count seconds
-        incr evaluations $count
-        set cpu [expr {$cpu + $seconds}]
     }
     set fitFolder [file join $folder fit]
     dict for {cell rows} $byCell {

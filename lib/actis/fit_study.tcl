@@ -90,10 +90,11 @@ proc ::actis::fit_study::table_rows {key table corners kitIndex1 kitIndex2 {base
                     lassign $position i j
                     set direct [lindex $values $i $j]
                     set overdrive [expr {$supply - [::actis::alpha::threshold [dict get $item parameters] $temperature]}]
+                    # The plain overdrive form has no value at or below threshold
                     set alpha -
                     set residual -
-                    if {![catch {::actis::fit::alpha_part $item $supply $temperature} value]} {
-                        set alpha $value
+                    if {[dict get $item smooth] || $overdrive > 0.0} {
+                        set alpha [::actis::fit::alpha_part $item $supply $temperature]
                         if {[dict exists $item residuals]} {
                             set residual [::actis::fit::predict $item $fitCorners $supply $temperature]
                         }
@@ -108,11 +109,33 @@ proc ::actis::fit_study::table_rows {key table corners kitIndex1 kitIndex2 {base
     return $output
 }
 
+# Study rows of one file; the fitted columns may hold '-' where the model has no value
+proc ::actis::fit_study::read_rows {path} {
+    variable columns
+    return [::actis::tsv::read $path $columns {index_1 index_2 direct overdrive evaluations}]
+}
+
+# A variant's value at one study row, whether it lies outside the domain, and its error in bounds
+proc ::actis::fit_study::PointError {row variant} {
+    set value [dict get $row [expr {[::actis::fit::has_residual $variant] ? "residual" : "alpha"}]]
+    if {$value eq "-"} {
+        return [list $value 1 ""]
+    }
+    if {![::actis::tsv::is_number $value]} {
+        error "fit study: '$value' is neither a number nor '-'"
+    }
+    set direct [dict get $row direct]
+    set outside [expr {[dict get $row overdrive] < $::actis::fit::minimumOverdrive}]
+    return [list $value $outside [expr {abs($value - $direct) / [::actis::fit::bound $direct]}]]
+}
+
 # Leave-one-out figures of every variant and arc class from the study rows (dicts with the
 # study's columns)
 proc ::actis::fit_study::summarise {rows} {
     set variants $::actis::fit::variants
     set points {}
+    set foldWorst {}
+    set foldOutside {}
     set evaluations 0
     foreach row $rows {
         incr evaluations [dict get $row evaluations]
@@ -125,16 +148,15 @@ proc ::actis::fit_study::summarise {rows} {
             if {[::actis::fit::Base $variant] ne [dict get $row base]} {
                 continue
             }
-            set column [expr {[::actis::fit::has_residual $variant] ? "residual" : "alpha"}]
-            set direct [dict get $row direct]
-            set value [dict get $row $column]
-            set outside [expr {$value eq "-" || [dict get $row overdrive] < $::actis::fit::minimumOverdrive}]
-            set error ""
-            if {$value ne "-"} {
-                set error [expr {abs($value - $direct) / [::actis::fit::bound $direct]}]
+            lassign [PointError $row $variant] value outside error
+            set foldKey [list $variant [dict get $row fold]]
+            if {$outside} {
+                dict set foldOutside $foldKey 1
+            } elseif {![dict exists $foldWorst $foldKey] || $error > [dict get $foldWorst $foldKey]} {
+                dict set foldWorst $foldKey $error
             }
             dict lappend points [list $variant $class] [list $arc [dict get $row fold] [dict get $row index_1] \
-                [dict get $row index_2] $direct $value $error $outside]
+                [dict get $row index_2] [dict get $row direct] $value $error $outside]
         }
     }
 
@@ -178,7 +200,7 @@ proc ::actis::fit_study::summarise {rows} {
         dict set summary $variantClass [dict create points $count outside $outsideCount within $within \
             median $median worst $worst arc_folds [dict size $arcFolds] arc_fold_passes $passes]
     }
-    return [dict create summary $summary evaluations $evaluations]
+    return [dict create summary $summary evaluations $evaluations fold_worst $foldWorst fold_outside $foldOutside]
 }
 
 # Per arc class, the variant with the most arc and fold pairs that pass at every entry, then the
@@ -225,27 +247,8 @@ proc ::actis::fit_study::Better {rank other} {
 proc ::actis::fit_study::write_plan {planFile choice note} {
     variable beginMarker
     variable endMarker
-    set channel [open $planFile r]
-    set text [read $channel]
-    close $channel
-    set lines [split [string trimright $text \n] \n]
-    set begin [lsearch -exact $lines $beginMarker]
-    set end [lsearch -exact $lines $endMarker]
-    set block [list $beginMarker "# $note" \
-        "fit -rise [dict get $choice rise] -fall [dict get $choice fall] -transition [dict get $choice transition]" \
-        $endMarker]
-    if {$begin >= 0 && $end > $begin} {
-        set lines [lreplace $lines $begin $end {*}$block]
-    } elseif {$begin < 0 && $end < 0} {
-        lappend lines "" {*}$block
-    } else {
-        error "plan $planFile: the fit variant markers are not a pair"
-    }
-    set temporary $planFile.[pid].tmp
-    set channel [open $temporary w]
-    puts $channel [join $lines \n]
-    close $channel
-    file rename -force $temporary $planFile
+    ::actis::plan::write_block $planFile $beginMarker $endMarker [list "# $note" \
+        "fit -rise [dict get $choice rise] -fall [dict get $choice fall] -transition [dict get $choice transition]"]
 }
 
 # Study child: every fold of one table at the kit's entries
@@ -258,7 +261,6 @@ proc ::actis::fit_study::part {input output} {
 }
 
 proc ::actis::fit_study::run {setup netlist jobs planFile} {
-    variable columns
     set plan [dict get $setup plan]
     set training [::actis::fit::corners_of $plan $netlist training]
     if {[llength $training] == 0} {
@@ -266,26 +268,17 @@ proc ::actis::fit_study::run {setup netlist jobs planFile} {
     }
     set folder [file join [dict get $setup build] $netlist]
     set tables [::actis::fit::load_tables [file join $folder direct] [lmap corner $training {dict get $corner name}]]
-    set work [file join $folder fit_study]
-    file delete -force $work
-    file mkdir $work
-    set tasks {}
-    set outputs {}
-    set number 0
+    set inputs {}
     dict for {key table} $tables {
         set kit [::actis::fit::kit_index [dict get $setup facts] [lindex $key 0]]
-        set input [file join $work [incr number].in]
-        ::actis::fit::WriteList $input [list $key $table $training [dict get $kit index_1] [dict get $kit index_2]]
-        lappend tasks [list fit-part -mode study -input $input -output [file join $work $number]]
-        lappend outputs [file join $work $number]
+        lappend inputs [list $key $table $training [dict get $kit index_1] [dict get $kit index_2]]
     }
     set started [clock milliseconds]
-    ::actis::fit::parallel $jobs $tasks
+    set dispatched [::actis::fit::dispatch [file join $folder fit_study] study $inputs $jobs]
+    set cpu [dict get $dispatched cpu]
     set rows {}
-    set cpu 0.0
-    foreach output $outputs {
-        lappend rows {*}[::actis::tsv::read $output.tsv $columns]
-        set cpu [expr {$cpu + [lindex [::actis::fit::ReadList $output.cpu] 1]}]
+    foreach output [dict get $dispatched outputs] {
+        lappend rows {*}[read_rows $output.tsv]
     }
     set wall [expr {([clock milliseconds] - $started) / 1000.0}]
     set result [summarise $rows]
@@ -295,7 +288,7 @@ proc ::actis::fit_study::run {setup netlist jobs planFile} {
     file mkdir reports
     set path [file join reports fit_study_$netlist.md]
     set channel [open $path w]
-    puts $channel [join [report $result $choice $rows $training $note $cpu $wall $jobs] \n]
+    puts $channel [join [report $result $choice $training $note $cpu $wall $jobs] \n]
     close $channel
     puts "actis fit-study: [dict get $result evaluations] evaluations, [format %.0f $cpu] s CPU time;\
         chose rise [dict get $choice rise], fall [dict get $choice fall], transition [dict get $choice transition];\
@@ -313,7 +306,7 @@ proc ::actis::fit_study::Describe {worst} {
         [lindex $arc 1] [lindex $arc 2] [lindex $arc 4] $i $j $fold [expr {$value * 1000}] [expr {$direct * 1000}] $relative]
 }
 
-proc ::actis::fit_study::report {result choice rows training note cpu wall jobs} {
+proc ::actis::fit_study::report {result choice training note cpu wall jobs} {
     variable classes
     set summary [dict get $result summary]
     set lines {}
@@ -355,33 +348,14 @@ proc ::actis::fit_study::report {result choice rows training note cpu wall jobs}
         append rule "---|"
     }
     lappend lines $header $rule
-    set worst {}
-    foreach row $rows {
-        if {[dict get $row fold] eq "all"} {
-            continue
-        }
-        foreach variant $::actis::fit::variants {
-            if {[::actis::fit::Base $variant] ne [dict get $row base]} {
-                continue
-            }
-            set value [dict get $row [expr {[::actis::fit::has_residual $variant] ? "residual" : "alpha"}]]
-            set key [list $variant [dict get $row fold]]
-            if {$value eq "-" || [dict get $row overdrive] < $::actis::fit::minimumOverdrive} {
-                dict set outside $key 1
-                continue
-            }
-            set error [expr {abs($value - [dict get $row direct]) / [::actis::fit::bound [dict get $row direct]]}]
-            if {![dict exists $worst $key] || $error > [dict get $worst $key]} {
-                dict set worst $key $error
-            }
-        }
-    }
+    set worst [dict get $result fold_worst]
+    set outside [dict get $result fold_outside]
     foreach variant $::actis::fit::variants {
         set line "| $variant |"
         foreach corner $training {
             set key [list $variant [dict get $corner name]]
             set text [expr {[dict exists $worst $key] ? [format %.2f [dict get $worst $key]] : "-"}]
-            if {[info exists outside] && [dict exists $outside $key]} {
+            if {[dict exists $outside $key]} {
                 append text " (some outside)"
             }
             append line " $text |"

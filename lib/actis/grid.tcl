@@ -248,30 +248,11 @@ proc ::actis::grid::report {rounds planFile netlist} {
 proc ::actis::grid::write_plan {path refined note} {
     variable beginMarker
     variable endMarker
-    set channel [open $path r]
-    set lines [split [string trimright [read $channel] \n] \n]
-    close $channel
-
-    set begin [lsearch -exact $lines $beginMarker]
-    set end [lsearch -exact $lines $endMarker]
-    if {($begin < 0) != ($end < 0) || $end < $begin} {
-        error "$path: the block of refined grids is not closed"
-    }
-    set block [list $beginMarker "# $note"]
+    set body [list "# $note"]
     dict for {cell grid} $refined {
         set slews [lmap value [dict get $grid index_1] {format %.7g $value}]
         set loads [lmap value [dict get $grid index_2] {format %.7g $value}]
-        lappend block "grid $cell -slew {$slews} \\" "    -load {$loads}"
+        lappend body "grid $cell -slew {$slews} \\" "    -load {$loads}"
     }
-    lappend block $endMarker
-    if {$begin < 0} {
-        set lines [concat $lines [list ""] $block]
-    } else {
-        set lines [lreplace $lines $begin $end {*}$block]
-    }
-    set temporary $path.[pid].tmp
-    set channel [open $temporary w]
-    puts $channel [join $lines \n]
-    close $channel
-    file rename -force $temporary $path
+    ::actis::plan::write_block $path $beginMarker $endMarker $body
 }

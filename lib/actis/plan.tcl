@@ -217,3 +217,28 @@ proc ::actis::plan::Command_fit {args} {
     }
     dict set current fit $choice
 }
+
+# Replaces the lines between a pair of marker lines, markers included, or appends the block
+# when the plan has neither marker
+proc ::actis::plan::write_block {path beginMarker endMarker body} {
+    set channel [open $path r]
+    set lines [split [string trimright [::read $channel] \n] \n]
+    close $channel
+
+    set begin [lsearch -exact $lines $beginMarker]
+    set end [lsearch -exact $lines $endMarker]
+    if {($begin < 0) != ($end < 0) || $end < $begin} {
+        error "plan $path: the lines '$beginMarker' and '$endMarker' are not a pair"
+    }
+    set block [concat [list $beginMarker] $body [list $endMarker]]
+    if {$begin < 0} {
+        set lines [concat $lines [list ""] $block]
+    } else {
+        set lines [lreplace $lines $begin $end {*}$block]
+    }
+    set temporary $path.[pid].tmp
+    set channel [open $temporary w]
+    puts $channel [join $lines \n]
+    close $channel
+    file rename -force $temporary $path
+}
