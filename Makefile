@@ -4,7 +4,7 @@ PLAN ?= plans/ci.tcl
 JOBS ?= $(shell nproc)
 TCLSH ?= tclsh
 
-.PHONY: setup run unit map signoff pending test clean
+.PHONY: setup run unit built map sta signoff report pending test clean
 
 setup:
 	sh tools/setup.sh
@@ -15,17 +15,28 @@ run: setup
 unit: setup
 	$(TCLSH) tests/all.tcl
 
+built: run
+	$(TCLSH) tests/all.tcl tests/built
+
 map: run
-	$(TCLSH) synth/map.tcl build/ci/kit/lib/*.lib build/ci/extracted/lib/*.lib
+	$(TCLSH) synth/map.tcl build/ci/kit/lib/*.lib build/ci/extracted/lib/*.lib $(wildcard build/ci/extracted/fitted/*.lib) build/ci/extracted/flat/*.lib
+
+sta: run
+	$(TCLSH) sta/read_all.tcl build/ci/extracted/flat/*.lib
 
 signoff: run
 	signoff run signoff/ci_kit.toml
 	signoff run signoff/ci_extracted.toml
 
+report: signoff
+	$(TCLSH) bin/actis report -plan $(PLAN)
+	mkdir -p reports/ci
+	cp build/ci/report/report.md build/ci/report/*.png reports/ci/
+
 pending:
 	$(TCLSH) tools/pending.tcl signoff/pending
 
-test: unit run map signoff pending
+test: unit run built map sta signoff report pending
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding of the design review is listed below with its failing case, the fix that went into the plan, and the test or run that covers it in this project. R1 to R12 come from the first round and S1 to S12 from the second. Issue 9 raised S1 to S5 again, and each of those cases was worked through once more here. Findings whose part is not built yet say so, and the part stands in ``signoff/pending``. The revised fit (error in units of the bound, the variant chosen by left-out points within the bound, the residual, and the warm start with four extra starts) was read against the requirements and the plan by one reviewer who saw nothing else. Its findings are rows F1 to F6.
+Each finding of the design review is listed below with its failing case, the fix that went into the plan, and the test or run that covers it in this project. R1 to R12 come from the first round and S1 to S12 from the second. Issue 9 raised S1 to S5 again, and each of those cases was worked through once more here. Findings whose part is not built yet say so, and the part stands in ``signoff/pending``. The revised fit (error in units of the bound, the variant chosen by left-out points within the bound, the residual, and the warm start with four extra starts) was read against the requirements and the plan by one reviewer who saw nothing else. Its findings are rows F1 to F6. The fitted libraries and their validation were read the same way, by one reviewer who saw only the requirements, the plan and a description of what was built. Its findings are rows V1 to V10. The flat-derate baseline, the two checks of the fit and the planted faults were read the same way, and that reviewer's findings are rows W1 to W12.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ Each finding of the design review is listed below with its failing case, the fix
      - A plain log-space fit from nine training corners missed held-out tt_n40C_1v20 by 11 to 15% (inv_1 cell_rise at the fastest entry, o2bb2ai_1 cell_fall at 1.5 ns and 0.076 pF).
      - high
      - Lowest training supply at 1.10 V, fit on relative error refined on the worst error, overdrive below 0.1 V outside the model's domain.
-     - The fit weights each corner by one over the arc bound and refines on the worst error (``lib/actis/fit.tcl``). ``build/ci/extracted/fit/overdrive.tsv`` gives V - V_T at every training and held-out corner. The fit study (``reports/fit_study_extracted.md``) kept 1.10 V as the lowest training supply. The two held-out cases go into ``tests/cases`` with ``actis validate``, which is not built yet.
+     - The fit weights each corner by one over the arc bound and refines on the worst error (``lib/actis/fit.tcl``). ``build/ci/extracted/fit/overdrive.tsv`` gives V - V_T at every training and held-out corner. The fit study (``reports/fit_study_extracted.md``) kept 1.10 V as the lowest training supply. The two cases are in ``tests/cases/heldout`` (``tests/validate.test``: trial-inv_1-fastest, trial-o2bb2ai_1-slowest). Fitted cold with the chosen variant ``entry`` they still miss tt_n40C_1v20, by -6.0% and +6.1%, and stand in ``signoff/pending`` as listed misses.
    * - R2
      - Delay is negative at large input slew and small load, so a pure power law and its logarithm fail. Disable delays are negative in the kit's tables.
      - high
@@ -31,7 +31,7 @@ Each finding of the design review is listed below with its failing case, the fix
      - Both planted faults aimed at a corner where arcs may be left out, and zeroing k_T shrank the error at tt_n40C_1v20.
      - high
      - Fault 1 targets the direct tt_n40C_1v10 library. Fault 2 is caught by ``actis validate`` at tt_100C_1v80 and tt_125C_1v20.
-     - Not built yet (both faults). The direct tt_n40C_1v10 library that fault 1 targets is built in CI.
+     - Both faults are ``[[fault]]`` entries of ``signoff/ci_extracted.toml`` (``tests/faults/table_swap.patch``, ``fails = "arcs"``, and ``tests/faults/zero_temperature_term.patch``, whose command is ``actis validate``). Most alpha-power parts already miss and stand on the list, so ``actis validate`` also fails when a listed figure differs from its row (V2, W7), and the fault's ``says`` is the growth message. In a trial run the k_T fault raised the worst rise table at tt_100C_1v80 from 2.33 to 6.64 bounds. ``tests/built/fault_targets.test`` shows after ``make run`` that the groups fault 1 targets are in the direct tt_n40C_1v10 library and that inv_1 cell_rise differs there from tt_125C_1v10 beyond the bound (1,139 ps against 335 ps).
    * - R5
      - CI at 4 cells, 12 corners and 2 netlists was about 48 minutes on 2 cores before signoff.
      - high
@@ -51,7 +51,7 @@ Each finding of the design review is listed below with its failing case, the fix
      - The flat-derate base was the nearest shipped corner, which for some held-out corners is tt_100C_1v80, a validation run.
      - medium
      - Base restricted to shipped training corners (tt_025C_1v80).
-     - Not built yet (flat-derate libraries).
+     - The flat library takes tt_025C_1v80 with k_volt from tt_025C_1v40 and k_temp from tt_125C_1v80. ``tests/flat.test``: no-held-out-file (writing it opens no file of the validation runs), k-factor-hand and factor-hand (hand calculations), base-corners.
    * - R9
      - A session of 588 transients keeps every plot, about 1.7 GB a process.
      - medium
@@ -66,7 +66,7 @@ Each finding of the design review is listed below with its failing case, the fix
      - A left-out arc listed under a row that names ``actis validate`` would fail CI on every landing.
      - medium
      - Rows name the left-out part, and ``actis validate`` fails only on a miss in a written library, an unlisted miss or a stale row.
-     - ``tools/pending.tcl`` refuses rows against the kit median, a delay or slew of ``arcs`` and ``actis validate`` (``tests/pending.test``). The validate tests come with ``actis validate``.
+     - ``tools/pending.tcl`` refuses rows against the kit median, a delay or slew of ``arcs`` and ``actis validate`` (``tests/pending.test``). ``tests/validate.test``: listed-miss, unlisted-miss, stale-row, miss-in-library, other-netlist-rows.
    * - R12
      - The release plan was counted at 10 cells in 3 hours on 8 cores, but is 8 to 17 hours on 2 cores.
      - low
@@ -76,27 +76,27 @@ Each finding of the design review is listed below with its failing case, the fix
      - Fit error and interpolation error add up: a fitted entry 4.9% low beside an interval that interpolation reads 2.5% low is about 7.4% off between entries while every entry passes (issue 9, case 1, a worked case).
      - high
      - Grids refined until interpolation of the direct tables misses no interval centre by half the bound. Validation reads the library by bilinear interpolation at every entry and interval centre. ``make release`` runs ``signoff`` on the release libraries.
-     - The grid study on the extracted CI sample (``reports/grid_study_extracted.md``). Validation and the release are not built yet and stand in ``signoff/pending`` with this rule.
+     - The grid study on the extracted CI sample (``reports/grid_study_extracted.md``). ``actis validate`` judges every entry and interval centre of the fitted tables at the held-out corners (``tests/validate.test``: interval-rule, centre-value-last-interval). No fitted library passes yet, so ``signoff`` has none to read, and its three fitted corners stand in ``signoff/pending``. The release is not built yet.
    * - S2
      - tt_100C_1v80 is shipped and held out, so a direct library 12% slow and a fit 4% low give a fitted library 7.5% off the kit that passes the 10% kit median (issue 9, case 2, a worked case).
      - high
      - A held-out shipped corner gets a direct library in ``lib/`` held to the kit median and a fitted one in ``fitted/`` held to the direct runs.
-     - The direct library at tt_100C_1v80 is built in CI and judged by ``signoff``'s kit median. The fitted one is not built yet.
+     - The direct library at tt_100C_1v80 is built in CI from its validation run and judged by ``signoff``'s kit median at the corner ``tt_100C_1v80``. The fitted one goes to ``fitted/`` and to the ``signoff`` corner ``tt_100C_1v80_fitted``. Every fitted group misses there today, so it is not written.
    * - S3
      - The crossover depends on the entry. With the guide's toy parameters an entry with S = 0 crosses at 0.61 V and one with S = 105 ps and K = 10 ps at 0.90 V, so at 0.80 V their slower extremes are 125 C and -40 C (issue 9, case 3, recomputed here as 0.608 V and 0.900 V).
      - medium
      - Crossover and extreme temperatures at five named entries and as a range over the table, the bisection at the centre entry.
-     - ``tests/alpha.test``: toy-crossover-load-term and toy-crossover-slope-term against hand calculations, toy-slower-end-at-0v80. ``actis fit`` writes the figures at the five named entries and their range over each table. The same test shows that the slope-term entry is slowest at -32 C at 0.80 V, between the ends (toy-slowest-at-0v80). The bisection (``actis check-crossover``) is not built yet.
+     - ``tests/alpha.test``: toy-crossover-load-term and toy-crossover-slope-term against hand calculations, toy-slower-end-at-0v80. ``actis fit`` writes the figures at the five named entries and their range over each table. The same test shows that the slope-term entry is slowest at -32 C at 0.80 V, between the ends (toy-slowest-at-0v80). ``actis check-crossover`` scans and bisects the centre entry of the first cell_fall and cell_rise table of every cell: inv_1 cell_fall agrees within 34 mV, nand2_1 cell_fall misses by 60 mV, buf_1 and o2bb2ai_1 cell_rise cross once in the fit and not at all in the direct runs, and the other four cross in neither (``signoff/pending``, ``crossover:`` rows; ``tests/checks.test``: scan-supplies, bracket-nearest, bisect-roots, sign-changes).
    * - S4
      - A residual interpolated between training corners hides a missing V_T temperature term from ``check-trend`` and from the held-out comparison (issue 9, case 4, a worked case).
      - high
      - ``check-trend`` and the k_T fault's held-out comparison read the alpha-power part alone.
-     - The fit keeps the alpha-power part apart from the residual (``::actis::fit::alpha_part`` against ``::actis::fit::predict``, ``tests/fit.test``: synthetic-residual). ``check-trend`` and the fault are not built yet.
+     - The fit keeps the alpha-power part apart from the residual (``::actis::fit::alpha_part`` against ``::actis::fit::predict``, ``tests/fit.test``: synthetic-residual). ``actis check-trend`` reads the alpha-power part alone (``tests/checks.test``: trend-both-orders, trend-dead-band, trend-flat-fit), and the k_T fault is judged by ``actis validate`` on the alpha-power part.
    * - S5
      - A miss key without netlist and sense names two xor3_1 groups and both netlists, so no pending list can pass when one misses and the other passes (issue 9, case 5).
      - medium
      - Key ``fit:NETLIST/CELL/PIN-RELATED/TIMING_TYPE/SENSE/TABLE/CORNER``, one row to one table.
-     - Not built yet (``actis validate``).
+     - ``tests/validate.test``: key-format, opposite-senses (two groups of opposite sense on one pin, only the one that misses is left out and listed).
    * - S6
      - The kit's 7 by 7 grids miss by up to 20% between entries, and refined grids of about 2.5 times the points would take CI past 60 minutes on 2 cores at the first runs' rate.
      - high
@@ -106,7 +106,7 @@ Each finding of the design review is listed below with its failing case, the fix
      - When leave-one-out picks the residual variant, the alpha-power part can miss held-out corners while the written table passes, and the k_T fault then goes through.
      - high
      - Alpha-power held-out errors are a figure of their own under ``alpha:`` keys, which never cut a table and fail ``actis validate`` when unlisted or stale.
-     - Not built yet (the fit and validation).
+     - ``actis validate`` judges the alpha-power part of every table as a method of its own and fails on an unlisted or stale ``alpha:`` row (``tests/validate.test``: alpha-only, grown-row). The k_T ``[[fault]]`` is caught that way.
    * - S8
      - The kit's three-state Z tables count Z's own capacitance in their load index, and OpenSTA adds the pin capacitance to the net, so simulating the index value as the external load made ebufn_8 A to Z 10 to 22% slow.
      - high
@@ -116,7 +116,7 @@ Each finding of the design review is listed below with its failing case, the fix
      - Entries and interval centres within the bound do not bound the points between them (+4.9% and 0% entries beside a 2% centre give 5.2% a fifth of the way across).
      - medium
      - An interval passes when its largest entry error plus the direct table's interpolation error at its centre stays within the bound at its smallest value.
-     - Not built yet (``actis validate``).
+     - ``tests/validate.test``: interval-rule (entries at +4.9% and 0% beside a centre that interpolation reads 2% high pass point by point, and the interval misses at 1.399 bounds, a hand calculation), interval-smallest.
    * - S10
      - The release budget counted about 3,000 transients a corner, while refined grids, probes and interval centres at 33 held-out corners make about 1.3 million in all.
      - medium
@@ -126,7 +126,7 @@ Each finding of the design review is listed below with its failing case, the fix
      - One path for the direct and the fitted library at tt_100C_1v80 let one overwrite the other.
      - low
      - Direct, fitted and flat libraries in ``lib/``, ``fitted/`` and ``flat/``.
-     - Not built yet (fitted and flat libraries). Direct libraries are written to ``lib/`` only.
+     - Direct libraries go to ``lib/`` and fitted ones to ``fitted/`` (``tests/liberty_write.test``: fitted-header). Flat-derate libraries are not built yet.
    * - S12
      - The fit's own cost was not budgeted: a cold search of every refined entry, variant and fold would take about 9 CPU hours.
      - high
@@ -140,8 +140,8 @@ Each finding of the design review is listed below with its failing case, the fix
    * - F2
      - A residual that passes through every training corner can turn a pass into a miss: inv_1 cell_fall at 1.5 ns and 0.5 fF at tt_n40C_1v20 came to -1.12 bounds with the residual and +0.33 with the alpha-power part alone (a trial fit on the kit netlist).
      - medium
-     - None yet. The held-out comparison of ``actis validate`` gives the alpha-power part and the written variant side by side at every entry, so the case is measured there. A smoothed residual would be a further variant of the study.
-     - Not built yet (``actis validate``). The case goes into ``tests/cases`` with it, and the finding stands in ``signoff/pending`` as ``actis:fit:exact_residual``.
+     - None yet. ``actis validate`` gives the alpha-power part and the written variant side by side at every entry and centre. In the CI run the residual of ``smooth+residual`` turned o2bb2ai_1 A1_N and A2_N fall_transition at tt_125C_1v20 from a pass (0.72 and 0.80 bounds) into a miss (1.08 and 1.05), and 144 of 11,556 transition points from a pass into a miss, while 933 went the other way. A smoothed residual would be a further variant of the study.
+     - ``build/ci/extracted/validate/arcs.tsv`` and ``points.tsv`` of the CI run. The finding stands in ``signoff/pending`` as ``actis:fit:exact_residual``.
    * - F3
      - Without a domain limit the search put V_T within microvolts of the 1.10 V supply and followed the slowdown near threshold with the pole of g (inv_1 rise_transition at 0.28 ns and 1.34 fF in a trial fit). In the first CI-sample fit, 60 of 384 table and corner pairs had an entry below 0.1 V of overdrive at a training corner.
      - high
@@ -162,3 +162,113 @@ Each finding of the design review is listed below with its failing case, the fix
      - low
      - Where the temperature-first order holds an end value and the supply-first order does not, the supply-first order is taken. On a full training grid both orders give the same bilinear value.
      - ``tests/fit.test``: residual-hole-edge, residual-hole, residual-first-interval, residual-last-interval.
+   * - V1
+     - The interval rule ignores where in the interval the error lies. With entries of 40 and 100 ps off by +2 and +4.9 ps on a linear table, every point between them passes (2 + 2.9x against 2 + 3x ps, worked by hand), yet the rule gives 2.45 bounds. And where the direct values change sign inside the interval (+200 and -50 ps, both entries 2.4 ps high) the rule took the bound at 50 ps and passed, while at the zero crossing the error is 2.4 ps against 2 ps.
+     - high
+     - The sign case is fixed: where the direct entries or centre differ in sign, the interval is held to the 2 ps floor. The rule itself is the plan's and is kept. It is conservative, so some listed misses may pass a finer test between entries. A finer test (samples across the interval, each at its own bound) would be a change of the plan.
+     - ``tests/validate.test``: sign-change (1.20 bounds, a hand calculation), interval-rule, interval-smallest.
+   * - V2
+     - A listed miss absorbs any later growth. 89 of 96 alpha-power parts already miss and are listed, so the k_T fault's known effect (about -28% at tt_100C_1v80) would land on listed tables and add no new miss.
+     - high
+     - ``actis validate`` reads the worst figure from each listed row and fails when the measured one exceeds it by more than the row's rounding (and, since W7, when it falls below it).
+     - ``tests/validate.test``: grown-row. The k_T fault itself comes with issue 6.
+   * - V3
+     - The per-entry least squares for S and K is ill-conditioned where sigma and g hardly change across the training corners. inv_1 fall_transition at 1.5 ns and 3.6 fF got S = -9,285 ns and K = 1,044 ns, which cancel at the training corners and give -174 ps at tt_n40C_1v20 against 230 ps direct.
+     - high
+     - None yet. A cap on the summed magnitudes of S sigma and K g at three times the entry's largest training value was tried on the fit study (training corners only, a run outside the committed tree): the leave-one-out figures barely moved (rise 9 of 72 arc and fold pairs passing, fall 15, transition 25, against 9, 17 and 26) and the study took twice the CPU time, so the cap was not adopted. It was tried after the held-out figures had been read.
+     - ``validate/arcs.tsv`` of the CI run (inv_1 fall_transition, 42.7 bounds at tt_n40C_1v20).
+   * - V4
+     - Four of the nine leave-one-out folds leave out a corner of the training grid and extrapolate in both axes, which penalises the residual variants, while every held-out corner of the ci plan lies inside the training range.
+     - medium
+     - None in this tree, because the held-out figures have now been read and a rule changed after them could not be judged on the same corners. Judged by the interval rule on the refined grids, ``entry+residual`` keeps 8 of 8 rise and 7 of 8 fall tables at tt_100C_1v80 and 8 of 8 of both at tt_125C_1v20, and no rise table at tt_n40C_1v20. A study rule weighing the inner folds must be judged on held-out corners nobody has read, such as the release plan's.
+     - ``reports/fit_variants_heldout_extracted.md``, last section (every variant on the refined grids, by the interval rule).
+   * - V5
+     - A fitted library that keeps some groups of a cell leaves STA with no path through the pin whose group is missing, and no warning. A library that keeps o2bb2ai_1 but loses inv_1 cannot be mapped by ABC.
+     - medium
+     - A cell with any group left out is left out whole, and no fitted library is written without every cell of the plan's ``mapping_base``.
+     - ``tests/validate.test``: kept-cells. ``tests/liberty_write.test``: fitted-kept-cell, fitted-left-out. ``tests/plan.test``: plan-bad-base.
+   * - V6
+     - Tables outside the model's domain got no values, so their misses had no measured error.
+     - medium
+     - The fitted tables keep their values outside the domain wherever the model has them. Such a table is judged, cut, and listed with its overdrive and its error.
+     - ``tests/validate.test``: outside-domain, outside-no-value. ``tests/fit.test``: fitted-outside-domain. No table of the CI run is outside the domain.
+   * - V7
+     - Without the flat-derate library at the held-out corners the two methods cannot be compared.
+     - medium
+     - The flat library is written at every held-out corner, judged by the same function and never cut.
+     - ``actis validate`` prints both methods side by side (README, Flat-derate baseline). ``tests/flat.test``: library-rows.
+   * - V8
+     - The every-variant report is judged at the kit's entries without the interval rule, so it is kinder than the judgement of the chosen variant.
+     - medium
+     - ``actis fit-variants`` also fits every variant at every entry of the refined grids and judges it with the function ``actis validate`` uses. Its figures for the chosen variants equal those of ``actis validate``, which is a second calculation of them by another path.
+     - ``reports/fit_variants_heldout_extracted.md``. ``tests/variants.test``: judged-summary, judged-part-child.
+   * - V9
+     - The pin capacitances of the fitted libraries are interpolated and never compared with the capacitance measured at the held-out corner.
+     - low
+     - ``actis validate`` compares them with the validation runs and prints the largest difference (-0.34% in the CI run, buf_1 A at tt_n40C_1v20). It is a figure, not a gate, because the plan sets no bound on it.
+     - ``tests/validate.test``: pin-differences. ``build/ci/extracted/validate/pins.tsv``.
+   * - V10
+     - The fitted corners stand on the list as whole corners, not cell by cell.
+     - low
+     - None. With no library written, ``signoff`` reports the corner, and its help gives ``NAME:liberty:CORNER/present`` for a corner whose lib is dropped. Each table stands under its own ``fit:`` row with its figure. A ``fit:`` row that names no table of the plan fails ``actis validate`` as stale.
+     - The ``signoff run`` on ``signoff/ci_extracted.toml`` in CI (SIGNOFF OPEN).
+   * - W1
+     - The crossover check took the first delay table whose fit crosses, so a fit with no crossing anywhere (the k_T fault gives one) would leave it nothing to judge, and a fit that says "none" where the direct runs cross was never tested.
+     - high
+     - The tables are the first cell_fall and cell_rise of every cell, chosen without regard to the fit. Where the fit has no crossing, the direct runs are scanned from the lowest training supply to 1.95 V and must not cross either. A table missing from the figures fails the check.
+     - ``actis check-crossover`` in CI, eight tables. ``tests/checks.test``: sign-changes, times-words.
+   * - W2
+     - A table entry is the slowest of its side states, and the slowest can change with temperature, so one state's crossover is not the table's.
+     - medium
+     - None needed. The check runs every side state of the group at each supply and temperature and takes the slowest, as the table does.
+     - ``::actis::checks::DirectValues``.
+   * - W3
+     - The fitted curve can cross twice, and a bisection of the direct crossing nearest the fitted one can then pass a fit with the wrong number of crossings. A row without a figure could also change into one with a figure and pass.
+     - medium
+     - The fit and the direct runs must change sign equally often over the scan before the nearest crossings are compared. A row whose figure appears or disappears fails as changed.
+     - ``tests/checks.test``: sign-changes, reconcile-figure-appears.
+   * - W4
+     - One k_volt and one k_temp pooled over delays and transitions are not Liberty's per-table k-factors, and at 1.80 V the pooled k_temp (-0.000238 /C) points inv_1 cell_fall the wrong way, so the baseline may be weaker than a careful flat derate.
+     - medium
+     - None. The plan sets one number each for the whole library, which is the practice the users describe. A flat derate per table kind would be a second baseline, judged the same way.
+     - ``tests/flat.test``: flat-values (one entry of the written library against the base times 1.535, a hand calculation), k-factor-hand.
+   * - W5
+     - The flat factor is fitted on 1.40 to 1.80 V and 25 to 125 C, so tt_n40C_1v20 lies outside its data in both axes, yet no label said so.
+     - medium
+     - A flat library's header names every axis on which its corner lies outside the factor's data. Fitted crossovers above the highest training supply are not labelled yet.
+     - ``tests/flat.test``: flat-extrapolation.
+   * - W6
+     - check-trend compares the two end temperatures only, so a fastest temperature between -40 and 125 C is never compared with direct runs, and a fit within 5% at both ends can still flip the sign of a difference smaller than the two bounds together.
+     - medium
+     - None in this tree. The plan defines the dead band as the arc bound, and the derived extreme temperatures have no direct comparison yet. Both stand as findings of the method.
+     - ``fit/figures.tsv`` gives the fitted extremes. ``tests/checks.test``: trend-dead-band.
+   * - W7
+     - Rows that only catch growth let a listed miss change in other ways: a bias that lowers the worst error while adding missing intervals would pass.
+     - medium
+     - A row states the miss as measured now, and a figure that has grown or fallen by more than its printed rounding fails the check, as does one that appears or goes.
+     - ``tests/checks.test``: reconcile-counts, reconcile-rounding, reconcile-figure-appears. ``tests/validate.test``: grown-row.
+   * - W8
+     - The k_T fault's expected text ``alpha:extracted/`` also matches a row gone stale, so it could be caught for the wrong reason.
+     - medium
+     - The fault's ``says`` is ``has grown from``, which only a listed figure that grew prints.
+     - ``signoff run signoff/ci_extracted.toml`` in CI (``faults``).
+   * - W9
+     - The table-swap fault was reported through an inv_1 fall delay between points (-8.4%), which does not show that the swapped tables themselves were caught.
+     - medium
+     - The fault names the item it must fail: inv_1 rise delay at tt_n40C_1v10, which a trial run found 73.4% low.
+     - ``signoff run signoff/ci_extracted.toml`` in CI (``faults``).
+   * - W10
+     - Crossovers and worst temperatures of tables whose check misses could still reach the report.
+     - medium
+     - The report's inversion table says for every crossover that ``actis check-crossover`` judged whether direct runs confirmed it. Tables under ``trend:`` rows are not marked there yet, and their rows stand in ``signoff/pending``.
+     - ``reports/ci/report.md``, inversion table.
+   * - W11
+     - No fitted library is written in CI, so the fitted writer's output is never read by OpenSTA.
+     - low
+     - A test writes a fitted library from a fixture and reads it with OpenSTA.
+     - ``tests/read_all.test``: read-fitted.
+   * - W12
+     - ``sta/read_all.tcl`` passed a library in which OpenSTA found no cell.
+     - low
+     - The script counts the cells OpenSTA loaded and fails on none.
+     - ``tests/read_all.test``: judge-warning.

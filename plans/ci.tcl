@@ -8,6 +8,7 @@ supplies 1.80 1.40 1.20 1.10
 temperatures -40 25 100 125
 
 cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__o2bb2ai_1
+mapping_base sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__nand2_1
 
 netlist kit -direct {tt_025C_1v80 tt_100C_1v80}
 

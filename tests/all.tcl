@@ -1,6 +1,9 @@
-# Runs every test file in its own tclsh and totals the results
+# Runs every test file of a folder (default: this one) in its own tclsh and totals the results
 
 set here [file dirname [file normalize [info script]]]
+if {$argc > 0} {
+    set here [file normalize [lindex $argv 0]]
+}
 set passed 0
 set failed 0
 set skipped 0

@@ -453,4 +453,58 @@ test cpu-seconds {this process's CPU time reads as a number} -body {
     string is double -strict [::actis::fit::cpu_seconds]
 } -result 1
 
+# Fitted entries read back and evaluated at a held-out corner
+set fitFolder [makeDirectory fit_outputs]
+proc writeFit {{residualRows ""}} {
+    global fitFolder
+    set entries {}
+    foreach j {0 1} load {0.001 0.002} vt0 {0.45 1.15} {
+        lappend entries [list made_up__inv Y A negative_unate cell_rise entry+residual 0 $j 0.01 $load 2.0 $vt0 0.0 0.0 0.1 0.02 0.5 100]
+    }
+    ::actis::tsv::write [file join $fitFolder made_up__inv.tsv] $::actis::fit::entryColumns $entries
+    if {$residualRows eq ""} {
+        foreach j {0 1} {
+            lappend residualRows [list made_up__inv Y A negative_unate cell_rise 0 $j tt_025C_1v10 0.1] \
+                [list made_up__inv Y A negative_unate cell_rise 0 $j tt_025C_1v80 0.3]
+        }
+    }
+    ::actis::tsv::write [file join $fitFolder residuals.tsv] $::actis::fit::residualColumns $residualRows
+}
+set fitTraining [list [::actis::plan::parse_corner tt_025C_1v10] [::actis::plan::parse_corner tt_025C_1v80]]
+
+test fitted-value-hand {a fitted entry with its residual at a corner between the training supplies, against a hand calculation} -body {
+    # alpha 2, V_T 0.45 V at 25 C and 1.45 V: sigma = 0.5 - (1 - 0.45/1.45)/3 = 0.270115, g = 1.45 / 1^2 = 1.45;
+    # alpha-power part 0.1 sigma + 0.02 g = 0.0560115 ns, residual 0.2 halfway between 0.1 and 0.3,
+    # so 0.0560115 x 1.2 = 0.0672138 ns
+    writeFit
+    set fits [::actis::fit::load_fit $fitFolder made_up__inv $fitTraining]
+    set row [lindex [::actis::fit::tables_at $fits $fitTraining [dict create name tt_025C_1v45 supply 1.45 temperature 25]] 0]
+    lrange $row 6 end
+} -result {0 0 0.01 0.001 0.0672138 0.0560115 1.0000}
+
+test fitted-outside-domain {an entry below 0.1 V of overdrive keeps its value where the model has one, and its overdrive shows it} -body {
+    writeFit
+    set fits [::actis::fit::load_fit $fitFolder made_up__inv $fitTraining]
+    lmap row [::actis::fit::tables_at $fits $fitTraining [dict create name tt_n40C_1v20 supply 1.20 temperature -40]] {
+        list [lindex $row 7] [string is double -strict [lindex $row 10]] [lindex $row 12]
+    }
+} -result {{0 1 0.7500} {1 1 0.0500}}
+
+test fitted-missing-residual {an entry of a residual variant without its residual at a training corner fails} -body {
+    writeFit [list [list made_up__inv Y A negative_unate cell_rise 0 0 tt_025C_1v10 0.1]]
+    ::actis::fit::load_fit $fitFolder made_up__inv $fitTraining
+} -returnCodes error -match glob -result {*residuals.tsv: no residual of made_up__inv/Y/A/negative_unate/cell_rise \[0,0\] at tt_025C_1v80}
+
+test fitted-garbled {a parameter that is not a number fails with its file and line} -body {
+    writeFit
+    set path [file join $fitFolder made_up__inv.tsv]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel [string map {"\t2.0\t1.15\t" "\tfast\t1.15\t"} $text]
+    close $channel
+    ::actis::fit::load_fit $fitFolder made_up__inv $fitTraining
+} -returnCodes error -match glob -result {*made_up__inv.tsv:3: alpha 'fast' is not a number}
+
 cleanupTests

@@ -38,5 +38,116 @@ test write-missing-entry {a table with an entry missing is not written} -body {
     write tables_missing.tsv
 } -returnCodes error -match glob -result {*fall_transition \[1,1\] has no value}
 
+# Fitted libraries, from a fitted table file made of the direct case
+set heldOut [::actis::plan::parse_corner tt_n40C_1v20]
+file mkdir $scratch
+# A second group of the other sense on the same pins, 1 ps slower, so that one can be left out alone
+proc fittedFile {{blank ""}} {
+    global cases scratch
+    set path [file join $scratch fitted.tsv]
+    set rows {}
+    foreach row [::actis::tsv::read [file join $cases tables.tsv] [::actis::liberty_write::table_columns]] {
+        set value [dict get $row value]
+        if {$blank ne "" && [dict get $row table] eq $blank} {
+            set value -
+        }
+        lappend rows [list tt_n40C_1v20 {*}[lrange [dict values $row] 1 9] $value $value 0.4]
+        dict set row sense positive_unate
+        set slower [expr {$value eq "-" ? "-" : $value + 0.001}]
+        lappend rows [list tt_n40C_1v20 {*}[lrange [dict values $row] 1 9] $slower $slower 0.4]
+    }
+    ::actis::tsv::write $path $::actis::validate::fittedColumns $rows
+    return $path
+}
+proc writeFitted {kept leftOut {blank ""}} {
+    global plan heldOut facts scratch
+    ::actis::liberty_write::fitted [dict create plan $plan netlist extracted corner $heldOut facts $facts \
+        areas {made_up__inv 1.25} fitted_file [fittedFile $blank] kept_cells $kept left_out $leftOut \
+        choice {rise entry fall entry transition smooth+residual} fit_run 0123456789abcdef0123 \
+        pins [list [dict create corner tt_n40C_1v20 cell made_up__inv pin A rise_capacitance 0.0021 fall_capacitance 0.0019 capacitance 0.002]] \
+        output [file join $scratch fitted.lib] ngspice ngspice-45 model libs.tech/combined/sky130.lib.spice]
+}
+
+test fitted-header {a fitted library names the fit, its variants and the run, and holds the fitted values} -body {
+    set path [writeFitted made_up__inv {}]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set read [::actis::liberty_read::own_tables $path]
+    list [dict get $read library] [regexp {variant entry for cell_rise, entry for cell_fall and smooth\+residual for the transitions} $text] \
+        [regexp {Fit run 0123456789abcdef} $text] [regexp {held-out corner tt_n40C_1v20 \(1.20 V, -40 C\)} $text] \
+        [dict get $read tables {made_up__inv Y A combinational negative_unate cell_rise} values]
+} -result {actis_extracted_fitted_tt_n40C_1v20 1 1 1 {{0.011 0.021} {0.031 0.041}}}
+
+test fitted-kept-cell {a kept cell is written with both its groups, and the header names the groups left out with their cells} -body {
+    set path [writeFitted made_up__inv {{made_up__nand Y B negative_unate}}]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    list [llength [dict keys [dict get [::actis::liberty_read::own_tables $path] tables]]] [regexp {made_up__nand Y from B \(negative_unate\)} $text]
+} -result {8 1}
+
+test fitted-left-out {with no cell kept no library is written, and an old one is removed} -body {
+    set path [writeFitted made_up__inv {}]
+    set before [file exists $path]
+    list $before [writeFitted {} {{made_up__inv Y A positive_unate}}] [file exists $path]
+} -result {1 {} 0}
+
+test fitted-no-value {a table without values in a kept cell fails} -body {
+    writeFitted made_up__inv {} cell_fall
+} -returnCodes error -match glob -result {*fitted.tsv: made_up__inv/Y cell_fall \[0,0\] has no value, and its cell is kept}
+
+test own-tables-garbled {a library value that is not a number fails with its line} -body {
+    set path [writeFitted made_up__inv {}]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel [string map {"0.031, 0.041" "0.031, x41"} $text]
+    close $channel
+    ::actis::liberty_read::own_tables $path
+} -returnCodes error -match glob -result {*fitted.lib:*values 'x41' is not a number*}
+
+test interpolated-pins {pin capacitance between training corners, off the grid in both axes and in the last interval} -body {
+    # c = 2 + 0.5 V + 0.01 T + 0.003 V T (fF) is exact under interpolation along each axis in turn
+    set training {}
+    foreach supply {1.10 1.40 1.80} {
+        foreach temperature {-40 25 125} {
+            set name [::actis::plan::corner_name tt $temperature $supply]
+            lappend training [::actis::plan::parse_corner $name]
+            set c [expr {(2 + 0.5 * $supply + 0.01 * $temperature + 0.003 * $supply * $temperature) * 1e-3}]
+            ::actis::tsv::write [file join $scratch pins $name.pins.tsv] [::actis::liberty_write::pin_columns] \
+                [list [list $name made_up__inv A $c [expr {$c * 1.1}] $c]]
+        }
+    }
+    set results {}
+    foreach {supply temperature} {1.20 100 1.60 0} {
+        set corner [::actis::plan::parse_corner [::actis::plan::corner_name tt $temperature $supply]]
+        set row [lindex [::actis::liberty_write::interpolated_pins [file join $scratch pins] $training $corner] 0]
+        lappend results [format %.6f [dict get $row capacitance]] \
+            [format %.6f [expr {(2 + 0.5 * $supply + 0.01 * $temperature + 0.003 * $supply * $temperature) * 1e-3}]]
+    }
+    set results
+} -result {0.003960 0.003960 0.002800 0.002800}
+
+test interpolated-pins-missing {a training corner without its pin file fails} -body {
+    ::actis::liberty_write::interpolated_pins [file join $scratch nowhere] [list [::actis::plan::parse_corner tt_025C_1v80]] $heldOut
+} -returnCodes error -match glob -result {*tt_025C_1v80.pins.tsv: file not found}
+
+test header-extrapolation {an extrapolated corner says so in the library's header comment} -body {
+    set texts {}
+    foreach extrapolation {{{temperature 126 C lies outside -40 to 125 C, the range of the device models}} {}} {
+        set path [::actis::liberty_write::direct [dict create plan $plan netlist kit corner [::actis::plan::parse_corner tt_025C_1v80] \
+            facts $facts areas {made_up__inv 1.25} tables_file [file join $cases tables.tsv] pins_file [file join $cases pins.tsv] \
+            output [file join $scratch extrapolated.lib] ngspice ngspice-45 model libs.tech/combined/sky130.lib.spice \
+            extrapolation $extrapolation]]
+        set channel [open $path r]
+        lappend texts [read $channel]
+        close $channel
+    }
+    list [regexp {Extrapolation: temperature 126 C lies outside -40 to 125 C, the range of the device models\.} [lindex $texts 0]] \
+        [regexp {Extrapolation} [lindex $texts 1]]
+} -result {1 0}
+
 file delete -force $scratch
 cleanupTests

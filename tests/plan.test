@@ -18,8 +18,12 @@ test plan-ci {the ci plan runs the kit netlist at two corners and the extracted 
     foreach corner [dict get $plan corners] {
         dict incr roles "[dict get $corner netlist] [dict get $corner role]"
     }
-    list [dict get $plan name] [llength [dict get $plan cells]] $roles
-} -result {ci 4 {{kit direct} 2 {extracted training} 9 {extracted heldout} 3}}
+    list [dict get $plan name] [llength [dict get $plan cells]] $roles [llength [dict get $plan mapping_base]]
+} -result {ci 4 {{kit direct} 2 {extracted training} 9 {extracted heldout} 3} 3}
+
+test plan-bad-base {a mapping base cell outside the plan's cells is refused} -body {
+    ::actis::plan::read [file join $plans bad_base.tcl]
+} -returnCodes error -match glob -result {*mapping base cell sky130_fd_sc_hd__buf_1 is not one of the cells}
 
 test plan-safe {a plan cannot run a command outside the plan language} -body {
     ::actis::plan::read [file join $plans bad_command.tcl]
@@ -114,5 +118,24 @@ test block-reversed {markers in the wrong order fail} -body {
 } -cleanup {
     removeFile block_plan.tcl
 } -returnCodes error -match glob -result {*are not a pair}
+
+test extrapolation-edges {temperatures just past -40 and 125 C and a supply just below the lowest training one are extrapolations, the edges are not} -body {
+    set corners {}
+    foreach name {tt_025C_1v10 tt_025C_1v80} {
+        lappend corners [dict merge [::actis::plan::parse_corner $name] {role training netlist extracted}]
+    }
+    set plan [dict create corners $corners]
+    set results {}
+    foreach {temperature supply} {-41 1.8 -40 1.8 125 1.8 126 1.8 25 1.09 25 1.10} {
+        set corner [::actis::plan::parse_corner [::actis::plan::corner_name tt $temperature $supply]]
+        lappend results [llength [::actis::plan::extrapolation $plan extracted $corner]]
+    }
+    lappend results [::actis::plan::extrapolation $plan extracted [::actis::plan::parse_corner tt_126C_1v09]]
+} -result {1 0 0 1 1 0 {{temperature 126 C lies outside -40 to 125 C, the range of the device models} {supply 1.09 V lies below the lowest training supply 1.10 V, so the fit extrapolates in supply}}}
+
+test extrapolation-kit-netlist {a netlist without training corners extrapolates in temperature only} -body {
+    set plan [dict create corners [list [dict merge [::actis::plan::parse_corner tt_025C_1v80] {role direct netlist kit}]]]
+    ::actis::plan::extrapolation $plan kit [::actis::plan::parse_corner tt_n41C_1v00]
+} -result {{temperature -41 C lies outside -40 to 125 C, the range of the device models}}
 
 cleanupTests

@@ -78,4 +78,12 @@ test entry-negative {a negative delay stays negative, and the larger of two nega
     slowestRow {slow fast} -57e-12 -60e-12
 } -result {cell_fall -0.057 A.B-0}
 
+test centre-rows {interval centres take the slowest kept state at positions i.5 and j.5, at the midpoints of the index} -body {
+    set wide [dict replace $context grids {cell {index_1 {0.1 0.3} index_2 {0.01 0.05}}}]
+    set groups [dict create {cell Y A negative_unate} {slow fast}]
+    set results [dict create {slow tt 0.5 0.5 rise} [probe 110e-12] {fast tt 0.5 0.5 rise} [probe 130e-12]]
+    set rows [::actis::characterise::TableRows $wide $groups [dict create tt {{slow rise} {fast rise}}] [list {name tt}] $results 0.5]
+    lmap row $rows {lrange $row 5 end}
+} -result {{cell_fall 0.5 0.5 0.2 0.03 0.13 A.B-1} {fall_transition 0.5 0.5 0.2 0.03 0.13 A.B-1}}
+
 cleanupTests

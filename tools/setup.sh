@@ -6,6 +6,7 @@ need=""
 command -v tclsh >/dev/null 2>&1 || need="$need tcl8.6"
 echo 'package require sha256; package require cmdline; package require tcltest' | tclsh >/dev/null 2>&1 || need="$need tcllib"
 [ -x /usr/bin/time ] || need="$need time"
+command -v gnuplot >/dev/null 2>&1 || need="$need gnuplot-nox"
 if [ -n "$need" ]; then
     if [ "$(id -u)" = 0 ]; then
         apt-get update -qq

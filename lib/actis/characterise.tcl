@@ -590,7 +590,20 @@ proc ::actis::characterise::run {plan netlist options} {
     set tableRows [TableRows $context $groups $kept $corners $results]
     set pinRows [PinRows $context $arcIds $corners $results]
 
-    return [dict create tables $tableRows pins $pinRows probes $probeRows steps [dict get $study rows] \
+    # Interval centres at held-out corners, where the fitted libraries are read between entries
+    set heldOut {}
+    dict for {cornerName pairs} $kept {
+        if {[dict get $context corner_facts $cornerName role] eq "heldout"} {
+            dict set heldOut $cornerName $pairs
+        }
+    }
+    set points [KeptPoints $context $heldOut $scales $steps 0.5]
+    set outcome [RunPoints $context $points]
+    set results [dict merge $results [dict get $outcome results]]
+    set failures [dict merge $failures [dict get $outcome failures]]
+    set centreRows [TableRows $context $groups $heldOut $corners $results 0.5]
+
+    return [dict create tables $tableRows centres $centreRows pins $pinRows probes $probeRows steps [dict get $study rows] \
         failures $failures transients $simulated cpu [expr {$::actis::pool::cpuSeconds - $startCpu}] \
         peak_kb $::actis::pool::peakKb grids [dict get $context grids] \
         context $context results $results kept $kept scales $scales steps_chosen $steps groups $groups]
@@ -881,26 +894,34 @@ proc ::actis::characterise::Slowest {context members kept cornerName i j table r
     return [list $slowest $which]
 }
 
-proc ::actis::characterise::TableRows {context groups kept corners results} {
+# Table rows of every entry (offset 0) or of every interval centre (offset 0.5, positions i.5 and j.5)
+proc ::actis::characterise::TableRows {context groups kept corners results {offset 0}} {
     variable tables
     set units [dict get $context units]
     set rows {}
     dict for {groupKey members} $groups {
         lassign $groupKey cell output pin sense
         set grid [dict get $context grids $cell]
+        set count_i [expr {[llength [dict get $grid index_1]] - 2 * $offset}]
+        set count_j [expr {[llength [dict get $grid index_2]] - 2 * $offset}]
         foreach corner $corners {
             set cornerName [dict get $corner name]
+            if {![dict exists $kept $cornerName]} {
+                continue
+            }
             foreach table $tables {
-                for {set i 0} {$i < [llength [dict get $grid index_1]]} {incr i} {
-                    for {set j 0} {$j < [llength [dict get $grid index_2]]} {incr j} {
+                for {set i 0} {$i < $count_i} {incr i} {
+                    for {set j 0} {$j < $count_j} {incr j} {
+                        set position_i [expr {$offset ? "$i.5" : $i}]
+                        set position_j [expr {$offset ? "$j.5" : $j}]
                         # An entry with a failed state is left out, and the failure is listed
-                        set slowest [Slowest $context $members $kept $cornerName $i $j $table $results]
+                        set slowest [Slowest $context $members $kept $cornerName $position_i $position_j $table $results]
                         if {$slowest eq ""} {
                             continue
                         }
                         lassign $slowest value which
-                        lappend rows [list $cornerName $cell $output $pin $sense $table $i $j \
-                            [lindex [dict get $grid index_1] $i] [lindex [dict get $grid index_2] $j] \
+                        lappend rows [list $cornerName $cell $output $pin $sense $table $position_i $position_j \
+                            [format %.10g [IndexValue [dict get $grid index_1] $position_i]] [format %.10g [IndexValue [dict get $grid index_2] $position_j]] \
                             [format %.6g [expr {$value / [dict get $units time]}]] $which]
                     }
                 }

@@ -485,6 +485,22 @@ proc ::actis::fit::predict {item corners supply temperature} {
     return [expr {$value + $size * [Interpolate $corners [dict get $item residuals] $supply $temperature]}]
 }
 
+# Overdrive, alpha-power part and the residual variant's value of one entry at a corner. The plain
+# overdrive form has no value at or below threshold, so both values are '-' there, and so is the
+# second without a residual.
+proc ::actis::fit::values_at {item corners supply temperature} {
+    set overdrive [expr {$supply - [::actis::alpha::threshold [dict get $item parameters] $temperature]}]
+    set alpha -
+    set residual -
+    if {[dict get $item smooth] || $overdrive > 0.0} {
+        set alpha [alpha_part $item $supply $temperature]
+        if {[dict exists $item residuals]} {
+            set residual [predict $item $corners $supply $temperature]
+        }
+    }
+    return [list $overdrive $alpha $residual]
+}
+
 # Direct tables of the given corners, keyed by {cell pin related_pin sense table}. Each holds its
 # index vectors and, per corner in the given order, the values as a list of rows.
 proc ::actis::fit::load_tables {folder cornerNames} {
@@ -871,4 +887,89 @@ proc ::actis::fit::named_figures {tables figureRows} {
         }
     }
     return [dict create named $named range $range]
+}
+
+# Fitted entries of every table written by run, keyed by {cell pin related_pin sense table}.
+# Each holds its slew and load vectors and its entries {i j} as items that predict reads.
+proc ::actis::fit::load_fit {folder cells training} {
+    variable entryColumns
+    variable residualColumns
+    set names [lmap corner $training {dict get $corner name}]
+    set residuals {}
+    set path [file join $folder residuals.tsv]
+    foreach row [::actis::tsv::read $path $residualColumns {index_1 index_2 residual}] {
+        set key [list [dict get $row cell] [dict get $row pin] [dict get $row related_pin] [dict get $row sense] [dict get $row table]]
+        set position [list [dict get $row index_1] [dict get $row index_2]]
+        if {[dict get $row corner] ni $names} {
+            error "$path: residual at [dict get $row corner], which is not a training corner"
+        }
+        dict set residuals $key $position [dict get $row corner] [dict get $row residual]
+    }
+
+    set fits {}
+    foreach cell $cells {
+        set path [file join $folder $cell.tsv]
+        set numeric {index_1 index_2 slew load alpha vt0 kt m slope scale worst evaluations}
+        foreach row [::actis::tsv::read $path $entryColumns $numeric] {
+            set key [list [dict get $row cell] [dict get $row pin] [dict get $row related_pin] [dict get $row sense] [dict get $row table]]
+            set i [dict get $row index_1]
+            set j [dict get $row index_2]
+            set variant [dict get $row variant]
+            if {[dict exists $fits $key entries [list $i $j]]} {
+                error "$path: two rows for [join $key /] \[$i,$j\]"
+            }
+            set item [dict create variant $variant smooth [expr {[Base $variant] eq "smooth"}] \
+                parameters [list [dict get $row alpha] [dict get $row vt0] [dict get $row kt] [dict get $row m]] \
+                coefficients [list [dict get $row slope] [dict get $row scale]]]
+            if {[has_residual $variant]} {
+                set values {}
+                foreach name $names {
+                    if {![dict exists $residuals $key [list $i $j] $name]} {
+                        error "[file join $folder residuals.tsv]: no residual of [join $key /] \[$i,$j\] at $name"
+                    }
+                    lappend values [dict get $residuals $key [list $i $j] $name]
+                }
+                dict set item residuals $values
+            }
+            dict set fits $key entries [list $i $j] $item
+            dict set fits $key slew $i [dict get $row slew]
+            dict set fits $key load $j [dict get $row load]
+        }
+    }
+    if {[dict size $fits] == 0} {
+        error "$folder: no fitted table"
+    }
+    dict for {key fit} $fits {
+        set rows [dict size [dict get $fit slew]]
+        set columns [dict size [dict get $fit load]]
+        if {[dict size [dict get $fit entries]] != $rows * $columns} {
+            error "[file join $folder [lindex $key 0].tsv]: [join $key /] has [dict size [dict get $fit entries]] entries, not $rows x $columns"
+        }
+    }
+    return $fits
+}
+
+# Rows of every fitted table at one corner: the variant's value, its alpha-power part and the
+# overdrive of each entry. A table with an entry below the least overdrive is outside the model's
+# domain there; its values are still given where the model has them, so that the miss is measured.
+proc ::actis::fit::tables_at {fits training corner} {
+    set supply [dict get $corner supply]
+    set temperature [dict get $corner temperature]
+    set rows {}
+    dict for {key fit} $fits {
+        dict for {position item} [dict get $fit entries] {
+            lassign $position i j
+            lassign [values_at $item $training $supply $temperature] drive alpha value
+            if {![dict exists $item residuals]} {
+                set value $alpha
+            }
+            lappend rows [concat [list [dict get $corner name]] $key [list $i $j \
+                [dict get $fit slew $i] [dict get $fit load $j] [Number $value] [Number $alpha] [format %.4f $drive]]]
+        }
+    }
+    return $rows
+}
+
+proc ::actis::fit::Number {value} {
+    return [expr {$value eq "-" ? "-" : [format %.6g $value]}]
 }

@@ -89,16 +89,7 @@ proc ::actis::fit_study::table_rows {key table corners kitIndex1 kitIndex2 {base
                 dict for {position item} [dict get $fit entries] {
                     lassign $position i j
                     set direct [lindex $values $i $j]
-                    set overdrive [expr {$supply - [::actis::alpha::threshold [dict get $item parameters] $temperature]}]
-                    # The plain overdrive form has no value at or below threshold
-                    set alpha -
-                    set residual -
-                    if {[dict get $item smooth] || $overdrive > 0.0} {
-                        set alpha [::actis::fit::alpha_part $item $supply $temperature]
-                        if {[dict exists $item residuals]} {
-                            set residual [::actis::fit::predict $item $fitCorners $supply $temperature]
-                        }
-                    }
+                    lassign [::actis::fit::values_at $item $fitCorners $supply $temperature] overdrive alpha residual
                     lappend output [concat $key [list $base $fold [lindex $rowsAt $i] [lindex $columnsAt $j] \
                         [dict get $corner name] $direct $alpha $residual $overdrive $evaluations]]
                     set evaluations 0
@@ -162,45 +153,56 @@ proc ::actis::fit_study::summarise {rows} {
 
     set summary {}
     dict for {variantClass list} $points {
-        set count 0
-        set outsideCount 0
-        set within 0
-        set errors {}
-        set worst ""
-        set arcFolds {}
-        foreach point $list {
+        set figures [tally [lmap point $list {
             lassign $point arc fold i j direct value error outside
-            incr count
-            set pass [expr {!$outside && $error <= 1.0}]
-            if {$outside} {
-                incr outsideCount
-            } else {
-                lappend errors $error
-                if {$error <= 1.0} {
-                    incr within
-                }
-                if {$worst eq "" || $error > [lindex $worst 0]} {
-                    set worst [list $error $arc $fold $i $j $direct $value]
-                }
-            }
-            set arcFold [list $arc $fold]
-            if {![dict exists $arcFolds $arcFold]} {
-                dict set arcFolds $arcFold 1
-            }
-            if {!$pass} {
-                dict set arcFolds $arcFold 0
-            }
-        }
-        set passes 0
-        foreach value [dict values $arcFolds] {
-            incr passes $value
-        }
-        set errors [lsort -real $errors]
+            list [list $arc $fold] $error $outside [list $error $arc $fold $i $j $direct $value]
+        }]]
+        set errors [lsort -real [dict get $figures errors]]
         set median [expr {[llength $errors] ? [lindex $errors [expr {[llength $errors] / 2}]] : ""}]
-        dict set summary $variantClass [dict create points $count outside $outsideCount within $within \
-            median $median worst $worst arc_folds [dict size $arcFolds] arc_fold_passes $passes]
+        dict set summary $variantClass [dict create points [dict get $figures points] outside [dict get $figures outside] \
+            within [dict get $figures within] median $median worst [dict get $figures worst] \
+            arc_folds [dict get $figures groups] arc_fold_passes [dict get $figures passes]]
     }
     return [dict create summary $summary evaluations $evaluations fold_worst $foldWorst fold_outside $foldOutside]
+}
+
+# Counts of points, each {group error outside record}: those outside the domain, those within
+# the bound, the errors inside the domain, the record of the largest error, and the groups of which
+# every point is inside and within the bound
+proc ::actis::fit_study::tally {points} {
+    set outside 0
+    set within 0
+    set errors {}
+    set worst ""
+    set largest ""
+    set groups {}
+    foreach point $points {
+        lassign $point group error isOutside record
+        if {![dict exists $groups $group]} {
+            dict set groups $group 1
+        }
+        if {$isOutside} {
+            incr outside
+            dict set groups $group 0
+            continue
+        }
+        lappend errors $error
+        if {$error <= 1.0} {
+            incr within
+        } else {
+            dict set groups $group 0
+        }
+        if {$largest eq "" || $error > $largest} {
+            set largest $error
+            set worst $record
+        }
+    }
+    set passes 0
+    foreach value [dict values $groups] {
+        incr passes $value
+    }
+    return [dict create points [llength $points] outside $outside within $within errors $errors worst $worst \
+        groups [dict size $groups] passes $passes]
 }
 
 # Per arc class, the variant with the most arc and fold pairs that pass at every entry, then the

@@ -1,4 +1,5 @@
-# Header facts and cell interfaces of a kit Liberty file; no table value is read
+# Header facts and cell interfaces of a kit Liberty file, of which no table value is read,
+# and the timing tables of the libraries ACTIS writes
 
 namespace eval ::actis::liberty_read {
     variable numberAttributes {
@@ -30,6 +31,21 @@ proc ::actis::liberty_read::kit_liberty {kit corner} {
         error "kit $kit: no Liberty for corner $corner at $path"
     }
     return $path
+}
+
+proc ::actis::liberty_read::Slurp {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "$path: file not found"
+    }
+    set channel [open $path r]
+    set whole [::read $channel]
+    close $channel
+    return $whole
+}
+
+# Whether the kit ships a Liberty file for the corner
+proc ::actis::liberty_read::kit_ships {kit corner} {
+    return [expr {![catch {kit_liberty $kit $corner}]}]
 }
 
 # Scanner
@@ -497,12 +513,7 @@ proc ::actis::liberty_read::read {path cells} {
     variable Text
     variable Base
 
-    if {![file isfile $path] || ![file readable $path]} {
-        error "$path: file not found"
-    }
-    set channel [open $path r]
-    set whole [::read $channel]
-    close $channel
+    set whole [Slurp $path]
 
     try {
         set File $path
@@ -607,4 +618,99 @@ proc ::actis::liberty_read::ramp_full_swing {header edge} {
         }
     }
     return $factor
+}
+
+# Timing tables of a library that ACTIS wrote, values included: a dict keyed by
+# {cell pin related_pin timing_type timing_sense table} holding index_1, index_2 and values (rows)
+proc ::actis::liberty_read::own_tables {path} {
+    variable File
+    variable Whole
+    variable Text
+    variable Base
+    variable timingTables
+    set whole [Slurp $path]
+
+    try {
+        set File $path
+        set Whole $whole
+        set Text $whole
+        set Base 0
+        set position [Skip 0]
+        if {$position < 0} {
+            error "$path: no library group"
+        }
+        lassign [Statement $position] library next closed
+        lassign $library kind name libraryArguments position statements
+        if {$kind ne "group" || $name ne "library" || !$closed} {
+            Fail $position "a closed library group expected"
+        }
+        set tables {}
+        foreach cell $statements {
+            if {[lindex $cell 0] ne "group" || [lindex $cell 1] ne "cell"} {
+                continue
+            }
+            set cellName [lindex $cell 2 0]
+            foreach pin [lindex $cell 4] {
+                if {[lindex $pin 0] ne "group" || [lindex $pin 1] ne "pin"} {
+                    continue
+                }
+                set pinName [lindex $pin 2 0]
+                foreach timing [lindex $pin 4] {
+                    if {[lindex $timing 0] ne "group" || [lindex $timing 1] ne "timing"} {
+                        continue
+                    }
+                    set named [Named [lindex $timing 4]]
+                    foreach attribute {related_pin timing_sense timing_type} {
+                        if {![dict exists $named $attribute]} {
+                            Fail [lindex $timing 3] "$cellName/$pinName: timing group without $attribute"
+                        }
+                    }
+                    set prefix [list $cellName $pinName [lindex [dict get $named related_pin] 2] \
+                        [lindex [dict get $named timing_type] 2] [lindex [dict get $named timing_sense] 2]]
+                    foreach table [lindex $timing 4] {
+                        lassign $table tableKind tableName tableArguments tableAt children
+                        if {$tableKind ne "group" || $tableName ni $timingTables} {
+                            continue
+                        }
+                        set key [concat $prefix $tableName]
+                        if {[dict exists $tables $key]} {
+                            Fail $tableAt "[join $key /] is given twice"
+                        }
+                        set tableNamed [Named $children]
+                        set entry {}
+                        foreach attribute {index_1 index_2 values} {
+                            if {![dict exists $tableNamed $attribute]} {
+                                Fail $tableAt "[join $key /] has no $attribute"
+                            }
+                        }
+                        foreach attribute {index_1 index_2} {
+                            set statement [dict get $tableNamed $attribute]
+                            dict set entry $attribute [Index [lindex $statement 3] "[join $key /] $attribute" [lindex $statement 2]]
+                        }
+                        set statement [dict get $tableNamed values]
+                        set rows {}
+                        foreach text [lindex $statement 2] {
+                            set row {}
+                            foreach field [split $text ,] {
+                                lappend row [Number [lindex $statement 3] "[join $key /] values" $field]
+                            }
+                            if {[llength $row] != [llength [dict get $entry index_2]]} {
+                                Fail [lindex $statement 3] "[join $key /] has a row of [llength $row] values for [llength [dict get $entry index_2]] loads"
+                            }
+                            lappend rows $row
+                        }
+                        if {[llength $rows] != [llength [dict get $entry index_1]]} {
+                            Fail [lindex $statement 3] "[join $key /] has [llength $rows] rows for [llength [dict get $entry index_1]] slews"
+                        }
+                        dict set entry values $rows
+                        dict set tables $key $entry
+                    }
+                }
+            }
+        }
+    } finally {
+        set Whole ""
+        set Text ""
+    }
+    return [dict create library [lindex $libraryArguments 0] tables $tables]
 }

@@ -36,7 +36,6 @@ proc ::actis::liberty_write::Vector {values} {
 # Reads the direct results of one corner and writes its library
 #   options: plan netlist corner facts areas tables_file pins_file output ngspice model
 proc ::actis::liberty_write::direct {options} {
-    variable tables
     variable tableColumns
     variable tableNumeric
     variable pinColumns
@@ -45,12 +44,77 @@ proc ::actis::liberty_write::direct {options} {
     set netlist [dict get $options netlist]
     set corner [dict get $options corner]
     set cornerName [dict get $corner name]
-    set header [dict get $options facts header]
     set tablesFile [dict get $options tables_file]
     set pinsFile [dict get $options pins_file]
 
     set tableRows [::actis::tsv::read $tablesFile $tableColumns $tableNumeric]
     set pinRows [::actis::tsv::read $pinsFile $pinColumns $pinNumeric]
+    set run [sha2::sha256 -hex -- "[Slurp $tablesFile]\n[Slurp $pinsFile]"]
+    set libraryName "actis_${netlist}_$cornerName"
+    set comment [list \
+        "Written by actis liberty. Method: direct ngspice characterisation of every table." \
+        "Plan [dict get $plan name] ([dict get $plan file]), netlist $netlist, corner $cornerName ([format %.2f [dict get $corner supply]] V, [dict get $corner temperature] C)." \
+        "Run [string range $run 0 15] ([dict get $options ngspice], models [dict get $options model] [dict get $plan process])."]
+    return [Library $options $libraryName $comment $tableRows $pinRows $tablesFile]
+}
+
+# Writes the fitted tables of one held-out corner for the cells kept. Returns the library's path,
+# or nothing when no cell is kept and no library is written.
+#   options: plan netlist corner facts areas fitted_file pins fit_run choice kept_cells left_out output ngspice model
+proc ::actis::liberty_write::fitted {options} {
+    set plan [dict get $options plan]
+    set netlist [dict get $options netlist]
+    set corner [dict get $options corner]
+    set cornerName [dict get $corner name]
+    set fittedFile [dict get $options fitted_file]
+    set kept [dict get $options kept_cells]
+
+    # With no cell kept there is no library, and an older one must not stand in for it
+    if {[llength $kept] == 0} {
+        file delete -- [dict get $options output]
+        return ""
+    }
+
+    set tableRows {}
+    foreach row [::actis::tsv::read $fittedFile $::actis::validate::fittedColumns $::actis::validate::fittedNumeric] {
+        if {[dict get $row cell] ni $kept} {
+            continue
+        }
+        if {![::actis::tsv::is_number [dict get $row value]]} {
+            error "$fittedFile: [dict get $row cell]/[dict get $row pin] [dict get $row table] \[[dict get $row index_1],[dict get $row index_2]\] has no value, and its cell is kept"
+        }
+        dict set row state fitted
+        lappend tableRows $row
+    }
+    dict set options skip_cells [lmap cell [dict get $plan cells] {expr {$cell in $kept ? [continue] : $cell}}]
+
+    set choice [dict get $options choice]
+    set libraryName "actis_${netlist}_fitted_$cornerName"
+    set comment [list \
+        "Written by actis liberty. Method: the alpha-power model fitted to the direct runs at the training corners," \
+        "variant [dict get $choice rise] for cell_rise, [dict get $choice fall] for cell_fall and [dict get $choice transition] for the transitions." \
+        "Plan [dict get $plan name] ([dict get $plan file]), netlist $netlist, held-out corner $cornerName ([format %.2f [dict get $corner supply]] V, [dict get $corner temperature] C)." \
+        "Fit run [string range [dict get $options fit_run] 0 15] ([dict get $options ngspice], models [dict get $options model] [dict get $plan process])." \
+        "Pin capacitances are interpolated between the training corners."]
+    if {[llength [dict get $options left_out]] == 0} {
+        lappend comment "Every timing group met the direct validation run within 5% or 2 ps at every entry and interval."
+    } else {
+        lappend comment "Timing groups that missed the direct validation run or left the model's domain, whose cells are left out whole:"
+        foreach group [dict get $options left_out] {
+            lassign $group cell pin relatedPin sense
+            lappend comment "  $cell $pin from $relatedPin ($sense)"
+        }
+    }
+    return [Library $options $libraryName $comment $tableRows [dict get $options pins] $fittedFile]
+}
+
+# Library text from table rows and pin rows (dicts with the table and pin columns)
+proc ::actis::liberty_write::Library {options libraryName comment tableRows pinRows tablesFile} {
+    variable tables
+    set plan [dict get $options plan]
+    set corner [dict get $options corner]
+    set cornerName [dict get $corner name]
+    set header [dict get $options facts header]
 
     # Collect entries per timing group
     set groups {}
@@ -74,13 +138,16 @@ proc ::actis::liberty_write::direct {options} {
         }
     }
 
-    set run [sha2::sha256 -hex -- "[Slurp $tablesFile]\n[Slurp $pinsFile]"]
-    set libraryName "actis_${netlist}_$cornerName"
     set lines {}
     lappend lines "/* $libraryName"
-    lappend lines "   Written by actis liberty. Method: direct ngspice characterisation of every table."
-    lappend lines "   Plan [dict get $plan name] ([dict get $plan file]), netlist $netlist, corner $cornerName ([format %.2f [dict get $corner supply]] V, [dict get $corner temperature] C)."
-    lappend lines "   Run [string range $run 0 15] ([dict get $options ngspice], models [dict get $options model] [dict get $plan process])."
+    foreach line $comment {
+        lappend lines "   $line"
+    }
+    if {[dict exists $options extrapolation]} {
+        foreach reason [dict get $options extrapolation] {
+            lappend lines "   Extrapolation: $reason."
+        }
+    }
     lappend lines "   Thresholds, units and index grids are read from the kit Liberty of [dict get $options facts library]. */"
     lappend lines "library ($libraryName) {"
     lappend lines "    technology (cmos);"
@@ -129,6 +196,9 @@ proc ::actis::liberty_write::direct {options} {
     }
 
     foreach cell [dict get $plan cells] {
+        if {[dict exists $options skip_cells] && $cell in [dict get $options skip_cells]} {
+            continue
+        }
         lappend lines {*}[Cell $options $cell $groups $capacitances]
     }
     lappend lines "}"
@@ -250,4 +320,56 @@ proc ::actis::liberty_write::Timing {cell pin relatedPin sense group} {
     }
     lappend lines "            }"
     return $lines
+}
+
+# Pin capacitances at a held-out corner, interpolated between the training corners as the fit's
+# residual is (temperature along each supply, then supply). pinsFolder holds CORNER.pins.tsv.
+proc ::actis::liberty_write::interpolated_pins {pinsFolder training corner} {
+    variable pinColumns
+    variable pinNumeric
+    set byPin {}
+    foreach trainingCorner $training {
+        set name [dict get $trainingCorner name]
+        set path [file join $pinsFolder $name.pins.tsv]
+        foreach row [::actis::tsv::read $path $pinColumns $pinNumeric] {
+            if {[dict get $row corner] ne $name} {
+                error "$path: a row of corner [dict get $row corner]"
+            }
+            set key [list [dict get $row cell] [dict get $row pin]]
+            if {[dict exists $byPin $key $name]} {
+                error "$path: two rows for [join $key /]"
+            }
+            dict set byPin $key $name $row
+        }
+    }
+    set rows {}
+    dict for {key byCorner} $byPin {
+        set row [dict create corner [dict get $corner name] cell [lindex $key 0] pin [lindex $key 1]]
+        foreach attribute $pinNumeric {
+            set values {}
+            foreach trainingCorner $training {
+                set name [dict get $trainingCorner name]
+                if {![dict exists $byCorner $name]} {
+                    error "[file join $pinsFolder $name.pins.tsv]: no capacitance of [join $key /]"
+                }
+                lappend values [dict get $byCorner $name $attribute]
+            }
+            dict set row $attribute [format %.6g [::actis::fit::Interpolate $training $values \
+                [dict get $corner supply] [dict get $corner temperature]]]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# SHA-256 of the named files' text, in order, naming the run that wrote them
+proc ::actis::liberty_write::files_digest {paths} {
+    if {[llength $paths] == 0} {
+        error "liberty: no files to name the run by"
+    }
+    set text ""
+    foreach path $paths {
+        append text [Slurp $path] \n
+    }
+    return [lindex [::actis::cache::digests [list $text]] 0]
 }

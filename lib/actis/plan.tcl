@@ -1,7 +1,9 @@
 # Corner plans, read in a safe interpreter
 
 namespace eval ::actis::plan {
-    namespace export read corner_name parse_corner
+    namespace export read corner_name parse_corner extrapolation
+    # Temperatures of the device models, in C
+    variable modelRange {-40 125}
 }
 
 # Corner names follow the kit: tt_025C_1v80, tt_n40C_1v20
@@ -38,8 +40,8 @@ proc ::actis::plan::read {path} {
     close $channel
 
     set interp [interp create -safe]
-    variable current [dict create file $path netlists {} grids {} fit {} allow_extrapolation 0]
-    foreach command {process kit model supplies temperatures cells netlist grid fit allow_extrapolation} {
+    variable current [dict create file $path netlists {} grids {} fit {} mapping_base {} allow_extrapolation 0]
+    foreach command {process kit model supplies temperatures cells mapping_base netlist grid fit allow_extrapolation} {
         interp alias $interp $command {} ::actis::plan::Command_$command
     }
     # Command by command, so that an error names its line
@@ -75,6 +77,11 @@ proc ::actis::plan::read {path} {
     if {[dict size [dict get $plan netlists]] == 0} {
         error "plan $path: no netlist is given"
     }
+    foreach cell [dict get $plan mapping_base] {
+        if {$cell ni [dict get $plan cells]} {
+            error "plan $path: mapping base cell $cell is not one of the cells"
+        }
+    }
     dict set plan name [file rootname [file tail $path]]
     dict set plan corners [Corners $plan]
     return $plan
@@ -97,8 +104,9 @@ proc ::actis::plan::Corners {plan} {
                     error "plan $path: corner $name has a temperature that is not in 'temperatures'"
                 }
                 set temperature [dict get $corner temperature]
-                if {($temperature < -40 || $temperature > 125) && ![dict get $plan allow_extrapolation]} {
-                    error "plan $path: corner $name lies outside -40 to 125 C, the range of the device models; use allow_extrapolation"
+                lassign $::actis::plan::modelRange coldest hottest
+                if {($temperature < $coldest || $temperature > $hottest) && ![dict get $plan allow_extrapolation]} {
+                    error "plan $path: corner $name lies outside $coldest to $hottest C, the range of the device models; use allow_extrapolation"
                 }
                 dict set corner role $role
                 dict set corner netlist $netlist
@@ -162,6 +170,15 @@ proc ::actis::plan::Command_cells {args} {
         error "cells: no cell"
     }
     dict set current cells $args
+}
+
+# Cells without which a library cannot map a design; a fitted library that would lack one is not written
+proc ::actis::plan::Command_mapping_base {args} {
+    variable current
+    if {[llength $args] == 0} {
+        error "mapping_base: no cell"
+    }
+    dict set current mapping_base $args
 }
 
 proc ::actis::plan::Command_netlist {name args} {
@@ -241,4 +258,30 @@ proc ::actis::plan::write_block {path beginMarker endMarker body} {
     puts $channel [join $lines \n]
     close $channel
     file rename -force $temporary $path
+}
+
+# Reasons a corner's tables are an extrapolation: a temperature outside the device models' range,
+# or for the fit a supply below the netlist's lowest training supply. Empty when there is none.
+proc ::actis::plan::extrapolation {plan netlist corner} {
+    variable modelRange
+    set reasons {}
+    set temperature [dict get $corner temperature]
+    lassign $modelRange coldest hottest
+    if {$temperature < $coldest || $temperature > $hottest} {
+        lappend reasons "temperature $temperature C lies outside $coldest to $hottest C, the range of the device models"
+    }
+    set supplies {}
+    foreach other [dict get $plan corners] {
+        if {[dict get $other netlist] eq $netlist && [dict get $other role] eq "training"} {
+            lappend supplies [dict get $other supply]
+        }
+    }
+    if {[llength $supplies] > 0} {
+        set lowest [lindex [lsort -real $supplies] 0]
+        if {[dict get $corner supply] < $lowest} {
+            lappend reasons [format "supply %.2f V lies below the lowest training supply %.2f V, so the fit extrapolates in supply" \
+                [dict get $corner supply] $lowest]
+        }
+    }
+    return $reasons
 }

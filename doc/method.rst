@@ -1,0 +1,41 @@
+Method
+======
+
+ACTIS tests one claim: that the alpha-power delay model, fitted to a few direct ngspice runs, gives Liberty tables at corners the kit does not ship that agree with direct simulation. We characterise nine training corners directly, fit the model to every table entry, write the fitted tables at the held-out corners, and then simulate those corners directly as well to see how far the fit is off. Beside each fitted library we write the flat-derate library that the group builds today, so both methods are judged on the same points.
+
+Why temperature is hard
+-----------------------
+
+When a transistor heats up, its mobility falls and its threshold voltage falls too. The first makes a cell slower and the second makes it faster. Which one wins depends on the gate overdrive: at a high supply mobility wins and hot is slow, close to threshold the falling threshold wins and cold is slow. Between the two lies a supply where delay hardly depends on temperature and can even have its extreme between -40 C and 125 C. This is explained in "Temperature inversion (inverted temperature dependence) in static timing analysis, a guide", section "Two effects that compete", and its "Worked example 1: one cell at three supply voltages (illustrative)" shows the flat, non-monotonic curve near the crossover. The same guide, section "What temperature inversion does to STA corners", warns against deriving one corner from another with a flat derate, because a scaled library can point the wrong way. The flat-derate library in our report is exactly that practice, judged on the same points as the fit.
+
+The model
+---------
+
+Every table entry (i, j) of every timing group is fitted on its own. With V the supply and T the temperature,
+
+.. code-block:: text
+
+    V_T(T)   = V_T0 + k_T (T - 25)
+    sigma    = 1/2 - (1 - V_T(T) / V) / (1 + alpha)
+    g        = V (T_K / 298.15)^m / (V - V_T(T))^alpha
+    y_ij     = S_ij sigma + K_ij g
+
+The load term K g is Sakurai and Newton's alpha-power current turned into a delay. The slope term S sigma carries the input ramp, which makes delay negative at large slew and small load and lets it change sign with supply. For given alpha, V_T0, k_T and m, S and K follow by weighted least squares, each training corner weighted by one over its arc bound max(5% of the value, 2 ps). Nelder-Mead searches the four parameters, first on the sum of squares and then on the worst error, from fixed starts and with counted evaluations. The variant of each arc class (rise delay, fall delay, transition) was chosen by ``actis fit-study`` on the training corners alone, leaving one corner out at a time. The chosen ``smooth+residual`` variant of the transitions adds the fit's residual at the training corners, interpolated between them.
+
+An entry is inside the model's domain where V - V_T(T) is at least 0.1 V. The derived figures come from the alpha-power part alone: the crossover supply, where -40 C and 125 C give equal delay, and at each supply the temperatures of least and greatest delay from a 1 C scan.
+
+How the fit is judged
+---------------------
+
+At each held-out corner every fitted table is compared with direct runs at every entry and at the centre of every interval, the library being read by bilinear interpolation as STA reads it. An interval passes when its largest entry error plus the direct table's own interpolation error at its centre stays within the bound at its smallest direct value. A timing group with a table that misses is left out with its cell, and the miss is listed by name in ``signoff/pending``. The alpha-power part is judged the same way as a figure of its own, because it is the claim under test. ``actis check-trend`` asks whether the fit gets the sign of y(125 C) - y(-40 C) right at every training supply, and ``actis check-crossover`` finds the crossover again in direct runs for two tables of every cell.
+
+What the report shows
+---------------------
+
+``actis report`` writes ``build/PLAN/report/report.md`` with its pictures, and ``make report`` copies them to ``reports/ci/``. Each figure names the run that made it: the plan, the netlist, the date, the commit and the ngspice version.
+
+- At each held-out corner, the errors of the fitted tables, of their alpha-power part and of the flat-derate library, in bounds (1.00 is 5% or 2 ps), as a table of median, 95th percentile and worst, and a histogram of the fitted and flat errors side by side.
+- At each shipped corner, the direct tables against the kit, read from signoff's reference file of its last run. The medians there must equal the kit medians that signoff reports, to the hundredth.
+- For every delay table, at the centre of its grid, the fitted parameters, the crossover supply and the temperatures of least and greatest delay at each supply. A star marks an extreme between -40 C and 125 C, an x a supply below the lowest training supply, and the crossovers that ``actis check-crossover`` judged say whether the direct runs confirmed them.
+
+A histogram whose fitted bars sit left of 1.00 and whose flat bars sit right of it would support the claim. In the CI sample the fit is far better than the flat derate at every held-out corner, but it still misses the bound somewhere in every timing group, worst at tt_n40C_1v20, where the hvt pull-up is barely on.

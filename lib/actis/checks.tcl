@@ -1,0 +1,402 @@
+# Checks of the fit against direct runs: the direction of temperature, and the crossover supply
+
+namespace eval ::actis::checks {
+    namespace export trend_verdict trend
+    variable trendColumns {cell pin related_pin sense table supply entries checked mismatches worst_entry direct_difference fitted_difference}
+}
+
+# One entry at one supply: "dead" when the direct difference y(hot) - y(cold) lies within the arc
+# bound of the larger of the two, else "match" or "mismatch" by the sign of the fitted difference
+proc ::actis::checks::trend_verdict {directHot directCold fittedHot fittedCold} {
+    foreach value [list $directHot $directCold $fittedHot $fittedCold] {
+        if {![::actis::tsv::is_number $value]} {
+            error "check-trend: '$value' is not a number"
+        }
+    }
+    set direct [expr {$directHot - $directCold}]
+    set band [::actis::fit::bound [expr {max(abs($directHot), abs($directCold))}]]
+    if {abs($direct) <= $band} {
+        return dead
+    }
+    set fitted [expr {$fittedHot - $fittedCold}]
+    return [expr {$fitted * $direct > 0 ? "match" : "mismatch"}]
+}
+
+proc ::actis::checks::trend_key {netlist cell pin relatedPin sense table supply} {
+    return "trend:$netlist/$cell/$pin-$relatedPin/$::actis::validate::timingType/$sense/$table/[string map {. v} [format %.2f $supply]]"
+}
+
+# At every training supply with training corners at the coldest and hottest training temperature,
+# the alpha-power part's sign of y(hot) - y(cold) against the direct runs', entry by entry. Writes
+# fit/trend.tsv and the pending rows its mismatches need, and fails on a mismatch without its row,
+# a row whose table now matches, or a count that differs from its row's.
+proc ::actis::checks::trend {setup netlist pendingPath} {
+    variable trendColumns
+    set plan [dict get $setup plan]
+    set training [::actis::fit::corners_of $plan $netlist training]
+    if {[llength $training] == 0} {
+        error "check-trend: netlist $netlist has no training corners"
+    }
+    set folder [file join [dict get $setup build] $netlist]
+    set temperatures [lsort -real -unique [lmap corner $training {dict get $corner temperature}]]
+    set cold [lindex $temperatures 0]
+    set hot [lindex $temperatures end]
+    set pairs {}
+    foreach corner $training {
+        dict set pairs [dict get $corner supply] [dict get $corner temperature] $corner
+    }
+    set names [lmap corner $training {dict get $corner name}]
+    set tables [::actis::fit::load_tables [file join $folder direct] $names]
+    set fits [::actis::fit::load_fit [file join $folder fit] [dict get $plan cells] $training]
+
+    set rows {}
+    set mismatches 0
+    set checked 0
+    dict for {supply byTemperature} $pairs {
+        if {![dict exists $byTemperature $cold] || ![dict exists $byTemperature $hot]} {
+            continue
+        }
+        set coldIndex [lsearch -exact $names [dict get $byTemperature $cold name]]
+        set hotIndex [lsearch -exact $names [dict get $byTemperature $hot name]]
+        dict for {key table} $tables {
+            if {![dict exists $fits $key]} {
+                error "check-trend: [join $key /] has no fit"
+            }
+            set count 0
+            set tableChecked 0
+            set tableMismatches 0
+            set worst {- - -}
+            set largest -1.0
+            set coldValues [lindex [dict get $table values] $coldIndex]
+            set hotValues [lindex [dict get $table values] $hotIndex]
+            dict for {position item} [dict get $fits $key entries] {
+                lassign $position i j
+                set directHot [lindex $hotValues $i $j]
+                set directCold [lindex $coldValues $i $j]
+                set fittedHot [::actis::fit::alpha_part $item $supply $hot]
+                set fittedCold [::actis::fit::alpha_part $item $supply $cold]
+                incr count
+                set verdict [trend_verdict $directHot $directCold $fittedHot $fittedCold]
+                if {$verdict eq "dead"} {
+                    continue
+                }
+                incr tableChecked
+                if {$verdict eq "mismatch"} {
+                    incr tableMismatches
+                    set size [expr {abs($directHot - $directCold)}]
+                    if {$size > $largest} {
+                        set largest $size
+                        set worst [list "\[$i,$j\]" [format %.4g [expr {$directHot - $directCold}]] [format %.4g [expr {$fittedHot - $fittedCold}]]]
+                    }
+                }
+            }
+            incr checked $tableChecked
+            incr mismatches $tableMismatches
+            lappend rows [concat $key [list $supply $count $tableChecked $tableMismatches] $worst]
+        }
+    }
+    ::actis::tsv::write [file join $folder fit trend.tsv] $trendColumns $rows
+    puts "actis check-trend [dict get $plan name]/$netlist: $checked entries at [dict size $pairs] training supplies\
+        differ beyond the bound between $cold C and $hot C; $mismatches of them have the other sign in the alpha-power part"
+
+    # Tables with a mismatch stand on the pending list with their count, which must not grow
+    set expected {}
+    foreach row $rows {
+        lassign $row cell pin relatedPin sense table supply count tableChecked tableMismatches where directDifference fittedDifference
+        if {$tableMismatches == 0} {
+            continue
+        }
+        set key [trend_key $netlist $cell $pin $relatedPin $sense $table $supply]
+        dict set expected $key [list $tableMismatches [format "%d entries of %d beyond the bound have the other sign in the alpha-power part between %s C and %s C, the largest at %s (direct %+.1f ps, fit %+.1f ps)" \
+            $tableMismatches $tableChecked $cold $hot $where [expr {$directDifference * 1000}] [expr {$fittedDifference * 1000}]]]
+    }
+    ::actis::pending::write_rows [file join $folder fit trend_rows.txt] $expected
+    set problems [::actis::pending::reconcile $expected "^trend:[string map {. \\.} $netlist]/" entries \
+        [::actis::pending::rows $pendingPath] $pendingPath]
+    if {[llength $problems] > 0} {
+        error "check-trend: [llength $problems] problems\n[join $problems \n]"
+    }
+    return $expected
+}
+
+# Crossover check: per cell, the first delay table whose centre entry has a fitted crossover,
+# found again in direct runs between the coldest and hottest training temperature
+namespace eval ::actis::checks {
+    variable crossoverColumns {cell pin related_pin sense table slew load fitted direct difference verdict transients}
+    # Scan of supplies around the fitted crossover (half-width and step, in V), then bisection steps
+    variable scanHalf 0.4
+    variable scanStep 0.025
+    variable bisections 3
+    variable crossoverTolerance 0.05
+    variable lowestSupply 0.6
+    variable highestSupply 1.95
+}
+
+# Supplies of the scan around a guess, within the range the check simulates
+proc ::actis::checks::scan_supplies {guess} {
+    variable scanHalf
+    variable scanStep
+    variable lowestSupply
+    variable highestSupply
+    set supplies {}
+    set count [expr {int(round(2 * $scanHalf / $scanStep))}]
+    for {set k 0} {$k <= $count} {incr k} {
+        set supply [expr {$guess - $scanHalf + $k * $scanStep}]
+        if {$supply >= $lowestSupply - 1e-9 && $supply <= $highestSupply + 1e-9} {
+            lappend supplies [format %.4f $supply]
+        }
+    }
+    return $supplies
+}
+
+# Supplies from low to high in scan steps
+proc ::actis::checks::scan_range {low high} {
+    variable scanStep
+    set supplies {}
+    set count [expr {int(floor(($high - $low) / $scanStep + 1e-9))}]
+    for {set k 0} {$k <= $count} {incr k} {
+        lappend supplies [format %.4f [expr {$low + $k * $scanStep}]]
+    }
+    return $supplies
+}
+
+proc ::actis::checks::Times {count} {
+    switch -- $count {
+        0 { return "not at all" }
+        1 { return once }
+        2 { return twice }
+        default { return "$count times" }
+    }
+}
+
+# Sign changes along a list of differences; a zero takes the sign before it
+proc ::actis::checks::sign_changes {values} {
+    set changes 0
+    set previous ""
+    foreach value $values {
+        set sign [expr {$value > 0 ? 1 : $value < 0 ? -1 : 0}]
+        if {$sign == 0} {
+            continue
+        }
+        if {$previous ne "" && $sign != $previous} {
+            incr changes
+        }
+        set previous $sign
+    }
+    return $changes
+}
+
+# The scan's bracket {low high fLow fHigh} of a sign change of differences (one per supply) nearest
+# the guess, or nothing without a sign change
+proc ::actis::checks::bracket {supplies differences guess} {
+    set best ""
+    for {set k 1} {$k < [llength $supplies]} {incr k} {
+        set fLow [lindex $differences $k-1]
+        set fHigh [lindex $differences $k]
+        if {$fLow * $fHigh > 0} {
+            continue
+        }
+        set low [lindex $supplies $k-1]
+        set high [lindex $supplies $k]
+        set distance [expr {abs(($low + $high) / 2.0 - $guess)}]
+        if {$best eq "" || $distance < $bestDistance} {
+            set best [list $low $high $fLow $fHigh]
+            set bestDistance $distance
+        }
+    }
+    return $best
+}
+
+# Bisection of a bracket with f, a command prefix called with a supply, then the linear root of the
+# last bracket
+proc ::actis::checks::bisect {f low high fLow fHigh steps} {
+    for {set step 0} {$step < $steps} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        set fMiddle [{*}$f $middle]
+        if {$fLow * $fMiddle <= 0} {
+            set high $middle
+            set fHigh $fMiddle
+        } else {
+            set low $middle
+            set fLow $fMiddle
+        }
+    }
+    if {$fHigh == $fLow} {
+        return [expr {($low + $high) / 2.0}]
+    }
+    return [expr {$low - $fLow * ($high - $low) / ($fHigh - $fLow)}]
+}
+
+# Slowest table value over a group's side states at each {supply temperature}, from one batch at a
+# generous window and a second at a step of a 400th of each point's time constant
+proc ::actis::checks::DirectValues {contextName members table i j conditions} {
+    upvar #0 $contextName context
+    variable Transients
+    set edge [::actis::characterise::InputEdge [dict get $context arcs [lindex $members 0]] $table]
+    set corners {}
+    foreach {supply temperature} $conditions {
+        set corner [dict create name [format "tt_%sC_%.4fV" $temperature $supply] supply $supply temperature $temperature]
+        dict set context corner_facts [dict get $corner name] $corner
+        lappend corners $corner
+    }
+    set first {}
+    foreach corner $corners {
+        foreach arcId $members {
+            lappend first [::actis::characterise::Point $context $arcId $corner $i $j $edge {} 1 0]
+        }
+    }
+    set outcome [::actis::characterise::RunPoints $context $first]
+    set second {}
+    foreach point $first {
+        set id [::actis::characterise::PointId $point]
+        if {![dict exists $outcome results $id]} {
+            error "check-crossover: [::actis::characterise::PointName $context $point] failed: [dict get $outcome failures [::actis::characterise::PointName $context $point]]"
+        }
+        set tau [::actis::characterise::Tau [dict get $outcome results $id values]]
+        lappend second [::actis::characterise::Point $context [dict get $point arc] [dict get $context corner_facts [dict get $point corner]] \
+            $i $j $edge $tau 400 0]
+    }
+    set outcome [::actis::characterise::RunPoints $context $second]
+    incr Transients [expr {[llength $first] + [llength $second]}]
+    set values {}
+    foreach point $second {
+        set id [::actis::characterise::PointId $point]
+        if {![dict exists $outcome results $id]} {
+            error "check-crossover: [::actis::characterise::PointName $context $point] failed: [dict get $outcome failures [::actis::characterise::PointName $context $point]]"
+        }
+        set arc [dict get $context arcs [dict get $point arc]]
+        set value [dict get [::actis::characterise::TableValues $context $arc $edge [dict get $outcome results $id values]] $table]
+        set key [list [dict get $point vdd] [dict get $point temperature]]
+        if {![dict exists $values $key] || $value > [dict get $values $key]} {
+            dict set values $key $value
+        }
+    }
+    return $values
+}
+
+# Hot minus cold at one supply
+proc ::actis::checks::Difference {contextName members table i j cold hot supply} {
+    set values [DirectValues $contextName $members $table $i $j [list $supply $cold $supply $hot]]
+    expr {[dict get $values [list $supply $hot]] - [dict get $values [list $supply $cold]]}
+}
+
+proc ::actis::checks::crossover_key {netlist cell pin relatedPin sense table} {
+    return "crossover:$netlist/$cell/$pin-$relatedPin/$::actis::validate::timingType/$sense/$table"
+}
+
+# The first cell_fall and cell_rise table of each cell, at its centre entry, against direct runs between the
+# coldest and hottest training temperature. Supplies are scanned 0.4 V either side of the fitted
+# crossover, or from the lowest training supply to 1.95 V where the fit has none, and the fit and the
+# direct runs must change sign as often over the scan. The direct sign change nearest the fitted
+# one is then bisected, and the two must agree within 50 mV. Writes fit/crossover.tsv and the pending
+# rows of the cells that miss, and fails on a miss without its row or a row that no longer holds.
+proc ::actis::checks::crossover {setup netlist jobs pendingPath} {
+    variable crossoverColumns
+    variable crossoverTolerance
+    variable scanHalf
+    variable bisections
+    variable Transients 0
+    variable Context
+    set plan [dict get $setup plan]
+    set folder [file join [dict get $setup build] $netlist]
+    set training [::actis::fit::corners_of $plan $netlist training]
+    if {[llength $training] == 0} {
+        error "check-crossover: netlist $netlist has no training corners"
+    }
+    set temperatures [lsort -real -unique [lmap corner $training {dict get $corner temperature}]]
+    set cold [lindex $temperatures 0]
+    set hot [lindex $temperatures end]
+    set Context [::actis::characterise::context $plan $netlist [dict create \
+        facts [dict get $setup facts] model [dict get $setup model] netlists [::actis::netlists $setup $netlist] \
+        version [::actis::pool::ngspice_version] jobs $jobs run_folder [file join build run]]]
+    set groups {}
+    foreach arcId [dict get $Context arc_ids] {
+        dict lappend groups [::actis::characterise::GroupKey [dict get $Context arcs $arcId]] $arcId
+    }
+
+    # The first cell_fall and cell_rise tables of each cell, whether or not their fits cross
+    set chosen {}
+    foreach row [::actis::tsv::read [file join $folder fit figures_named.tsv] [concat entry $::actis::fit::figureColumns] {index_1 index_2 slew load}] {
+        set pair [list [dict get $row cell] [dict get $row table]]
+        if {[dict get $row entry] ne "centre" || [dict get $row table] ni {cell_fall cell_rise} || [dict exists $chosen $pair]} {
+            continue
+        }
+        dict set chosen $pair $row
+    }
+    set fits [::actis::fit::load_fit [file join $folder fit] [dict get $plan cells] $training]
+    set lowestTraining [lindex [lsort -real [lmap corner $training {dict get $corner supply}]] 0]
+
+    set rows {}
+    set expected {}
+    foreach pair [concat {*}[lmap cell [dict get $plan cells] {list [list $cell cell_fall] [list $cell cell_rise]}]] {
+        if {![dict exists $chosen $pair]} {
+            error "check-crossover: [lindex $pair 0] has no [lindex $pair 1] table in [file join $folder fit figures_named.tsv]"
+        }
+        lassign $pair cell table
+        set row [dict get $chosen $pair]
+        set key [list $cell [dict get $row pin] [dict get $row related_pin] [dict get $row sense] $table]
+        set members [dict get $groups [lrange $key 0 3]]
+        set i [dict get $row index_1]
+        set j [dict get $row index_2]
+        set item [dict get $fits $key entries [list $i $j]]
+        set fitted [dict get $row crossover]
+        set before $Transients
+
+        # Scan, the fit's differences beside the direct ones
+        if {$fitted eq "none"} {
+            set supplies [scan_range $lowestTraining $::actis::checks::highestSupply]
+        } else {
+            set supplies [scan_supplies $fitted]
+        }
+        set conditions {}
+        foreach supply $supplies {
+            lappend conditions $supply $cold $supply $hot
+        }
+        set values [DirectValues ::actis::checks::Context $members $table $i $j $conditions]
+        set direct [lmap supply $supplies {expr {[dict get $values [list $supply $hot]] - [dict get $values [list $supply $cold]]}}]
+        set model [lmap supply $supplies {expr {[::actis::fit::alpha_part $item $supply $hot] - [::actis::fit::alpha_part $item $supply $cold]}}]
+        set directChanges [sign_changes $direct]
+        set modelChanges [sign_changes $model]
+        set span [format "%.2f to %.2f V" [lindex $supplies 0] [lindex $supplies end]]
+
+        set root ""
+        set difference -
+        if {$directChanges != $modelChanges} {
+            set verdict miss
+            set text "the fit changes sign [Times $modelChanges] and the direct runs [Times $directChanges] from $span, between $cold C and $hot C"
+        } elseif {$directChanges == 0} {
+            set verdict pass
+            set text "neither the fit nor the direct runs change sign from $span"
+        } else {
+            # A fit whose named crossover lies outside the scan is taken at its first sign change in it
+            if {$fitted eq "none"} {
+                set fitted [expr {([lindex [bracket $supplies $model [lindex $supplies 0]] 0] + [lindex [bracket $supplies $model [lindex $supplies 0]] 1]) / 2.0}]
+            }
+            set found [bracket $supplies $direct $fitted]
+            set root [bisect [list ::actis::checks::Difference ::actis::checks::Context $members $table $i $j $cold $hot] {*}$found $bisections]
+            set difference [format %.4f [expr {$fitted - $root}]]
+            set verdict [expr {abs($fitted - $root) <= $crossoverTolerance ? "pass" : "miss"}]
+            set text [format "fitted crossover %.3f V, direct %.3f V, %.0f mV apart" $fitted $root [expr {abs($difference) * 1000}]]
+        }
+        lappend rows [list $cell [dict get $row pin] [dict get $row related_pin] [dict get $row sense] $table \
+            [dict get $row slew] [dict get $row load] $fitted [expr {$root eq "" ? "-" : [format %.4f $root]}] $difference $verdict \
+            [expr {$Transients - $before}]]
+        puts "actis check-crossover: $cell [dict get $row pin]-[dict get $row related_pin] $table at [dict get $row slew] ns and [dict get $row load] pF: $text ($verdict)"
+        if {$verdict eq "miss"} {
+            set figure ""
+            if {$difference ne "-"} {
+                set figure [expr {round(abs($difference) * 1000)}]
+            }
+            dict set expected [crossover_key $netlist {*}$key] [list $figure $text]
+        }
+    }
+    ::actis::tsv::write [file join $folder fit crossover.tsv] $crossoverColumns $rows
+    ::actis::pending::write_rows [file join $folder fit crossover_rows.txt] $expected
+    puts "actis check-crossover [dict get $plan name]/$netlist: [llength $rows] tables, $Transients transients simulated or read from the cache"
+    set problems [::actis::pending::reconcile $expected "^crossover:[string map {. \\.} $netlist]/" "mV apart" \
+        [::actis::pending::rows $pendingPath] $pendingPath]
+    if {[llength $problems] > 0} {
+        error "check-crossover: [llength $problems] problems\n[join $problems \n]"
+    }
+    return $rows
+}

@@ -1,0 +1,81 @@
+# OpenSTA reading the libraries that signoff does not read
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require actis
+source [file join $root sta read_all.tcl]
+
+set cases [file join $root tests cases liberty_write]
+set scratch [makeDirectory read_all_cases]
+set facts [::actis::liberty_read::read [file join $cases header.lib] made_up__inv]
+set good [::actis::liberty_write::direct [dict create plan {name sample file plans/sample.tcl process tt cells made_up__inv} \
+    netlist kit corner [::actis::plan::parse_corner tt_025C_1v80] facts $facts areas {made_up__inv 1.25} \
+    tables_file [file join $cases tables.tsv] pins_file [file join $cases pins.tsv] output [file join $scratch good.lib] \
+    ngspice ngspice-45 model libs.tech/combined/sky130.lib.spice]]
+
+proc variant {name from to} {
+    set channel [open $::good r]
+    set text [read $channel]
+    close $channel
+    set path [file join $::scratch $name]
+    set channel [open $path w]
+    puts -nonewline $channel [string map [list $from $to] $text]
+    close $channel
+    return $path
+}
+
+test read-good {a library that ACTIS writes reads cleanly} -body {
+    lassign [::actis::read_all::read_library $good] status output
+    ::actis::read_all::judge $good $status $output
+} -result {}
+
+test read-short-row {a table row shorter than its load axis fails the check} -body {
+    set path [variant short.lib {values ("0.011, 0.021"} {values ("0.011"}]
+    lassign [::actis::read_all::read_library $path] status output
+    expr {[::actis::read_all::judge $path $status $output] ne ""}
+} -result 1
+
+test read-garbled {a library cut off in the middle fails the check} -body {
+    set path [variant garbled.lib "cell_fall (" "cell_fall ("]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel [string range $text 0 [expr {[string length $text] / 2}]]
+    close $channel
+    lassign [::actis::read_all::read_library $path] status output
+    expr {[::actis::read_all::judge $path $status $output] ne ""}
+} -result 1
+
+test read-fitted {a fitted library written from a fixture fit reads cleanly, and one with every cell left out is not written} -body {
+    set fittedFile [file join $scratch fitted.tsv]
+    set rows {}
+    foreach row [::actis::tsv::read [file join $cases tables.tsv] [::actis::liberty_write::table_columns]] {
+        lappend rows [list tt_n40C_1v20 {*}[lrange [dict values $row] 1 9] [dict get $row value] [dict get $row value] 0.4]
+    }
+    ::actis::tsv::write $fittedFile $::actis::validate::fittedColumns $rows
+    set options [dict create plan {name sample file plans/sample.tcl process tt cells made_up__inv} netlist extracted \
+        corner [::actis::plan::parse_corner tt_n40C_1v20] facts $facts areas {made_up__inv 1.25} fitted_file $fittedFile \
+        kept_cells made_up__inv left_out {} choice {rise entry fall entry transition smooth+residual} fit_run 0123456789abcdef \
+        pins [list [dict create corner tt_n40C_1v20 cell made_up__inv pin A rise_capacitance 0.0021 fall_capacitance 0.0019 capacitance 0.002]] \
+        output [file join $scratch fitted.lib] ngspice ngspice-45 model libs.tech/combined/sky130.lib.spice]
+    set path [::actis::liberty_write::fitted $options]
+    lassign [::actis::read_all::read_library $path] status output
+    list [::actis::read_all::judge $path $status $output] [::actis::liberty_write::fitted [dict replace $options kept_cells {}]]
+} -result {{} {}}
+
+test read-missing {a library that is not there fails} -body {
+    ::actis::read_all::read_library [file join $scratch nowhere.lib]
+} -returnCodes error -match glob -result {*nowhere.lib: file not found}
+
+test judge-warning {a warning line in OpenSTA's output fails, whatever its case} -body {
+    list [::actis::read_all::judge x.lib 0 "Warning: x.lib line 3, unknown attribute\nread_all: cells 4\nread_all: read [file normalize x.lib]"] \
+        [::actis::read_all::judge x.lib 0 "read_all: cells 4\nread_all: read [file normalize x.lib]"] \
+        [::actis::read_all::judge x.lib 0 "nothing"] \
+        [::actis::read_all::judge x.lib 0 "read_all: cells 0\nread_all: read [file normalize x.lib]"]
+} -result {{Warning: x.lib line 3, unknown attribute} {} {OpenSTA did not reach the end of its script: nothing} {OpenSTA found no cell in the library}}
+
+cleanupTests

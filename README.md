@@ -1,19 +1,19 @@
 # ACTIS
 
-ACTIS characterises sky130_fd_sc_hd standard cells over supply and temperature with ngspice 45 and writes Liberty. It is written in Tcl 8.6 on tcllib. The aim is to test whether the alpha-power delay model, fitted to a few direct runs, gives trustworthy tables at corners the kit does not ship. Today it characterises the mapping base (inv_1, buf_1, nand2_1) and o2bb2ai_1 directly, from the kit's SPICE netlist at tt_025C_1v80 and tt_100C_1v80, and from netlists that Magic extracts from the kit layouts at the twelve corners of the ci plan. What is not built yet is listed in `signoff/pending`.
+ACTIS characterises sky130_fd_sc_hd standard cells over supply and temperature with ngspice 45 and writes Liberty. It is written in Tcl 8.6 on tcllib. The aim is to test whether the alpha-power delay model, fitted to a few direct runs, gives trustworthy tables at corners the kit does not ship. Today it characterises the mapping base (inv_1, buf_1, nand2_1) and o2bb2ai_1 directly, from the kit's SPICE netlist at tt_025C_1v80 and tt_100C_1v80, and from netlists that Magic extracts from the kit layouts at the twelve corners of the ci plan. For the extracted netlist it fits the model at the nine training corners, writes fitted tables at the three held-out corners and compares them with direct runs there. So far no fitted timing group meets the bound at every entry and interval (see Validation), so no fitted library is written yet. What is not built yet, and every table that misses, is listed in `signoff/pending`.
 
 ## Commands
 
     make run     # extract, characterise the ci plan and write its libraries
-    make test    # unit tests, the ci plan, the Yosys mapping check and signoff
+    make test    # unit tests, the ci plan and its checks, the Yosys mapping and OpenSTA reading checks, signoff and the report
 
-Both install what they use on a fresh machine (`tools/setup.sh` installs the Debian packages tcl8.6, tcllib and time when they are missing). ngspice 45, Yosys, OpenSTA and the PDK under `$PDK_ROOT` come with the machine image and are checked, not installed, because Debian's ngspice is version 44.
+Both install what they use on a fresh machine (`tools/setup.sh` installs the Debian packages tcl8.6, tcllib, time and gnuplot-nox when they are missing). ngspice 45, Yosys, OpenSTA and the PDK under `$PDK_ROOT` come with the machine image and are checked, not installed, because Debian's ngspice is version 44.
 
 An error of `bin/actis` prints its message, and with `ACTIS_TRACE` set in the environment the Tcl stack as well.
 
 ## Sign-off
 
-The project needs the `signoff` command installed on the machine. `make test` runs `signoff run signoff/ci_kit.toml` and `signoff run signoff/ci_extracted.toml` whole on the libraries it has just built. The extracted configuration points signoff at the same extracted netlists that ACTIS characterised. Only SIGNOFF PASS on its last line is signed off. The files `signoff/*.limits.toml` are the locked specification and are never edited.
+The project needs the `signoff` command installed on the machine. `make test` runs `signoff run signoff/ci_kit.toml` and `signoff run signoff/ci_extracted.toml` whole on the libraries it has just built. The extracted configuration points signoff at the same extracted netlists that ACTIS characterised, and holds the fitted libraries of the three held-out corners as corners of their own (`tt_100C_1v80_fitted` and so on), so that tt_100C_1v80's direct library keeps the kit median. Only SIGNOFF PASS on its last line is signed off. Today `ci_kit` gives SIGNOFF PASS and `ci_extracted` gives SIGNOFF OPEN, because no fitted library is written yet and its three corners stand on the pending list. The files `signoff/*.limits.toml` are the locked specification and are never edited.
 
 ## How a run works
 
@@ -39,8 +39,9 @@ Results are cached per point in `build/cache/` under the SHA-256 of the point's 
 | `build/ci/kit/direct/steps.tsv` | step divisor of each cell and corner, and the largest change its halving test saw |
 | `build/ci/kit/lib/CORNER.lib` | library `actis_kit_CORNER` |
 | `build/ci/extracted/validation/CORNER.tsv` | direct runs at held-out corners, kept apart for the fit's validation |
+| `build/ci/extracted/validation/CORNER.centres.tsv` | direct runs at the centre of every interval at held-out corners |
 
-Until fitted libraries are written, every corner of the extracted netlist, held-out ones included, gets a direct library.
+Training corners and shipped corners get a direct library in `lib/`. tt_100C_1v80 is shipped and held out, so it gets a direct library from its validation run, held to the kit by `signoff`, and a fitted one in `fitted/`, held to the direct runs.
 
 `actis grid-study -plan plans/ci.tcl -netlist extracted` simulates the centre of every interval of every table and compares it with bilinear interpolation of the four entries around it. Where that misses half the arc bound (2.5% or 1 ps), it simulates the midpoints of the interval's edges and adds a point on the axis whose edge missed. It writes the refined grids into the plan between marker lines and studies them again, until no interval misses or three rounds have run, with 15 values an axis at most. Its short report goes to `reports/grid_study_extracted.md`. Half the bound is kept for interpolation because a fitted library will carry its fit error on top.
 
@@ -67,7 +68,7 @@ The variants differ in what they share and add. `plain` and `shared` share the f
 | fall delay | `entry` | 17 of 72 | 0.37 | 20.0 (inv_1 cell_fall at 1.5 ns and 0.5 fF, tt_125C_1v80 left out) |
 | transition | `smooth+residual` | 26 of 144 | 0.52 | 15.7 (nand2_1 rise_transition, tt_n40C_1v40 left out) |
 
-These are left-out figures on the training corners only. Most points lie within the bound, but an arc passes a fold only when every entry does, and few do. The worst errors come from corners at the edge of the training range, where the fit extrapolates, and from the entry of largest slew and smallest load, where the delay is small and changes sign. The held-out corners lie inside the training range, and their comparison comes with `actis validate`.
+These are left-out figures on the training corners only. Most points lie within the bound, but an arc passes a fold only when every entry does, and few do. The worst errors come from corners at the edge of the training range, where the fit extrapolates, and from the entry of largest slew and smallest load, where the delay is small and changes sign. The held-out corners lie inside the training range, and their comparison follows under Validation.
 
 
 | Output | Contents |
@@ -81,17 +82,102 @@ These are left-out figures on the training corners only. Most points lie within 
 
 Derived figures come from the alpha-power part alone, before any residual. Worst-temperature selection is one function (`::actis::alpha::extremes`). Ties go to the lowest temperature.
 
+## Validation
+
+`actis liberty` writes the fitted tables of every held-out corner to `build/ci/extracted/fitted/CORNER.tsv`, with the alpha-power part and the overdrive of each entry beside the variant's value, and then the fitted library `fitted/CORNER.lib` (`actis_extracted_fitted_CORNER`). Its header names the variants, the plan and the fit run (a SHA-256 of the fit's entry and residual files). Pin capacitances are interpolated between the training corners in the same way as the residual. A table with any entry below 0.1 V of overdrive is outside the model's domain. It keeps the values the model gives there, so that its error is measured, and it is cut.
+
+Each fitted table is compared with the direct validation runs at every entry and at the centre of every interval, where the library is read by bilinear interpolation as STA reads it. A point passes when |model - direct| <= max(5% of |direct|, 2 ps). Points alone do not bound what lies between them, so an interval passes only when the largest error at its four entries plus the direct table's own interpolation error at its centre stays within the bound at the interval's smallest direct value. An interval whose direct values change sign is held to the 2 ps floor, because the table passes through zero inside it. An arc passes when every interval does. A timing group with any table that misses or lies outside the domain is left out, and so is its cell, whole, because STA would otherwise find no path through the pin whose group is missing. No fitted library is written unless it keeps every cell of the plan's `mapping_base` (inv_1, buf_1 and nand2_1 in the ci plan), which Yosys needs to map a design. The alpha-power part of every table is judged the same way as a figure of its own, because it is the claim under test, and never cuts a table.
+
+`actis validate` (part of `make run`) repeats the judgement and compares it with `signoff/pending`. A fitted table that misses must stand there as `fit:NETLIST/CELL/PIN-RELATED/TIMING_TYPE/SENSE/TABLE/CORNER` and an alpha-power part that misses as `alpha:` with the same key. It fails on a miss inside a written library, a kept cell whose tables the library lacks, a library value that differs from the fitted table, a miss without its row, a row whose table now passes and a listed miss whose worst figure differs from the one its row gives. It writes the rows it expects to `validate/rows.txt`, and compares the pin capacitances it interpolated with those of the validation runs (largest difference -0.34%, buf_1 A at tt_n40C_1v20).
+
+| Output | Contents |
+|---|---|
+| `build/ci/extracted/fitted/CORNER.tsv` | every fitted entry at a held-out corner: the variant's value, the alpha-power part and the overdrive |
+| `build/ci/extracted/fitted/CORNER.lib` | the fitted library, less the groups left out (none is written while every group is left out) |
+| `build/ci/extracted/validate/arcs.tsv` | per method and table, the verdict, the worst interval in bounds, the worst entry and the counts within the bound |
+| `build/ci/extracted/validate/points.tsv` | every entry and interval centre with its model and direct value and its error in bounds |
+| `build/ci/extracted/validate/rows.txt` | the pending rows that the misses need |
+| `build/ci/extracted/validate/pins.tsv` | interpolated pin capacitances against the validation runs |
+
+In the run recorded under Cost of the ci plan, and in every run since the grids were refined, the chosen variants gave these tables within the bound, out of all, and the worst interval in bounds:
+
+| Class | Method | tt_100C_1v80 | tt_n40C_1v20 | tt_125C_1v20 |
+|---|---|---|---|---|
+| rise delay | fitted (`entry`) | 0 of 8, 2.33 | 0 of 8, 4.39 | 0 of 8, 2.67 |
+| fall delay | fitted (`entry`) | 2 of 8, 2.14 | 1 of 8, 3.34 | 2 of 8, 2.55 |
+| transition | fitted (`smooth+residual`) | 16 of 16, 0.65 | 0 of 16, 42.7 | 7 of 16, 36.0 |
+| transition | alpha-power part | 0 of 16, 4.05 | 0 of 16, 42.2 | 2 of 16, 35.9 |
+
+For the delay variants the alpha-power part is the table written. Every one of the 24 timing groups has a table that misses at each held-out corner, so no fitted library is written, and signoff's three fitted corners carry no library and stand on the pending list. The delays miss by 5 to 20% at tt_n40C_1v20, where the hvt pull-up is near threshold, and by 5 to 12% at the other two corners. The worst transitions come from entries of large slew whose slope weight and load scale cancel at the training corners (inv_1 fall_transition at 1.5 ns and 3.6 fF has S = -9,285 ns and K = 1,044 ns and predicts -174 ps at tt_n40C_1v20 against 230 ps direct). The residual of `smooth+residual` turns two transition tables that the alpha-power part passes into misses (o2bb2ai_1 A1_N and A2_N fall_transition at tt_125C_1v20), which is design review finding F2.
+
+`actis fit-variants -plan plans/ci.tcl` fits every variant on all nine training corners, first at the kit's 7 x 7 entries with no interval rule and then at every entry of the refined grids, judged by the interval rule exactly as `actis validate` judges the chosen variants (its figures for those repeat the table above). Its report, `reports/fit_variants_heldout_extracted.md`, sets the chosen variants beside the others. By the interval rule `entry+residual` keeps all 8 rise tables at tt_100C_1v80 and tt_125C_1v20, 7 and 8 of the fall tables and 16 and 7 of the transition tables, where the chosen `entry` keeps no rise table at all. No variant keeps a rise or transition table at tt_n40C_1v20, and at most 2 of 8 fall tables. The choice was made by the fit study on the training corners before any of this was read, and it stands. Its leave-one-out folds include the four corners of the training range, where the fit extrapolates in both axes, while all three held-out corners lie inside the range. A study rule that weighs the inner folds would have to be judged on held-out corners nobody has read, such as those of the release plan.
+
+The design review's two trial cases are in `tests/cases/heldout/`. Fitted cold with the chosen variant, inv_1 cell_rise at the fastest entry misses tt_n40C_1v20 by -6.0% and o2bb2ai_1 A2_N cell_fall at 1.5 ns and 0.076 pF by +6.1%. Both stay as listed misses.
+
+## Flat-derate baseline
+
+Beside each fitted library, `actis liberty` writes the library that the group builds today, `flat/CORNER.lib` (`actis_extracted_flat_CORNER`). It holds the direct tables and pin capacitances of tt_025C_1v80 with every delay and transition multiplied by one factor, 1 + k_volt (V - 1.80) + k_temp (T - 25). k_volt comes from tt_025C_1v40 and k_temp from tt_125C_1v80, the training corners beside the base, each by least squares over every table entry weighted by one over the arc bound, as the fit is. Writing it opens no file of the validation runs (`tests/flat.test`: no-held-out-file). In the run recorded below k_volt is -1.264 /V and k_temp -0.000238 /C, so the factor is 1.774 at tt_n40C_1v20. The flat libraries are never cut, because they are the baseline. `actis validate` judges them by the same rule as the fitted tables, so both methods have errors on the same entries and centres, and OpenSTA (`sta/read_all.tcl`, which fails on any warning or error and on a library in which OpenSTA finds no cell) and the Yosys mapping check read each of them.
+
+| Class | Method | tt_100C_1v80 | tt_n40C_1v20 | tt_125C_1v20 |
+|---|---|---|---|---|
+| rise delay | fitted | 0 of 8, 2.33 | 0 of 8, 4.39 | 0 of 8, 2.67 |
+| rise delay | flat | 0 of 8, 9.66 | 0 of 8, 33.5 | 0 of 8, 15.0 |
+| fall delay | fitted | 2 of 8, 2.14 | 1 of 8, 3.34 | 2 of 8, 2.55 |
+| fall delay | flat | 0 of 8, 12.5 | 0 of 8, 24.1 | 0 of 8, 24.2 |
+| transition | fitted | 16 of 16, 0.65 | 0 of 16, 42.7 | 7 of 16, 36.0 |
+| transition | flat | 0 of 16, 6.28 | 0 of 16, 34.3 | 0 of 16, 17.5 |
+
+Each cell gives the tables within the bound at every interval, out of all, and the worst interval in bounds. The flat derate misses every table at every held-out corner, by 6 to 34 bounds. The fit misses most of them too, but by 2 to 4 bounds on the delays.
+
+## Checks of the fit
+
+`actis check-trend` asks whether the fit gets the direction of temperature right. At every training supply it compares the sign of y(125 C) - y(-40 C) of the alpha-power part, before any residual, with that of the direct runs, wherever the direct difference exceeds the arc bound at the larger of the two values. In the run recorded below 10,864 entries were judged and 294 had the other sign, most of them in transition tables, where the residual of the chosen variant makes every training corner exact. Each table and supply with such entries stands in `signoff/pending` under `trend:` with its count, and the check fails on a new one, a count that differs from its row or a row whose table now agrees.
+
+`actis check-crossover` compares the fitted crossover supply with direct runs. It takes the first cell_fall and the first cell_rise table of every cell, chosen without regard to the fit, and simulates the centre entry at -40 C and 125 C, the slowest side state each time. The supplies run 0.4 V either side of the fitted crossover in 25 mV steps, or from the lowest training supply to 1.95 V where the fit has none. The fit and the direct runs must change sign as often over the scan, and where both do, the direct sign change nearest the fitted one is bisected three times and the two must agree within 50 mV.
+
+| Cell | Table | Fitted | Direct | Verdict |
+|---|---|---|---|---|
+| inv_1 | Y-A cell_fall | 1.682 V | 1.716 V | pass (34 mV) |
+| inv_1 | Y-A cell_rise | none | none from 1.10 to 1.95 V | pass |
+| buf_1 | X-A cell_fall | none | none from 1.10 to 1.95 V | pass |
+| buf_1 | X-A cell_rise | 1.861 V | none from 1.46 to 1.94 V | miss |
+| nand2_1 | Y-A cell_fall | 1.240 V | 1.180 V | miss (60 mV) |
+| nand2_1 | Y-A cell_rise | none | none from 1.10 to 1.95 V | pass |
+| o2bb2ai_1 | Y-A1_N cell_fall | none | none from 1.10 to 1.95 V | pass |
+| o2bb2ai_1 | Y-A1_N cell_rise | 1.768 V | none from 1.37 to 1.94 V | miss |
+
+The misses stand in `signoff/pending` under `crossover:`. The check runs 1,472 transients.
+
+Each of these checks, and `actis validate`, writes the rows its misses need and compares them with `signoff/pending`. A row states the miss as it is measured now: a miss without a row, a row without a miss, a figure that has grown or fallen from the row's by more than its last printed digit, and a figure that has appeared or gone all fail the check.
+
+A temperature outside -40 to 125 C, the range of the device models, and for fitted and flat tables a supply below the lowest training supply, is an extrapolation. `actis liberty` and `actis validate` print it, the library header says so, and `validate/arcs.tsv` carries it in its last column. No corner of the ci plan is one. A flat library also names where its corner lies outside the supplies and temperatures its factor was fitted on (1.40 to 1.80 V and 25 to 125 C), as at tt_n40C_1v20 and tt_125C_1v20.
+
+Two faults are planted by `signoff run signoff/ci_extracted.toml`, each a patch under `tests/faults/` that signoff applies to a copy of the project:
+
+| Fault | Build | Caught by |
+|---|---|---|
+| `table_swap`: the writer puts the 125 C tables of 1.10 V into the direct tt_n40C_1v10 library | `actis liberty` | signoff's `arcs` item of inv_1 rise delay at tt_n40C_1v10 (-73.4% in a trial run) |
+| `zero_temperature_term`: the fit sets k_T to zero | `actis fit` and `actis liberty` | `actis validate`, which must print that a listed figure has grown (the worst rise table at tt_100C_1v80 grew from 2.33 to 6.64 bounds in a trial run) |
+
+`tests/built/fault_targets.test` runs after `make run` and shows that the first fault has something to catch: the direct tt_n40C_1v10 library holds all 32 tables, and inv_1 cell_rise at its centre entry is 1,139 ps there against 335 ps at tt_125C_1v10.
+
+## Report
+
+`actis report -plan plans/ci.tcl` writes `build/ci/report/report.md` and its pictures (gnuplot PNG, from Debian's gnuplot-nox), and `make report` copies them to `reports/ci/`. For each netlist and held-out corner it gives the errors of the fitted tables, of their alpha-power part and of the flat-derate library as median, 95th percentile and worst, with a histogram of the fitted and flat errors side by side. At each shipped corner it gives the direct tables against the kit, read from signoff's `models/reference.CORNER.csv` of its last run, and fails unless the median equals the kit median signoff reports. For every delay table it gives, at the centre of the grid, the fitted parameters, the crossover supply and the temperatures of least and greatest delay at each supply, marking extremes between -40 C and 125 C and supplies below the lowest training supply. Every figure names the run that made it. The method behind it is in `doc/method.rst`.
+
 ## Cost of the ci plan
 
-The figures below come from `.ci/run` on a clean clone of commit 6fde35c, under `taskset -c 0,1` with an empty HOME. Both `signoff run` verdicts were SIGNOFF PASS.
+The figures below come from `.ci/run` on a clean clone of commit 511ff47, under `taskset -c 0,1` with an empty HOME. `signoff run` gave SIGNOFF PASS on `ci_kit` and SIGNOFF OPEN on `ci_extracted`, whose three fitted corners have no library and stand on the pending list. Both planted faults were caught.
 
-| Stage | Work | CPU time |
+| Stage | Work | Time |
 |---|---|---|
-| characterise, kit netlist, 2 corners | 8,431 transients, peak ngspice memory 79 MB | 687 s of ngspice |
-| characterise, extracted netlist, 12 corners | 52,097 transients, peak ngspice memory 79 MB | 2,711 s of ngspice |
-| fit, extracted netlist | 6.4 million evaluations | 208 s |
+| characterise, kit netlist, 2 corners | 8,431 transients, peak ngspice memory 79 MB | 627 s of ngspice CPU |
+| characterise, extracted netlist, 12 corners | 61,115 transients (9,018 of them interval centres at the held-out corners), peak ngspice memory 79 MB | 3,133 s of ngspice CPU |
+| fit, extracted netlist | 6.4 million evaluations | 207 s of CPU, 107 s wall |
+| check-crossover | 1,472 transients | |
+| signoff faults, both | a copy of the project each, one refit | 266 s wall |
 
-The whole of `.ci/run` took 2,243 s on the two cores. Point keys are hashed by coreutils' `sha256sum` in batches, because tcllib's plain-Tcl SHA-256 took about 4 ms a point and came to minutes a run.
+The whole of `.ci/run` took 2,918 s on the two cores. Point keys are hashed by coreutils' `sha256sum` in batches, because tcllib's plain-Tcl SHA-256 took about 4 ms a point and came to minutes a run.
 
 ## Layout
 
@@ -102,8 +188,9 @@ The whole of `.ci/run` took 2,243 s on the two cores. Point keys are hashed by c
 | `templates/` | SPICE deck templates |
 | `plans/` | corner plans |
 | `synth/` | Yosys mapping check (`synth/map.tcl`) and its design |
+| `sta/` | OpenSTA reading check of the libraries signoff does not read (`sta/read_all.tcl`) |
 | `signoff/` | signoff configuration, locked limits and `pending` |
-| `tests/` | tcltest files, `tests/cases/` for inputs written here |
-| `doc/` | design review table |
-| `tools/` | setup, the pending-list check and the generator of the fit test cases |
-| `reports/` | short reports of the grid and fit studies |
+| `tests/` | tcltest files, `tests/cases/` for inputs written here, `tests/built/` for tests of the built libraries, `tests/faults/` for the planted faults |
+| `doc/` | the method (`method.rst`) and the design review table |
+| `tools/` | setup, the pending-list check and the generators of the fit and held-out test cases |
+| `reports/` | short reports of the grid and fit studies and of every fit variant at the held-out corners, and the report of the ci plan in `reports/ci/` |
