@@ -272,3 +272,36 @@ Each finding of the design review is listed below with its failing case, the fix
      - low
      - The script counts the cells OpenSTA loaded and fails on none.
      - ``tests/read_all.test``: judge-warning.
+
+Survivors of the fault draw
+---------------------------
+
+A fault draw (seed 1222) changed one operator or constant in a copy of ``lib/actis`` twenty times and ran the unit tests on each copy. Nine copies passed. Three of those changes are equivalent to the original: the first value at ``plan.tcl`` line 48 is always overwritten, ``!$after >= 0`` in ``liberty_read.tcl`` is always true while the brace test decides, and the flag changed in ``grid.tcl`` is only tested for truth. The other six changed behaviour, and each now has a test that fails on it. Each change was applied to a copy of ``lib/actis`` and the test run on the copy, which failed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 30 35
+
+   * - Change that survived
+     - Where it is now
+     - Test that fails on it
+   * - The cell taken from element 1 of the group key instead of element 0
+     - ``::actis::grid::study``, both places
+     - ``tests/grid_study.test``: every test on the first place, study-slew-edge, study-load-edge, study-both-axes, study-figures and report-row on the second
+   * - The report's interpolated value divided by 1e12 instead of multiplied
+     - ``::actis::grid::study``, the miss rows
+     - ``tests/grid_study.test``: study-figures, report-row
+   * - Thresholds divided by 100.1 instead of 100
+     - ``::actis::characterise::Thresholds``
+     - ``tests/deck.test``: thresholds-percent
+   * - A comment line recognised by its second character instead of its first
+     - ``::actis::extract::Checked``
+     - ``tests/extract.test``: check-comment
+   * - The sample time of the temperature and supply readings at t1/2.1 instead of t1/2
+     - ``::actis::deck::render_point``
+     - ``tests/deck.test``: render-sample-time
+   * - The character position in the bad-pin-name error off by two
+     - ``::actis::arcs`` tokenizer
+     - ``tests/arcs.test``: arcs-parse-5
+
+The grid study's main loop had no test before. ``tests/grid_study.test`` runs it on a fixture in place of ngspice, on a 3 x 3 grid whose entries all differ, with one interval bent 2.55% off bilinear (a miss) and one 2.45% (a pass). It checks the miss, the axis that gains a point, the direct and interpolated figures against a hand calculation, and a missing result, which must fail. Changing the half bound from 2.5% to 2.6% or to 2.4% fails it.

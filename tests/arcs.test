@@ -147,6 +147,10 @@ test arcs-parse-4 {unknown character is refused} -body {
     ::actis::arcs::parse "A # B"
 } -returnCodes error -match glob -result {function 'A # B': *'#'*character 3*}
 
+test arcs-parse-5 {a bad pin name is placed at its first character} -body {
+    ::actis::arcs::parse "A&1A"
+} -returnCodes error -match glob -result {function 'A&1A': bad pin name '1A' at character 3}
+
 test arcs-evaluate-1 {a pin without a value is named} -body {
     ::actis::arcs::evaluate [::actis::arcs::parse "A&B"] {A 1}
 } -returnCodes error -match glob -result {*'B'*}

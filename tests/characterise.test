@@ -93,6 +93,57 @@ test after-failed-transient {a point that follows a transient with no crossing g
     set ::actis::cache::root $saved
 } -result {1 1}
 
+# Progress lines: a line at each tenth of a stage's points, then a final one
+
+test progress-lines {points done of the total, transients, and failed points, on standard output and in the file} -setup {
+    set saved $::actis::cache::root
+    set ::actis::cache::root [file join $scratch cache-progress]
+    set ::actis::characterise::simulated 0
+    set ::actis::characterise::progressSeconds 0
+    set path [file join $scratch progress.tsv]
+    set channel [open $path w]
+    close $channel
+    set watched $context
+    dict set watched progress [dict create label test/kit file $path cpu_start $::actis::pool::cpuSeconds]
+} -body {
+    set short [::actis::characterise::Point $context $arcId $warm 3 3 rise 1e-15 0.001 0]
+    ::actis::characterise::RunPoints $watched [list $short [lindex [centre $warm 204e-12] 0]] probes
+    set channel [open $path r]
+    set rows [lmap line [split [string trim [read $channel]] \n] {lreplace [split $line \t] 4 4 CPU}]
+    close $channel
+    set rows
+} -cleanup {
+    set ::actis::cache::root $saved
+    set ::actis::characterise::progressSeconds 30
+} -match regexp -output {^actis characterise test/kit probes: 1 of 2 points \(50%\), 2 transients and [0-9.]+ s ngspice CPU time so far, 0 failed
+actis characterise test/kit probes: 2 of 2 points \(100%\), 5 transients and [0-9.]+ s ngspice CPU time so far, 1 failed, done
+$} -result {{probes 1 2 2 CPU 0 0} {probes 2 2 5 CPU 1 1}}
+
+test progress-seconds {no line closer than the set seconds to the last, except the final one} -setup {
+    set ::actis::characterise::simulated 0
+    set ::actis::characterise::progressSeconds 1000
+    set path [file join $scratch progress-seconds.tsv]
+    set watched $context
+    dict set watched progress [dict create label test/kit file $path cpu_start $::actis::pool::cpuSeconds]
+} -body {
+    set short [::actis::characterise::Point $context $arcId $warm 3 3 rise 1e-15 0.001 0]
+    ::actis::characterise::RunPoints $watched [list $short [lindex [centre $warm 204e-12] 0]] probes
+} -cleanup {
+    set ::actis::characterise::progressSeconds 30
+} -match glob -output {actis characterise test/kit probes: 2 of 2 points (100%), * 1 failed, done
+} -result *
+
+test progress-quiet {without a progress file no line is printed} -body {
+    ::actis::characterise::RunPoints $context [list [lindex [centre $warm 204e-12] 0]] probes
+} -output {} -match glob -result *
+
+test pool-handler-error {an error in the handler of a finished job fails the pool run, naming the job} -body {
+    proc failingHandler {id result} {
+        error "handler failed"
+    }
+    ::actis::pool::run [list [list only "* empty deck\n.end\n"]] 1 [file join $scratch pool] failingHandler
+} -returnCodes error -result {pool: handling job only: handler failed}
+
 # Second deck: the test fills in supply and temperature, and returns its four measures
 proc secondDeck {netlistFile vdd temperature half} {
     global root setup scratch

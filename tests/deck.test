@@ -38,6 +38,19 @@ test render-output-edge {a negative state's falling input gives a rising output,
     list [regexp {fall=1 targ v\(y\) val=0.55 td=2e-11 rise=1} $block] [regexp {val=0.22 td=2e-11 rise=1 targ v\(y\) val=0.88} $block]
 } -result {1 1}
 
+test render-sample-time {temperature and supply are read, and the input charge starts, halfway to the ramp} -body {
+    set block [::actis::deck::render_point $arc $lowPoint]
+    list [regexp -line {^meas tran temper find v\(temper\) at=1e-11$} $block] [regexp -line {^meas tran supply find v\(vpwr\) at=1e-11$} $block] \
+        [regexp -line {^meas tran charge integ i\(vin\) from=1e-11 to=} $block]
+} -result {1 1 1}
+
+test thresholds-percent {each Liberty threshold percentage becomes a fraction of the supply} -body {
+    set header {input_threshold_pct_rise 50 input_threshold_pct_fall 40 output_threshold_pct_rise 60
+        output_threshold_pct_fall 45 slew_lower_threshold_pct_rise 20 slew_lower_threshold_pct_fall 10
+        slew_upper_threshold_pct_rise 80 slew_upper_threshold_pct_fall 90}
+    ::actis::characterise::Thresholds $header
+} -result {input_rise 0.5 input_fall 0.4 output_rise 0.6 output_fall 0.45 slew_lower_rise 0.2 slew_lower_fall 0.1 slew_upper_rise 0.8 slew_upper_fall 0.9}
+
 test render-header-levels {the header holds a high side input at 1.8 V until a point alters it} -body {
     regexp -line {^vside1 a 0 1.8$} [::actis::deck::render_header $arc]
 } -result 1

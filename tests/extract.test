@@ -106,6 +106,11 @@ test check-good {devices and nonzero capacitors are kept} -body {
         [format %.3g [dict get $extracted capacitance]]
 } -result {2 2 2.5e-16}
 
+test check-comment {comment lines inside the subcircuit are skipped, with or without a space after the star} -body {
+    set extracted [::actis::extract::Checked sky130_fd_sc_hd__inv_1 $invKit [file join $cases comment.spice]]
+    list [dict get $extracted transistors] [llength [dict get $extracted capacitors]]
+} -result {2 2}
+
 test check-missing-port {a kit port absent from the netlist fails} -body {
     ::actis::extract::Checked sky130_fd_sc_hd__inv_1 $invKit [file join $cases missing_port.spice]
 } -returnCodes error -match glob -result {extract sky130_fd_sc_hd__inv_1: *missing_port.spice has no port VNB of the kit netlist}

@@ -38,4 +38,48 @@ test file-missing {a missing list fails} -body {
     ::actis::pending::rows [file join $cases nothing]
 } -returnCodes error -match glob -result {*file not found}
 
+# A miss in a written library, and tool: rows on signoff's arcs items
+set usage [file join $cases actis_usage]
+
+test own-checks {the check commands and validate are read from the usage lines} -body {
+    ::actis::pending::own_checks $usage
+} -result {check-tristate validate}
+
+test own-checks-project {bin/actis has its checks} -body {
+    expr {"validate" in [::actis::pending::own_checks [file join $root bin actis]]}
+} -result 1
+
+test own-checks-none {usage lines without a check fail} -body {
+    ::actis::pending::own_checks [file join $cases actis_no_checks]
+} -returnCodes error -match glob -result {*actis_no_checks: no check command*}
+
+test own-checks-missing {a missing bin/actis fails} -body {
+    ::actis::pending::own_checks [file join $cases nothing]
+} -returnCodes error -match glob -result {*nothing: file not found}
+
+test file-miss {a row recording a miss fails} -body {
+    ::actis::pending::main [file join $cases miss] $usage
+} -output {*capacitance/A records a miss in a written library*} -match glob -result 1
+
+test file-tool-named {a tool: row on arcs items naming the check that stands in passes} -body {
+    ::actis::pending::main [file join $cases tool_named] $usage
+} -output {*1 rows*} -match glob -result 0
+
+test file-tool-unnamed {a tool: row on arcs items naming no check fails} -body {
+    ::actis::pending::main [file join $cases tool_unnamed] $usage
+} -output {*A-Z/\* is a tool: row on signoff's arcs items that names no own check*actis check-tristate, actis validate)*} -match glob -result 1
+
+test file-tool-not-check {a tool: row naming a command that checks nothing fails} -body {
+    ::actis::pending::main [file join $cases tool_not_check] $usage
+} -output {*names no own check*} -match glob -result 1
+
+test file-tool-every-item {a tool: row over every arcs item fails} -body {
+    ::actis::pending::main [file join $cases tool_every_item] $usage
+} -output {*ci_extracted:arcs:\* puts every arcs item under a tool: row*} -match glob -result 1
+
+test row-tool-elsewhere {a tool: row on another check is judged as any other row} -body {
+    list [::actis::pending::row_problem ci_kit:liberty:x/present "tool: seen" {validate}] \
+        [::actis::pending::row_problem ci_kit:reference "tool: seen; actis validate" {validate}]
+} -result {{} {waives an accuracy gate, which can never be pending}}
+
 cleanupTests

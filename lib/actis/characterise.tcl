@@ -24,6 +24,10 @@ namespace eval ::actis::characterise {
     variable maxSteps 200000
     variable simulated 0
 
+    # Progress lines of a run: one a tenth of a stage's points, no closer than this
+    variable progressSeconds 30
+    variable progress {}
+
     # Step divisors tried by the halving test, coarsest first; a step passes when
     # halving it moves no delay or slew by more than a tenth of the arc bound
     variable divisors {25 50 100 200 400 800}
@@ -262,16 +266,14 @@ proc ::actis::characterise::Settled {context point values} {
 }
 
 # Runs points through the cache and the pool, with retries at four times the window
-proc ::actis::characterise::RunPoints {context points} {
+proc ::actis::characterise::RunPoints {context points {stage ""}} {
     variable maxSteps
-    variable retries
-    variable firstRetries
     variable sessionPoints
-    variable simulated
     set results {}
     set failures {}
     set pending $points
     set round 0
+    ProgressStart $stage [llength $points]
     while {[llength $pending] > 0} {
         incr round
         set jobs {}
@@ -285,6 +287,7 @@ proc ::actis::characterise::RunPoints {context points} {
             if {[dict get $point tstop] / [dict get $point step] > $maxSteps} {
                 dict set failures [PointName $context $point] \
                     "window of [format %.0f [expr {[dict get $point tstop] / [dict get $point step]}]] steps exceeds $maxSteps"
+                ProgressAdd $context 1 1
                 continue
             }
             set block [::actis::deck::render_point [dict get $context arcs $arcId] $point]
@@ -300,6 +303,7 @@ proc ::actis::characterise::RunPoints {context points} {
             set cached [::actis::cache::lookup $key]
             if {[dict size $cached] > 0} {
                 dict set results [PointId $point] [dict create point $point values $cached]
+                ProgressAdd $context 1 0
                 continue
             }
             dict lappend byArc $arcId [list $point $block]
@@ -327,72 +331,149 @@ proc ::actis::characterise::RunPoints {context points} {
         if {[llength $jobs] == 0} {
             break
         }
-        set outputs [::actis::pool::run $jobs [dict get $context jobs] [dict get $context run_folder]]
 
+        # Each job is judged as it ends, for the progress lines, and merged in job order
+        # afterwards, so that results and retries come out the same whatever finished first
+        variable jobOutcomes {}
+        ::actis::pool::run $jobs [dict get $context jobs] [dict get $context run_folder] \
+            [list ::actis::characterise::JobDone $context $jobPoints]
         dict for {jobId members} $jobPoints {
-            set output [dict get $outputs $jobId]
-            set parsed [::actis::deck::parse_output [dict get $output stdout] [dict get $output stderr]]
-            set runErrors [dict get $parsed errors]
-            if {[dict get $output exit] ne "0"} {
-                lappend runErrors "ngspice exit status [dict get $output exit]"
-            }
-            dict for {id point} $members {
-                incr simulated
-                if {[dict exists $parsed points $id]} {
-                    set values [dict get $parsed points $id]
-                    lassign [Judge $point $values] verdict reason
-                    if {$verdict ne "fail"} {
-                        set mismatch [RunMismatch $point $values]
-                        if {$mismatch ne ""} {
-                            lappend runErrors $mismatch
-                        }
-                    }
-                }
-            }
-            set runErrors [lsort -unique $runErrors]
-            dict for {id point} $members {
-                set name [PointName $context $point]
-                if {[llength $runErrors] > 0} {
-                    dict set failures $name "run failed: [join $runErrors {; }]"
-                    continue
-                }
-                if {![dict exists $parsed points $id]} {
-                    dict set failures $name "no result printed"
-                    continue
-                }
-                set values [dict get $parsed points $id]
-                lassign [Judge $point $values] verdict reason
-                if {$verdict eq "ok"} {
-                    set unsettled [Settled $context $point $values]
-                    if {$unsettled ne ""} {
-                        set verdict retry
-                        set reason $unsettled
-                    }
-                }
-                switch -- $verdict {
-                    ok {
-                        ::actis::cache::store [dict get $point key] $values
-                        dict set results [PointId $point] [dict create point $point values $values]
-                    }
-                    retry {
-                        set limit [expr {[dict get $point scale] eq "" ? $firstRetries : $retries}]
-                        if {[dict get $point retry] < $limit} {
-                            lappend pending [Point $context [dict get $point arc] \
-                                [dict get $context corner_facts [dict get $point corner]] \
-                                [dict get $point i] [dict get $point j] [dict get $point edge] \
-                                [dict get $point scale] [dict get $point divisor] [expr {[dict get $point retry] + 1}]]
-                        } else {
-                            dict set failures $name "$reason after $limit retries (stop time [format %.3g [dict get $point tstop]] s)"
-                        }
-                    }
-                    fail {
-                        dict set failures $name $reason
-                    }
+            set outcome [dict get $jobOutcomes $jobId]
+            set results [dict merge $results [dict get $outcome results]]
+            set failures [dict merge $failures [dict get $outcome failures]]
+            lappend pending {*}[dict get $outcome retries]
+        }
+        set jobOutcomes {}
+    }
+    ProgressEnd $context
+    return [dict create results $results failures $failures]
+}
+
+# Judges the points of one finished job: results, failures and the points to run again
+proc ::actis::characterise::JobDone {context jobPoints jobId output} {
+    variable retries
+    variable firstRetries
+    variable simulated
+    variable jobOutcomes
+    set members [dict get $jobPoints $jobId]
+    set results {}
+    set failures {}
+    set again {}
+    set parsed [::actis::deck::parse_output [dict get $output stdout] [dict get $output stderr]]
+    set runErrors [dict get $parsed errors]
+    if {[dict get $output exit] ne "0"} {
+        lappend runErrors "ngspice exit status [dict get $output exit]"
+    }
+    dict for {id point} $members {
+        incr simulated
+        if {[dict exists $parsed points $id]} {
+            set values [dict get $parsed points $id]
+            lassign [Judge $point $values] verdict reason
+            if {$verdict ne "fail"} {
+                set mismatch [RunMismatch $point $values]
+                if {$mismatch ne ""} {
+                    lappend runErrors $mismatch
                 }
             }
         }
     }
-    return [dict create results $results failures $failures]
+    set runErrors [lsort -unique $runErrors]
+    dict for {id point} $members {
+        set name [PointName $context $point]
+        if {[llength $runErrors] > 0} {
+            dict set failures $name "run failed: [join $runErrors {; }]"
+            continue
+        }
+        if {![dict exists $parsed points $id]} {
+            dict set failures $name "no result printed"
+            continue
+        }
+        set values [dict get $parsed points $id]
+        lassign [Judge $point $values] verdict reason
+        if {$verdict eq "ok"} {
+            set unsettled [Settled $context $point $values]
+            if {$unsettled ne ""} {
+                set verdict retry
+                set reason $unsettled
+            }
+        }
+        switch -- $verdict {
+            ok {
+                ::actis::cache::store [dict get $point key] $values
+                dict set results [PointId $point] [dict create point $point values $values]
+            }
+            retry {
+                set limit [expr {[dict get $point scale] eq "" ? $firstRetries : $retries}]
+                if {[dict get $point retry] < $limit} {
+                    lappend again [Point $context [dict get $point arc] \
+                        [dict get $context corner_facts [dict get $point corner]] \
+                        [dict get $point i] [dict get $point j] [dict get $point edge] \
+                        [dict get $point scale] [dict get $point divisor] [expr {[dict get $point retry] + 1}]]
+                } else {
+                    dict set failures $name "$reason after $limit retries (stop time [format %.3g [dict get $point tstop]] s)"
+                }
+            }
+            fail {
+                dict set failures $name $reason
+            }
+        }
+    }
+    dict set jobOutcomes $jobId [dict create results $results failures $failures retries $again]
+    ProgressAdd $context [expr {[dict size $results] + [dict size $failures]}] [dict size $failures]
+}
+
+# Progress of one stage of a run: points done of the total, transients and ngspice CPU time
+# since the run began, and failed points. Quiet unless the context names a progress file.
+proc ::actis::characterise::ProgressStart {stage total} {
+    variable progress
+    if {$stage eq "" || $total == 0} {
+        set progress {}
+        return
+    }
+    set progress [dict create stage $stage total $total done 0 failed 0 mark 0.1 last [clock milliseconds]]
+}
+
+proc ::actis::characterise::ProgressAdd {context done failed} {
+    variable progress
+    variable progressSeconds
+    if {$progress eq "" || ![dict exists $context progress]} {
+        return
+    }
+    dict incr progress done $done
+    dict incr progress failed $failed
+    set fraction [expr {double([dict get $progress done]) / [dict get $progress total]}]
+    if {$fraction < [dict get $progress mark] || $fraction >= 1.0
+            || [clock milliseconds] - [dict get $progress last] < 1000 * $progressSeconds} {
+        return
+    }
+    dict set progress mark [expr {(floor($fraction * 10) + 1) / 10.0}]
+    dict set progress last [clock milliseconds]
+    ProgressLine $context ""
+}
+
+proc ::actis::characterise::ProgressEnd {context} {
+    variable progress
+    if {$progress ne "" && [dict exists $context progress]} {
+        ProgressLine $context done
+    }
+    set progress {}
+}
+
+proc ::actis::characterise::ProgressLine {context state} {
+    variable progress
+    variable simulated
+    set facts [dict get $context progress]
+    set cpu [expr {$::actis::pool::cpuSeconds - [dict get $facts cpu_start]}]
+    set done [dict get $progress done]
+    set total [dict get $progress total]
+    puts "actis characterise [dict get $facts label] [dict get $progress stage]: $done of $total points\
+        ([expr {100 * $done / $total}]%), $simulated transients and [format %.1f $cpu] s ngspice CPU time so far,\
+        [dict get $progress failed] failed[expr {$state eq "" ? "" : ", $state"}]"
+    flush stdout
+    set channel [open [dict get $facts file] a]
+    puts $channel [join [list [dict get $progress stage] $done $total $simulated [format %.1f $cpu] \
+        [dict get $progress failed] [expr {$state eq "done"}]] \t]
+    close $channel
 }
 
 proc ::actis::characterise::PointId {point} {
@@ -521,6 +602,13 @@ proc ::actis::characterise::run {plan netlist options} {
     set simulated 0
     set startCpu $::actis::pool::cpuSeconds
     set context [context $plan $netlist $options]
+    if {[dict exists $options progress_file]} {
+        set path [dict get $options progress_file]
+        dict set context progress [dict create label "[dict get $plan name]/$netlist" file $path cpu_start $startCpu]
+        set channel [open $path w]
+        puts $channel [join {stage points_done points_total transients cpu_s failed final} \t]
+        close $channel
+    }
     set arcIds [dict get $context arc_ids]
     set corners [dict get $context corners]
     set groups {}
@@ -555,7 +643,7 @@ proc ::actis::characterise::run {plan netlist options} {
             }
         }
     }
-    set outcome [RunPoints $context $points]
+    set outcome [RunPoints $context $points "probes"]
     set results [dict get $outcome results]
     set failures [dict merge $failures [dict get $outcome failures]]
 
@@ -583,7 +671,7 @@ proc ::actis::characterise::run {plan netlist options} {
 
     # Full grids of the kept states and edges
     set points [KeptPoints $context $kept $scales $steps 0]
-    set outcome [RunPoints $context $points]
+    set outcome [RunPoints $context $points "tables"]
     set results [dict merge $results [dict get $outcome results]]
     set failures [dict merge $failures [dict get $outcome failures]]
 
@@ -598,7 +686,7 @@ proc ::actis::characterise::run {plan netlist options} {
         }
     }
     set points [KeptPoints $context $heldOut $scales $steps 0.5]
-    set outcome [RunPoints $context $points]
+    set outcome [RunPoints $context $points "interval centres"]
     set results [dict merge $results [dict get $outcome results]]
     set failures [dict merge $failures [dict get $outcome failures]]
     set centreRows [TableRows $context $groups $heldOut $corners $results 0.5]
@@ -625,7 +713,7 @@ proc ::actis::characterise::Lattice {context groups} {
             }
         }
     }
-    set outcome [RunPoints $context $points]
+    set outcome [RunPoints $context $points "lattice"]
     set gathered {}
     dict for {id entry} [dict get $outcome results] {
         lassign $id arcId cornerName i j edge
@@ -727,7 +815,7 @@ proc ::actis::characterise::StepStudy {context groups scales} {
                     }
                 }
             }
-            set outcome [RunPoints $context $points]
+            set outcome [RunPoints $context $points "step test at divisor $divisor"]
             dict for {id entry} [dict get $outcome results] {
                 lassign $id arcId cornerName
                 set cell [dict get $context arcs $arcId cell]

@@ -45,6 +45,51 @@ proc ::actis::pending::waives_accuracy {key} {
     return 0
 }
 
+# Checks of the project's own that can stand in for a signoff item: the check-* commands and
+# validate, read from the usage lines of bin/actis
+proc ::actis::pending::own_checks {actisPath} {
+    if {![file readable $actisPath]} {
+        error "$actisPath: file not found"
+    }
+    set channel [open $actisPath r]
+    set text [read $channel]
+    close $channel
+    set checks [lsort -unique [regexp -all -inline -line {^\s*puts stderr "\s*(?:usage: )?actis (?:check-[a-z-]+|validate) } $text]]
+    set names [lsort -unique [lmap match $checks {lindex [regexp -inline {actis (\S+)} $match] 1}]]
+    if {[llength $names] == 0} {
+        error "$actisPath: no check command in its usage lines"
+    }
+    return $names
+}
+
+# Problems of one row, "" for none. A miss in a written library is fixed or its part left
+# out of the library, so a row saying miss: is refused. A tool: row on signoff's arcs items
+# stands only when it names the own check (actis COMMAND) that judges those items instead.
+proc ::actis::pending::row_problem {key reason checks} {
+    set parts [split $key :]
+    set check [lindex $parts 1]
+    set item [join [lrange $parts 2 end] :]
+    if {[string match miss:* $reason]} {
+        return "records a miss in a written library, which must be fixed or its part left out of the library and listed by name"
+    }
+    if {[string match tool:* $reason] && $check eq "arcs"} {
+        if {$item eq "" || $item eq "*"} {
+            return "puts every arcs item under a tool: row"
+        }
+        set named [lmap {match command} [regexp -all -inline {\mactis ([a-z-]+)} $reason] {set command}]
+        foreach command $named {
+            if {$command in $checks} {
+                return ""
+            }
+        }
+        return "is a tool: row on signoff's arcs items that names no own check standing in for them (one of: [join [lmap name $checks {string cat "actis " $name}] {, }])"
+    }
+    if {[waives_accuracy $key]} {
+        return "waives an accuracy gate, which can never be pending"
+    }
+    return ""
+}
+
 # Misses found by a check against the rows that list them. expected maps each key to {figure reason},
 # with figure a number or "" for a miss that has none, and owns selects the rows of this check
 # (a regular expression on the key). A row's own figure is the first number before figureUnit in its

@@ -30,8 +30,9 @@ proc ::actis::pool::ngspice_version {} {
     return $version
 }
 
-# jobs: list of {id deckText}; returns dict id -> {exit CODE stdout TEXT stderr TEXT seconds S}
-proc ::actis::pool::run {jobs workers folder} {
+# jobs: list of {id deckText}; returns dict id -> {exit CODE stdout TEXT stderr TEXT seconds S}.
+# onDone, when given, is called with the id and result of each job as it ends.
+proc ::actis::pool::run {jobs workers folder {onDone ""}} {
     variable state
     variable simulator
     foreach tool [list $simulator time] {
@@ -39,7 +40,7 @@ proc ::actis::pool::run {jobs workers folder} {
             error "pool: '$tool' is not on PATH"
         }
     }
-    set state [dict create queue $jobs busy {} results {} free {}]
+    set state [dict create queue $jobs busy {} results {} free {} on_done $onDone]
     for {set worker 0} {$worker < $workers} {incr worker} {
         set workerFolder [file normalize [file join $folder worker-$worker]]
         file mkdir $workerFolder
@@ -49,6 +50,9 @@ proc ::actis::pool::run {jobs workers folder} {
     Fill
     while {[dict size [dict get $state busy]] > 0} {
         vwait ::actis::pool::state
+    }
+    if {[dict exists $state error]} {
+        error "pool: handling job [dict get $state error]"
     }
     return [dict get $state results]
 }
@@ -117,6 +121,11 @@ proc ::actis::pool::Done {pipe} {
     }
     incr runs
     dict set state results $id $result
+    # An error in the handler would only reach bgerror here, so it is kept and raised by run
+    if {[dict get $state on_done] ne "" && ![dict exists $state error]
+            && [catch {{*}[dict get $state on_done] $id $result} message]} {
+        dict set state error "$id: $message"
+    }
     Fill
 }
 

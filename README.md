@@ -15,6 +15,8 @@ An error of `bin/actis` prints its message, and with `ACTIS_TRACE` set in the en
 
 The project needs the `signoff` command installed on the machine. `make test` runs `signoff run signoff/ci_kit.toml` and `signoff run signoff/ci_extracted.toml` whole on the libraries it has just built. The extracted configuration points signoff at the same extracted netlists that ACTIS characterised, and holds the fitted libraries of the three held-out corners as corners of their own (`tt_100C_1v80_fitted` and so on), so that tt_100C_1v80's direct library keeps the kit median. Only SIGNOFF PASS on its last line is signed off. Today `ci_kit` gives SIGNOFF PASS and `ci_extracted` gives SIGNOFF OPEN, because no fitted library is written yet and its three corners stand on the pending list. The files `signoff/*.limits.toml` are the locked specification and are never edited.
 
+`tools/pending.tcl` prints `signoff/pending` in CI and fails on three kinds of row. A row may not waive an accuracy gate (the kit median, a delay or slew item of signoff's arcs check, or `actis validate`). A row may not record a miss in a written library (its reason starts with `miss:`), because such a miss is either fixed or its part is left out of the library and listed by name. A `tool:` row on signoff's arcs items must name the check of ACTIS that judges those items instead (`actis validate` or one of the `actis check-*` commands in the usage of `bin/actis`), and it is then the one row allowed on a delay or slew item.
+
 ## How a run works
 
 A plan (`plans/ci.tcl`) names the process, supplies, temperatures, cells and netlists. It is read in a safe interpreter, so it can only call the plan commands. The thresholds, slew derate, units, driver waveform and index grids are read from the kit's Liberty header at the nominal corner. Table values of the kit's Liberty are never read.
@@ -31,12 +33,24 @@ One deck covers one cell, side state and netlist (`templates/arc.sp` with one `t
 
 Results are cached per point in `build/cache/` under the SHA-256 of the point's deck text, the netlist text, the model path and the ngspice version. Each run uses one ngspice thread in its own folder, and `actis characterise -jobs N` keeps N runs busy (default: the number of cores).
 
+`actis characterise` prints a progress line for each stage of a netlist (lattice, step test at each divisor, probes, tables, interval centres) as its points finish, at each further tenth of the stage's points but no closer than 30 s to the last line, and a final line when the stage ends. A point counts as done when it has a value or has failed, so a point being rerun with a longer window is not done yet. Transients and ngspice CPU time are counted from the start of the netlist's run. These are the lines of `actis characterise -plan tests/cases/plans/inv_two_temperatures.tcl -netlist kit -jobs 4` on an empty cache, where every stage ended within 30 s of its start:
+
+    actis characterise inv_two_temperatures/kit lattice: 36 of 36 points (100%), 54 transients and 12.0 s ngspice CPU time so far, 0 failed, done
+    actis characterise inv_two_temperatures/kit step test at divisor 25: 36 of 36 points (100%), 90 transients and 16.6 s ngspice CPU time so far, 0 failed, done
+    actis characterise inv_two_temperatures/kit step test at divisor 50: 36 of 36 points (100%), 126 transients and 21.2 s ngspice CPU time so far, 0 failed, done
+    actis characterise inv_two_temperatures/kit probes: 20 of 20 points (100%), 126 transients and 21.2 s ngspice CPU time so far, 0 failed, done
+    actis characterise inv_two_temperatures/kit tables: 196 of 196 points (100%), 286 transients and 26.2 s ngspice CPU time so far, 0 failed, done
+    actis characterise inv_two_temperatures/kit: 286 transients, 26.2 s ngspice CPU time, peak ngspice memory 77 MB
+
+The same counts go to `build/PLAN/NETLIST/direct/progress.tsv`, a row a line.
+
 | Output | Contents |
 |---|---|
 | `build/ci/kit/direct/CORNER.tsv` | every table entry with the side state that set it |
 | `build/ci/kit/direct/CORNER.pins.tsv` | pin capacitance, charge over swing at the centre probe |
 | `build/ci/kit/direct/probes.tsv` | side states kept per output edge and their margin at the probes |
 | `build/ci/kit/direct/steps.tsv` | step divisor of each cell and corner, and the largest change its halving test saw |
+| `build/ci/kit/direct/progress.tsv` | the progress lines of the last run as rows |
 | `build/ci/kit/lib/CORNER.lib` | library `actis_kit_CORNER` |
 | `build/ci/extracted/validation/CORNER.tsv` | direct runs at held-out corners, kept apart for the fit's validation |
 | `build/ci/extracted/validation/CORNER.centres.tsv` | direct runs at the centre of every interval at held-out corners |
