@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding of the design review is listed below with its failing case, the fix that went into the plan, and the test or run that covers it in this project. R1 to R12 come from the first round and S1 to S12 from the second. Issue 9 raised S1 to S5 again, and each of those cases was worked through once more here. Findings whose part is not built yet say so, and the part stands in ``signoff/pending``. The revised fit (error in units of the bound, the variant chosen by left-out points within the bound, the residual, and the warm start with four extra starts) was read against the requirements and the plan by one reviewer who saw nothing else. Its findings are rows F1 to F6. The fitted libraries and their validation were read the same way, by one reviewer who saw only the requirements, the plan and a description of what was built. Its findings are rows V1 to V10. The flat-derate baseline, the two checks of the fit and the planted faults were read the same way, and that reviewer's findings are rows W1 to W12.
+Each finding of the design review is listed below with its failing case, the fix that went into the plan, and the test or run that covers it in this project. R1 to R12 come from the first round and S1 to S12 from the second. Issue 9 raised S1 to S5 again, and each of those cases was worked through once more here. Findings whose part is not built yet say so, and the part stands in ``signoff/pending``. The revised fit (error in units of the bound, the variant chosen by left-out points within the bound, the residual, and the warm start with four extra starts) was read against the requirements and the plan by one reviewer who saw nothing else. Its findings are rows F1 to F6. The fitted libraries and their validation were read the same way, by one reviewer who saw only the requirements, the plan and a description of what was built. Its findings are rows V1 to V10. The flat-derate baseline, the two checks of the fit and the planted faults were read the same way, and that reviewer's findings are rows W1 to W12. The three-state cell ebufn_8 (its arcs, decks, Z capacitance and load convention, ``actis check-tristate`` and its place in CI) was read the same way, by one reviewer who saw only the requirements, the plan and a description of what was built. Its findings are rows X1 to X12.
 
 .. list-table::
    :header-rows: 1
@@ -40,8 +40,8 @@ Each finding of the design review is listed below with its failing case, the fix
    * - R6
      - The ebufn_8 disable delay against a pull resistor cannot be measured at 1.00 V and -40 C, and a large resistor makes the delay a property of the resistor.
      - high
-     - Z held by a source 10% inside the rail, delay to the driver current falling to 10%, direct at every corner.
-     - Not built yet (ebufn_8). Three-state outputs are refused by ``actis characterise`` until then.
+     - Z held by a source 10% inside the rail, delay to the driver current falling to 10%, direct at every corner. The delay is simulated in the first load column and written along the load axis, never fitted, and taken from the direct validation run in a fitted library.
+     - ``tests/three_state.test``: disable-cold (a number at tt_n40C_1v10), disable-second-deck (tt_025C_1v80 against the check's second deck). ``actis check-tristate`` in CI compares one disable entry per corner with a deck that measures it from written waveforms.
    * - R7
      - One unmeasurable point failed the whole deck, and three doublings of stop time cover 8 times while one grid point spans about 57 times.
      - medium
@@ -110,8 +110,8 @@ Each finding of the design review is listed below with its failing case, the fix
    * - S8
      - The kit's three-state Z tables count Z's own capacitance in their load index, and OpenSTA adds the pin capacitance to the net, so simulating the index value as the external load made ebufn_8 A to Z 10 to 22% slow.
      - high
-     - External load is the index less the Z capacitance measured with the driver off; ``signoff``'s Z items stand under a ``tool:`` row with ACTIS's own check in their place.
-     - Not built yet (ebufn_8).
+     - External load is the index less the Z capacitance measured with the driver off at that corner, and the same capacitance is written on Z. ``signoff``'s arcs deck sets ``cload_z`` to the index value itself, so its Z items stand under a ``tool:`` row that names ``actis check-tristate``, which runs one entry of every Z table at every corner at the external load and compares it with OpenSTA's lookup. On the kit netlist the capacitance at tt_025C_1v80 must lie within 10% of the kit's offset. The extracted netlist gives 16.6 fF against 9.75 fF, so the limit is applied to the kit netlist only and the find stands in ``signoff/pending``.
+     - ``tests/built/three_state.test``: convention (OpenSTA at a port load against a deck at that external load passes, a library indexed by the port load alone misses). ``tests/three_state.test``: zcap-second-deck. ``actis check-tristate`` in CI.
    * - S9
      - Entries and interval centres within the bound do not bound the points between them (+4.9% and 0% entries beside a 2% centre give 5.2% a fifth of the way across).
      - medium
@@ -272,6 +272,66 @@ Each finding of the design review is listed below with its failing case, the fix
      - low
      - The script counts the cells OpenSTA loaded and fails on none.
      - ``tests/read_all.test``: judge-warning.
+   * - X1
+     - Nothing judges ebufn_8's Z tables between entries. signoff's between-point Z items stand under the ``tool:`` row, ``actis check-tristate`` runs the centre entry of each table only, and ebufn_8 keeps the kit's 7 x 7 grid, which the grid study never refined.
+     - high
+     - None in this change. The grid study was not run on ebufn_8, and the row ``actis:grid:ebufn_8`` in ``signoff/pending`` says that its Z tables are judged between entries by nothing in CI.
+     - ``signoff/pending``.
+   * - X2
+     - With ebufn_8 on the kit netlist only, CI never compares its extracted tables with the kit, never runs ``actis check-tristate`` on extracted corners, and never writes or reads its fitted and flat libraries.
+     - high
+     - ``plans/ebufn_extracted.tcl`` runs all of it outside CI (``reports/ebufn_extracted.md``: check-tristate passed at all ten direct corners, OpenSTA read both flat libraries). The row ``actis:netlist:extracted/sky130_fd_sc_hd__ebufn_8`` lists what CI leaves out.
+     - ``signoff/pending``; the run of ``reports/ebufn_extracted.md``.
+   * - X3
+     - On the kit netlist ebufn_8's A to Z tables are about 30% faster than the kit's own (0.82 ns against 1.17 ns at 0.01 ns and 0.39 pF), far beyond what any load convention explains.
+     - medium
+     - No fix. A second deck written by hand gave the same 0.82 ns, so the difference lies between the kit netlist and the kit's characterisation. signoff's kit median with ebufn_8 stays within its limit (9.36% and 9.63% against 25%) and names ebufn_8 as the furthest cell (31% and 32%).
+     - ``signoff run signoff/ci_kit.toml`` (``reference``).
+   * - X4
+     - ``actis check-tristate`` cannot see a wrong Z capacitance, because it subtracts what OpenSTA adds back, and on the extracted netlist no limit holds it.
+     - medium
+     - A constant-current deck agrees with the charge over swing on the kit netlist within 5% in CI (``tests/three_state.test``). On the extracted netlist the same deck gave 17.1 fF with A low against 16.6 fF, and 13.8 fF with Magic's capacitors removed, so the 6 fF above the kit netlist splits into the device junctions that the kit netlist lacks and 2.4 fF of wiring on Z, with nothing counted twice.
+     - ``tests/three_state.test``: zcap-second-deck. The extracted figures were run by hand and are not repeated in CI.
+   * - X5
+     - Holding A low for Z's capacitance gives a disabled ebufn_8 13 to 21% less load on a bus than A high does, and it was the state that met the 10% limit.
+     - medium
+     - The written capacitance, and with it the load convention, is now the largest over A's states (A high, 12.3 fF at tt_025C_1v80 on the kit netlist), because that is the load a disabled driver puts on another driver's net. The 10% limit holds the state with the other inputs low (10.5 fF), whose value the kit's offset matches.
+     - ``tests/zcap.test``: states-largest, states-edges-apart, limit-kit. ``tests/three_state.test``: zcap-written.
+   * - X6
+     - A disable current that dips below a tenth and comes back would give too early a delay, and nothing caps the reruns of a current that never settles.
+     - medium
+     - The deck prints the largest current after the crossing, and a point whose current comes back above a tenth fails by name. Reruns of an unsettled current are capped like any other, at three, and the point then fails by name.
+     - ``tests/zcap.test``: disable-rebound, disable-values, disable-no-crossing.
+   * - X7
+     - A swapped disable table or a flipped enable sense could pass ``actis check-tristate``.
+     - medium
+     - No change. The check asks OpenSTA for each arc by its input edge and output transition (``TE_B v -> Z Z1`` for an enable to 1), so a flipped sense leaves it without the arc it asks for and fails. The two disable delays at the centre entry differ by a factor of three (92 ps and 29 ps at tt_025C_1v80), so a swap misses the bound.
+     - ``actis check-tristate`` in CI.
+   * - X8
+     - A load index from the largest capacitance of every corner rests on the held-out runs, and a held-out corner with a larger capacitance needs a negative load.
+     - low
+     - The largest capacitance is taken over the corners that are not held out. A held-out corner with a larger one fails at its first entry, naming the cell and corner. A plan grid for a three-state cell is read as total load.
+     - ``tests/zcap.test``: index-held-out, index-largest. ``tests/three_state.test``: zcap-index-below.
+   * - X9
+     - The Z index sits above the kit's (13.8 fF against 10.2 fF at the first entry on the kit netlist), so signoff's kit comparison pairs entries at a different external load.
+     - medium
+     - No fix. At equal total index the kit's external load is larger by the difference of the two capacitances, which makes ebufn_8 read fast at light loads in the kit comparison. It is part of the 31% of X3.
+     - ``signoff run signoff/ci_kit.toml`` (``reference``).
+   * - X10
+     - Disable arcs are never fitted and their flat tables are never judged.
+     - medium
+     - The plan keeps disable arcs direct at every corner, because they are load-independent and can be negative. The flat-derate disable tables are written but not judged, and the row ``actis:netlist:extracted/sky130_fd_sc_hd__ebufn_8`` says so.
+     - ``signoff/pending``.
+   * - X11
+     - TE_B's capacitance takes its rise from the disable transients, with Z held, and its fall from the enable transients, with Z swinging.
+     - low
+     - No fix. Both are charge over swing of the TE_B source at the centre entry, the largest over A's states, as for every input pin.
+     - ``tests/zcap.test``: control-pin-largest.
+   * - X12
+     - Limits and picks without tests: the 10% stop, the enable start level, the largest capacitance and the TE_B pick in both orders, and a plan without the nominal corner.
+     - medium
+     - Tests added for each.
+     - ``tests/zcap.test``.
 
 Survivors of the fault draw
 ---------------------------

@@ -24,6 +24,8 @@ The load term K g is Sakurai and Newton's alpha-power current turned into a dela
 
 An entry is inside the model's domain where V - V_T(T) is at least 0.1 V. The derived figures come from the alpha-power part alone: the crossover supply, where -40 C and 125 C give equal delay, and at each supply the temperatures of least and greatest delay from a 1 C scan.
 
+The data and enable arcs of a three-state cell are fitted like any other arc. Its disable arcs end at high impedance, do not depend on the load and can be negative, so they are never fitted. Every library takes them from the direct run at its own corner.
+
 How the fit is judged
 ---------------------
 

@@ -1,4 +1,4 @@
-# CI sample: the mapping base and o2bb2ai_1
+# CI sample: the mapping base, o2bb2ai_1 and the three-state ebufn_8
 
 process tt
 kit sky130_fd_sc_hd
@@ -7,12 +7,15 @@ model libs.tech/combined/sky130.lib.spice
 supplies 1.80 1.40 1.20 1.10
 temperatures -40 25 100 125
 
-cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__o2bb2ai_1
+cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__o2bb2ai_1 sky130_fd_sc_hd__ebufn_8
 mapping_base sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__nand2_1
 
 netlist kit -direct {tt_025C_1v80 tt_100C_1v80}
 
+# ebufn_8's twelve extracted corners would take CI past an hour on two cores (see the README's
+# cost of the ci plan), so it runs on the kit netlist only
 netlist extracted \
+    -cells {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__o2bb2ai_1} \
     -training {tt_n40C_1v80 tt_025C_1v80 tt_125C_1v80 tt_n40C_1v40 tt_025C_1v40 tt_125C_1v40 tt_n40C_1v10 tt_025C_1v10 tt_125C_1v10} \
     -heldout {tt_100C_1v80 tt_n40C_1v20 tt_125C_1v20}
 

@@ -14,6 +14,7 @@ vin @PIN_NODE@ 0 pwl(0 0 20p 0 30p 1.8)
 @SIDE_SOURCES@
 xdut @PORTS@ @CELL@
 cload @OUT_NODE@ 0 1f
+@OUTPUT_ELEMENTS@
 btemper temper 0 v=temper
 
 .control

@@ -4,6 +4,7 @@ alter cload c=@LOAD@
 alter vvpwr dc=@VDD@
 alter vvpb dc=@VDD@
 @SIDE_ALTERS@
+@PRECHARGE@
 option temp=@TEMP@
 tran @STEP@ @TSTOP@
 meas tran temper find v(temper) at=@T_SAMPLE@
@@ -18,4 +19,5 @@ echo "actis @ID@ delay = $&delay"
 echo "actis @ID@ transition = $&transition"
 echo "actis @ID@ level = $&level"
 echo "actis @ID@ charge = $&charge"
+@START@
 destroy all

@@ -3,7 +3,8 @@
 package require tcltest 2
 namespace import ::tcltest::*
 
-source [file join [file dirname [file normalize [info script]]] .. lib actis arcs.tcl]
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require actis
 
 # Helpers
 
@@ -121,6 +122,54 @@ test arcs-xor3-2 {xor3 gives two groups per pin} -body {
         list [dict get $group pin] [dict get $group sense] [llength [dict get $group states]]
     }
 } -result {{A positive_unate 2} {A negative_unate 2} {B positive_unate 2} {B negative_unate 2} {C positive_unate 2} {C negative_unate 2}}
+
+# ebufn_8: data, enable and disable arcs from function (A) and three_state (TE_B)
+
+test arcs-ebufn-1 {A to Z holds TE_B low; TE_B enables on its fall and disables on its rise, one state per level of A} -body {
+    lmap state [::actis::arcs::three_state_states "(A)" "(TE_B)" {A TE_B}] {
+        list [dict get $state pin] [dict get $state state] [dict get $state timing_type] [dict get $state sense] \
+            [expr {[dict exists $state input_edges] ? [dict get $state input_edges] : "rise fall"}] \
+            [expr {[dict exists $state output_edge] ? [dict get $state output_edge] : ""}]
+    }
+} -result {{A {TE_B 0} combinational positive_unate {rise fall} {}} {TE_B {A 0} three_state_enable negative_unate fall fall} {TE_B {A 0} three_state_disable positive_unate rise rise} {TE_B {A 1} three_state_enable negative_unate fall rise} {TE_B {A 1} three_state_disable positive_unate rise fall}}
+
+test arcs-ebufn-2 {timing types from the three_state function, for an active-low and an active-high enable} -body {
+    list [::actis::arcs::timing_type {three_state (TE_B)} TE_B negative_unate] \
+        [::actis::arcs::timing_type {three_state (TE_B)} TE_B positive_unate] \
+        [::actis::arcs::timing_type {three_state (TE_B)} A positive_unate] \
+        [::actis::arcs::timing_type {three_state !TE} TE positive_unate] \
+        [::actis::arcs::timing_type {three_state !TE} TE negative_unate] \
+        [::actis::arcs::timing_type {function A} A positive_unate]
+} -result {three_state_enable three_state_disable combinational three_state_enable three_state_disable combinational}
+
+test arcs-ebufn-3 {an active-high enable (einvp) enables on the rise} -body {
+    lmap state [::actis::arcs::three_state_states "(!A)" "(!TE)" {A TE}] {
+        list [dict get $state timing_type] [dict get $state sense] \
+            [expr {[dict exists $state input_edges] ? [dict get $state input_edges] : "rise fall"}]
+    }
+} -result {{combinational negative_unate {rise fall}} {three_state_enable positive_unate rise} {three_state_disable negative_unate fall} {three_state_enable positive_unate rise} {three_state_disable negative_unate fall}}
+
+test arcs-ebufn-garbled {a garbled three_state fails} -body {
+    ::actis::arcs::three_state_states "(A)" "(TE_B" {A TE_B}
+} -returnCodes error -match glob -result {function '(TE_B': *}
+
+test arcs-ebufn-unknown-pin {a three_state on a pin that is not an input fails, naming it} -body {
+    ::actis::arcs::three_state_states "(A)" "(OE)" {A TE_B}
+} -returnCodes error -result {three_state '(OE)': pin 'OE' is not in the input list {A TE_B}}
+
+test arcs-ebufn-empty {an empty three_state fails} -body {
+    ::actis::arcs::three_state_states "(A)" " " {A TE_B}
+} -returnCodes error -result {three_state is empty}
+
+test arcs-ebufn-cell {the arcs of a cell with a garbled three_state fail, naming the cell, the pin and the attribute} -body {
+    ::actis::characterise::arcs_of_cell {pins {A {direction input} TE_B {direction input}
+        Z {direction output function (A) three_state (TE_B}}} case__ebufn
+} -returnCodes error -match glob -result {cell case__ebufn: output Z three_state '(TE_B': *}
+
+test arcs-ebufn-names {enable and disable states of one level of A get names of their own} -body {
+    lmap arc [::actis::characterise::arcs_of_cell {pins {A {direction input} TE_B {direction input}
+        Z {direction output function (A) three_state (TE_B)}}} case__ebufn] {dict get $arc state_name}
+} -result {A.TE_B-0 TE_B.A-0.enable TE_B.A-0.disable TE_B.A-1.enable TE_B.A-1.disable}
 
 # Parser
 

@@ -120,6 +120,18 @@ test case-good {two small cells with made-up values} -body {
         [dict get $ebuf Z three_state] [dict get $ebuf Z index_2] [dict exists $ebuf A index_1]
 } -result {case_lib {A B Y} !(A&B) {0.02 0.1 0.5} {0.001 0.004} (TE_B) {0.006 0.009} 0}
 
+test case-offset {a three-state pin's timing load index is its power index plus its own capacitance} -body {
+    format %.6g [dict get $ebuf Z three_state_offset]
+} -result 0.005
+
+test case-no-three-state {a pin with three-state arcs and no three_state fails, naming the pin} -body {
+    ::actis::liberty_read::read [file join $liberty no_three_state.lib] {case__ebufn}
+} -returnCodes error -match glob -result {*no_three_state.lib:*: case__ebufn/Z has a three_state_enable arc and no three_state attribute}
+
+test case-uneven-offset {timing and power load indices that differ by more than one offset fail} -body {
+    ::actis::liberty_read::read [file join $liberty uneven_offset.lib] {case__ebufn}
+} -returnCodes error -match glob -result {*uneven_offset.lib:*: case__ebufn/Z timing index_2 is not its power index_2 plus one offset*}
+
 test case-good-ramp {10 to 90% slew thresholds give a full swing of 1.25 slews} -body {
     list [::actis::liberty_read::ramp_full_swing [dict get $good header] rise] \
         [::actis::liberty_read::ramp_full_swing [dict get $good header] fall] \

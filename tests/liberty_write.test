@@ -61,7 +61,9 @@ proc fittedFile {{blank ""}} {
 }
 proc writeFitted {kept leftOut {blank ""}} {
     global plan heldOut facts scratch
-    ::actis::liberty_write::fitted [dict create plan $plan netlist extracted corner $heldOut facts $facts \
+    set directFile [file join $scratch direct.tsv]
+    ::actis::tsv::write $directFile [::actis::liberty_write::table_columns] {}
+    ::actis::liberty_write::fitted [dict create plan $plan netlist extracted corner $heldOut facts $facts direct_file $directFile \
         areas {made_up__inv 1.25} fitted_file [fittedFile $blank] kept_cells $kept left_out $leftOut \
         choice {rise entry fall entry transition smooth+residual} fit_run 0123456789abcdef0123 \
         pins [list [dict create corner tt_n40C_1v20 cell made_up__inv pin A rise_capacitance 0.0021 fall_capacitance 0.0019 capacitance 0.002]] \

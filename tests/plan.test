@@ -19,11 +19,28 @@ test plan-ci {the ci plan runs the kit netlist at two corners and the extracted 
         dict incr roles "[dict get $corner netlist] [dict get $corner role]"
     }
     list [dict get $plan name] [llength [dict get $plan cells]] $roles [llength [dict get $plan mapping_base]]
-} -result {ci 4 {{kit direct} 2 {extracted training} 9 {extracted heldout} 3} 3}
+} -result {ci 5 {{kit direct} 2 {extracted training} 9 {extracted heldout} 3} 3}
 
 test plan-bad-base {a mapping base cell outside the plan's cells is refused} -body {
     ::actis::plan::read [file join $plans bad_base.tcl]
 } -returnCodes error -match glob -result {*mapping base cell sky130_fd_sc_hd__buf_1 is not one of the cells}
+
+test plan-netlist-cells {a netlist line can name its own cells; the others take the plan's} -body {
+    set plan [::actis::plan::read [file join $plans netlist_cells.tcl]]
+    list [::actis::plan::cells_of $plan kit] [::actis::plan::cells_of $plan extracted]
+} -result {{sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__ebufn_8} sky130_fd_sc_hd__inv_1}
+
+test plan-netlist-unknown {the cells of a netlist the plan does not have fail} -body {
+    ::actis::plan::cells_of [::actis::plan::read [file join $plans netlist_cells.tcl]] nokit
+} -returnCodes error -match glob -result {*netlist_cells.tcl: no netlist 'nokit'}
+
+test plan-netlist-foreign-cell {a netlist cell outside the plan's cells is refused} -body {
+    ::actis::plan::read [file join $plans netlist_foreign_cell.tcl]
+} -returnCodes error -match glob -result {*netlist kit cell sky130_fd_sc_hd__buf_1 is not one of the cells}
+
+test plan-netlist-without-base {a netlist that leaves out a mapping base cell is refused} -body {
+    ::actis::plan::read [file join $plans netlist_without_base.tcl]
+} -returnCodes error -match glob -result {*netlist kit leaves out mapping base cell sky130_fd_sc_hd__inv_1}
 
 test plan-safe {a plan cannot run a command outside the plan language} -body {
     ::actis::plan::read [file join $plans bad_command.tcl]

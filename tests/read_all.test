@@ -59,6 +59,7 @@ test read-fitted {a fitted library written from a fixture fit reads cleanly, and
     ::actis::tsv::write $fittedFile $::actis::validate::fittedColumns $rows
     set options [dict create plan {name sample file plans/sample.tcl process tt cells made_up__inv} netlist extracted \
         corner [::actis::plan::parse_corner tt_n40C_1v20] facts $facts areas {made_up__inv 1.25} fitted_file $fittedFile \
+        direct_file [file join $cases tables.tsv] \
         kept_cells made_up__inv left_out {} choice {rise entry fall entry transition smooth+residual} fit_run 0123456789abcdef \
         pins [list [dict create corner tt_n40C_1v20 cell made_up__inv pin A rise_capacitance 0.0021 fall_capacitance 0.0019 capacitance 0.002]] \
         output [file join $scratch fitted.lib] ngspice ngspice-45 model libs.tech/combined/sky130.lib.spice]

@@ -116,6 +116,7 @@ proc writeCase {folder corner rows} {
 proc caseRow {corner pin i j value} {
     list $corner sky130_fd_sc_hd__inv_1 Y $pin negative_unate cell_rise $i $j [expr {0.01 * ($i + 1)}] [expr {0.001 * ($j + 1)}] $value A
 }
+set inverterFacts {cells {sky130_fd_sc_hd__inv_1 {pins {A {direction input} Y {direction output function !A}}}}}
 proc writeFolders {folder {heldoutValue 0.1}} {
     writeCase [file join $folder direct] tt_025C_1v80 [list [caseRow tt_025C_1v80 A 0 0 0.1] [caseRow tt_025C_1v80 A 0 1 0.2]]
     writeCase [file join $folder validation] tt_100C_1v80 [list [caseRow tt_100C_1v80 A 0 0 0.1] [caseRow tt_100C_1v80 A 0 1 $heldoutValue]]
@@ -125,7 +126,7 @@ test load-both {training and validation tables of the same arcs} -setup {
     set folder [makeDirectory variants_load]
     writeFolders $folder
 } -body {
-    set loaded [::actis::variants::load $folder tt_025C_1v80 tt_100C_1v80]
+    set loaded [::actis::variants::load $folder tt_025C_1v80 tt_100C_1v80 $inverterFacts]
     set key {sky130_fd_sc_hd__inv_1 Y A negative_unate cell_rise}
     list [dict get $loaded tables $key values] [dict get $loaded validation $key values]
 } -cleanup {
@@ -136,7 +137,7 @@ test load-missing-validation {a missing validation file fails with its path} -se
     set folder [makeDirectory variants_missing]
     writeFolders $folder
 } -body {
-    ::actis::variants::load $folder tt_025C_1v80 {tt_100C_1v80 tt_125C_1v20}
+    ::actis::variants::load $folder tt_025C_1v80 {tt_100C_1v80 tt_125C_1v20} $inverterFacts
 } -cleanup {
     removeDirectory variants_missing
 } -returnCodes error -match glob -result {*variants_missing/validation/tt_125C_1v20.tsv: file not found}
@@ -145,7 +146,7 @@ test load-garbled-validation {text where a validation value belongs fails with t
     set folder [makeDirectory variants_garbled]
     writeFolders $folder fast
 } -body {
-    ::actis::variants::load $folder tt_025C_1v80 tt_100C_1v80
+    ::actis::variants::load $folder tt_025C_1v80 tt_100C_1v80 $inverterFacts
 } -cleanup {
     removeDirectory variants_garbled
 } -returnCodes error -match glob -result {*variants_garbled/validation/tt_100C_1v80.tsv:3: value 'fast' is not a number}
@@ -156,7 +157,7 @@ test load-unjudged {a training table without its validation table fails} -setup 
     writeCase [file join $folder direct] tt_025C_1v80 [list [caseRow tt_025C_1v80 A 0 0 0.1] [caseRow tt_025C_1v80 A 0 1 0.2] \
         [caseRow tt_025C_1v80 B 0 0 0.1]]
 } -body {
-    ::actis::variants::load $folder tt_025C_1v80 tt_100C_1v80
+    ::actis::variants::load $folder tt_025C_1v80 tt_100C_1v80 $inverterFacts
 } -cleanup {
     removeDirectory variants_unjudged
 } -returnCodes error -match glob -result {fit variants: */validation has no table sky130_fd_sc_hd__inv_1/Y/B/negative_unate/cell_rise}

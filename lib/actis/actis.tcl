@@ -4,10 +4,18 @@ namespace eval ::actis {
     variable libraryDir [file dirname [file normalize [info script]]]
 }
 
-foreach part {kit plan tsv pending liberty_read lef_read arcs deck cache pool extract characterise grid liberty_write alpha fit fit_study variants validate flat checks report} {
+foreach part {kit plan tsv pending liberty_read lef_read arcs deck cache pool extract characterise grid liberty_write alpha fit fit_study variants validate flat checks tristate report} {
     source [file join $::actis::libraryDir $part.tcl]
 }
 unset part
+
+# Liberty timing_type of a timing group, from the kit's function and three_state of its pin
+proc ::actis::timing_type {facts cell pin relatedPin sense} {
+    if {![dict exists $facts cells $cell pins $pin]} {
+        error "cell $cell has no pin $pin in the kit header"
+    }
+    return [::actis::arcs::timing_type [dict get $facts cells $cell pins $pin] $relatedPin $sense]
+}
 
 # Plan, kit header facts and paths shared by every stage
 proc ::actis::setup {planFile} {
@@ -26,7 +34,7 @@ proc ::actis::setup {planFile} {
 proc ::actis::netlists {setup netlist} {
     set plan [dict get $setup plan]
     set netlists {}
-    foreach cell [dict get $plan cells] {
+    foreach cell [::actis::plan::cells_of $plan $netlist] {
         switch -- $netlist {
             kit {
                 dict set netlists $cell [::actis::characterise::kit_netlist \
@@ -53,7 +61,7 @@ proc ::actis::extract_report {setup jobs} {
     set plan [dict get $setup plan]
     set folder [file join build netlist extracted]
     set rows {}
-    foreach cell [dict get $plan cells] {
+    foreach cell [::actis::plan::cells_of $plan extracted] {
         set extracted [::actis::extract::cell $cell [dict get $plan kit] $folder]
         set kit [::actis::extract::kit_subckt [::actis::kit::spice_file [dict get $plan kit]] $cell]
         set kitCapacitance 0.0

@@ -23,6 +23,7 @@ namespace eval ::actis::characterise {
     # Transients longer than this many steps are refused, not run
     variable maxSteps 200000
     variable simulated 0
+    variable cellTransients {}
 
     # Progress lines of a run: one a tenth of a stage's points, no closer than this
     variable progressSeconds 30
@@ -34,6 +35,13 @@ namespace eval ::actis::characterise {
     variable halvingFraction 0.005
     variable halvingFloor 0.2e-12
     variable edges {rise fall}
+
+    # Largest gap between a three-state output's capacitance on the kit netlist, other inputs
+    # low, and the kit's own load index offset
+    variable zcapLimit 0.10
+
+    # Fraction of the driver current before the edge at which a disable delay ends
+    variable disableFraction 0.1
 }
 
 # Liberty units in SI
@@ -105,19 +113,32 @@ proc ::actis::characterise::arcs_of_cell {cellFacts cell} {
     set arcs {}
     foreach output $outputs {
         set facts [dict get $cellFacts pins $output]
-        if {[dict exists $facts three_state]} {
-            error "cell $cell: three-state output $output is not supported yet"
-        }
         if {![dict exists $facts function]} {
             error "cell $cell: output $output has no function"
         }
-        set states [::actis::arcs::side_states [dict get $facts function] $inputs]
+        if {[dict exists $facts three_state]} {
+            if {[catch {::actis::arcs::three_state_states [dict get $facts function] [dict get $facts three_state] $inputs} states]} {
+                error "cell $cell: output $output three_state '[dict get $facts three_state]': $states"
+            }
+        } else {
+            set states [lmap record [::actis::arcs::side_states [dict get $facts function] $inputs] {
+                dict set record timing_type combinational
+            }]
+        }
         foreach record $states {
             dict set record output $output
             dict set record cell $cell
-            dict set record state_name [::actis::arcs::state_name $record]
-            # Positive arcs start low, so the output rises first
-            dict set record output_first [expr {[dict get $record output_at_low] ? "fall" : "rise"}]
+            dict set record three_state [dict exists $facts three_state]
+            set name [::actis::arcs::state_name $record]
+            if {[dict get $record timing_type] ne "combinational"} {
+                append name [string map {three_state_ .} [dict get $record timing_type]]
+            }
+            dict set record state_name $name
+            if {![dict exists $record input_edges]} {
+                dict set record input_edges {rise fall}
+                # Positive arcs start low, so the output rises first
+                dict set record output_first [expr {[dict get $record output_at_low] ? "fall" : "rise"}]
+            }
             lappend arcs $record
         }
     }
@@ -166,6 +187,16 @@ proc ::actis::characterise::Point {context arcId corner i j edge scale divisor r
     set load [expr {[IndexValue [dict get $grid index_2] $j] * [dict get $units load]}]
     set tfull [expr {$slew * [dict get $context full_swing $edge]}]
 
+    # A three-state output's load index counts its own capacitance, as OpenSTA adds the
+    # driver pin's capacitance to the net, so the deck gets the index less that capacitance
+    if {[dict exists $arc three_state] && [dict get $arc three_state] && ![Disable $arc]} {
+        set own [ZCapacitance $context [dict get $arc cell] [dict get $corner name]]
+        set load [expr {$load - $own}]
+        if {$load <= 0} {
+            error "[dict get $arc cell]/[dict get $arc output] at [dict get $corner name]: load index [IndexValue [dict get $grid index_2] $j] lies below the output's own capacitance [format %.6g [expr {$own / [dict get $units load]}]]"
+        }
+    }
+
     set widen [expr {pow($retryFactor, $retry)}]
     if {$scale eq ""} {
         set settle [expr {$settleFactor * $firstTau * $widen}]
@@ -176,7 +207,7 @@ proc ::actis::characterise::Point {context arcId corner i j edge scale divisor r
     }
     set t1 20e-12
     return [dict create arc $arcId corner [dict get $corner name] i $i j $j edge $edge \
-        scale $scale divisor $divisor retry $retry \
+        kind [::actis::deck::Kind $arc] output_edge [::actis::deck::output_edge $arc $edge] scale $scale divisor $divisor retry $retry \
         vdd [dict get $corner supply] temperature [dict get $corner temperature] \
         load_f $load tfull $tfull t1 $t1 tstop [expr {$t1 + $tfull + $settle}] step $step]
 }
@@ -184,10 +215,32 @@ proc ::actis::characterise::Point {context arcId corner i j edge scale divisor r
 # Point whose time constant is read off its group's lattice of first runs
 proc ::actis::characterise::ScaledPoint {context scales arcId corner i j edge divisor} {
     set arc [dict get $context arcs $arcId]
-    set lattice [dict get $scales [GroupKey $arc] [dict get $corner name] $edge]
+    set lattice [dict get $scales [GroupKey $arc] [dict get $corner name] [::actis::deck::output_edge $arc $edge]]
     set grid [dict get $context grids [dict get $arc cell]]
     set scale [TimeScale $lattice [IndexValue [dict get $grid index_1] $i] [IndexValue [dict get $grid index_2] $j]]
     return [Point $context $arcId $corner $i $j $edge $scale $divisor 0]
+}
+
+# Output capacitance of a three-state cell with the driver off: one output ramp of the given
+# edge, with the disable arc's input at its off level and the other inputs as the arc holds them
+proc ::actis::characterise::CapacitancePoint {context arcId corner edge retry} {
+    variable settleFactor
+    variable retryFactor
+    variable firstTau
+    set settle [expr {$settleFactor * $firstTau * pow($retryFactor, $retry)}]
+    set t1 20e-12
+    set tfull 100e-12
+    return [dict create arc $arcId corner [dict get $corner name] i zcap j zcap edge $edge \
+        kind zcap scale "" divisor 1 retry $retry \
+        vdd [dict get $corner supply] temperature [dict get $corner temperature] \
+        load_f 0 tfull $tfull t1 $t1 tstop [expr {$t1 + $tfull + $settle}] step [expr {$settle / 400.0}]]
+}
+
+proc ::actis::characterise::ZCapacitance {context cell cornerName} {
+    if {![dict exists $context zcap $cell $cornerName]} {
+        error "$cell: output capacitance with the driver off was not measured at $cornerName"
+    }
+    return [dict get $context zcap $cell $cornerName]
 }
 
 # Time constant at a slew and load, interpolated in the logarithms of all three
@@ -215,7 +268,40 @@ proc ::actis::characterise::TimeScale {lattice slew load} {
 
 proc ::actis::characterise::PointName {context point} {
     set arc [dict get $context arcs [dict get $point arc]]
+    if {[PointKind $point] eq "zcap"} {
+        return "[dict get $arc cell]/[dict get $arc output]/[dict get $arc state_name]@[dict get $point corner] capacitance [dict get $point edge]"
+    }
     return "[dict get $arc cell]/[dict get $arc output]/[dict get $arc state_name]@[dict get $point corner]\[[dict get $point i],[dict get $point j]\] input [dict get $point edge]"
+}
+
+proc ::actis::characterise::PointKind {point} {
+    return [expr {[dict exists $point kind] ? [dict get $point kind] : "data"}]
+}
+
+# Disable delay and the driver current's fall time from the printed crossing times, and the
+# current left at the end as a fraction of the current before the edge. A crossing that was
+# not found leaves its figure empty, so the point is run again with a longer window.
+proc ::actis::characterise::DisableValues {values} {
+    foreach key {current cross off ninety remaining later} {
+        if {![dict exists $values $key]} {
+            return $values
+        }
+    }
+    set numbers 1
+    foreach key {current cross off ninety remaining later} {
+        if {![::actis::tsv::is_number [dict get $values $key]]} {
+            set numbers 0
+        }
+    }
+    if {!$numbers || [dict get $values current] <= 0} {
+        return [dict merge $values {delay "" transition "" level ""}]
+    }
+    set off [dict get $values off]
+    dict set values delay [expr {$off - [dict get $values cross]}]
+    dict set values transition [expr {$off - [dict get $values ninety]}]
+    dict set values level [expr {[dict get $values remaining] / [dict get $values current]}]
+    dict set values rebound [expr {[dict get $values later] / [dict get $values current]}]
+    return $values
 }
 
 # Judges one transient's printed values: ok, retry or fail, with a reason
@@ -223,6 +309,34 @@ proc ::actis::characterise::Judge {point values} {
     foreach key {temper supply} {
         if {![dict exists $values $key] || ![::actis::tsv::is_number [dict get $values $key]]} {
             return [list fail "$key not printed"]
+        }
+    }
+    if {[PointKind $point] eq "zcap"} {
+        if {![dict exists $values charge] || ![::actis::tsv::is_number [dict get $values charge]]} {
+            return [list fail "charge not printed"]
+        }
+        return [list ok ""]
+    }
+    if {[PointKind $point] eq "enable"} {
+        if {![dict exists $values start] || ![::actis::tsv::is_number [dict get $values start]]} {
+            return [list fail "start not printed"]
+        }
+        set rail [expr {[dict get $point output_edge] eq "rise" ? 0.0 : [dict get $point vdd]}]
+        if {abs([dict get $values start] - $rail) > $::actis::characterise::settleTolerance * [dict get $point vdd]} {
+            return [list fail "output started at [dict get $values start] V, not at the other rail $rail V"]
+        }
+    }
+    if {[PointKind $point] eq "disable"} {
+        if {![dict exists $values current]} {
+            return [list fail "current not printed"]
+        }
+        if {![::actis::tsv::is_number [dict get $values current]] || [dict get $values current] <= 0} {
+            return [list fail "no driver current before the disabling edge ([dict get $values current])"]
+        }
+        # A current that dips below a tenth and comes back would give too early a delay
+        if {[dict exists $values rebound] && [::actis::tsv::is_number [dict get $values rebound]]
+                && [dict get $values rebound] > $::actis::characterise::disableFraction * (1 + 1e-6)} {
+            return [list fail "driver current came back to [format %.3g [dict get $values rebound]] of its value after falling to a tenth"]
         }
     }
     foreach key {delay transition} {
@@ -256,6 +370,17 @@ proc ::actis::characterise::RunMismatch {point values} {
 
 proc ::actis::characterise::Settled {context point values} {
     variable settleTolerance
+    switch -- [PointKind $point] {
+        zcap {
+            return ""
+        }
+        disable {
+            if {abs([dict get $values level]) > $settleTolerance} {
+                return "driver current at the end is [format %.3g [dict get $values level]] of its value before the edge"
+            }
+            return ""
+        }
+    }
     set arc [dict get $context arcs [dict get $point arc]]
     set vdd [dict get $point vdd]
     set rail [expr {[::actis::deck::output_edge $arc [dict get $point edge]] eq "rise" ? $vdd : 0.0}]
@@ -365,7 +490,14 @@ proc ::actis::characterise::JobDone {context jobPoints jobId output} {
         lappend runErrors "ngspice exit status [dict get $output exit]"
     }
     dict for {id point} $members {
+        if {[PointKind $point] eq "disable" && [dict exists $parsed points $id]} {
+            dict set parsed points $id [DisableValues [dict get $parsed points $id]]
+        }
+    }
+    variable cellTransients
+    dict for {id point} $members {
         incr simulated
+        dict incr cellTransients [dict get $context arcs [dict get $point arc] cell]
         if {[dict exists $parsed points $id]} {
             set values [dict get $parsed points $id]
             lassign [Judge $point $values] verdict reason
@@ -404,7 +536,10 @@ proc ::actis::characterise::JobDone {context jobPoints jobId output} {
             }
             retry {
                 set limit [expr {[dict get $point scale] eq "" ? $firstRetries : $retries}]
-                if {[dict get $point retry] < $limit} {
+                if {[dict get $point retry] < $limit && [PointKind $point] eq "zcap"} {
+                    lappend again [CapacitancePoint $context [dict get $point arc] \
+                        [dict get $context corner_facts [dict get $point corner]] [dict get $point edge] [expr {[dict get $point retry] + 1}]]
+                } elseif {[dict get $point retry] < $limit} {
                     lappend again [Point $context [dict get $point arc] \
                         [dict get $context corner_facts [dict get $point corner]] \
                         [dict get $point i] [dict get $point j] [dict get $point edge] \
@@ -485,19 +620,61 @@ proc ::actis::characterise::EdgeTables {outputEdge} {
     return [list cell_$outputEdge ${outputEdge}_transition]
 }
 
-# Input edge of an arc that gives a table's output edge
+# Tables that one transient of an arc gives. A disable arc has a delay only, because its output
+# goes to high impedance.
+proc ::actis::characterise::ArcTables {arc outputEdge} {
+    if {[Disable $arc]} {
+        return [list cell_$outputEdge]
+    }
+    return [EdgeTables $outputEdge]
+}
+
+proc ::actis::characterise::Disable {arc} {
+    return [expr {[dict exists $arc timing_type] && [dict get $arc timing_type] eq "three_state_disable"}]
+}
+
+# Input edge of an arc that gives a table, "" when the arc gives no such table
 proc ::actis::characterise::InputEdge {arc table} {
-    set outputEdge [expr {$table in {cell_rise rise_transition} ? "rise" : "fall"}]
-    foreach edge {rise fall} {
-        if {[::actis::deck::output_edge $arc $edge] eq $outputEdge} {
+    set edges [expr {[dict exists $arc input_edges] ? [dict get $arc input_edges] : {rise fall}}]
+    foreach edge $edges {
+        if {$table in [ArcTables $arc [::actis::deck::output_edge $arc $edge]]} {
             return $edge
         }
     }
+    return ""
+}
+
+# Result key of an entry. A disable delay does not depend on the load, so it is simulated in
+# the first load column and read there for every column.
+proc ::actis::characterise::ResultId {arc arcId cornerName i j edge} {
+    if {[Disable $arc]} {
+        set j 0
+    }
+    return [list $arcId $cornerName $i $j $edge]
+}
+
+# First state and input edge of a group for each output edge, whose runs set the time
+# constants of that output edge
+proc ::actis::characterise::Representatives {context members} {
+    set chosen {}
+    foreach arcId $members {
+        set arc [dict get $context arcs $arcId]
+        foreach edge [dict get $arc input_edges] {
+            set outputEdge [::actis::deck::output_edge $arc $edge]
+            if {![dict exists $chosen $outputEdge]} {
+                dict set chosen $outputEdge [list $arcId $edge]
+            }
+        }
+    }
+    return [concat {*}[dict values $chosen]]
 }
 
 # Table values of one simulated transient in SI, by Liberty table name
 proc ::actis::characterise::TableValues {context arc edge values} {
     lassign [EdgeTables [::actis::deck::output_edge $arc $edge]] delayTable transitionTable
+    if {[Disable $arc]} {
+        return [dict create $delayTable [dict get $values delay]]
+    }
     return [dict create $delayTable [dict get $values delay] \
         $transitionTable [expr {[dict get $values transition] / [dict get $context derate]}]]
 }
@@ -533,7 +710,7 @@ proc ::actis::characterise::context {plan netlist options} {
     }
     set thresholds [Thresholds $header]
 
-    foreach cell [dict get $plan cells] {
+    foreach cell [::actis::plan::cells_of $plan $netlist] {
         set netlistFacts [dict get $options netlists $cell]
         set channel [open [dict get $netlistFacts file] r]
         dict set context netlist_hashes $cell [sha2::sha256 -hex -- [read $channel]]
@@ -542,6 +719,11 @@ proc ::actis::characterise::context {plan netlist options} {
         set cellFacts [dict get $facts cells $cell]
         set grid [CellGrid $plan $cell $cellFacts]
         dict set context grids $cell $grid
+        dict for {pin pinFacts} [dict get $cellFacts pins] {
+            if {[dict exists $pinFacts three_state_offset] && ![dict exists $plan grids $cell index_2]} {
+                dict set context kit_offsets $cell [dict get $pinFacts three_state_offset]
+            }
+        }
         dict set context centre_i $cell [expr {[llength [dict get $grid index_1]] / 2}]
         dict set context centre_j $cell [expr {[llength [dict get $grid index_2]] / 2}]
 
@@ -598,8 +780,10 @@ proc ::actis::characterise::StepProbes {context cell} {
 # Main entry: returns dict with tables, pins, probes, steps, failures and counts
 proc ::actis::characterise::run {plan netlist options} {
     variable simulated
+    variable cellTransients
     variable edges
     set simulated 0
+    set cellTransients {}
     set startCpu $::actis::pool::cpuSeconds
     set context [context $plan $netlist $options]
     if {[dict exists $options progress_file]} {
@@ -616,10 +800,15 @@ proc ::actis::characterise::run {plan netlist options} {
         dict lappend groups [GroupKey [dict get $context arcs $arcId]] $arcId
     }
 
+    # Output capacitance of three-state cells with the driver off, which their load index counts
+    set capacitance [Capacitances $context $netlist]
+    set context [dict get $capacitance context]
+    set failures [dict get $capacitance failures]
+
     # First runs of each group's first state on a 3 x 3 lattice, for the time constants
     set lattice [Lattice $context $groups]
     set scales [dict get $lattice scales]
-    set failures [dict get $lattice failures]
+    set failures [dict merge $failures [dict get $lattice failures]]
 
     # Step of each cell and corner from the halving test
     set study [StepStudy $context $groups $scales]
@@ -637,7 +826,7 @@ proc ::actis::characterise::run {plan netlist options} {
                 continue
             }
             foreach {i j} [Probes $context $cell] {
-                foreach edge $edges {
+                foreach edge [dict get $arc input_edges] {
                     lappend points [ScaledPoint $context $scales $arcId $corner $i $j $edge [dict get $steps $cell $cornerName]]
                 }
             }
@@ -655,8 +844,14 @@ proc ::actis::characterise::run {plan netlist options} {
         foreach corner $corners {
             set cornerName [dict get $corner name]
             foreach edge $edges {
-                set selection [SelectStates $context $members $cornerName $probes $edge $results]
-                foreach arcId $members {
+                set driven [lmap arcId $members {
+                    expr {$edge in [dict get $context arcs $arcId input_edges] ? $arcId : [continue]}
+                }]
+                if {[llength $driven] == 0} {
+                    continue
+                }
+                set selection [SelectStates $context $driven $cornerName $probes $edge $results]
+                foreach arcId $driven {
                     set keep [expr {$arcId in [dict get $selection kept]}]
                     if {$keep} {
                         dict lappend kept $cornerName [list $arcId $edge]
@@ -692,23 +887,154 @@ proc ::actis::characterise::run {plan netlist options} {
     set centreRows [TableRows $context $groups $heldOut $corners $results 0.5]
 
     return [dict create tables $tableRows centres $centreRows pins $pinRows probes $probeRows steps [dict get $study rows] \
-        failures $failures transients $simulated cpu [expr {$::actis::pool::cpuSeconds - $startCpu}] \
+        failures $failures transients $simulated cell_transients $cellTransients cpu [expr {$::actis::pool::cpuSeconds - $startCpu}] \
         peak_kb $::actis::pool::peakKb grids [dict get $context grids] \
         context $context results $results kept $kept scales $scales steps_chosen $steps groups $groups]
 }
 
-# Runs the first state of each group at the 3 x 3 lattice of grid positions, both
-# edges, with first-guess windows. Returns scales {GROUP {CORNER {EDGE {SLEW LOAD TAU ...}}}}
-# for every group, corner and edge whose nine runs all passed, and the failures.
+# Output capacitance of every three-state output at every corner with the driver off, as the
+# mean charge over swing of a rising and a falling output ramp. Each state of the other inputs
+# is measured, and the largest is written, because that is the load a disabled driver puts on
+# another driver's net. Where the load index comes from the kit, its values are the kit's
+# external loads (its timing index less the kit's own offset) plus the largest capacitance over
+# the corners that are not held out. The kit netlist is the kit's own circuit, so on it a capacitance at the nominal
+# corner with the other inputs low more than 10% from the kit's offset stops the run.
+proc ::actis::characterise::Capacitances {context netlist} {
+    set measured [MeasureCapacitances $context [dict get $context corners] "output capacitance"]
+    set context [dict get $measured context]
+    set failures [dict get $measured failures]
+    set nominal [::actis::kit::nominal_corner [dict get [lindex [dict get $context corners] 0] process]]
+    dict for {cell offset} [expr {[dict exists $context kit_offsets] ? [dict get $context kit_offsets] : {}}] {
+        if {[dict size $failures] > 0 && ![dict exists $context zcap_low $cell $nominal]} {
+            continue
+        }
+        dict set context grids $cell index_2 [ZLoadIndex $context $cell $netlist $nominal $offset]
+    }
+    return [dict create context $context failures $failures]
+}
+
+# Load index of a three-state cell from the kit's: its external loads plus the largest output
+# capacitance over the corners, because the capacitance grows with temperature and the smallest
+# entry must keep a positive external load at every corner
+proc ::actis::characterise::ZLoadIndex {context cell netlist nominal offset} {
+    variable zcapLimit
+    set scale [dict get $context units load]
+    if {![dict exists $context zcap_low $cell $nominal]} {
+        error "$cell: netlist $netlist has no corner $nominal, where the output capacitance is held to the kit's load index offset"
+    }
+    set low [expr {[dict get $context zcap_low $cell $nominal] / $scale}]
+    if {$netlist eq "kit" && abs($low - $offset) > $zcapLimit * $offset} {
+        error "$cell: output capacitance with the driver off and the other inputs low at $nominal is [format %.5g $low], the kit's load index offset [format %.5g $offset], more than [expr {round($zcapLimit * 100)}]% apart"
+    }
+    # Held-out corners are left out, so that no grid rests on their runs; a held-out corner whose
+    # capacitance is larger fails at its first entry
+    set training {}
+    dict for {cornerName value} [dict get $context zcap $cell] {
+        if {![dict exists $context corner_facts $cornerName role] || [dict get $context corner_facts $cornerName role] ne "heldout"} {
+            lappend training $value
+        }
+    }
+    if {[llength $training] == 0} {
+        error "$cell: netlist $netlist has no corner outside the held-out ones to set the load index"
+    }
+    set largest [expr {[::tcl::mathfunc::max {*}$training] / $scale}]
+    return [lmap value [dict get $context grids $cell index_2] {
+        format %.7g [expr {$value - $offset + $largest}]
+    }]
+}
+
+# Output capacitance of every three-state cell at the given corners, from each of its disable
+# states. Sets in the context zcap (the largest mean over the states), zcap_low (the mean with
+# every other input low) and zcap_edges (the largest rising and falling values), and returns it
+# with the failures.
+proc ::actis::characterise::MeasureCapacitances {context corners {stage ""}} {
+    set byCell {}
+    foreach arcId [dict get $context arc_ids] {
+        set arc [dict get $context arcs $arcId]
+        if {[Disable $arc]} {
+            dict lappend byCell [dict get $arc cell] $arcId
+        }
+    }
+    if {[dict size $byCell] == 0} {
+        return [dict create context $context failures {}]
+    }
+    set points {}
+    dict for {cell arcIds} $byCell {
+        foreach arcId $arcIds {
+            foreach corner $corners {
+                foreach edge {rise fall} {
+                    lappend points [CapacitancePoint $context $arcId $corner $edge 0]
+                }
+            }
+        }
+    }
+    set outcome [RunPoints $context $points $stage]
+    set results [dict get $outcome results]
+    dict for {cell arcIds} $byCell {
+        foreach corner $corners {
+            set cornerName [dict get $corner name]
+            set vdd [dict get $corner supply]
+            set states {}
+            foreach arcId $arcIds {
+                set rise [list $arcId $cornerName zcap zcap rise]
+                set fall [list $arcId $cornerName zcap zcap fall]
+                if {![dict exists $results $rise] || ![dict exists $results $fall]} {
+                    continue
+                }
+                set riseCap [expr {-[dict get $results $rise values charge] / $vdd}]
+                set fallCap [expr {[dict get $results $fall values charge] / $vdd}]
+                if {$riseCap <= 0 || $fallCap <= 0} {
+                    error "$cell at $cornerName: output charge over swing with the driver off is not positive (rise $riseCap F, fall $fallCap F)"
+                }
+                set low [expr {[lsearch -exact [dict values [dict get $context arcs $arcId state]] 1] < 0}]
+                lappend states [list $riseCap $fallCap $low]
+            }
+            if {[llength $states] != [llength $arcIds]} {
+                continue
+            }
+            set context [SetCapacitance $context $cell $cornerName $states]
+        }
+    }
+    return [dict create context $context failures [dict get $outcome failures]]
+}
+
+# Capacitance figures of one cell and corner from its states, each {rise fall low}
+proc ::actis::characterise::SetCapacitance {context cell cornerName states} {
+    set largest ""
+    set largestRise ""
+    set largestFall ""
+    foreach state $states {
+        lassign $state riseCap fallCap low
+        set mean [expr {($riseCap + $fallCap) / 2.0}]
+        if {$largest eq "" || $mean > $largest} {
+            set largest $mean
+        }
+        if {$largestRise eq "" || $riseCap > $largestRise} {
+            set largestRise $riseCap
+        }
+        if {$largestFall eq "" || $fallCap > $largestFall} {
+            set largestFall $fallCap
+        }
+        if {$low} {
+            dict set context zcap_low $cell $cornerName $mean
+        }
+    }
+    dict set context zcap $cell $cornerName $largest
+    dict set context zcap_edges $cell $cornerName [list $largestRise $largestFall]
+    return $context
+}
+
+# Runs the first state of each group for each output edge at the 3 x 3 lattice of grid
+# positions, with first-guess windows. Returns scales {GROUP {CORNER {OUTPUT_EDGE {SLEW LOAD TAU ...}}}}
+# for every group, corner and output edge whose nine runs all passed, and the failures.
 proc ::actis::characterise::Lattice {context groups} {
-    variable edges
     set points {}
     dict for {groupKey members} $groups {
         set cell [lindex $groupKey 0]
         foreach corner [dict get $context corners] {
-            foreach {i j} [StepProbes $context $cell] {
-                foreach edge $edges {
-                    lappend points [Point $context [lindex $members 0] $corner $i $j $edge {} 1 0]
+            foreach {arcId edge} [Representatives $context $members] {
+                foreach {i j} [StepProbes $context $cell] {
+                    lappend points [Point $context $arcId $corner $i $j $edge {} 1 0]
                 }
             }
         }
@@ -719,7 +1045,7 @@ proc ::actis::characterise::Lattice {context groups} {
         lassign $id arcId cornerName i j edge
         set arc [dict get $context arcs $arcId]
         set grid [dict get $context grids [dict get $arc cell]]
-        dict lappend gathered [list [GroupKey $arc] $cornerName $edge] \
+        dict lappend gathered [list [GroupKey $arc] $cornerName [::actis::deck::output_edge $arc $edge]] \
             [lindex [dict get $grid index_1] $i] [lindex [dict get $grid index_2] $j] [Tau [dict get $entry values]]
     }
     set scales {}
@@ -729,10 +1055,10 @@ proc ::actis::characterise::Lattice {context groups} {
             dict set scales $groupKey $cornerName $edge $lattice
         }
     }
-    # A corner is usable only with both edges
+    # A corner is usable only with both output edges
     dict for {groupKey byCorner} $scales {
         dict for {cornerName byEdge} $byCorner {
-            if {[dict size $byEdge] != [llength $edges]} {
+            if {[dict size $byEdge] != 2} {
                 dict unset scales $groupKey $cornerName
             }
         }
@@ -757,6 +1083,13 @@ proc ::actis::characterise::KeptPoints {context kept scales steps offset} {
             }
             set count_i [expr {[llength [dict get $context grids $cell index_1]] - 2 * $offset}]
             set count_j [expr {[llength [dict get $context grids $cell index_2]] - 2 * $offset}]
+            # Disable delays are direct at every corner and read in the first load column
+            if {[Disable [dict get $context arcs $arcId]]} {
+                if {$offset} {
+                    continue
+                }
+                set count_j 1
+            }
             for {set i 0} {$i < $count_i} {incr i} {
                 for {set j 0} {$j < $count_j} {incr j} {
                     set position_i [expr {$offset ? "$i.5" : $i}]
@@ -779,12 +1112,11 @@ proc ::actis::characterise::StepStudy {context groups scales} {
     variable edges
     set tests {}
     dict for {groupKey members} $groups {
-        set arcId [lindex $members 0]
         set cell [lindex $groupKey 0]
         foreach corner [dict get $context corners] {
             set cornerName [dict get $corner name]
             if {[dict exists $scales $groupKey $cornerName]} {
-                dict lappend tests [list $cell $cornerName] $arcId
+                dict lappend tests [list $cell $cornerName] {*}[Representatives $context $members]
             }
         }
     }
@@ -807,11 +1139,9 @@ proc ::actis::characterise::StepStudy {context groups scales} {
                 }
                 lassign $key cell cornerName
                 set corner [dict get $context corner_facts $cornerName]
-                foreach arcId [dict get $tests $key] {
+                foreach {arcId edge} [dict get $tests $key] {
                     foreach {i j} [StepProbes $context $cell] {
-                        foreach edge $edges {
-                            lappend points [ScaledPoint $context $scales $arcId $corner $i $j $edge $divisor]
-                        }
+                        lappend points [ScaledPoint $context $scales $arcId $corner $i $j $edge $divisor]
                     }
                 }
             }
@@ -907,6 +1237,22 @@ proc ::actis::characterise::CellGrid {plan cell cellFacts} {
 # Picks the slowest states for one input edge at the probes, on the two tables of
 # the output edge it gives, and the margin by which each dropped state missed
 proc ::actis::characterise::SelectStates {context members cornerName probes edge results} {
+    set byOutput {}
+    foreach arcId $members {
+        dict lappend byOutput [::actis::deck::output_edge [dict get $context arcs $arcId] $edge] $arcId
+    }
+    set kept {}
+    set margins {}
+    dict for {outputEdge sharing} $byOutput {
+        set selection [SelectAmong $context $sharing $cornerName $probes $edge $results]
+        lappend kept {*}[dict get $selection kept]
+        set margins [dict merge $margins [dict get $selection margins]]
+    }
+    return [dict create kept $kept margins $margins]
+}
+
+# Selection among states that give the same output edge
+proc ::actis::characterise::SelectAmong {context members cornerName probes edge results} {
     variable keepMargin
     set worst {}
     set missing 0
@@ -929,7 +1275,8 @@ proc ::actis::characterise::SelectStates {context members cornerName probes edge
     if {$missing || [llength $members] == 1} {
         return [dict create kept $members margins $margins]
     }
-    set tables [EdgeTables [::actis::deck::output_edge [dict get $context arcs [lindex $members 0]] $edge]]
+    set first [dict get $context arcs [lindex $members 0]]
+    set tables [ArcTables $first [::actis::deck::output_edge $first $edge]]
     foreach arcId $members {
         set closest Inf
         set keep 0
@@ -960,20 +1307,21 @@ proc ::actis::characterise::SelectStates {context members cornerName probes edge
 proc ::actis::characterise::Slowest {context members kept cornerName i j table results} {
     set slowest ""
     set which ""
-    set edge [InputEdge [dict get $context arcs [lindex $members 0]] $table]
     set keptHere [expr {[dict exists $kept $cornerName] ? [dict get $kept $cornerName] : {}}]
     foreach arcId $members {
-        if {[list $arcId $edge] ni $keptHere} {
+        set arc [dict get $context arcs $arcId]
+        set edge [InputEdge $arc $table]
+        if {$edge eq "" || [list $arcId $edge] ni $keptHere} {
             continue
         }
-        set id [list $arcId $cornerName $i $j $edge]
+        set id [ResultId $arc $arcId $cornerName $i $j $edge]
         if {![dict exists $results $id]} {
             return ""
         }
-        set value [dict get [TableValues $context [dict get $context arcs $arcId] $edge [dict get $results $id values]] $table]
+        set value [dict get [TableValues $context $arc $edge [dict get $results $id values]] $table]
         if {$slowest eq "" || $value > $slowest} {
             set slowest $value
-            set which [dict get $context arcs $arcId state_name]
+            set which [dict get $arc state_name]
         }
     }
     if {$slowest eq ""} {
@@ -1019,7 +1367,9 @@ proc ::actis::characterise::TableRows {context groups kept corners results {offs
     return $rows
 }
 
-# Pin capacitance, charge over swing at the centre probe, the largest over side states
+# Pin capacitance, charge over swing at the centre probe, the largest over side states and
+# arcs for each input edge (a three-state enable pin has its rise from the disable arcs and
+# its fall from the enable arcs), and the output capacitance of three-state cells
 proc ::actis::characterise::PinRows {context arcIds corners results} {
     set units [dict get $context units]
     set largest {}
@@ -1028,22 +1378,27 @@ proc ::actis::characterise::PinRows {context arcIds corners results} {
         set cell [dict get $arc cell]
         foreach corner $corners {
             set cornerName [dict get $corner name]
-            set rise [list $arcId $cornerName [dict get $context centre_i $cell] [dict get $context centre_j $cell] rise]
-            set fall [lreplace $rise end end fall]
-            if {![dict exists $results $rise] || ![dict exists $results $fall]} {
-                continue
-            }
             set vdd [dict get $corner supply]
-            set riseCap [expr {-[dict get $results $rise values charge] / $vdd}]
-            set fallCap [expr {[dict get $results $fall values charge] / $vdd}]
             set key [list $cornerName $cell [dict get $arc pin]]
-            if {![dict exists $largest $key]} {
-                dict set largest $key [list $riseCap $fallCap]
-            } else {
-                lassign [dict get $largest $key] oldRise oldFall
-                dict set largest $key [list [expr {max($oldRise, $riseCap)}] [expr {max($oldFall, $fallCap)}]]
+            foreach edge [dict get $arc input_edges] {
+                set id [list $arcId $cornerName [dict get $context centre_i $cell] [dict get $context centre_j $cell] $edge]
+                if {![dict exists $results $id]} {
+                    continue
+                }
+                set sign [expr {$edge eq "rise" ? -1.0 : 1.0}]
+                set capacitance [expr {$sign * [dict get $results $id values charge] / $vdd}]
+                if {![dict exists $largest $key $edge] || $capacitance > [dict get $largest $key $edge]} {
+                    dict set largest $key $edge $capacitance
+                }
             }
         }
+    }
+    foreach key [dict keys $largest] {
+        if {![dict exists $largest $key rise] || ![dict exists $largest $key fall]} {
+            dict unset largest $key
+            continue
+        }
+        dict set largest $key [list [dict get $largest $key rise] [dict get $largest $key fall]]
     }
     set rows {}
     dict for {key pair} $largest {
@@ -1054,6 +1409,29 @@ proc ::actis::characterise::PinRows {context arcIds corners results} {
         set scale [dict get $units load]
         lappend rows [list {*}$key [format %.6g [expr {$riseCap / $scale}]] [format %.6g [expr {$fallCap / $scale}]] \
             [format %.6g [expr {($riseCap + $fallCap) / 2.0 / $scale}]]]
+    }
+
+    # Three-state outputs with the driver off
+    if {[dict exists $context zcap_edges]} {
+        dict for {cell byCorner} [dict get $context zcap_edges] {
+            set output ""
+            foreach arcId $arcIds {
+                if {[dict get $context arcs $arcId cell] eq $cell} {
+                    set output [dict get $context arcs $arcId output]
+                    break
+                }
+            }
+            foreach corner $corners {
+                set cornerName [dict get $corner name]
+                if {![dict exists $byCorner $cornerName]} {
+                    continue
+                }
+                lassign [dict get $byCorner $cornerName] riseCap fallCap
+                set scale [dict get $units load]
+                lappend rows [list $cornerName $cell $output [format %.6g [expr {$riseCap / $scale}]] \
+                    [format %.6g [expr {$fallCap / $scale}]] [format %.6g [expr {[dict get $context zcap $cell $cornerName] / $scale}]]]
+            }
+        }
     }
     return $rows
 }

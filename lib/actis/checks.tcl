@@ -23,7 +23,7 @@ proc ::actis::checks::trend_verdict {directHot directCold fittedHot fittedCold} 
 }
 
 proc ::actis::checks::trend_key {netlist cell pin relatedPin sense table supply} {
-    return "trend:$netlist/$cell/$pin-$relatedPin/$::actis::validate::timingType/$sense/$table/[string map {. v} [format %.2f $supply]]"
+    return "trend:$netlist/$cell/$pin-$relatedPin/[::actis::validate::timing_type $cell $pin $relatedPin $sense]/$sense/$table/[string map {. v} [format %.2f $supply]]"
 }
 
 # At every training supply with training corners at the coldest and hottest training temperature,
@@ -32,6 +32,7 @@ proc ::actis::checks::trend_key {netlist cell pin relatedPin sense table supply}
 # a row whose table now matches, or a count that differs from its row's.
 proc ::actis::checks::trend {setup netlist pendingPath} {
     variable trendColumns
+    set ::actis::validate::facts [dict get $setup facts]
     set plan [dict get $setup plan]
     set training [::actis::fit::corners_of $plan $netlist training]
     if {[llength $training] == 0} {
@@ -46,8 +47,8 @@ proc ::actis::checks::trend {setup netlist pendingPath} {
         dict set pairs [dict get $corner supply] [dict get $corner temperature] $corner
     }
     set names [lmap corner $training {dict get $corner name}]
-    set tables [::actis::fit::load_tables [file join $folder direct] $names]
-    set fits [::actis::fit::load_fit [file join $folder fit] [dict get $plan cells] $training]
+    set tables [::actis::fit::fitted_only [::actis::fit::load_tables [file join $folder direct] $names] [dict get $setup facts]]
+    set fits [::actis::fit::load_fit [file join $folder fit] [::actis::plan::cells_of $plan $netlist] $training]
 
     set rows {}
     set mismatches 0
@@ -239,6 +240,7 @@ proc ::actis::checks::DirectValues {contextName members table i j conditions} {
         dict set context corner_facts [dict get $corner name] $corner
         lappend corners $corner
     }
+    set context [dict get [::actis::characterise::MeasureCapacitances $context $corners] context]
     set first {}
     foreach corner $corners {
         foreach arcId $members {
@@ -281,7 +283,7 @@ proc ::actis::checks::Difference {contextName members table i j cold hot supply}
 }
 
 proc ::actis::checks::crossover_key {netlist cell pin relatedPin sense table} {
-    return "crossover:$netlist/$cell/$pin-$relatedPin/$::actis::validate::timingType/$sense/$table"
+    return "crossover:$netlist/$cell/$pin-$relatedPin/[::actis::validate::timing_type $cell $pin $relatedPin $sense]/$sense/$table"
 }
 
 # The first cell_fall and cell_rise table of each cell, at its centre entry, against direct runs between the
@@ -297,6 +299,7 @@ proc ::actis::checks::crossover {setup netlist jobs pendingPath} {
     variable bisections
     variable Transients 0
     variable Context
+    set ::actis::validate::facts [dict get $setup facts]
     set plan [dict get $setup plan]
     set folder [file join [dict get $setup build] $netlist]
     set training [::actis::fit::corners_of $plan $netlist training]
@@ -309,6 +312,8 @@ proc ::actis::checks::crossover {setup netlist jobs pendingPath} {
     set Context [::actis::characterise::context $plan $netlist [dict create \
         facts [dict get $setup facts] model [dict get $setup model] netlists [::actis::netlists $setup $netlist] \
         version [::actis::pool::ngspice_version] jobs $jobs run_folder [file join build run]]]
+    # Three-state cells load their outputs as the run did, from their capacitance at each corner
+    set Context [dict get [::actis::characterise::Capacitances $Context $netlist] context]
     set groups {}
     foreach arcId [dict get $Context arc_ids] {
         dict lappend groups [::actis::characterise::GroupKey [dict get $Context arcs $arcId]] $arcId
@@ -321,14 +326,18 @@ proc ::actis::checks::crossover {setup netlist jobs pendingPath} {
         if {[dict get $row entry] ne "centre" || [dict get $row table] ni {cell_fall cell_rise} || [dict exists $chosen $pair]} {
             continue
         }
+        # A data arc of a three-state cell, not its enable
+        if {[::actis::validate::timing_type [dict get $row cell] [dict get $row pin] [dict get $row related_pin] [dict get $row sense]] ne "combinational"} {
+            continue
+        }
         dict set chosen $pair $row
     }
-    set fits [::actis::fit::load_fit [file join $folder fit] [dict get $plan cells] $training]
+    set fits [::actis::fit::load_fit [file join $folder fit] [::actis::plan::cells_of $plan $netlist] $training]
     set lowestTraining [lindex [lsort -real [lmap corner $training {dict get $corner supply}]] 0]
 
     set rows {}
     set expected {}
-    foreach pair [concat {*}[lmap cell [dict get $plan cells] {list [list $cell cell_fall] [list $cell cell_rise]}]] {
+    foreach pair [concat {*}[lmap cell [::actis::plan::cells_of $plan $netlist] {list [list $cell cell_fall] [list $cell cell_rise]}]] {
         if {![dict exists $chosen $pair]} {
             error "check-crossover: [lindex $pair 0] has no [lindex $pair 1] table in [file join $folder fit figures_named.tsv]"
         }

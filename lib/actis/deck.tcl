@@ -52,7 +52,20 @@ proc ::actis::deck::render_header {arc} {
     foreach port [dict get $arc ports] {
         lappend ports [Node $port]
     }
+    set elements {}
+    set out [Node [dict get $arc output]]
+    switch -- [Kind $arc] {
+        enable {
+            # Precharge of the output to the other rail, released before the input moves
+            lappend elements "vzpre zpre 0 0" "vzctl zctl 0 pwl(0 1 1p 1 2p 0)" "szpre $out zpre zctl 0 actis_precharge" \
+                ".model actis_precharge sw vt=0.5 vh=0.1 ron=1 roff=1e12"
+        }
+        disable {
+            lappend elements "vhold $out 0 pwl(0 0 1n 0)" "bdrive drive 0 v=abs(i(vhold))"
+        }
+    }
     set values [dict create \
+        OUTPUT_ELEMENTS [join $elements \n] \
         CELL [dict get $arc cell] \
         NETLIST [dict get $arc netlist] \
         STATE [dict get $arc state_name] \
@@ -64,7 +77,23 @@ proc ::actis::deck::render_header {arc} {
         NETLIST_FILE [dict get $arc netlist_file] \
         SIDE_SOURCES [join $sides \n] \
         PORTS [join $ports " "]]
-    return [Fill arc.sp [template arc.sp] $values @POINTS@]
+    set text [template arc.sp]
+    if {[llength $elements] == 0} {
+        set text [string map [list "@OUTPUT_ELEMENTS@\n" ""] $text]
+    }
+    return [Fill arc.sp $text $values @POINTS@]
+}
+
+# Deck kind of an arc: a data arc, or the enable or disable of a three-state output
+proc ::actis::deck::Kind {arc} {
+    if {![dict exists $arc timing_type]} {
+        return data
+    }
+    switch -- [dict get $arc timing_type] {
+        three_state_enable { return enable }
+        three_state_disable { return disable }
+        default { return data }
+    }
 }
 
 # Side sources of a state: name, node and level, in the state's pin order
@@ -85,6 +114,9 @@ proc ::actis::deck::Node {port} {
 
 # Output edge that an input edge gives in this side state
 proc ::actis::deck::output_edge {arc inputEdge} {
+    if {[dict exists $arc output_edge]} {
+        return [dict get $arc output_edge]
+    }
     set first [dict get $arc output_first]
     if {$inputEdge eq "rise"} {
         return $first
@@ -92,17 +124,13 @@ proc ::actis::deck::output_edge {arc inputEdge} {
     return [expr {$first eq "rise" ? "fall" : "rise"}]
 }
 
-# One transient: corner, input edge, slew and load, with its time window
-#   point: edge vdd temperature load_f tfull t1 tstop step
-proc ::actis::deck::render_point {arc point} {
+# Ramp, window, supply and side inputs of one transient, which every kind of point shares
+proc ::actis::deck::PointValues {arc point} {
     set vdd [dict get $point vdd]
-    set thresholds [dict get $arc thresholds]
-    set edge [dict get $point edge]
-    set outEdge [output_edge $arc $edge]
     set t1 [dict get $point t1]
     set tstop [dict get $point tstop]
     set guard [expr {min(1e-12, 0.01 * ($tstop - $t1))}]
-    if {$edge eq "rise"} {
+    if {[dict get $point edge] eq "rise"} {
         lassign [list 0 $vdd] start end
     } else {
         lassign [list $vdd 0] start end
@@ -113,6 +141,32 @@ proc ::actis::deck::render_point {arc point} {
             lappend alters "alter $name dc=[Number $vdd]"
         }
     }
+    return [dict create \
+        EDGE [dict get $point edge] \
+        VDD [Number $vdd] \
+        VSTART [Number $start] \
+        VEND [Number $end] \
+        T1 [Number $t1] \
+        T2 [Number [expr {$t1 + [dict get $point tfull]}]] \
+        TSTOP [Number $tstop] \
+        STEP [Number [dict get $point step]] \
+        TEMP [Number [dict get $point temperature]] \
+        T_SAMPLE [Number [expr {$t1 / 2.0}]] \
+        T_END [Number [expr {$tstop - $guard}]] \
+        SIDE_ALTERS [join $alters \n]]
+}
+
+# One transient: corner, input edge, slew and load, with its time window
+#   point: edge vdd temperature load_f tfull t1 tstop step
+proc ::actis::deck::render_point {arc point} {
+    if {[dict exists $point kind] && [dict get $point kind] eq "zcap"} {
+        return [RenderCapacitance $arc $point]
+    }
+    set vdd [dict get $point vdd]
+    set thresholds [dict get $arc thresholds]
+    set edge [dict get $point edge]
+    set outEdge [output_edge $arc $edge]
+    set t1 [dict get $point t1]
     set lower [expr {$vdd * [dict get $thresholds slew_lower_$outEdge]}]
     set upper [expr {$vdd * [dict get $thresholds slew_upper_$outEdge]}]
     if {$outEdge eq "rise"} {
@@ -121,29 +175,51 @@ proc ::actis::deck::render_point {arc point} {
         lassign [list $upper $lower] from to
     }
 
-    set values [dict create \
-        EDGE $edge \
+    set values [dict merge [PointValues $arc $point] [dict create \
         OUT_EDGE $outEdge \
-        VDD [Number $vdd] \
-        VSTART [Number $start] \
-        VEND [Number $end] \
         LOAD [Number [dict get $point load_f]] \
-        T1 [Number $t1] \
-        T2 [Number [expr {$t1 + [dict get $point tfull]}]] \
-        TSTOP [Number $tstop] \
-        STEP [Number [dict get $point step]] \
-        TEMP [Number [dict get $point temperature]] \
-        T_SAMPLE [Number [expr {$t1 / 2.0}]] \
-        T_END [Number [expr {$tstop - $guard}]] \
-        SIDE_ALTERS [join $alters \n] \
         PIN_NODE [Node [dict get $arc pin]] \
         OUT_NODE [Node [dict get $arc output]] \
         VIN [Number [expr {$vdd * [dict get $thresholds input_$edge]}]] \
         VOUT [Number [expr {$vdd * [dict get $thresholds output_$outEdge]}]] \
         TR_FROM [Number $from] \
-        TR_TO [Number $to]]
-    set block [Fill arc_point.sp [template arc_point.sp] $values @ID@]
+        TR_TO [Number $to]]]
+    switch -- [Kind $arc] {
+        disable {
+            # The driven rail less a tenth of the supply holds the output
+            set level [dict get $arc level]
+            dict set values HOLD [Number [expr {$level ? 0.9 * $vdd : 0.1 * $vdd}]]
+            set block [Fill disable_point.sp [template disable_point.sp] $values @ID@]
+        }
+        enable {
+            set release [expr {$t1 / 4.0}]
+            dict set values PRECHARGE [join [list \
+                "alter vzpre dc=[Number [expr {$outEdge eq "rise" ? 0.0 : $vdd}]]" \
+                "alter @vzctl\[pwl\] = \[ 0 1 [Number $release] 1 [Number [expr {1.1 * $release}]] 0 \]"] \n]
+            # The output's level once the precharge lets go, which must be the other rail
+            dict set values START [join [list \
+                "meas tran start find v([Node [dict get $arc output]]) at=[Number [expr {$t1 / 2.0}]]" \
+                "echo \"actis @ID@ start = \$&start\""] \n]
+            set block [Fill arc_point.sp [template arc_point.sp] $values @ID@]
+        }
+        default {
+            dict set values PRECHARGE ""
+            dict set values START ""
+            set block [Fill arc_point.sp [template arc_point.sp] $values @ID@]
+        }
+    }
     # A state with no high side input leaves an empty line
+    return [regsub -all {\n\n+} $block \n]
+}
+
+# Output capacitance of a three-state cell with the driver off: the output is ramped by the
+# holding source and its charge is read. The arc is a disable arc, whose input is held at the
+# level it switches the driver off with.
+proc ::actis::deck::RenderCapacitance {arc point} {
+    set disabling [lindex [dict get $arc input_edges] 0]
+    set values [dict merge [PointValues $arc $point] [dict create \
+        VOFF [Number [expr {$disabling eq "rise" ? [dict get $point vdd] : 0.0}]]]]
+    set block [Fill zcap_point.sp [template zcap_point.sp] $values @ID@]
     return [regsub -all {\n\n+} $block \n]
 }
 

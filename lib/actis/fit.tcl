@@ -572,6 +572,18 @@ proc ::actis::fit::load_tables {folder cornerNames} {
     return $tables
 }
 
+# Tables of load_tables that the fit models. Disable arcs end at high impedance, do not depend
+# on the load and can be negative, so they stay direct at every corner.
+proc ::actis::fit::fitted_only {tables facts} {
+    dict for {key table} $tables {
+        lassign $key cell pin relatedPin sense
+        if {[::actis::timing_type $facts $cell $pin $relatedPin $sense] eq "three_state_disable"} {
+            dict unset tables $key
+        }
+    }
+    return $tables
+}
+
 # Runs tasks in child tclsh processes, up to jobs at a time. Each task is a list of arguments
 # to bin/actis; the children write their own result files.
 proc ::actis::fit::parallel {jobs tasks} {
@@ -784,7 +796,8 @@ proc ::actis::fit::run {setup netlist jobs} {
     }
     set targets [corners_of $plan $netlist {training heldout}]
     set folder [file join [dict get $setup build] $netlist]
-    set tables [load_tables [file join $folder direct] [lmap corner $training {dict get $corner name}]]
+    set tables [fitted_only [load_tables [file join $folder direct] [lmap corner $training {dict get $corner name}]] \
+        [dict get $setup facts]]
     set work [file join $folder fit work]
     set inputs {}
     dict for {key table} $tables {

@@ -269,7 +269,8 @@ proc ::actis::fit_study::run {setup netlist jobs planFile} {
         error "plan [dict get $plan file]: netlist $netlist has no training corners to study"
     }
     set folder [file join [dict get $setup build] $netlist]
-    set tables [::actis::fit::load_tables [file join $folder direct] [lmap corner $training {dict get $corner name}]]
+    set tables [::actis::fit::fitted_only [::actis::fit::load_tables [file join $folder direct] [lmap corner $training {dict get $corner name}]] \
+        [dict get $setup facts]]
     set inputs {}
     dict for {key table} $tables {
         set kit [::actis::fit::kit_index [dict get $setup facts] [lindex $key 0]]

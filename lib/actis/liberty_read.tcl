@@ -462,6 +462,11 @@ proc ::actis::liberty_read::Pin {cell pin group templates} {
         if {[lindex $timing 0] ne "group" || [lindex $timing 1] ne "timing"} {
             continue
         }
+        set timingNamed [Named [lindex $timing 4]]
+        if {[dict exists $timingNamed timing_type] && ![dict exists $facts three_state]
+                && [string match three_state_* [lindex [dict get $timingNamed timing_type] 2]]} {
+            Fail [lindex $timing 3] "$cell/$pin has a [lindex [dict get $timingNamed timing_type] 2] arc and no three_state attribute"
+        }
         foreach table [lindex $timing 4] {
             lassign $table tableKind tableName tableArguments tablePosition
             if {$tableKind ne "group" || $tableName ni $timingTables} {
@@ -504,7 +509,60 @@ proc ::actis::liberty_read::Pin {cell pin group templates} {
             }
         }
     }
+    if {[dict exists $facts three_state]} {
+        dict set facts three_state_offset [ThreeStateOffset $cell $pin $position $children $facts $templates]
+    }
     return $facts
+}
+
+# Offset between the load index of a three-state pin's timing tables and that of its power
+# tables, which is the pin's own capacitance counted in the timing index. It must be the same
+# at every index value.
+proc ::actis::liberty_read::ThreeStateOffset {cell pin position children facts templates} {
+    if {![dict exists $facts index_2]} {
+        Fail $position "$cell/$pin is three-state and its timing tables have no index_2"
+    }
+    set powerIndex ""
+    foreach group $children {
+        if {[lindex $group 0] ne "group" || [lindex $group 1] ne "internal_power"} {
+            continue
+        }
+        foreach table [lindex $group 4] {
+            lassign $table tableKind tableName tableArguments tablePosition
+            if {$tableKind ne "group" || $tableName ni {rise_power fall_power}} {
+                continue
+            }
+            set index [TableIndex $table $templates "$cell/$pin $tableName"]
+            if {![dict exists $index index_2]} {
+                continue
+            }
+            set vector [lindex [dict get $index index_2] 0]
+            if {$powerIndex eq ""} {
+                set powerIndex $vector
+            } elseif {$vector ne $powerIndex} {
+                Fail $tablePosition "$cell/$pin $tableName index_2 differs from the pin's other power tables"
+            }
+        }
+    }
+    if {$powerIndex eq ""} {
+        Fail $position "$cell/$pin is three-state and has no internal_power table with an index_2"
+    }
+    set timingIndex [dict get $facts index_2]
+    if {[llength $powerIndex] != [llength $timingIndex]} {
+        Fail $position "$cell/$pin power index_2 has [llength $powerIndex] values and timing index_2 [llength $timingIndex]"
+    }
+    # The kit prints seven digits, so offsets agree to about 1e-5 of themselves
+    set offsets [lmap timing $timingIndex power $powerIndex {expr {$timing - $power}}]
+    set offset [expr {[::tcl::mathop::+ {*}$offsets] / [llength $offsets]}]
+    if {$offset <= 0} {
+        Fail $position "$cell/$pin timing index_2 lies below its power index_2"
+    }
+    foreach other $offsets {
+        if {abs($other - $offset) > 1e-3 * $offset} {
+            Fail $position "$cell/$pin timing index_2 is not its power index_2 plus one offset ([join $offsets {, }])"
+        }
+    }
+    return $offset
 }
 
 proc ::actis::liberty_read::read {path cells} {
@@ -675,6 +733,13 @@ proc ::actis::liberty_read::own_tables {path} {
                         set key [concat $prefix $tableName]
                         if {[dict exists $tables $key]} {
                             Fail $tableAt "[join $key /] is given twice"
+                        }
+                        # The zero transitions of a disable arc are the only scalar tables written
+                        if {[lindex $tableArguments 0] eq "scalar"} {
+                            if {[lindex $prefix 3] ne "three_state_disable" || $tableName ni {rise_transition fall_transition}} {
+                                Fail $tableAt "[join $key /] is a scalar table"
+                            }
+                            continue
                         }
                         set tableNamed [Named $children]
                         set entry {}

@@ -86,7 +86,18 @@ proc ::actis::liberty_write::fitted {options} {
         dict set row state fitted
         lappend tableRows $row
     }
-    dict set options skip_cells [lmap cell [dict get $plan cells] {expr {$cell in $kept ? [continue] : $cell}}]
+
+    # Disable arcs are never fitted: they come from the direct run at this corner
+    set directArcs 0
+    foreach row [::actis::tsv::read [dict get $options direct_file] [table_columns] $::actis::liberty_write::tableNumeric] {
+        if {[dict get $row cell] ni $kept || [::actis::timing_type [dict get $options facts] [dict get $row cell] \
+                [dict get $row pin] [dict get $row related_pin] [dict get $row sense]] ne "three_state_disable"} {
+            continue
+        }
+        lappend tableRows $row
+        set directArcs 1
+    }
+    dict set options skip_cells [lmap cell [::actis::plan::cells_of $plan $netlist] {expr {$cell in $kept ? [continue] : $cell}}]
 
     set choice [dict get $options choice]
     set libraryName "actis_${netlist}_fitted_$cornerName"
@@ -96,6 +107,9 @@ proc ::actis::liberty_write::fitted {options} {
         "Plan [dict get $plan name] ([dict get $plan file]), netlist $netlist, held-out corner $cornerName ([format %.2f [dict get $corner supply]] V, [dict get $corner temperature] C)." \
         "Fit run [string range [dict get $options fit_run] 0 15] ([dict get $options ngspice], models [dict get $options model] [dict get $plan process])." \
         "Pin capacitances are interpolated between the training corners."]
+    if {$directArcs} {
+        lappend comment "Three-state disable arcs are the direct runs at this corner ([file tail [dict get $options direct_file]]), because they are never fitted."
+    }
     if {[llength [dict get $options left_out]] == 0} {
         lappend comment "Every timing group met the direct validation run within 5% or 2 ps at every entry and interval."
     } else {
@@ -195,7 +209,7 @@ proc ::actis::liberty_write::Library {options libraryName comment tableRows pinR
         lappend lines "    }"
     }
 
-    foreach cell [dict get $plan cells] {
+    foreach cell [::actis::plan::cells_of $plan [dict get $options netlist]] {
         if {[dict exists $options skip_cells] && $cell in [dict get $options skip_cells]} {
             continue
         }
@@ -257,6 +271,14 @@ proc ::actis::liberty_write::Cell {options cell groups capacitances} {
             }
         } else {
             lappend lines "            function : [Quote [dict get $facts function]];"
+            if {[dict exists $facts three_state]} {
+                # Measured with the driver off; the load index of the pin's tables counts it
+                if {![dict exists $capacitances $cell $pin]} {
+                    error "$cell/$pin: no output capacitance at $cornerName"
+                }
+                lappend lines "            three_state : [Quote [dict get $facts three_state]];"
+                lappend lines "            capacitance : [format %.6g [dict get $capacitances $cell $pin capacitance]];"
+            }
             set written 0
             dict for {key group} $groups {
                 lassign $key groupCell groupPin relatedPin sense
@@ -268,7 +290,8 @@ proc ::actis::liberty_write::Cell {options cell groups capacitances} {
                     lappend lines "            max_capacitance : [format %.7g [lindex [lsort -real $loads] end]];"
                     set written 1
                 }
-                lappend lines {*}[Timing $cell $pin $relatedPin $sense $group]
+                lappend lines {*}[Timing $cell $pin $relatedPin $sense \
+                    [::actis::arcs::timing_type $facts $relatedPin $sense] $group]
             }
             if {!$written} {
                 error "$cell/$pin: no timing group at $cornerName"
@@ -280,7 +303,7 @@ proc ::actis::liberty_write::Cell {options cell groups capacitances} {
     return $lines
 }
 
-proc ::actis::liberty_write::Timing {cell pin relatedPin sense group} {
+proc ::actis::liberty_write::Timing {cell pin relatedPin sense timingType group} {
     variable tables
     set slews [dict get $group index_1]
     set loads [dict get $group index_2]
@@ -291,8 +314,17 @@ proc ::actis::liberty_write::Timing {cell pin relatedPin sense group} {
     lappend lines "            timing () {"
     lappend lines "                related_pin : [Quote $relatedPin];"
     lappend lines "                timing_sense : $sense;"
-    lappend lines "                timing_type : combinational;"
-    foreach table $tables {
+    lappend lines "                timing_type : $timingType;"
+    # A disable arc ends at high impedance, so it has delays and no transitions. OpenSTA wants a
+    # transition table beside each delay, so a scalar zero stands there, as in the kit.
+    set written $tables
+    if {$timingType eq "three_state_disable"} {
+        set written {cell_rise cell_fall}
+        foreach table {rise_transition fall_transition} {
+            lappend lines "                $table (scalar) {" "                    values (\"0\");" "                }"
+        }
+    }
+    foreach table $written {
         set rows {}
         foreach i $rowIndices {
             set values {}

@@ -82,6 +82,22 @@ proc ::actis::plan::read {path} {
             error "plan $path: mapping base cell $cell is not one of the cells"
         }
     }
+    dict for {netlist settings} [dict get $plan netlists] {
+        if {![dict exists $settings cells]} {
+            dict set plan netlists $netlist cells [dict get $plan cells]
+            continue
+        }
+        foreach cell [dict get $settings cells] {
+            if {$cell ni [dict get $plan cells]} {
+                error "plan $path: netlist $netlist cell $cell is not one of the cells"
+            }
+        }
+        foreach cell [dict get $plan mapping_base] {
+            if {$cell ni [dict get $settings cells]} {
+                error "plan $path: netlist $netlist leaves out mapping base cell $cell"
+            }
+        }
+    }
     dict set plan name [file rootname [file tail $path]]
     dict set plan corners [Corners $plan]
     return $plan
@@ -115,6 +131,19 @@ proc ::actis::plan::Corners {plan} {
         }
     }
     return $corners
+}
+
+# Cells characterised on one netlist of the plan, all of the plan's unless its netlist line
+# names them
+proc ::actis::plan::cells_of {plan netlist} {
+    if {[dict exists $plan netlists $netlist cells]} {
+        return [dict get $plan netlists $netlist cells]
+    }
+    # A plan put together by hand, without netlist lines, has one list of cells
+    if {![dict exists $plan netlists]} {
+        return [dict get $plan cells]
+    }
+    error "plan [dict get $plan file]: no netlist '$netlist'"
 }
 
 # Plan commands
@@ -192,6 +221,7 @@ proc ::actis::plan::Command_netlist {name args} {
             -training { dict set settings training $value }
             -heldout { dict set settings heldout $value }
             -direct { dict set settings direct $value }
+            -cells { dict set settings cells $value }
             default { error "netlist $name: unknown option '$option'" }
         }
     }

@@ -275,7 +275,7 @@ proc ::actis::report::run {setup} {
 proc ::actis::report::inversion_lines {plan netlist build name} {
     set training [::actis::fit::corners_of $plan $netlist training]
     set lowest [lindex [lsort -real [lmap corner $training {dict get $corner supply}]] 0]
-    set fits [::actis::fit::load_fit [file join $build fit] [dict get $plan cells] $training]
+    set fits [::actis::fit::load_fit [file join $build fit] [::actis::plan::cells_of $plan $netlist] $training]
     set checked {}
     set crossoverFile [file join $build fit crossover.tsv]
     foreach row [::actis::tsv::read $crossoverFile $::actis::checks::crossoverColumns] {

@@ -7,10 +7,20 @@ namespace eval ::actis::validate {
     variable arcColumns {method corner cell pin related_pin timing_type sense table verdict worst interval_i interval_j
         entry_i entry_j model direct entries entries_within centres centres_within intervals intervals_within least_overdrive extrapolation}
     variable pointColumns {method corner cell pin related_pin sense table kind index_1 index_2 slew load model direct error}
-    # Every arc of the sample is combinational; three-state arcs will carry their own type
-    variable timingType combinational
+    # Kit header facts of the run, for the timing type of each group
+    variable facts {}
     # Rows the last comparison expects on the pending list, key to {figure reason}
     variable expectedRows {}
+}
+
+# Timing type of a group from the kit header facts of the run; a caller without facts (a unit
+# test of combinational tables) gets combinational
+proc ::actis::validate::timing_type {cell pin relatedPin sense} {
+    variable facts
+    if {$facts eq ""} {
+        return combinational
+    }
+    return [::actis::timing_type $facts $cell $pin $relatedPin $sense]
 }
 
 # One table against its direct entries and interval centres. model and direct hold the
@@ -292,13 +302,13 @@ proc ::actis::validate::left_out_groups {results} {
 # results each corner to judge_corner's results. A listed miss whose worst figure differs from the
 # one its row gives is a problem too. Returns the problems, one line each.
 proc ::actis::validate::compare {netlist results written pendingRows pendingPath} {
-    variable timingType
     set expected {}
     set figures {}
     set problems {}
     dict for {corner cornerResults} $results {
         foreach result $cornerResults {
             lassign [dict get $result key] cell pin relatedPin sense table
+            set timingType [timing_type $cell $pin $relatedPin $sense]
             set prefix [expr {[dict get $result method] eq "fitted" ? "fit" : "alpha"}]
             set present [dict exists [dict get $written $corner] [list $cell $pin $relatedPin $timingType $sense $table]]
             if {[dict get $result verdict] eq "pass"} {
@@ -329,10 +339,18 @@ proc ::actis::validate::compare {netlist results written pendingRows pendingPath
 
 # Tables a written library holds, as a dict of {cell pin related_pin timing_type sense table};
 # a group whose values differ from the fitted rows is a problem too
-proc ::actis::validate::WrittenTables {path corner fittedRows} {
+proc ::actis::validate::WrittenTables {path corner fittedRows {directRows {}}} {
     set library [::actis::liberty_read::own_tables $path]
     set values {}
     foreach row $fittedRows {
+        dict set values [list [dict get $row cell] [dict get $row pin] [dict get $row related_pin] [dict get $row sense] \
+            [dict get $row table]] [list [dict get $row index_1] [dict get $row index_2]] [dict get $row value]
+    }
+    # Disable arcs are written from the direct run at every corner
+    foreach row $directRows {
+        if {[timing_type [dict get $row cell] [dict get $row pin] [dict get $row related_pin] [dict get $row sense]] ne "three_state_disable"} {
+            continue
+        }
         dict set values [list [dict get $row cell] [dict get $row pin] [dict get $row related_pin] [dict get $row sense] \
             [dict get $row table]] [list [dict get $row index_1] [dict get $row index_2]] [dict get $row value]
     }
@@ -368,6 +386,10 @@ proc ::actis::validate::library_rows {path corner} {
     set rows {}
     dict for {key table} [dict get [::actis::liberty_read::own_tables $path] tables] {
         lassign $key cell pin relatedPin timingType sense tableName
+        # Disable delays have no interval centres; they are direct in the fitted libraries
+        if {$timingType eq "three_state_disable"} {
+            continue
+        }
         set i 0
         foreach line [dict get $table values] slew [dict get $table index_1] {
             set j 0
@@ -389,7 +411,8 @@ proc ::actis::validate::run {setup netlist pendingPath} {
     variable fittedNumeric
     variable arcColumns
     variable pointColumns
-    variable timingType
+    variable facts
+    set facts [dict get $setup facts]
     set plan [dict get $setup plan]
     set heldOut [::actis::fit::corners_of $plan $netlist heldout]
     if {[llength $heldOut] == 0} {
@@ -418,16 +441,18 @@ proc ::actis::validate::run {setup netlist pendingPath} {
         set present {}
         set libraryProblems {}
         if {[file exists [file join $folder fitted $name.lib]]} {
-            lassign [WrittenTables [file join $folder fitted $name.lib] $name $fittedRows] present libraryProblems
+            lassign [WrittenTables [file join $folder fitted $name.lib] $name $fittedRows \
+                [::actis::tsv::read [file join $folder validation $name.tsv] [::actis::liberty_write::table_columns] {index_1 index_2 slew load value}]] \
+                present libraryProblems
         }
         dict set written $name $present
         lappend problems {*}$libraryProblems
 
         # Every table of a kept cell is written, and none of a cell left out
-        set kept [kept_cells $cornerResults [dict get $plan cells] [dict get $plan mapping_base]]
+        set kept [kept_cells $cornerResults [::actis::plan::cells_of $plan $netlist] [dict get $plan mapping_base]]
         foreach result $cornerResults {
             lassign [dict get $result key] cell pin relatedPin sense table
-            set tableKey [list $cell $pin $relatedPin $timingType $sense $table]
+            set tableKey [list $cell $pin $relatedPin [timing_type $cell $pin $relatedPin $sense] $sense $table]
             if {[dict get $result method] ne "fitted"} {
                 continue
             }
@@ -448,7 +473,7 @@ proc ::actis::validate::run {setup netlist pendingPath} {
 
         foreach result [concat $cornerResults $flatResults] {
             set prefix [concat [list [dict get $result method] $name] [lrange [dict get $result key] 0 2] \
-                [list $timingType] [lrange [dict get $result key] 3 4]]
+                [list [timing_type {*}[lrange [dict get $result key] 0 3]]] [lrange [dict get $result key] 3 4]]
             if {![dict exists $result worst]} {
                 lappend arcRows [concat $prefix [list outside - - - - - - - - - - - - - - [dict get $result least_overdrive] $tag]]
                 continue
@@ -484,7 +509,7 @@ proc ::actis::validate::run {setup netlist pendingPath} {
     lappend problems {*}[compare $netlist $results $written $pendingRows $pendingPath]
     ::actis::pending::write_rows [file join $folder validate rows.txt] $::actis::validate::expectedRows
 
-    puts "actis validate [dict get $plan name]/$netlist: tables within the bound at every entry, centre and interval"
+    puts "actis validate [dict get $plan name]/$netlist: tables judged at every entry, centre and interval; passing ones are within the bound at all of them"
     puts [format "  %-8s %-11s %-14s %8s %8s %9s" method class corner passing outside worst]
     foreach method {fitted alpha flat} {
         foreach class {rise fall transition} {

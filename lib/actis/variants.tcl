@@ -9,11 +9,11 @@ namespace eval ::actis::variants {
 
 # Training and validation tables of one netlist folder. Every table must be present in both,
 # on the same index vectors, so that no arc goes unjudged.
-proc ::actis::variants::load {folder trainingNames heldoutNames} {
+proc ::actis::variants::load {folder trainingNames heldoutNames facts} {
     set directFolder [file join $folder direct]
     set validationFolder [file join $folder validation]
-    set tables [::actis::fit::load_tables $directFolder $trainingNames]
-    set validation [::actis::fit::load_tables $validationFolder $heldoutNames]
+    set tables [::actis::fit::fitted_only [::actis::fit::load_tables $directFolder $trainingNames] $facts]
+    set validation [::actis::fit::fitted_only [::actis::fit::load_tables $validationFolder $heldoutNames] $facts]
     dict for {key table} $tables {
         if {![dict exists $validation $key]} {
             error "fit variants: $validationFolder has no table [join $key /]"
@@ -347,7 +347,8 @@ proc ::actis::variants::run {setup netlist jobs} {
         error "plan [dict get $plan file]: netlist $netlist needs training and held-out corners"
     }
     set folder [file join [dict get $setup build] $netlist]
-    set loaded [load $folder [lmap corner $training {dict get $corner name}] [lmap corner $heldout {dict get $corner name}]]
+    set loaded [load $folder [lmap corner $training {dict get $corner name}] [lmap corner $heldout {dict get $corner name}] \
+        [dict get $setup facts]]
 
     # One task per table and base form
     set inputs {}

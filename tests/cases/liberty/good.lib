@@ -143,6 +143,14 @@ library ("case_lib") {
             direction : "output";
             function : "(A)";
             three_state : "(TE_B)";
+            internal_power () {
+                related_pin : "A";
+                rise_power ("power_1_3_2") {
+                    index_1("0.0200000000, 0.1000000000, 0.5000000000");
+                    index_2("0.0010000000, 0.0040000000");
+                    values("0.01, 0.02", "0.03, 0.04", "0.05, 0.06");
+                }
+            }
             timing () {
                 related_pin : "A";
                 cell_rise ("del_1_3_2") {

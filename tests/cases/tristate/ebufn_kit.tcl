@@ -1,0 +1,12 @@
+# ebufn_8 alone at the kit's nominal corner
+
+process tt
+kit sky130_fd_sc_hd
+model libs.tech/combined/sky130.lib.spice
+
+supplies 1.80
+temperatures 25
+
+cells sky130_fd_sc_hd__ebufn_8
+
+netlist kit -direct {tt_025C_1v80}

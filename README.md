@@ -1,6 +1,6 @@
 # ACTIS
 
-ACTIS characterises sky130_fd_sc_hd standard cells over supply and temperature with ngspice 45 and writes Liberty. It is written in Tcl 8.6 on tcllib. The aim is to test whether the alpha-power delay model, fitted to a few direct runs, gives trustworthy tables at corners the kit does not ship. Today it characterises the mapping base (inv_1, buf_1, nand2_1) and o2bb2ai_1 directly, from the kit's SPICE netlist at tt_025C_1v80 and tt_100C_1v80, and from netlists that Magic extracts from the kit layouts at the twelve corners of the ci plan. For the extracted netlist it fits the model at the nine training corners, writes fitted tables at the three held-out corners and compares them with direct runs there. So far no fitted timing group meets the bound at every entry and interval (see Validation), so no fitted library is written yet. What is not built yet, and every table that misses, is listed in `signoff/pending`.
+ACTIS characterises sky130_fd_sc_hd standard cells over supply and temperature with ngspice 45 and writes Liberty. It is written in Tcl 8.6 on tcllib. The aim is to test whether the alpha-power delay model, fitted to a few direct runs, gives trustworthy tables at corners the kit does not ship. Today it characterises the mapping base (inv_1, buf_1, nand2_1), o2bb2ai_1 and the three-state ebufn_8 directly from the kit's SPICE netlist at tt_025C_1v80 and tt_100C_1v80, and all but ebufn_8 from netlists that Magic extracts from the kit layouts at the twelve corners of the ci plan. For the extracted netlist it fits the model at the nine training corners, writes fitted tables at the three held-out corners and compares them with direct runs there. So far no fitted timing group meets the bound at every entry and interval (see Validation), so no fitted library is written yet. What is not built yet, and every table that misses, is listed in `signoff/pending`.
 
 ## Commands
 
@@ -13,7 +13,7 @@ An error of `bin/actis` prints its message, and with `ACTIS_TRACE` set in the en
 
 ## Sign-off
 
-The project needs the `signoff` command installed on the machine. `make test` runs `signoff run signoff/ci_kit.toml` and `signoff run signoff/ci_extracted.toml` whole on the libraries it has just built. The extracted configuration points signoff at the same extracted netlists that ACTIS characterised, and holds the fitted libraries of the three held-out corners as corners of their own (`tt_100C_1v80_fitted` and so on), so that tt_100C_1v80's direct library keeps the kit median. Only SIGNOFF PASS on its last line is signed off. Today `ci_kit` gives SIGNOFF PASS and `ci_extracted` gives SIGNOFF OPEN, because no fitted library is written yet and its three corners stand on the pending list. The files `signoff/*.limits.toml` are the locked specification and are never edited.
+The project needs the `signoff` command installed on the machine. `make test` runs `signoff run signoff/ci_kit.toml` and `signoff run signoff/ci_extracted.toml` whole on the libraries it has just built. The extracted configuration points signoff at the same extracted netlists that ACTIS characterised, and holds the fitted libraries of the three held-out corners as corners of their own (`tt_100C_1v80_fitted` and so on), so that tt_100C_1v80's direct library keeps the kit median. Only SIGNOFF PASS on its last line is signed off. Today both give SIGNOFF OPEN. In `ci_kit` signoff's arcs items on ebufn_8's Z tables stand under a `tool:` row (see Three-state cells), and in `ci_extracted` no fitted library is written yet, so its three fitted corners stand on the pending list. The files `signoff/*.limits.toml` are the locked specification and are never edited.
 
 `tools/pending.tcl` prints `signoff/pending` in CI and fails on three kinds of row. A row may not waive an accuracy gate (the kit median, a delay or slew item of signoff's arcs check, or `actis validate`). A row may not record a miss in a written library (its reason starts with `miss:`), because such a miss is either fixed or its part is left out of the library and listed by name. A `tool:` row on signoff's arcs items must name the check of ACTIS that judges those items instead (`actis validate` or one of the `actis check-*` commands in the usage of `bin/actis`), and it is then the one row allowed on a delay or slew item.
 
@@ -58,6 +58,24 @@ The same counts go to `build/PLAN/NETLIST/direct/progress.tsv`, a row a line.
 Training corners and shipped corners get a direct library in `lib/`. tt_100C_1v80 is shipped and held out, so it gets a direct library from its validation run, held to the kit by `signoff`, and a fitted one in `fitted/`, held to the direct runs.
 
 `actis grid-study -plan plans/ci.tcl -netlist extracted` simulates the centre of every interval of every table and compares it with bilinear interpolation of the four entries around it. Where that misses half the arc bound (2.5% or 1 ps), it simulates the midpoints of the interval's edges and adds a point on the axis whose edge missed. It writes the refined grids into the plan between marker lines and studies them again, until no interval misses or three rounds have run, with 15 values an axis at most. Its short report goes to `reports/grid_study_extracted.md`. Half the bound is kept for interpolation because a fitted library will carry its fit error on top.
+
+## Three-state cells
+
+ebufn_8 drives Z from A while TE_B is low. Its arcs come from the kit's `function` and `three_state` strings, and a data state is kept only where the driver is on for both levels of the pin.
+
+| Group | Timing type and sense | Transients |
+|---|---|---|
+| A to Z | combinational, positive_unate | TE_B held low, both edges of A |
+| TE_B to Z | three_state_enable, negative_unate | TE_B falls. A high gives cell_rise and rise_transition (Z to 1), A low gives cell_fall and fall_transition (Z to 0). |
+| TE_B to Z | three_state_disable, positive_unate | TE_B rises. A high gives cell_fall (1 to Z), A low gives cell_rise (0 to Z). |
+
+An enable transient must start with Z at the other rail. A switch holds Z there through the operating point and opens at 5 ps, before the ramp starts at 20 ps, and the point fails unless Z sits within 2% of the supply of that rail at 10 ps.
+
+A disable delay is measured with Z held by a source 10% of the supply inside the driven rail, from TE_B crossing its threshold to the current into that source falling to 10% of its value before the edge. A pull resistor would make the delay a property of the resistor, and at low supply it cannot hold Z near the rail at all. The delay can be negative at large input slews and is kept. The current's fall time from 90% to 10% sets the window and step as a transition would, and a point is rerun with a longer window until the current at the end is within 2% of zero. The delay does not depend on the load, so it is simulated in the first load column and written in every column. Disable delays are direct at every corner and never fitted, and a fitted library takes them from the direct validation run of its corner and says so in its header. Their transition tables are scalar zeros, as in the kit, because OpenSTA warns about a delay without a transition.
+
+Z's own capacitance is measured at every corner with the driver off (TE_B high, A low). A source ramps Z up and down in 100 ps with no load, and the mean of the two charges over swing is written on Z with `three_state`. The kit's Z tables count this capacitance in their load index (their index_2 is the power index_2 plus 9.75 fF), and OpenSTA adds the driver pin's capacitance to the net, so every Z entry is simulated at an external load of the index less the capacitance measured at that corner. Without a grid in the plan, the load index is the kit's external loads plus the largest capacitance over the netlist's corners, because the capacitance grows with temperature and the smallest entry must keep a positive external load everywhere. On the kit netlist a capacitance at tt_025C_1v80 more than 10% from the kit's 9.75 fF stops the run. The extracted netlist carries Magic's junction and wiring capacitance and gives 16.6 fF, so the limit is applied to the kit netlist only, and the find stands in `signoff/pending`.
+
+`actis check-tristate` runs in `make run` at every corner with a direct library. For the centre entry of every Z table it runs a second deck at the external load, written apart from the product's (the enable precharge by `.ic`, the disable delay from waveforms written by `wrdata` through a 0 V ammeter and read in Tcl), and compares it with OpenSTA's lookup in the ACTIS library at the same port load, within 5% or 2 ps. It also checks that OpenSTA's total load is the port load plus Z's capacitance. signoff's own arcs deck loads Z with the index value itself, so its Z items stand under a `tool:` row that names this check. ebufn_8 runs on the kit netlist only in CI (see Cost of the ci plan), and `plans/ebufn_extracted.tcl` runs it from the extracted netlist through the fit and validation outside CI.
 
 ## Fit
 
@@ -181,17 +199,17 @@ Two faults are planted by `signoff run signoff/ci_extracted.toml`, each a patch 
 
 ## Cost of the ci plan
 
-The figures below come from `.ci/run` on a clean clone of commit 511ff47, under `taskset -c 0,1` with an empty HOME. `signoff run` gave SIGNOFF PASS on `ci_kit` and SIGNOFF OPEN on `ci_extracted`, whose three fitted corners have no library and stand on the pending list. Both planted faults were caught.
+The figures below come from `.ci/run` on a clean clone of commit 7d6c23a, under `taskset -c 0,1` with an empty HOME, before ebufn_8 joined the plan. `signoff run` gave SIGNOFF PASS on `ci_kit` and SIGNOFF OPEN on `ci_extracted`, whose three fitted corners have no library and stand on the pending list. Both planted faults were caught.
 
 | Stage | Work | Time |
 |---|---|---|
-| characterise, kit netlist, 2 corners | 8,431 transients, peak ngspice memory 79 MB | 627 s of ngspice CPU |
-| characterise, extracted netlist, 12 corners | 61,115 transients (9,018 of them interval centres at the held-out corners), peak ngspice memory 79 MB | 3,133 s of ngspice CPU |
-| fit, extracted netlist | 6.4 million evaluations | 207 s of CPU, 107 s wall |
+| characterise, kit netlist, 2 corners | 8,431 transients, peak ngspice memory 79 MB | 611 s of ngspice CPU |
+| characterise, extracted netlist, 12 corners | 61,115 transients, peak ngspice memory 79 MB | 3,236 s of ngspice CPU |
+| fit, extracted netlist | 6.4 million evaluations | 213 s of CPU, 111 s wall |
 | check-crossover | 1,472 transients | |
-| signoff faults, both | a copy of the project each, one refit | 266 s wall |
+| signoff faults, both | a copy of the project each, one refit | 267 s wall |
 
-The whole of `.ci/run` took 2,918 s on the two cores. Point keys are hashed by coreutils' `sha256sum` in batches, because tcllib's plain-Tcl SHA-256 took about 4 ms a point and came to minutes a run.
+The whole of `.ci/run` took 2,975 s on the two cores. Point keys are hashed by coreutils' `sha256sum` in batches, because tcllib's plain-Tcl SHA-256 took about 4 ms a point and came to minutes a run.
 
 ## Layout
 
