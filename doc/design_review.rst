@@ -300,8 +300,8 @@ Each finding of the design review is listed below with its failing case, the fix
    * - X6
      - A disable current that dips below a tenth and comes back would give too early a delay, and nothing caps the reruns of a current that never settles.
      - medium
-     - The deck prints the largest current after the crossing, and a point whose current comes back above a tenth fails by name. Reruns of an unsettled current are capped like any other, at three, and the point then fails by name.
-     - ``tests/zcap.test``: disable-rebound, disable-values, disable-no-crossing.
+     - It happens: a run that failed such points found the current of 1 to Z back at 10 to 17% of its value after its first fall through a tenth at 29 entries of the extracted netlist. The delay now ends at the current's last fall through a tenth (``fall=LAST`` in the deck, the last crossing in the waveforms of ``actis check-tristate``), and the settling rule keeps the current under 2% at the end. Reruns of an unsettled current are capped like any other, at three, and the point then fails by name.
+     - ``tests/tristate.test``: crossing-rebound. ``tests/zcap.test``: disable-values, disable-no-crossing, disable-settle.
    * - X7
      - A swapped disable table or a flipped enable sense could pass ``actis check-tristate``.
      - medium

@@ -12,10 +12,10 @@ meas tran ibefore find v(drive) at=@T_SAMPLE@
 let itenth = ibefore * 0.1
 let ininety = ibefore * 0.9
 meas tran tcross when v(@PIN_NODE@)=@VIN@ td=@T1@ @EDGE@=1
-meas tran toff when v(drive)=$&itenth td=@T1@ fall=1
+* The current can dip under a tenth and come back, so the delay ends at its last fall through it
+meas tran toff when v(drive)=$&itenth td=@T1@ fall=LAST
 meas tran tninety when v(drive)=$&ininety td=@T1@ fall=1
 meas tran iafter find v(drive) at=@T_END@
-meas tran ilater max v(drive) from=$&toff to=@T_END@
 meas tran charge integ i(vin) from=@T_SAMPLE@ to=@T_END@
 echo "actis @ID@ temper = $&temper"
 echo "actis @ID@ supply = $&supply"
@@ -24,6 +24,5 @@ echo "actis @ID@ cross = $&tcross"
 echo "actis @ID@ off = $&toff"
 echo "actis @ID@ ninety = $&tninety"
 echo "actis @ID@ remaining = $&iafter"
-echo "actis @ID@ later = $&ilater"
 echo "actis @ID@ charge = $&charge"
 destroy all

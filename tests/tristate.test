@@ -157,15 +157,25 @@ test judge-garbled {a value that is not a number fails} -body {
 
 test crossing-negative-delay {the driver's current falls to a tenth before TE_B reaches its threshold, either sign of current} -body {
     # TE_B reaches 0.9 V at 2.5 ns. The current falls from 100 to 4 between 1 and 2 ns, crossing 10 at
-    # 1 + 90 / 96 ns, and crosses again later, which must not count.
+    # 1 + 90 / 96 ns, and stays below.
     set times {0 1 2 3 4 5}
     set ramp {0 0 0.6 1.2 1.8 1.8}
-    set current {100 100 4 30 1 0}
+    set current {100 100 4 3 1 0}
     set negative [lmap value $current {expr {-$value}}]
     list [format %.4f [::actis::tristate::disable_delay $times $ramp $current 0.9 1]] \
         [format %.4f [::actis::tristate::disable_delay $times $ramp $negative 0.9 1]] \
         [format %.4f [expr {1 + 90.0 / 96 - 2.5}]]
 } -result {-0.5625 -0.5625 -0.5625}
+
+test crossing-rebound {a current that dips under a tenth and comes back ends the delay at its last fall through it} -body {
+    # The current falls through 10 at 1 + 90 / 96 ns, comes back to 30 at 3 ns and falls through 10
+    # again at 3 + 20 / 29 ns, which is the one that counts.
+    set times {0 1 2 3 4 5}
+    set ramp {0 0 0.6 1.2 1.8 1.8}
+    set current {100 100 4 30 1 0}
+    list [format %.4f [::actis::tristate::disable_delay $times $ramp $current 0.9 1]] \
+        [format %.4f [expr {3 + 20.0 / 29 - 2.5}]]
+} -result {1.1897 1.1897}
 
 test crossing-none {a waveform that never crosses gives no time, and no current before the edge fails} -body {
     list [::actis::tristate::crossing {0 1 2} {0 0.5 0.8} 0.9 rise 0] \

@@ -82,25 +82,25 @@ test enable-start-missing {an enable transient that printed no start level fails
         [dict create temper 25 supply 1.8 delay 1e-10 transition 3e-11 level 1.8 charge 1e-15]
 } -result {fail {start not printed}}
 
-# Disable delay: the current into the holding source must stay below a tenth once it got there
-proc disableJudge {later} {
-    set raw [dict create temper 25 supply 1.8 current 4e-4 cross 1.2e-10 off 1.5e-10 ninety 0.8e-10 remaining 4e-8 later $later charge 1e-15]
-    lindex [::actis::characterise::Judge [dict create kind disable vdd 1.8] [::actis::characterise::DisableValues $raw]] 0
-}
-
+# Disable delay from the printed crossings
 test disable-values {delay, fall time and remaining current from the printed crossings, with a negative delay kept} -body {
-    set values [::actis::characterise::DisableValues [dict create current 4e-4 cross 1.5e-10 off 1.2e-10 ninety 0.8e-10 remaining 4e-8 later 1e-5]]
-    lmap key {delay transition level rebound} {format %.4g [dict get $values $key]}
-} -result {-3e-11 4e-11 0.0001 0.025}
-
-test disable-rebound {a current that comes back to 10.1% of its value after the crossing fails, 9.9% passes} -body {
-    list [disableJudge [expr {0.099 * 4e-4}]] [disableJudge [expr {0.101 * 4e-4}]]
-} -result {ok fail}
+    set values [::actis::characterise::DisableValues [dict create current 4e-4 cross 1.5e-10 off 1.2e-10 ninety 0.8e-10 remaining 4e-8]]
+    lmap key {delay transition level} {format %.4g [dict get $values $key]}
+} -result {-3e-11 4e-11 0.0001}
 
 test disable-no-crossing {a disable transient whose current never fell to a tenth is run again} -body {
-    set raw [dict create temper 25 supply 1.8 current 4e-4 cross 1.2e-10 off "" ninety 0.8e-10 remaining 4e-8 later "" charge 1e-15]
+    set raw [dict create temper 25 supply 1.8 current 4e-4 cross 1.2e-10 off "" ninety 0.8e-10 remaining 4e-8 charge 1e-15]
     lindex [::actis::characterise::Judge [dict create kind disable vdd 1.8] [::actis::characterise::DisableValues $raw]] 0
 } -result retry
+
+test disable-settle {a current left at 1.9% of its value at the end passes, at 2.1% the point is run again} -body {
+    set verdicts {}
+    foreach remaining {7.6e-6 8.4e-6} {
+        set values [::actis::characterise::DisableValues [dict create current 4e-4 cross 1.2e-10 off 1.5e-10 ninety 0.8e-10 remaining $remaining]]
+        lappend verdicts [expr {[::actis::characterise::Settled {} [dict create kind disable] $values] eq ""}]
+    }
+    set verdicts
+} -result {1 0}
 
 # Pin capacitance of a control pin from its enable falls and disable rises
 proc pinContext {} {

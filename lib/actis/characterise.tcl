@@ -40,8 +40,6 @@ namespace eval ::actis::characterise {
     # low, and the kit's own load index offset
     variable zcapLimit 0.10
 
-    # Fraction of the driver current before the edge at which a disable delay ends
-    variable disableFraction 0.1
 }
 
 # Liberty units in SI
@@ -279,16 +277,17 @@ proc ::actis::characterise::PointKind {point} {
 }
 
 # Disable delay and the driver current's fall time from the printed crossing times, and the
-# current left at the end as a fraction of the current before the edge. A crossing that was
+# current left at the end as a fraction of the current before the edge. The delay ends at the
+# current's last fall through a tenth, because it can dip under and come back. A crossing that was
 # not found leaves its figure empty, so the point is run again with a longer window.
 proc ::actis::characterise::DisableValues {values} {
-    foreach key {current cross off ninety remaining later} {
+    foreach key {current cross off ninety remaining} {
         if {![dict exists $values $key]} {
             return $values
         }
     }
     set numbers 1
-    foreach key {current cross off ninety remaining later} {
+    foreach key {current cross off ninety remaining} {
         if {![::actis::tsv::is_number [dict get $values $key]]} {
             set numbers 0
         }
@@ -300,7 +299,6 @@ proc ::actis::characterise::DisableValues {values} {
     dict set values delay [expr {$off - [dict get $values cross]}]
     dict set values transition [expr {$off - [dict get $values ninety]}]
     dict set values level [expr {[dict get $values remaining] / [dict get $values current]}]
-    dict set values rebound [expr {[dict get $values later] / [dict get $values current]}]
     return $values
 }
 
@@ -332,11 +330,6 @@ proc ::actis::characterise::Judge {point values} {
         }
         if {![::actis::tsv::is_number [dict get $values current]] || [dict get $values current] <= 0} {
             return [list fail "no driver current before the disabling edge ([dict get $values current])"]
-        }
-        # A current that dips below a tenth and comes back would give too early a delay
-        if {[dict exists $values rebound] && [::actis::tsv::is_number [dict get $values rebound]]
-                && [dict get $values rebound] > $::actis::characterise::disableFraction * (1 + 1e-6)} {
-            return [list fail "driver current came back to [format %.3g [dict get $values rebound]] of its value after falling to a tenth"]
         }
     }
     foreach key {delay transition} {

@@ -626,8 +626,25 @@ proc ::actis::tristate::crossing {times values level direction after} {
     return ""
 }
 
-# From TE_B crossing its threshold to the current into the hold source falling to a tenth of its
-# value at the ramp's start, or nothing when either never crosses
+# Last crossing at or after a time, interpolated linearly, or nothing
+proc ::actis::tristate::last_crossing {times values level direction after} {
+    set last ""
+    set from $after
+    while {[set at [crossing $times $values $level $direction $from]] ne ""} {
+        set last $at
+        # The next search starts past this sample, so a crossing is never found twice
+        set next [lsearch -sorted -real -bisect $times $at]
+        if {$next + 1 >= [llength $times]} {
+            break
+        }
+        set from [lindex $times [expr {$next + 1}]]
+    }
+    return $last
+}
+
+# From TE_B crossing its threshold to the current into the hold source falling for the last time
+# through a tenth of its value at the ramp's start, because it can dip under and come back, or
+# nothing when either never crosses
 proc ::actis::tristate::disable_delay {times enable current threshold start} {
     variable currentFraction
     set before [Interpolate $times $current $start]
@@ -636,7 +653,7 @@ proc ::actis::tristate::disable_delay {times enable current threshold start} {
     }
     set enableAt [crossing $times $enable $threshold rise $start]
     set level [expr {$currentFraction * $before}]
-    set currentAt [crossing $times $current $level [expr {$before > 0 ? "fall" : "rise"}] $start]
+    set currentAt [last_crossing $times $current $level [expr {$before > 0 ? "fall" : "rise"}] $start]
     if {$enableAt eq "" || $currentAt eq ""} {
         return ""
     }
