@@ -300,7 +300,7 @@ Each finding of the design review is listed below with its failing case, the fix
    * - X6
      - A disable current that dips below a tenth and comes back would give too early a delay, and nothing caps the reruns of a current that never settles.
      - medium
-     - It happens: a run that failed such points found the current of 1 to Z back at 10 to 17% of its value after its first fall through a tenth at 29 entries of the extracted netlist. The delay now ends at the current's last fall through a tenth (``fall=LAST`` in the deck, the last crossing in the waveforms of ``actis check-tristate``), and the settling rule keeps the current under 2% at the end. Reruns of an unsettled current are capped like any other, at three, and the point then fails by name.
+     - It happens, with the other sign: at 1.40 V and 25 C on the extracted netlist the current of 1 to Z falls through a tenth, crosses zero when TE_B's ramp ends and reaches -11.5% of its value before it dies away. That is TE_B coupling into Z, not the driver, so the current is taken with the sign it has while the driver holds Z, and the delay ends at its last fall through a tenth (``fall=LAST`` in the deck, the last crossing in the waveforms of ``actis check-tristate``), which a rebound of the same sign would move. A first version that took the magnitude of the current ended the delay after the coupled pulse and disagreed with the second deck by up to 52 bounds at 1.40 V and 1.10 V. The settling rule keeps the current under 2% at the end, and reruns of an unsettled current are capped at three, after which the point fails by name.
      - ``tests/tristate.test``: crossing-rebound. ``tests/zcap.test``: disable-values, disable-no-crossing, disable-settle.
    * - X7
      - A swapped disable table or a flipped enable sense could pass ``actis check-tristate``.

@@ -61,7 +61,10 @@ proc ::actis::deck::render_header {arc} {
                 ".model actis_precharge sw vt=0.5 vh=0.1 ron=1 roff=1e12"
         }
         disable {
-            lappend elements "vhold $out 0 pwl(0 0 1n 0)" "bdrive drive 0 v=abs(i(vhold))"
+            # The driver's current, positive while it holds Z. TE_B's ramp couples a short current
+            # of the other sign into Z when it ends, which is not the driver and must not count.
+            set sign [expr {[dict get $arc level] ? "" : "-"}]
+            lappend elements "vhold $out 0 pwl(0 0 1n 0)" "bdrive drive 0 v=${sign}i(vhold)"
         }
     }
     set values [dict create \

@@ -71,7 +71,7 @@ ebufn_8 drives Z from A while TE_B is low. Its arcs come from the kit's `functio
 
 An enable transient must start with Z at the other rail. A switch holds Z there through the operating point and opens at 5 ps, before the ramp starts at 20 ps, and the point fails unless Z sits within 2% of the supply of that rail at 10 ps.
 
-A disable delay is measured with Z held by a source 10% of the supply inside the driven rail, from TE_B crossing its threshold to the current into that source falling to 10% of its value before the edge. The current of 1 to Z can dip under 10% and come back, so the delay ends at its last fall through 10%. A pull resistor would make the delay a property of the resistor, and at low supply it cannot hold Z near the rail at all. The delay can be negative at large input slews and is kept. The current's fall time from 90% to 10% sets the window and step as a transition would, and a point is rerun with a longer window until the current at the end is within 2% of zero. The delay does not depend on the load, so it is simulated in the first load column and written in every column. Disable delays are direct at every corner and never fitted, and a fitted library takes them from the direct validation run of its corner and says so in its header. Their transition tables are scalar zeros, as in the kit, because OpenSTA warns about a delay without a transition.
+A disable delay is measured with Z held by a source 10% of the supply inside the driven rail, from TE_B crossing its threshold to the current into that source falling to 10% of its value before the edge. The current is taken with the sign it has while the driver holds Z, because the end of TE_B's ramp couples a short current of the other sign into Z, and the delay ends at its last fall through 10%. A pull resistor would make the delay a property of the resistor, and at low supply it cannot hold Z near the rail at all. The delay can be negative at large input slews and is kept. The current's fall time from 90% to 10% sets the window and step as a transition would, and a point is rerun with a longer window until the current at the end is within 2% of zero. The delay does not depend on the load, so it is simulated in the first load column and written in every column. Disable delays are direct at every corner and never fitted, and a fitted library takes them from the direct validation run of its corner and says so in its header. Their transition tables are scalar zeros, as in the kit, because OpenSTA warns about a delay without a transition.
 
 Z's own capacitance is measured at every corner with the driver off (TE_B high, A low). A source ramps Z up and down in 100 ps with no load, and the mean of the two charges over swing is written on Z with `three_state`. The kit's Z tables count this capacitance in their load index (their index_2 is the power index_2 plus 9.75 fF), and OpenSTA adds the driver pin's capacitance to the net, so every Z entry is simulated at an external load of the index less the capacitance measured at that corner. Without a grid in the plan, the load index is the kit's external loads plus the largest capacitance over the netlist's corners, because the capacitance grows with temperature and the smallest entry must keep a positive external load everywhere. On the kit netlist a capacitance at tt_025C_1v80 more than 10% from the kit's 9.75 fF stops the run. The extracted netlist carries Magic's junction and wiring capacitance and gives 16.6 fF, so the limit is applied to the kit netlist only, and the find stands in `signoff/pending`.
 
