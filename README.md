@@ -199,17 +199,20 @@ Two faults are planted by `signoff run signoff/ci_extracted.toml`, each a patch 
 
 ## Cost of the ci plan
 
-The figures below come from `.ci/run` on a clean clone of commit 7d6c23a, under `taskset -c 0,1` with an empty HOME, before ebufn_8 joined the plan. `signoff run` gave SIGNOFF PASS on `ci_kit` and SIGNOFF OPEN on `ci_extracted`, whose three fitted corners have no library and stand on the pending list. Both planted faults were caught.
+The figures below come from `.ci/run` on a clean clone of commit 790c356, under `taskset -c 0,1` with an empty HOME. `signoff run` gave SIGNOFF OPEN on `ci_kit`, whose Z items of ebufn_8 stand under their `tool:` row, and on `ci_extracted`, whose three fitted corners have no library. Both planted faults were caught. The next commit changed only how the disable current is read, and its `.ci/run` on six cores took 1,822 s.
 
 | Stage | Work | Time |
 |---|---|---|
-| characterise, kit netlist, 2 corners | 8,431 transients, peak ngspice memory 79 MB | 611 s of ngspice CPU |
-| characterise, extracted netlist, 12 corners | 61,115 transients, peak ngspice memory 79 MB | 3,236 s of ngspice CPU |
-| fit, extracted netlist | 6.4 million evaluations | 213 s of CPU, 111 s wall |
+| characterise, kit netlist, 2 corners | 9,335 transients (ebufn_8 904 of them), peak ngspice memory 79 MB | 808 s of ngspice CPU |
+| characterise, extracted netlist, 12 corners | 61,115 transients, peak ngspice memory 79 MB | 3,037 s of ngspice CPU |
+| check-tristate, kit netlist | 12 transients | 45 s of ngspice CPU |
+| fit, extracted netlist | 6.4 million evaluations | 190 s of CPU, 98 s wall |
 | check-crossover | 1,472 transients | |
-| signoff faults, both | a copy of the project each, one refit | 267 s wall |
+| signoff faults, both | a copy of the project each, one refit | 248 s wall |
 
-The whole of `.ci/run` took 2,975 s on the two cores. Point keys are hashed by coreutils' `sha256sum` in batches, because tcllib's plain-Tcl SHA-256 took about 4 ms a point and came to minutes a run.
+The whole of `.ci/run` took 2,880 s on the two cores. Before ebufn_8 joined the plan, commit 7d6c23a took 2,975 s the same way, with 8,431 transients and 611 s of ngspice CPU on the kit netlist. Both runs shared the machine with other work, which moves such times by a few minutes. An ebufn_8 transient takes 0.2 to 0.4 s of ngspice CPU, several times a transient of the other cells, and about half of its transients go to the step-halving test. On the extracted netlist its twelve corners took 6,438 transients and 1,384 s of ngspice CPU (`reports/ebufn_extracted.md`), which would take CI past an hour on two cores, so the ci plan runs it on the kit netlist only.
+
+Point keys are hashed by coreutils' `sha256sum` in batches, because tcllib's plain-Tcl SHA-256 took about 4 ms a point and came to minutes a run.
 
 ## Layout
 
@@ -225,4 +228,4 @@ The whole of `.ci/run` took 2,975 s on the two cores. Point keys are hashed by c
 | `tests/` | tcltest files, `tests/cases/` for inputs written here, `tests/built/` for tests of the built libraries, `tests/faults/` for the planted faults |
 | `doc/` | the method (`method.rst`) and the design review table |
 | `tools/` | setup, the pending-list check and the generators of the fit and held-out test cases |
-| `reports/` | short reports of the grid and fit studies and of every fit variant at the held-out corners, and the report of the ci plan in `reports/ci/` |
+| `reports/` | short reports of the grid and fit studies, of every fit variant at the held-out corners and of ebufn_8 from the extracted netlist, and the report of the ci plan in `reports/ci/` |
