@@ -163,7 +163,7 @@ Each finding of the design review is listed below with its failing case, the fix
      - Where the temperature-first order holds an end value and the supply-first order does not, the supply-first order is taken. On a full training grid both orders give the same bilinear value.
      - ``tests/fit.test``: residual-hole-edge, residual-hole, residual-first-interval, residual-last-interval.
    * - V1
-     - The interval rule ignores where in the interval the error lies. With entries of 40 and 100 ps off by +2 and +4.9 ps on a linear table, every point between them passes (2 + 2.9x against 2 + 3x ps, worked by hand), yet the rule gives 2.45 bounds. And where the direct values change sign inside the interval (+200 and -50 ps, both entries 2.4 ps high) the rule took the bound at 50 ps and passed, while at the zero crossing the error is 2.4 ps against 2 ps.
+     - The interval rule ignores where in the interval the error lies. With entries of 40 and 100 ps off by +2 and +4.9 ps on a linear table, every point between them passes (2 + 2.9x against 2 + 3x ps, from the two linear functions), yet the rule gives 2.45 bounds. And where the direct values change sign inside the interval (+200 and -50 ps, both entries 2.4 ps high) the rule took the bound at 50 ps and passed, while at the zero crossing the error is 2.4 ps against 2 ps.
      - high
      - The sign case is fixed: where the direct entries or centre differ in sign, the interval is held to the 2 ps floor. The rule itself is the plan's and is kept. It is conservative, so some listed misses may pass a finer test between entries. A finer test (samples across the interval, each at its own bound) would be a change of the plan.
      - ``tests/validate.test``: sign-change (1.20 bounds, a hand calculation), interval-rule, interval-smallest.
@@ -285,13 +285,13 @@ Each finding of the design review is listed below with its failing case, the fix
    * - X3
      - On the kit netlist ebufn_8's A to Z tables are about 30% faster than the kit's own (0.82 ns against 1.17 ns at 0.01 ns and 0.39 pF), far beyond what any load convention explains.
      - medium
-     - No fix. A second deck written by hand gave the same 0.82 ns, so the difference lies between the kit netlist and the kit's characterisation. signoff's kit median with ebufn_8 stays within its limit (9.36% and 9.63% against 25%) and names ebufn_8 as the furthest cell (31% and 32%).
+     - No fix. A second deck written apart from the templates gave the same 0.82 ns, so the difference lies between the kit netlist and the kit's characterisation. signoff's kit median with ebufn_8 stays within its limit (9.36% and 9.63% against 25%) and names ebufn_8 as the furthest cell (31% and 32%).
      - ``signoff run signoff/ci_kit.toml`` (``reference``).
    * - X4
      - ``actis check-tristate`` cannot see a wrong Z capacitance, because it subtracts what OpenSTA adds back, and on the extracted netlist no limit holds it.
      - medium
      - A constant-current deck agrees with the charge over swing on the kit netlist within 5% in CI (``tests/three_state.test``). On the extracted netlist the same deck gave 17.1 fF with A low against 16.6 fF, and 13.8 fF with Magic's capacitors removed, so the 6 fF above the kit netlist splits into the device junctions that the kit netlist lacks and 2.4 fF of wiring on Z, with nothing counted twice.
-     - ``tests/three_state.test``: zcap-second-deck. The extracted figures were run by hand and are not repeated in CI.
+     - ``tests/three_state.test``: zcap-second-deck. The extracted figures come from a one-off run outside CI and are not repeated in CI.
    * - X5
      - Holding A low for Z's capacitance gives a disabled ebufn_8 13 to 21% less load on a bus than A high does, and it was the state that met the 10% limit.
      - medium

@@ -139,7 +139,7 @@ proc ::actis::plan::cells_of {plan netlist} {
     if {[dict exists $plan netlists $netlist cells]} {
         return [dict get $plan netlists $netlist cells]
     }
-    # A plan put together by hand, without netlist lines, has one list of cells
+    # A plan dict built directly, as the unit tests do, has no netlist lines and one list of cells
     if {![dict exists $plan netlists]} {
         return [dict get $plan cells]
     }
