@@ -68,6 +68,52 @@ test read-fitted {a fitted library written from a fixture fit reads cleanly, and
     list [::actis::read_all::judge $path $status $output] [::actis::liberty_write::fitted [dict replace $options kept_cells {}]]
 } -result {{} {}}
 
+test read-fitted-three-state {a fitted library of a three-state cell holds its fitted data and enable tables and the direct disable tables, and reads cleanly} -body {
+    set threeState [dict replace $facts cells [dict merge [dict get $facts cells] \
+        {made_up__ebuf {pins {A {direction input} TE_B {direction input} Z {direction output function (A) three_state (TE_B)}}}}]]
+    set fittedRows {}
+    set directRows {}
+    foreach {relatedPin sense} {A positive_unate TE_B negative_unate} {
+        foreach table {cell_rise cell_fall rise_transition fall_transition} {
+            foreach i {0 1} slew {0.1 1} {
+                foreach j {0 1} load {0.011 0.02} {
+                    set value [format %.4g [expr {0.05 + 0.1 * $slew + 2 * $load + ($relatedPin eq "A" ? 0 : 0.01)}]]
+                    lappend fittedRows [list tt_n40C_1v20 made_up__ebuf Z $relatedPin $sense $table $i $j $slew $load $value $value 0.4]
+                }
+            }
+        }
+    }
+    foreach table {cell_rise cell_fall} base {0.07 0.03} {
+        foreach i {0 1} slew {0.1 1} {
+            foreach j {0 1} load {0.011 0.02} {
+                lappend directRows [list tt_n40C_1v20 made_up__ebuf Z TE_B positive_unate $table $i $j $slew $load [expr {$base + 0.01 * $i}] TE_B.A-0.disable]
+            }
+        }
+    }
+    set fittedFile [file join $scratch fitted_ebuf.tsv]
+    set directFile [file join $scratch direct_ebuf.tsv]
+    ::actis::tsv::write $fittedFile $::actis::validate::fittedColumns $fittedRows
+    ::actis::tsv::write $directFile [::actis::liberty_write::table_columns] $directRows
+    set pins {}
+    foreach {pin capacitance} {A 0.003 TE_B 0.004 Z 0.01} {
+        lappend pins [dict create corner tt_n40C_1v20 cell made_up__ebuf pin $pin rise_capacitance $capacitance fall_capacitance $capacitance capacitance $capacitance]
+    }
+    set path [::actis::liberty_write::fitted [dict create plan {name sample file plans/sample.tcl process tt cells made_up__ebuf} \
+        netlist extracted corner [::actis::plan::parse_corner tt_n40C_1v20] facts $threeState areas {made_up__ebuf 2.5} \
+        fitted_file $fittedFile direct_file $directFile kept_cells made_up__ebuf left_out {} \
+        choice {rise entry fall entry transition smooth+residual} fit_run 0123456789abcdef pins $pins \
+        output [file join $scratch fitted_ebuf.lib] ngspice ngspice-45 model libs.tech/combined/sky130.lib.spice]]
+    lassign [::actis::read_all::read_library $path] status output
+    set tables [dict get [::actis::liberty_read::own_tables $path] tables]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    list [::actis::read_all::judge $path $status $output] [llength [dict keys $tables]] \
+        [dict get $tables {made_up__ebuf Z TE_B three_state_disable positive_unate cell_rise} values] \
+        [dict get $tables {made_up__ebuf Z TE_B three_state_enable negative_unate cell_rise} values] \
+        [regexp {three_state : "\(TE_B\)";\s+capacitance : 0.01;} $text] [string match "*disable arcs are the direct runs*" $text]
+} -result {{} 10 {{0.07 0.07} {0.08 0.08}} {{0.092 0.11} {0.182 0.2}} 1 1}
+
 test read-missing {a library that is not there fails} -body {
     ::actis::read_all::read_library [file join $scratch nowhere.lib]
 } -returnCodes error -match glob -result {*nowhere.lib: file not found}

@@ -678,8 +678,9 @@ proc ::actis::liberty_read::ramp_full_swing {header edge} {
     return $factor
 }
 
-# Timing tables of a library that ACTIS wrote, values included: a dict keyed by
-# {cell pin related_pin timing_type timing_sense table} holding index_1, index_2 and values (rows)
+# Timing tables of a library that ACTIS wrote, values included: tables, a dict keyed by
+# {cell pin related_pin timing_type timing_sense table} holding index_1, index_2 and values (rows),
+# and the attributes of the library's header and of each pin (pins {CELL {PIN {NAME VALUE}}})
 proc ::actis::liberty_read::own_tables {path} {
     variable File
     variable Whole
@@ -703,6 +704,8 @@ proc ::actis::liberty_read::own_tables {path} {
             Fail $position "a closed library group expected"
         }
         set tables {}
+        set header [dict map {name statement} [Named $statements] {lindex $statement 2}]
+        set pins {}
         foreach cell $statements {
             if {[lindex $cell 0] ne "group" || [lindex $cell 1] ne "cell"} {
                 continue
@@ -713,6 +716,7 @@ proc ::actis::liberty_read::own_tables {path} {
                     continue
                 }
                 set pinName [lindex $pin 2 0]
+                dict set pins $cellName $pinName [dict map {name statement} [Named [lindex $pin 4]] {lindex $statement 2}]
                 foreach timing [lindex $pin 4] {
                     if {[lindex $timing 0] ne "group" || [lindex $timing 1] ne "timing"} {
                         continue
@@ -777,5 +781,5 @@ proc ::actis::liberty_read::own_tables {path} {
         set Whole ""
         set Text ""
     }
-    return [dict create library [lindex $libraryArguments 0] tables $tables]
+    return [dict create library [lindex $libraryArguments 0] tables $tables header $header pins $pins]
 }

@@ -51,10 +51,6 @@ namespace eval ::actis::tristate {
 
     variable templateDir [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] templates]
 
-    # Parser state
-    variable Tokens {}
-    variable At 0
-    variable Where ""
 }
 
 proc ::actis::tristate::Slurp {path} {
@@ -64,259 +60,116 @@ proc ::actis::tristate::Slurp {path} {
     return $text
 }
 
-proc ::actis::tristate::Number {text what} {
-    set text [string trim $text]
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
-        error "$what '$text' is not a number"
-    }
-    return [expr {double($text)}]
-}
-
 # Library reader
-
-proc ::actis::tristate::Next {} {
-    variable Tokens
-    variable At
-    variable Where
-    if {$At >= [llength $Tokens]} {
-        error "$Where: the text ends inside a group"
-    }
-    set token [lindex $Tokens $At]
-    incr At
-    return $token
-}
-
-proc ::actis::tristate::Peek {} {
-    variable Tokens
-    variable At
-    return [lindex $Tokens $At]
-}
-
-proc ::actis::tristate::Unquote {token} {
-    if {[string index $token 0] eq "\""} {
-        return [string range $token 1 end-1]
-    }
-    return $token
-}
-
-# One statement: {attribute NAME VALUE {}}, {complex NAME ARGUMENTS {}} or {group NAME ARGUMENTS CHILDREN}
-proc ::actis::tristate::Statement {} {
-    variable Where
-    set name [Next]
-    if {![regexp {^[A-Za-z_][A-Za-z0-9_.]*$} $name]} {
-        error "$Where: unexpected '$name'"
-    }
-    set mark [Next]
-    switch -- $mark {
-        : {
-            set value {}
-            while {[Peek] ni [list \; \} ""]} {
-                lappend value [Unquote [Next]]
-            }
-            if {[Peek] eq ";"} {
-                Next
-            }
-            return [list attribute $name [join $value " "] {}]
-        }
-        ( {
-            set arguments {}
-            while {[set token [Next]] ne ")"} {
-                if {$token ne ","} {
-                    lappend arguments [Unquote $token]
-                }
-            }
-            if {[Peek] eq "\{"} {
-                Next
-                set children {}
-                while {[Peek] ne "\}"} {
-                    lappend children [Statement]
-                }
-                Next
-                return [list group $name $arguments $children]
-            }
-            if {[Peek] eq ";"} {
-                Next
-            }
-            return [list complex $name $arguments {}]
-        }
-        default {
-            error "$Where: '$name' is followed by '$mark', not ':' or '('"
-        }
-    }
-}
-
-proc ::actis::tristate::Attributes {children} {
-    set named {}
-    foreach child $children {
-        lassign $child kind name value
-        if {$kind ne "group" && ![dict exists $named $name]} {
-            dict set named $name $value
-        }
-    }
-    return $named
-}
-
-proc ::actis::tristate::Vector {text what scale} {
-    set vector {}
-    foreach field [split [join $text ,] ,] {
-        lappend vector [expr {[Number $field $what] * $scale}]
-    }
-    return $vector
-}
 
 # Scale of a time_unit ("1ns") to ns and of a capacitive_load_unit to pF
 proc ::actis::tristate::TimeScale {text} {
-    set units {ps 1e-3 ns 1.0 us 1e3}
-    if {![regexp {^([0-9]+\.?[0-9]*)\s*([a-zA-Z]+)$} [string trim $text] -> number unit]
-            || ![dict exists $units [string tolower $unit]]} {
+    if {![regexp {^([0-9.eE+-]+)\s*(ps|ns|us)$} [string trim $text] -> number unit] || ![::actis::tsv::is_number $number]} {
         error "time_unit '$text' is not a number of ps, ns or us"
     }
-    return [expr {$number * [dict get $units [string tolower $unit]]}]
+    return [expr {$number * [dict get {ps 0.001 ns 1.0 us 1000.0} $unit]}]
 }
 
 proc ::actis::tristate::CapacitanceScale {number unit} {
-    set units {ff 1e-3 pf 1.0 nf 1e3}
-    if {![string is double -strict $number] || ![dict exists $units [string tolower $unit]]} {
+    set unit [string tolower $unit]
+    if {![::actis::tsv::is_number $number] || $unit ni {ff pf nf}} {
         error "capacitive_load_unit '$number, $unit' is not a number of ff, pf or nf"
     }
-    return [expr {$number * [dict get $units [string tolower $unit]]}]
+    return [expr {$number * [dict get {ff 0.001 pf 1.0 nf 1000.0} $unit]}]
 }
 
-# Units, Z's attributes and Z's timing tables of ebufn_8, in ns and pF: a dict of time_scale,
-# capacitance_scale, cz and groups ({related_pin timing_type} -> table -> index_1 index_2 values)
+# Units, Z's attributes and Z's timing tables of ebufn_8, in ns and pF, read with the project's
+# own Liberty reader: a dict of time_scale, capacitance_scale, cz and groups
+# ({related_pin timing_type} -> table -> index_1 index_2 values)
 proc ::actis::tristate::read_library {path} {
     variable cell
     variable groups
-    variable Tokens
-    variable At
-    variable Where
+    variable flatness
     if {![file isfile $path]} {
         error "$path: no library"
     }
-    set text [Slurp $path]
-    regsub -all {/\*.*?\*/} $text " " text
-    regsub -all {\\\r?\n} $text " " text
+    set library [::actis::liberty_read::own_tables $path]
+    set header [dict get $library header]
+    foreach attribute {time_unit capacitive_load_unit} {
+        if {![dict exists $header $attribute]} {
+            error "$path: the header has no $attribute"
+        }
+    }
+    set timeScale [TimeScale [dict get $header time_unit]]
+    set capacitanceScale [CapacitanceScale {*}[lrange [concat [dict get $header capacitive_load_unit] {{} {}}] 0 1]]
 
-    # Units from the header
-    if {![regexp -indices {\mcell\s*\(} $text first]} {
-        error "$path: no cell at all"
-    }
-    set header [string range $text 0 [lindex $first 0]]
-    if {![regexp {\mtime_unit\s*:\s*"?([^";]+?)"?\s*;} $header -> timeUnit]} {
-        error "$path: the header has no time_unit"
-    }
-    if {![regexp {\mcapacitive_load_unit\s*\(\s*([^,\s]+)\s*,\s*"?([A-Za-z]+)"?\s*\)} $header -> capacitanceNumber capacitanceUnit]} {
-        error "$path: the header has no capacitive_load_unit"
-    }
-    set timeScale [TimeScale $timeUnit]
-    set capacitanceScale [CapacitanceScale $capacitanceNumber $capacitanceUnit]
-
-    # The cell group alone
-    if {![regexp -indices "\\mcell\\s*\\(\\s*\"?$cell\"?\\s*\\)\\s*\\\{" $text cellAt]} {
+    # Z's attributes
+    if {![dict exists $library pins $cell]} {
         error "$path: no cell $cell"
     }
-    set Where "$path: cell $cell"
-    set end [string length $text]
-    if {[regexp -indices -start [lindex $cellAt 1] {\mcell\s*\(} $text next]} {
-        set end [lindex $next 0]
+    if {![dict exists $library pins $cell Z]} {
+        error "$path: $cell has no pin Z"
     }
-    set Tokens [regexp -all -inline {"(?:[^"\\]|\\.)*"|[(){}:;,]|[^\s(){}:;,"]+} [string range $text [lindex $cellAt 0] $end-1]]
-    set At 0
-    lassign [Statement] kind name arguments children
-    set Tokens {}
-
-    set pins [lmap child $children {expr {[lindex $child 0] eq "group" && [lindex $child 1] eq "pin" && "Z" in [lindex $child 2] ? $child : [continue]}}]
-    if {[llength $pins] != 1} {
-        error "$path: $cell has [llength $pins] pin groups for Z"
-    }
-    set pin [lindex $pins 0 3]
-    set named [Attributes $pin]
+    set named [dict get $library pins $cell Z]
     foreach attribute {direction function three_state capacitance} {
         if {![dict exists $named $attribute]} {
             error "$path: $cell/Z has no $attribute"
         }
     }
-    set expected {direction output function A three_state TE_B}
-    dict for {attribute value} $expected {
+    dict for {attribute value} {direction output function A three_state TE_B} {
         if {[string map {( "" ) "" " " ""} [dict get $named $attribute]] ne $value} {
             error "$path: $cell/Z $attribute is '[dict get $named $attribute]', not '$value'"
         }
     }
-    set cz [expr {[Number [dict get $named capacitance] "$path: $cell/Z capacitance"] * $capacitanceScale}]
+    if {![::actis::tsv::is_number [dict get $named capacitance]]} {
+        error "$path: $cell/Z capacitance '[dict get $named capacitance]' is not a number"
+    }
+    set cz [expr {[dict get $named capacitance] * $capacitanceScale}]
     if {$cz <= 0} {
         error "$path: $cell/Z capacitance $cz pF is not positive"
     }
 
-    # Timing groups, each once
+    # Timing groups, each with the senses and tables check-tristate knows
     set known {}
     foreach group $groups {
         lassign $group relatedPin timingType sense tables
         dict set known [list $relatedPin $timingType] [list $sense $tables]
     }
-    set found {}
-    foreach timing $pin {
-        lassign $timing kind name arguments body
-        if {$kind ne "group" || $name ne "timing"} {
+    set byGroup {}
+    dict for {key table} [dict get $library tables] {
+        lassign $key tableCell pin relatedPin timingType sense tableName
+        if {$tableCell ne $cell || $pin ne "Z"} {
             continue
         }
-        set attributes [Attributes $body]
-        foreach attribute {related_pin timing_type timing_sense} {
-            if {![dict exists $attributes $attribute]} {
-                error "$path: $cell/Z has a timing group without $attribute"
-            }
-        }
-        set key [list [dict get $attributes related_pin] [dict get $attributes timing_type]]
-        set label "$cell/Z from [join $key { }]"
-        if {![dict exists $known $key]} {
+        set group [list $relatedPin $timingType]
+        set label "$cell/Z from [join $group { }]"
+        if {![dict exists $known $group]} {
             error "$path: $label is a timing group check-tristate does not know"
         }
-        if {[dict exists $found $key]} {
-            error "$path: $label is given twice"
+        lassign [dict get $known $group] expectedSense
+        if {$sense ne $expectedSense} {
+            error "$path: $label is $sense, not $expectedSense"
         }
-        lassign [dict get $known $key] sense tables
-        if {[dict get $attributes timing_sense] ne $sense} {
-            error "$path: $label is [dict get $attributes timing_sense], not $sense"
+        dict set byGroup $group $tableName $table
+    }
+    set found {}
+    dict for {group entry} $known {
+        lassign $entry sense tables
+        set label "$cell/Z from [join $group { }]"
+        if {![dict exists $byGroup $group]} {
+            error "$path: $cell/Z has no timing group from [join $group { }]"
         }
-        set entries {}
-        foreach table $tables {
-            set bodies [lmap child $body {expr {[lindex $child 0] eq "group" && [lindex $child 1] eq $table ? [lindex $child 3] : [continue]}}]
-            if {[llength $bodies] != 1} {
-                error "$path: $label has [llength $bodies] $table tables"
+        foreach tableName $tables {
+            if {![dict exists $byGroup $group $tableName]} {
+                error "$path: $label has 0 $tableName tables"
             }
-            set items {}
-            foreach child [lindex $bodies 0] {
-                if {[lindex $child 0] eq "complex"} {
-                    dict set items [lindex $child 1] [lindex $child 2]
-                }
-            }
-            foreach attribute {index_1 index_2 values} {
-                if {![dict exists $items $attribute]} {
-                    error "$path: $label $table has no $attribute of its own"
-                }
-            }
-            set what "$path: $label $table"
-            set slews [Vector [dict get $items index_1] "$what index_1" $timeScale]
-            set loads [Vector [dict get $items index_2] "$what index_2" $capacitanceScale]
-            set rows [lmap row [dict get $items values] {Vector [list $row] "$what values" $timeScale}]
-            if {[llength $rows] != [llength $slews] || [llength [lsort -unique [lmap row $rows {llength $row}]]] != 1
-                    || [llength [lindex $rows 0]] != [llength $loads]} {
-                error "$what: values are not [llength $slews] rows of [llength $loads]"
-            }
-            if {[lindex $key 1] eq "three_state_disable"} {
+            set table [dict get $byGroup $group $tableName]
+            set slews [lmap value [dict get $table index_1] {expr {$value * $timeScale}}]
+            set loads [lmap value [dict get $table index_2] {expr {$value * $capacitanceScale}}]
+            set rows [lmap row [dict get $table values] {lmap value $row {expr {$value * $timeScale}}}]
+            if {[lindex $group 1] eq "three_state_disable"} {
                 foreach row $rows slew $slews {
-                    if {[tcl::mathfunc::max {*}$row] - [tcl::mathfunc::min {*}$row] > $::actis::tristate::flatness} {
-                        error "$what: the row at $slew ns changes along index_2, so it is not load-independent"
+                    if {[tcl::mathfunc::max {*}$row] - [tcl::mathfunc::min {*}$row] > $flatness} {
+                        error "$path: $label $tableName: the row at $slew ns changes along index_2, so it is not load-independent"
                     }
                 }
             }
-            dict set entries $table [dict create index_1 $slews index_2 $loads values $rows]
-        }
-        dict set found $key $entries
-    }
-    foreach group $groups {
-        set key [lrange $group 0 1]
-        if {![dict exists $found $key]} {
-            error "$path: $cell/Z has no timing group from [join $key { }]"
+            dict set found $group $tableName [dict create index_1 $slews index_2 $loads values $rows]
         }
     }
     return [dict create time_scale $timeScale capacitance_scale $capacitanceScale cz $cz groups $found]
@@ -892,20 +745,12 @@ proc ::actis::tristate::simulate {context runs jobs folder} {
 
 # The check
 
-# Cells of one netlist, which a plan may name on its netlist line
-proc ::actis::tristate::Cells {plan netlist} {
-    if {[dict exists $plan netlists $netlist cells]} {
-        return [dict get $plan netlists $netlist cells]
-    }
-    return [dict get $plan cells]
-}
-
 # Netlists that characterise ebufn_8, of those given; each one left out is named
 proc ::actis::tristate::netlists {plan names} {
     variable cell
     set kept {}
     foreach netlist $names {
-        if {$cell in [Cells $plan $netlist]} {
+        if {$cell in [::actis::plan::cells_of $plan $netlist]} {
             lappend kept $netlist
         } else {
             puts "actis check-tristate [dict get $plan name]/$netlist: the netlist does not characterise $cell"
@@ -938,7 +783,7 @@ proc ::actis::tristate::run {setup netlist jobs} {
     variable ports
     set plan [dict get $setup plan]
     set title "[dict get $plan name]/$netlist"
-    if {$cell ni [Cells $plan $netlist]} {
+    if {$cell ni [::actis::plan::cells_of $plan $netlist]} {
         error "check-tristate $title: the plan has no $cell on this netlist"
     }
     set corners [library_corners $plan $netlist]
