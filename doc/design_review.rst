@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding of the design review is listed below with its failing case, the fix that went into the plan, and the test or run that covers it in this project. R1 to R12 come from the first round and S1 to S12 from the second. Issue 9 raised S1 to S5 again, and each of those cases was worked through once more here. Findings whose part is not built yet say so, and the part stands in ``signoff/pending``. The revised fit (error in units of the bound, the variant chosen by left-out points within the bound, the residual, and the warm start with four extra starts) was read against the requirements and the plan by one reviewer who saw nothing else. Its findings are rows F1 to F6. The fitted libraries and their validation were read the same way, by one reviewer who saw only the requirements, the plan and a description of what was built. Its findings are rows V1 to V10. The flat-derate baseline, the two checks of the fit and the planted faults were read the same way, and that reviewer's findings are rows W1 to W12. The three-state cell ebufn_8 (its arcs, decks, Z capacitance and load convention, ``actis check-tristate`` and its place in CI) was read the same way, by one reviewer who saw only the requirements, the plan and a description of what was built. Its findings are rows X1 to X12.
+Each finding of the design review is listed below with its failing case, the fix that went into the plan, and the test or run that covers it in this project. R1 to R12 come from the first round and S1 to S12 from the second. Issue 9 raised S1 to S5 again, and each of those cases was worked through once more here. Findings whose part is not built yet say so, and the part stands in ``signoff/pending``. The revised fit (error in units of the bound, the variant chosen by left-out points within the bound, the residual, and the warm start with four extra starts) was read against the requirements and the plan by one reviewer who saw nothing else. Its findings are rows F1 to F6. The fitted libraries and their validation were read the same way, by one reviewer who saw only the requirements, the plan and a description of what was built. Its findings are rows V1 to V10. The flat-derate baseline, the two checks of the fit and the planted faults were read the same way, and that reviewer's findings are rows W1 to W12. The three-state cell ebufn_8 (its arcs, decks, Z capacitance and load convention, ``actis check-tristate`` and its place in CI) was read the same way, by one reviewer who saw only the requirements, the plan and a description of what was built. Its findings are rows X1 to X12. The third round of the review (U1 to U4 and T1 to T5) follows them, each row added with the work that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -332,6 +332,26 @@ Each finding of the design review is listed below with its failing case, the fix
      - medium
      - Tests added for each.
      - ``tests/zcap.test``.
+   * - U4
+     - The cache key held the checkout's path (the netlist ``.include``), so a copy of a checkout re-ran all 286 transients of the small example, and windows that were too short were simulated again on every run (1,863 transients on a fully cached run of the ci plan).
+     - high
+     - The preamble is hashed with the netlist's path replaced by a fixed name, and a window that was too short is recorded under its point's key, so that a rerun goes straight to the longer window. The record holds no value, and the last attempt of a point that fails is not recorded.
+     - ``tests/cache.test``: two-checkouts (a plan run in one checkout and then in a second one that shares the cache folder, which runs 0 transients and writes the same tables; short-window records are present), short-record, short-record-with-values. The second run of ``plans/ci.tcl`` from a clean clone sharing a built clone's cache, in the closing note of issue 19.
+   * - T1
+     - Read literally on the kit's index, the Z load rule needs a negative capacitor at 100 C, because Z's capacitance there (10.5 to 10.75 fF) lies above the kit's first index of 10.25 fF, and ngspice 45 aborts such a deck with "Timestep too small".
+     - high
+     - The Z index is the kit's external loads plus the largest Z capacitance over the netlist's corners that are not held out, and an entry whose external load is not positive stops the run before any deck is written. The extracted netlist is not held to the kit's offset, and its value must not fall below the kit netlist's at the same corner.
+     - ``tests/three_state.test``: zcap-index-below (an index below Z's capacitance is refused before a deck is placed). ``tests/zcap.test``: floor-above, floor-equal, floor-below, floor-missing. The CI run characterises ebufn_8 on the kit netlist at tt_100C_1v80 with no failed point.
+   * - T2
+     - The key held the model file's path, not the text of the files its section loads, so a kit reinstalled in place would serve old results and a host that mounts the kit elsewhere would miss everything.
+     - high
+     - The key holds the text of every model file that the ``.lib`` section reaches (119 files for ``tt``), each named by its path below the kit root and read once a run, and the decks name the kit root by the link ``actis_kit``, which the pool makes in every run folder.
+     - ``tests/cache.test``: kit-elsewhere (a kit at another root made of links hits, a copy with one changed model file misses), model-files, model-missing, model-section-unknown, deck-names-kit-link.
+   * - T3
+     - A key on the whole deck text would make a corner added to a plan re-simulate every corner.
+     - medium
+     - A point is keyed on the deck's preamble and its own block only, as built.
+     - ``tests/cache.test``: added-corner (a plan with one more corner runs exactly as many transients as that corner alone costs, and the first corner's tables do not change).
 
 Survivors of the fault draw
 ---------------------------
@@ -365,3 +385,33 @@ A fault draw (seed 1222) changed one operator or constant in a copy of ``lib/act
      - ``tests/arcs.test``: arcs-parse-5
 
 The grid study's main loop had no test before. ``tests/grid_study.test`` runs it on a fixture in place of ngspice, on a 3 x 3 grid whose entries all differ, with one interval bent 2.55% off bilinear (a miss) and one 2.45% (a pass). It checks the miss, the axis that gains a point, the direct and interpolated figures against a hand calculation, and a missing result, which must fail. Changing the half bound from 2.5% to 2.6% or to 2.4% fails it.
+
+A second draw (seed 1223) changed one operator or constant twenty times on the package of commit 036c284. Eleven copies failed the unit tests and nine passed. Three of the nine are equivalent to the original: a match one character long in ``liberty_read.tcl``, a sample time after the precharge has let go either way in ``deck.tcl``, and a sign read from a quotient instead of a product of two non-zero values in ``checks.tcl``. The other six changed behaviour, and each now has a test that fails on it. Each change was applied to a copy of ``lib/actis`` and the test run on the copy, which failed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 30 35
+
+   * - Change that survived
+     - Where it is now
+     - Test that fails on it
+   * - The reported peak ngspice memory the least of the runs instead of the greatest
+     - ``::actis::pool::Done``
+     - ``tests/pool.test``: peak-greatest (two runs in both orders)
+   * - The interval count of a table from columns + 1
+     - ``::actis::validate::judge_table``
+     - ``tests/validate.test``: interval-counts
+   * - A check-tristate miss printing the second deck's value divided by 1000 instead of multiplied
+     - ``::actis::tristate::run``
+     - ``tests/tristate.test``: run-miss-message
+   * - The halving test stopping one divisor pair early
+     - ``::actis::characterise::StepStudy``
+     - ``tests/step.test``: halving-last-pair (a corner that passes only at 400 and 800 takes 800, one that passes at no pair fails)
+   * - The comparison of a written fitted library with its fitted table flagging every numeric value
+     - ``::actis::validate::WrittenTables``
+     - ``tests/validate.test``: written-library-values
+   * - A Tcl error in the main loop of ``actis check-trend``
+     - ``::actis::checks::trend``
+     - ``tests/checks.test``: trend-run
+
+A garbled usage line from ``time`` was read as no CPU time and no memory. It now fails the pool run with the file's name (``tests/pool.test``: usage-garbled).

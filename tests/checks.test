@@ -88,4 +88,48 @@ test write-rows {the expected rows are written one "KEY  REASON" line each, in t
     set text
 } -result "trend:extracted/b  2 entries of 9\ntrend:extracted/a  no figure\n"
 
+# check-trend end to end on inv_1 cell_rise, 2 x 2, at 1.10 V between -40 C and 25 C. The fit is
+# slower hot at every entry. The direct runs are slower hot at [0,0] and [1,1], faster hot at [0,1]
+# and within the bound at [1,0].
+proc trendSetup {} {
+    global root
+    set setup [::actis::setup [file join $root tests cases plans inv_low_supply.tcl]]
+    set build [makeDirectory trend_cases]
+    dict set setup build $build
+    set folder [file join $build extracted]
+    set cell sky130_fd_sc_hd__inv_1
+    foreach corner {tt_n40C_1v10 tt_025C_1v10} values {{0.100 0.200 0.300 0.400} {0.110 0.180 0.305 0.440}} {
+        set rows [lmap {i j} {0 0 0 1 1 0 1 1} value $values {
+            list $corner $cell Y A negative_unate cell_rise $i $j [lindex {0.01 0.1} $i] [lindex {0.001 0.01} $j] $value A
+        }]
+        ::actis::tsv::write [file join $folder direct $corner.tsv] [::actis::liberty_write::table_columns] $rows
+    }
+    set rows [lmap {i j} {0 0 0 1 1 0 1 1} {
+        list $cell Y A negative_unate cell_rise plain $i $j [lindex {0.01 0.1} $i] [lindex {0.001 0.01} $j] 1.5 0.4 -0.001 1.0 0.05 0.5 0.01 100
+    }]
+    ::actis::tsv::write [file join $folder fit $cell.tsv] $::actis::fit::entryColumns $rows
+    ::actis::tsv::write [file join $folder fit residuals.tsv] $::actis::fit::residualColumns {}
+    return $setup
+}
+
+set trendKey trend:extracted/sky130_fd_sc_hd__inv_1/Y-A/combinational/negative_unate/cell_rise/1v10
+set trendReason "1 entries of 3 beyond the bound have the other sign in the alpha-power part between -40 C and 25 C, the largest at \[0,1\] (direct -20.0 ps, fit +88.0 ps)"
+set emptyPending [file join [temporaryDirectory] trend_empty]
+
+test trend-run {check-trend counts the entries beyond the bound and the mismatch among them, and fails without its pending row} -setup {
+    set setup [trendSetup]
+    set listed [makeFile "$trendKey  $trendReason" trend_listed]
+    makeFile "" trend_empty
+} -body {
+    list [::actis::checks::trend $setup extracted $listed] [catch {::actis::checks::trend $setup extracted $emptyPending} message] $message \
+        [lrange [lindex [::actis::tsv::read [file join [dict get $setup build] extracted fit trend.tsv] $::actis::checks::trendColumns] 0] 10 end]
+} -cleanup {
+    removeFile trend_listed
+    removeFile trend_empty
+    removeDirectory trend_cases
+} -output [string repeat "actis check-trend inv_low_supply/extracted: 3 entries at 1 training supplies differ beyond the bound between -40 C and 25 C; 1 of them have the other sign in the alpha-power part\n" 2] \
+    -result [list [dict create $trendKey [list 1 $trendReason]] 1 \
+        "check-trend: 1 problems\n$trendKey: a miss without a row in $emptyPending; the row would read: $trendKey  $trendReason" \
+        {supply 1.1 entries 4 checked 3 mismatches 1 worst_entry {[0,1]} direct_difference -0.02 fitted_difference 0.08796}]
+
 cleanupTests

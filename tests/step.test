@@ -52,6 +52,61 @@ test halving-missing {a probe missing at either step gives no answer} -body {
         [::actis::characterise::HalvingChange [runs 100e-12 100e-12] 25 100 {cell tt}]
 } -result {{} {}}
 
+# Halving test of inv_1 at two corners, with the runs stubbed. Delays and slews move by 2 ps from
+# one divisor to the next up to 400, far past a tenth of the bound (0.5 ps at 100 ps), and by the
+# given last move from 400 to 800.
+
+set scratch [makeDirectory step_cases]
+set ::actis::cache::root [file join $scratch cache]
+set setup [::actis::setup [file join $root tests cases plans inv_two_temperatures.tcl]]
+set cell sky130_fd_sc_hd__inv_1
+set context [::actis::characterise::context [dict get $setup plan] kit [dict create \
+    facts [dict get $setup facts] model [dict get $setup model] version ngspice-45 jobs 1 run_folder [file join $scratch run] \
+    netlists [dict create $cell [::actis::characterise::kit_netlist [::actis::kit::spice_file sky130_fd_sc_hd] $cell [file join $scratch netlist]]]]]
+set groups {}
+foreach arcId [dict get $context arc_ids] {
+    dict lappend groups [::actis::characterise::GroupKey [dict get $context arcs $arcId]] $arcId
+}
+set scales {}
+dict for {groupKey members} $groups {
+    set grid [dict get $context grids $cell]
+    set lattice {}
+    foreach {i j} [::actis::characterise::StepProbes $context $cell] {
+        lappend lattice [lindex [dict get $grid index_1] $i] [lindex [dict get $grid index_2] $j] 100e-12
+    }
+    foreach corner {tt_025C_1v80 tt_100C_1v80} {
+        dict set scales $groupKey $corner [dict create rise $lattice fall $lattice]
+    }
+}
+
+proc stepStudy {lastMove} {
+    global context groups scales
+    set ::lastMove $lastMove
+    rename ::actis::characterise::RunPoints ::actis::characterise::RunPoints_kept
+    proc ::actis::characterise::RunPoints {context points {stage ""}} {
+        set offsets [dict create 25 10e-12 50 8e-12 100 6e-12 200 4e-12 400 2e-12 800 [expr {2e-12 - $::lastMove}]]
+        set results {}
+        foreach point $points {
+            set offset [dict get $offsets [dict get $point divisor]]
+            dict set results [::actis::characterise::PointId $point] \
+                [dict create point $point values [dict create delay [expr {100e-12 + $offset}] transition [expr {60e-12 + $offset}]]]
+        }
+        return [dict create results $results failures {}]
+    }
+    try {
+        set study [::actis::characterise::StepStudy $context $groups $scales]
+    } finally {
+        rename ::actis::characterise::RunPoints {}
+        rename ::actis::characterise::RunPoints_kept ::actis::characterise::RunPoints
+    }
+    return [list [dict get $study divisors] [dict keys [dict get $study failures]] [lsort -unique [lmap row [dict get $study rows] {lrange $row 2 end}]]]
+}
+
+test halving-last-pair {a cell and corner that pass only between 400 and 800 take 800, and one that passes nowhere fails} -body {
+    list [stepStudy 0.1e-12] [stepStudy 1e-12]
+} -result [list [list [list $cell {tt_025C_1v80 800 tt_100C_1v80 800}] {} {{800 0.001616 ok}}] \
+    [list {} [list $cell@tt_025C_1v80\ step $cell@tt_100C_1v80\ step] {{800 {} {not converged}}}]]
+
 # Time constant between lattice points: log T = 1 + 0.3 ln s + 0.5 ln c + 0.1 ln s ln c is
 # bilinear in the logarithms, so the interpolation is exact and every lattice value differs
 

@@ -230,5 +230,35 @@ test run-fixture {the whole check on the made-up fixture runs six transients, wr
 } -match glob -output {actis check-tristate ebufn_kit/kit tt_025C_1v80: 6 transients, * s ngspice CPU time, * of 10 tables within the bound, worst error *
 } -result {1 1 10 {0.015 0.017 0.2524 0.2751 0.3076 0.3242 0.3252 0.3489 0.3577 0.367} 1}
 
+test run-miss-message {a miss names the second deck's value and OpenSTA's in ps} -setup {
+    set setup [scratchSetup message]
+    file mkdir [file join $scratch message kit lib]
+    file copy -force $fixture [file join $scratch message kit lib tt_025C_1v80.lib]
+    cd $scratch
+    # Every second deck gives a 432.1 ps delay and a 123.4 ps slew, far from each OpenSTA value
+    rename ::actis::tristate::simulate ::actis::tristate::simulate_kept
+    proc ::actis::tristate::simulate {context runs jobs folder} {
+        set outcome [dict create results {} failures {} cpu {} transients {}]
+        foreach run $runs {
+            dict set outcome results [dict get $run id] {delay 0.4321 transition 0.1234}
+            dict set outcome transients [dict get $run id] 1
+        }
+        return $outcome
+    }
+} -body {
+    catch {::actis::tristate::run $setup kit 2} message
+    set lines [lrange [split $message \n] 1 end]
+    set read [lmap line $lines {
+        expr {[regexp {^tt_025C_1v80 .* (\S+): deck (\S+) ps, OpenSTA \S+ ps, } $line -> table deck]
+            ? [list [string match cell_* $table] $deck] : [list unread $line]}
+    }]
+    list [llength $lines] [lsort -unique $read] [lindex $lines 0]
+} -cleanup {
+    rename ::actis::tristate::simulate {}
+    rename ::actis::tristate::simulate_kept ::actis::tristate::simulate
+    cd $here
+} -match glob -output {actis check-tristate ebufn_kit/kit tt_025C_1v80: * 0 of 10 tables within the bound*} \
+    -result {10 {{0 123.40} {1 432.10}} {tt_025C_1v80 * deck * ps, OpenSTA * ps, * bounds apart}}
+
 file delete -force $scratch
 cleanupTests

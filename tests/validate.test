@@ -76,6 +76,12 @@ test centre-value-last-interval {the model is read at the centre of the last int
     list [lrange $last 0 4] [format %.6f [lindex $last 5]] [format %.6f [expr {(1 + 2 * 2.0 + 3 * 3.0 + 5 * 2.0 * 3.0) * 1e-3}]]
 } -result {{centre 1.5 1.5 2.0 3.0} 0.044000 0.044000}
 
+test interval-counts {a 2 x 3 table has six entries, two interval centres and two intervals} -body {
+    set result [::actis::validate::judge_table {0.01 0.03} {0.001 0.002 0.004} {{0.1 0.1 0.1} {0.1 0.1 0.1}} \
+        {{0.1 0.1 0.1} {0.1 0.1 0.1}} {{0.1 0.1}}]
+    lmap name {entries entries_within centres centres_within intervals intervals_within} {dict get $result $name}
+} -result {6 6 2 2 2 2}
+
 test garbled-model {a value that is not a number fails, nan included} -body {
     list [catch {::actis::validate::judge_table $slews $loads {{0.1 0.1} {0.1 x}} [flat 0.1] {{0.1}}} message] $message \
         [catch {::actis::validate::judge_table $slews $loads [flat 0.1] [flat 0.1] {{nan}}} message] $message
@@ -251,6 +257,32 @@ test pin-differences {an interpolated capacitance against the measured one, in p
         [catch {::actis::validate::pin_differences [lrange $interpolated 0 0] $direct pins.tsv} message] $message \
         [catch {::actis::validate::pin_differences $interpolated [lrange $direct 0 0] pins.tsv} message] $message
 } -result {{{inv A 0.00210 0.00200 5.00} {nand B 0.00190 0.00200 -5.00}} 1 {pins.tsv: nand/B measured but not interpolated} 1 {pins.tsv: no measured capacitance of inv/A}}
+
+# A fitted library written from the fixture rows of one made-up inverter, read back
+test written-library-values {a fitted library as written holds the fit's values, and one changed value is found} -body {
+    set cases [file join $root tests cases liberty_write]
+    set rows {}
+    foreach row [::actis::tsv::read [file join $cases tables.tsv] [::actis::liberty_write::table_columns]] {
+        lappend rows [list tt_n40C_1v20 {*}[lrange [dict values $row] 1 9] [dict get $row value] [dict get $row value] 0.4]
+    }
+    set fittedFile [file join $folder fitted.tsv]
+    ::actis::tsv::write $fittedFile $::actis::validate::fittedColumns $rows
+    set path [::actis::liberty_write::fitted [dict create plan {name sample file plans/sample.tcl process tt cells made_up__inv} \
+        netlist extracted corner [::actis::plan::parse_corner tt_n40C_1v20] \
+        facts [::actis::liberty_read::read [file join $cases header.lib] made_up__inv] areas {made_up__inv 1.25} \
+        fitted_file $fittedFile direct_file [file join $cases tables.tsv] kept_cells made_up__inv left_out {} \
+        choice {rise entry fall entry transition smooth+residual} fit_run 0123456789abcdef \
+        pins [list [dict create corner tt_n40C_1v20 cell made_up__inv pin A rise_capacitance 0.0021 fall_capacitance 0.0019 capacitance 0.002]] \
+        output [file join $folder fitted.lib] ngspice ngspice-45 model libs.tech/combined/sky130.lib.spice]]
+    set fittedRows [::actis::tsv::read $fittedFile $::actis::validate::fittedColumns $::actis::validate::fittedNumeric]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set changed [writeFile changed.lib [string map {{"0.051, 0.061"} {"0.051, 0.0612"}} $text]]
+    lassign [::actis::validate::WrittenTables $path tt_n40C_1v20 $fittedRows] present problems
+    lassign [::actis::validate::WrittenTables $changed tt_n40C_1v20 $fittedRows] changedPresent changedProblems
+    list [llength [dict keys $present]] $problems [expr {$changedPresent eq $present}] $changedProblems
+} -result [list 4 {} 1 [list "[file join $folder changed.lib]: made_up__inv/Y/A/combinational/negative_unate/cell_fall \[0,1\] holds 0.0612, the fit gives 0.061"]]
 
 # Trial cases of the design review (R1): one entry fitted cold with the plan's chosen variant from
 # the nine training corners and judged at tt_n40C_1v20. A case that misses stays in as a listed miss.

@@ -126,4 +126,47 @@ test control-pin-largest {the control pin takes its fall from the enables and it
     set rows
 } -result {{{tt_025C_1v80 case__ebufn TE_B 0.005 0.003 0.004}} {{tt_025C_1v80 case__ebufn TE_B 0.005 0.003 0.004}}}
 
+# The extracted netlist's output capacitance may exceed the kit netlist's, never fall below it
+
+set floorScratch [makeDirectory zcap_floor]
+proc floorSetup {kitValue extractedValue} {
+    global cell floorScratch
+    foreach {netlist value} [list kit $kitValue extracted $extractedValue] {
+        set rows [list [list tt_025C_1v80 $cell A 0.004 0.004 0.004]]
+        if {$value ne ""} {
+            lappend rows [list tt_025C_1v80 $cell Z $value $value $value]
+        }
+        ::actis::tsv::write [file join $floorScratch $netlist direct tt_025C_1v80.pins.tsv] [::actis::liberty_write::pin_columns] $rows
+    }
+    set corners {}
+    foreach netlist {kit extracted} {
+        lappend corners [dict create name tt_025C_1v80 netlist $netlist role [expr {$netlist eq "kit" ? "direct" : "training"}]]
+    }
+    set plan [dict create file floor.tcl netlists [dict create kit [dict create cells $cell] extracted [dict create cells $cell]] corners $corners]
+    set facts [dict create cells [dict create $cell [dict create pins {A {direction input} Z {direction output three_state TE_B}}]]]
+    return [dict create plan $plan facts $facts build $floorScratch]
+}
+
+test floor-above {an extracted value above the kit's passes and both are given} -body {
+    ::actis::three_state_floor [floorSetup 0.0105 0.0166]
+} -result {{tt_025C_1v80 case__ebufn Z 0.0105 0.0166}}
+
+test floor-equal {an extracted value equal to the kit's passes} -body {
+    llength [::actis::three_state_floor [floorSetup 0.0105 0.0105]]
+} -result 1
+
+test floor-below {an extracted value just below the kit's stops the run, naming both} -body {
+    ::actis::three_state_floor [floorSetup 0.0105 0.010499]
+} -returnCodes error -result {three-state capacitance: case__ebufn/Z at tt_025C_1v80: extracted netlist 0.010499, below the kit netlist's 0.0105}
+
+test floor-missing {an output missing from one pin file is an error} -body {
+    ::actis::three_state_floor [floorSetup 0.0105 ""]
+} -returnCodes error -result {three-state capacitance at tt_025C_1v80: case__ebufn/Z is missing from the pin file of the extracted netlist}
+
+test floor-one-netlist {a plan with one netlist has nothing to compare} -body {
+    set setup [floorSetup 0.0105 0.0166]
+    dict unset setup plan netlists extracted
+    ::actis::three_state_floor $setup
+} -result {}
+
 cleanupTests

@@ -92,4 +92,67 @@ proc ::actis::results_folder {corner} {
     return direct
 }
 
+# Three-state output capacitance of the extracted netlist beside the kit netlist's, at every
+# corner where both have direct pin files. Magic adds junction and wiring capacitance, so the
+# extracted value may be larger but never smaller. Returns rows {corner cell pin kit extracted}
+# and fails on an extracted value below the kit's.
+proc ::actis::three_state_floor {setup} {
+    set plan [dict get $setup plan]
+    set netlists [dict get $plan netlists]
+    if {![dict exists $netlists kit] || ![dict exists $netlists extracted]} {
+        return {}
+    }
+    set outputs {}
+    foreach cell [::actis::plan::cells_of $plan kit] {
+        if {$cell ni [::actis::plan::cells_of $plan extracted]} {
+            continue
+        }
+        dict for {pin facts} [dict get $setup facts cells $cell pins] {
+            if {[dict exists $facts three_state]} {
+                lappend outputs [list $cell $pin]
+            }
+        }
+    }
+    set rows {}
+    set problems {}
+    foreach corner [dict get $plan corners] {
+        if {[dict get $corner netlist] ne "kit"} {
+            continue
+        }
+        set name [dict get $corner name]
+        set values {}
+        foreach other [dict get $plan corners] {
+            if {[dict get $other name] ne $name} {
+                continue
+            }
+            set netlist [dict get $other netlist]
+            set file [file join [dict get $setup build] $netlist [::actis::results_folder $other] $name.pins.tsv]
+            if {![file exists $file]} {
+                continue
+            }
+            foreach row [::actis::tsv::read $file [::actis::liberty_write::pin_columns] $::actis::liberty_write::pinNumeric] {
+                dict set values $netlist [list [dict get $row cell] [dict get $row pin]] [dict get $row capacitance]
+            }
+        }
+        if {[dict size $values] < 2} {
+            continue
+        }
+        foreach output $outputs {
+            if {![dict exists $values kit $output] || ![dict exists $values extracted $output]} {
+                error "three-state capacitance at $name: [join $output /] is missing from the pin file of the [expr {[dict exists $values kit $output] ? "extracted" : "kit"}] netlist"
+            }
+            set kit [dict get $values kit $output]
+            set extracted [dict get $values extracted $output]
+            lappend rows [list $name {*}$output $kit $extracted]
+            if {$extracted < $kit} {
+                lappend problems "[join $output /] at $name: extracted netlist [format %.5g $extracted], below the kit netlist's [format %.5g $kit]"
+            }
+        }
+    }
+    if {[llength $problems] > 0} {
+        error "three-state capacitance: [join $problems {; }]"
+    }
+    return $rows
+}
+
 package provide actis 0.1

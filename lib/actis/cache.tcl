@@ -3,7 +3,7 @@
 package require sha256
 
 namespace eval ::actis::cache {
-    namespace export lookup store path
+    namespace export lookup store store_short path digests
     variable root build/cache
     variable corrupt {}
 }
@@ -92,7 +92,14 @@ proc ::actis::cache::store {key values} {
     file rename -force $temporary $target
 }
 
-# Returns {} on a miss; a corrupt entry is reported, removed and counted as a miss
+# A window that was too short is recorded as such, so that a rerun goes straight to the
+# longer window. The record holds no value and never stands for one.
+proc ::actis::cache::store_short {key} {
+    store $key {window_short 1}
+}
+
+# Returns {} on a miss, {window_short 1} for a window that was too short, and the values
+# otherwise; a corrupt entry is reported, removed and counted as a miss
 proc ::actis::cache::lookup {key} {
     variable corrupt
     set target [path $key]
@@ -134,6 +141,9 @@ proc ::actis::cache::Check {text} {
         if {[llength $line] != 2 || ![::actis::tsv::is_number [lindex $line 1]]} {
             return "unparsed line '$line'"
         }
+    }
+    if {[lsearch -glob [lrange $lines 0 end-1] "window_short *"] >= 0 && [llength $lines] != 2} {
+        return "a short-window record with values"
     }
     return ""
 }

@@ -411,14 +411,26 @@ proc ::actis::characterise::RunPoints {context points {stage ""}} {
             set block [::actis::deck::render_point [dict get $context arcs $arcId] $point]
             lappend keyTexts [::actis::deck::key_text [dict get $context header_hashes $arcId] $block \
                 [dict get $context netlist_hashes [dict get [dict get $context arcs $arcId] cell]] \
-                [dict get $context model] [dict get $context version]]
+                [dict get $context models] [dict get $context version]]
             lappend blocks $block
             lappend accepted $point
         }
+        set pending {}
         foreach point $accepted block $blocks key [::actis::cache::digests $keyTexts] {
             set arcId [dict get $point arc]
             dict set point key $key
             set cached [::actis::cache::lookup $key]
+
+            # A window known to be too short goes straight to the longer one; the last
+            # attempt is never recorded, so a point that fails is simulated again
+            if {[dict exists $cached window_short]} {
+                set next [NextAttempt $context $point]
+                if {$next ne ""} {
+                    lappend pending $next
+                    continue
+                }
+                set cached {}
+            }
             if {[dict size $cached] > 0} {
                 dict set results [PointId $point] [dict create point $point values $cached]
                 ProgressAdd $context 1 0
@@ -426,7 +438,6 @@ proc ::actis::characterise::RunPoints {context points {stage ""}} {
             }
             dict lappend byArc $arcId [list $point $block]
         }
-        set pending {}
 
         dict for {arcId entries} $byArc {
             for {set first 0} {$first < [llength $entries]} {incr first $sessionPoints} {
@@ -447,14 +458,14 @@ proc ::actis::characterise::RunPoints {context points {stage ""}} {
             }
         }
         if {[llength $jobs] == 0} {
-            break
+            continue
         }
 
         # Each job is judged as it ends, for the progress lines, and merged in job order
         # afterwards, so that results and retries come out the same whatever finished first
         variable jobOutcomes {}
         ::actis::pool::run $jobs [dict get $context jobs] [dict get $context run_folder] \
-            [list ::actis::characterise::JobDone $context $jobPoints]
+            [list ::actis::characterise::JobDone $context $jobPoints] [dict get $context links]
         dict for {jobId members} $jobPoints {
             set outcome [dict get $jobOutcomes $jobId]
             set results [dict merge $results [dict get $outcome results]]
@@ -469,8 +480,6 @@ proc ::actis::characterise::RunPoints {context points {stage ""}} {
 
 # Judges the points of one finished job: results, failures and the points to run again
 proc ::actis::characterise::JobDone {context jobPoints jobId output} {
-    variable retries
-    variable firstRetries
     variable simulated
     variable jobOutcomes
     set members [dict get $jobPoints $jobId]
@@ -528,17 +537,12 @@ proc ::actis::characterise::JobDone {context jobPoints jobId output} {
                 dict set results [PointId $point] [dict create point $point values $values]
             }
             retry {
-                set limit [expr {[dict get $point scale] eq "" ? $firstRetries : $retries}]
-                if {[dict get $point retry] < $limit && [PointKind $point] eq "zcap"} {
-                    lappend again [CapacitancePoint $context [dict get $point arc] \
-                        [dict get $context corner_facts [dict get $point corner]] [dict get $point edge] [expr {[dict get $point retry] + 1}]]
-                } elseif {[dict get $point retry] < $limit} {
-                    lappend again [Point $context [dict get $point arc] \
-                        [dict get $context corner_facts [dict get $point corner]] \
-                        [dict get $point i] [dict get $point j] [dict get $point edge] \
-                        [dict get $point scale] [dict get $point divisor] [expr {[dict get $point retry] + 1}]]
+                set next [NextAttempt $context $point]
+                if {$next ne ""} {
+                    ::actis::cache::store_short [dict get $point key]
+                    lappend again $next
                 } else {
-                    dict set failures $name "$reason after $limit retries (stop time [format %.3g [dict get $point tstop]] s)"
+                    dict set failures $name "$reason after [RetryLimit $point] retries (stop time [format %.3g [dict get $point tstop]] s)"
                 }
             }
             fail {
@@ -548,6 +552,27 @@ proc ::actis::characterise::JobDone {context jobPoints jobId output} {
     }
     dict set jobOutcomes $jobId [dict create results $results failures $failures retries $again]
     ProgressAdd $context [expr {[dict size $results] + [dict size $failures]}] [dict size $failures]
+}
+
+# Retries of a point: more for a first guess, whose window has further to grow
+proc ::actis::characterise::RetryLimit {point} {
+    variable retries
+    variable firstRetries
+    return [expr {[dict get $point scale] eq "" ? $firstRetries : $retries}]
+}
+
+# The same point with a window four times as long, or "" when its retries are used up
+proc ::actis::characterise::NextAttempt {context point} {
+    set retry [dict get $point retry]
+    if {$retry >= [RetryLimit $point]} {
+        return ""
+    }
+    set corner [dict get $context corner_facts [dict get $point corner]]
+    if {[PointKind $point] eq "zcap"} {
+        return [CapacitancePoint $context [dict get $point arc] $corner [dict get $point edge] [expr {$retry + 1}]]
+    }
+    return [Point $context [dict get $point arc] $corner [dict get $point i] [dict get $point j] [dict get $point edge] \
+        [dict get $point scale] [dict get $point divisor] [expr {$retry + 1}]]
 }
 
 # Progress of one stage of a run: points done of the total, transients and ngspice CPU time
@@ -693,6 +718,8 @@ proc ::actis::characterise::context {plan netlist options} {
             rise [::actis::liberty_read::ramp_full_swing $header rise] \
             fall [::actis::liberty_read::ramp_full_swing $header fall]] \
         model [dict get $options model] \
+        models [::actis::kit::model_digest [dict get $options model] [dict get $plan process]] \
+        links [dict create $::actis::kit::link [::actis::kit::root]] \
         version [dict get $options version] \
         jobs [dict get $options jobs] \
         run_folder [dict get $options run_folder] \
@@ -724,14 +751,14 @@ proc ::actis::characterise::context {plan netlist options} {
             dict set arc netlist $netlist
             dict set arc netlist_file [dict get $netlistFacts file]
             dict set arc ports [dict get $netlistFacts ports]
-            dict set arc model [dict get $options model]
+            dict set arc model [::actis::kit::link [dict get $options model]]
             dict set arc process [dict get $plan process]
             dict set arc thresholds $thresholds
             set arcId "$cell.[dict get $arc output].[dict get $arc state_name]"
             dict set context arcs $arcId $arc
             set headerText [::actis::deck::render_header $arc]
             dict set context headers $arcId $headerText
-            dict set context header_hashes $arcId [sha2::sha256 -hex -- $headerText]
+            dict set context header_hashes $arcId [sha2::sha256 -hex -- [::actis::deck::key_header $headerText [dict get $arc netlist_file]]]
             dict lappend context arc_ids $arcId
         }
     }

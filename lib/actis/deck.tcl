@@ -3,7 +3,7 @@
 package require sha256
 
 namespace eval ::actis::deck {
-    namespace export template render_header render_point parse_output key_text output_edge
+    namespace export template render_header render_point parse_output key_text key_header output_edge
     variable templateDir [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] templates]
     variable templates {}
 }
@@ -230,9 +230,17 @@ proc ::actis::deck::assemble {header blocks} {
     return [string map [list @POINTS@ [join $blocks \n]] $header]
 }
 
-# Text whose SHA-256 keys a point in the cache
-proc ::actis::deck::key_text {headerHash block netlistHash model version} {
-    return [join [list $headerHash $block $netlistHash $model $version] \n]
+# Text whose SHA-256 keys a point in the cache: the deck's preamble, the point's own block,
+# the netlist text, the text of every model file and the ngspice version
+proc ::actis::deck::key_text {headerHash block netlistHash modelsHash version} {
+    return [join [list $headerHash $block $netlistHash $modelsHash $version] \n]
+}
+
+# Deck preamble as it is hashed. The netlist is included by its path in the checkout, and
+# its text is keyed already, so the path gives way to a fixed name and a copy of the
+# checkout still hits.
+proc ::actis::deck::key_header {header netlistFile} {
+    return [string map [list "\"$netlistFile\"" "\"actis_netlist.spice\""] $header]
 }
 
 # Measure errors stand for a missing key of one point; any other error voids the run

@@ -31,8 +31,9 @@ proc ::actis::pool::ngspice_version {} {
 }
 
 # jobs: list of {id deckText}; returns dict id -> {exit CODE stdout TEXT stderr TEXT seconds S}.
-# onDone, when given, is called with the id and result of each job as it ends.
-proc ::actis::pool::run {jobs workers folder {onDone ""}} {
+# onDone, when given, is called with the id and result of each job as it ends. links
+# {NAME TARGET ...} are made in every run folder, for decks that name a folder by a fixed name.
+proc ::actis::pool::run {jobs workers folder {onDone ""} {links {}}} {
     variable state
     variable simulator
     foreach tool [list $simulator time] {
@@ -44,6 +45,13 @@ proc ::actis::pool::run {jobs workers folder {onDone ""}} {
     for {set worker 0} {$worker < $workers} {incr worker} {
         set workerFolder [file normalize [file join $folder worker-$worker]]
         file mkdir $workerFolder
+        dict for {name target} $links {
+            set path [file join $workerFolder $name]
+            if {![catch {file lstat $path linkFacts}]} {
+                file delete $path
+            }
+            file link -symbolic $path $target
+        }
         dict lappend state free $workerFolder
     }
 
@@ -118,6 +126,9 @@ proc ::actis::pool::Done {pipe} {
     } else {
         dict set result cpu {}
         dict set result peak_kb {}
+        if {![dict exists $state error]} {
+            dict set state error "$id: no usage line from time in [file join $workerFolder usage.txt] ('[string trim $usage]')"
+        }
     }
     incr runs
     dict set state results $id $result

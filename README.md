@@ -31,7 +31,11 @@ The divisor of each cell and corner comes from a halving test on the lattice. Th
 
 One deck covers one cell, side state and netlist (`templates/arc.sp` with one `templates/arc_point.sp` block per transient). Each transient starts from its DC operating point, so that internal stack nodes start settled. It alters the input ramp (`alter @vin[pwl]`), the load, the supplies and the side inputs held high, then sets `option temp`, runs `tran`, its measures and `destroy all`. The loop never calls `reset`, because in ngspice 45 `reset` re-reads the circuit and drops an earlier `option temp` and `alter`. Dropping it left every delay and slew of a deck identical to six digits. Every transient prints the simulator's temperature and the measured supply, and the run fails if either is off the corner. A measure that finds no crossing, or an output that has not settled to within 2% of its rail, is rerun with four times the window, at most three times. A transient of more than 200,000 steps is refused before it runs. Failed points get no value and are listed in `build/PLAN/NETLIST/direct/failures.tsv`, and the stage then fails.
 
-Results are cached per point in `build/cache/` under the SHA-256 of the point's deck text, the netlist text, the model path and the ngspice version. Each run uses one ngspice thread in its own folder, and `actis characterise -jobs N` keeps N runs busy (default: the number of cores).
+Results are cached per point in `build/cache/` under the SHA-256 of the deck's preamble, the point's own block of alters, `option`, `tran` and measures, the netlist text, the text of every model file that the `.lib` section reaches and the ngspice version. A corner added to a plan therefore simulates only its own points. Nothing of the checkout's or the kit's location enters the key. The preamble is hashed with the netlist's path replaced by a fixed name (its text is keyed already), and the decks name the kit root as `actis_kit`, a link that the pool makes in every run folder. The model files are found by following every `.include` and `.lib` from the plan's model file and section (119 files for `tt`), read once a run, and each is keyed by its path below the kit root and its text. So a copy of a checkout, a clean clone elsewhere and a host that mounts the kit at another root all hit, while a kit whose files changed in place misses. A window that was too short is recorded under its point's key, so a rerun goes straight to the longer window. The record holds no value, and the point still needs its successful run. The last attempt of a point that fails is never recorded, and a failed point stores nothing, so it is simulated again on the next run. `tests/cache.test` runs a small plan (`tests/cases/plans/inv_3x3_two.tcl`) in two checkouts that share one cache folder, and the second runs no transient.
+
+Entries written by commits up to 036c284, before the key took this form, are never read again, because every key changed. The cache is simply rebuilt on the next run, and the old entries can be removed with `rm -rf build/cache`.
+
+Each run uses one ngspice thread in its own folder, and `actis characterise -jobs N` keeps N runs busy (default: the number of cores).
 
 `actis characterise` prints a progress line for each stage of a netlist (lattice, step test at each divisor, probes, tables, interval centres) as its points finish, at each further tenth of the stage's points but no closer than 30 s to the last line, and a final line when the stage ends. A point counts as done when it has a value or has failed, so a point being rerun with a longer window is not done yet. Transients and ngspice CPU time are counted from the start of the netlist's run. These are the lines of `actis characterise -plan tests/cases/plans/inv_two_temperatures.tcl -netlist kit -jobs 4` on an empty cache, where every stage ended within 30 s of its start:
 
@@ -73,7 +77,7 @@ An enable transient must start with Z at the other rail. A switch holds Z there 
 
 A disable delay is measured with Z held by a source 10% of the supply inside the driven rail, from TE_B crossing its threshold to the current into that source falling to 10% of its value before the edge. The current is taken with the sign it has while the driver holds Z, because the end of TE_B's ramp couples a short current of the other sign into Z, and the delay ends at its last fall through 10%. A pull resistor would make the delay a property of the resistor, and at low supply it cannot hold Z near the rail at all. The delay can be negative at large input slews and is kept. The current's fall time from 90% to 10% sets the window and step as a transition would, and a point is rerun with a longer window until the current at the end is within 2% of zero. The delay does not depend on the load, so it is simulated in the first load column and written in every column. Disable delays are direct at every corner and never fitted, and a fitted library takes them from the direct validation run of its corner and says so in its header. Their transition tables are scalar zeros, as in the kit, because OpenSTA warns about a delay without a transition.
 
-Z's own capacitance is measured at every corner with the driver off (TE_B high, A low). A source ramps Z up and down in 100 ps with no load, and the mean of the two charges over swing is written on Z with `three_state`. The kit's Z tables count this capacitance in their load index (their index_2 is the power index_2 plus 9.75 fF), and OpenSTA adds the driver pin's capacitance to the net, so every Z entry is simulated at an external load of the index less the capacitance measured at that corner. Without a grid in the plan, the load index is the kit's external loads plus the largest capacitance over the netlist's corners, because the capacitance grows with temperature and the smallest entry must keep a positive external load everywhere. On the kit netlist a capacitance at tt_025C_1v80 more than 10% from the kit's 9.75 fF stops the run. The extracted netlist carries Magic's junction and wiring capacitance and gives 16.6 fF, so the limit is applied to the kit netlist only, and the find stands in `signoff/pending`.
+Z's own capacitance is measured at every corner with the driver off (TE_B high, A low). A source ramps Z up and down in 100 ps with no load, and the mean of the two charges over swing is written on Z with `three_state`. The kit's Z tables count this capacitance in their load index (their index_2 is the power index_2 plus 9.75 fF), and OpenSTA adds the driver pin's capacitance to the net, so every Z entry is simulated at an external load of the index less the capacitance measured at that corner. Without a grid in the plan, the load index is the kit's external loads plus the largest capacitance over the netlist's corners, because the capacitance grows with temperature and the smallest entry must keep a positive external load everywhere. On the kit netlist a capacitance at tt_025C_1v80 more than 10% from the kit's 9.75 fF stops the run. The extracted netlist carries Magic's junction and wiring capacitance and gives 16.6 fF (+70%), so it is not held to the kit's offset. Its value must not fall below the kit netlist's at the same corner. Where a plan runs ebufn_8 on both netlists, `actis characterise` compares the two at every corner they share, prints both and stops the run on an extracted value below the kit's.
 
 `actis check-tristate` runs in `make run` at every corner with a direct library. For the centre entry of every Z table it runs a second deck at the external load, written apart from the product's (the enable precharge by `.ic`, the disable delay from waveforms written by `wrdata` through a 0 V ammeter and read in Tcl), and compares it with OpenSTA's lookup in the ACTIS library at the same port load, within 5% or 2 ps. It also checks that OpenSTA's total load is the port load plus Z's capacitance. signoff's own arcs deck loads Z with the index value itself, so its Z items stand under a `tool:` row that names this check. ebufn_8 runs on the kit netlist only in CI (see Cost of the ci plan), and `plans/ebufn_extracted.tcl` runs it from the extracted netlist through the fit and validation outside CI.
 
