@@ -140,7 +140,7 @@ Each finding of the design review is listed below with its failing case, the fix
    * - F2
      - A residual that passes through every training corner can turn a pass into a miss: inv_1 cell_fall at 1.5 ns and 0.5 fF at tt_n40C_1v20 came to -1.12 bounds with the residual and +0.33 with the alpha-power part alone (a trial fit on the kit netlist).
      - medium
-     - None yet. ``actis validate`` gives the alpha-power part and the written variant side by side at every entry and centre. In the CI run the residual of ``smooth+residual`` turned o2bb2ai_1 A1_N and A2_N fall_transition at tt_125C_1v20 from a pass (0.72 and 0.80 bounds) into a miss (1.08 and 1.05), and 144 of 11,556 transition points from a pass into a miss, while 933 went the other way. A smoothed residual would be a further variant of the study.
+     - None yet. ``actis validate`` gives the alpha-power part and the written variant side by side at every entry and centre. In the CI run the residual of ``smooth+residual`` turned o2bb2ai_1 A1_N and A2_N fall_transition at tt_125C_1v20 from a pass (0.72 and 0.80 bounds) into a miss (1.08 and 1.05), and 144 of 11,556 transition points from a pass into a miss, while 933 went the other way (143 and 933 with the term limit of U2). A smoothed residual would be a further variant of the study.
      - ``build/ci/extracted/validate/arcs.tsv`` and ``points.tsv`` of the CI run. The finding stands in ``signoff/pending`` as ``actis:fit:exact_residual``.
    * - F3
      - Without a domain limit the search put V_T within microvolts of the 1.10 V supply and followed the slowdown near threshold with the pole of g (inv_1 rise_transition at 0.28 ns and 1.34 fF in a trial fit). In the first CI-sample fit, 60 of 384 table and corner pairs had an entry below 0.1 V of overdrive at a training corner.
@@ -175,13 +175,13 @@ Each finding of the design review is listed below with its failing case, the fix
    * - V3
      - The per-entry least squares for S and K is ill-conditioned where sigma and g hardly change across the training corners. inv_1 fall_transition at 1.5 ns and 3.6 fF got S = -9,285 ns and K = 1,044 ns, which cancel at the training corners and give -174 ps at tt_n40C_1v20 against 230 ps direct.
      - high
-     - None yet. A cap on the summed magnitudes of S sigma and K g at three times the entry's largest training value was tried on the fit study (training corners only, a run outside the committed tree): the leave-one-out figures barely moved (rise 9 of 72 arc and fold pairs passing, fall 15, transition 25, against 9, 17 and 26) and the study took twice the CPU time, so the cap was not adopted. It was tried after the held-out figures had been read.
-     - ``validate/arcs.tsv`` of the CI run (inv_1 fall_transition, 42.7 bounds at tt_n40C_1v20).
+     - Fixed with U2: each term within ten times the largest training value, by least squares on the edge of the box. A cap on the summed magnitudes of S sigma and K g at three times the entry's largest training value was tried on the fit study (training corners only, a run outside the committed tree): the leave-one-out figures barely moved (rise 9 of 72 arc and fold pairs passing, fall 15, transition 25, against 9, 17 and 26) and the study took twice the CPU time, so the cap was not adopted. It was tried after the held-out figures had been read.
+     - ``tests/fit.test``: solve-ill-posed-free, solve-ill-posed-limited (see U2).
    * - V4
      - Four of the nine leave-one-out folds leave out a corner of the training grid and extrapolate in both axes, which penalises the residual variants, while every held-out corner of the ci plan lies inside the training range.
      - medium
-     - None in this tree, because the held-out figures have now been read and a rule changed after them could not be judged on the same corners. Judged by the interval rule on the refined grids, ``entry+residual`` keeps 8 of 8 rise and 7 of 8 fall tables at tt_100C_1v80 and 8 of 8 of both at tt_125C_1v20, and no rise table at tt_n40C_1v20. A study rule weighing the inner folds must be judged on held-out corners nobody has read, such as the release plan's.
-     - ``reports/fit_variants_heldout_extracted.md``, last section (every variant on the refined grids, by the interval rule).
+     - Fixed with U1: the fit study chooses on the inner folds and reports the edge folds apart. That rule was set after the held-out figures had been read, and the reports say so.
+     - ``reports/fit_study_extracted.md``; ``reports/fit_variants_heldout_extracted.md``, last section.
    * - V5
      - A fitted library that keeps some groups of a cell leaves STA with no path through the pin whose group is missing, and no warning. A library that keeps o2bb2ai_1 but loses inv_1 cannot be mapped by ABC.
      - medium
@@ -332,6 +332,16 @@ Each finding of the design review is listed below with its failing case, the fix
      - medium
      - Tests added for each.
      - ``tests/zcap.test``.
+   * - U1
+     - The fit study ranked variants on all nine leave-one-out folds, four of them at the edge of the training range where the fit extrapolates. It chose ``entry`` for delays, which keeps 0 of 24 rise tables at the three CI held-out corners, where ``entry+residual`` keeps 16.
+     - high
+     - Variants are chosen on the inner folds (25 C at each training supply and 1.40 V at each training temperature), and the edge folds are reported as extrapolation figures. The study was run again on that rule and chose ``entry``, ``entry`` and ``smooth+residual`` once more. The CI held-out corners had been read before the rule was set, and the study's report and the README say so.
+     - ``tests/fit.test``: fold-kind-three-by-three, fold-kind-order, fold-kind-missing-neighbour, fold-kind-unknown, summarise-folds. ``reports/fit_study_extracted.md`` gives inner and edge folds apart. CI's held-out figures per class and corner are in ``actis validate``'s summary and ``reports/ci/report.md``.
+   * - U2
+     - An ill-posed per-entry solve: inv_1 fall_transition at 1.5 ns and 3.6 fF had S = -9,285 ns and K = 1,044 ns, predicted -174 ps at tt_n40C_1v20 against 230 ps, and set the worst transition at every held-out corner from 1.20 to 1.50 V.
+     - high
+     - Each term is held within ten times the entry's largest training value at every training corner, by least squares on the edge of that box where the free solution lies outside it. The value comes from the training-only spread of the earlier fit (99.5% of entries below 9.9 times). The named entry now has S = 0.68 ns and K = 0.12 ns and gives 229.3 ps at tt_n40C_1v20 against 229.7 ps. The worst transition at tt_n40C_1v20 went from 42.7 to 12.75 bounds and at tt_125C_1v20 from 36.0 to 1.76.
+     - ``tests/fit.test``: solve-ill-posed-free (the entry at the parameters the search reached, free solve: terms over 1,000 times the value and negative values between the corners), solve-ill-posed-limited (bounded within the training range at 1.20 V and -40 C and at 1.25 V and 25 C), solve-limit-edges (just inside and just past the limit), solve-limit-value.
    * - U4
      - The cache key held the checkout's path (the netlist ``.include``), so a copy of a checkout re-ran all 286 transients of the small example, and windows that were too short were simulated again on every run (1,863 transients on a fully cached run of the ci plan).
      - high

@@ -41,6 +41,102 @@ test solve-collinear {collinear terms have no solution} -body {
     ::actis::fit::Solve {1.0 2.0} {2.0 4.0} {1.0 2.0} {1.0 1.0} 0
 } -result {}
 
+# Term limit: each term within ten times the entry's largest training value. Near-collinear
+# terms that cancel are taken just inside and just past the limit.
+
+proc termRatio {sigmas loads ys solution} {
+    lassign $solution slope scale
+    set largest [::tcl::mathfunc::max {*}[lmap y $ys {expr {abs($y)}}]]
+    set ratio 0.0
+    foreach sigma $sigmas load $loads {
+        set ratio [expr {max($ratio, abs($slope * $sigma) / $largest, abs($scale * $load) / $largest)}]
+    }
+    return $ratio
+}
+
+test solve-limit-edges {a free solution just inside the limit is kept, one just past it is held at the limit} -setup {
+    set saved $::actis::fit::termLimit
+} -body {
+    set sigmas {0.10 0.20 0.30 0.25}
+    set loads {1.00 2.10 3.30 2.60}
+    set ys [lmap sigma $sigmas load $loads {expr {$load - 10.0 * $sigma}}]
+    set weights {1.0 1.0 1.0 1.0}
+    set ::actis::fit::termLimit 1e9
+    set free [::actis::fit::Solve $sigmas $loads $ys $weights 0]
+    set ratio [termRatio $sigmas $loads $ys $free]
+    set ::actis::fit::termLimit [expr {1.01 * $ratio}]
+    set inside [::actis::fit::Solve $sigmas $loads $ys $weights 0]
+    set ::actis::fit::termLimit [expr {0.99 * $ratio}]
+    set past [::actis::fit::Solve $sigmas $loads $ys $weights 0]
+    list [format %.6f [lindex $free 0]] [format %.6f [lindex $free 1]] [expr {$inside eq $free}] \
+        [expr {abs([termRatio $sigmas $loads $ys $past] - 0.99 * $ratio) < 1e-9 * $ratio}] [expr {$ratio > 5}]
+} -cleanup {
+    set ::actis::fit::termLimit $saved
+} -result {-10.000000 1.000000 1 1 1}
+
+# An ill-posed entry of the project's own runs: inv_1 fall_transition at 1.5 ns and 3.6 fF of the
+# extracted netlist at the nine training corners (the CI run of commit 036c284), at the parameters
+# that the warm-started search reached there. sigma and g then hardly depend on temperature, and
+# the free solve gave S = -9,285 ns and K = 1,044 ns.
+set illPosed {0.193755 0.197853 0.206189 0.216603 0.237278 0.248851 0.237997 0.261432 0.29241}
+set illParameters {1.2840728887782258 0.19872290340936793 -7.74849435596927e-12 3.4419892225484735e-5}
+
+proc illPosedAt {limit points} {
+    set saved $::actis::fit::termLimit
+    set ::actis::fit::termLimit $limit
+    set sigmas {}
+    set loads {}
+    foreach corner $::training {
+        lassign [::actis::alpha::terms $::illParameters [dict get $corner supply] [dict get $corner temperature] 1] sigma load
+        lappend sigmas $sigma
+        lappend loads $load
+    }
+    set weights [lmap y $::illPosed {expr {1.0 / [::actis::fit::bound $y]}}]
+    set solution [::actis::fit::Solve $sigmas $loads $::illPosed $weights 0]
+    set ::actis::fit::termLimit $saved
+    set item [dict create parameters $::illParameters coefficients $solution smooth 1]
+    set values [lmap {supply temperature} $points {::actis::fit::alpha_part $item $supply $temperature}]
+    return [list [termRatio $sigmas $loads $::illPosed $solution] $values]
+}
+
+test solve-ill-posed-free {without the limit the nearly collinear entry cancels and goes negative between its corners} -body {
+    lassign [illPosedAt 1e9 {1.20 -40 1.25 25}] ratio values
+    list [expr {$ratio > 1000}] [expr {[lindex $values 0] < 0}] [expr {[lindex $values 1] < 0}]
+} -result {1 1 1}
+
+test solve-ill-posed-limited {with the limit the same entry stays within the range of its training values between its corners} -body {
+    lassign [illPosedAt $::actis::fit::termLimit {1.20 -40 1.25 25}] ratio values
+    set least [::tcl::mathfunc::min {*}$::illPosed]
+    set greatest [::tcl::mathfunc::max {*}$::illPosed]
+    list [expr {$ratio <= $::actis::fit::termLimit * (1 + 1e-9)}] \
+        {*}[lmap value $values {expr {$value >= $least && $value <= $greatest}}]
+} -result {1 1 1}
+
+test solve-limit-value {the term limit is ten times the largest training value} -body {
+    set ::actis::fit::termLimit
+} -result 10.0
+
+# Folds of the fit study: inner where the other corners bracket the left-out one along a line
+
+test fold-kind-three-by-three {with three supplies at three temperatures, 25 C at each supply and 1.40 V at each temperature are inner} -body {
+    lsort [lmap name $trainingNames {
+        expr {[::actis::fit_study::fold_kind $name $training] eq "inner" ? $name : [continue]}
+    }]
+} -result {tt_025C_1v10 tt_025C_1v40 tt_025C_1v80 tt_125C_1v40 tt_n40C_1v40}
+
+test fold-kind-order {the kind of a fold does not depend on the order of the corners} -body {
+    list [::actis::fit_study::fold_kind tt_025C_1v80 [lreverse $training]] [::actis::fit_study::fold_kind tt_n40C_1v80 [lreverse $training]]
+} -result {inner edge}
+
+test fold-kind-missing-neighbour {a corner whose lines both lack a side is an edge fold, one bracketed along its temperature is inner} -body {
+    set partial [lmap corner $training {expr {[dict get $corner name] in {tt_125C_1v80 tt_n40C_1v40 tt_125C_1v40} ? [continue] : $corner}}]
+    list [::actis::fit_study::fold_kind tt_025C_1v80 $partial] [::actis::fit_study::fold_kind tt_025C_1v40 $partial]
+} -result {edge inner}
+
+test fold-kind-unknown {a fold that is not a training corner fails} -body {
+    ::actis::fit_study::fold_kind tt_100C_1v80 $training
+} -returnCodes error -result {fit study: fold tt_100C_1v80 is not a training corner}
+
 # Each base form fitted back to values made from known parameters; the fitted entry must give the
 # values at a corner it never saw within a tenth of the bound
 foreach {variant slope scale smooth} {plain 0.0 0.08 0 entry 0.3 0.05 0 smooth 0.3 0.05 1} {
@@ -357,6 +453,16 @@ test summarise-counts {worst error, points within the bound and outside the doma
     list [dict get $plain points] [dict get $plain outside] [dict get $plain within] [format %.2f [lindex [dict get $plain worst] 0]] \
         [dict get $residual within] [format %.2f [lindex [dict get $residual worst] 0]] [dict get $plain arc_fold_passes]
 } -result {3 1 1 2.00 2 0.98 0}
+
+test summarise-folds {only the folds given count} -body {
+    set rows {}
+    foreach base $::actis::fit_study::bases {
+        lappend rows [studyRow $base tt_025C_1v40 cell_rise 0 0.100 0.104 0.101 0.5]
+        lappend rows [studyRow $base tt_n40C_1v10 cell_rise 0 0.100 0.150 0.150 0.5]
+    }
+    list [dict get [::actis::fit_study::summarise $rows tt_025C_1v40] summary {plain rise} points] \
+        [format %.2f [lindex [dict get [::actis::fit_study::summarise $rows tt_n40C_1v10] summary {plain rise} worst] 0]]
+} -result {1 10.00}
 
 test summarise-unknown-table {a row of a table outside every arc class fails} -body {
     ::actis::fit_study::summarise [list [studyRow plain tt_025C_1v40 rise_power 0 0.1 0.1 0.1 0.5]]

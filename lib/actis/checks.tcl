@@ -388,7 +388,7 @@ proc ::actis::checks::crossover {setup netlist jobs pendingPath} {
             set text [format "fitted crossover %.3f V, direct %.3f V, %.0f mV apart" $fitted $root [expr {abs($difference) * 1000}]]
         }
         lappend rows [list $cell [dict get $row pin] [dict get $row related_pin] [dict get $row sense] $table \
-            [dict get $row slew] [dict get $row load] $fitted [expr {$root eq "" ? "-" : [format %.4f $root]}] $difference $verdict \
+            [dict get $row slew] [dict get $row load] $fitted [if {$root eq ""} {string cat -} {format %.4f $root}] $difference $verdict \
             [expr {$Transients - $before}]]
         puts "actis check-crossover: $cell [dict get $row pin]-[dict get $row related_pin] $table at [dict get $row slew] ns and [dict get $row load] pF: $text ($verdict)"
         if {$verdict eq "miss"} {

@@ -21,6 +21,8 @@ namespace eval ::actis::fit {
     variable warmWorst 500
     variable warmScreened 4
     variable penalty 1e30
+    # Each term of an entry within this many times its largest training value (see Solve)
+    variable termLimit 10.0
     variable minimumOverdrive 0.1
     variable entryColumns {cell pin related_pin sense table variant index_1 index_2 slew load alpha vt0 kt m slope scale worst evaluations}
     variable residualColumns {cell pin related_pin sense table index_1 index_2 corner residual}
@@ -121,8 +123,12 @@ proc ::actis::fit::Terms {alpha vt0 kt m} {
     return [list $sigmas $loads]
 }
 
-# Slope weight and load scale of one entry by weighted least squares, S fixed at zero in the plain form
+# Slope weight and load scale of one entry by weighted least squares, S fixed at zero in the
+# plain form. Where sigma and g move almost in proportion over the corners, the free solve
+# gives two huge terms of opposite sign that cancel there and run wild between them, so each
+# term is held within termLimit times the largest training value at every corner.
 proc ::actis::fit::Solve {sigmas loads ys weights plain} {
+    variable termLimit
     set a11 0.0
     set a12 0.0
     set a22 0.0
@@ -144,11 +150,62 @@ proc ::actis::fit::Solve {sigmas loads ys weights plain} {
         }
         return [list 0.0 [expr {$b2 / $a22}]]
     }
+    if {$a11 <= 0.0 || $a22 <= 0.0} {
+        return {}
+    }
+
+    # Largest slope weight and load scale that the limit allows
+    set largest 0.0
+    set sigmaLargest 0.0
+    set loadLargest 0.0
+    foreach sigma $sigmas load $loads y $ys {
+        set largest [expr {max($largest, abs($y))}]
+        set sigmaLargest [expr {max($sigmaLargest, abs($sigma))}]
+        set loadLargest [expr {max($loadLargest, abs($load))}]
+    }
+    set slopeLimit [expr {$sigmaLargest > 0.0 ? $termLimit * $largest / $sigmaLargest : Inf}]
+    set scaleLimit [expr {$termLimit * $largest / $loadLargest}]
+
+    # Free solve, kept when it lies inside the limits; exactly collinear terms have none
     set determinant [expr {$a11 * $a22 - $a12 * $a12}]
     if {$determinant <= 1e-12 * $a11 * $a22} {
         return {}
     }
-    return [list [expr {($b1 * $a22 - $b2 * $a12) / $determinant}] [expr {($a11 * $b2 - $a12 * $b1) / $determinant}]]
+    set slope [expr {($b1 * $a22 - $b2 * $a12) / $determinant}]
+    set scale [expr {($a11 * $b2 - $a12 * $b1) / $determinant}]
+    if {abs($slope) <= $slopeLimit && abs($scale) <= $scaleLimit} {
+        return [list $slope $scale]
+    }
+
+    # Otherwise the least squares lies on an edge of the box: each edge's own least squares,
+    # clipped to the edge, and the best of the four
+    set best ""
+    foreach edge [list [list slope $slopeLimit] [list slope [expr {-$slopeLimit}]] \
+            [list scale $scaleLimit] [list scale [expr {-$scaleLimit}]]] {
+        lassign $edge fixed value
+        if {$fixed eq "slope"} {
+            if {$value == Inf || $value == -Inf} {
+                continue
+            }
+            set slope $value
+            set scale [expr {min(max(($b2 - $a12 * $slope) / $a22, -$scaleLimit), $scaleLimit)}]
+        } else {
+            set scale $value
+            set slope [expr {($b1 - $a12 * $scale) / $a11}]
+            if {$slopeLimit != Inf} {
+                set slope [expr {min(max($slope, -$slopeLimit), $slopeLimit)}]
+            }
+        }
+        set cost [expr {$a11 * $slope * $slope + 2.0 * $a12 * $slope * $scale + $a22 * $scale * $scale \
+            - 2.0 * ($b1 * $slope + $b2 * $scale)}]
+        if {$best eq "" || $cost < [lindex $best 0]} {
+            set best [list $cost $slope $scale]
+        }
+    }
+    if {$best eq ""} {
+        return {}
+    }
+    return [lrange $best 1 2]
 }
 
 proc ::actis::fit::Objective {alpha vt0 kt m} {

@@ -212,22 +212,27 @@ proc ::actis::report::run {setup} {
             set points [::actis::tsv::read [file join $build validate points.tsv] $::actis::validate::pointColumns {error}]
             lappend lines "" "## $netlist netlist, held-out corners" "" "Run: $name." ""
             lappend lines "| Corner | Method | Points | Median | 95th percentile | Worst | Within the bound |" "|---|---|---|---|---|---|---|"
+            set histogramLines {}
             foreach corner $heldOut {
                 set cornerName [dict get $corner name]
                 set series {}
-                foreach {method label} {fitted "fitted (chosen variants)" alpha "alpha-power part" flat "flat derate"} {
+                foreach {method label} {fitted "fitted (chosen variants)" alpha "alpha-power part"
+                        interpolation "model-free interpolation" flat "flat derate"} {
                     set errors [heldout_errors $points $method $cornerName]
                     set figures [summary $errors 1.0]
                     lappend lines "| $cornerName | $label | [dict get $figures count] | [Fixed [dict get $figures median]] |\
                         [Fixed [dict get $figures p95]] | [Fixed [dict get $figures worst]] | [dict get $figures within] |"
-                    if {$method ne "alpha"} {
-                        lappend series $label [histogram $errors $boundEdges]
-                    }
+                    set counts [histogram $errors $boundEdges]
+                    lappend series $label $counts
+                    lappend histogramLines "| $cornerName | $label | [join $counts { | }] |"
                 }
                 set picture [plot [file join $folder heldout_${netlist}_$cornerName.png] \
                     "$cornerName, $netlist netlist: error against direct runs\n$name" "error in bounds (1.00 = 5% or 2 ps)" $boundEdges $series]
                 lappend pictures [file tail $picture]
             }
+            lappend lines "" "Points of each method by error in bounds, entries and interval centres together:" ""
+            lappend lines "| Corner | Method | [join [Labels $boundEdges] { | }] |" "|---|---|[string repeat ---| [llength $boundEdges]]"
+            lappend lines {*}$histogramLines
             lappend lines "" "Pictures: [join [lmap picture $pictures {string cat "`" $picture "`"}] {, }]."
             set pictures {}
         }

@@ -421,6 +421,10 @@ proc ::actis::validate::run {setup netlist pendingPath} {
     set folder [file join [dict get $setup build] $netlist]
     set pendingRows [::actis::pending::rows $pendingPath]
 
+    set training [::actis::fit::corners_of $plan $netlist training]
+    set trainingTables [::actis::fit::fitted_only [::actis::fit::load_tables [file join $folder direct] \
+        [lmap corner $training {dict get $corner name}]] $facts]
+
     set results {}
     set baseline {}
     set written {}
@@ -436,7 +440,9 @@ proc ::actis::validate::run {setup netlist pendingPath} {
         dict set results $name $cornerResults
         set flatResults [judge_corner $name [library_rows [file join $folder flat $name.lib] $name] $direct $centres \
             "flat library" {flat value}]
-        dict set baseline $name $flatResults
+        set interpolated [judge_corner $name [::actis::interpolate::tables_at $trainingTables $training $corner] $direct $centres \
+            "interpolated tables" {interpolation value}]
+        dict set baseline $name [concat $interpolated $flatResults]
         # No library at all is right only when every group is left out, which the check below finds
         set present {}
         set libraryProblems {}
@@ -471,7 +477,7 @@ proc ::actis::validate::run {setup netlist pendingPath} {
         }
         set tag [expr {[llength $reasons] ? [join [lmap reason $reasons {lindex $reason 0}] +] : "-"}]
 
-        foreach result [concat $cornerResults $flatResults] {
+        foreach result [concat $cornerResults $interpolated $flatResults] {
             set prefix [concat [list [dict get $result method] $name] [lrange [dict get $result key] 0 2] \
                 [list [timing_type {*}[lrange [dict get $result key] 0 3]]] [lrange [dict get $result key] 3 4]]
             if {![dict exists $result worst]} {
@@ -494,7 +500,6 @@ proc ::actis::validate::run {setup netlist pendingPath} {
     ::actis::tsv::write [file join $folder validate arcs.tsv] $arcColumns $arcRows
 
     # Pin capacitances written into the fitted libraries, against the validation runs
-    set training [::actis::fit::corners_of $plan $netlist training]
     set pinRows {}
     foreach corner $heldOut {
         set name [dict get $corner name]
@@ -510,8 +515,8 @@ proc ::actis::validate::run {setup netlist pendingPath} {
     ::actis::pending::write_rows [file join $folder validate rows.txt] $::actis::validate::expectedRows
 
     puts "actis validate [dict get $plan name]/$netlist: tables judged at every entry, centre and interval; passing ones are within the bound at all of them"
-    puts [format "  %-8s %-11s %-14s %8s %8s %9s" method class corner passing outside worst]
-    foreach method {fitted alpha flat} {
+    puts [format "  %-13s %-11s %-14s %8s %8s %9s" method class corner passing outside worst]
+    foreach method {fitted alpha interpolation flat} {
         foreach class {rise fall transition} {
             foreach corner $heldOut {
                 set name [dict get $corner name]
@@ -532,8 +537,8 @@ proc ::actis::validate::run {setup netlist pendingPath} {
                         set worst [dict get $result worst]
                     }
                 }
-                puts [format "  %-8s %-11s %-14s %8s %8d %9s" $method $class $name "$passing/$count" $outside \
-                    [expr {$worst eq "" ? "-" : [format %.2f $worst]}]]
+                puts [format "  %-13s %-11s %-14s %8s %8d %9s" $method $class $name "$passing/$count" $outside \
+                    [if {$worst eq ""} {string cat -} {format %.2f $worst}]]
             }
         }
     }

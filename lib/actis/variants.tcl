@@ -253,8 +253,8 @@ proc ::actis::variants::report {summary choice heldout note planFile size evalua
         ([format %.0f $wall] s wall)."
     lappend lines "" "The first tables give entry errors at the kit's $size entries only, with no interval rule. The last section\
         fits every variant at every entry of the refined grids and judges it by the interval rule of \`actis validate\`. The variant of each class\
-        was chosen by the fit study (reports/fit_study_extracted.md) on the training corners alone, and the held-out corners\
-        did not inform that choice. It is marked as chosen below."
+        was chosen by the fit study (reports/fit_study_extracted.md) on the inner folds of the training corners alone. That rule\
+        of inner folds was set after these held-out corners had been read in earlier runs. The chosen variant is marked below."
     lappend lines "" "An error is |fit - direct| over the arc bound max(5% of |direct|, 2 ps), so 1.00 is at the bound.\
         A point is outside the domain when V - V_T(T) of its fitted parameters is below 0.1 V at that corner. Such points\
         count neither as within the bound nor towards the median and worst error. An arc passes at a corner when every\
