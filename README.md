@@ -139,7 +139,7 @@ Each fitted table is compared with the direct validation runs at every entry and
 
 Beside the fit and the flat derate, `actis validate` judges a model-free interpolation of the same training corners, so that the model has a baseline that uses exactly its data. Per entry it is quadratic in temperature through the three training temperatures at each training supply, then ln y linear in 1/V between the two training supplies that bracket the corner (y itself where one of the two values is not positive). Below or above the training supplies it extends the two nearest and is reported as an extrapolation. It writes no library and its misses are not listed, because it is a baseline (`tests/interpolate.test` holds one entry against a hand calculation).
 
-With the term limit, the chosen variants, their alpha-power part and the interpolation gave these tables within the bound, out of all, and the worst interval in bounds (`make run` in a checkout of the direct runs of commit 036c284, refitted):
+With the term limit, the chosen variants, their alpha-power part and the interpolation gave these tables within the bound, out of all, and the worst interval in bounds (`.ci/run` on a clean clone of commit 48c620e, on five cores shared with a study run):
 
 | Class | Method | tt_100C_1v80 | tt_n40C_1v20 | tt_125C_1v20 |
 |---|---|---|---|---|
