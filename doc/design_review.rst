@@ -342,6 +342,21 @@ Each finding of the design review is listed below with its failing case, the fix
      - high
      - Each term is held within ten times the entry's largest training value at every training corner, by least squares on the edge of that box where the free solution lies outside it. The value comes from the training-only spread of the earlier fit (99.5% of entries below 9.9 times). The named entry now has S = 0.68 ns and K = 0.12 ns and gives 229.3 ps at tt_n40C_1v20 against 229.7 ps. The worst transition at tt_n40C_1v20 went from 42.7 to 12.75 bounds and at tt_125C_1v20 from 36.0 to 1.76.
      - ``tests/fit.test``: solve-ill-posed-free (the entry at the parameters the search reached, free solve: terms over 1,000 times the value and negative values between the corners), solve-ill-posed-limited (bounded within the training range at 1.20 V and -40 C and at 1.25 V and 25 C), solve-limit-edges (just inside and just past the limit), solve-limit-value.
+   * - U3
+     - Three training supplies cannot follow the cold pull-up, whose centre rise delay more than triples from 1.40 to 1.10 V at -40 C. A fourth supply at 1.25 V brought the worst interval at tt_n40C_1v20 from 4.39 to 2.43 bounds on rise delays and from 42.7 to 5.74 on transitions, and a fifth at 1.60 V moved it no further.
+     - high
+     - ``actis training-study`` chooses the training supplies on inner supply folds from the plan's candidates, on training data alone, and ``actis verdict`` reports the claim against the number of training corners with the model-free interpolation as a second baseline. On the ci plan the fold at 1.40 V missed by 21.95 bounds with 1.10 and 1.80 V alone, the interval from 1.10 to 1.40 V changed most, and the study added 1.25 V. Both inner folds still miss (12.48 and 6.23 bounds), and the 1.15 V they ask for goes to the release only.
+     - ``tests/training_study.test``: inner-supplies, split-larger-spread, candidate-nearest-middle, spread-hand, tally-counts, study-adds-candidate, study-limit, study-no-candidate, verdict-order, verdict-sets. ``reports/training_study_extracted.md`` and ``reports/verdict_extracted.md``. CI runs the study's twelve training corners.
+   * - T4
+     - The training study could take 1.20 V, the supply of two CI held-out corners, or add supplies past CI's hour.
+     - medium
+     - A plan whose candidate supply carries a held-out corner is refused when it is read. The study adds at most its ``-limit`` of supplies (1 for the ci plan) and names any further supply it asks for in its report for the release only. The step test moved to a study committed with the plan, and CI checks each divisor at the centre, to make room for the added supply and the held-out corner off every training line.
+     - ``tests/training_study.test``: plan-candidate-heldout, ci-candidates, study-limit. ``tests/step.test``: step-check-holds, step-check-fails, step-check-centre, step-check-partial. The two-core time of ``.ci/run`` in the closing note of issue 21.
+   * - T5
+     - The release's 1.00 V corners lie below the lowest training supply, yet the variant was chosen on inner folds only, and the model-free interpolation needs two supplies that bracket the corner.
+     - medium
+     - The training study fits every variant on the edge fold that leaves out the lowest training supply and writes the best of each class as ``fit_below``, which ``actis fit`` and ``actis liberty`` use for corners below that supply. The interpolation extends the two lowest supplies there. Both are reported as extrapolations. The ci plan has no such corner; the release plan, which does, is not written yet.
+     - ``tests/training_study.test``: below-choice, below-without-line. ``tests/interpolate.test``: below-range, above-range. The verdict on the release plan is not run yet and stands in ``signoff/pending`` with the release.
    * - U4
      - The cache key held the checkout's path (the netlist ``.include``), so a copy of a checkout re-ran all 286 transients of the small example, and windows that were too short were simulated again on every run (1,863 transients on a fully cached run of the ci plan).
      - high

@@ -4,8 +4,8 @@ process tt
 kit sky130_fd_sc_hd
 model libs.tech/combined/sky130.lib.spice
 
-supplies 1.80 1.40 1.20 1.10
-temperatures -40 25 100 125
+supplies 1.80 1.60 1.50 1.40 1.30 1.25 1.20 1.15 1.10
+temperatures -40 0 25 100 125
 
 cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__o2bb2ai_1 sky130_fd_sc_hd__ebufn_8
 mapping_base sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__nand2_1
@@ -14,10 +14,18 @@ netlist kit -direct {tt_025C_1v80 tt_100C_1v80}
 
 # ebufn_8's twelve extracted corners would take CI past an hour on two cores (see the README's
 # cost of the ci plan), so it runs on the kit netlist only
+# tt_000C_1v20 lies off every training line, at the low-supply end, and was named here before
+# any of its results was read
 netlist extracted \
     -cells {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__o2bb2ai_1} \
-    -training {tt_n40C_1v80 tt_025C_1v80 tt_125C_1v80 tt_n40C_1v40 tt_025C_1v40 tt_125C_1v40 tt_n40C_1v10 tt_025C_1v10 tt_125C_1v10} \
-    -heldout {tt_100C_1v80 tt_n40C_1v20 tt_125C_1v20}
+    -heldout {tt_100C_1v80 tt_n40C_1v20 tt_125C_1v20 tt_000C_1v20} \
+    -candidates {1.60 1.50 1.30 1.25 1.15}
+
+# Training corners, written by actis training-study
+# actis training-study -plan plans/ci.tcl -netlist extracted -limit 1
+training extracted -supplies {1.10 1.25 1.40 1.80} -temperatures {-40 25 125}
+fit_below extracted -rise smooth+residual -fall smooth+residual -transition shared+residual
+# End of training corners
 
 # Refined index grids, written by actis grid-study
 # actis grid-study -plan plans/ci.tcl -netlist extracted, round 2

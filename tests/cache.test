@@ -171,6 +171,24 @@ test deck-names-kit-link {the deck names the kit root by its link and the checko
         [regexp -line {^\.include "actis_netlist.spice"$} $keyed]
 } -match glob -result {1 [0-9]* -1 1}
 
+# The cost of a point is kept with its values, so a cached run still knows what each corner costs
+
+test corner-cost {a cached run gives the same transients by corner as the run that simulated them} -setup {
+    set ::actis::cache::root [file join $scratch cache-cost]
+} -body {
+    set planSetup [::actis::setup [file join $root tests cases plans inv_3x3_warm.tcl]]
+    set options [dict create facts [dict get $planSetup facts] model [dict get $planSetup model] netlists $netlists \
+        version [::actis::pool::ngspice_version] jobs 2 run_folder [file join $scratch run]]
+    set first [::actis::characterise::run [dict get $planSetup plan] kit $options]
+    set second [::actis::characterise::run [dict get $planSetup plan] kit $options]
+    set total 0
+    dict for {key count} [dict get $first corner_cost] {
+        incr total $count
+    }
+    list [expr {$total == [dict get $first transients]}] [dict get $second transients] \
+        [expr {[dict get $second corner_cost] eq [dict get $first corner_cost]}]
+} -result {1 0 1}
+
 # Short windows: a record stands for no value
 
 test short-record {a short-window record reads back as such and holds no value} -setup {

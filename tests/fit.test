@@ -137,6 +137,22 @@ test fold-kind-unknown {a fold that is not a training corner fails} -body {
     ::actis::fit_study::fold_kind tt_100C_1v80 $training
 } -returnCodes error -result {fit study: fold tt_100C_1v80 is not a training corner}
 
+test part-figures-below-threshold {a supply where the plain form has no overdrive gets no temperature figures, and the others do} -body {
+    set scratch [makeDirectory part_below]
+    set values [lmap corner $training {
+        set y [::actis::alpha::value $known 0.0 0.08 [dict get $corner supply] [dict get $corner temperature]]
+        list [list $y $y] [list $y $y]
+    }]
+    set table [dict create index_1 {0.1 0.2} index_2 {0.001 0.002} values $values]
+    set input [file join $scratch part.in]
+    set channel [open $input w]
+    puts -nonewline $channel [list {cell Y A negative_unate cell_rise} $table $training plain {1.80 0.30} [lmap corner $training {dict set corner role training}]]
+    close $channel
+    ::actis::fit::part $input [file join $scratch part]
+    set rows [::actis::tsv::read [file join $scratch part.figures.tsv] $::actis::fit::figureColumns]
+    lsort -unique [lmap row $rows {list [dict get $row supply] [expr {[dict get $row min_temperature] eq "-"}] [expr {[dict get $row max_temperature] eq "-"}]}]
+} -result {{0.30 1 1} {1.80 0 0}}
+
 # Each base form fitted back to values made from known parameters; the fitted entry must give the
 # values at a corner it never saw within a tenth of the bound
 foreach {variant slope scale smooth} {plain 0.0 0.08 0 entry 0.3 0.05 0 smooth 0.3 0.05 1} {

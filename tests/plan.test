@@ -12,14 +12,14 @@ set tables [file join $root tests cases tsv]
 
 # Plans
 
-test plan-ci {the ci plan runs the kit netlist at two corners and the extracted one at twelve} -body {
+test plan-ci {the ci plan runs the kit netlist at two corners and the extracted one at sixteen} -body {
     set plan [::actis::plan::read [file join $root plans ci.tcl]]
     set roles {}
     foreach corner [dict get $plan corners] {
         dict incr roles "[dict get $corner netlist] [dict get $corner role]"
     }
     list [dict get $plan name] [llength [dict get $plan cells]] $roles [llength [dict get $plan mapping_base]]
-} -result {ci 5 {{kit direct} 2 {extracted training} 9 {extracted heldout} 3} 3}
+} -result {ci 5 {{kit direct} 2 {extracted training} 12 {extracted heldout} 4} 3}
 
 test plan-bad-base {a mapping base cell outside the plan's cells is refused} -body {
     ::actis::plan::read [file join $plans bad_base.tcl]

@@ -107,6 +107,53 @@ test halving-last-pair {a cell and corner that pass only between 400 and 800 tak
 } -result [list [list [list $cell {tt_025C_1v80 800 tt_100C_1v80 800}] {} {{800 0.001616 ok}}] \
     [list {} [list $cell@tt_025C_1v80\ step $cell@tt_100C_1v80\ step] {{800 {} {not converged}}}]]
 
+# Divisors from the plan's step study, checked by halving at the centre with the same stubbed runs
+
+proc stepCheck {planSteps lastMove} {
+    global context groups scales
+    set ::lastMove $lastMove
+    rename ::actis::characterise::RunPoints ::actis::characterise::RunPoints_kept
+    proc ::actis::characterise::RunPoints {context points {stage ""}} {
+        set offsets [dict create 25 10e-12 50 8e-12 100 6e-12 200 4e-12 400 2e-12 800 [expr {2e-12 - $::lastMove}] 1600 [expr {2e-12 - $::lastMove}]]
+        set results {}
+        foreach point $points {
+            lappend ::checkedPositions [list [dict get $point i] [dict get $point j] [dict get $point divisor]]
+            set offset [dict get $offsets [dict get $point divisor]]
+            dict set results [::actis::characterise::PointId $point] \
+                [dict create point $point values [dict create delay [expr {100e-12 + $offset}] transition [expr {60e-12 + $offset}]]]
+        }
+        return [dict create results $results failures {}]
+    }
+    set ::checkedPositions {}
+    try {
+        set check [::actis::characterise::StepCheck $context $groups $scales $planSteps]
+        set ::checkPositions $::checkedPositions
+        set study [::actis::characterise::StepStudy $context $groups $scales $planSteps]
+    } finally {
+        rename ::actis::characterise::RunPoints {}
+        rename ::actis::characterise::RunPoints_kept ::actis::characterise::RunPoints
+    }
+    return [list [dict get $check divisors] [dict keys [dict get $check failures]] [dict get $study divisors]]
+}
+
+test step-check-holds {a plan divisor whose halving moves less than a tenth of the bound at the centre is taken} -body {
+    stepCheck [dict create $cell {tt_025C_1v80 400 tt_100C_1v80 400}] 0.1e-12
+} -result [list [list $cell {tt_025C_1v80 400 tt_100C_1v80 400}] {} {}]
+
+test step-check-fails {a plan divisor whose halving moves more fails its cell and corner} -body {
+    lrange [stepCheck [dict create $cell {tt_025C_1v80 400}] 1e-12] 0 1
+} -result [list {} [list "$cell@tt_025C_1v80 step"]]
+
+test step-check-centre {the check runs at the centre of the grid only, at the divisor and twice it} -body {
+    stepCheck [dict create $cell {tt_025C_1v80 200}] 0.1e-12
+    lsort -unique $::checkPositions
+} -result {{3 3 200} {3 3 400}}
+
+test step-check-partial {a corner without a plan divisor takes the halving test, and the other is not studied again} -body {
+    set outcome [stepCheck [dict create $cell {tt_025C_1v80 400}] 0.1e-12]
+    list [lindex $outcome 0] [lindex $outcome 2]
+} -result [list [list $cell {tt_025C_1v80 400}] [list $cell {tt_100C_1v80 800}]]
+
 # Time constant between lattice points: log T = 1 + 0.3 ln s + 0.5 ln c + 0.1 ln s ln c is
 # bilinear in the logarithms, so the interpolation is exact and every lattice value differs
 

@@ -4,7 +4,7 @@ namespace eval ::actis {
     variable libraryDir [file dirname [file normalize [info script]]]
 }
 
-foreach part {kit plan tsv pending liberty_read lef_read arcs deck cache pool extract characterise grid liberty_write alpha fit fit_study variants interpolate validate flat checks tristate report} {
+foreach part {kit plan tsv pending liberty_read lef_read arcs deck cache pool extract characterise grid liberty_write alpha fit fit_study variants interpolate validate flat checks tristate report training_study verdict} {
     source [file join $::actis::libraryDir $part.tcl]
 }
 unset part

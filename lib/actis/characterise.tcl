@@ -24,6 +24,10 @@ namespace eval ::actis::characterise {
     variable maxSteps 200000
     variable simulated 0
     variable cellTransients {}
+    variable cornerTransients {}
+    # Transients each resolved point cost when it was simulated, its short windows included,
+    # by corner, whether it ran now or came from the cache
+    variable cornerCost {}
 
     # Progress lines of a run: one a tenth of a stage's points, no closer than this
     variable progressSeconds 30
@@ -432,6 +436,7 @@ proc ::actis::characterise::RunPoints {context points {stage ""}} {
                 set cached {}
             }
             if {[dict size $cached] > 0} {
+                AddCost $point [expr {[dict exists $cached transients] ? [dict get $cached transients] : ""}]
                 dict set results [PointId $point] [dict create point $point values $cached]
                 ProgressAdd $context 1 0
                 continue
@@ -497,9 +502,11 @@ proc ::actis::characterise::JobDone {context jobPoints jobId output} {
         }
     }
     variable cellTransients
+    variable cornerTransients
     dict for {id point} $members {
         incr simulated
         dict incr cellTransients [dict get $context arcs [dict get $point arc] cell]
+        dict incr cornerTransients [list [dict get $point corner] [expr {[string match *.5 [dict get $point i]] ? "centres" : "tables"}]]
         if {[dict exists $parsed points $id]} {
             set values [dict get $parsed points $id]
             lassign [Judge $point $values] verdict reason
@@ -533,7 +540,9 @@ proc ::actis::characterise::JobDone {context jobPoints jobId output} {
         }
         switch -- $verdict {
             ok {
+                dict set values transients [expr {[dict get $point retry] + 1}]
                 ::actis::cache::store [dict get $point key] $values
+                AddCost $point [dict get $values transients]
                 dict set results [PointId $point] [dict create point $point values $values]
             }
             retry {
@@ -552,6 +561,25 @@ proc ::actis::characterise::JobDone {context jobPoints jobId output} {
     }
     dict set jobOutcomes $jobId [dict create results $results failures $failures retries $again]
     ProgressAdd $context [expr {[dict size $results] + [dict size $failures]}] [dict size $failures]
+}
+
+# Cost of one resolved point, once a cache key, because stages share points (a probe is also a
+# step-test point); an entry stored before costs were recorded counts as unknown
+proc ::actis::characterise::AddCost {point transients} {
+    variable cornerCost
+    set kind [expr {$transients eq "" ? "unknown" : [string match *.5 [dict get $point i]] ? "centres" : "tables"}]
+    dict set cornerCost [dict get $point key] [list [dict get $point corner] $kind [expr {$transients eq "" ? 1 : $transients}]]
+}
+
+# Transients by corner and kind ({CORNER tables|centres|unknown}) of every point resolved so far
+proc ::actis::characterise::CornerCosts {} {
+    variable cornerCost
+    set totals {}
+    foreach {key record} $cornerCost {
+        lassign $record corner kind transients
+        dict incr totals [list $corner $kind] $transients
+    }
+    return $totals
 }
 
 # Retries of a point: more for a first guess, whose window has further to grow
@@ -801,9 +829,13 @@ proc ::actis::characterise::StepProbes {context cell} {
 proc ::actis::characterise::run {plan netlist options} {
     variable simulated
     variable cellTransients
+    variable cornerTransients
+    variable cornerCost
     variable edges
     set simulated 0
     set cellTransients {}
+    set cornerTransients {}
+    set cornerCost {}
     set startCpu $::actis::pool::cpuSeconds
     set context [context $plan $netlist $options]
     if {[dict exists $options progress_file]} {
@@ -830,10 +862,14 @@ proc ::actis::characterise::run {plan netlist options} {
     set scales [dict get $lattice scales]
     set failures [dict merge $failures [dict get $lattice failures]]
 
-    # Step of each cell and corner from the halving test
-    set study [StepStudy $context $groups $scales]
-    set steps [dict get $study divisors]
-    set failures [dict merge $failures [dict get $study failures]]
+    # Step of each cell and corner: from the plan's step study where it has one, checked by
+    # halving at the centre, and from the halving test everywhere else
+    set planSteps [expr {[dict exists $plan steps $netlist] ? [dict get $plan steps $netlist] : {}}]
+    set study [StepStudy $context $groups $scales $planSteps]
+    set check [StepCheck $context $groups $scales $planSteps]
+    set steps [dict merge [dict get $check divisors] [dict get $study divisors]]
+    dict set study rows [concat [dict get $study rows] [dict get $check rows]]
+    set failures [dict merge $failures [dict get $study failures] [dict get $check failures]]
 
     # Probes of every side state at the chosen step
     set points {}
@@ -893,10 +929,11 @@ proc ::actis::characterise::run {plan netlist options} {
     set tableRows [TableRows $context $groups $kept $corners $results]
     set pinRows [PinRows $context $arcIds $corners $results]
 
-    # Interval centres at held-out corners, where the fitted libraries are read between entries
+    # Interval centres at held-out corners, where the fitted libraries are read between entries, and
+    # at the corners of the training study, whose folds are judged the same way
     set heldOut {}
     dict for {cornerName pairs} $kept {
-        if {[dict get $context corner_facts $cornerName role] eq "heldout"} {
+        if {[dict get $context corner_facts $cornerName role] in {heldout study}} {
             dict set heldOut $cornerName $pairs
         }
     }
@@ -907,9 +944,29 @@ proc ::actis::characterise::run {plan netlist options} {
     set centreRows [TableRows $context $groups $heldOut $corners $results 0.5]
 
     return [dict create tables $tableRows centres $centreRows pins $pinRows probes $probeRows steps [dict get $study rows] \
-        failures $failures transients $simulated cell_transients $cellTransients cpu [expr {$::actis::pool::cpuSeconds - $startCpu}] \
+        failures $failures transients $simulated cell_transients $cellTransients corner_transients $cornerTransients corner_cost [CornerCosts] cpu [expr {$::actis::pool::cpuSeconds - $startCpu}] \
         peak_kb $::actis::pool::peakKb grids [dict get $context grids] \
         context $context results $results kept $kept scales $scales steps_chosen $steps groups $groups]
+}
+
+# The halving test alone at every cell and corner of one netlist, for the plan's step block.
+# Returns divisors {CELL {CORNER DIVISOR}}, report rows, failures, transients and CPU time.
+proc ::actis::characterise::step_study {plan netlist options} {
+    variable simulated
+    set simulated 0
+    set startCpu $::actis::pool::cpuSeconds
+    set context [context $plan $netlist $options]
+    set groups {}
+    foreach arcId [dict get $context arc_ids] {
+        dict lappend groups [GroupKey [dict get $context arcs $arcId]] $arcId
+    }
+    set capacitance [Capacitances $context $netlist]
+    set context [dict get $capacitance context]
+    set lattice [Lattice $context $groups]
+    set study [StepStudy $context $groups [dict get $lattice scales]]
+    return [dict create divisors [dict get $study divisors] rows [dict get $study rows] \
+        failures [dict merge [dict get $capacitance failures] [dict get $lattice failures] [dict get $study failures]] \
+        transients $simulated cpu [expr {$::actis::pool::cpuSeconds - $startCpu}]]
 }
 
 # Output capacitance of every three-state output at every corner with the driver off, as the
@@ -1127,7 +1184,7 @@ proc ::actis::characterise::KeptPoints {context kept scales steps offset} {
 # halving the step moves no delay or slew of the first side state of each group by
 # more than a tenth of the arc bound, at the nine lattice positions and both edges. Returns divisors {CELL {CORNER DIVISOR}},
 # report rows and failures.
-proc ::actis::characterise::StepStudy {context groups scales} {
+proc ::actis::characterise::StepStudy {context groups scales {skip {}}} {
     variable divisors
     variable edges
     set tests {}
@@ -1135,6 +1192,9 @@ proc ::actis::characterise::StepStudy {context groups scales} {
         set cell [lindex $groupKey 0]
         foreach corner [dict get $context corners] {
             set cornerName [dict get $corner name]
+            if {[dict exists $skip $cell $cornerName]} {
+                continue
+            }
             if {[dict exists $scales $groupKey $cornerName]} {
                 dict lappend tests [list $cell $cornerName] {*}[Representatives $context $members]
             }
@@ -1202,6 +1262,62 @@ proc ::actis::characterise::StepStudy {context groups scales} {
         set finest [lindex $divisors end]
         dict set failures "$cell@$cornerName step" "halving the step at divisor $finest still moves a delay or slew by more than a tenth of the arc bound"
         lappend rows [list $cornerName $cell $finest "" "not converged"]
+    }
+    return [dict create divisors $chosen rows $rows failures $failures]
+}
+
+# The plan's step divisors, each checked at the centre of the grid: the first state of every
+# group, both output edges, at the divisor and at twice it must agree within a tenth of the arc
+# bound. A divisor that no longer holds fails its cell and corner, so the step study must be run
+# again. Returns divisors {CELL {CORNER DIVISOR}}, report rows and failures.
+proc ::actis::characterise::StepCheck {context groups scales planSteps} {
+    set tests {}
+    dict for {groupKey members} $groups {
+        set cell [lindex $groupKey 0]
+        foreach corner [dict get $context corners] {
+            set cornerName [dict get $corner name]
+            if {[dict exists $planSteps $cell $cornerName] && [dict exists $scales $groupKey $cornerName]} {
+                dict lappend tests [list $cell $cornerName] {*}[Representatives $context $members]
+            }
+        }
+    }
+    set runs {}
+    set failures {}
+    foreach factor {1 2} {
+        set points {}
+        dict for {key pairs} $tests {
+            lassign $key cell cornerName
+            set divisor [expr {$factor * [dict get $planSteps $cell $cornerName]}]
+            foreach {arcId edge} $pairs {
+                lappend points [ScaledPoint $context $scales $arcId [dict get $context corner_facts $cornerName] \
+                    [dict get $context centre_i $cell] [dict get $context centre_j $cell] $edge $divisor]
+            }
+        }
+        set outcome [RunPoints $context $points "step check at the plan's divisors times $factor"]
+        dict for {id entry} [dict get $outcome results] {
+            lassign $id arcId cornerName
+            dict set runs $factor [list [dict get $context arcs $arcId cell] $cornerName] $id [dict get $entry values]
+        }
+        set failures [dict merge $failures [dict get $outcome failures]]
+    }
+    set chosen {}
+    set rows {}
+    dict for {key pairs} $tests {
+        lassign $key cell cornerName
+        set divisor [dict get $planSteps $cell $cornerName]
+        set change [HalvingChange $runs 1 2 $key]
+        if {$change eq ""} {
+            lappend rows [list $cornerName $cell $divisor "" "check failed"]
+            continue
+        }
+        lassign $change worst within
+        if {$within} {
+            dict set chosen $cell $cornerName $divisor
+            lappend rows [list $cornerName $cell $divisor [format %.4g $worst] "plan, checked"]
+        } else {
+            dict set failures "$cell@$cornerName step" "the plan's step divisor $divisor no longer holds: halving it moves a delay or slew at the centre by [format %.3g [expr {100 * $worst}]]%; run actis step-study again"
+            lappend rows [list $cornerName $cell $divisor [format %.4g $worst] "plan, does not hold"]
+        }
     }
     return [dict create divisors $chosen rows $rows failures $failures]
 }

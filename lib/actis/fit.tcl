@@ -796,6 +796,14 @@ proc ::actis::fit::part {input output} {
         set first [expr {[llength $crossings] ? [lindex $crossings 0] : "none"}]
         set trend [dict get {1 hot_slower -1 cold_slower 0 flat} [dict get $crossover trend]]
         foreach supply $supplies {
+            # The plain overdrive has no value at or below threshold, so a supply where V_T at
+            # -40 C reaches it has no figures (a fold or a fit whose training supplies lie higher)
+            set coldest [expr {$supply - [::actis::alpha::threshold [dict get $item parameters] $::actis::alpha::coldest]}]
+            if {![dict get $item smooth] && $coldest <= 0.0} {
+                lappend figureRows [concat $key [list $i $j [lindex $index1 $i] [lindex $index2 $j] $first [llength $crossings] $trend $supply \
+                    - 0 - - 0 -]]
+                continue
+            }
             set figures [::actis::alpha::temperature_figures [dict get $item parameters] $slope $scale $supply [dict get $item smooth]]
             lappend figureRows [concat $key [list $i $j [lindex $index1 $i] [lindex $index2 $j] $first [llength $crossings] $trend $supply \
                 [dict get $figures min_temperature] [dict get $figures min_interior] [Dash [dict get $figures min_stationary]] \
@@ -837,11 +845,6 @@ proc ::actis::fit::Dash {value} {
 
 # The chosen variant of each arc class at every entry of every table, from the training corners
 proc ::actis::fit::run {setup netlist jobs} {
-    variable rangeColumns
-    variable entryColumns
-    variable residualColumns
-    variable figureColumns
-    variable overdriveColumns
     set plan [dict get $setup plan]
     set choice [dict get $plan fit]
     if {$choice eq ""} {
@@ -855,16 +858,70 @@ proc ::actis::fit::run {setup netlist jobs} {
     set folder [file join [dict get $setup build] $netlist]
     set tables [fitted_only [load_tables [file join $folder direct] [lmap corner $training {dict get $corner name}]] \
         [dict get $setup facts]]
-    set work [file join $folder fit work]
+    set started [clock milliseconds]
+    set outcome [fit_tables $tables $training $choice [dict get $plan supplies] $targets [file join $folder fit] $jobs]
+
+    # Corners below the lowest training supply take the variants of the edge fold, where they differ
+    set below [below_corners $plan $netlist]
+    if {[llength $below] > 0 && [choice_at $plan $netlist [lindex $below 0]] ne $choice} {
+        set extra [fit_tables $tables $training [choice_at $plan $netlist [lindex $below 0]] [dict get $plan supplies] \
+            [concat $training $below] [file join $folder fit below] $jobs]
+        dict incr outcome evaluations [dict get $extra evaluations]
+        dict set outcome cpu [expr {[dict get $outcome cpu] + [dict get $extra cpu]}]
+        dict incr outcome outside [dict get $extra outside]
+    }
+    puts "actis fit [dict get $plan name]/$netlist: [dict size $tables] tables,\
+        [dict get $outcome cells] cells, [dict get $outcome evaluations] evaluations, [format %.1f [dict get $outcome cpu]] s CPU time in $jobs processes\
+        ([format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s wall);\
+        [dict get $outcome outside] arc and corner pairs outside the model's domain"
+    return $outcome
+}
+
+# Held-out corners below the lowest training supply of a netlist
+proc ::actis::fit::below_corners {plan netlist} {
+    set supplies [lmap corner [corners_of $plan $netlist training] {dict get $corner supply}]
+    if {[llength $supplies] == 0} {
+        return {}
+    }
+    set lowest [::tcl::mathfunc::min {*}$supplies]
+    return [lmap corner [corners_of $plan $netlist heldout] {
+        expr {[dict get $corner supply] < $lowest - 1e-9 ? $corner : [continue]}
+    }]
+}
+
+# Variants that a corner's fitted tables come from: the plan's fit line, or below the lowest
+# training supply its fit_below line where the training study wrote one
+proc ::actis::fit::choice_at {plan netlist corner} {
+    if {[dict exists $plan fit_below $netlist] && [dict get $corner name] in [lmap other [below_corners $plan $netlist] {dict get $other name}]} {
+        return [dict get $plan fit_below $netlist]
+    }
+    return [dict get $plan fit]
+}
+
+# Folder of the fit that a corner's fitted tables come from
+proc ::actis::fit::folder_at {plan netlist corner folder} {
+    if {[choice_at $plan $netlist $corner] ne [dict get $plan fit]} {
+        return [file join $folder fit below]
+    }
+    return [file join $folder fit]
+}
+
+# The chosen variant of each arc class at every entry of the given tables, fitted on the training
+# corners in child processes, written into fitFolder: a file of entries a cell, the residuals, the
+# derived figures and the overdrive at every target corner
+proc ::actis::fit::fit_tables {tables training choice supplies targets fitFolder jobs} {
+    variable rangeColumns
+    variable entryColumns
+    variable residualColumns
+    variable figureColumns
+    variable overdriveColumns
+    set work [file join $fitFolder work]
     set inputs {}
     dict for {key table} $tables {
         set variant [dict get $choice [::actis::fit_study::class_of [lindex $key end]]]
-        lappend inputs [list $key $table $training $variant [dict get $plan supplies] $targets]
+        lappend inputs [list $key $table $training $variant $supplies $targets]
     }
-    set started [clock milliseconds]
     set dispatched [dispatch $work fit $inputs $jobs]
-    set evaluations [dict get $dispatched evaluations]
-    set cpu [dict get $dispatched cpu]
 
     set byCell {}
     set residualRows {}
@@ -881,7 +938,6 @@ proc ::actis::fit::run {setup netlist jobs} {
             }
         }
     }
-    set fitFolder [file join $folder fit]
     dict for {cell rows} $byCell {
         ::actis::tsv::write [file join $fitFolder $cell.tsv] $entryColumns $rows
     }
@@ -899,13 +955,9 @@ proc ::actis::fit::run {setup netlist jobs} {
             incr outside
         }
     }
-    puts "actis fit [dict get $plan name]/$netlist: [dict size $tables] tables,\
-        [dict size $byCell] cells, $evaluations evaluations, [format %.1f $cpu] s CPU time in $jobs processes\
-        ([format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s wall);\
-        $outside arc and corner pairs outside the model's domain"
-    return [dict create evaluations $evaluations cpu $cpu]
+    return [dict create evaluations [dict get $dispatched evaluations] cpu [dict get $dispatched cpu] \
+        cells [dict size $byCell] outside $outside]
 }
-
 
 # Figures at the five named entries of each table, and their range over every entry
 proc ::actis::fit::named_figures {tables figureRows} {
@@ -942,8 +994,10 @@ proc ::actis::fit::named_figures {tables figureRows} {
                 } else {
                     lappend crossovers [dict get $record crossover]
                 }
-                lappend minimum [dict get $record min_temperature]
-                lappend maximum [dict get $record max_temperature]
+                if {[dict get $record min_temperature] ne "-"} {
+                    lappend minimum [dict get $record min_temperature]
+                    lappend maximum [dict get $record max_temperature]
+                }
                 incr minInterior [dict get $record min_interior]
                 incr maxInterior [dict get $record max_interior]
             }
@@ -952,8 +1006,8 @@ proc ::actis::fit::named_figures {tables figureRows} {
             set maximum [lsort -real $maximum]
             lappend range [concat $key [list $supply [llength $records] \
                 [Dash [lindex $crossovers 0]] [Dash [lindex $crossovers end]] $without \
-                [lindex $minimum 0] [lindex $minimum end] $minInterior \
-                [lindex $maximum 0] [lindex $maximum end] $maxInterior]]
+                [Dash [lindex $minimum 0]] [Dash [lindex $minimum end]] $minInterior \
+                [Dash [lindex $maximum 0]] [Dash [lindex $maximum end]] $maxInterior]]
         }
     }
     return [dict create named $named range $range]

@@ -136,3 +136,19 @@ proc ::actis::flat::write {options} {
         "Run [string range [::actis::liberty_write::files_digest [list $tablesFile $pinsFile]] 0 15] ([dict get $options ngspice], models [dict get $options model] [dict get $plan process])."]
     return [::actis::liberty_write::Library $options $libraryName $comment $tableRows $pinRows $tablesFile]
 }
+
+# The flat-derate tables at one corner in the fitted columns, as the written library holds them.
+# The flat derate has no model domain, so its overdrive is infinite.
+proc ::actis::flat::rows {coefficients directFolder corner} {
+    set base [dict get $coefficients base]
+    set factor [factor [dict get $coefficients k_volt] [dict get $coefficients k_temp] $base $corner]
+    set rows {}
+    foreach row [::actis::tsv::read [file join $directFolder [dict get $base name].tsv] [::actis::liberty_write::table_columns] {index_1 index_2 slew load value}] {
+        set value [format %.6g [expr {[dict get $row value] * $factor}]]
+        lappend rows [dict create corner [dict get $corner name] cell [dict get $row cell] pin [dict get $row pin] \
+            related_pin [dict get $row related_pin] sense [dict get $row sense] table [dict get $row table] \
+            index_1 [dict get $row index_1] index_2 [dict get $row index_2] slew [dict get $row slew] load [dict get $row load] \
+            value $value alpha $value overdrive Inf]
+    }
+    return $rows
+}

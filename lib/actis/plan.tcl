@@ -40,8 +40,8 @@ proc ::actis::plan::read {path} {
     close $channel
 
     set interp [interp create -safe]
-    variable current [dict create file $path netlists {} grids {} fit {} mapping_base {} allow_extrapolation 0]
-    foreach command {process kit model supplies temperatures cells mapping_base netlist grid fit allow_extrapolation} {
+    variable current [dict create file $path netlists {} grids {} steps {} fit {} fit_below {} mapping_base {} allow_extrapolation 0]
+    foreach command {process kit model supplies temperatures cells mapping_base netlist training grid steps fit fit_below allow_extrapolation} {
         interp alias $interp $command {} ::actis::plan::Command_$command
     }
     # Command by command, so that an error names its line
@@ -100,6 +100,24 @@ proc ::actis::plan::read {path} {
     }
     dict set plan name [file rootname [file tail $path]]
     dict set plan corners [Corners $plan]
+
+    # A training candidate must not be a supply that carries a held-out corner, so that the study
+    # can never turn a held-out corner into a training one
+    dict for {netlist settings} [dict get $plan netlists] {
+        foreach supply [dict get $settings candidates] {
+            if {[lsearch -exact -real [dict get $plan supplies] $supply] < 0} {
+                error "plan $path: netlist $netlist candidate supply $supply is not in 'supplies'"
+            }
+            foreach corner [dict get $plan corners] {
+                if {[dict get $corner netlist] ne $netlist || abs([dict get $corner supply] - $supply) > 1e-9} {
+                    continue
+                }
+                if {[dict get $corner role] eq "heldout"} {
+                    error "plan $path: netlist $netlist candidate supply $supply carries the held-out corner [dict get $corner name]"
+                }
+            }
+        }
+    }
     return $plan
 }
 
@@ -215,17 +233,49 @@ proc ::actis::plan::Command_netlist {name args} {
     if {$name ni {kit extracted}} {
         error "netlist '$name' is not kit or extracted"
     }
-    set settings [dict create training {} heldout {} direct {}]
+    set settings [dict create training {} heldout {} direct {} candidates {}]
     foreach {option value} $args {
         switch -- $option {
             -training { dict set settings training $value }
             -heldout { dict set settings heldout $value }
             -direct { dict set settings direct $value }
             -cells { dict set settings cells $value }
+            -candidates { dict set settings candidates [Numbers "netlist $name -candidates" $value] }
             default { error "netlist $name: unknown option '$option'" }
         }
     }
     dict set current netlists $name $settings
+}
+
+# Training corners of a netlist as supplies by temperatures, written by the training study;
+# they take the place of the netlist line's -training
+proc ::actis::plan::Command_training {name args} {
+    variable current
+    if {![dict exists $current netlists $name]} {
+        error "training $name: no netlist line for $name comes before it"
+    }
+    set supplies {}
+    set temperatures {}
+    foreach {option value} $args {
+        switch -- $option {
+            -supplies { set supplies [Numbers "training $name -supplies" $value] }
+            -temperatures { set temperatures [Numbers "training $name -temperatures" $value] }
+            default { error "training $name: unknown option '$option'" }
+        }
+    }
+    if {[llength $supplies] == 0 || [llength $temperatures] == 0} {
+        error "training $name: both -supplies and -temperatures are needed"
+    }
+    if {![dict exists $current process]} {
+        error "training $name: the process must be given before it"
+    }
+    set corners {}
+    foreach supply $supplies {
+        foreach temperature $temperatures {
+            lappend corners [corner_name [dict get $current process] $temperature $supply]
+        }
+    }
+    dict set current netlists $name training $corners
 }
 
 # A refined index grid for one cell, written by the grid study
@@ -245,24 +295,57 @@ proc ::actis::plan::Command_grid {cell args} {
 # Fit variant of each arc class, written by the fit study
 proc ::actis::plan::Command_fit {args} {
     variable current
+    dict set current fit [Choice fit $args]
+}
+
+# Step divisors of one cell on one netlist, {CORNER DIVISOR ...}, written by the step study
+proc ::actis::plan::Command_steps {name cell divisors} {
+    variable current
+    if {$name ni {kit extracted}} {
+        error "steps: netlist '$name' is not kit or extracted"
+    }
+    if {[llength $divisors] % 2} {
+        error "steps $name $cell: the divisors are not pairs of a corner and a divisor"
+    }
+    foreach {corner divisor} $divisors {
+        parse_corner $corner
+        if {![string is integer -strict $divisor] || $divisor < 1} {
+            error "steps $name $cell $corner: '$divisor' is not a positive whole number"
+        }
+        dict set current steps $name $cell $corner $divisor
+    }
+}
+
+# Fit variant of each arc class at corners below the lowest training supply of a netlist,
+# written by the training study from the edge fold that leaves that supply out
+proc ::actis::plan::Command_fit_below {name args} {
+    variable current
+    if {![dict exists $current netlists $name]} {
+        error "fit_below $name: no netlist line for $name comes before it"
+    }
+    dict set current fit_below $name [Choice fit_below $args]
+}
+
+# Variant of each arc class from -rise, -fall and -transition options
+proc ::actis::plan::Choice {command arguments} {
     set choice {}
-    foreach {option value} $args {
+    foreach {option value} $arguments {
         switch -- $option {
             -rise - -fall - -transition {
                 if {$value ni $::actis::fit::variants} {
-                    error "fit $option: '$value' is not one of [join $::actis::fit::variants {, }]"
+                    error "$command $option: '$value' is not one of [join $::actis::fit::variants {, }]"
                 }
                 dict set choice [string range $option 1 end] $value
             }
-            default { error "fit: unknown option '$option'" }
+            default { error "$command: unknown option '$option'" }
         }
     }
     foreach class {rise fall transition} {
         if {![dict exists $choice $class]} {
-            error "fit: no variant for -$class"
+            error "$command: no variant for -$class"
         }
     }
-    dict set current fit $choice
+    return $choice
 }
 
 # Replaces the lines between a pair of marker lines, markers included, or appends the block

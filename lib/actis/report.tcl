@@ -331,6 +331,10 @@ proc ::actis::report::inversion_lines {plan netlist build name} {
             if {$found eq ""} {
                 error "report: [join $key /] has no figures at [format %.2f $supply] V"
             }
+            if {[dict get $found min_temperature] eq "-"} {
+                append line " below threshold |"
+                continue
+            }
             set least "[format %g [dict get $found min_temperature]][expr {[dict get $found min_interior] ? "*" : ""}]"
             set greatest "[format %g [dict get $found max_temperature]][expr {[dict get $found max_interior] ? "*" : ""}]"
             append line " $least, $greatest[expr {$supply < $lowest ? " x" : ""}] |"

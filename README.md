@@ -27,6 +27,8 @@ Each transient gets a window and a step from its own output time constant, the s
 
 The divisor of each cell and corner comes from a halving test on the lattice. The divisor pairs 25 and 50, 50 and 100, and so on up to 400 and 800 are tried in turn. The first pair at which halving the step moves no delay or slew by more than 0.5% or 0.2 ps (a tenth of the arc bound) gives the finer of the two. The lattice does not bound the entries between its points: at the coarser step of the passing pair some of them moved by up to 1%, at the finer one by at most 0.46% against a step of an 800th (four cells at three corners of the extracted netlist). The chosen divisors are written to `steps.tsv`, and a cell and corner that has not passed by 800 fails.
 
+A plan can carry its divisors instead. `actis step-study -plan FILE` runs the halving test alone at every cell and corner of every netlist and writes the divisors into the plan between marker lines (`steps NETLIST CELL {CORNER DIVISOR ...}`), with its report in `reports/step_study_PLAN.md`. `actis characterise` then takes those divisors and checks each one at the centre of the grid, where the first state of every group, at both output edges, must agree at the divisor and at twice it within a tenth of the arc bound. A divisor that no longer holds fails its cell and corner, and the study must be run again. A cell and corner that the block lacks gets the full halving test.
+
 `actis extract` runs Magic on each cell's layout with the kit's magicrc (`templates/extract.tcl`), extracting device junctions and parasitic capacitance but no resistance. It writes `build/netlist/extracted/CELL.spice` in the kit netlist's port order and fails when a port, a device or all capacitance is missing. Its device and capacitance counts beside the kit netlist's go to `build/ci/report/extraction.tsv`.
 
 One deck covers one cell, side state and netlist (`templates/arc.sp` with one `templates/arc_point.sp` block per transient). Each transient starts from its DC operating point, so that internal stack nodes start settled. It alters the input ramp (`alter @vin[pwl]`), the load, the supplies and the side inputs held high, then sets `option temp`, runs `tran`, its measures and `destroy all`. The loop never calls `reset`, because in ngspice 45 `reset` re-reads the circuit and drops an earlier `option temp` and `alter`. Dropping it left every delay and slew of a deck identical to six digits. Every transient prints the simulator's temperature and the measured supply, and the run fails if either is off the corner. A measure that finds no crossing, or an output that has not settled to within 2% of its rail, is rerun with four times the window, at most three times. A transient of more than 200,000 steps is refused before it runs. Failed points get no value and are listed in `build/PLAN/NETLIST/direct/failures.tsv`, and the stage then fails.
@@ -156,6 +158,12 @@ For the delay variants the alpha-power part is the table written. Every one of t
 `actis fit-variants -plan plans/ci.tcl` fits every variant on all nine training corners, first at the kit's 7 x 7 entries with no interval rule and then at every entry of the refined grids, judged by the interval rule exactly as `actis validate` judges the chosen variants (its figures for those repeat the table above). Its report, `reports/fit_variants_heldout_extracted.md`, sets the chosen variants beside the others. By the interval rule `entry+residual` keeps all 8 rise tables at tt_100C_1v80 and tt_125C_1v20, 7 and 8 of the fall tables and 16 and 7 of the transition tables, where the chosen `entry` keeps no rise table at all. No variant keeps a rise or transition table at tt_n40C_1v20, and at most 2 of 8 fall tables. The choice was made by the fit study on the inner folds of the training corners, and it stands, although these held-out figures favour the residual variants. No bound, variant or limit was set from the held-out figures.
 
 The design review's two trial cases are in `tests/cases/heldout/`. Fitted cold with the chosen variant, inv_1 cell_rise at the fastest entry misses tt_n40C_1v20 by -6.0% and o2bb2ai_1 A2_N cell_fall at 1.5 ns and 0.076 pF by +6.1%. Both stay as listed misses.
+
+## Training corners
+
+The training set is a choice of the method, so it comes from a study on training data alone. A plan names candidate supplies for a netlist (`-candidates`), and `actis training-study -plan FILE -netlist NAME -limit N` characterises every training and candidate supply at the training temperatures directly, with the centre of every interval, into `build/PLAN/NETLIST/study/`. It then leaves out each inner training supply in turn, with all its temperatures, fits the chosen variants on the rest at every entry and judges the supply left out by the interval rule of `actis validate`. A fold passes when every fitted table passes at each of its corners. Where folds miss, the worst one asks for a supply in the neighbouring interval across which the direct values change most (the largest |ln y1 / y0| at the centre entry of every table), and the candidate nearest that interval's middle is added. The study stops when every inner fold passes, when no candidate lies in the interval, or at the limit of added supplies, and a supply asked for beyond the limit is named in the report for the release only. A candidate may not carry a held-out corner, and the plan is refused if one does, so the study can never turn a held-out corner into a training one. The study also fits every variant on the edge fold that leaves out the lowest training supply and writes the best of each class as `fit_below`, which corners below the lowest training supply take (the release's 1.00 V corners), reported as supply extrapolations. The choice goes into the plan between marker lines as `training NETLIST -supplies {...} -temperatures {...}`, with the report in `reports/training_study_NETLIST.md`. The study runs outside CI.
+
+`actis verdict -plan FILE -netlist NAME` answers the users' question as a curve. It fits nested training sets, the highest and lowest training supplies first and one more supply at a time (`-supplies` gives another order), and judges every held-out corner of the plan with each set, for the fit, its alpha-power part, the model-free interpolation and the flat derate built from the same corners. Its report, `reports/verdict_NETLIST.md`, gives per class the tables and entries within the bound against the number of training corners, with the transients each set costs on an empty cache. It needs the training study's direct runs and the plan's validation runs, and runs outside CI.
 
 ## Flat-derate baseline
 
