@@ -16,6 +16,14 @@ if {![string is integer -strict $jobs] || $jobs < 1} {
     exit 1
 }
 
+# Scratch folder of every test file
+# tcltest writes its temporary files into the working directory unless given -tmpdir, and a
+# run that is cut short would leave them in the checkout.
+set temporary [expr {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne "" ? $::env(TMPDIR) : "/tmp"}]
+set scratch [file join $temporary actis-tests-[pid]]
+file delete -force $scratch
+file mkdir $scratch
+
 proc finished {pipe name} {
     global outputs running
     append outputs($name) [read $pipe]
@@ -36,13 +44,15 @@ while {[llength $queue] > 0 || $running > 0} {
         set queue [lrange $queue 1 end]
         set name [file tail $testFile]
         set outputs($name) ""
-        set pipe [open |[list [info nameofexecutable] $testFile 2>@1] r]
+        set pipe [open |[list [info nameofexecutable] $testFile -tmpdir $scratch 2>@1] r]
         fconfigure $pipe -blocking 0
         fileevent $pipe readable [list finished $pipe $name]
         incr running
     }
     vwait running
 }
+
+file delete -force $scratch
 
 set passed 0
 set failed 0

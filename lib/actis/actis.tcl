@@ -8,6 +8,7 @@ foreach part {kit plan tsv pending liberty_read lef_read arcs deck cache pool ex
     source [file join $::actis::libraryDir $part.tcl]
 }
 unset part
+source [file join $::actis::libraryDir stages.tcl]
 
 # Liberty timing_type of a timing group, from the kit's function and three_state of its pin
 proc ::actis::timing_type {facts cell pin relatedPin sense} {

@@ -45,8 +45,8 @@ proc ::actis::pending::waives_accuracy {key} {
     return 0
 }
 
-# Checks of the project's own that can stand in for a signoff item: the check-* commands and
-# validate, read from the usage lines of bin/actis
+# Check commands and validate of bin/actis
+# Both the command table (define check-trend ...) and the older usage lines are read.
 proc ::actis::pending::own_checks {actisPath} {
     if {![file readable $actisPath]} {
         error "$actisPath: file not found"
@@ -54,8 +54,8 @@ proc ::actis::pending::own_checks {actisPath} {
     set channel [open $actisPath r]
     set text [read $channel]
     close $channel
-    set checks [lsort -unique [regexp -all -inline -line {^\s*puts stderr "\s*(?:usage: )?actis (?:check-[a-z-]+|validate) } $text]]
-    set names [lsort -unique [lmap match $checks {lindex [regexp -inline {actis (\S+)} $match] 1}]]
+    set matches [regexp -all -inline -line {^\s*(?:puts stderr "\s*(?:usage: )?actis|define) (check-[a-z-]+|validate) } $text]
+    set names [lsort -unique [lmap {match name} $matches {set name}]]
     if {[llength $names] == 0} {
         error "$actisPath: no check command in its usage lines"
     }
