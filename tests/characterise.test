@@ -77,6 +77,39 @@ test point-never-crosses {a window far too short fails after three retries, the 
     list [dict size [dict get $outcome results]] [dict values [dict get $outcome failures]]
 } -match glob -result {1 {{*after 3 retries*}}}
 
+# Retries as the README gives them: the count in words, each at four times the window
+proc readmeRetries {} {
+    global root
+    set channel [open [file join $root README.md] r]
+    set text [read $channel]
+    close $channel
+    set words {two 2 three 3 four 4 five 5 six 6 seven 7 eight 8}
+    if {![regexp {is rerun with (\w+) times the window, at most (\w+) times\. A point whose window is a first guess \([^)]*\) is rerun at most (\w+) times} \
+        $text -> factor scaled first]} {
+        error "README: no sentence on the retries of a point"
+    }
+    return [lmap word [list $factor $scaled $first] {dict get $words $word}]
+}
+
+test retry-counts {a point is rerun as often as the README says, a first guess more often, each time with four times the window} -body {
+    set counts {}
+    foreach scale {200e-12 {}} {
+        set point [::actis::characterise::Point $context $arcId $warm 3 3 rise $scale 100 0]
+        set reruns 0
+        set factors {}
+        while {[set next [::actis::characterise::NextAttempt $context $point]] ne ""} {
+            set window [expr {[dict get $point tstop] - [dict get $point t1] - [dict get $point tfull]}]
+            set longer [expr {[dict get $next tstop] - [dict get $next t1] - [dict get $next tfull]}]
+            lappend factors [format %.6g [expr {$longer / $window}]]
+            incr reruns
+            set point $next
+        }
+        lappend counts $reruns [lsort -unique $factors]
+    }
+    lassign [readmeRetries] factor scaled first
+    list $counts [list $scaled $factor $first $factor]
+} -match exact -result {{3 4 5 4} {3 4 5 4}}
+
 test after-failed-transient {a point that follows a transient with no crossing gives the values it gives alone} -setup {
     set saved $::actis::cache::root
     set ::actis::cache::root [file join $scratch cache-alone]

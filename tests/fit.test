@@ -518,7 +518,7 @@ test dispatch-children {children write their outputs, and a failing child fails 
 
 # Plan line of the fit variants
 test plan-fit-line {the plan's fit line gives a variant per class} -setup {
-    set path [makeFile "process tt\nkit k\nmodel m\nsupplies 1.8\ntemperatures 25\ncells c\nnetlist kit -direct tt_025C_1v80\nfit -rise entry -fall smooth+residual -transition shared\n" fit_plan.tcl]
+    set path [makeFile "process tt\nkit sky130_fd_sc_hd\nmodel libs.tech/combined/sky130.lib.spice\nsupplies 1.8\ntemperatures 25\ncells sky130_fd_sc_hd__inv_1\nnetlist kit -direct tt_025C_1v80\nfit -rise entry -fall smooth+residual -transition shared\n" fit_plan.tcl]
 } -body {
     dict get [::actis::plan::read $path] fit
 } -cleanup {

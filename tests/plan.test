@@ -42,21 +42,149 @@ test plan-netlist-without-base {a netlist that leaves out a mapping base cell is
     ::actis::plan::read [file join $plans netlist_without_base.tcl]
 } -returnCodes error -match glob -result {*netlist kit leaves out mapping base cell sky130_fd_sc_hd__inv_1}
 
-test plan-safe {a plan cannot run a command outside the plan language} -body {
-    ::actis::plan::read [file join $plans bad_command.tcl]
-} -returnCodes error -match glob -result {plan *bad_command.tcl:5: invalid command name "exec"}
-
-test plan-bad-corner {a corner off the plan's supplies is refused} -body {
-    ::actis::plan::read [file join $plans bad_corner.tcl]
-} -returnCodes error -match glob -result {*tt_025C_1v40 has a supply that is not in 'supplies'}
-
 test plan-outside-models {a corner beyond -40 to 125 C needs the flag} -body {
     ::actis::plan::read [file join $plans outside_models.tcl]
 } -returnCodes error -match glob -result {*tt_150C_1v80 lies outside -40 to 125 C*}
 
+# Bad plans: the error code and the message, with the plan file and the line of its command
+proc planError {name} {
+    global plans
+    if {![catch {::actis::plan::read [file join $plans $name]} message options]} {
+        return "$name read without an error"
+    }
+    return [list [dict get $options -errorcode] [string map [list $plans/ {}] $message]]
+}
+
 test plan-missing {a plan file that does not exist fails} -body {
-    ::actis::plan::read [file join $plans nothing.tcl]
-} -returnCodes error -match glob -result {plan *nothing.tcl: file not found}
+    planError nothing.tcl
+} -result {{ACTIS PLAN FILE} {plan nothing.tcl: file not found}}
+
+test plan-garbled {a command that is never closed fails at its first line} -body {
+    planError garbled.tcl
+} -result {{ACTIS PLAN INCOMPLETE} {plan garbled.tcl:9: command is not complete}}
+
+test plan-safe {a plan cannot run a command outside the plan language, and the error names its line} -body {
+    planError bad_command.tcl
+} -result {{ACTIS PLAN COMMAND TCL LOOKUP COMMAND exec} {plan bad_command.tcl:5: invalid command name "exec"}}
+
+test plan-process {a process that is not a section of the models fails} -body {
+    planError unknown_process.tcl
+} -result {{ACTIS PLAN PROCESS ll} {plan unknown_process.tcl:3: process 'll' is not one of tt ss ff sf fs}}
+
+test plan-process-header {a process without a nominal kit header fails when the plan is read} -body {
+    planError process_no_header.tcl
+} -result {{ACTIS PLAN PROCESS ss} {plan process_no_header.tcl:3: process ss has no nominal corner yet}}
+
+test plan-kit {a kit that ACTIS does not know fails} -body {
+    planError unknown_kit.tcl
+} -result {{ACTIS PLAN KIT nokit} {plan unknown_kit.tcl:4: kit 'nokit' is not one of sky130_fd_sc_hd}}
+
+test plan-model {a model file missing from the kit fails} -body {
+    planError unknown_model.tcl
+} -match glob -result {{ACTIS PLAN MODEL libs.tech/combined/nomodel.lib.spice} {plan unknown_model.tcl:5: device models: no file at */libs.tech/combined/nomodel.lib.spice}}
+
+test plan-supply-zero {a supply of 0 V fails at its line} -body {
+    planError supply_zero.tcl
+} -result {{ACTIS PLAN SUPPLY NOT_POSITIVE 0} {plan supply_zero.tcl:6: supply 0 V is not positive}}
+
+test plan-supply-negative {a negative supply fails at its line} -body {
+    planError supply_negative.tcl
+} -result {{ACTIS PLAN SUPPLY NOT_POSITIVE -1.80} {plan supply_negative.tcl:6: supply -1.80 V is not positive}}
+
+test plan-supply-text {a supply that is not a number fails} -body {
+    planError supply_text.tcl
+} -result {{ACTIS PLAN NUMBER supplies 1v20} {plan supply_text.tcl:6: supplies: '1v20' is not a number}}
+
+test plan-supply-below-floor {a supply 10 mV below the kit's floor fails with the floor's reason} -body {
+    planError supply_below_floor.tcl
+} -result {{ACTIS PLAN SUPPLY FLOOR 0.95 0.96} {plan supply_below_floor.tcl:6: supply 0.95 V lies below 0.96 V, the floor of sky130_fd_sc_hd, which is the threshold of its pfet_01v8_hvt pull-ups at -40 C}}
+
+test plan-supply-at-floor {a supply at the kit's floor is taken} -body {
+    set plan [::actis::plan::read [file join $plans supply_at_floor.tcl]]
+    lmap corner [dict get $plan corners] {dict get $corner supply}
+} -result {1.8 0.96}
+
+test plan-cell {a cell that the kit does not have fails at its cells line} -body {
+    planError unknown_cell.tcl
+} -result {{ACTIS PLAN CELL sky130_fd_sc_hd__nocell_1} {plan unknown_cell.tcl:8: cell sky130_fd_sc_hd__nocell_1 is not in the kit sky130_fd_sc_hd}}
+
+test plan-cells-missing {a plan without a cells line fails at its last line} -body {
+    planError missing_cells.tcl
+} -result {{ACTIS PLAN MISSING cells} {plan missing_cells.tcl:8: no 'cells' line}}
+
+test plan-netlist {a netlist other than kit or extracted fails} -body {
+    planError unknown_netlist.tcl
+} -result {{ACTIS PLAN NETLIST layout} {plan unknown_netlist.tcl:9: netlist 'layout' is not kit or extracted}}
+
+test plan-corner-name {a corner name not of the kit's form fails at its netlist line} -body {
+    planError corner_garbled.tcl
+} -result {{ACTIS PLAN CORNER FORM tt_25C_1v80} {plan corner_garbled.tcl:9: corner 'tt_25C_1v80' is not of the form tt_025C_1v80}}
+
+test plan-corner-supply {a corner off the plan's supplies fails at its netlist line} -body {
+    planError bad_corner.tcl
+} -result {{ACTIS PLAN CORNER SUPPLY tt_025C_1v40} {plan bad_corner.tcl:9: corner tt_025C_1v40 has a supply that is not in 'supplies'}}
+
+test plan-corner-temperature {a corner off the plan's temperatures fails at its netlist line} -body {
+    planError corner_temperature.tcl
+} -result {{ACTIS PLAN CORNER TEMPERATURE tt_100C_1v80} {plan corner_temperature.tcl:9: corner tt_100C_1v80 has a temperature that is not in 'temperatures'}}
+
+test plan-training-supply {a training supply off the plan's supplies fails at the training line} -body {
+    planError training_supply.tcl
+} -result {{ACTIS PLAN CORNER SUPPLY tt_n40C_1v10} {plan training_supply.tcl:11: corner tt_n40C_1v10 has a supply that is not in 'supplies'}}
+
+test plan-temperature-past {a corner 1 C colder than the device models needs the flag} -body {
+    planError temperature_past.tcl
+} -result {{ACTIS PLAN CORNER MODELS tt_n41C_1v80} {plan temperature_past.tcl:9: corner tt_n41C_1v80 lies outside -40 to 125 C, the range of the device models; use allow_extrapolation}}
+
+test plan-temperature-edges {corners at -40 C and 125 C are taken without the flag} -body {
+    set plan [::actis::plan::read [file join $plans temperature_edges.tcl]]
+    lmap corner [dict get $plan corners] {dict get $corner temperature}
+} -result {-40 125}
+
+test plans-read {every plan of the project reads} -body {
+    lmap path [lsort [glob -directory [file join $root plans] *.tcl]] {
+        dict get [::actis::plan::read $path] name
+    }
+} -result {ci ebufn_extracted}
+
+# README examples
+proc readmeText {} {
+    global root
+    set channel [open [file join $root README.md] r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test readme-plan {the example plan of the README's quick start reads, with its two corners} -setup {
+    set lines [split [readmeText] \n]
+    set start [lsearch -exact $lines "## Quick start"]
+    set example {}
+    foreach line [lrange $lines $start+1 end] {
+        if {[string match "    *" $line] || ($line eq "" && [llength $example] > 0)} {
+            lappend example [string range $line 4 end]
+        } elseif {[llength $example] > 0} {
+            break
+        }
+    }
+    set path [makeFile [join $example \n] quick.tcl]
+} -body {
+    set plan [::actis::plan::read $path]
+    list [dict get $plan name] [lmap corner [dict get $plan corners] {dict get $corner name}]
+} -cleanup {
+    removeFile quick.tcl
+} -result {quick {tt_025C_1v80 tt_n40C_1v20}}
+
+test readme-plan-error {the README's example plan error is the one the reader gives} -setup {
+    set kept [pwd]
+    cd $root
+} -body {
+    regexp -line {^    (actis: plan (tests/cases/plans/[a-z_]+\.tcl):.*)$} [readmeText] -> printed path
+    catch {::actis::plan::read $path} message
+    expr {"actis: $message" eq $printed}
+} -cleanup {
+    cd $kept
+} -result 1
 
 test corner-names {corner names round-trip, below zero too} -body {
     set corner [::actis::plan::parse_corner tt_n40C_1v20]
@@ -67,6 +195,12 @@ test corner-names {corner names round-trip, below zero too} -body {
 test corner-garbled {a corner name not of the kit's form fails} -body {
     ::actis::plan::parse_corner tt_25C_1.8V
 } -returnCodes error -match glob -result {corner 'tt_25C_1.8V' is not of the form*}
+
+test corner-one-spelling {a corner spelt another way than the kit's fails} -body {
+    lmap name {tt_n040C_1v20 tt_025C_1v80} {
+        catch {::actis::plan::parse_corner $name}
+    }
+} -result {1 0}
 
 # Result files
 

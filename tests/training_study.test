@@ -19,7 +19,7 @@ test plan-training-line {a training line gives every supply at every temperature
 
 test plan-candidate-heldout {a candidate that carries a held-out corner is refused} -body {
     ::actis::plan::read [file join $plans candidate_heldout.tcl]
-} -returnCodes error -match glob -result {plan *candidate_heldout.tcl: netlist extracted candidate supply 1.20 carries the held-out corner tt_n40C_1v20}
+} -returnCodes error -match glob -result {plan *candidate_heldout.tcl:12: netlist extracted candidate supply 1.20 carries the held-out corner tt_n40C_1v20}
 
 test plan-candidate-training {a candidate that the study has made a training supply stays a candidate} -body {
     set plan [::actis::plan::read [file join $plans candidate_training.tcl]]
@@ -28,7 +28,7 @@ test plan-candidate-training {a candidate that the study has made a training sup
 
 test plan-candidate-not-supply {a candidate outside the supplies is refused} -body {
     ::actis::plan::read [file join $plans candidate_not_supply.tcl]
-} -returnCodes error -match glob -result {plan *candidate_not_supply.tcl: netlist extracted candidate supply 1.30 is not in 'supplies'}
+} -returnCodes error -match glob -result {plan *candidate_not_supply.tcl:12: netlist extracted candidate supply 1.30 is not in 'supplies'}
 
 test ci-candidates {no candidate of the ci plan carries one of its held-out corners} -body {
     set plan [::actis::plan::read [file join $root plans ci.tcl]]

@@ -1,0 +1,9 @@
+# A supply at the floor of sky130_fd_sc_hd, which the plan takes
+
+process tt
+kit sky130_fd_sc_hd
+model libs.tech/combined/sky130.lib.spice
+supplies 1.80 0.96
+temperatures 25
+cells sky130_fd_sc_hd__inv_1
+netlist kit -direct {tt_025C_1v80 tt_025C_0v96}

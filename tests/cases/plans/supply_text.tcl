@@ -1,0 +1,9 @@
+# A supply written as a corner name would spell it
+
+process tt
+kit sky130_fd_sc_hd
+model libs.tech/combined/sky130.lib.spice
+supplies 1.80 1v20
+temperatures 25
+cells sky130_fd_sc_hd__inv_1
+netlist kit -direct {tt_025C_1v80}

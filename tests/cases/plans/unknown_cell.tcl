@@ -1,0 +1,10 @@
+# A cell that the kit does not have
+
+process tt
+kit sky130_fd_sc_hd
+model libs.tech/combined/sky130.lib.spice
+supplies 1.80
+temperatures 25
+cells sky130_fd_sc_hd__inv_1 \
+    sky130_fd_sc_hd__nocell_1
+netlist kit -direct {tt_025C_1v80}

@@ -11,11 +11,68 @@ Both install what they use on a fresh machine (`tools/setup.sh` installs the Deb
 
 An error of `bin/actis` prints its message, and with `ACTIS_TRACE` set in the environment the Tcl stack as well.
 
-## Sign-off
+## Quick start
 
-The project needs the `signoff` command installed on the machine. `make test` runs `signoff run signoff/ci_kit.toml` and `signoff run signoff/ci_extracted.toml` whole on the libraries it has just built. The extracted configuration points signoff at the same extracted netlists that ACTIS characterised, and holds the fitted libraries of the three held-out corners as corners of their own (`tt_100C_1v80_fitted` and so on), so that tt_100C_1v80's direct library keeps the kit median. Only SIGNOFF PASS on its last line is signed off. Today both give SIGNOFF OPEN. In `ci_kit` signoff's arcs items on ebufn_8's Z tables stand under a `tool:` row (see Three-state cells), and in `ci_extracted` no fitted library is written yet, so its three fitted corners stand on the pending list. The files `signoff/*.limits.toml` are the locked specification and are never edited.
+A plan is a short Tcl file that names what we characterise and where. This one asks for inv_1 and nand2_1 from the kit's SPICE netlist at the nominal corner and at -40 C and 1.20 V:
 
-`tools/pending.tcl` prints `signoff/pending` in CI and fails on three kinds of row. A row may not waive an accuracy gate (the kit median, a delay or slew item of signoff's arcs check, or `actis validate`). A row may not record a miss in a written library (its reason starts with `miss:`), because such a miss is either fixed or its part is left out of the library and listed by name. A `tool:` row on signoff's arcs items must name the check of ACTIS that judges those items instead (`actis validate` or one of the `actis check-*` commands in the usage of `bin/actis`), and it is then the one row allowed on a delay or slew item.
+    # inv_1 and nand2_1 from the kit netlist, at the nominal corner and a cold low-supply one
+
+    process tt
+    kit sky130_fd_sc_hd
+    model libs.tech/combined/sky130.lib.spice
+
+    supplies 1.80 1.20
+    temperatures -40 25
+
+    cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1
+
+    netlist kit -direct {tt_025C_1v80 tt_n40C_1v20}
+
+Saved as `plans/quick.tcl`, it is run from the top of the checkout, with the PDK at `$PDK_ROOT/$PDK` (`PDK` defaults to sky130A):
+
+    bin/actis characterise -plan plans/quick.tcl -jobs 2
+    bin/actis liberty -plan plans/quick.tcl
+
+`actis characterise` simulates every table entry into `build/quick/kit/direct/`, and `actis liberty` writes one library a corner into `build/quick/kit/lib/`, here `tt_025C_1v80.lib` and `tt_n40C_1v20.lib` (libraries `actis_kit_tt_025C_1v80` and `actis_kit_tt_n40C_1v20`). The results and libraries of a plan go below `build/PLAN/NETLIST/`, where PLAN is the name of the plan file without `.tcl`. On an empty cache this plan runs 974 transients and takes 123 s of ngspice CPU time. Fitted libraries need the `extracted` netlist with training and held-out corners, as in `plans/ci.tcl`, which `make run` takes through every stage.
+
+## The plan language
+
+A plan is read in a safe interpreter that knows only the commands below. It follows Tcl's syntax (braces around a list, `#` for a comment, a backslash to continue a line) and can run nothing else. Every error names the plan file and the line of its command, and `actis` stops before it simulates anything (`bin/actis characterise -plan tests/cases/plans/supply_below_floor.tcl`):
+
+    actis: plan tests/cases/plans/supply_below_floor.tcl:6: supply 0.95 V lies below 0.96 V, the floor of sky130_fd_sc_hd, which is the threshold of its pfet_01v8_hvt pull-ups at -40 C
+
+| Command | Meaning |
+|---|---|
+| `process NAME` | section of the model library and first part of every corner name. Only `tt` has a nominal kit header so far. |
+| `kit NAME` | standard-cell library below `$PDK_ROOT/$PDK/libs.ref`, so far only `sky130_fd_sc_hd` |
+| `model PATH` | device model library below the kit root (`libs.tech/combined/sky130.lib.spice`) |
+| `supplies V ...` | supplies in V that corners may use |
+| `temperatures T ...` | temperatures in C that corners may use |
+| `cells CELL ...` | cells to characterise, by their kit names |
+| `mapping_base CELL ...` | cells without which a library cannot map a design. A fitted library that would lack one is not written. |
+| `netlist NAME OPTION VALUE ...` | one netlist and its corners, `kit` for the kit's SPICE netlist or `extracted` for the netlists that `actis extract` writes |
+| `allow_extrapolation` | accepts corners outside -40 to 125 C, the range of the device models |
+| `training NETLIST -supplies {V ...} -temperatures {T ...}` | training corners as every supply at every temperature, in place of the netlist's `-training` (written by `actis training-study`) |
+| `fit -rise VARIANT -fall VARIANT -transition VARIANT` | fit variant of each arc class (written by `actis fit-study`) |
+| `fit_below NETLIST -rise VARIANT -fall VARIANT -transition VARIANT` | fit variants at corners below the netlist's lowest training supply (written by `actis training-study`) |
+| `grid CELL -slew {...} -load {...}` | index grid of one cell in ns and pF, in place of the kit header's (written by `actis grid-study`) |
+| `steps NETLIST CELL {CORNER DIVISOR ...}` | step divisor of one cell at each corner (written by `actis step-study`) |
+
+The first six commands and at least one `netlist` line must be given. A fit variant is one of `plain`, `shared`, `entry`, `smooth`, `shared+residual`, `entry+residual` and `smooth+residual` (see Fit). The options of a `netlist` line each take a list:
+
+| Option | Value |
+|---|---|
+| `-direct` | corners simulated directly, each with a direct library in `lib/` |
+| `-training` | corners simulated directly that the fit is trained on, each with a direct library as well |
+| `-heldout` | corners simulated directly into `validation/` to judge the fit, each with a fitted and a flat-derate library, and with a direct one where the kit ships the corner |
+| `-cells` | cells run on this netlist, out of the plan's cells and including the mapping base (default: all of the plan's cells) |
+| `-candidates` | supplies that `actis training-study` may add to the training set. Each must be in `supplies`, and none may carry a held-out corner. |
+
+A corner is named as the kit names its libraries, by process, temperature and supply (`tt_025C_1v80`). The temperature in C has three digits, or below zero an `n` and two digits (`tt_n40C_1v20`), and the supply is written with `v` for the decimal point and two digits after it (`1v20` is 1.20 V). Each corner has exactly one spelling, so `tt_25C_1v80` and `tt_n040C_1v20` are refused. A corner must be of the plan's process, its supply must be listed in `supplies` and its temperature in `temperatures`, and a temperature outside -40 to 125 C needs `allow_extrapolation`.
+
+A supply must be positive and no lower than the kit's floor, which for sky130_fd_sc_hd is 0.96 V. That is the threshold voltage of pfet_01v8_hvt, the pull-up device of every cell in the kit, at -40 C. We ran ngspice 45 on the tt models with a diode-connected device of inv_1's size (W 1.0 um, L 0.15 um) and took the gate voltage at which it conducts 100 nA times W/L, which is 0.957 V at -40 C and 0.817 V at 25 C. Below that supply the pull-up of a cold cell conducts only subthreshold current, which the alpha-power model does not describe. The floor holds at every temperature, because a plan's supplies are shared by all its temperatures and a `training` line puts every supply at every one of them.
+
+The studies write their lines into the plan between a pair of comment lines (`# Training corners, written by actis training-study` and `# End of training corners`, as in `plans/ci.tcl`), and on their next run they replace what stands between the two.
 
 ## How a run works
 
@@ -31,7 +88,7 @@ A plan can carry its divisors instead. `actis step-study -plan FILE` runs the ha
 
 `actis extract` runs Magic on each cell's layout with the kit's magicrc (`templates/extract.tcl`), extracting device junctions and parasitic capacitance but no resistance. It writes `build/netlist/extracted/CELL.spice` in the kit netlist's port order and fails when a port, a device or all capacitance is missing. Its device and capacitance counts beside the kit netlist's go to `build/ci/report/extraction.tsv`.
 
-One deck covers one cell, side state and netlist (`templates/arc.sp` with one `templates/arc_point.sp` block per transient). Each transient starts from its DC operating point, so that internal stack nodes start settled. It alters the input ramp (`alter @vin[pwl]`), the load, the supplies and the side inputs held high, then sets `option temp`, runs `tran`, its measures and `destroy all`. The loop never calls `reset`, because in ngspice 45 `reset` re-reads the circuit and drops an earlier `option temp` and `alter`. Dropping it left every delay and slew of a deck identical to six digits. Every transient prints the simulator's temperature and the measured supply, and the run fails if either is off the corner. A measure that finds no crossing, or an output that has not settled to within 2% of its rail, is rerun with four times the window, at most three times. A transient of more than 200,000 steps is refused before it runs. Failed points get no value and are listed in `build/PLAN/NETLIST/direct/failures.tsv`, and the stage then fails.
+One deck covers one cell, side state and netlist (`templates/arc.sp` with one `templates/arc_point.sp` block per transient). Each transient starts from its DC operating point, so that internal stack nodes start settled. It alters the input ramp (`alter @vin[pwl]`), the load, the supplies and the side inputs held high, then sets `option temp`, runs `tran`, its measures and `destroy all`. The loop never calls `reset`, because in ngspice 45 `reset` re-reads the circuit and drops an earlier `option temp` and `alter`. Dropping it left every delay and slew of a deck identical to six digits. Every transient prints the simulator's temperature and the measured supply, and the run fails if either is off the corner. A measure that finds no crossing, or an output that has not settled to within 2% of its rail, is rerun with four times the window, at most three times. A point whose window is a first guess (a lattice point or a Z capacitance ramp) is rerun at most five times, because its window starts at 0.75 ns and may have far to grow. A transient of more than 200,000 steps is refused before it runs. Failed points get no value and are listed in `build/PLAN/NETLIST/direct/failures.tsv`, and the stage then fails.
 
 Results are cached per point in `build/cache/` under the SHA-256 of the deck's preamble, the point's own block of alters, `option`, `tran` and measures, the netlist text, the text of every model file that the `.lib` section reaches and the ngspice version. A corner added to a plan therefore simulates only its own points. Nothing of the checkout's or the kit's location enters the key. The preamble is hashed with the netlist's path replaced by a fixed name (its text is keyed already), and the decks name the kit root as `actis_kit`, a link that the pool makes in every run folder. The model files are found by following every `.include` and `.lib` from the plan's model file and section (119 files for `tt`), read once a run, and each is keyed by its path below the kit root and its text. So a copy of a checkout, a clean clone elsewhere and a host that mounts the kit at another root all hit, while a kit whose files changed in place misses. A window that was too short is recorded under its point's key, so a rerun goes straight to the longer window. The record holds no value, and the point still needs its successful run. The last attempt of a point that fails is never recorded, and a failed point stores nothing, so it is simulated again on the next run. `tests/cache.test` runs a small plan (`tests/cases/plans/inv_3x3_two.tcl`) in two checkouts that share one cache folder, and the second runs no transient.
 
@@ -215,6 +272,12 @@ Two faults are planted by `signoff run signoff/ci_extracted.toml`, each a patch 
 ## Report
 
 `actis report -plan plans/ci.tcl` writes `build/ci/report/report.md` and its pictures (gnuplot PNG, from Debian's gnuplot-nox), and `make report` copies them to `reports/ci/`. For each netlist and held-out corner it gives the errors of the fitted tables, of their alpha-power part, of the model-free interpolation and of the flat-derate library as median, 95th percentile and worst, with their histograms side by side as a picture and as a table of counts. At each shipped corner it gives the direct tables against the kit, read from signoff's `models/reference.CORNER.csv` of its last run, and fails unless the median equals the kit median signoff reports. For every delay table it gives, at the centre of the grid, the fitted parameters, the crossover supply and the temperatures of least and greatest delay at each supply, marking extremes between -40 C and 125 C and supplies below the lowest training supply. Every figure names the run that made it. The method behind it is in `doc/method.rst`.
+
+## Sign-off
+
+The project needs the `signoff` command installed on the machine. `make test` runs `signoff run signoff/ci_kit.toml` and `signoff run signoff/ci_extracted.toml` whole on the libraries it has just built. The extracted configuration points signoff at the same extracted netlists that ACTIS characterised, and holds the fitted libraries of the three held-out corners as corners of their own (`tt_100C_1v80_fitted` and so on), so that tt_100C_1v80's direct library keeps the kit median. Only SIGNOFF PASS on its last line is signed off. Today both give SIGNOFF OPEN. In `ci_kit` signoff's arcs items on ebufn_8's Z tables stand under a `tool:` row (see Three-state cells), and in `ci_extracted` no fitted library is written yet, so its three fitted corners stand on the pending list. The files `signoff/*.limits.toml` are the locked specification and are never edited.
+
+`tools/pending.tcl` prints `signoff/pending` in CI and fails on three kinds of row. A row may not waive an accuracy gate (the kit median, a delay or slew item of signoff's arcs check, or `actis validate`). A row may not record a miss in a written library (its reason starts with `miss:`), because such a miss is either fixed or its part is left out of the library and listed by name. A `tool:` row on signoff's arcs items must name the check of ACTIS that judges those items instead (`actis validate` or one of the `actis check-*` commands in the usage of `bin/actis`), and it is then the one row allowed on a delay or slew item.
 
 ## Cost of the ci plan
 
