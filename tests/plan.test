@@ -132,6 +132,14 @@ test plan-training-supply {a training supply off the plan's supplies fails at th
     planError training_supply.tcl
 } -result {{ACTIS PLAN CORNER SUPPLY tt_n40C_1v10} {plan training_supply.tcl:11: corner tt_n40C_1v10 has a supply that is not in 'supplies'}}
 
+test plan-supply-fine {a supply 5 mV off the hundredths that corner names hold fails} -body {
+    planError supply_fine.tcl
+} -result {{ACTIS PLAN NUMBER supplies 1.255} {plan supply_fine.tcl:6: supplies: 1.255 is not a hundredth of a volt, which a corner name needs}}
+
+test plan-training-temperature-fine {a training temperature 0.4 C off a whole degree fails} -body {
+    planError training_temperature_fine.tcl
+} -result {{ACTIS PLAN NUMBER {training extracted -temperatures} 25.4} {plan training_temperature_fine.tcl:11: training extracted -temperatures: 25.4 is not a whole degree, which a corner name needs}}
+
 test plan-temperature-past {a corner 1 C colder than the device models needs the flag} -body {
     planError temperature_past.tcl
 } -result {{ACTIS PLAN CORNER MODELS tt_n41C_1v80} {plan temperature_past.tcl:9: corner tt_n41C_1v80 lies outside -40 to 125 C, the range of the device models; use allow_extrapolation}}

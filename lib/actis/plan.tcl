@@ -326,11 +326,24 @@ proc ::actis::plan::Numbers {what values} {
     return $values
 }
 
+# Corner names hold whole degrees and hundredths of a volt, so a finer value would be read as
+# another corner.
+proc ::actis::plan::Spellable {what kind values} {
+    set scale [expr {$kind eq "supply" ? 100 : 1}]
+    set unit [expr {$kind eq "supply" ? "a hundredth of a volt" : "a whole degree"}]
+    foreach value $values {
+        if {abs($value * $scale - round($value * $scale)) > 1e-6} {
+            Fail [list NUMBER $what $value] "$what: $value is not $unit, which a corner name needs"
+        }
+    }
+    return $values
+}
+
 proc ::actis::plan::Command_supplies {args} {
     variable current
     variable lines
     variable line
-    foreach supply [Numbers supplies $args] {
+    foreach supply [Spellable supplies supply [Numbers supplies $args]] {
         if {$supply <= 0} {
             Fail [list SUPPLY NOT_POSITIVE $supply] "supply $supply V is not positive"
         }
@@ -341,7 +354,7 @@ proc ::actis::plan::Command_supplies {args} {
 
 proc ::actis::plan::Command_temperatures {args} {
     variable current
-    dict set current temperatures [Numbers temperatures $args]
+    dict set current temperatures [Spellable temperatures temperature [Numbers temperatures $args]]
 }
 
 proc ::actis::plan::Command_allow_extrapolation {} {
@@ -413,8 +426,8 @@ proc ::actis::plan::Command_training {name args} {
     set temperatures {}
     foreach {option value} $args {
         switch -- $option {
-            -supplies { set supplies [Numbers "training $name -supplies" $value] }
-            -temperatures { set temperatures [Numbers "training $name -temperatures" $value] }
+            -supplies { set supplies [Spellable "training $name -supplies" supply [Numbers "training $name -supplies" $value]] }
+            -temperatures { set temperatures [Spellable "training $name -temperatures" temperature [Numbers "training $name -temperatures" $value]] }
             default { Fail [list OPTION training $option] "training $name: unknown option '$option'" }
         }
     }
