@@ -93,8 +93,12 @@ test kit-header-keys {the header holds exactly the facts we read} -body {
     input_threshold_pct_rise input_threshold_pct_fall output_threshold_pct_rise output_threshold_pct_fall
     slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
     slew_derate_from_library time_unit voltage_unit current_unit leakage_power_unit pulling_resistance_unit
-    capacitive_load_unit nom_voltage nom_temperature nom_process default_operating_conditions driver_waveform
+    capacitive_load_unit nom_voltage nom_temperature nom_process default_operating_conditions driver_waveform defaults
 }]
+
+test kit-header-defaults {the kit's header has every default our libraries copy} -body {
+    lsort [dict keys [::actis::liberty_read::library_defaults $kit]]
+} -result {default_cell_leakage_power default_fanout_load default_inout_pin_cap default_input_pin_cap default_leakage_power_density default_output_pin_cap}
 
 test kit-nokit {a kit that is not installed fails with its name} -body {
     ::actis::liberty_read::kit_liberty nokit tt_025C_1v80

@@ -38,6 +38,132 @@ test write-missing-entry {a table with an entry missing is not written} -body {
     write tables_missing.tsv
 } -returnCodes error -match glob -result {*fall_transition \[1,1\] has no value}
 
+test write-defaults {the kit header's default facts are copied, and the slew limits come from the index grid} -body {
+    set read [::actis::liberty_read::own_tables [write tables.tsv]]
+    set header [dict get $read header]
+    list [lmap name {default_cell_leakage_power default_fanout_load default_inout_pin_cap default_input_pin_cap
+            default_output_pin_cap default_leakage_power_density default_max_transition} {dict get $header $name}] \
+        [dict get $read pins made_up__inv A max_transition] [dict get $read pins made_up__inv Y max_transition] \
+        [dict get $read pins made_up__inv Y max_capacitance]
+} -result {{0.5 2 0.003 0.004 0.005 0.25 1} 1 1 0.01}
+
+# The case's tables copied to each group given as {cell pin related_pin sense largest_slew}, with
+# the slew of their second row set to the largest slew
+proc writeSlews {groups {skip {}}} {
+    global corner cases scratch
+    set cells {}
+    set rows {}
+    set pins {}
+    foreach group $groups {
+        lassign $group cell pin relatedPin sense slew
+        if {$cell ni $cells} {
+            lappend cells $cell
+        }
+        foreach row [::actis::tsv::read [file join $cases tables.tsv] [::actis::liberty_write::table_columns]] {
+            set row [dict merge $row [dict create cell $cell pin $pin related_pin $relatedPin sense $sense]]
+            if {[dict get $row index_1] == 1} {
+                dict set row slew $slew
+            }
+            lappend rows [dict values $row]
+        }
+        lappend pins [list tt_025C_1v80 $cell $relatedPin 0.0021 0.0019 0.002]
+    }
+    set tablesFile [file join $scratch slews.tsv]
+    ::actis::tsv::write $tablesFile [::actis::liberty_write::table_columns] $rows
+    set pinsFile [file join $scratch slews.pins.tsv]
+    ::actis::tsv::write $pinsFile [::actis::liberty_write::pin_columns] $pins
+    set path [::actis::liberty_write::direct [dict create plan [dict create name sample file plans/sample.tcl process tt cells $cells] \
+        netlist kit corner $corner facts [::actis::liberty_read::read [file join $cases header.lib] $cells] \
+        areas [concat {*}[lmap cell $cells {list $cell 1.5}]] tables_file $tablesFile pins_file $pinsFile skip_cells $skip \
+        output [file join $scratch slews.lib] ngspice ngspice-45 model libs.tech/combined/sky130.lib.spice]]
+    set read [::actis::liberty_read::own_tables $path]
+    set limits {}
+    dict for {cell pins} [dict get $read pins] {
+        dict for {pin attributes} $pins {
+            lappend limits $cell/$pin [dict get $attributes max_transition]
+        }
+    }
+    return [list $limits [dict get $read header default_max_transition]]
+}
+
+test write-slew-limits-groups {every pin of a cell has the largest slew over its groups, in either order} -body {
+    list [writeSlews {{made_up__and2 X A positive_unate 1.5} {made_up__and2 X B positive_unate 1.2}}] \
+        [writeSlews {{made_up__and2 X A positive_unate 1.2} {made_up__and2 X B positive_unate 1.5}}]
+} -result {{{made_up__and2/A 1.5 made_up__and2/B 1.5 made_up__and2/X 1.5} 1.5} {{made_up__and2/A 1.5 made_up__and2/B 1.5 made_up__and2/X 1.5} 1.5}}
+
+test write-slew-limits-cells {each cell keeps its own limit, and the default is the least of them, in either order} -body {
+    list [writeSlews {{made_up__inv Y A negative_unate 1.0} {made_up__buf X A positive_unate 1.5}}] \
+        [writeSlews {{made_up__inv Y A negative_unate 1.5} {made_up__buf X A positive_unate 1.0}}]
+} -result {{{made_up__inv/A 1 made_up__inv/Y 1 made_up__buf/A 1.5 made_up__buf/X 1.5} 1} {{made_up__inv/A 1.5 made_up__inv/Y 1.5 made_up__buf/A 1 made_up__buf/X 1} 1}}
+
+test write-slew-limits-skipped {a cell left out of the library does not set the default} -body {
+    writeSlews {{made_up__inv Y A negative_unate 1.0} {made_up__buf X A positive_unate 1.5}} made_up__inv
+} -result {{made_up__buf/A 1.5 made_up__buf/X 1.5} 1.5}
+
+test write-slew-limits-no-group {a cell of the plan without a timing group fails naming the tables file} -body {
+    global corner cases scratch
+    ::actis::liberty_write::direct [dict create plan [dict create name sample file plans/sample.tcl process tt \
+            cells {made_up__inv made_up__buf}] netlist kit corner $corner \
+        facts [::actis::liberty_read::read [file join $cases header.lib] {made_up__inv made_up__buf}] \
+        areas {made_up__inv 1.25 made_up__buf 1.5} tables_file [file join $cases tables.tsv] pins_file [file join $cases pins.tsv] \
+        output [file join $scratch no_group.lib] ngspice ngspice-45 model libs.tech/combined/sky130.lib.spice]
+} -returnCodes error -match glob -result {*tables.tsv: made_up__buf has no timing group at tt_025C_1v80}
+
+# Yosys's messages on reading a library, empty when it reads it without a warning
+proc yosysRead {path} {
+    if {[auto_execok yosys] eq ""} {
+        error "yosys is not on PATH"
+    }
+    set status [catch {exec yosys -q -p "read_liberty -lib [list $path]" 2>@1} output]
+    set problems [lsearch -all -inline -regexp [split $output \n] {(?i)warning|error}]
+    if {$status && [llength $problems] == 0} {
+        set problems [list "yosys exited with an error: $output"]
+    }
+    return $problems
+}
+
+test write-yosys-read {Yosys reads a library with its limits and defaults cleanly, and not one cut short} -body {
+    writeSlews {{made_up__inv Y A negative_unate 1.0} {made_up__and2 X A positive_unate 1.5} {made_up__and2 X B positive_unate 1.2}}
+    set path [file join $scratch slews.lib]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set cut [file join $scratch cut.lib]
+    set channel [open $cut w]
+    puts -nonewline $channel [string range $text 0 [expr {[string length $text] / 2}]]
+    close $channel
+    list [yosysRead $path] [expr {[llength [yosysRead $cut]] > 0}]
+} -result {{} 1}
+
+# The case's header with one line changed
+proc headerVariant {from to} {
+    global cases scratch
+    set channel [open [file join $cases header.lib] r]
+    set text [read $channel]
+    close $channel
+    set path [file join $scratch variant.lib]
+    file mkdir $scratch
+    set channel [open $path w]
+    puts -nonewline $channel [string map [list $from $to] $text]
+    close $channel
+    return $path
+}
+proc writeWith {header} {
+    global plan corner cases scratch
+    ::actis::liberty_write::direct [dict create plan $plan netlist kit corner $corner \
+        facts [::actis::liberty_read::read $header made_up__inv] areas {made_up__inv 1.25} \
+        tables_file [file join $cases tables.tsv] pins_file [file join $cases pins.tsv] \
+        output [file join $scratch variant_out.lib] ngspice ngspice-45 model libs.tech/combined/sky130.lib.spice]
+}
+
+test write-default-missing {a header without one of the default facts fails} -body {
+    writeWith [headerVariant "    default_fanout_load : 2.0;\n" ""]
+} -returnCodes error -match glob -result {*variant.lib: attribute default_fanout_load is missing from the library header}
+
+test write-default-garbled {a default fact that is not a number fails with its line} -body {
+    writeWith [headerVariant "default_input_pin_cap : 0.004;" "default_input_pin_cap : small;"]
+} -returnCodes error -match glob -result {*variant.lib:12: default_input_pin_cap 'small' is not a number}
+
 # Fitted libraries, from a fitted table file made of the direct case
 set heldOut [::actis::plan::parse_corner tt_n40C_1v20]
 file mkdir $scratch

@@ -9,6 +9,10 @@ namespace eval ::actis::liberty_read {
     }
     variable unitAttributes {time_unit voltage_unit current_unit leakage_power_unit pulling_resistance_unit}
     variable nominalAttributes {nom_voltage nom_temperature nom_process}
+    variable defaultAttributes {
+        default_cell_leakage_power default_fanout_load default_inout_pin_cap default_input_pin_cap
+        default_output_pin_cap default_leakage_power_density
+    }
     variable timingTables {cell_rise cell_fall rise_transition fall_transition}
 
     # Text being parsed, its offset in the whole file, and the file
@@ -348,6 +352,7 @@ proc ::actis::liberty_read::Header {statements} {
     variable numberAttributes
     variable unitAttributes
     variable nominalAttributes
+    variable defaultAttributes
 
     set named [Named $statements]
     set templates [Templates $statements]
@@ -382,6 +387,19 @@ proc ::actis::liberty_read::Header {statements} {
         Fail $position "default_operating_conditions is empty"
     }
     dict set header default_operating_conditions $value
+
+    # Defaults for our own libraries, which only the writer requires
+    dict set header defaults {}
+    foreach name $defaultAttributes {
+        if {![dict exists $named $name]} {
+            continue
+        }
+        lassign [dict get $named $name] kind name value position
+        if {$kind ne "attribute"} {
+            Fail $position "$name is not written as '$name : value ;'"
+        }
+        dict set header defaults $name [Number $position $name $value]
+    }
 
     set waveforms {}
     foreach statement $statements {
@@ -625,6 +643,19 @@ proc ::actis::liberty_read::read {path cells} {
         set Text ""
     }
     return [dict create file $path library [lindex $arguments 0] header $header cells $facts]
+}
+
+# The kit's default_* numbers for the header of a library we write, every one of them required
+proc ::actis::liberty_read::library_defaults {facts} {
+    variable defaultAttributes
+    set defaults {}
+    foreach name $defaultAttributes {
+        if {![dict exists $facts header defaults $name]} {
+            error "[dict get $facts file]: attribute $name is missing from the library header"
+        }
+        dict set defaults $name [dict get $facts header defaults $name]
+    }
+    return $defaults
 }
 
 # Input ramp time from 0 to 100% per unit of Liberty slew, once the driver waveform is checked

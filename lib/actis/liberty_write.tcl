@@ -129,6 +129,7 @@ proc ::actis::liberty_write::Library {options libraryName comment tableRows pinR
     set corner [dict get $options corner]
     set cornerName [dict get $corner name]
     set header [dict get $options facts header]
+    set defaults [::actis::liberty_read::library_defaults [dict get $options facts]]
 
     # Collect entries per timing group
     set groups {}
@@ -151,6 +152,37 @@ proc ::actis::liberty_write::Library {options libraryName comment tableRows pinR
             dict set capacitances [dict get $row cell] [dict get $row pin] $row
         }
     }
+
+    # Largest slew index of each cell
+    set slewLimits {}
+    dict for {key group} $groups {
+        set cell [lindex $key 0]
+        set largest [::tcl::mathfunc::max {*}[dict values [dict get $group index_1]]]
+        if {![dict exists $slewLimits $cell] || $largest > [dict get $slewLimits $cell]} {
+            dict set slewLimits $cell $largest
+        }
+    }
+
+    # Cells
+    set cellLines {}
+    set written {}
+    foreach cell [::actis::plan::cells_of $plan [dict get $options netlist]] {
+        if {[dict exists $options skip_cells] && $cell in [dict get $options skip_cells]} {
+            continue
+        }
+        if {![dict exists $slewLimits $cell]} {
+            error "$tablesFile: $cell has no timing group at $cornerName"
+        }
+        lappend cellLines {*}[Cell $options $cell $groups $capacitances $slewLimits]
+        lappend written $cell
+    }
+
+    # The default stands for a pin without a limit of its own, so it takes the tightest cell's
+    # and no cell's tables are read past their largest slew
+    if {[llength $written] == 0} {
+        error "$tablesFile: no cell to write at $cornerName"
+    }
+    dict set defaults default_max_transition [::tcl::mathfunc::min {*}[lmap cell $written {dict get $slewLimits $cell}]]
 
     set lines {}
     lappend lines "/* $libraryName"
@@ -177,6 +209,9 @@ proc ::actis::liberty_write::Library {options libraryName comment tableRows pinR
         slew_derate_from_library
     } {
         lappend lines "    $attribute : [format %g [dict get $header $attribute]];"
+    }
+    dict for {attribute value} $defaults {
+        lappend lines "    $attribute : [format %.7g $value];"
     }
     set supply [format %.4g [dict get $corner supply]]
     set temperature [format %g [dict get $corner temperature]]
@@ -208,14 +243,7 @@ proc ::actis::liberty_write::Library {options libraryName comment tableRows pinR
         lappend lines "        index_2 ([Vector [Count $columns]]);"
         lappend lines "    }"
     }
-
-    foreach cell [::actis::plan::cells_of $plan [dict get $options netlist]] {
-        if {[dict exists $options skip_cells] && $cell in [dict get $options skip_cells]} {
-            continue
-        }
-        lappend lines {*}[Cell $options $cell $groups $capacitances]
-    }
-    lappend lines "}"
+    lappend lines {*}$cellLines "}"
 
     set output [dict get $options output]
     file mkdir [file dirname $output]
@@ -242,10 +270,11 @@ proc ::actis::liberty_write::Slurp {path} {
     return $text
 }
 
-proc ::actis::liberty_write::Cell {options cell groups capacitances} {
+proc ::actis::liberty_write::Cell {options cell groups capacitances slewLimits} {
     variable tables
     set cornerName [dict get $options corner name]
     set cellFacts [dict get $options facts cells $cell]
+    set slewLimit [format %.7g [dict get $slewLimits $cell]]
     set lines {}
     lappend lines "    cell ($cell) {"
     lappend lines "        area : [format %.6g [dict get $options areas $cell]];"
@@ -269,6 +298,7 @@ proc ::actis::liberty_write::Cell {options cell groups capacitances} {
             foreach attribute {capacitance rise_capacitance fall_capacitance} {
                 lappend lines "            $attribute : [format %.6g [dict get $row $attribute]];"
             }
+            lappend lines "            max_transition : $slewLimit;"
         } else {
             lappend lines "            function : [Quote [dict get $facts function]];"
             if {[dict exists $facts three_state]} {
@@ -288,6 +318,7 @@ proc ::actis::liberty_write::Cell {options cell groups capacitances} {
                 if {!$written} {
                     set loads [dict values [dict get $group index_2]]
                     lappend lines "            max_capacitance : [format %.7g [lindex [lsort -real $loads] end]];"
+                    lappend lines "            max_transition : $slewLimit;"
                     set written 1
                 }
                 lappend lines {*}[Timing $cell $pin $relatedPin $sense \

@@ -6,6 +6,13 @@ library (made_up) {
     leakage_power_unit : "1nW";
     pulling_resistance_unit : "1kohm";
     capacitive_load_unit (1.0, "pf");
+    default_cell_leakage_power : 0.5;
+    default_fanout_load : 2.0;
+    default_inout_pin_cap : 0.003;
+    default_input_pin_cap : 0.004;
+    default_max_transition : 9.0;
+    default_output_pin_cap : 0.005;
+    default_leakage_power_density : 0.25;
     default_operating_conditions : "typical";
     input_threshold_pct_rise : 50.0;
     input_threshold_pct_fall : 50.0;
@@ -47,6 +54,29 @@ library (made_up) {
                     values("0.1, 0.2", "0.3, 0.4");
                 }
             }
+        }
+    }
+    cell ("made_up__buf") {
+        area : 1.5;
+        pin ("A") {
+            direction : "input";
+        }
+        pin ("X") {
+            direction : "output";
+            function : "(A)";
+        }
+    }
+    cell ("made_up__and2") {
+        area : 1.75;
+        pin ("A") {
+            direction : "input";
+        }
+        pin ("B") {
+            direction : "input";
+        }
+        pin ("X") {
+            direction : "output";
+            function : "(A&B)";
         }
     }
     cell ("made_up__ebuf") {

@@ -65,6 +65,34 @@ Training corners and shipped corners get a direct library in `lib/`. tt_100C_1v8
 
 `actis grid-study -plan plans/ci.tcl -netlist extracted` simulates the centre of every interval of every table and compares it with bilinear interpolation of the four entries around it. Where that misses half the arc bound (2.5% or 1 ps), it simulates the midpoints of the interval's edges and adds a point on the axis whose edge missed. It writes the refined grids into the plan between marker lines and studies them again, until no interval misses or three rounds have run, with 15 values an axis at most. Its short report goes to `reports/grid_study_extracted.md`. Half the bound is kept for interpolation because a fitted library will carry its fit error on top.
 
+### Pin capacitance
+
+An input pin's capacitance is the charge that flows into it over a whole edge, divided by the supply. At the centre probe of each arc we integrate the input source's current from before the ramp to the end of the window. A rising input gives rise_capacitance and a falling one fall_capacitance, each the largest over side states and arcs, and `capacitance` is their mean.
+
+OpenSTA adds the rise_capacitance of every load pin to a rising net and the fall_capacitance to a falling one, and looks up the driver's tables at that total. We checked this with OpenSTA 3.1.0 on a copy of the tt_025C_1v80 library of `tests/cases/plans/inv_two_temperatures.tcl` in which inv_1 A had its rise_capacitance raised to 10 fF. The driving inverter's output showed a load of 10 fF rising and 2.06 fF falling. The driver's tables were measured into a linear capacitor, which takes C times the supply from the driver over the full swing, so a pin's full-swing charge over the supply is the capacitor that takes the same charge.
+
+That charge is the difference between what the input node holds in its two settled states. It is therefore the same on both edges and does not depend on the input slew or on the gate's own load. Our two values for inv_1 A differ by 0.0005 fF, a residue of the integration window. The kit's two values differ by about 8%. A figure from the input current between the slew thresholds (20 and 80%) differs between the edges as well, because it counts the Miller charge of the gate's own output only when the output switches inside the window, so it moves with the input slew. `tools/pin_charge.tcl` measures both on inv_1 A at tt_025C_1v80 with 5.05 fF on Y, in decks of its own that are not part of the flow:
+
+| Input slew (ns) | Full swing, rise / fall (fF) | 20 to 80%, rise / fall (fF) |
+|---|---|---|
+| 0.0531 | 2.056 / 2.056 | 1.897 / 1.773 |
+| 0.282 | 2.056 / 2.056 | 2.262 / 1.894 |
+| 1.5 | 2.057 / 2.056 | 2.275 / 2.266 |
+
+Neither figure makes a capacitor load the driver exactly as gates do. The same script drives four inv_1 (5.05 fF on each Y) from an inv_1 whose input has a slew of 0.282 ns, and then replaces the four by a capacitor of four times each figure at that slew:
+
+| Load on inv_1 Y | Falling net, delay / slew (ps) | Rising net, delay / slew (ps) |
+|---|---|---|
+| four inv_1 | 92.1 / 84.4 | 193.4 / 123.3 |
+| full swing, 8.23 fF | 104.7 / 86.2 (+13.6% delay) | 198.3 / 121.6 (+2.5% delay) |
+| 20 to 80%, 7.58 fF falling, 9.05 fF rising | 100.0 / 83.3 (+8.5% delay) | 205.8 / 127.6 (+6.4% delay) |
+
+The thresholds figure would bring the falling net 5 points closer and put the rising net 4 points further off, and it holds only at the slew it was measured at. We keep the full-swing charge, which is one figure for every slew and load.
+
+### Slew limits and header defaults
+
+Every pin of a cell gets `max_transition`, the largest slew index of the cell's tables, so that OpenSTA reports a slew that would be read off the end of a table. Input pins carry it as well as outputs, as in the kit, because OpenSTA 3.1.0 applies `default_max_transition` to output pins only. In two inverters in series read with the tt_025C_1v80 library of `tests/cases/plans/inv_two_temperatures.tcl`, a 2 ns slew on the first A was reported against 1.5 ns with the attribute and not checked at all without it. `default_max_transition` is the least of the cells' limits, so it never lets a pin past its own tables. The other numeric defaults of the kit's header (`default_cell_leakage_power`, `default_fanout_load`, `default_inout_pin_cap`, `default_input_pin_cap`, `default_output_pin_cap` and `default_leakage_power_density`) are copied as they stand. A kit header without one of them stops `actis liberty` with the file's name. We leave out `default_wire_load`, because it names wire-load tables of the kit that our libraries do not carry, and `default_arc_mode` and `default_constraint_arc_mode`, which the kit declares with `define` as attributes of its own and which OpenSTA does not read (its binary holds neither name).
+
 ## Three-state cells
 
 ebufn_8 drives Z from A while TE_B is low. Its arcs come from the kit's `function` and `three_state` strings, and a data state is kept only where the driver is on for both levels of the pin.
@@ -246,5 +274,5 @@ Point keys are hashed by coreutils' `sha256sum` in batches, because tcllib's pla
 | `signoff/` | signoff configuration, locked limits and `pending` |
 | `tests/` | tcltest files, `tests/cases/` for inputs written here, `tests/built/` for tests of the built libraries, `tests/faults/` for the planted faults |
 | `doc/` | the method (`method.rst`) and the design review table |
-| `tools/` | setup, the pending-list check and the generators of the fit and held-out test cases |
+| `tools/` | setup, the pending-list check, the generators of the fit and held-out test cases and the pin charge study (`tools/pin_charge.tcl`) |
 | `reports/` | short reports of the grid and fit studies, of every fit variant at the held-out corners and of ebufn_8 from the extracted netlist, and the report of the ci plan in `reports/ci/` |
