@@ -301,7 +301,7 @@ Each finding of the design review is listed below with its failing case, the fix
      - A disable current that dips below a tenth and comes back would give too early a delay, and nothing caps the reruns of a current that never settles.
      - medium
      - It happens, with the other sign: at 1.40 V and 25 C on the extracted netlist the current of 1 to Z falls through a tenth, crosses zero when TE_B's ramp ends and reaches -11.5% of its value before it dies away. That is TE_B coupling into Z, not the driver, so the current is taken with the sign it has while the driver holds Z, and the delay ends at its last fall through a tenth (``fall=LAST`` in the deck, the last crossing in the waveforms of ``actis check-tristate``), which a rebound of the same sign would move. A first version that took the magnitude of the current ended the delay after the coupled pulse and disagreed with the second deck by up to 52 bounds at 1.40 V and 1.10 V. The settling rule keeps the current under 2% at the end, and reruns of an unsettled current are capped at three, after which the point fails by name.
-     - ``tests/tristate.test``: crossing-rebound. ``tests/zcap.test``: disable-values, disable-no-crossing, disable-settle.
+     - ``tests/tristate_check.test``: crossing-rebound. ``tests/zcap.test``: disable-values, disable-no-crossing, disable-settle.
    * - X7
      - A swapped disable table or a flipped enable sense could pass ``actis check-tristate``.
      - medium
@@ -427,8 +427,8 @@ A second draw (seed 1223) changed one operator or constant twenty times on the p
      - ``::actis::validate::judge_table``
      - ``tests/validate.test``: interval-counts
    * - A check-tristate miss printing the second deck's value divided by 1000 instead of multiplied
-     - ``::actis::tristate::run``
-     - ``tests/tristate.test``: run-miss-message
+     - ``::actis::tristate_check::run``
+     - ``tests/tristate_check.test``: run-miss-message
    * - The halving test stopping one divisor pair early
      - ``::actis::characterise::StepStudy``
      - ``tests/step.test``: halving-last-pair (a corner that passes only at 400 and 800 takes 800, one that passes at no pair fails)

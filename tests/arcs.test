@@ -126,7 +126,7 @@ test arcs-xor3-2 {xor3 gives two groups per pin} -body {
 # ebufn_8: data, enable and disable arcs from function (A) and three_state (TE_B)
 
 test arcs-ebufn-1 {A to Z holds TE_B low; TE_B enables on its fall and disables on its rise, one state per level of A} -body {
-    lmap state [::actis::arcs::three_state_states "(A)" "(TE_B)" {A TE_B}] {
+    lmap state [::actis::three_state::states "(A)" "(TE_B)" {A TE_B}] {
         list [dict get $state pin] [dict get $state state] [dict get $state timing_type] [dict get $state sense] \
             [expr {[dict exists $state input_edges] ? [dict get $state input_edges] : "rise fall"}] \
             [expr {[dict exists $state output_edge] ? [dict get $state output_edge] : ""}]
@@ -143,22 +143,22 @@ test arcs-ebufn-2 {timing types from the three_state function, for an active-low
 } -result {three_state_enable three_state_disable combinational three_state_enable three_state_disable combinational}
 
 test arcs-ebufn-3 {an active-high enable (einvp) enables on the rise} -body {
-    lmap state [::actis::arcs::three_state_states "(!A)" "(!TE)" {A TE}] {
+    lmap state [::actis::three_state::states "(!A)" "(!TE)" {A TE}] {
         list [dict get $state timing_type] [dict get $state sense] \
             [expr {[dict exists $state input_edges] ? [dict get $state input_edges] : "rise fall"}]
     }
 } -result {{combinational negative_unate {rise fall}} {three_state_enable positive_unate rise} {three_state_disable negative_unate fall} {three_state_enable positive_unate rise} {three_state_disable negative_unate fall}}
 
 test arcs-ebufn-garbled {a garbled three_state fails} -body {
-    ::actis::arcs::three_state_states "(A)" "(TE_B" {A TE_B}
+    ::actis::three_state::states "(A)" "(TE_B" {A TE_B}
 } -returnCodes error -match glob -result {function '(TE_B': *}
 
 test arcs-ebufn-unknown-pin {a three_state on a pin that is not an input fails, naming it} -body {
-    ::actis::arcs::three_state_states "(A)" "(OE)" {A TE_B}
+    ::actis::three_state::states "(A)" "(OE)" {A TE_B}
 } -returnCodes error -result {three_state '(OE)': pin 'OE' is not in the input list {A TE_B}}
 
 test arcs-ebufn-empty {an empty three_state fails} -body {
-    ::actis::arcs::three_state_states "(A)" " " {A TE_B}
+    ::actis::three_state::states "(A)" " " {A TE_B}
 } -returnCodes error -result {three_state is empty}
 
 test arcs-ebufn-cell {the arcs of a cell with a garbled three_state fail, naming the cell, the pin and the attribute} -body {

@@ -98,10 +98,10 @@ proc centreUnder {pdkRoot} {
     try {
         set context [warmContext]
         set arcId [lindex [dict get $context arc_ids] 0]
-        set ::actis::characterise::simulated 0
-        set point [::actis::characterise::Point $context $arcId [dict get $context corner_facts tt_025C_1v80] 1 1 rise 200e-12 100 0]
-        set outcome [::actis::characterise::RunPoints $context [list $point]]
-        return [list $::actis::characterise::simulated [dict size [dict get $outcome failures]] [dict get $context models]]
+        set ::actis::points::simulated 0
+        set point [::actis::points::point $context $arcId [dict get $context corner_facts tt_025C_1v80] 1 1 rise 200e-12 100 0]
+        set outcome [::actis::points::run $context [list $point]]
+        return [list $::actis::points::simulated [dict size [dict get $outcome failures]] [dict get $context models]]
     } finally {
         set ::env(PDK_ROOT) $saved
     }

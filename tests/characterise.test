@@ -1,4 +1,4 @@
-# ngspice runs of inv_1: corners as simulated, failed points, and a second deck
+# ngspice runs of inv_1
 
 package require tcltest
 namespace import ::tcltest::*
@@ -26,8 +26,8 @@ set hot [dict get $context corner_facts tt_100C_1v80]
 # Both edges of the centre entry; the scale sets window and step as in a full run
 proc centre {corner {scale 200e-12}} {
     global context arcId
-    return [list [::actis::characterise::Point $context $arcId $corner 3 3 rise $scale 100 0] \
-        [::actis::characterise::Point $context $arcId $corner 3 3 fall $scale 100 0]]
+    return [list [::actis::points::point $context $arcId $corner 3 3 rise $scale 100 0] \
+        [::actis::points::point $context $arcId $corner 3 3 fall $scale 100 0]]
 }
 
 proc tablesAt {outcome corner} {
@@ -35,15 +35,15 @@ proc tablesAt {outcome corner} {
     set tables {}
     foreach edge {rise fall} {
         set entry [dict get $outcome results [list $arcId [dict get $corner name] 3 3 $edge]]
-        set tables [dict merge $tables [::actis::characterise::TableValues $context [dict get $context arcs $arcId] $edge [dict get $entry values]]]
+        set tables [dict merge $tables [::actis::points::table_values $context [dict get $context arcs $arcId] $edge [dict get $entry values]]]
     }
     return $tables
 }
 
-# Design review R3: each point runs at its own corner
+# Each point at its own corner
 
 test corner-two-temperatures {the same point at 25 C and 100 C gives different delays} -body {
-    set outcome [::actis::characterise::RunPoints $context [concat [centre $warm] [centre $hot]]]
+    set outcome [::actis::points::run $context [concat [centre $warm] [centre $hot]]]
     set fallWarm [dict get [tablesAt $outcome $warm] cell_fall]
     set fallHot [dict get [tablesAt $outcome $hot] cell_fall]
     list [dict size [dict get $outcome failures]] [expr {abs($fallHot - $fallWarm) / $fallWarm > 0.02}]
@@ -61,19 +61,19 @@ test corner-temperature-lost {a reset after option temp runs at 27 C, and the ru
         return [regsub -line {^(option temp=.*)$} $block "\\1\nreset"]
     }
 } -body {
-    set outcome [::actis::characterise::RunPoints $context [centre $hot 201e-12]]
+    set outcome [::actis::points::run $context [centre $hot 201e-12]]
     lsort -unique [dict values [dict get $outcome failures]]
 } -cleanup {
     rename ::actis::deck::render_point {}
     rename ::actis::deck::render_point_kept ::actis::deck::render_point
 } -match glob -result {{run failed: simulator temperature 27* C, corner 100 C*}}
 
-# Design review R7: a point that never crosses fails alone. A scale of 1 fs and a step
-# of 1 ps leave a window that ends before the output moves.
+# Points that never cross
+# A scale of 1 fs and a step of 1 ps leave a window that ends before the output moves.
 
 test point-never-crosses {a window far too short fails after three retries, the other point keeps its result} -body {
-    set short [::actis::characterise::Point $context $arcId $warm 3 3 rise 1e-15 0.001 0]
-    set outcome [::actis::characterise::RunPoints $context [list $short [lindex [centre $warm 202e-12] 0]]]
+    set short [::actis::points::point $context $arcId $warm 3 3 rise 1e-15 0.001 0]
+    set outcome [::actis::points::run $context [list $short [lindex [centre $warm 202e-12] 0]]]
     list [dict size [dict get $outcome results]] [dict values [dict get $outcome failures]]
 } -match glob -result {1 {{*after 3 retries*}}}
 
@@ -81,11 +81,11 @@ test after-failed-transient {a point that follows a transient with no crossing g
     set saved $::actis::cache::root
     set ::actis::cache::root [file join $scratch cache-alone]
 } -body {
-    set short [::actis::characterise::Point $context $arcId $hot 3 3 rise 1e-15 0.001 0]
+    set short [::actis::points::point $context $arcId $hot 3 3 rise 1e-15 0.001 0]
     set good [lindex [centre $hot 203e-12] 1]
-    set together [::actis::characterise::RunPoints $context [list $short $good]]
+    set together [::actis::points::run $context [list $short $good]]
     set ::actis::cache::root [file join $scratch cache-after]
-    set alone [::actis::characterise::RunPoints $context [list $good]]
+    set alone [::actis::points::run $context [list $good]]
     set id [list $arcId tt_100C_1v80 3 3 fall]
     list [dict size [dict get $together failures]] \
         [expr {[dict get $together results $id values] eq [dict get $alone results $id values]}]
@@ -98,43 +98,43 @@ test after-failed-transient {a point that follows a transient with no crossing g
 test progress-lines {points done of the total, transients, and failed points, on standard output and in the file} -setup {
     set saved $::actis::cache::root
     set ::actis::cache::root [file join $scratch cache-progress]
-    set ::actis::characterise::simulated 0
-    set ::actis::characterise::progressSeconds 0
+    set ::actis::points::simulated 0
+    set ::actis::points::progressSeconds 0
     set path [file join $scratch progress.tsv]
     set channel [open $path w]
     close $channel
     set watched $context
     dict set watched progress [dict create label test/kit file $path cpu_start $::actis::pool::cpuSeconds]
 } -body {
-    set short [::actis::characterise::Point $context $arcId $warm 3 3 rise 1e-15 0.001 0]
-    ::actis::characterise::RunPoints $watched [list $short [lindex [centre $warm 204e-12] 0]] probes
+    set short [::actis::points::point $context $arcId $warm 3 3 rise 1e-15 0.001 0]
+    ::actis::points::run $watched [list $short [lindex [centre $warm 204e-12] 0]] probes
     set channel [open $path r]
     set rows [lmap line [split [string trim [read $channel]] \n] {lreplace [split $line \t] 4 4 CPU}]
     close $channel
     set rows
 } -cleanup {
     set ::actis::cache::root $saved
-    set ::actis::characterise::progressSeconds 30
+    set ::actis::points::progressSeconds 30
 } -match regexp -output {^actis characterise test/kit probes: 1 of 2 points \(50%\), 2 transients and [0-9.]+ s ngspice CPU time so far, 0 failed
 actis characterise test/kit probes: 2 of 2 points \(100%\), 5 transients and [0-9.]+ s ngspice CPU time so far, 1 failed, done
 $} -result {{probes 1 2 2 CPU 0 0} {probes 2 2 5 CPU 1 1}}
 
 test progress-seconds {no line closer than the set seconds to the last, except the final one} -setup {
-    set ::actis::characterise::simulated 0
-    set ::actis::characterise::progressSeconds 1000
+    set ::actis::points::simulated 0
+    set ::actis::points::progressSeconds 1000
     set path [file join $scratch progress-seconds.tsv]
     set watched $context
     dict set watched progress [dict create label test/kit file $path cpu_start $::actis::pool::cpuSeconds]
 } -body {
-    set short [::actis::characterise::Point $context $arcId $warm 3 3 rise 1e-15 0.001 0]
-    ::actis::characterise::RunPoints $watched [list $short [lindex [centre $warm 204e-12] 0]] probes
+    set short [::actis::points::point $context $arcId $warm 3 3 rise 1e-15 0.001 0]
+    ::actis::points::run $watched [list $short [lindex [centre $warm 204e-12] 0]] probes
 } -cleanup {
-    set ::actis::characterise::progressSeconds 30
+    set ::actis::points::progressSeconds 30
 } -match glob -output {actis characterise test/kit probes: 2 of 2 points (100%), * 1 failed, done
 } -result *
 
 test progress-quiet {without a progress file no line is printed} -body {
-    ::actis::characterise::RunPoints $context [list [lindex [centre $warm 204e-12] 0]] probes
+    ::actis::points::run $context [list [lindex [centre $warm 204e-12] 0]] probes
 } -output {} -match glob -result *
 
 test pool-handler-error {an error in the handler of a finished job fails the pool run, naming the job} -body {
@@ -171,7 +171,7 @@ proc close_to {first second bound} {
 }
 
 test second-deck {inv_1 cell_fall, cell_rise and rise capacitance at 0.122 ns and 9.5 fF agree with a deck written apart} -body {
-    set outcome [::actis::characterise::RunPoints $context [centre $warm]]
+    set outcome [::actis::points::run $context [centre $warm]]
     set tables [tablesAt $outcome $warm]
     set values [dict get $outcome results [list $arcId tt_025C_1v80 3 3 rise] values]
     set capacitance [expr {-[dict get $values charge] / 1.8}]
@@ -199,14 +199,14 @@ test second-deck-low-supply {extracted inv_1 at 1.10 V and -40 C agrees with the
     set points {}
     foreach corner [list $cold $mild] {
         foreach edge {rise fall} {
-            lappend points [::actis::characterise::Point $lowContext $lowArc $corner 3 3 $edge {} 1 0]
+            lappend points [::actis::points::point $lowContext $lowArc $corner 3 3 $edge {} 1 0]
         }
     }
-    set outcome [::actis::characterise::RunPoints $lowContext $points]
+    set outcome [::actis::points::run $lowContext $points]
     foreach name {tt_n40C_1v10 tt_025C_1v10} variable {coldTables mildTables} {
         set $variable {}
         foreach edge {rise fall} {
-            set $variable [dict merge [set $variable] [::actis::characterise::TableValues $lowContext \
+            set $variable [dict merge [set $variable] [::actis::points::table_values $lowContext \
                 [dict get $lowContext arcs $lowArc] $edge [dict get $outcome results [list $lowArc $name 3 3 $edge] values]]]
         }
     }

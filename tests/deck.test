@@ -1,4 +1,4 @@
-# Deck parser, point judging and the result cache
+# Deck parser, point judging and the cache
 
 package require tcltest
 namespace import ::tcltest::*
@@ -65,7 +65,7 @@ test parse-good {every key of a point is read} -body {
 test parse-measure-error {a failed measure voids only its key} -body {
     set text [string map {"delay = 4.5e-11" "delay = "} $good]
     set parsed [::actis::deck::parse_output $text "\nError: measure  delay  trig(TRIG) : out of interval\nError: &delay: no such variable.\n"]
-    list [dict get $parsed errors] [::actis::characterise::Judge $point [dict get $parsed points p0]]
+    list [dict get $parsed errors] [::actis::points::Judge $point [dict get $parsed points p0]]
 } -result {{} {retry {no crossing for delay}}}
 
 test parse-ngspice-error {any other ngspice error fails the run} -body {
@@ -85,26 +85,26 @@ test parse-unparsed {a garbled result line fails the run} -body {
 
 test judge-missing-key {a key that was never printed fails the point} -body {
     set parsed [::actis::deck::parse_output [string map {"actis p0 charge = -3.6e-15\n" ""} $good] ""]
-    ::actis::characterise::Judge $point [dict get $parsed points p0]
+    ::actis::points::Judge $point [dict get $parsed points p0]
 } -result {fail {charge not printed}}
 
 test judge-not-number {a value that is not a number fails the point} -body {
     set parsed [::actis::deck::parse_output [string map {"level = 0.0001" "level = nan"} $good] ""]
-    ::actis::characterise::Judge $point [dict get $parsed points p0]
+    ::actis::points::Judge $point [dict get $parsed points p0]
 } -result {fail {level = 'nan' is not a number}}
 
-# Corner as printed by the simulator (design review R3)
+# Corner as printed by the simulator
 
 test mismatch-temperature {a printed temperature off the corner fails} -body {
-    ::actis::characterise::RunMismatch [dict create vdd 1.8 temperature 100] [dict create temper 27 supply 1.8]
+    ::actis::points::RunMismatch [dict create vdd 1.8 temperature 100] [dict create temper 27 supply 1.8]
 } -result {simulator temperature 27 C, corner 100 C}
 
 test mismatch-supply {a measured supply off the corner fails} -body {
-    ::actis::characterise::RunMismatch [dict create vdd 1.2 temperature 25] [dict create temper 25 supply 1.8]
+    ::actis::points::RunMismatch [dict create vdd 1.2 temperature 25] [dict create temper 25 supply 1.8]
 } -result {measured supply 1.8 V, corner 1.2 V}
 
 test mismatch-none {a point on its corner passes} -body {
-    ::actis::characterise::RunMismatch [dict create vdd 1.8 temperature -40] [dict create temper -40.0 supply 1.8]
+    ::actis::points::RunMismatch [dict create vdd 1.8 temperature -40] [dict create temper -40.0 supply 1.8]
 } -result {}
 
 # Cache

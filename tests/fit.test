@@ -1,4 +1,4 @@
-# Fit of the alpha-power model: least squares per entry, variants, residuals and the fit study's choice
+# Fit of the alpha-power model
 
 package require tcltest
 namespace import ::tcltest::*
@@ -196,7 +196,7 @@ test synthetic-residual {a residual variant gives every training corner back exa
     expr {$worst < 1e-9}
 } -result 1
 
-# An entry at large input slew and small load whose delay is negative at 1.80 V and positive below (R2)
+# An entry at large input slew and small load whose delay is negative at 1.80 V and positive below
 test sign-change-full {the full form follows a delay that changes sign between supplies} -body {
     set ys [synthetic $known -0.25 0.04]
     set signs [lsort -unique [lmap y $ys {expr {$y > 0}}]]
@@ -254,33 +254,33 @@ proc residualAt {supply temperature} {
 }
 
 test residual-first-interval {off the grid in both axes, first intervals} -body {
-    expr {abs([::actis::fit::Interpolate $grid $residuals 1.20 0] - [residualAt 1.20 0]) < 1e-12}
+    expr {abs([::actis::fit::interpolate $grid $residuals 1.20 0] - [residualAt 1.20 0]) < 1e-12}
 } -result 1
 
 test residual-last-interval {off the grid in both axes, last intervals} -body {
-    expr {abs([::actis::fit::Interpolate $grid $residuals 1.60 100] - [residualAt 1.60 100]) < 1e-12}
+    expr {abs([::actis::fit::interpolate $grid $residuals 1.60 100] - [residualAt 1.60 100]) < 1e-12}
 } -result 1
 
 test residual-axes {supply and temperature are not swapped} -body {
-    list [format %.4f [::actis::fit::Interpolate $grid $residuals 1.80 -40]] [format %.4f [::actis::fit::Interpolate $grid $residuals 1.10 125]]
+    list [format %.4f [::actis::fit::interpolate $grid $residuals 1.80 -40]] [format %.4f [::actis::fit::interpolate $grid $residuals 1.10 125]]
 } -result {-0.5800 1.6100}
 
 test residual-beyond {beyond the grid the nearest value is held} -body {
-    list [format %.4f [::actis::fit::Interpolate $grid $residuals 1.00 -50]] [format %.4f [::actis::fit::Interpolate $grid $residuals 1.95 130]]
+    list [format %.4f [::actis::fit::interpolate $grid $residuals 1.00 -50]] [format %.4f [::actis::fit::interpolate $grid $residuals 1.95 130]]
 } -result {-0.3700 2.5550}
 
 test residual-hole {with a corner left out, the row of that supply interpolates across the hole} -body {
     set fold [lreplace $grid 4 4]
     set foldResiduals [lreplace $residuals 4 4]
     set expected [expr {[residualAt 1.40 -40] + ([residualAt 1.40 125] - [residualAt 1.40 -40]) * 65.0 / 165.0}]
-    expr {abs([::actis::fit::Interpolate $fold $foldResiduals 1.40 25] - $expected) < 1e-12}
+    expr {abs([::actis::fit::interpolate $fold $foldResiduals 1.40 25] - $expected) < 1e-12}
 } -result 1
 
 test residual-hole-edge {with an end corner left out, supply brackets it where its own row can't} -body {
     set fold [lreplace $grid 3 3]
     set foldResiduals [lreplace $residuals 3 3]
     set expected [expr {[residualAt 1.10 -40] + ([residualAt 1.80 -40] - [residualAt 1.10 -40]) * 0.30 / 0.70}]
-    expr {abs([::actis::fit::Interpolate $fold $foldResiduals 1.40 -40] - $expected) < 1e-12}
+    expr {abs([::actis::fit::interpolate $fold $foldResiduals 1.40 -40] - $expected) < 1e-12}
 } -result 1
 
 test order-outward {the centre comes first and every entry starts from a neighbour nearer the centre} -body {
@@ -485,11 +485,11 @@ test summarise-unknown-table {a row of a table outside every arc class fails} -b
 } -returnCodes error -result {fit study: table 'rise_power' belongs to no arc class}
 
 test study-point-garbled {a fitted value that is neither a number nor '-' fails} -body {
-    ::actis::fit_study::PointError [studyRow entry tt_025C_1v40 cell_rise 0 0.1 fast 0.1 0.5] entry
+    ::actis::fit_study::point_error [studyRow entry tt_025C_1v40 cell_rise 0 0.1 fast 0.1 0.5] entry
 } -returnCodes error -result {fit study: 'fast' is neither a number nor '-'}
 
 test study-point-no-value {a '-' value counts as outside the domain} -body {
-    ::actis::fit_study::PointError [studyRow entry tt_025C_1v40 cell_rise 0 0.1 - - 0.5] entry+residual
+    ::actis::fit_study::point_error [studyRow entry tt_025C_1v40 cell_rise 0 0.1 - - 0.5] entry+residual
 } -result {- 1 {}}
 
 test study-rows-garbled {a study file whose direct value is not a number fails with its line} -setup {
@@ -549,7 +549,7 @@ test part-outputs {entries, residuals, figures and overdrive of one table} -setu
     set key [lindex [dict keys $tables] 0]
     set targets [concat [lmap corner $training {dict set corner role training}] \
         [list [dict merge [::actis::plan::parse_corner tt_n40C_1v20] {role heldout}]]]
-    ::actis::fit::WriteList [file join $folder in] [list $key [dict get $tables $key] $training entry+residual {1.80 1.10} $targets]
+    ::actis::fit::write_list [file join $folder in] [list $key [dict get $tables $key] $training entry+residual {1.80 1.10} $targets]
     ::actis::fit::part [file join $folder in] [file join $folder out]
     set entries [::actis::tsv::read [file join $folder out.entries.tsv] $::actis::fit::entryColumns]
     set residuals [::actis::tsv::read [file join $folder out.residuals.tsv] $::actis::fit::residualColumns]

@@ -51,11 +51,11 @@ test midpoint-absolute {0.99 ps passes and 1.01 ps misses at a 10 ps entry} -bod
 } -result {0 1 1}
 
 test half-position {a half position is the midpoint of its interval} -body {
-    list [::actis::characterise::IndexValue {0.01 0.03 0.07} 1.5] [::actis::characterise::IndexValue {0.01 0.03 0.07} 2]
+    list [::actis::points::index_value {0.01 0.03 0.07} 1.5] [::actis::points::index_value {0.01 0.03 0.07} 2]
 } -result {0.05 0.07}
 
 test half-position-outside {a half position past the last interval fails} -body {
-    ::actis::characterise::IndexValue {0.01 0.03 0.07} 2.5
+    ::actis::points::index_value {0.01 0.03 0.07} 2.5
 } -returnCodes error -match glob -result {*not the midpoint of an interval}
 
 test cap-keeps-old {an axis over the limit keeps every old value and the new ones in the widest intervals} -body {

@@ -46,13 +46,13 @@ proc fixture {cornerName table slew load} {
 # Each point reads its slew and load back from its ramp and load, as a deck would.
 # A point named in leftOut gets neither a result nor a failure.
 set leftOut {}
-rename ::actis::characterise::RunPoints ::actis::characterise::RunPointsKept
-proc ::actis::characterise::RunPoints {context points {stage ""}} {
+rename ::actis::points::run ::actis::points::RunKept
+proc ::actis::points::run {context points {stage ""}} {
     global leftOut
     set units [dict get $context units]
     set results {}
     foreach point $points {
-        set id [PointId $point]
+        set id [id $point]
         if {$id in $leftOut} {
             continue
         }
@@ -62,7 +62,7 @@ proc ::actis::characterise::RunPoints {context points {stage ""}} {
         set load [expr {[dict get $point load_f] / [dict get $units load]}]
         set arc [dict get $context arcs [dict get $point arc]]
         set outputEdge [::actis::deck::output_edge $arc $edge]
-        lassign [EdgeTables $outputEdge] delayTable transitionTable
+        lassign [EdgeTables $arc $outputEdge] delayTable transitionTable
         set vdd [dict get $point vdd]
         set values [dict create \
             delay [::fixture $cornerName $delayTable $slew $load] \
@@ -92,8 +92,8 @@ proc outcome {} {
         dict set scales $groupKey $name [dict create rise $lattice fall $lattice]
         dict set steps $cell $name 100
     }
-    set points [::actis::characterise::KeptPoints $context $kept $scales $steps 0]
-    set results [dict get [::actis::characterise::RunPoints $context $points] results]
+    set points [::actis::characterise::kept_points $context $kept $scales $steps 0]
+    set results [dict get [::actis::points::run $context $points] results]
     return [dict create context $context results $results kept $kept scales $scales \
         steps_chosen $steps groups [dict create $groupKey [list $arcId]]]
 }
@@ -173,7 +173,7 @@ test study-missing-edge {an edge midpoint with no result stops the study, naming
     study $slewBend [list [list $arcId tt_100C_1v80 1.5 0 rise]]
 } -returnCodes error -result {grid study: no result for sky130_fd_sc_hd__inv_1.Y.A at tt_100C_1v80 [1.5,0] (cell_fall)}
 
-rename ::actis::characterise::RunPoints {}
-rename ::actis::characterise::RunPointsKept ::actis::characterise::RunPoints
+rename ::actis::points::run {}
+rename ::actis::points::RunKept ::actis::points::run
 
 cleanupTests

@@ -65,7 +65,7 @@ set context [::actis::characterise::context [dict get $setup plan] kit [dict cre
     netlists [dict create $cell [::actis::characterise::kit_netlist [::actis::kit::spice_file sky130_fd_sc_hd] $cell [file join $scratch netlist]]]]]
 set groups {}
 foreach arcId [dict get $context arc_ids] {
-    dict lappend groups [::actis::characterise::GroupKey [dict get $context arcs $arcId]] $arcId
+    dict lappend groups [::actis::points::group_key [dict get $context arcs $arcId]] $arcId
 }
 set scales {}
 dict for {groupKey members} $groups {
@@ -82,13 +82,13 @@ dict for {groupKey members} $groups {
 proc stepStudy {lastMove} {
     global context groups scales
     set ::lastMove $lastMove
-    rename ::actis::characterise::RunPoints ::actis::characterise::RunPoints_kept
-    proc ::actis::characterise::RunPoints {context points {stage ""}} {
+    rename ::actis::points::run ::actis::points::run_kept
+    proc ::actis::points::run {context points {stage ""}} {
         set offsets [dict create 25 10e-12 50 8e-12 100 6e-12 200 4e-12 400 2e-12 800 [expr {2e-12 - $::lastMove}]]
         set results {}
         foreach point $points {
             set offset [dict get $offsets [dict get $point divisor]]
-            dict set results [::actis::characterise::PointId $point] \
+            dict set results [::actis::points::id $point] \
                 [dict create point $point values [dict create delay [expr {100e-12 + $offset}] transition [expr {60e-12 + $offset}]]]
         }
         return [dict create results $results failures {}]
@@ -96,8 +96,8 @@ proc stepStudy {lastMove} {
     try {
         set study [::actis::characterise::StepStudy $context $groups $scales]
     } finally {
-        rename ::actis::characterise::RunPoints {}
-        rename ::actis::characterise::RunPoints_kept ::actis::characterise::RunPoints
+        rename ::actis::points::run {}
+        rename ::actis::points::run_kept ::actis::points::run
     }
     return [list [dict get $study divisors] [dict keys [dict get $study failures]] [lsort -unique [lmap row [dict get $study rows] {lrange $row 2 end}]]]
 }
@@ -112,14 +112,14 @@ test halving-last-pair {a cell and corner that pass only between 400 and 800 tak
 proc stepCheck {planSteps lastMove} {
     global context groups scales
     set ::lastMove $lastMove
-    rename ::actis::characterise::RunPoints ::actis::characterise::RunPoints_kept
-    proc ::actis::characterise::RunPoints {context points {stage ""}} {
+    rename ::actis::points::run ::actis::points::run_kept
+    proc ::actis::points::run {context points {stage ""}} {
         set offsets [dict create 25 10e-12 50 8e-12 100 6e-12 200 4e-12 400 2e-12 800 [expr {2e-12 - $::lastMove}] 1600 [expr {2e-12 - $::lastMove}]]
         set results {}
         foreach point $points {
             lappend ::checkedPositions [list [dict get $point i] [dict get $point j] [dict get $point divisor]]
             set offset [dict get $offsets [dict get $point divisor]]
-            dict set results [::actis::characterise::PointId $point] \
+            dict set results [::actis::points::id $point] \
                 [dict create point $point values [dict create delay [expr {100e-12 + $offset}] transition [expr {60e-12 + $offset}]]]
         }
         return [dict create results $results failures {}]
@@ -130,8 +130,8 @@ proc stepCheck {planSteps lastMove} {
         set ::checkPositions $::checkedPositions
         set study [::actis::characterise::StepStudy $context $groups $scales $planSteps]
     } finally {
-        rename ::actis::characterise::RunPoints {}
-        rename ::actis::characterise::RunPoints_kept ::actis::characterise::RunPoints
+        rename ::actis::points::run {}
+        rename ::actis::points::run_kept ::actis::points::run
     }
     return [list [dict get $check divisors] [dict keys [dict get $check failures]] [dict get $study divisors]]
 }
@@ -168,7 +168,7 @@ foreach slew {0.01 0.1 1.5} {
 }
 proc scaleError {slew load} {
     global lattice
-    expr {abs([::actis::characterise::TimeScale $lattice $slew $load] / [exactScale $slew $load] - 1)}
+    expr {abs([::actis::points::TimeScale $lattice $slew $load] / [exactScale $slew $load] - 1)}
 }
 
 test timescale-first {off the lattice in both axes, first interval} -body {
@@ -181,19 +181,19 @@ test timescale-last {off the lattice in both axes, last interval} -body {
 
 test timescale-order {the lattice may come in any order} -body {
     set reversed [concat {*}[lreverse [lmap {x y value} $lattice {list $x $y $value}]]]
-    expr {abs([::actis::characterise::TimeScale $reversed 0.9 0.05] / [exactScale 0.9 0.05] - 1) < 1e-12}
+    expr {abs([::actis::points::TimeScale $reversed 0.9 0.05] / [exactScale 0.9 0.05] - 1) < 1e-12}
 } -result 1
 
 test timescale-clamped {a point past the lattice takes the value at its edge} -body {
-    expr {abs([::actis::characterise::TimeScale $lattice 2.0 0.08] / [exactScale 1.5 0.08] - 1) < 1e-12}
+    expr {abs([::actis::points::TimeScale $lattice 2.0 0.08] / [exactScale 1.5 0.08] - 1) < 1e-12}
 } -result 1
 
 test timescale-garbled {a lattice with a value that is not positive fails} -body {
-    ::actis::characterise::TimeScale [lreplace $lattice 2 2 0.0] 0.03 0.001
+    ::actis::points::TimeScale [lreplace $lattice 2 2 0.0] 0.03 0.001
 } -returnCodes error -match glob -result {*is not a positive number}
 
 test timescale-incomplete {a lattice with a point missing fails} -body {
-    ::actis::characterise::TimeScale [lrange $lattice 3 end] 0.03 0.001
+    ::actis::points::TimeScale [lrange $lattice 3 end] 0.03 0.001
 } -returnCodes error -match glob -result {*not complete*}
 
 cleanupTests

@@ -1,4 +1,4 @@
-# ebufn_8 transients: the enable precharge, the disable delay and Z's capacitance with the driver off
+# ebufn_8 transients
 
 package require tcltest
 namespace import ::tcltest::*
@@ -21,12 +21,12 @@ set context [::actis::characterise::context $plan kit [dict create \
     version [::actis::pool::ngspice_version] jobs 2 run_folder [file join $scratch run]]]
 set warm [dict get $context corner_facts tt_025C_1v80]
 set cold [dict get $context corner_facts tt_n40C_1v10]
-set context [dict get [::actis::characterise::MeasureCapacitances $context [list $warm $cold]] context]
+set context [dict get [::actis::three_state::measure $context [list $warm $cold]] context]
 
 # One transient at the centre slew; a scale of 0.1 ns and a 200th of it as the step
 proc centrePoint {state corner edge} {
     global context cell
-    ::actis::characterise::Point $context $cell.Z.$state $corner 3 3 $edge 100e-12 200 0
+    ::actis::points::point $context $cell.Z.$state $corner 3 3 $edge 100e-12 200 0
 }
 
 # Z's capacitance from a constant current, between the 20% and 80% levels
@@ -62,7 +62,7 @@ test zcap-written {the written capacitance is the larger state's, here A high} -
 test zcap-index-below {a Z load index below the output's own capacitance fails, naming the cell and corner} -body {
     set low $context
     dict set low grids $cell index_2 [lreplace [dict get $low grids $cell index_2] 3 3 0.005]
-    ::actis::characterise::Point $low $cell.Z.A.TE_B-0 $warm 3 3 rise 100e-12 200 0
+    ::actis::points::point $low $cell.Z.A.TE_B-0 $warm 3 3 rise 100e-12 200 0
 } -returnCodes error -match glob -result {sky130_fd_sc_hd__ebufn_8/Z at tt_025C_1v80: load index 0.005 lies below the output's own capacitance *}
 
 test zcap-corners {Z's capacitance is measured at each corner and differs between them} -body {
@@ -71,7 +71,7 @@ test zcap-corners {Z's capacitance is measured at each corner and differs betwee
 } -result {2 1}
 
 test enable-start {an enable transient starts Z at the other rail and gives a delay} -body {
-    set outcome [::actis::characterise::RunPoints $context [list [centrePoint TE_B.A-0.enable $warm fall] \
+    set outcome [::actis::points::run $context [list [centrePoint TE_B.A-0.enable $warm fall] \
         [centrePoint TE_B.A-1.enable $warm fall]]]
     set starts [lmap id [lsort [dict keys [dict get $outcome results]]] {
         format %.2f [dict get $outcome results $id values start]
@@ -85,7 +85,7 @@ test enable-start-lost {an enable transient whose precharge is dropped starts Z 
         return [regsub -line {^alter vzpre dc=.*$} [::actis::deck::render_point_kept $arc $point] "* precharge dropped"]
     }
 } -body {
-    set outcome [::actis::characterise::RunPoints $context [list [centrePoint TE_B.A-0.enable $warm fall]]]
+    set outcome [::actis::points::run $context [list [centrePoint TE_B.A-0.enable $warm fall]]]
     list [dict size [dict get $outcome results]] [dict values [dict get $outcome failures]]
 } -cleanup {
     rename ::actis::deck::render_point {}
@@ -93,7 +93,7 @@ test enable-start-lost {an enable transient whose precharge is dropped starts Z 
 } -match glob -result {0 {{output started at * V, not at the other rail 1.8 V}}}
 
 test disable-cold {a disable delay at -40 C and 1.10 V is measured} -body {
-    set outcome [::actis::characterise::RunPoints $context [list [centrePoint TE_B.A-1.disable $cold rise] \
+    set outcome [::actis::points::run $context [list [centrePoint TE_B.A-1.disable $cold rise] \
         [centrePoint TE_B.A-0.disable $cold rise]]]
     list [dict size [dict get $outcome failures]] [lmap id [lsort [dict keys [dict get $outcome results]]] {
         ::actis::tsv::is_number [dict get $outcome results $id values delay]
@@ -101,7 +101,7 @@ test disable-cold {a disable delay at -40 C and 1.10 V is measured} -body {
 } -result {0 {1 1}}
 
 test disable-second-deck {disable delays at 1.80 V and 25 C agree with check-tristate's second deck within the arc bound} -body {
-    set outcome [::actis::characterise::RunPoints $context [list [centrePoint TE_B.A-1.disable $warm rise] \
+    set outcome [::actis::points::run $context [list [centrePoint TE_B.A-1.disable $warm rise] \
         [centrePoint TE_B.A-0.disable $warm rise]]]
     set tristate [dict create cell $cell netlist kit model [dict get $setup model] process tt \
         netlist_file [dict get $netlists $cell file] ports [dict get $netlists $cell ports] \
@@ -111,7 +111,7 @@ test disable-second-deck {disable delays at 1.80 V and 25 C agree with check-tri
     foreach {id edge} {off_high fall off_low rise} {
         lappend runs [dict create id $id corner $warm group {TE_B three_state_disable} edge $edge slew $slew load 0.01 tau 0.1]
     }
-    set second [::actis::tristate::simulate $tristate $runs 2 [file join $scratch second]]
+    set second [::actis::tristate_check::simulate $tristate $runs 2 [file join $scratch second]]
     set verdicts {}
     foreach {state id} {TE_B.A-1.disable off_high TE_B.A-0.disable off_low} {
         set ours [expr {[dict get $outcome results [list $cell.Z.$state tt_025C_1v80 3 3 rise] values delay] * 1e9}]

@@ -117,7 +117,7 @@ proc studyRun {candidates limit} {
     puts -nonewline $channel $text
     close $channel
     set setup [dict create plan [::actis::plan::read $planFile] facts {} build [file join $scratch build]]
-    set stubs {characterise Tables fit_and_judge}
+    set stubs {characterise tables fit_and_judge}
     foreach name $stubs {
         rename ::actis::training_study::$name ::actis::training_study::${name}_kept
     }
@@ -135,7 +135,7 @@ proc studyRun {candidates limit} {
         return [dict create corners $corners transients 0 cpu 0.0]
     }
     # Values that change most between 1.10 and 1.40 V, so that interval is split
-    proc ::actis::training_study::Tables {setup netlist corners} {
+    proc ::actis::training_study::tables {setup netlist corners} {
         set values [lmap corner $corners {
             set y [expr {0.1 / pow([dict get $corner supply] - 0.9, 2)}]
             list [list $y $y $y] [list $y $y $y] [list $y $y $y]

@@ -1,5 +1,4 @@
-# Output capacitance of three-state cells: the kit-offset limit, the largest state and corner,
-# the load index built from them, and the enable start level
+# Output capacitance of three-state cells
 
 package require tcltest
 namespace import ::tcltest::*
@@ -20,39 +19,39 @@ proc context {low capacitances} {
 test limit-kit {on the kit netlist 9.9% either side of the kit's offset passes and 10.1% stops the run} -body {
     set verdicts {}
     foreach factor {1.099 0.901 1.101 0.899} {
-        lappend verdicts [catch {::actis::characterise::ZLoadIndex [context [expr {$factor * $offset}] {tt_025C_1v80 1e-14}] \
+        lappend verdicts [catch {::actis::three_state::ZLoadIndex [context [expr {$factor * $offset}] {tt_025C_1v80 1e-14}] \
             $cell kit tt_025C_1v80 $offset}]
     }
     set verdicts
 } -result {0 0 1 1}
 
 test limit-message {the stop names the cell, the corner and both figures} -body {
-    ::actis::characterise::ZLoadIndex [context 0.0115 {tt_025C_1v80 1e-14}] $cell kit tt_025C_1v80 $offset
+    ::actis::three_state::ZLoadIndex [context 0.0115 {tt_025C_1v80 1e-14}] $cell kit tt_025C_1v80 $offset
 } -returnCodes error -result {case__ebufn: output capacitance with the driver off and the other inputs low at tt_025C_1v80 is 0.0115, the kit's load index offset 0.01, more than 10% apart}
 
 test limit-extracted {the extracted netlist is not held to the kit's offset} -body {
-    ::actis::characterise::ZLoadIndex [context 0.0166 {tt_025C_1v80 1.66e-14}] $cell extracted tt_025C_1v80 $offset
+    ::actis::three_state::ZLoadIndex [context 0.0166 {tt_025C_1v80 1.66e-14}] $cell extracted tt_025C_1v80 $offset
 } -result {0.0171 0.0266 0.0566}
 
 test no-nominal {a netlist without the nominal corner fails instead of skipping the limit} -body {
-    ::actis::characterise::ZLoadIndex [context 0.01 {tt_100C_1v80 1e-14}] $cell kit tt_100C_1v80 $offset
+    ::actis::three_state::ZLoadIndex [context 0.01 {tt_100C_1v80 1e-14}] $cell kit tt_100C_1v80 $offset
 } -returnCodes error -match glob -result {case__ebufn: netlist kit has no corner tt_100C_1v80, where the output capacitance*}
 
 test index-largest {the load index takes the largest capacitance over the corners, in either order} -body {
-    list [::actis::characterise::ZLoadIndex [context 0.0101 {tt_025C_1v80 1.01e-14 tt_125C_1v80 1.09e-14}] $cell kit tt_025C_1v80 $offset] \
-        [::actis::characterise::ZLoadIndex [context 0.0101 {tt_125C_1v80 1.09e-14 tt_025C_1v80 1.01e-14}] $cell kit tt_025C_1v80 $offset]
+    list [::actis::three_state::ZLoadIndex [context 0.0101 {tt_025C_1v80 1.01e-14 tt_125C_1v80 1.09e-14}] $cell kit tt_025C_1v80 $offset] \
+        [::actis::three_state::ZLoadIndex [context 0.0101 {tt_125C_1v80 1.09e-14 tt_025C_1v80 1.01e-14}] $cell kit tt_025C_1v80 $offset]
 } -result {{0.0114 0.0209 0.0509} {0.0114 0.0209 0.0509}}
 
 test index-held-out {a held-out corner's capacitance does not set the load index} -body {
     set held [context 0.0101 {tt_025C_1v80 1.01e-14 tt_100C_1v80 1.2e-14}]
     dict set held corner_facts {tt_025C_1v80 {role training} tt_100C_1v80 {role heldout}}
-    ::actis::characterise::ZLoadIndex $held $cell kit tt_025C_1v80 $offset
+    ::actis::three_state::ZLoadIndex $held $cell kit tt_025C_1v80 $offset
 } -result {0.0106 0.0201 0.0501}
 
 test states-largest {the written capacitance is the largest state's mean, the edges their own largest, in either order} -body {
     set results {}
     foreach states {{{10e-15 11e-15 1} {12e-15 12.5e-15 0}} {{12e-15 12.5e-15 0} {10e-15 11e-15 1}}} {
-        set updated [::actis::characterise::SetCapacitance {} $cell tt_025C_1v80 $states]
+        set updated [::actis::three_state::SetCapacitance {} $cell tt_025C_1v80 $states]
         lappend results [list [format %.4g [dict get $updated zcap $cell tt_025C_1v80]] \
             [lmap value [dict get $updated zcap_edges $cell tt_025C_1v80] {format %.4g $value}] \
             [format %.4g [dict get $updated zcap_low $cell tt_025C_1v80]]]
@@ -61,7 +60,7 @@ test states-largest {the written capacitance is the largest state's mean, the ed
 } -result {{1.225e-14 {1.2e-14 1.25e-14} 1.05e-14} {1.225e-14 {1.2e-14 1.25e-14} 1.05e-14}}
 
 test states-edges-apart {the largest rise and the largest fall may come from different states} -body {
-    set updated [::actis::characterise::SetCapacitance {} $cell tt_025C_1v80 {{13e-15 10e-15 1} {11e-15 12e-15 0}}]
+    set updated [::actis::three_state::SetCapacitance {} $cell tt_025C_1v80 {{13e-15 10e-15 1} {11e-15 12e-15 0}}]
     list [lmap value [dict get $updated zcap_edges $cell tt_025C_1v80] {format %.3g $value}] [format %.4g [dict get $updated zcap $cell tt_025C_1v80]]
 } -result {{1.3e-14 1.2e-14} 1.15e-14}
 
@@ -69,7 +68,7 @@ test states-edges-apart {the largest rise and the largest fall may come from dif
 proc enableJudge {start edge} {
     set point [dict create kind enable output_edge $edge vdd 1.8]
     set values [dict create temper 25 supply 1.8 delay 1e-10 transition 3e-11 level [expr {$edge eq "rise" ? 1.8 : 0}] charge 1e-15 start $start]
-    lindex [::actis::characterise::Judge $point $values] 0
+    lindex [::actis::points::Judge $point $values] 0
 }
 
 test enable-start-limit {Z 1.9% of the supply from the other rail passes and 2.1% fails, for both output edges} -body {
@@ -78,26 +77,26 @@ test enable-start-limit {Z 1.9% of the supply from the other rail passes and 2.1
 } -result {ok fail ok fail}
 
 test enable-start-missing {an enable transient that printed no start level fails} -body {
-    ::actis::characterise::Judge [dict create kind enable output_edge rise vdd 1.8] \
+    ::actis::points::Judge [dict create kind enable output_edge rise vdd 1.8] \
         [dict create temper 25 supply 1.8 delay 1e-10 transition 3e-11 level 1.8 charge 1e-15]
 } -result {fail {start not printed}}
 
 # Disable delay from the printed crossings
 test disable-values {delay, fall time and remaining current from the printed crossings, with a negative delay kept} -body {
-    set values [::actis::characterise::DisableValues [dict create current 4e-4 cross 1.5e-10 off 1.2e-10 ninety 0.8e-10 remaining 4e-8]]
+    set values [::actis::three_state::DisableValues [dict create current 4e-4 cross 1.5e-10 off 1.2e-10 ninety 0.8e-10 remaining 4e-8]]
     lmap key {delay transition level} {format %.4g [dict get $values $key]}
 } -result {-3e-11 4e-11 0.0001}
 
 test disable-no-crossing {a disable transient whose current never fell to a tenth is run again} -body {
     set raw [dict create temper 25 supply 1.8 current 4e-4 cross 1.2e-10 off "" ninety 0.8e-10 remaining 4e-8 charge 1e-15]
-    lindex [::actis::characterise::Judge [dict create kind disable vdd 1.8] [::actis::characterise::DisableValues $raw]] 0
+    lindex [::actis::points::Judge [dict create kind disable vdd 1.8] [::actis::three_state::DisableValues $raw]] 0
 } -result retry
 
 test disable-settle {a current left at 1.9% of its value at the end passes, at 2.1% the point is run again} -body {
     set verdicts {}
     foreach remaining {7.6e-6 8.4e-6} {
-        set values [::actis::characterise::DisableValues [dict create current 4e-4 cross 1.2e-10 off 1.5e-10 ninety 0.8e-10 remaining $remaining]]
-        lappend verdicts [expr {[::actis::characterise::Settled {} [dict create kind disable] $values] eq ""}]
+        set values [::actis::three_state::DisableValues [dict create current 4e-4 cross 1.2e-10 off 1.5e-10 ninety 0.8e-10 remaining $remaining]]
+        lappend verdicts [expr {[::actis::points::Settled {} [dict create kind disable] $values] eq ""}]
     }
     set verdicts
 } -result {1 0}

@@ -4,7 +4,7 @@ namespace eval ::actis {
     variable libraryDir [file dirname [file normalize [info script]]]
 }
 
-foreach part {kit plan tsv pending liberty_read lef_read arcs deck cache pool extract characterise grid liberty_write alpha fit fit_study variants interpolate validate flat checks tristate report training_study verdict} {
+foreach part {kit plan tsv pending liberty_read lef_read arcs deck cache pool extract points three_state characterise grid liberty_write alpha fit fit_study variants interpolate validate flat checks tristate_check report training_study verdict} {
     source [file join $::actis::libraryDir $part.tcl]
 }
 unset part
@@ -67,7 +67,7 @@ proc ::actis::extract_report {setup jobs} {
         set kitCapacitance 0.0
         foreach line [split [dict get $kit text] \n] {
             if {[regexp -nocase {^\s*c\S*\s+\S+\s+\S+\s+(\S+)} $line -> value]} {
-                set kitCapacitance [expr {$kitCapacitance + [::actis::extract::Number $value]}]
+                set kitCapacitance [expr {$kitCapacitance + [::actis::extract::number $value]}]
             }
         }
         lappend rows [list $cell [dict get $extracted kit_devices] [dict get $extracted devices] \

@@ -2,7 +2,7 @@
 
 namespace eval ::actis::arcs {
     namespace export parse variables evaluate side_states unused_inputs \
-        groups state_name three_state_states timing_type
+        groups state_name timing_type
 
     # Parser state, set by parse for the string being read
     variable Text ""
@@ -291,65 +291,7 @@ proc ::actis::arcs::side_states {function inputs} {
     return $states
 }
 
-# Side states of a three-state output. Data arcs keep the states in which the output is
-# driven. A pin of the three_state function gets an enable and a disable state for every
-# assignment of the other inputs under which it switches the driver; the output's value in that
-# assignment decides the table (Z to 1 is cell_rise for an enable, 1 to Z is cell_fall for a disable).
-proc ::actis::arcs::three_state_states {function threeState inputs} {
-    if {[string trim $threeState] eq ""} {
-        return -code error -errorcode {ACTIS ARCS THREE_STATE} "three_state is empty"
-    }
-    set tree [parse $function]
-    set control [parse $threeState]
-    foreach pin [variables $control] {
-        if {$pin ni $inputs} {
-            return -code error -errorcode {ACTIS ARCS INPUTS} \
-                "three_state '$threeState': pin '$pin' is not in the input list {$inputs}"
-        }
-    }
-
-    # Data arcs
-    set states {}
-    foreach record [side_states $function $inputs] {
-        set assignment [dict get $record state]
-        if {[evaluate $control [dict replace $assignment [dict get $record pin] 0]]
-                || [evaluate $control [dict replace $assignment [dict get $record pin] 1]]} {
-            continue
-        }
-        dict set record timing_type combinational
-        lappend states $record
-    }
-
-    # Enable and disable arcs of each control pin
-    foreach pin [variables $control] {
-        set others [lsearch -all -inline -not -exact $inputs $pin]
-        set count [llength $others]
-        for {set code 0} {$code < (1 << $count)} {incr code} {
-            set state {}
-            for {set bit 0} {$bit < $count} {incr bit} {
-                dict set state [lindex $others $bit] [expr {($code >> ($count - 1 - $bit)) & 1}]
-            }
-            set offAtHigh [evaluate $control [dict replace $state $pin 1]]
-            set offAtLow [evaluate $control [dict replace $state $pin 0]]
-            if {$offAtHigh == $offAtLow} {
-                continue
-            }
-            set driving [expr {$offAtHigh ? 0 : 1}]
-            set level [evaluate $tree [dict replace $state $pin $driving]]
-            set enableEdge [expr {$driving ? "rise" : "fall"}]
-            set disableEdge [expr {$driving ? "fall" : "rise"}]
-            lappend states [dict create pin $pin state $state timing_type three_state_enable \
-                sense [expr {$driving ? "positive_unate" : "negative_unate"}] \
-                input_edges [list $enableEdge] output_edge [expr {$level ? "rise" : "fall"}] level $level]
-            lappend states [dict create pin $pin state $state timing_type three_state_disable \
-                sense [expr {$driving ? "negative_unate" : "positive_unate"}] \
-                input_edges [list $disableEdge] output_edge [expr {$level ? "fall" : "rise"}] level $level]
-        }
-    }
-    return $states
-}
-
-# Liberty timing_type of a group: combinational, or the enable or disable of a three-state output
+# Liberty timing_type of a group (combinational, or the enable or disable of a three-state output)
 proc ::actis::arcs::timing_type {pinFacts relatedPin sense} {
     if {![dict exists $pinFacts three_state]} {
         return combinational

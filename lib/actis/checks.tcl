@@ -1,12 +1,12 @@
-# Checks of the fit against direct runs: the direction of temperature, and the crossover supply
+# Checks of the fit against direct runs
 
 namespace eval ::actis::checks {
     namespace export trend_verdict trend
     variable trendColumns {cell pin related_pin sense table supply entries checked mismatches worst_entry direct_difference fitted_difference}
 }
 
-# One entry at one supply: "dead" when the direct difference y(hot) - y(cold) lies within the arc
-# bound of the larger of the two, else "match" or "mismatch" by the sign of the fitted difference
+# An entry is "dead" at a supply when the direct difference y(hot) - y(cold) lies within the arc
+# bound of the larger of the two, and otherwise "match" or "mismatch" by the sign of the fitted one.
 proc ::actis::checks::trend_verdict {directHot directCold fittedHot fittedCold} {
     foreach value [list $directHot $directCold $fittedHot $fittedCold] {
         if {![::actis::tsv::is_number $value]} {
@@ -120,8 +120,8 @@ proc ::actis::checks::trend {setup netlist pendingPath} {
     return $expected
 }
 
-# Crossover check: per cell, the first delay table whose centre entry has a fitted crossover,
-# found again in direct runs between the coldest and hottest training temperature
+# The first delay table of each cell whose centre entry has a fitted crossover is searched
+# again in direct runs between the coldest and hottest training temperature.
 namespace eval ::actis::checks {
     variable crossoverColumns {cell pin related_pin sense table slew load fitted direct difference verdict transients}
     # Scan of supplies around the fitted crossover (half-width and step, in V), then bisection steps
@@ -170,7 +170,7 @@ proc ::actis::checks::Times {count} {
     }
 }
 
-# Sign changes along a list of differences; a zero takes the sign before it
+# Sign changes along a list of differences, where a zero takes the sign before it
 proc ::actis::checks::sign_changes {values} {
     set changes 0
     set previous ""
@@ -233,41 +233,41 @@ proc ::actis::checks::bisect {f low high fLow fHigh steps} {
 proc ::actis::checks::DirectValues {contextName members table i j conditions} {
     upvar #0 $contextName context
     variable Transients
-    set edge [::actis::characterise::InputEdge [dict get $context arcs [lindex $members 0]] $table]
+    set edge [::actis::characterise::input_edge [dict get $context arcs [lindex $members 0]] $table]
     set corners {}
     foreach {supply temperature} $conditions {
         set corner [dict create name [format "tt_%sC_%.4fV" $temperature $supply] supply $supply temperature $temperature]
         dict set context corner_facts [dict get $corner name] $corner
         lappend corners $corner
     }
-    set context [dict get [::actis::characterise::MeasureCapacitances $context $corners] context]
+    set context [dict get [::actis::three_state::measure $context $corners] context]
     set first {}
     foreach corner $corners {
         foreach arcId $members {
-            lappend first [::actis::characterise::Point $context $arcId $corner $i $j $edge {} 1 0]
+            lappend first [::actis::points::point $context $arcId $corner $i $j $edge {} 1 0]
         }
     }
-    set outcome [::actis::characterise::RunPoints $context $first]
+    set outcome [::actis::points::run $context $first]
     set second {}
     foreach point $first {
-        set id [::actis::characterise::PointId $point]
+        set id [::actis::points::id $point]
         if {![dict exists $outcome results $id]} {
-            error "check-crossover: [::actis::characterise::PointName $context $point] failed: [dict get $outcome failures [::actis::characterise::PointName $context $point]]"
+            error "check-crossover: [::actis::points::name $context $point] failed: [dict get $outcome failures [::actis::points::name $context $point]]"
         }
-        set tau [::actis::characterise::Tau [dict get $outcome results $id values]]
-        lappend second [::actis::characterise::Point $context [dict get $point arc] [dict get $context corner_facts [dict get $point corner]] \
+        set tau [::actis::characterise::tau [dict get $outcome results $id values]]
+        lappend second [::actis::points::point $context [dict get $point arc] [dict get $context corner_facts [dict get $point corner]] \
             $i $j $edge $tau 400 0]
     }
-    set outcome [::actis::characterise::RunPoints $context $second]
+    set outcome [::actis::points::run $context $second]
     incr Transients [expr {[llength $first] + [llength $second]}]
     set values {}
     foreach point $second {
-        set id [::actis::characterise::PointId $point]
+        set id [::actis::points::id $point]
         if {![dict exists $outcome results $id]} {
-            error "check-crossover: [::actis::characterise::PointName $context $point] failed: [dict get $outcome failures [::actis::characterise::PointName $context $point]]"
+            error "check-crossover: [::actis::points::name $context $point] failed: [dict get $outcome failures [::actis::points::name $context $point]]"
         }
         set arc [dict get $context arcs [dict get $point arc]]
-        set value [dict get [::actis::characterise::TableValues $context $arc $edge [dict get $outcome results $id values]] $table]
+        set value [dict get [::actis::points::table_values $context $arc $edge [dict get $outcome results $id values]] $table]
         set key [list [dict get $point vdd] [dict get $point temperature]]
         if {![dict exists $values $key] || $value > [dict get $values $key]} {
             dict set values $key $value
@@ -313,10 +313,10 @@ proc ::actis::checks::crossover {setup netlist jobs pendingPath} {
         facts [dict get $setup facts] model [dict get $setup model] netlists [::actis::netlists $setup $netlist] \
         version [::actis::pool::ngspice_version] jobs $jobs run_folder [file join build run]]]
     # Three-state cells load their outputs as the run did, from their capacitance at each corner
-    set Context [dict get [::actis::characterise::Capacitances $Context $netlist] context]
+    set Context [dict get [::actis::three_state::capacitances $Context $netlist] context]
     set groups {}
     foreach arcId [dict get $Context arc_ids] {
-        dict lappend groups [::actis::characterise::GroupKey [dict get $Context arcs $arcId]] $arcId
+        dict lappend groups [::actis::points::group_key [dict get $Context arcs $arcId]] $arcId
     }
 
     # The first cell_fall and cell_rise tables of each cell, whether or not their fits cross

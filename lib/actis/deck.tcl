@@ -54,7 +54,7 @@ proc ::actis::deck::render_header {arc} {
     }
     set elements {}
     set out [Node [dict get $arc output]]
-    switch -- [Kind $arc] {
+    switch -- [::actis::points::arc_kind $arc] {
         enable {
             # Precharge of the output to the other rail, released before the input moves
             lappend elements "vzpre zpre 0 0" "vzctl zctl 0 pwl(0 1 1p 1 2p 0)" "szpre $out zpre zctl 0 actis_precharge" \
@@ -87,19 +87,7 @@ proc ::actis::deck::render_header {arc} {
     return [Fill arc.sp $text $values @POINTS@]
 }
 
-# Deck kind of an arc: a data arc, or the enable or disable of a three-state output
-proc ::actis::deck::Kind {arc} {
-    if {![dict exists $arc timing_type]} {
-        return data
-    }
-    switch -- [dict get $arc timing_type] {
-        three_state_enable { return enable }
-        three_state_disable { return disable }
-        default { return data }
-    }
-}
-
-# Side sources of a state: name, node and level, in the state's pin order
+# Name, node and level of each side source, in the state's pin order
 proc ::actis::deck::Sides {arc} {
     set sides {}
     set index 0
@@ -110,7 +98,7 @@ proc ::actis::deck::Sides {arc} {
     return $sides
 }
 
-# Port names become lower-case nodes; supplies keep their kit names
+# Port names become lower-case nodes, and supplies keep their kit names.
 proc ::actis::deck::Node {port} {
     return [string tolower $port]
 }
@@ -159,8 +147,7 @@ proc ::actis::deck::PointValues {arc point} {
         SIDE_ALTERS [join $alters \n]]
 }
 
-# One transient: corner, input edge, slew and load, with its time window
-#   point: edge vdd temperature load_f tfull t1 tstop step
+# One transient, from the point's edge, vdd, temperature, load_f, tfull, t1, tstop and step
 proc ::actis::deck::render_point {arc point} {
     if {[dict exists $point kind] && [dict get $point kind] eq "zcap"} {
         return [RenderCapacitance $arc $point]
@@ -187,7 +174,7 @@ proc ::actis::deck::render_point {arc point} {
         VOUT [Number [expr {$vdd * [dict get $thresholds output_$outEdge]}]] \
         TR_FROM [Number $from] \
         TR_TO [Number $to]]]
-    switch -- [Kind $arc] {
+    switch -- [::actis::points::arc_kind $arc] {
         disable {
             # The driven rail less a tenth of the supply holds the output
             set level [dict get $arc level]
@@ -215,9 +202,8 @@ proc ::actis::deck::render_point {arc point} {
     return [regsub -all {\n\n+} $block \n]
 }
 
-# Output capacitance of a three-state cell with the driver off: the output is ramped by the
-# holding source and its charge is read. The arc is a disable arc, whose input is held at the
-# level it switches the driver off with.
+# With the driver off, the output is ramped by the holding source and its charge is read. The
+# arc is a disable arc, whose input is held at the level it switches the driver off with.
 proc ::actis::deck::RenderCapacitance {arc point} {
     set disabling [lindex [dict get $arc input_edges] 0]
     set values [dict merge [PointValues $arc $point] [dict create \
@@ -230,8 +216,8 @@ proc ::actis::deck::assemble {header blocks} {
     return [string map [list @POINTS@ [join $blocks \n]] $header]
 }
 
-# Text whose SHA-256 keys a point in the cache: the deck's preamble, the point's own block,
-# the netlist text, the text of every model file and the ngspice version
+# Cache key text of a point, from the deck's preamble, the point's own block, the netlist text,
+# the text of every model file and the ngspice version
 proc ::actis::deck::key_text {headerHash block netlistHash modelsHash version} {
     return [join [list $headerHash $block $netlistHash $modelsHash $version] \n]
 }
@@ -243,7 +229,7 @@ proc ::actis::deck::key_header {header netlistFile} {
     return [string map [list "\"$netlistFile\"" "\"actis_netlist.spice\""] $header]
 }
 
-# Measure errors stand for a missing key of one point; any other error voids the run
+# A measure error stands for a missing key of one point, and any other error voids the run.
 proc ::actis::deck::Harmless {line} {
     if {[regexp {^\s*Error: measure\s} $line]} {
         return 1
@@ -261,7 +247,7 @@ proc ::actis::deck::Fatal {line} {
     return [expr {[regexp -nocase {error} $line] && ![Harmless $line]}]
 }
 
-# Returns dict: errors LIST, points {ID {KEY VALUE ...}}
+# Errors and points {ID {KEY VALUE ...}}
 proc ::actis::deck::parse_output {stdoutText stderrText} {
     set errors {}
     set points {}

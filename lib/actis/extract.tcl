@@ -1,7 +1,7 @@
 # Magic re-extraction of kit cells with junctions and parasitic capacitance
 
 namespace eval ::actis::extract {
-    namespace export cell kit_subckt
+    namespace export cell kit_subckt number
     variable templateFile [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] templates extract.tcl]
     variable runs 0
 
@@ -25,7 +25,7 @@ namespace eval ::actis::extract {
 }
 
 # SPICE number with an optional scale suffix, in SI
-proc ::actis::extract::Number {text} {
+proc ::actis::extract::number {text} {
     if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)([a-z]*)$} $text -> mantissa suffix]} {
         return {}
     }
@@ -232,7 +232,7 @@ proc ::actis::extract::ReadExtracted {cell path} {
         set words [regexp -all -inline {\S+} $line]
         switch -regexp -- [string tolower [string index $line 0]] {
             c {
-                if {[llength $words] != 4 || [set value [Number [lindex $words 3]]] eq {}} {
+                if {[llength $words] != 4 || [set value [number [lindex $words 3]]] eq {}} {
                     error "extract $cell: $path line $number: unparsed capacitor '$line'"
                 }
                 if {$value == 0.0} {
@@ -245,7 +245,7 @@ proc ::actis::extract::ReadExtracted {cell path} {
                 if {[IsTransistor $words]} {
                     incr transistors
                     foreach key {w l ad as pd ps} {
-                        if {![regexp -nocase "(?:^|\\s)$key=(\\S+)" $line -> value] || [Number $value] eq {}} {
+                        if {![regexp -nocase "(?:^|\\s)$key=(\\S+)" $line -> value] || [number $value] eq {}} {
                             error "extract $cell: $path line $number: transistor without a number for $key"
                         }
                     }

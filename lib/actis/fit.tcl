@@ -1,9 +1,10 @@
-# Fitting the alpha-power model to the training corners, its variants and their residuals
+# Alpha-power fit of the training corners
 
 package require math::optimize
 
 namespace eval ::actis::fit {
-    namespace export entry table predict alpha_part residuals bound load_tables run
+    namespace export entry table predict alpha_part residuals bound load_tables run \
+        base interpolate write_list read_list
     # Variants as base form plus an optional residual between training corners
     variable variants {plain shared entry smooth shared+residual entry+residual smooth+residual}
     variable fraction 0.05
@@ -11,8 +12,8 @@ namespace eval ::actis::fit {
     # Fixed cold-start grid over alpha, V_T0 (V), k_T (V/C) and m
     variable startGrid {{1.2 1.8} {0.35 0.6} {-0.0005 -0.002} {0.5 1.5}}
     variable startScale {0.1 0.05 0.0003 0.3}
-    # Physical ranges of alpha, V_T0 (V), k_T (V/C) and m; V_T falls with temperature and
-    # mobility falls as T^-m
+    # Physical ranges of alpha, V_T0 (V), k_T (V/C) and m. V_T falls with temperature and
+    # mobility falls as T^-m.
     variable limits {{1.0 2.5} {0.1 1.2} {-0.004 0.0} {0.0 3.0}}
     variable coldPerStart 300
     variable coldPolish 1000
@@ -38,7 +39,7 @@ proc ::actis::fit::bound {value} {
     return [expr {max($fraction * abs($value), $floor)}]
 }
 
-proc ::actis::fit::Base {variant} {
+proc ::actis::fit::base {variant} {
     variable variants
     if {$variant ni $variants} {
         error "fit variant '$variant' is not one of [join $variants {, }]"
@@ -47,7 +48,7 @@ proc ::actis::fit::Base {variant} {
 }
 
 proc ::actis::fit::has_residual {variant} {
-    Base $variant
+    base $variant
     return [string match *+residual $variant]
 }
 
@@ -166,7 +167,7 @@ proc ::actis::fit::Solve {sigmas loads ys weights plain} {
     set slopeLimit [expr {$sigmaLargest > 0.0 ? $termLimit * $largest / $sigmaLargest : Inf}]
     set scaleLimit [expr {$termLimit * $largest / $loadLargest}]
 
-    # Free solve, kept when it lies inside the limits; exactly collinear terms have none
+    # Free solve, kept when it lies inside the limits (exactly collinear terms have none)
     set determinant [expr {$a11 * $a22 - $a12 * $a12}]
     if {$determinant <= 1e-12 * $a11 * $a22} {
         return {}
@@ -177,8 +178,8 @@ proc ::actis::fit::Solve {sigmas loads ys weights plain} {
         return [list $slope $scale]
     }
 
-    # Otherwise the least squares lies on an edge of the box: each edge's own least squares,
-    # clipped to the edge, and the best of the four
+    # Otherwise the least squares lies on an edge of the box, so each edge's own least squares is
+    # clipped to the edge and the best of the four is kept.
     set best ""
     foreach edge [list [list slope $slopeLimit] [list slope [expr {-$slopeLimit}]] \
             [list scale $scaleLimit] [list scale [expr {-$scaleLimit}]]] {
@@ -243,7 +244,7 @@ proc ::actis::fit::Objective {alpha vt0 kt m} {
     return $total
 }
 
-# Nelder-Mead from one start under a count of evaluations; returns the best point seen and its value
+# Nelder-Mead from one start under a count of evaluations, giving the best point seen and its value
 proc ::actis::fit::Search {start mode budget} {
     variable P
     variable startScale
@@ -288,7 +289,7 @@ proc ::actis::fit::BestStart {starts budget} {
     return $best
 }
 
-# Shared parameters for the loaded targets: a cold search from the start grid, or a warm one
+# Shared parameters for the loaded targets, from a cold search of the start grid or a warm one
 # from a given point. Returns parameters, worst error in bounds and evaluations spent.
 proc ::actis::fit::Shared {start} {
     variable P
@@ -351,7 +352,7 @@ proc ::actis::fit::Coefficients {parameters} {
 # One entry, or one group of entries sharing parameters. corners are dicts with supply and
 # temperature, targets one list of values (ns) per entry in the order of corners.
 proc ::actis::fit::entry {corners targets variant {start ""}} {
-    set base [Base $variant]
+    set base [base $variant]
     Load $corners $targets $base
     set fit [Shared $start]
     set coefficients [Coefficients [dict get $fit parameters]]
@@ -368,8 +369,8 @@ proc ::actis::fit::entry {corners targets variant {start ""}} {
     return $fit
 }
 
-# Entry order of a table fit: the centre first, then outward by grid distance, each entry
-# starting from a neighbour one step nearer the centre
+# Entries from the centre outward by grid distance, each starting from a neighbour one step
+# nearer the centre
 proc ::actis::fit::Order {rows columns} {
     set centreRow [expr {$rows / 2}]
     set centreColumn [expr {$columns / 2}]
@@ -397,7 +398,7 @@ proc ::actis::fit::Order {rows columns} {
 }
 
 # Every entry of a table. values holds, per corner, the table as a list of rows. A shared
-# variant fits the four parameters once for the whole table; the others fit entry by entry
+# variant fits the four parameters once for the whole table, and the others fit entry by entry
 # in the warm-started order.
 proc ::actis::fit::table {corners values variant {cold 0}} {
     set rows [llength [lindex $values 0]]
@@ -407,7 +408,7 @@ proc ::actis::fit::table {corners values variant {cold 0}} {
             error "fit: the table at [dict get $corner name] is not $rows x $columns"
         }
     }
-    set base [Base $variant]
+    set base [base $variant]
     set entries {}
     set evaluations 0
     if {$base in {plain shared}} {
@@ -477,7 +478,7 @@ proc ::actis::fit::residuals {corners ys parameters slope scale smooth} {
 # Temperature is interpolated along each supply first, then supply across them. Where a corner is
 # left out, its row may not bracket the point, so the other order is taken when it holds nothing
 # constant and this one does.
-proc ::actis::fit::Interpolate {corners residuals supply temperature} {
+proc ::actis::fit::interpolate {corners residuals supply temperature} {
     lassign [Separable $corners $residuals supply temperature $supply $temperature] value held
     if {!$held} {
         return $value
@@ -530,7 +531,7 @@ proc ::actis::fit::alpha_part {item supply temperature} {
     return [::actis::alpha::value [dict get $item parameters] $slope $scale $supply $temperature [dict get $item smooth]]
 }
 
-# The variant's value: the alpha-power part, plus the interpolated residual where the variant has one
+# The alpha-power part, plus the interpolated residual where the variant has one
 proc ::actis::fit::predict {item corners supply temperature} {
     set value [alpha_part $item $supply $temperature]
     if {![dict exists $item residuals]} {
@@ -539,7 +540,7 @@ proc ::actis::fit::predict {item corners supply temperature} {
     lassign [dict get $item coefficients] slope scale
     lassign [::actis::alpha::terms [dict get $item parameters] $supply $temperature [dict get $item smooth]] sigma load
     set size [expr {abs($slope * $sigma) + abs($scale * $load)}]
-    return [expr {$value + $size * [Interpolate $corners [dict get $item residuals] $supply $temperature]}]
+    return [expr {$value + $size * [interpolate $corners [dict get $item residuals] $supply $temperature]}]
 }
 
 # Overdrive, alpha-power part and the residual variant's value of one entry at a corner. The plain
@@ -642,7 +643,7 @@ proc ::actis::fit::fitted_only {tables facts} {
 }
 
 # Runs tasks in child tclsh processes, up to jobs at a time. Each task is a list of arguments
-# to bin/actis; the children write their own result files.
+# to bin/actis, and the children write their own result files.
 proc ::actis::fit::parallel {jobs tasks} {
     variable Running
     set program [file normalize [file join $::actis::libraryDir .. .. bin actis]]
@@ -693,7 +694,7 @@ proc ::actis::fit::dispatch {work mode inputs jobs} {
     set number 0
     foreach input $inputs {
         set path [file join $work [incr number].in]
-        WriteList $path $input
+        write_list $path $input
         lappend tasks [list fit-part -mode $mode -input $path -output [file join $work $number]]
         lappend outputs [file join $work $number]
     }
@@ -701,14 +702,14 @@ proc ::actis::fit::dispatch {work mode inputs jobs} {
     set cpu 0.0
     set evaluations 0
     foreach output $outputs {
-        lassign [ReadList $output.cpu] count seconds
+        lassign [read_list $output.cpu] count seconds
         incr evaluations $count
         set cpu [expr {$cpu + $seconds}]
     }
     return [dict create outputs $outputs cpu $cpu evaluations $evaluations]
 }
 
-# CPU seconds of this process so far, from /proc; a figure that can't be read is an error
+# CPU seconds of this process so far, from /proc
 proc ::actis::fit::cpu_seconds {} {
     set channel [open /proc/self/stat r]
     set text [read $channel]
@@ -736,17 +737,17 @@ proc ::actis::fit::corners_of {plan netlist roles} {
 
 # The kit's own index vectors of a cell, before any refinement
 proc ::actis::fit::kit_index {facts cell} {
-    return [::actis::characterise::CellGrid {} $cell [dict get $facts cells $cell]]
+    return [::actis::characterise::cell_grid {} $cell [dict get $facts cells $cell]]
 }
 
-proc ::actis::fit::WriteList {path value} {
+proc ::actis::fit::write_list {path value} {
     file mkdir [file dirname $path]
     set channel [open $path w]
     puts -nonewline $channel $value
     close $channel
 }
 
-proc ::actis::fit::ReadList {path} {
+proc ::actis::fit::read_list {path} {
     if {![file readable $path]} {
         error "fit: $path not found"
     }
@@ -756,7 +757,7 @@ proc ::actis::fit::ReadList {path} {
     return $value
 }
 
-# Named entries of the derived figures: the grid centre and its four corners
+# Grid centre and its four corners, by name
 proc ::actis::fit::named_entries {rows columns} {
     set lastRow [expr {$rows - 1}]
     set lastColumn [expr {$columns - 1}]
@@ -766,14 +767,14 @@ proc ::actis::fit::named_entries {rows columns} {
 }
 
 
-# One table in a child process: the chosen variant at every entry, its residuals, the derived
-# figures of every entry at each supply, and the overdrive at each training and target corner
+# Child process of one table, writing the chosen variant at every entry, its residuals, the
+# derived figures of every entry at each supply, and the overdrive at each training and target corner
 proc ::actis::fit::part {input output} {
     variable entryColumns
     variable residualColumns
     variable figureColumns
     variable overdriveColumns
-    lassign [ReadList $input] key table corners variant supplies targets
+    lassign [read_list $input] key table corners variant supplies targets
     set fit [table $corners [dict get $table values] $variant]
     set index1 [dict get $table index_1]
     set index2 [dict get $table index_2]
@@ -836,7 +837,7 @@ proc ::actis::fit::part {input output} {
     ::actis::tsv::write $output.residuals.tsv $residualColumns $residualRows
     ::actis::tsv::write $output.figures.tsv $figureColumns $figureRows
     ::actis::tsv::write $output.overdrive.tsv $overdriveColumns $overdriveRows
-    ::actis::fit::WriteList $output.cpu [list [dict get $fit evaluations] [cpu_seconds]]
+    ::actis::fit::write_list $output.cpu [list [dict get $fit evaluations] [cpu_seconds]]
 }
 
 proc ::actis::fit::Dash {value} {
@@ -889,8 +890,8 @@ proc ::actis::fit::below_corners {plan netlist} {
     }]
 }
 
-# Variants that a corner's fitted tables come from: the plan's fit line, or below the lowest
-# training supply its fit_below line where the training study wrote one
+# Variants of a corner's fitted tables, from the plan's fit line, or below the lowest training
+# supply from its fit_below line where the training study wrote one
 proc ::actis::fit::choice_at {plan netlist corner} {
     if {[dict exists $plan fit_below $netlist] && [dict get $corner name] in [lmap other [below_corners $plan $netlist] {dict get $other name}]} {
         return [dict get $plan fit_below $netlist]
@@ -907,8 +908,8 @@ proc ::actis::fit::folder_at {plan netlist corner folder} {
 }
 
 # The chosen variant of each arc class at every entry of the given tables, fitted on the training
-# corners in child processes, written into fitFolder: a file of entries a cell, the residuals, the
-# derived figures and the overdrive at every target corner
+# corners in child processes. fitFolder gets a file of entries a cell, the residuals, the derived
+# figures and the overdrive at every target corner.
 proc ::actis::fit::fit_tables {tables training choice supplies targets fitFolder jobs} {
     variable rangeColumns
     variable entryColumns
@@ -1042,7 +1043,7 @@ proc ::actis::fit::load_fit {folder cells training} {
             if {[dict exists $fits $key entries [list $i $j]]} {
                 error "$path: two rows for [join $key /] \[$i,$j\]"
             }
-            set item [dict create variant $variant smooth [expr {[Base $variant] eq "smooth"}] \
+            set item [dict create variant $variant smooth [expr {[base $variant] eq "smooth"}] \
                 parameters [list [dict get $row alpha] [dict get $row vt0] [dict get $row kt] [dict get $row m]] \
                 coefficients [list [dict get $row slope] [dict get $row scale]]]
             if {[has_residual $variant]} {
@@ -1073,9 +1074,9 @@ proc ::actis::fit::load_fit {folder cells training} {
     return $fits
 }
 
-# Rows of every fitted table at one corner: the variant's value, its alpha-power part and the
-# overdrive of each entry. A table with an entry below the least overdrive is outside the model's
-# domain there; its values are still given where the model has them, so that the miss is measured.
+# Rows of every fitted table at one corner, with the variant's value, its alpha-power part and
+# the overdrive of each entry. An entry below the least overdrive is outside the model's domain,
+# and its values are still given where the model has them, so that the miss is measured.
 proc ::actis::fit::tables_at {fits training corner} {
     set supply [dict get $corner supply]
     set temperature [dict get $corner temperature]

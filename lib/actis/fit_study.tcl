@@ -1,7 +1,7 @@
 # Fit variants compared by leaving one training corner out at a time
 
 namespace eval ::actis::fit_study {
-    namespace export table_rows summarise choose report write_plan
+    namespace export table_rows summarise choose report write_plan positions point_error better
     variable bases {plain shared entry smooth}
     variable classes {rise {cell_rise} fall {cell_fall} transition {rise_transition fall_transition}}
     variable columns {cell pin related_pin sense table base fold index_1 index_2 corner direct alpha residual overdrive evaluations}
@@ -20,7 +20,7 @@ proc ::actis::fit_study::class_of {tableName} {
 }
 
 # Positions of the kit's index values within a refined index
-proc ::actis::fit_study::Positions {index kitIndex what} {
+proc ::actis::fit_study::positions {index kitIndex what} {
     set positions {}
     foreach value $kitIndex {
         set found -1
@@ -40,15 +40,15 @@ proc ::actis::fit_study::Positions {index kitIndex what} {
     return $positions
 }
 
-# All folds of one table at the kit's entries: the fit on every training corner, and one fit
-# with each corner left out, judged at that corner. Every base form is fitted once with its
+# All folds of one table at the kit's entries, which are the fit on every training corner and
+# one fit with each corner left out, judged at that corner. Every base form is fitted once with its
 # residual, so its row gives the alpha-power part and the variant with the residual together.
 proc ::actis::fit_study::table_rows {key table corners kitIndex1 kitIndex2 {bases ""}} {
     if {$bases eq ""} {
         set bases $::actis::fit_study::bases
     }
-    set rowsAt [Positions [dict get $table index_1] $kitIndex1 slew]
-    set columnsAt [Positions [dict get $table index_2] $kitIndex2 load]
+    set rowsAt [positions [dict get $table index_1] $kitIndex1 slew]
+    set columnsAt [positions [dict get $table index_2] $kitIndex2 load]
     set reduced {}
     foreach values [dict get $table values] {
         set part {}
@@ -100,14 +100,14 @@ proc ::actis::fit_study::table_rows {key table corners kitIndex1 kitIndex2 {base
     return $output
 }
 
-# Study rows of one file; the fitted columns may hold '-' where the model has no value
+# Study rows of one file, whose fitted columns may hold '-' where the model has no value
 proc ::actis::fit_study::read_rows {path} {
     variable columns
     return [::actis::tsv::read $path $columns {index_1 index_2 direct overdrive evaluations}]
 }
 
 # A variant's value at one study row, whether it lies outside the domain, and its error in bounds
-proc ::actis::fit_study::PointError {row variant} {
+proc ::actis::fit_study::point_error {row variant} {
     set value [dict get $row [expr {[::actis::fit::has_residual $variant] ? "residual" : "alpha"}]]
     if {$value eq "-"} {
         return [list $value 1 ""]
@@ -120,7 +120,7 @@ proc ::actis::fit_study::PointError {row variant} {
     return [list $value $outside [expr {abs($value - $direct) / [::actis::fit::bound $direct]}]]
 }
 
-# Kind of a left-out corner: inner when the remaining corners bracket it along its own supply
+# A left-out corner is inner when the remaining corners bracket it along its own supply
 # in temperature or along its own temperature in supply, so that the fit interpolates there as
 # it does at a held-out corner inside the training range, and edge otherwise, where it
 # extrapolates. corners are dicts with name, supply and temperature.
@@ -176,10 +176,10 @@ proc ::actis::fit_study::summarise {rows {folds ""}} {
         set class [class_of [dict get $row table]]
         set arc [list [dict get $row cell] [dict get $row pin] [dict get $row related_pin] [dict get $row sense] [dict get $row table]]
         foreach variant $variants {
-            if {[::actis::fit::Base $variant] ne [dict get $row base]} {
+            if {[::actis::fit::base $variant] ne [dict get $row base]} {
                 continue
             }
-            lassign [PointError $row $variant] value outside error
+            lassign [point_error $row $variant] value outside error
             set foldKey [list $variant [dict get $row fold]]
             if {$outside} {
                 dict set foldOutside $foldKey 1
@@ -206,8 +206,8 @@ proc ::actis::fit_study::summarise {rows {folds ""}} {
     return [dict create summary $summary evaluations $evaluations fold_worst $foldWorst fold_outside $foldOutside]
 }
 
-# Counts of points, each {group error outside record}: those outside the domain, those within
-# the bound, the errors inside the domain, the record of the largest error, and the groups of which
+# Counts of points, each {group error outside record}, outside the domain and within the bound,
+# with the errors inside the domain, the record of the largest error, and the groups of which
 # every point is inside and within the bound
 proc ::actis::fit_study::tally {points} {
     set outside 0
@@ -262,7 +262,7 @@ proc ::actis::fit_study::choose {summary} {
             set worst [dict get $figures worst]
             set rank [list [dict get $figures arc_fold_passes] [dict get $figures within] \
                 [expr {$worst eq "" ? -Inf : -[lindex $worst 0]}]]
-            if {$best eq "" || [Better $rank $bestRank]} {
+            if {$best eq "" || [better $rank $bestRank]} {
                 set best $variant
                 set bestRank $rank
             }
@@ -273,7 +273,7 @@ proc ::actis::fit_study::choose {summary} {
 }
 
 # Lexical comparison of two ranks, larger first
-proc ::actis::fit_study::Better {rank other} {
+proc ::actis::fit_study::better {rank other} {
     foreach value $rank otherValue $other {
         if {$value > $otherValue} {
             return 1
@@ -293,13 +293,13 @@ proc ::actis::fit_study::write_plan {planFile choice note} {
         "fit -rise [dict get $choice rise] -fall [dict get $choice fall] -transition [dict get $choice transition]"]
 }
 
-# Study child: every fold of one table at the kit's entries
+# Child process of every fold of one table
 proc ::actis::fit_study::part {input output} {
     variable columns
-    lassign [::actis::fit::ReadList $input] key table corners kitIndex1 kitIndex2
+    lassign [::actis::fit::read_list $input] key table corners kitIndex1 kitIndex2
     set rows [table_rows $key $table $corners $kitIndex1 $kitIndex2]
     ::actis::tsv::write $output.tsv $columns $rows
-    ::actis::fit::WriteList $output.cpu [list 0 [::actis::fit::cpu_seconds]]
+    ::actis::fit::write_list $output.cpu [list 0 [::actis::fit::cpu_seconds]]
 }
 
 proc ::actis::fit_study::run {setup netlist jobs planFile} {

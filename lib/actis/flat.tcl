@@ -1,4 +1,4 @@
-# Flat-derate baseline: the base corner's direct tables scaled by one factor per library
+# Flat-derate baseline libraries
 
 namespace eval ::actis::flat {
     namespace export base_corners k_factor factor write
@@ -134,7 +134,7 @@ proc ::actis::flat::write {options} {
         "k_volt [format %.5f [dict get $coefficients k_volt]] /V from [dict get $coefficients volt name] and k_temp [format %.6f [dict get $coefficients k_temp]] /C from [dict get $coefficients temp name]." \
         "Plan [dict get $plan name] ([dict get $plan file]), netlist $netlist, corner [dict get $corner name] ([format %.2f [dict get $corner supply]] V, [dict get $corner temperature] C)." \
         "Run [string range [::actis::liberty_write::files_digest [list $tablesFile $pinsFile]] 0 15] ([dict get $options ngspice], models [dict get $options model] [dict get $plan process])."]
-    return [::actis::liberty_write::Library $options $libraryName $comment $tableRows $pinRows $tablesFile]
+    return [::actis::liberty_write::library $options $libraryName $comment $tableRows $pinRows $tablesFile]
 }
 
 # The flat-derate tables at one corner in the fitted columns, as the written library holds them.

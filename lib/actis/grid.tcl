@@ -49,7 +49,7 @@ proc ::actis::grid::Misses {direct interpolated} {
 }
 
 proc ::actis::grid::Slowest {context members kept cornerName i j results table} {
-    set slowest [::actis::characterise::Slowest $context $members $kept $cornerName $i $j $table $results]
+    set slowest [::actis::characterise::slowest $context $members $kept $cornerName $i $j $table $results]
     if {$slowest eq ""} {
         error "grid study: no result for [lindex $members 0] at $cornerName \[$i,$j\] ($table)"
     }
@@ -58,7 +58,7 @@ proc ::actis::grid::Slowest {context members kept cornerName i j results table} 
 
 # Fails on any failed point, naming each
 proc ::actis::grid::Run {context points what} {
-    set run [::actis::characterise::RunPoints $context $points]
+    set run [::actis::points::run $context $points]
     set failures [dict get $run failures]
     if {[dict size $failures] > 0} {
         error "grid study: [dict size $failures] $what failed: [join [dict keys $failures] {, }]"
@@ -79,7 +79,7 @@ proc ::actis::grid::study {outcome {maxPoints 15}} {
     set tables $::actis::characterise::tables
 
     # Centres of the intervals, for every kept state and edge
-    set points [::actis::characterise::KeptPoints $context $kept $scales $steps 0.5]
+    set points [::actis::characterise::kept_points $context $kept $scales $steps 0.5]
     set results [dict merge $results [Run $context $points "interval centres"]]
 
     set misses {}
@@ -102,14 +102,14 @@ proc ::actis::grid::study {outcome {maxPoints 15}} {
                             continue
                         }
                         lappend misses [list $groupKey $cornerName $table $i $j $direct $interpolated]
-                        set edge [::actis::characterise::InputEdge [dict get $context arcs [lindex $members 0]] $table]
+                        set edge [::actis::characterise::input_edge [dict get $context arcs [lindex $members 0]] $table]
                         foreach arcId $members {
                             if {[list $arcId $edge] ni [dict get $kept $cornerName]} {
                                 continue
                             }
                             foreach {edgeI edgeJ} [list $i.5 $j $i.5 [expr {$j + 1}] $i $j.5 [expr {$i + 1}] $j.5] {
                                 dict set edgePoints [list $arcId $cornerName $edgeI $edgeJ $edge] \
-                                    [::actis::characterise::ScaledPoint $context $scales $arcId $corner $edgeI $edgeJ $edge \
+                                    [::actis::points::scaled_point $context $scales $arcId $corner $edgeI $edgeJ $edge \
                                         [dict get $steps $cell $cornerName]]
                             }
                         }
@@ -152,10 +152,10 @@ proc ::actis::grid::study {outcome {maxPoints 15}} {
         }
         set grid [dict get $context grids $cell]
         if {$slewEdge} {
-            dict set added $cell slew [::actis::characterise::IndexValue [dict get $grid index_1] $i.5] 1
+            dict set added $cell slew [::actis::points::index_value [dict get $grid index_1] $i.5] 1
         }
         if {$loadEdge} {
-            dict set added $cell load [::actis::characterise::IndexValue [dict get $grid index_2] $j.5] 1
+            dict set added $cell load [::actis::points::index_value [dict get $grid index_2] $j.5] 1
         }
         lappend rows [list $cornerName {*}$groupKey $table $i $j \
             [format %.4g [expr {$direct * 1e12}]] [format %.4g [expr {$interpolated * 1e12}]] \

@@ -3,7 +3,7 @@
 package require sha256
 
 namespace eval ::actis::liberty_write {
-    namespace export direct table_columns pin_columns
+    namespace export direct table_columns pin_columns library
     variable tables {cell_rise cell_fall rise_transition fall_transition}
     variable tableColumns {corner cell pin related_pin sense table index_1 index_2 slew load value state}
     variable tableNumeric {index_1 index_2 slew load value}
@@ -55,7 +55,7 @@ proc ::actis::liberty_write::direct {options} {
         "Written by actis liberty. Method: direct ngspice characterisation of every table." \
         "Plan [dict get $plan name] ([dict get $plan file]), netlist $netlist, corner $cornerName ([format %.2f [dict get $corner supply]] V, [dict get $corner temperature] C)." \
         "Run [string range $run 0 15] ([dict get $options ngspice], models [dict get $options model] [dict get $plan process])."]
-    return [Library $options $libraryName $comment $tableRows $pinRows $tablesFile]
+    return [library $options $libraryName $comment $tableRows $pinRows $tablesFile]
 }
 
 # Writes the fitted tables of one held-out corner for the cells kept. Returns the library's path,
@@ -87,7 +87,7 @@ proc ::actis::liberty_write::fitted {options} {
         lappend tableRows $row
     }
 
-    # Disable arcs are never fitted: they come from the direct run at this corner
+    # Disable arcs are never fitted, so they come from the direct run at this corner.
     set directArcs 0
     foreach row [::actis::tsv::read [dict get $options direct_file] [table_columns] $::actis::liberty_write::tableNumeric] {
         if {[dict get $row cell] ni $kept || [::actis::timing_type [dict get $options facts] [dict get $row cell] \
@@ -119,11 +119,11 @@ proc ::actis::liberty_write::fitted {options} {
             lappend comment "  $cell $pin from $relatedPin ($sense)"
         }
     }
-    return [Library $options $libraryName $comment $tableRows [dict get $options pins] $fittedFile]
+    return [library $options $libraryName $comment $tableRows [dict get $options pins] $fittedFile]
 }
 
 # Library text from table rows and pin rows (dicts with the table and pin columns)
-proc ::actis::liberty_write::Library {options libraryName comment tableRows pinRows tablesFile} {
+proc ::actis::liberty_write::library {options libraryName comment tableRows pinRows tablesFile} {
     variable tables
     set plan [dict get $options plan]
     set corner [dict get $options corner]
@@ -272,7 +272,7 @@ proc ::actis::liberty_write::Cell {options cell groups capacitances} {
         } else {
             lappend lines "            function : [Quote [dict get $facts function]];"
             if {[dict exists $facts three_state]} {
-                # Measured with the driver off; the load index of the pin's tables counts it
+                # Measured with the driver off, and the load index of the pin's tables counts it
                 if {![dict exists $capacitances $cell $pin]} {
                     error "$cell/$pin: no output capacitance at $cornerName"
                 }
@@ -386,7 +386,7 @@ proc ::actis::liberty_write::interpolated_pins {pinsFolder training corner} {
                 }
                 lappend values [dict get $byCorner $name $attribute]
             }
-            dict set row $attribute [format %.6g [::actis::fit::Interpolate $training $values \
+            dict set row $attribute [format %.6g [::actis::fit::interpolate $training $values \
                 [dict get $corner supply] [dict get $corner temperature]]]
         }
         lappend rows $row

@@ -1,7 +1,8 @@
-# Training supplies chosen on inner supply folds, from the plan's candidates and training data alone
+# Training supplies from inner supply folds
 
 namespace eval ::actis::training_study {
-    namespace export inner_supplies interval_to_split next_candidate fit_and_judge tally run
+    namespace export inner_supplies interval_to_split next_candidate fit_and_judge tally run \
+        tables temperatures supplies corners_at
     variable beginMarker "# Training corners, written by actis training-study"
     variable endMarker "# End of training corners"
     variable classes {rise fall transition}
@@ -13,8 +14,8 @@ proc ::actis::training_study::inner_supplies {supplies} {
     return [lrange $sorted 1 end-1]
 }
 
-# The interval beside a missed supply that needs a point: of its two neighbouring intervals, the
-# one across which the direct values change most, as the largest |ln y1 / y0| in spread (a dict
+# The interval beside a missed supply that needs a point is, of its two neighbours, the one
+# across which the direct values change most, as the largest |ln y1 / y0| in spread (a dict
 # of {low high} to that figure). Returns {low high}.
 proc ::actis::training_study::interval_to_split {supplies missed spread} {
     set sorted [lsort -real -unique $supplies]
@@ -235,7 +236,7 @@ proc ::actis::training_study::characterise {setup netlist supplies temperatures 
 }
 
 # Study tables of every corner, each {index_1 index_2 names values} with values per corner name
-proc ::actis::training_study::Tables {setup netlist corners} {
+proc ::actis::training_study::tables {setup netlist corners} {
     set names [lmap corner $corners {dict get $corner name}]
     set tables [::actis::fit::fitted_only [::actis::fit::load_tables [file join [dict get $setup build] $netlist study] $names] \
         [dict get $setup facts]]
@@ -245,22 +246,22 @@ proc ::actis::training_study::Tables {setup netlist corners} {
     return $tables
 }
 
-proc ::actis::training_study::Temperatures {corners} {
+proc ::actis::training_study::temperatures {corners} {
     return [lsort -real -unique [lmap corner $corners {dict get $corner temperature}]]
 }
 
-proc ::actis::training_study::Supplies {corners} {
+proc ::actis::training_study::supplies {corners} {
     return [lsort -real -unique [lmap corner $corners {dict get $corner supply}]]
 }
 
-proc ::actis::training_study::CornersAt {all supplies} {
+proc ::actis::training_study::corners_at {all supplies} {
     return [lmap corner $all {
         expr {[lsearch -exact -real $supplies [dict get $corner supply]] >= 0 ? $corner : [continue]}
     }]
 }
 
-# The study. limit is the number of supplies it may add for this plan; a further supply that a
-# fold asks for is named in the report for the release only.
+# The study. limit is the number of supplies it may add for this plan, and a further supply that
+# a fold asks for is named in the report for the release only.
 proc ::actis::training_study::run {setup netlist jobs planFile limit} {
     variable beginMarker
     variable endMarker
@@ -270,10 +271,10 @@ proc ::actis::training_study::run {setup netlist jobs planFile limit} {
     if {[llength $training] == 0} {
         error "plan [dict get $plan file]: netlist $netlist has no training corners to start the study from"
     }
-    set temperatures [Temperatures $training]
-    set supplies [Supplies $training]
+    set temperatures [temperatures $training]
+    set supplies [supplies $training]
     foreach supply $supplies {
-        if {[llength [CornersAt $training [list $supply]]] != [llength $temperatures]} {
+        if {[llength [corners_at $training [list $supply]]] != [llength $temperatures]} {
             error "plan [dict get $plan file]: the training corners of netlist $netlist are not every supply at every training temperature"
         }
     }
@@ -290,7 +291,7 @@ proc ::actis::training_study::run {setup netlist jobs planFile limit} {
     # Direct runs of every training and candidate supply, with interval centres
     set studied [characterise $setup $netlist [lsort -real [concat $supplies $candidates]] $temperatures $jobs]
     set all [dict get $studied corners]
-    set tables [Tables $setup $netlist $all]
+    set tables [tables $setup $netlist $all]
     set folder [file join [dict get $setup build] $netlist study]
     set directFolders {}
     foreach corner $all {
@@ -310,8 +311,8 @@ proc ::actis::training_study::run {setup netlist jobs planFile limit} {
         set folds {}
         foreach left [inner_supplies $current] {
             set kept [lmap supply $current {expr {abs($supply - $left) < 1e-9 ? [continue] : $supply}}]
-            set judged [CornersAt $all [list $left]]
-            set outcome [fit_and_judge $tables [CornersAt $all $kept] $choice [dict get $plan supplies] $judged \
+            set judged [corners_at $all [list $left]]
+            set outcome [fit_and_judge $tables [corners_at $all $kept] $choice [dict get $plan supplies] $judged \
                 [file join $folder fold-r$round-[format %.2f $left]] $directFolders $jobs]
             set fitCpu [expr {$fitCpu + [dict get $outcome cpu]}]
             incr fitEvaluations [dict get $outcome evaluations]
@@ -364,7 +365,7 @@ proc ::actis::training_study::run {setup netlist jobs planFile limit} {
     if {[llength $kept] >= 2} {
         foreach variant $::actis::fit::variants {
             set variantChoice [dict create rise $variant fall $variant transition $variant]
-            set outcome [fit_and_judge $tables [CornersAt $all $kept] $variantChoice [dict get $plan supplies] [CornersAt $all [list $lowest]] \
+            set outcome [fit_and_judge $tables [corners_at $all $kept] $variantChoice [dict get $plan supplies] [corners_at $all [list $lowest]] \
                 [file join $folder edge-[format %.2f $lowest]-$variant] $directFolders $jobs]
             set fitCpu [expr {$fitCpu + [dict get $outcome cpu]}]
             incr fitEvaluations [dict get $outcome evaluations]
@@ -380,7 +381,7 @@ proc ::actis::training_study::run {setup netlist jobs planFile limit} {
             foreach variant $::actis::fit::variants {
                 set figures [dict get $belowRanks $variant [list fitted $class]]
                 set rank [list [dict get $figures passing] [dict get $figures within] [expr {[dict get $figures worst] eq "" ? -Inf : -[dict get $figures worst]}]]
-                if {$best eq "" || [::actis::fit_study::Better $rank $bestRank]} {
+                if {$best eq "" || [::actis::fit_study::better $rank $bestRank]} {
                     set best $variant
                     set bestRank $rank
                 }

@@ -1,7 +1,7 @@
 # Fitted tables against the direct validation runs at held-out corners
 
 namespace eval ::actis::validate {
-    namespace export judge_table judge_corner key run
+    namespace export judge_table judge_corner key run matrix
     variable fittedColumns {corner cell pin related_pin sense table index_1 index_2 slew load value alpha overdrive}
     variable fittedNumeric {index_1 index_2 slew load overdrive}
     variable arcColumns {method corner cell pin related_pin timing_type sense table verdict worst interval_i interval_j
@@ -13,8 +13,8 @@ namespace eval ::actis::validate {
     variable expectedRows {}
 }
 
-# Timing type of a group from the kit header facts of the run; a caller without facts (a unit
-# test of combinational tables) gets combinational
+# Timing type of a group from the kit header facts of the run. A caller without facts (a unit
+# test of combinational tables) gets combinational.
 proc ::actis::validate::timing_type {cell pin relatedPin sense} {
     variable facts
     if {$facts eq ""} {
@@ -167,8 +167,8 @@ proc ::actis::validate::read_direct {path corner offset} {
     return $tables
 }
 
-# The rows of a table as a matrix; a missing position is an error naming the file
-proc ::actis::validate::Matrix {entries rows columns what} {
+# The rows of a table as a matrix, failing on a missing position
+proc ::actis::validate::matrix {entries rows columns what} {
     set matrix {}
     for {set i 0} {$i < $rows} {incr i} {
         set line {}
@@ -185,8 +185,8 @@ proc ::actis::validate::Matrix {entries rows columns what} {
 
 # Every fitted table of one corner, both the variant written and its alpha-power part, against the
 # direct entries and centres. fittedRows are dicts with the fitted columns, and methods pairs each
-# method's name with the column it reads. Returns one result per method and table: key, method,
-# verdict (pass, miss or outside), the judgement and the least overdrive.
+# method's name with the column it reads. Each method and table gives its key, method, verdict
+# (pass, miss or outside), the judgement and the least overdrive.
 proc ::actis::validate::judge_corner {corner fittedRows direct centres {what "fitted tables"} {methods {fitted value alpha alpha}}} {
     set byTable {}
     foreach row $fittedRows {
@@ -227,14 +227,14 @@ proc ::actis::validate::judge_corner {corner fittedRows direct centres {what "fi
             }
             lappend index2 [dict get $entries [list 0 $j] load]
         }
-        set directMatrix [Matrix [dict get $direct $key] $rows $columns "direct [join $key /] at $corner"]
-        set centreMatrix [Matrix [dict get $centres $key] [expr {$rows - 1}] [expr {$columns - 1}] "direct centres of [join $key /] at $corner"]
+        set directMatrix [matrix [dict get $direct $key] $rows $columns "direct [join $key /] at $corner"]
+        set centreMatrix [matrix [dict get $centres $key] [expr {$rows - 1}] [expr {$columns - 1}] "direct centres of [join $key /] at $corner"]
         foreach {method column} $methods {
             set values {}
             dict for {position row} $entries {
                 dict set values $position [dict get $row $column]
             }
-            set model [Matrix $values $rows $columns "$what [join $key /] at $corner"]
+            set model [matrix $values $rows $columns "$what [join $key /] at $corner"]
             set outside [expr {$least < $::actis::fit::minimumOverdrive}]
 
             # Outside the domain a table is judged where the model still has values, and cut either way
@@ -272,9 +272,8 @@ proc ::actis::validate::reason {result} {
         $ei $ej [lindex $index1 $ei] [lindex $index2 $ej] [expr {$value * 1000}] [expr {$reference * 1000}] $relative]
 }
 
-# Cells a fitted library keeps: a cell with any group left out is left out whole, because STA would
-# otherwise find no path through the missing pin, and without every mapping base cell no library
-# is written at all
+# A cell with any group left out is left out whole, because STA would otherwise find no path
+# through the missing pin. Without every mapping base cell no library is written at all.
 proc ::actis::validate::kept_cells {results cells base} {
     set leftOut [lsort -unique [lmap group [left_out_groups $results] {lindex $group 0}]]
     set kept [lmap cell $cells {expr {$cell in $leftOut ? [continue] : $cell}}]
@@ -337,8 +336,8 @@ proc ::actis::validate::compare {netlist results written pendingRows pendingPath
     return $problems
 }
 
-# Tables a written library holds, as a dict of {cell pin related_pin timing_type sense table};
-# a group whose values differ from the fitted rows is a problem too
+# Tables a written library holds, as a dict of {cell pin related_pin timing_type sense table}.
+# A group whose values differ from the fitted rows is a problem too.
 proc ::actis::validate::WrittenTables {path corner fittedRows {directRows {}}} {
     set library [::actis::liberty_read::own_tables $path]
     set values {}
@@ -386,7 +385,7 @@ proc ::actis::validate::library_rows {path corner} {
     set rows {}
     dict for {key table} [dict get [::actis::liberty_read::own_tables $path] tables] {
         lassign $key cell pin relatedPin timingType sense tableName
-        # Disable delays have no interval centres; they are direct in the fitted libraries
+        # Disable delays have no interval centres, because they are direct in the fitted libraries.
         if {$timingType eq "three_state_disable"} {
             continue
         }

@@ -34,8 +34,8 @@ proc ::actis::variants::load {folder trainingNames heldoutNames facts} {
 
 # Values of a table at the kit's entries, per corner, with the positions of those entries
 proc ::actis::variants::Reduce {table kitIndex1 kitIndex2} {
-    set rowsAt [::actis::fit_study::Positions [dict get $table index_1] $kitIndex1 slew]
-    set columnsAt [::actis::fit_study::Positions [dict get $table index_2] $kitIndex2 load]
+    set rowsAt [::actis::fit_study::positions [dict get $table index_1] $kitIndex1 slew]
+    set columnsAt [::actis::fit_study::positions [dict get $table index_2] $kitIndex2 load]
     set reduced {}
     foreach values [dict get $table values] {
         lappend reduced [lmap i $rowsAt {lmap j $columnsAt {lindex $values $i $j}}]
@@ -67,19 +67,19 @@ proc ::actis::variants::table_rows {key base training table heldout validation k
     return [dict create rows $rows evaluations [dict get $fit evaluations]]
 }
 
-# Child process: one table and one base form
+# Child process of one table and one base form
 proc ::actis::variants::part {input output} {
     variable columns
-    lassign [::actis::fit::ReadList $input] key base training table heldout validation kitIndex1 kitIndex2
+    lassign [::actis::fit::read_list $input] key base training table heldout validation kitIndex1 kitIndex2
     set result [table_rows $key $base $training $table $heldout $validation $kitIndex1 $kitIndex2]
     ::actis::tsv::write $output.tsv $columns [dict get $result rows]
-    ::actis::fit::WriteList $output.cpu [list [dict get $result evaluations] [::actis::fit::cpu_seconds]]
+    ::actis::fit::write_list $output.cpu [list [dict get $result evaluations] [::actis::fit::cpu_seconds]]
 }
 
-# Child process: one table and one base form on the refined grid, judged at each held-out corner
+# Child process of one table and one base form on the refined grid, judged at each held-out corner
 # by the interval rule of actis validate, for the base variant and its +residual variant
 proc ::actis::variants::judged_part {input output} {
-    lassign [::actis::fit::ReadList $input] key base training table heldout validation centres
+    lassign [::actis::fit::read_list $input] key base training table heldout validation centres
     set variant [expr {$base eq "plain" ? "plain" : "$base+residual"}]
     set fit [::actis::fit::table $training [dict get $table values] $variant]
     set index1 [dict get $table index_1]
@@ -109,7 +109,7 @@ proc ::actis::variants::judged_part {input output} {
             lappend alpha $alphaRow
             lappend residual $residualRow
         }
-        set centreMatrix [::actis::validate::Matrix [dict get $centres [dict get $corner name]] [expr {$rows - 1}] [expr {$columns - 1}] \
+        set centreMatrix [::actis::validate::matrix [dict get $centres [dict get $corner name]] [expr {$rows - 1}] [expr {$columns - 1}] \
             "direct centres of [join $key /] at [dict get $corner name]"]
         set judged [list $base $alpha]
         if {$base ne "plain"} {
@@ -130,7 +130,7 @@ proc ::actis::variants::judged_part {input output} {
     }
     variable judgedColumns
     ::actis::tsv::write $output.tsv $judgedColumns $results
-    ::actis::fit::WriteList $output.cpu [list [dict get $fit evaluations] [::actis::fit::cpu_seconds]]
+    ::actis::fit::write_list $output.cpu [list [dict get $fit evaluations] [::actis::fit::cpu_seconds]]
 }
 
 # Tables passing by the interval rule and the worst interval, per variant, class and corner and
@@ -195,10 +195,10 @@ proc ::actis::variants::summarise {rows} {
         set arc [list [dict get $row cell] [dict get $row pin] [dict get $row related_pin] [dict get $row sense] [dict get $row table]]
         set corner [dict get $row corner]
         foreach variant $::actis::fit::variants {
-            if {[::actis::fit::Base $variant] ne [dict get $row base]} {
+            if {[::actis::fit::base $variant] ne [dict get $row base]} {
                 continue
             }
-            lassign [::actis::fit_study::PointError $row $variant] value outside error
+            lassign [::actis::fit_study::point_error $row $variant] value outside error
             set point [list $arc $corner [dict get $row index_1] [dict get $row index_2] \
                 [dict get $row slew] [dict get $row load] [dict get $row direct] $value $error $outside]
             dict lappend points [list $variant $class $corner] $point

@@ -45,9 +45,9 @@ proc portLoadLibrary {path cz target} {
 }
 
 test convention {OpenSTA's A to Z cell_rise at a port load agrees with a deck at that external load, and a library indexed by the port load alone misses} -body {
-    set library [::actis::tristate::read_library $path]
+    set library [::actis::tristate_check::read_library $path]
     set key {A combinational}
-    foreach point [::actis::tristate::centre_points $library] {
+    foreach point [::actis::tristate_check::centre_points $library] {
         if {[dict get $point group] eq $key && [dict get $point table] eq "cell_rise"} {
             break
         }
@@ -56,11 +56,11 @@ test convention {OpenSTA's A to Z cell_rise at a port load agrees with a deck at
     set load [dict get $point load]
     set cz [dict get $library cz]
     set shiftedPath [portLoadLibrary $path $cz [file join $scratch port_load.lib]]
-    set shifted [::actis::tristate::read_library $shiftedPath]
+    set shifted [::actis::tristate_check::read_library $shiftedPath]
     set query [list [list q1 A $slew $load]]
-    set written [::actis::tristate::sta_value [::actis::tristate::opensta $path $library $query $scratch written] \
+    set written [::actis::tristate_check::sta_value [::actis::tristate_check::opensta $path $library $query $scratch written] \
         q1 $library $key cell_rise $slew $load]
-    set wrong [::actis::tristate::sta_value [::actis::tristate::opensta $shiftedPath $shifted $query $scratch shifted] \
+    set wrong [::actis::tristate_check::sta_value [::actis::tristate_check::opensta $shiftedPath $shifted $query $scratch shifted] \
         q1 $shifted $key cell_rise $slew $load]
 
     set netlists [::actis::netlists $setup kit]
@@ -69,9 +69,9 @@ test convention {OpenSTA's A to Z cell_rise at a port load agrees with a deck at
         header [dict get $setup facts header] wave_folder [file join $scratch waves]]
     set corner [::actis::plan::parse_corner tt_025C_1v80]
     set run [dict create id az corner $corner group $key edge rise slew $slew load $load tau [dict get $written value]]
-    set deck [dict get [::actis::tristate::simulate $context [list $run] 1 [file join $scratch run]] results az delay]
-    list [lindex [::actis::tristate::judge $deck [dict get $written value]] 2] \
-        [lindex [::actis::tristate::judge $deck [dict get $wrong value]] 2]
+    set deck [dict get [::actis::tristate_check::simulate $context [list $run] 1 [file join $scratch run]] results az delay]
+    list [lindex [::actis::tristate_check::judge $deck [dict get $written value]] 2] \
+        [lindex [::actis::tristate_check::judge $deck [dict get $wrong value]] 2]
 } -result {pass miss}
 
 file delete -force $scratch

@@ -1,4 +1,4 @@
-/* Made-up ebufn_8 Z tables in the form actis liberty writes, for tests/tristate.test */
+/* Made-up ebufn_8 Z tables in the form actis liberty writes, for tests/tristate_check.test */
 library (actis_fixture_tt_025C_1v80) {
     technology (cmos);
     delay_model : table_lookup;

@@ -1,7 +1,8 @@
-# check-tristate: ebufn_8's Z tables against a second deck and OpenSTA's lookup
+# actis check-tristate on ebufn_8's Z tables
 
-namespace eval ::actis::tristate {
-    namespace export run read_library centre_points opensta parse_sta sta_value judge crossing disable_delay read_wave deck simulate
+namespace eval ::actis::tristate_check {
+    namespace export run netlists library_corners read_library centre_points opensta parse_sta sta_value judge \
+        crossing last_crossing disable_delay read_wave deck simulate outcome
     variable cell sky130_fd_sc_hd__ebufn_8
     variable ports {A TE_B VGND VNB VPB VPWR Z}
     variable columns {corner group table slew external_load cz deck opensta error bound verdict}
@@ -53,7 +54,7 @@ namespace eval ::actis::tristate {
 
 }
 
-proc ::actis::tristate::Slurp {path} {
+proc ::actis::tristate_check::Slurp {path} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
@@ -63,14 +64,14 @@ proc ::actis::tristate::Slurp {path} {
 # Library reader
 
 # Scale of a time_unit ("1ns") to ns and of a capacitive_load_unit to pF
-proc ::actis::tristate::TimeScale {text} {
+proc ::actis::tristate_check::TimeScale {text} {
     if {![regexp {^([0-9.eE+-]+)\s*(ps|ns|us)$} [string trim $text] -> number unit] || ![::actis::tsv::is_number $number]} {
         error "time_unit '$text' is not a number of ps, ns or us"
     }
     return [expr {$number * [dict get {ps 0.001 ns 1.0 us 1000.0} $unit]}]
 }
 
-proc ::actis::tristate::CapacitanceScale {number unit} {
+proc ::actis::tristate_check::CapacitanceScale {number unit} {
     set unit [string tolower $unit]
     if {![::actis::tsv::is_number $number] || $unit ni {ff pf nf}} {
         error "capacitive_load_unit '$number, $unit' is not a number of ff, pf or nf"
@@ -78,10 +79,9 @@ proc ::actis::tristate::CapacitanceScale {number unit} {
     return [expr {$number * [dict get {ff 0.001 pf 1.0 nf 1000.0} $unit]}]
 }
 
-# Units, Z's attributes and Z's timing tables of ebufn_8, in ns and pF, read with the project's
-# own Liberty reader: a dict of time_scale, capacitance_scale, cz and groups
-# ({related_pin timing_type} -> table -> index_1 index_2 values)
-proc ::actis::tristate::read_library {path} {
+# Units, Z's attributes and Z's timing tables in ns and pF, as a dict of time_scale,
+# capacitance_scale, cz and groups ({related_pin timing_type} to table to index_1 index_2 values)
+proc ::actis::tristate_check::read_library {path} {
     variable cell
     variable groups
     variable flatness
@@ -176,7 +176,7 @@ proc ::actis::tristate::read_library {path} {
 }
 
 # Name of a timing group in the project's keys
-proc ::actis::tristate::GroupName {key} {
+proc ::actis::tristate_check::GroupName {key} {
     variable groups
     foreach group $groups {
         if {[lrange $group 0 1] eq $key} {
@@ -187,7 +187,7 @@ proc ::actis::tristate::GroupName {key} {
 }
 
 # Centre entry of every table, whose external load is the index less Z's own capacitance
-proc ::actis::tristate::centre_points {library} {
+proc ::actis::tristate_check::centre_points {library} {
     set points {}
     dict for {key tables} [dict get $library groups] {
         dict for {table entry} $tables {
@@ -209,7 +209,7 @@ proc ::actis::tristate::centre_points {library} {
 
 # OpenSTA's lookups in one library. A query is {id related_pin slew load} in ns and pF, the load
 # going on the Z port. OpenSTA's numbers stay in library units.
-proc ::actis::tristate::opensta {libraryPath library queries folder name} {
+proc ::actis::tristate_check::opensta {libraryPath library queries folder name} {
     variable cell
     if {[auto_execok sta] eq ""} {
         error "OpenSTA (sta) is not on PATH"
@@ -252,9 +252,9 @@ proc ::actis::tristate::opensta {libraryPath library queries folder name} {
     return [parse_sta $output]
 }
 
-# Query id -> net (total, driver) and arcs ({type arc} -> voltage temperature input load delay slew).
-# A line that report_net and report_dcalc do not print, a warning included, fails.
-proc ::actis::tristate::parse_sta {text} {
+# Net (total, driver) and arcs ({type arc} to voltage temperature input load delay slew) by
+# query id. A line that report_net and report_dcalc do not print, a warning included, fails.
+proc ::actis::tristate_check::parse_sta {text} {
     set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
     set sections {}
     set id ""
@@ -377,7 +377,7 @@ proc ::actis::tristate::parse_sta {text} {
 
 # OpenSTA's value of one table in ns, once its input slew, Z's capacitance CZ and its total load
 # L + CZ are shown to be the query's
-proc ::actis::tristate::sta_value {sections id library key table slew load} {
+proc ::actis::tristate_check::sta_value {sections id library key table slew load} {
     variable staArcs
     set timeScale [dict get $library time_scale]
     set capacitanceScale [dict get $library capacitance_scale]
@@ -424,7 +424,7 @@ proc ::actis::tristate::sta_value {sections id library key table slew load} {
 }
 
 # Error, bound and verdict
-proc ::actis::tristate::judge {deck sta} {
+proc ::actis::tristate_check::judge {deck sta} {
     foreach value [list $deck $sta] {
         if {![::actis::tsv::is_number $value]} {
             error "check-tristate: '$value' is not a number"
@@ -437,7 +437,7 @@ proc ::actis::tristate::judge {deck sta} {
 
 # Waveforms
 
-proc ::actis::tristate::Interpolate {times values at} {
+proc ::actis::tristate_check::Interpolate {times values at} {
     for {set k 1} {$k < [llength $times]} {incr k} {
         set t1 [lindex $times $k]
         if {$t1 >= $at} {
@@ -454,7 +454,7 @@ proc ::actis::tristate::Interpolate {times values at} {
 }
 
 # First crossing at or after a time, interpolated linearly, or nothing
-proc ::actis::tristate::crossing {times values level direction after} {
+proc ::actis::tristate_check::crossing {times values level direction after} {
     for {set k 1} {$k < [llength $times]} {incr k} {
         set t0 [lindex $times $k-1]
         set t1 [lindex $times $k]
@@ -480,7 +480,7 @@ proc ::actis::tristate::crossing {times values level direction after} {
 }
 
 # Last crossing at or after a time, interpolated linearly, or nothing
-proc ::actis::tristate::last_crossing {times values level direction after} {
+proc ::actis::tristate_check::last_crossing {times values level direction after} {
     set last ""
     set from $after
     while {[set at [crossing $times $values $level $direction $from]] ne ""} {
@@ -498,7 +498,7 @@ proc ::actis::tristate::last_crossing {times values level direction after} {
 # From TE_B crossing its threshold to the current into the hold source falling for the last time
 # through a tenth of its value at the ramp's start, because it can dip under and come back, or
 # nothing when either never crosses
-proc ::actis::tristate::disable_delay {times enable current threshold start} {
+proc ::actis::tristate_check::disable_delay {times enable current threshold start} {
     variable currentFraction
     set before [Interpolate $times $current $start]
     if {abs($before) < 1e-12} {
@@ -514,7 +514,7 @@ proc ::actis::tristate::disable_delay {times enable current threshold start} {
 }
 
 # Columns of a wrdata file by vector name
-proc ::actis::tristate::read_wave {path} {
+proc ::actis::tristate_check::read_wave {path} {
     if {![file isfile $path]} {
         error "$path: no waveform file"
     }
@@ -548,7 +548,7 @@ proc ::actis::tristate::read_wave {path} {
 
 # Decks
 
-proc ::actis::tristate::Template {name} {
+proc ::actis::tristate_check::Template {name} {
     variable templateDir
     set path [file join $templateDir $name]
     if {![file readable $path]} {
@@ -557,7 +557,7 @@ proc ::actis::tristate::Template {name} {
     return [Slurp $path]
 }
 
-proc ::actis::tristate::Fill {name values} {
+proc ::actis::tristate_check::Fill {name values} {
     set mapping {}
     dict for {key value} $values {
         lappend mapping @${key}@ $value
@@ -569,13 +569,13 @@ proc ::actis::tristate::Fill {name values} {
     return $text
 }
 
-proc ::actis::tristate::Seconds {nanoseconds} {
+proc ::actis::tristate_check::Seconds {nanoseconds} {
     return [format %.9g [expr {$nanoseconds * 1e-9}]]
 }
 
 # Deck of one run. The edge of a disable run is rise for 0 to Z and fall for 1 to Z. Its tau, the
 # expected delay plus transition in ns, sets window and step.
-proc ::actis::tristate::deck {context run attempt} {
+proc ::actis::tristate_check::deck {context run attempt} {
     variable start
     variable divisor
     variable windowTaus
@@ -638,9 +638,9 @@ proc ::actis::tristate::deck {context run attempt} {
     return [Fill tristate_second.sp $values]
 }
 
-# Status of a finished run: ok with its values in ns, retry when the window missed a crossing or Z
-# had not settled, or failed
-proc ::actis::tristate::outcome {context run attempt result} {
+# A finished run is ok with its values in ns, retry when the window missed a crossing or Z had
+# not settled, or failed.
+proc ::actis::tristate_check::outcome {context run attempt result} {
     variable settle
     set corner [dict get $run corner]
     if {[dict get $result exit] ne "0"} {
@@ -678,7 +678,7 @@ proc ::actis::tristate::outcome {context run attempt result} {
         }
         set threshold [expr {[dict get $corner supply] * [dict get $header input_threshold_pct_rise] / 100.0}]
         if {[catch {disable_delay [dict get $wave time] [dict get $wave v(te_b)] [dict get $wave i(vammeter)] \
-                $threshold [expr {$::actis::tristate::start * 1e-9}]} delay]} {
+                $threshold [expr {$::actis::tristate_check::start * 1e-9}]} delay]} {
             return [dict create status failed reason $delay]
         }
         if {$delay eq ""} {
@@ -701,7 +701,7 @@ proc ::actis::tristate::outcome {context run attempt result} {
 }
 
 # Runs through the pool. A run to retry gets four times the window, at most twice.
-proc ::actis::tristate::simulate {context runs jobs folder} {
+proc ::actis::tristate_check::simulate {context runs jobs folder} {
     variable retries
     file mkdir [dict get $context wave_folder]
     set byId {}
@@ -745,8 +745,8 @@ proc ::actis::tristate::simulate {context runs jobs folder} {
 
 # The check
 
-# Netlists that characterise ebufn_8, of those given; each one left out is named
-proc ::actis::tristate::netlists {plan names} {
+# Netlists that characterise ebufn_8, naming each one left out
+proc ::actis::tristate_check::netlists {plan names} {
     variable cell
     set kept {}
     foreach netlist $names {
@@ -763,7 +763,7 @@ proc ::actis::tristate::netlists {plan names} {
 }
 
 # Corners with a direct library, as actis liberty writes them
-proc ::actis::tristate::library_corners {plan netlist} {
+proc ::actis::tristate_check::library_corners {plan netlist} {
     set corners {}
     foreach corner [dict get $plan corners] {
         if {[dict get $corner netlist] ne $netlist} {
@@ -777,7 +777,7 @@ proc ::actis::tristate::library_corners {plan netlist} {
 }
 
 # Centre entry of every Z table at every corner, second deck against OpenSTA
-proc ::actis::tristate::run {setup netlist jobs} {
+proc ::actis::tristate_check::run {setup netlist jobs} {
     variable cell
     variable columns
     variable ports
@@ -832,7 +832,7 @@ proc ::actis::tristate::run {setup netlist jobs} {
         dict set runs $key tau [expr {[dict get $runs $key tau] + abs([dict get $point opensta])}]
     }
     dict for {key run} $runs {
-        dict set runs $key tau [expr {max([dict get $run tau], $::actis::tristate::tauFloor)}]
+        dict set runs $key tau [expr {max([dict get $run tau], $::actis::tristate_check::tauFloor)}]
     }
     set netlists [::actis::netlists $setup $netlist]
     if {![dict exists $netlists $cell]} {
