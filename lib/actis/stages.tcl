@@ -255,8 +255,8 @@ proc ::actis::stages::step_study {setup planFile jobs} {
 proc ::actis::stages::check_tristate {setup requested jobs} {
     set problems {}
     set plan [dict get $setup plan]
-    foreach netlist [::actis::tristate::netlists $plan [netlists_of $plan $requested]] {
-        if {[catch {::actis::tristate::run $setup $netlist $jobs} message]} {
+    foreach netlist [::actis::tristate_check::netlists $plan [netlists_of $plan $requested]] {
+        if {[catch {::actis::tristate_check::run $setup $netlist $jobs} message]} {
             lappend problems $message
         }
     }
@@ -278,8 +278,8 @@ proc ::actis::stages::run {setup jobs} {
             ::actis::fit::run $setup $netlist $jobs
         }
         liberty $setup $netlist
-        if {$::actis::tristate::cell in [::actis::plan::cells_of $plan $netlist]} {
-            ::actis::tristate::run $setup $netlist $jobs
+        if {$::actis::tristate_check::cell in [::actis::plan::cells_of $plan $netlist]} {
+            ::actis::tristate_check::run $setup $netlist $jobs
         }
         if {$trainingCorners > 0} {
             ::actis::checks::trend $setup $netlist signoff/pending
