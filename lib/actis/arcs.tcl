@@ -4,7 +4,7 @@ namespace eval ::actis::arcs {
     namespace export parse variables evaluate side_states unused_inputs \
         groups state_name timing_type
 
-    # Parser state, set by parse for the string being read
+    # Parser state
     variable Text ""
     variable Tokens {}
     variable Index 0
@@ -12,6 +12,7 @@ namespace eval ::actis::arcs {
 
 # Tokens
 
+# Tokens of a function
 proc ::actis::arcs::Tokenize {text} {
     set tokens {}
     set length [string length $text]
@@ -22,6 +23,8 @@ proc ::actis::arcs::Tokenize {text} {
             incr i
             continue
         }
+
+        # Pin names and constants
         if {[string match {[A-Za-z0-9_]} $char]} {
             set end $i
             while {$end + 1 < $length
@@ -39,6 +42,8 @@ proc ::actis::arcs::Tokenize {text} {
             set i [expr {$end + 1}]
             continue
         }
+
+        # Operators
         if {$char in {! ' & * | + ^ ( )}} {
             lappend tokens [list $char $char $i]
             incr i
@@ -50,12 +55,14 @@ proc ::actis::arcs::Tokenize {text} {
     return $tokens
 }
 
+# Error naming the function
 proc ::actis::arcs::Fail {message} {
     variable Text
     return -code error -errorcode {ACTIS ARCS FUNCTION} \
         "function '$Text': $message"
 }
 
+# Next token
 proc ::actis::arcs::Peek {} {
     variable Tokens
     variable Index
@@ -78,8 +85,9 @@ proc ::actis::arcs::Describe {token} {
     return "'$text' at character [expr {$position + 1}]"
 }
 
-# Grammar, loosest first: | + then & * juxtaposition, then ^, then ! and '
+# Grammar, loosest first: | and +, & * and juxtaposition, ^, then ! and '
 
+# Expression tree of a function
 proc ::actis::arcs::parse {function} {
     variable Text $function
     variable Tokens [Tokenize $function]
@@ -90,6 +98,7 @@ proc ::actis::arcs::parse {function} {
     }
     set tree [ParseOr]
 
+    # Whole text read
     set token [Peek]
     switch -- [lindex $token 0] {
         end {}
@@ -103,6 +112,7 @@ proc ::actis::arcs::parse {function} {
     return $tree
 }
 
+# Or terms
 proc ::actis::arcs::ParseOr {} {
     set tree [ParseAnd]
     while {[lindex [Peek] 0] in {| +}} {
@@ -112,6 +122,7 @@ proc ::actis::arcs::ParseOr {} {
     return $tree
 }
 
+# And terms, juxtaposition included
 proc ::actis::arcs::ParseAnd {} {
     set tree [ParseXor]
     while 1 {
@@ -126,6 +137,7 @@ proc ::actis::arcs::ParseAnd {} {
     return $tree
 }
 
+# Xor terms
 proc ::actis::arcs::ParseXor {} {
     set tree [ParseUnary]
     while {[lindex [Peek] 0] eq "^"} {
@@ -135,6 +147,7 @@ proc ::actis::arcs::ParseXor {} {
     return $tree
 }
 
+# Prefix ! and postfix '
 proc ::actis::arcs::ParseUnary {} {
     if {[lindex [Peek] 0] eq "!"} {
         Advance
@@ -148,6 +161,7 @@ proc ::actis::arcs::ParseUnary {} {
     return $tree
 }
 
+# Pin, constant or parenthesis
 proc ::actis::arcs::ParsePrimary {} {
     variable Tokens
     variable Index
@@ -180,6 +194,7 @@ proc ::actis::arcs::ParsePrimary {} {
         }
     }
 
+    # No operand
     if {$Index > 0} {
         set previous [lindex $Tokens [expr {$Index - 1}]]
         Fail "operand expected after [Describe $previous], found [Describe $token]"
@@ -189,6 +204,7 @@ proc ::actis::arcs::ParsePrimary {} {
 
 # Trees
 
+# Pins of a tree
 proc ::actis::arcs::variables {tree} {
     return [lsort -unique [CollectPins $tree]]
 }
@@ -211,6 +227,7 @@ proc ::actis::arcs::CollectPins {tree} {
     }
 }
 
+# Value of a tree
 proc ::actis::arcs::evaluate {tree assignment} {
     lassign $tree node left right
     switch -- $node {
@@ -250,9 +267,11 @@ proc ::actis::arcs::evaluate {tree assignment} {
 
 # Side states
 
+# Side states of each input
 proc ::actis::arcs::side_states {function inputs} {
     set tree [parse $function]
 
+    # Inputs listed once, covering the function
     foreach input $inputs {
         if {[llength [lsearch -all -exact $inputs $input]] > 1} {
             return -code error -errorcode {ACTIS ARCS INPUTS} \
@@ -266,6 +285,7 @@ proc ::actis::arcs::side_states {function inputs} {
         }
     }
 
+    # States where the input switches the output
     set states {}
     foreach pin $inputs {
         set others [lsearch -all -inline -not -exact $inputs $pin]
@@ -302,6 +322,8 @@ proc ::actis::arcs::timing_type {pinFacts relatedPin sense} {
     }
     set inputs [variables $control]
     set others [lsearch -all -inline -not -exact $inputs $relatedPin]
+
+    # Related pin level that turns the driver off
     set offAtHigh 0
     for {set code 0} {$code < (1 << [llength $others])} {incr code} {
         set state {}
@@ -314,11 +336,13 @@ proc ::actis::arcs::timing_type {pinFacts relatedPin sense} {
             set offAtHigh 1
         }
     }
+
+    # An enable arc has the sense that turns the driver on
     set enableSense [expr {$offAtHigh ? "negative_unate" : "positive_unate"}]
     return [expr {$sense eq $enableSense ? "three_state_enable" : "three_state_disable"}]
 }
 
-# Inputs without a single side state, so the output does not depend on them
+# Inputs the output ignores
 proc ::actis::arcs::unused_inputs {function inputs} {
     set used {}
     foreach state [side_states $function $inputs] {
@@ -333,6 +357,7 @@ proc ::actis::arcs::unused_inputs {function inputs} {
     return $unused
 }
 
+# Side states by pin and sense
 proc ::actis::arcs::groups {states} {
     set byKey {}
     foreach state $states {
@@ -346,7 +371,7 @@ proc ::actis::arcs::groups {states} {
     return $result
 }
 
-# Name is the pin, then .OTHER-VALUE per side input (A1_N.A2_N-1.B1-0.B2-1)
+# State name (A1_N.A2_N-1.B1-0.B2-1)
 proc ::actis::arcs::state_name {state} {
     set parts [list [dict get $state pin]]
     dict for {other value} [dict get $state state] {

@@ -346,7 +346,7 @@ proc ::actis::characterise::StepProbes {context cell} {
     return $positions
 }
 
-# First guesses on the 3 x 3 lattice, giving {GROUP {CORNER {OUTPUT_EDGE {SLEW LOAD TAU ...}}}}
+# First guesses on the 3 x 3 lattice
 proc ::actis::characterise::Lattice {context groups} {
     set points {}
     dict for {groupKey members} $groups {
@@ -393,7 +393,7 @@ proc ::actis::characterise::Lattice {context groups} {
 
 # Step
 
-# Halving test at every cell and corner outside skip, giving divisors {CELL {CORNER DIVISOR}}
+# Halving test of each cell and corner
 proc ::actis::characterise::StepStudy {context groups scales {skip {}}} {
     variable divisors
     set tests {}
@@ -480,9 +480,10 @@ proc ::actis::characterise::StepStudy {context groups scales {skip {}}} {
     return [dict create divisors $chosen rows $rows failures $failures]
 }
 
-# The plan's divisors are checked at the centre of the grid against twice each. A divisor that
-# no longer holds fails its cell and corner, so the step study must be run again.
+# Check of the plan's divisors
 proc ::actis::characterise::StepCheck {context groups scales planSteps} {
+    # Each divisor is checked at the centre of the grid against twice it. A divisor that no longer
+    # holds fails its cell and corner, so the step study must be run again.
     set tests {}
     dict for {groupKey members} $groups {
         set cell [lindex $groupKey 0]
@@ -538,11 +539,12 @@ proc ::actis::characterise::StepCheck {context groups scales planSteps} {
     return [dict create divisors $chosen rows $rows failures $failures]
 }
 
-# Worst relative change between two steps and whether every change is within a tenth of the
-# arc bound, or "" when a probe is missing
+# Change between two steps
 proc ::actis::characterise::HalvingChange {runs coarse fine key} {
     variable halvingFraction
     variable halvingFloor
+
+    # Nothing when a probe is missing
     if {![dict exists $runs $coarse $key] || ![dict exists $runs $fine $key]} {
         return ""
     }
@@ -551,6 +553,8 @@ proc ::actis::characterise::HalvingChange {runs coarse fine key} {
     if {[dict size $coarseRuns] != [dict size $fineRuns]} {
         return ""
     }
+
+    # Worst relative change, and every change within a tenth of the arc bound
     set worst 0.0
     set within 1
     dict for {id fineValues} $fineRuns {
@@ -600,7 +604,7 @@ proc ::actis::characterise::ProbePoints {context scales steps} {
     return $points
 }
 
-# Kept {CORNER {{ARC EDGE} ...}} and the probe report rows
+# Kept states and probe rows
 proc ::actis::characterise::Selection {context groups results} {
     variable edges
     set rows {}

@@ -1,18 +1,22 @@
 # Checks of the fit against direct runs
 
 namespace eval ::actis::checks {
-    namespace export trend_verdict trend
+    namespace export trend_verdict trend crossover
+
+    # Trend file columns
     variable trendColumns {cell pin related_pin sense table supply entries checked mismatches worst_entry direct_difference fitted_difference}
 }
 
-# An entry is "dead" at a supply when the direct difference y(hot) - y(cold) lies within the arc
-# bound of the larger of the two, and otherwise "match" or "mismatch" by the sign of the fitted one.
+# Trend verdict of one entry
 proc ::actis::checks::trend_verdict {directHot directCold fittedHot fittedCold} {
     foreach value [list $directHot $directCold $fittedHot $fittedCold] {
         if {![::actis::tsv::is_number $value]} {
             error "check-trend: '$value' is not a number"
         }
     }
+
+    # An entry is dead when the direct difference y(hot) - y(cold) lies within the arc bound of
+    # the larger of the two. Otherwise the sign of the fitted difference decides.
     set direct [expr {$directHot - $directCold}]
     set band [::actis::fit::bound [expr {max(abs($directHot), abs($directCold))}]]
     if {abs($direct) <= $band} {
@@ -22,17 +26,17 @@ proc ::actis::checks::trend_verdict {directHot directCold fittedHot fittedCold} 
     return [expr {$fitted * $direct > 0 ? "match" : "mismatch"}]
 }
 
+# Pending key of a trend row
 proc ::actis::checks::trend_key {netlist cell pin relatedPin sense table supply} {
     return "trend:$netlist/$cell/$pin-$relatedPin/[::actis::validate::timing_type $cell $pin $relatedPin $sense]/$sense/$table/[string map {. v} [format %.2f $supply]]"
 }
 
-# At every training supply with training corners at the coldest and hottest training temperature,
-# the alpha-power part's sign of y(hot) - y(cold) against the direct runs', entry by entry. Writes
-# fit/trend.tsv and the pending rows its mismatches need, and fails on a mismatch without its row,
-# a row whose table now matches, or a count that differs from its row's.
+# Trend check of a netlist
 proc ::actis::checks::trend {setup netlist pendingPath} {
     variable trendColumns
     set ::actis::validate::facts [dict get $setup facts]
+
+    # Coldest and hottest training temperature
     set plan [dict get $setup plan]
     set training [::actis::fit::corners_of $plan $netlist training]
     if {[llength $training] == 0} {
@@ -46,10 +50,13 @@ proc ::actis::checks::trend {setup netlist pendingPath} {
     foreach corner $training {
         dict set pairs [dict get $corner supply] [dict get $corner temperature] $corner
     }
+
+    # Direct tables and fits
     set names [lmap corner $training {dict get $corner name}]
     set tables [::actis::fit::fitted_only [::actis::fit::load_tables [file join $folder direct] $names] [dict get $setup facts]]
     set fits [::actis::fit::load_fit [file join $folder fit] [::actis::plan::cells_of $plan $netlist] $training]
 
+    # Signs at each supply with both temperatures
     set rows {}
     set mismatches 0
     set checked 0
@@ -63,6 +70,8 @@ proc ::actis::checks::trend {setup netlist pendingPath} {
             if {![dict exists $fits $key]} {
                 error "check-trend: [join $key /] has no fit"
             }
+
+            # Entries of one table
             set count 0
             set tableChecked 0
             set tableMismatches 0
@@ -96,11 +105,13 @@ proc ::actis::checks::trend {setup netlist pendingPath} {
             lappend rows [concat $key [list $supply $count $tableChecked $tableMismatches] $worst]
         }
     }
+
+    # Trend file and summary
     ::actis::tsv::write [file join $folder fit trend.tsv] $trendColumns $rows
     puts "actis check-trend [dict get $plan name]/$netlist: $checked entries at [dict size $pairs] training supplies\
         differ beyond the bound between $cold C and $hot C; $mismatches of them have the other sign in the alpha-power part"
 
-    # Tables with a mismatch stand on the pending list with their count, which must not grow
+    # A table with a mismatch stands on the pending list with its count, which must not grow.
     set expected {}
     foreach row $rows {
         lassign $row cell pin relatedPin sense table supply count tableChecked tableMismatches where directDifference fittedDifference
@@ -120,20 +131,23 @@ proc ::actis::checks::trend {setup netlist pendingPath} {
     return $expected
 }
 
-# The first delay table of each cell whose centre entry has a fitted crossover is searched
-# again in direct runs between the coldest and hottest training temperature.
+# Crossover check settings
 namespace eval ::actis::checks {
+    # Crossover file columns
     variable crossoverColumns {cell pin related_pin sense table slew load fitted direct difference verdict transients}
-    # Scan of supplies around the fitted crossover (half-width and step, in V), then bisection steps
+
+    # Scan half-width and step (V), then bisection steps and tolerance (V)
     variable scanHalf 0.4
     variable scanStep 0.025
     variable bisections 3
     variable crossoverTolerance 0.05
+
+    # Supply range of the check (V)
     variable lowestSupply 0.6
     variable highestSupply 1.95
 }
 
-# Supplies of the scan around a guess, within the range the check simulates
+# Scan around a guess
 proc ::actis::checks::scan_supplies {guess} {
     variable scanHalf
     variable scanStep
@@ -150,7 +164,7 @@ proc ::actis::checks::scan_supplies {guess} {
     return $supplies
 }
 
-# Supplies from low to high in scan steps
+# Scan from low to high
 proc ::actis::checks::scan_range {low high} {
     variable scanStep
     set supplies {}
@@ -161,6 +175,7 @@ proc ::actis::checks::scan_range {low high} {
     return $supplies
 }
 
+# Count in words
 proc ::actis::checks::Times {count} {
     switch -- $count {
         0 { return "not at all" }
@@ -170,9 +185,11 @@ proc ::actis::checks::Times {count} {
     }
 }
 
-# Sign changes along a list of differences, where a zero takes the sign before it
+# Sign changes of a list
 proc ::actis::checks::sign_changes {values} {
     set changes 0
+
+    # A zero takes the sign before it
     set previous ""
     foreach value $values {
         set sign [expr {$value > 0 ? 1 : $value < 0 ? -1 : 0}]
@@ -187,9 +204,9 @@ proc ::actis::checks::sign_changes {values} {
     return $changes
 }
 
-# The scan's bracket {low high fLow fHigh} of a sign change of differences (one per supply) nearest
-# the guess, or nothing without a sign change
+# Sign change nearest the guess
 proc ::actis::checks::bracket {supplies differences guess} {
+    # Bracket of low, high, fLow and fHigh, or nothing without a sign change
     set best ""
     for {set k 1} {$k < [llength $supplies]} {incr k} {
         set fLow [lindex $differences $k-1]
@@ -208,9 +225,9 @@ proc ::actis::checks::bracket {supplies differences guess} {
     return $best
 }
 
-# Bisection of a bracket with f, a command prefix called with a supply, then the linear root of the
-# last bracket
+# Bisection, then the linear root
 proc ::actis::checks::bisect {f low high fLow fHigh steps} {
+    # f is a command prefix called with a supply
     for {set step 0} {$step < $steps} {incr step} {
         set middle [expr {($low + $high) / 2.0}]
         set fMiddle [{*}$f $middle]
@@ -222,25 +239,32 @@ proc ::actis::checks::bisect {f low high fLow fHigh steps} {
             set fLow $fMiddle
         }
     }
+
+    # Linear root of the last bracket
     if {$fHigh == $fLow} {
         return [expr {($low + $high) / 2.0}]
     }
     return [expr {$low - $fLow * ($high - $low) / ($fHigh - $fLow)}]
 }
 
-# Slowest table value over a group's side states at each {supply temperature}, from one batch at a
-# generous window and a second at a step of a 400th of each point's time constant
+# Slowest value over side states
 proc ::actis::checks::DirectValues {contextName members table i j conditions} {
     upvar #0 $contextName context
     variable Transients
     set edge [::actis::characterise::input_edge [dict get $context arcs [lindex $members 0]] $table]
+
+    # Corners of the conditions
     set corners {}
     foreach {supply temperature} $conditions {
         set corner [dict create name [format "tt_%sC_%.4fV" $temperature $supply] supply $supply temperature $temperature]
         dict set context corner_facts [dict get $corner name] $corner
         lappend corners $corner
     }
+
+    # Three-state loads at these corners
     set context [dict get [::actis::three_state::measure $context $corners] context]
+
+    # First batch at a generous window
     set first {}
     foreach corner $corners {
         foreach arcId $members {
@@ -248,6 +272,8 @@ proc ::actis::checks::DirectValues {contextName members table i j conditions} {
         }
     }
     set outcome [::actis::points::run $context $first]
+
+    # Second batch at a step of a 400th of each point's time constant
     set second {}
     foreach point $first {
         set id [::actis::points::id $point]
@@ -260,6 +286,8 @@ proc ::actis::checks::DirectValues {contextName members table i j conditions} {
     }
     set outcome [::actis::points::run $context $second]
     incr Transients [expr {[llength $first] + [llength $second]}]
+
+    # Slowest side state at each supply and temperature
     set values {}
     foreach point $second {
         set id [::actis::points::id $point]
@@ -282,16 +310,12 @@ proc ::actis::checks::Difference {contextName members table i j cold hot supply}
     expr {[dict get $values [list $supply $hot]] - [dict get $values [list $supply $cold]]}
 }
 
+# Pending key of a crossover row
 proc ::actis::checks::crossover_key {netlist cell pin relatedPin sense table} {
     return "crossover:$netlist/$cell/$pin-$relatedPin/[::actis::validate::timing_type $cell $pin $relatedPin $sense]/$sense/$table"
 }
 
-# The first cell_fall and cell_rise table of each cell, at its centre entry, against direct runs between the
-# coldest and hottest training temperature. Supplies are scanned 0.4 V either side of the fitted
-# crossover, or from the lowest training supply to 1.95 V where the fit has none, and the fit and the
-# direct runs must change sign as often over the scan. The direct sign change nearest the fitted
-# one is then bisected, and the two must agree within 50 mV. Writes fit/crossover.tsv and the pending
-# rows of the cells that miss, and fails on a miss without its row or a row that no longer holds.
+# Crossover check of a netlist
 proc ::actis::checks::crossover {setup netlist jobs pendingPath} {
     variable crossoverColumns
     variable crossoverTolerance
@@ -299,6 +323,8 @@ proc ::actis::checks::crossover {setup netlist jobs pendingPath} {
     variable bisections
     variable Transients 0
     variable Context
+
+    # Context of the check
     set ::actis::validate::facts [dict get $setup facts]
     set plan [dict get $setup plan]
     set folder [file join [dict get $setup build] $netlist]
@@ -312,29 +338,36 @@ proc ::actis::checks::crossover {setup netlist jobs pendingPath} {
     set Context [::actis::characterise::context $plan $netlist [dict create \
         facts [dict get $setup facts] model [dict get $setup model] netlists [::actis::netlists $setup $netlist] \
         version [::actis::pool::ngspice_version] jobs $jobs run_folder [file join build run]]]
+
     # Three-state cells load their outputs as the run did, from their capacitance at each corner
     set Context [dict get [::actis::three_state::capacitances $Context $netlist] context]
+
+    # Groups of side states
     set groups {}
     foreach arcId [dict get $Context arc_ids] {
         dict lappend groups [::actis::points::group_key [dict get $Context arcs $arcId]] $arcId
     }
 
-    # The first cell_fall and cell_rise tables of each cell, whether or not their fits cross
+    # First cell_fall and cell_rise tables of each cell, whether or not their fits cross
     set chosen {}
     foreach row [::actis::tsv::read [file join $folder fit figures_named.tsv] [concat entry $::actis::fit::figureColumns] {index_1 index_2 slew load}] {
         set pair [list [dict get $row cell] [dict get $row table]]
         if {[dict get $row entry] ne "centre" || [dict get $row table] ni {cell_fall cell_rise} || [dict exists $chosen $pair]} {
             continue
         }
+
         # A data arc of a three-state cell, not its enable
         if {[::actis::validate::timing_type [dict get $row cell] [dict get $row pin] [dict get $row related_pin] [dict get $row sense]] ne "combinational"} {
             continue
         }
         dict set chosen $pair $row
     }
+
+    # Fits and lowest training supply
     set fits [::actis::fit::load_fit [file join $folder fit] [::actis::plan::cells_of $plan $netlist] $training]
     set lowestTraining [lindex [lsort -real [lmap corner $training {dict get $corner supply}]] 0]
 
+    # Each cell's pair of tables
     set rows {}
     set expected {}
     foreach pair [concat {*}[lmap cell [::actis::plan::cells_of $plan $netlist] {list [list $cell cell_fall] [list $cell cell_rise]}]] {
@@ -368,6 +401,7 @@ proc ::actis::checks::crossover {setup netlist jobs pendingPath} {
         set modelChanges [sign_changes $model]
         set span [format "%.2f to %.2f V" [lindex $supplies 0] [lindex $supplies end]]
 
+        # Verdict
         set root ""
         set difference -
         if {$directChanges != $modelChanges} {
@@ -381,12 +415,16 @@ proc ::actis::checks::crossover {setup netlist jobs pendingPath} {
             if {$fitted eq "none"} {
                 set fitted [expr {([lindex [bracket $supplies $model [lindex $supplies 0]] 0] + [lindex [bracket $supplies $model [lindex $supplies 0]] 1]) / 2.0}]
             }
+
+            # Bisect the nearest direct sign change, which must lie within 50 mV of the fitted one
             set found [bracket $supplies $direct $fitted]
             set root [bisect [list ::actis::checks::Difference ::actis::checks::Context $members $table $i $j $cold $hot] {*}$found $bisections]
             set difference [format %.4f [expr {$fitted - $root}]]
             set verdict [expr {abs($fitted - $root) <= $crossoverTolerance ? "pass" : "miss"}]
             set text [format "fitted crossover %.3f V, direct %.3f V, %.0f mV apart" $fitted $root [expr {abs($difference) * 1000}]]
         }
+
+        # Row and pending entry
         lappend rows [list $cell [dict get $row pin] [dict get $row related_pin] [dict get $row sense] $table \
             [dict get $row slew] [dict get $row load] $fitted [if {$root eq ""} {string cat -} {format %.4f $root}] $difference $verdict \
             [expr {$Transients - $before}]]
@@ -399,6 +437,8 @@ proc ::actis::checks::crossover {setup netlist jobs pendingPath} {
             dict set expected [crossover_key $netlist {*}$key] [list $figure $text]
         }
     }
+
+    # Files, summary and pending list
     ::actis::tsv::write [file join $folder fit crossover.tsv] $crossoverColumns $rows
     ::actis::pending::write_rows [file join $folder fit crossover_rows.txt] $expected
     puts "actis check-crossover [dict get $plan name]/$netlist: [llength $rows] tables, $Transients transients simulated or read from the cache"

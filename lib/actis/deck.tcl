@@ -3,11 +3,14 @@
 package require sha256
 
 namespace eval ::actis::deck {
-    namespace export template render_header render_point parse_output key_text key_header output_edge
+    namespace export template render_header render_point parse_output key_text key_header output_edge assemble
+
+    # Templates, read once
     variable templateDir [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] templates]
     variable templates {}
 }
 
+# Template text by name
 proc ::actis::deck::template {name} {
     variable templateDir
     variable templates
@@ -23,12 +26,15 @@ proc ::actis::deck::template {name} {
     return [dict get $templates $name]
 }
 
+# Template with every placeholder filled
 proc ::actis::deck::Fill {name text values {later {}}} {
     set mapping {}
     dict for {key value} $values {
         lappend mapping @${key}@ $value
     }
     set filled [string map $mapping $text]
+
+    # Placeholders left for a later fill
     foreach placeholder [regexp -all -inline {@[A-Z_0-9]+@} $filled] {
         if {$placeholder ni $later} {
             error "template $name: $placeholder has no value"
@@ -37,21 +43,26 @@ proc ::actis::deck::Fill {name text values {later {}}} {
     return $filled
 }
 
-# SPICE numbers with enough digits that a cache key changes with any real change
+# SPICE numbers get nine digits, so that a cache key changes with any real change.
 proc ::actis::deck::Number {value} {
     return [format %.9g $value]
 }
 
-# Header of an arc deck for one cell, netlist and side state
+# Arc deck header
 proc ::actis::deck::render_header {arc} {
+    # Side sources start at 1.8 V, and every point alters the high ones to its own supply.
     set sides {}
     foreach {name node level} [Sides $arc] {
         lappend sides "$name $node 0 [expr {$level ? 1.8 : 0}]"
     }
+
+    # Subcircuit ports
     set ports {}
     foreach port [dict get $arc ports] {
         lappend ports [Node $port]
     }
+
+    # Output elements of the arc kind
     set elements {}
     set out [Node [dict get $arc output]]
     switch -- [::actis::points::arc_kind $arc] {
@@ -67,6 +78,8 @@ proc ::actis::deck::render_header {arc} {
             lappend elements "vhold $out 0 pwl(0 0 1n 0)" "bdrive drive 0 v=${sign}i(vhold)"
         }
     }
+
+    # Header values
     set values [dict create \
         OUTPUT_ELEMENTS [join $elements \n] \
         CELL [dict get $arc cell] \
@@ -87,7 +100,7 @@ proc ::actis::deck::render_header {arc} {
     return [Fill arc.sp $text $values @POINTS@]
 }
 
-# Name, node and level of each side source, in the state's pin order
+# Side sources in pin order
 proc ::actis::deck::Sides {arc} {
     set sides {}
     set index 0
@@ -98,12 +111,13 @@ proc ::actis::deck::Sides {arc} {
     return $sides
 }
 
-# Port names become lower-case nodes, and supplies keep their kit names.
+# Node of a port
 proc ::actis::deck::Node {port} {
+    # Ports become lower-case nodes, and the supplies keep their kit names.
     return [string tolower $port]
 }
 
-# Output edge that an input edge gives in this side state
+# Output edge of an input edge
 proc ::actis::deck::output_edge {arc inputEdge} {
     if {[dict exists $arc output_edge]} {
         return [dict get $arc output_edge]
@@ -115,23 +129,31 @@ proc ::actis::deck::output_edge {arc inputEdge} {
     return [expr {$first eq "rise" ? "fall" : "rise"}]
 }
 
-# Ramp, window, supply and side inputs of one transient, which every kind of point shares
+# Values every point shares
 proc ::actis::deck::PointValues {arc point} {
     set vdd [dict get $point vdd]
     set t1 [dict get $point t1]
     set tstop [dict get $point tstop]
+
+    # Measures end a picosecond or 1% of the window before tstop, whichever is less.
     set guard [expr {min(1e-12, 0.01 * ($tstop - $t1))}]
+
+    # Ramp direction
     if {[dict get $point edge] eq "rise"} {
         lassign [list 0 $vdd] start end
     } else {
         lassign [list $vdd 0] start end
     }
+
+    # High side inputs at this supply
     set alters {}
     foreach {name node level} [Sides $arc] {
         if {$level} {
             lappend alters "alter $name dc=[Number $vdd]"
         }
     }
+
+    # Ramp, window, supply and sides
     return [dict create \
         EDGE [dict get $point edge] \
         VDD [Number $vdd] \
@@ -147,11 +169,13 @@ proc ::actis::deck::PointValues {arc point} {
         SIDE_ALTERS [join $alters \n]]
 }
 
-# One transient, from the point's edge, vdd, temperature, load_f, tfull, t1, tstop and step
+# One transient of a point
 proc ::actis::deck::render_point {arc point} {
     if {[dict exists $point kind] && [dict get $point kind] eq "zcap"} {
         return [RenderCapacitance $arc $point]
     }
+
+    # Output thresholds of the slew
     set vdd [dict get $point vdd]
     set thresholds [dict get $arc thresholds]
     set edge [dict get $point edge]
@@ -165,6 +189,7 @@ proc ::actis::deck::render_point {arc point} {
         lassign [list $upper $lower] from to
     }
 
+    # Point values
     set values [dict merge [PointValues $arc $point] [dict create \
         OUT_EDGE $outEdge \
         LOAD [Number [dict get $point load_f]] \
@@ -174,6 +199,8 @@ proc ::actis::deck::render_point {arc point} {
         VOUT [Number [expr {$vdd * [dict get $thresholds output_$outEdge]}]] \
         TR_FROM [Number $from] \
         TR_TO [Number $to]]]
+
+    # Block of the arc kind
     switch -- [::actis::points::arc_kind $arc] {
         disable {
             # The driven rail less a tenth of the supply holds the output
@@ -186,6 +213,7 @@ proc ::actis::deck::render_point {arc point} {
             dict set values PRECHARGE [join [list \
                 "alter vzpre dc=[Number [expr {$outEdge eq "rise" ? 0.0 : $vdd}]]" \
                 "alter @vzctl\[pwl\] = \[ 0 1 [Number $release] 1 [Number [expr {1.1 * $release}]] 0 \]"] \n]
+
             # The output's level once the precharge lets go, which must be the other rail
             dict set values START [join [list \
                 "meas tran start find v([Node [dict get $arc output]]) at=[Number [expr {$t1 / 2.0}]]" \
@@ -198,13 +226,15 @@ proc ::actis::deck::render_point {arc point} {
             set block [Fill arc_point.sp [template arc_point.sp] $values @ID@]
         }
     }
-    # A state with no high side input leaves an empty line
+
+    # A state with no high side input leaves an empty line, which is dropped.
     return [regsub -all {\n\n+} $block \n]
 }
 
-# With the driver off, the output is ramped by the holding source and its charge is read. The
-# arc is a disable arc, whose input is held at the level it switches the driver off with.
+# Z capacitance point
 proc ::actis::deck::RenderCapacitance {arc point} {
+    # With the driver off, the holding source ramps the output and its charge is read. The
+    # input of the disable arc is held at the level that switches the driver off.
     set disabling [lindex [dict get $arc input_edges] 0]
     set values [dict merge [PointValues $arc $point] [dict create \
         VOFF [Number [expr {$disabling eq "rise" ? [dict get $point vdd] : 0.0}]]]]
@@ -212,25 +242,26 @@ proc ::actis::deck::RenderCapacitance {arc point} {
     return [regsub -all {\n\n+} $block \n]
 }
 
+# Point blocks into the header
 proc ::actis::deck::assemble {header blocks} {
     return [string map [list @POINTS@ [join $blocks \n]] $header]
 }
 
-# Cache key text of a point, from the deck's preamble, the point's own block, the netlist text,
-# the text of every model file and the ngspice version
+# Cache key text of a point
 proc ::actis::deck::key_text {headerHash block netlistHash modelsHash version} {
     return [join [list $headerHash $block $netlistHash $modelsHash $version] \n]
 }
 
-# Deck preamble as it is hashed. The netlist is included by its path in the checkout, and
-# its text is keyed already, so the path gives way to a fixed name and a copy of the
-# checkout still hits.
+# Deck preamble as it is hashed
 proc ::actis::deck::key_header {header netlistFile} {
+    # The netlist is included by its path in the checkout, and its text is keyed already. The
+    # path gives way to a fixed name so that a copy of the checkout still hits.
     return [string map [list "\"$netlistFile\"" "\"actis_netlist.spice\""] $header]
 }
 
-# A measure error stands for a missing key of one point, and any other error voids the run.
+# Harmless error lines
 proc ::actis::deck::Harmless {line} {
+    # A measure error stands for a missing key of one point, and any other error voids the run.
     if {[regexp {^\s*Error: measure\s} $line]} {
         return 1
     }
@@ -240,6 +271,7 @@ proc ::actis::deck::Harmless {line} {
     return 0
 }
 
+# Fatal output lines
 proc ::actis::deck::Fatal {line} {
     if {[regexp -nocase {timestep too small|simulation\(s\) aborted} $line]} {
         return 1
@@ -247,10 +279,12 @@ proc ::actis::deck::Fatal {line} {
     return [expr {[regexp -nocase {error} $line] && ![Harmless $line]}]
 }
 
-# Errors and points {ID {KEY VALUE ...}}
+# Errors and result points
 proc ::actis::deck::parse_output {stdoutText stderrText} {
     set errors {}
     set points {}
+
+    # Result lines of stdout
     set lineNumber 0
     foreach line [split $stdoutText \n] {
         incr lineNumber
@@ -268,6 +302,8 @@ proc ::actis::deck::parse_output {stdoutText stderrText} {
             lappend errors "stdout line $lineNumber: $line"
         }
     }
+
+    # Errors of stderr
     set lineNumber 0
     foreach line [split $stderrText \n] {
         incr lineNumber

@@ -2,11 +2,13 @@
 
 namespace eval ::actis::extract {
     namespace export cell kit_subckt number
+
+    # Template and run count
     variable templateFile [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] templates extract.tcl]
     variable runs 0
 
-    # Magic prints most failures instead of raising them, so any of these in its
-    # log fails the run. Warnings such as shorted ports are left to the port check.
+    # Fail the run on any of these in Magic's log, because Magic prints most failures instead
+    # of raising them. Warnings such as shorted ports are left to the port check.
     variable failures {
         {^Error}
         {error:}
@@ -24,11 +26,13 @@ namespace eval ::actis::extract {
     }
 }
 
-# SPICE number with an optional scale suffix, in SI
+# SPICE number in SI
 proc ::actis::extract::number {text} {
     if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)([a-z]*)$} $text -> mantissa suffix]} {
         return {}
     }
+
+    # Scale suffix
     set suffix [string tolower $suffix]
     set scale 1.0
     foreach {prefix factor} {meg 1e6 mil 25.4e-6 t 1e12 g 1e9 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18} {
@@ -40,7 +44,7 @@ proc ::actis::extract::number {text} {
     return [expr {$mantissa * $scale}]
 }
 
-# SPICE text as logical lines, continuations joined, each with its first line number
+# Logical lines with first line numbers
 proc ::actis::extract::LogicalLines {text} {
     set lines {}
     set number 0
@@ -56,9 +60,11 @@ proc ::actis::extract::LogicalLines {text} {
     return $lines
 }
 
-# Model name of an X or M line, the last word before the first key=value
+# Model name of an X or M line
 proc ::actis::extract::Model {words} {
     set model {}
+
+    # The last word before the first key=value
     foreach word [lrange $words 1 end] {
         if {[string first = $word] >= 0} {
             break
@@ -68,6 +74,7 @@ proc ::actis::extract::Model {words} {
     return $model
 }
 
+# Kit transistor line
 proc ::actis::extract::IsTransistor {words} {
     if {![regexp -nocase {^[xm]} [lindex $words 0]]} {
         return 0
@@ -75,7 +82,7 @@ proc ::actis::extract::IsTransistor {words} {
     return [regexp {^sky130_fd_pr__\S*fet} [Model $words]]
 }
 
-# Every .subckt of a SPICE file by name, as port list and logical body lines
+# Subcircuits of a SPICE file
 proc ::actis::extract::Subckts {path text} {
     set subckts {}
     set name {}
@@ -103,7 +110,7 @@ proc ::actis::extract::Subckts {path text} {
     return $subckts
 }
 
-# Transistors of one subcircuit, counting those of kit cells placed inside it
+# Transistors, nested cells included
 proc ::actis::extract::Transistors {path subckts name {depth 0}} {
     if {$depth > 20} {
         error "$path: .subckt $name nests too deep"
@@ -120,6 +127,7 @@ proc ::actis::extract::Transistors {path subckts name {depth 0}} {
     return $count
 }
 
+# File text
 proc ::actis::extract::ReadFile {path} {
     set channel [open $path r]
     set text [read $channel]
@@ -127,7 +135,7 @@ proc ::actis::extract::ReadFile {path} {
     return $text
 }
 
-# Ports, transistor count and text of one cell in the kit netlist
+# Ports, transistor count and text of a kit cell
 proc ::actis::extract::kit_subckt {kitSpice cell} {
     if {![file readable $kitSpice]} {
         error "kit netlist $kitSpice: file not found"
@@ -146,7 +154,7 @@ proc ::actis::extract::kit_subckt {kitSpice cell} {
         devices [Transistors $kitSpice $subckts $cell] text [join $lines \n]]
 }
 
-# Scratch folder of one run, unique across processes and threads
+# Scratch folder, unique across processes and threads
 proc ::actis::extract::Scratch {folder cell} {
     variable runs
     while 1 {
@@ -158,6 +166,7 @@ proc ::actis::extract::Scratch {folder cell} {
     }
 }
 
+# Magic run and its log
 proc ::actis::extract::RunMagic {cell rcFile script log} {
     variable failures
     set magic [auto_execok magic]
@@ -165,7 +174,7 @@ proc ::actis::extract::RunMagic {cell rcFile script log} {
         error "extract $cell: magic is not on PATH"
     }
 
-    # Magic reads a .magicrc from HOME as well, so HOME points at the scratch folder.
+    # Point HOME at the scratch folder, because Magic reads a .magicrc from HOME as well.
     set work [file dirname $script]
     set savedHome [expr {[info exists ::env(HOME)] ? $::env(HOME) : {}}]
     set ::env(HOME) $work
@@ -181,6 +190,7 @@ proc ::actis::extract::RunMagic {cell rcFile script log} {
         }
     }
 
+    # Exit status
     set text [expr {[file exists $log] ? [ReadFile $log] : {}}]
     if {$status} {
         set code [dict get $options -errorcode]
@@ -191,6 +201,8 @@ proc ::actis::extract::RunMagic {cell rcFile script log} {
             error "extract $cell: magic did not run ($message), log $log"
         }
     }
+
+    # Failures printed in the log
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -202,9 +214,11 @@ proc ::actis::extract::RunMagic {cell rcFile script log} {
     }
 }
 
-# Device and capacitor lines of Magic's netlist, checked and counted
+# Devices and capacitors of Magic's netlist
 proc ::actis::extract::ReadExtracted {cell path} {
     set text [ReadFile $path]
+
+    # One subcircuit, no option lines
     foreach entry [LogicalLines $text] {
         lassign $entry number line
         if {[regexp -nocase {^\s*\.option} $line]} {
@@ -216,6 +230,7 @@ proc ::actis::extract::ReadExtracted {cell path} {
         error "extract $cell: $path holds subcircuits [dict keys $subckts], expected only $cell"
     }
 
+    # Checked devices and summed capacitance
     set devices {}
     set capacitors {}
     set transistors 0
@@ -261,9 +276,11 @@ proc ::actis::extract::ReadExtracted {cell path} {
         capacitors $capacitors transistors $transistors capacitance $capacitance]
 }
 
-# Magic's netlist compared with the kit's subcircuit
+# Magic's netlist against the kit's
 proc ::actis::extract::Checked {cell kitCell path} {
     set extracted [ReadExtracted $cell $path]
+
+    # Same ports
     set kitPorts [dict get $kitCell ports]
     set ports [dict get $extracted ports]
     foreach port $kitPorts {
@@ -276,6 +293,8 @@ proc ::actis::extract::Checked {cell kitCell path} {
             error "extract $cell: $path has port $port that the kit netlist lacks"
         }
     }
+
+    # Same transistors, some capacitance
     if {[dict get $extracted transistors] != [dict get $kitCell devices]} {
         error "extract $cell: $path has [dict get $extracted transistors] transistors, the kit netlist [dict get $kitCell devices]"
     }
@@ -285,9 +304,10 @@ proc ::actis::extract::Checked {cell kitCell path} {
     return $extracted
 }
 
-# Capacitors sorted by nodes and value and numbered again. Magic lists them in a
-# different order from run to run, and the netlist text keys the result cache.
+# Capacitors in a fixed order
 proc ::actis::extract::Capacitors {lines} {
+    # Sort by nodes and value and number them again, because Magic lists them in a different
+    # order from run to run and the netlist text keys the result cache.
     set rest [lmap line $lines {lrange [regexp -all -inline {\S+} $line] 1 end}]
     set sorted {}
     set index 0
@@ -298,9 +318,11 @@ proc ::actis::extract::Capacitors {lines} {
     return $sorted
 }
 
-# Extracted netlist of one cell in FOLDER/CELL.spice, ports in the kit's order
+# Extracted netlist of one cell, ports in the kit's order
 proc ::actis::extract::cell {cell kit folder} {
     variable templateFile
+
+    # Layout, startup file and template
     set kitRoot [::actis::kit::root]
     set magFile [file join $kitRoot libs.ref $kit mag $cell.mag]
     if {![file readable $magFile]} {

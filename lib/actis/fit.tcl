@@ -4,17 +4,25 @@ package require math::optimize
 
 namespace eval ::actis::fit {
     namespace export entry table predict alpha_part residuals bound load_tables run \
-        base interpolate write_list read_list
-    # Variants as base form plus an optional residual between training corners
+        base interpolate write_list read_list has_residual values_at fitted_only corners_of \
+        kit_index cpu_seconds dispatch part fit_tables load_fit tables_at choice_at folder_at
+
+    # Fit variants
     variable variants {plain shared entry smooth shared+residual entry+residual smooth+residual}
+
+    # Validation bound
     variable fraction 0.05
     variable floor 0.002
-    # Fixed cold-start grid over alpha, V_T0 (V), k_T (V/C) and m
+
+    # Cold-start grid and step
     variable startGrid {{1.2 1.8} {0.35 0.6} {-0.0005 -0.002} {0.5 1.5}}
     variable startScale {0.1 0.05 0.0003 0.3}
-    # Physical ranges of alpha, V_T0 (V), k_T (V/C) and m. V_T falls with temperature and
-    # mobility falls as T^-m.
+
+    # Every list of parameters holds alpha, V_T0 (V), k_T (V/C) and m in this order. k_T is
+    # negative because V_T falls with temperature, and mobility falls as T^-m.
     variable limits {{1.0 2.5} {0.1 1.2} {-0.004 0.0} {0.0 3.0}}
+
+    # Search budgets
     variable coldPerStart 300
     variable coldPolish 1000
     variable coldWorst 1200
@@ -22,9 +30,14 @@ namespace eval ::actis::fit {
     variable warmWorst 500
     variable warmScreened 4
     variable penalty 1e30
-    # Each term of an entry within this many times its largest training value (see Solve)
+
+    # Term limit of Solve
     variable termLimit 10.0
+
+    # Least overdrive of the model (V)
     variable minimumOverdrive 0.1
+
+    # Output columns
     variable entryColumns {cell pin related_pin sense table variant index_1 index_2 slew load alpha vt0 kt m slope scale worst evaluations}
     variable residualColumns {cell pin related_pin sense table index_1 index_2 corner residual}
     variable figureColumns {cell pin related_pin sense table index_1 index_2 slew load crossover crossings trend supply min_temperature min_interior min_stationary max_temperature max_interior max_stationary}
@@ -32,13 +45,14 @@ namespace eval ::actis::fit {
     variable rangeColumns {cell pin related_pin sense table supply entries crossover_low crossover_high entries_without_crossover min_temperature_low min_temperature_high min_interior_entries max_temperature_low max_temperature_high max_interior_entries}
 }
 
-# Arc bound of the validation, in ns
+# Validation bound (ns)
 proc ::actis::fit::bound {value} {
     variable fraction
     variable floor
     return [expr {max($fraction * abs($value), $floor)}]
 }
 
+# Base form of a variant
 proc ::actis::fit::base {variant} {
     variable variants
     if {$variant ni $variants} {
@@ -47,15 +61,18 @@ proc ::actis::fit::base {variant} {
     return [lindex [split $variant +] 0]
 }
 
+# Variant with a residual
 proc ::actis::fit::has_residual {variant} {
     base $variant
     return [string match *+residual $variant]
 }
 
-# Problem state read by Objective, which Nelder-Mead calls with the four shared parameters
+# Problem state of Objective
 proc ::actis::fit::Load {corners targets base} {
     variable P
     array unset P
+
+    # Corner terms
     set P(supplies) {}
     set P(offsets) {}
     set P(ratios) {}
@@ -68,6 +85,8 @@ proc ::actis::fit::Load {corners targets base} {
         lappend P(scales) [expr {2.0 * $::actis::alpha::slopeFactor * $::actis::alpha::thermalVoltage \
             * ($temperature + $::actis::alpha::kelvin)}]
     }
+
+    # Target weights
     set P(targets) $targets
     set P(weights) {}
     foreach ys $targets {
@@ -80,6 +99,8 @@ proc ::actis::fit::Load {corners targets base} {
         }
         lappend P(weights) $weights
     }
+
+    # Search state
     set P(plain) [expr {$base eq "plain"}]
     set P(smooth) [expr {$base eq "smooth"}]
     set P(mode) squares
@@ -89,13 +110,13 @@ proc ::actis::fit::Load {corners targets base} {
     set P(bestAt) ""
 }
 
-# Slope and load terms at every loaded corner, or an empty list outside the parameters' ranges.
-# Every fitted corner must keep V - V_T(T) at 0.1 V or more, the model's domain, because
-# otherwise the search follows the slowdown near threshold with the pole of g.
+# Slope and load terms at each corner
 proc ::actis::fit::Terms {alpha vt0 kt m} {
     variable P
     variable minimumOverdrive
     variable limits
+
+    # Outside the physical ranges
     lassign $limits alphaLimits vt0Limits ktLimits mLimits
     if {$alpha < [lindex $alphaLimits 0] || $alpha > [lindex $alphaLimits 1]
             || $vt0 < [lindex $vt0Limits 0] || $vt0 > [lindex $vt0Limits 1]
@@ -103,13 +124,19 @@ proc ::actis::fit::Terms {alpha vt0 kt m} {
             || $m < [lindex $mLimits 0] || $m > [lindex $mLimits 1]} {
         return {}
     }
+
+    # Overdrive of each corner
     set sigmas {}
     set loads {}
     foreach supply $P(supplies) offset $P(offsets) ratio $P(ratios) scale $P(scales) {
+        # Every corner must keep V - V_T(T) at 0.1 V or more. Below that the search would fit the
+        # slowdown near threshold with the pole of g.
         set drive [expr {$supply - $vt0 - $kt * $offset}]
         if {$drive < $minimumOverdrive} {
             return {}
         }
+
+        # Smooth overdrive
         if {$P(smooth)} {
             set x [expr {$drive / $scale}]
             if {$x > 40.0} {
@@ -118,18 +145,19 @@ proc ::actis::fit::Terms {alpha vt0 kt m} {
                 set drive [expr {$scale * log(1.0 + exp($x))}]
             }
         }
+
+        # Slope and load terms
         lappend sigmas [expr {0.5 - ($drive / $supply) / (1.0 + $alpha)}]
         lappend loads [expr {$supply * pow($ratio, $m) / pow($drive, $alpha)}]
     }
     return [list $sigmas $loads]
 }
 
-# Slope weight and load scale of one entry by weighted least squares, S fixed at zero in the
-# plain form. Where sigma and g move almost in proportion over the corners, the free solve
-# gives two huge terms of opposite sign that cancel there and run wild between them, so each
-# term is held within termLimit times the largest training value at every corner.
+# Least squares of one entry
 proc ::actis::fit::Solve {sigmas loads ys weights plain} {
     variable termLimit
+
+    # Normal equations
     set a11 0.0
     set a12 0.0
     set a22 0.0
@@ -145,6 +173,8 @@ proc ::actis::fit::Solve {sigmas loads ys weights plain} {
             set b1 [expr {$b1 + $w2 * $sigma * $y}]
         }
     }
+
+    # Plain form without slope
     if {$plain} {
         if {$a22 <= 0.0} {
             return {}
@@ -155,7 +185,9 @@ proc ::actis::fit::Solve {sigmas loads ys weights plain} {
         return {}
     }
 
-    # Largest slope weight and load scale that the limit allows
+    # Hold each term within termLimit times the largest training value. Where sigma and g move
+    # almost in proportion over the corners, the free solve gives two huge terms of opposite
+    # sign that cancel there and run wild between them.
     set largest 0.0
     set sigmaLargest 0.0
     set loadLargest 0.0
@@ -167,7 +199,7 @@ proc ::actis::fit::Solve {sigmas loads ys weights plain} {
     set slopeLimit [expr {$sigmaLargest > 0.0 ? $termLimit * $largest / $sigmaLargest : Inf}]
     set scaleLimit [expr {$termLimit * $largest / $loadLargest}]
 
-    # Free solve, kept when it lies inside the limits (exactly collinear terms have none)
+    # Free solve within the limits
     set determinant [expr {$a11 * $a22 - $a12 * $a12}]
     if {$determinant <= 1e-12 * $a11 * $a22} {
         return {}
@@ -178,8 +210,7 @@ proc ::actis::fit::Solve {sigmas loads ys weights plain} {
         return [list $slope $scale]
     }
 
-    # Otherwise the least squares lies on an edge of the box, so each edge's own least squares is
-    # clipped to the edge and the best of the four is kept.
+    # Best of the four box edges
     set best ""
     foreach edge [list [list slope $slopeLimit] [list slope [expr {-$slopeLimit}]] \
             [list scale $scaleLimit] [list scale [expr {-$scaleLimit}]]] {
@@ -209,9 +240,12 @@ proc ::actis::fit::Solve {sigmas loads ys weights plain} {
     return [lrange $best 1 2]
 }
 
+# Objective of the search
 proc ::actis::fit::Objective {alpha vt0 kt m} {
     variable P
     variable penalty
+
+    # Evaluation budget
     if {$P(count) >= $P(budget)} {
         return -code error -errorcode {ACTIS FIT BUDGET} "fit: evaluation budget spent"
     }
@@ -220,6 +254,8 @@ proc ::actis::fit::Objective {alpha vt0 kt m} {
     if {$terms eq ""} {
         return $penalty
     }
+
+    # Squares or worst error
     lassign $terms sigmas loads
     set total 0.0
     foreach ys $P(targets) weights $P(weights) {
@@ -237,6 +273,8 @@ proc ::actis::fit::Objective {alpha vt0 kt m} {
             }
         }
     }
+
+    # Best point seen
     if {$P(best) eq "" || $total < $P(best)} {
         set P(best) $total
         set P(bestAt) [list $alpha $vt0 $kt $m]
@@ -244,7 +282,7 @@ proc ::actis::fit::Objective {alpha vt0 kt m} {
     return $total
 }
 
-# Nelder-Mead from one start under a count of evaluations, giving the best point seen and its value
+# Nelder-Mead under an evaluation budget
 proc ::actis::fit::Search {start mode budget} {
     variable P
     variable startScale
@@ -252,6 +290,8 @@ proc ::actis::fit::Search {start mode budget} {
     set P(best) ""
     set P(bestAt) ""
     set P(budget) [expr {$P(count) + $budget}]
+
+    # The budget ends the search with an error, so that error is caught and the best point kept.
     set status [catch {
         ::math::optimize::nelderMead ::actis::fit::Objective $start -scale $startScale -ftol 1e-10 -maxiter 1000000
     } message options]
@@ -261,6 +301,7 @@ proc ::actis::fit::Search {start mode budget} {
     return [list $P(bestAt) $P(best)]
 }
 
+# Starts of the cold grid
 proc ::actis::fit::ColdStarts {} {
     variable startGrid
     set starts {}
@@ -276,7 +317,7 @@ proc ::actis::fit::ColdStarts {} {
     return $starts
 }
 
-# Best point of a sum-of-squares search from each start in turn
+# Best of several starts
 proc ::actis::fit::BestStart {starts budget} {
     set best ""
     foreach start $starts {
@@ -289,8 +330,7 @@ proc ::actis::fit::BestStart {starts budget} {
     return $best
 }
 
-# Shared parameters for the loaded targets, from a cold search of the start grid or a warm one
-# from a given point. Returns parameters, worst error in bounds and evaluations spent.
+# Shared parameters, cold or warm
 proc ::actis::fit::Shared {start} {
     variable P
     variable coldPerStart
@@ -300,6 +340,7 @@ proc ::actis::fit::Shared {start} {
     variable warmWorst
     set P(count) 0
     if {$start eq ""} {
+        # Cold grid, then polish
         set best [BestStart [ColdStarts] $coldPerStart]
         if {$best eq ""} {
             error "fit: no start of the cold grid gives a finite objective"
@@ -307,8 +348,8 @@ proc ::actis::fit::Shared {start} {
         lassign [Search $best squares $coldPolish] point value
         set worstBudget $coldWorst
     } else {
-        # The objective has several basins, so the neighbour's optimum competes with the
-        # cold-grid starts that score best at their first evaluation
+        # Race the neighbour's optimum against the cold starts that score best at their first
+        # evaluation, because the objective has several basins.
         variable warmScreened
         set screened {}
         foreach candidate [ColdStarts] {
@@ -323,6 +364,8 @@ proc ::actis::fit::Shared {start} {
         }
         set worstBudget $warmWorst
     }
+
+    # Worst-error search
     lassign [Search $point worst $worstBudget] worstPoint worstValue
     if {$worstPoint eq ""} {
         error "fit: no finite worst error"
@@ -330,7 +373,7 @@ proc ::actis::fit::Shared {start} {
     return [dict create parameters $worstPoint worst $worstValue evaluations $P(count)]
 }
 
-# Slope weight and load scale of every loaded target at the given parameters
+# Coefficients at fixed parameters
 proc ::actis::fit::Coefficients {parameters} {
     variable P
     set terms [Terms {*}$parameters]
@@ -349,8 +392,7 @@ proc ::actis::fit::Coefficients {parameters} {
     return $result
 }
 
-# One entry, or one group of entries sharing parameters. corners are dicts with supply and
-# temperature, targets one list of values (ns) per entry in the order of corners.
+# Entries sharing parameters (values in ns)
 proc ::actis::fit::entry {corners targets variant {start ""}} {
     set base [base $variant]
     Load $corners $targets $base
@@ -359,6 +401,8 @@ proc ::actis::fit::entry {corners targets variant {start ""}} {
     dict set fit coefficients $coefficients
     dict set fit variant $variant
     dict set fit smooth [expr {$base eq "smooth"}]
+
+    # Residuals of the variant
     if {[has_residual $variant]} {
         set residuals {}
         foreach ys $targets pair $coefficients {
@@ -369,8 +413,7 @@ proc ::actis::fit::entry {corners targets variant {start ""}} {
     return $fit
 }
 
-# Entries from the centre outward by grid distance, each starting from a neighbour one step
-# nearer the centre
+# Warm-start order from the centre
 proc ::actis::fit::Order {rows columns} {
     set centreRow [expr {$rows / 2}]
     set centreColumn [expr {$columns / 2}]
@@ -380,6 +423,8 @@ proc ::actis::fit::Order {rows columns} {
             lappend entries [list [expr {abs($i - $centreRow) + abs($j - $centreColumn)}] $i $j]
         }
     }
+
+    # Neighbour one step nearer the centre
     set order {}
     foreach item [lsort -integer -index 0 [lsort -integer -index 2 [lsort -integer -index 1 $entries]]] {
         lassign $item distance i j
@@ -397,20 +442,23 @@ proc ::actis::fit::Order {rows columns} {
     return $order
 }
 
-# Every entry of a table. values holds, per corner, the table as a list of rows. A shared
-# variant fits the four parameters once for the whole table, and the others fit entry by entry
-# in the warm-started order.
+# Fit of every table entry
 proc ::actis::fit::table {corners values variant {cold 0}} {
     set rows [llength [lindex $values 0]]
     set columns [llength [lindex $values 0 0]]
+
+    # Same shape at every corner
     foreach corner $corners table $values {
         if {[llength $table] != $rows || [llength [lindex $table 0]] != $columns} {
             error "fit: the table at [dict get $corner name] is not $rows x $columns"
         }
     }
+
     set base [base $variant]
     set entries {}
     set evaluations 0
+
+    # One shared fit for the table
     if {$base in {plain shared}} {
         set targets {}
         for {set i 0} {$i < $rows} {incr i} {
@@ -424,6 +472,8 @@ proc ::actis::fit::table {corners values variant {cold 0}} {
         }
         set fit [entry $corners $targets $variant]
         set evaluations [dict get $fit evaluations]
+
+        # One item per entry
         set position 0
         for {set i 0} {$i < $rows} {incr i} {
             for {set j 0} {$j < $columns} {incr j} {
@@ -441,6 +491,7 @@ proc ::actis::fit::table {corners values variant {cold 0}} {
         return [dict create entries $entries evaluations $evaluations]
     }
 
+    # Entry by entry, warm-started
     foreach step [Order $rows $columns] {
         lassign $step i j from
         set ys {}
@@ -463,7 +514,7 @@ proc ::actis::fit::table {corners values variant {cold 0}} {
     return [dict create entries $entries evaluations $evaluations]
 }
 
-# Residual of the alpha-power part at each corner, as a fraction of its two terms' magnitude
+# Residuals relative to both terms
 proc ::actis::fit::residuals {corners ys parameters slope scale smooth} {
     set result {}
     foreach corner $corners y $ys {
@@ -474,26 +525,28 @@ proc ::actis::fit::residuals {corners ys parameters slope scale smooth} {
     return $result
 }
 
-# Piecewise-linear interpolation between the fitted corners, held constant beyond the end points.
-# Temperature is interpolated along each supply first, then supply across them. Where a corner is
-# left out, its row may not bracket the point, so the other order is taken when it holds nothing
-# constant and this one does.
+# Residual between the fitted corners
 proc ::actis::fit::interpolate {corners residuals supply temperature} {
+    # Temperature first, then supply
     lassign [Separable $corners $residuals supply temperature $supply $temperature] value held
     if {!$held} {
         return $value
     }
+
+    # Take the other order when this one held an end value and that one holds none, because
+    # the row of a supply with a corner left out may not bracket the point.
     lassign [Separable $corners $residuals temperature supply $temperature $supply] other otherHeld
     return [expr {$otherHeld ? $value : $other}]
 }
 
-# Interpolates along the inner key within each row of the outer key, then across the rows.
-# Returns the value and whether any step held an end value.
+# Inner key, then outer key
 proc ::actis::fit::Separable {corners residuals outer inner outerValue innerValue} {
     set rows {}
     foreach corner $corners residual $residuals {
         dict lappend rows [expr {double([dict get $corner $outer])}] [list [dict get $corner $inner] $residual]
     }
+
+    # Along each row
     set held 0
     set column {}
     foreach rowKey [lsort -real [dict keys $rows]] {
@@ -501,11 +554,13 @@ proc ::actis::fit::Separable {corners residuals outer inner outerValue innerValu
         lappend column [list $rowKey $value]
         set held [expr {$held || $rowHeld}]
     }
+
+    # Across the rows
     lassign [Linear $column $outerValue] value columnHeld
     return [list $value [expr {$held || $columnHeld}]]
 }
 
-# Value and whether it was held at an end point
+# Linear with held ends
 proc ::actis::fit::Linear {points x} {
     if {$x < [lindex $points 0 0]} {
         return [list [lindex $points 0 1] 1]
@@ -516,6 +571,8 @@ proc ::actis::fit::Linear {points x} {
     if {[llength $points] == 1} {
         return [list [lindex $points 0 1] 0]
     }
+
+    # Interval holding x
     for {set k 1} {$k < [llength $points]} {incr k} {
         lassign [lindex $points $k-1] x0 y0
         lassign [lindex $points $k] x1 y1
@@ -525,29 +582,32 @@ proc ::actis::fit::Linear {points x} {
     }
 }
 
-# Alpha-power part of one fitted entry at a supply and temperature
+# Alpha-power part of an entry
 proc ::actis::fit::alpha_part {item supply temperature} {
     lassign [dict get $item coefficients] slope scale
     return [::actis::alpha::value [dict get $item parameters] $slope $scale $supply $temperature [dict get $item smooth]]
 }
 
-# The alpha-power part, plus the interpolated residual where the variant has one
+# Value of a fitted entry
 proc ::actis::fit::predict {item corners supply temperature} {
     set value [alpha_part $item $supply $temperature]
     if {![dict exists $item residuals]} {
         return $value
     }
+
+    # Scaled residual
     lassign [dict get $item coefficients] slope scale
     lassign [::actis::alpha::terms [dict get $item parameters] $supply $temperature [dict get $item smooth]] sigma load
     set size [expr {abs($slope * $sigma) + abs($scale * $load)}]
     return [expr {$value + $size * [interpolate $corners [dict get $item residuals] $supply $temperature]}]
 }
 
-# Overdrive, alpha-power part and the residual variant's value of one entry at a corner. The plain
-# overdrive form has no value at or below threshold, so both values are '-' there, and so is the
-# second without a residual.
+# Overdrive and values at a corner
 proc ::actis::fit::values_at {item corners supply temperature} {
     set overdrive [expr {$supply - [::actis::alpha::threshold [dict get $item parameters] $temperature]}]
+
+    # The plain form has no value at or below threshold, so both values stay '-' there. The
+    # second also stays '-' without a residual.
     set alpha -
     set residual -
     if {[dict get $item smooth] || $overdrive > 0.0} {
@@ -559,13 +619,14 @@ proc ::actis::fit::values_at {item corners supply temperature} {
     return [list $overdrive $alpha $residual]
 }
 
-# Direct tables of the given corners, keyed by {cell pin related_pin sense table}. Each holds its
-# index vectors and, per corner in the given order, the values as a list of rows.
+# Direct tables by cell, pin, related pin, sense and table
 proc ::actis::fit::load_tables {folder cornerNames} {
     set columns [::actis::liberty_write::table_columns]
     set tables {}
     foreach name $cornerNames {
         set path [file join $folder $name.tsv]
+
+        # Rows of one corner
         set grid {}
         foreach row [::actis::tsv::read $path $columns {index_1 index_2 slew load value}] {
             if {[dict get $row corner] ne $name} {
@@ -582,6 +643,8 @@ proc ::actis::fit::load_tables {folder cornerNames} {
             dict set grid $key slew $i [dict get $row slew]
             dict set grid $key load $j [dict get $row load]
         }
+
+        # Index vectors and values
         dict for {key table} $grid {
             set rows [dict size [dict get $table slew]]
             set columnCount [dict size [dict get $table load]]
@@ -610,6 +673,8 @@ proc ::actis::fit::load_tables {folder cornerNames} {
                 }
                 lappend values $line
             }
+
+            # Same vectors at every corner
             if {[dict exists $tables $key]} {
                 if {[dict get $tables $key index_1] ne $index1 || [dict get $tables $key index_2] ne $index2} {
                     error "$path: [join $key /] has other index vectors than at the corners before it"
@@ -622,6 +687,8 @@ proc ::actis::fit::load_tables {folder cornerNames} {
             dict set tables $key values $perCorner
         }
     }
+
+    # Present at every corner
     dict for {key table} $tables {
         if {[llength [dict get $table values]] != [llength $cornerNames]} {
             error "fit: [join $key /] is missing at [expr {[llength $cornerNames] - [llength [dict get $table values]]}] of the corners [join $cornerNames {, }]"
@@ -630,10 +697,11 @@ proc ::actis::fit::load_tables {folder cornerNames} {
     return $tables
 }
 
-# Tables of load_tables that the fit models. Disable arcs end at high impedance, do not depend
-# on the load and can be negative, so they stay direct at every corner.
+# Tables that the fit models
 proc ::actis::fit::fitted_only {tables facts} {
     dict for {key table} $tables {
+        # Disable arcs stay direct at every corner, because they end at high impedance, do not
+        # depend on the load and can be negative.
         lassign $key cell pin relatedPin sense
         if {[::actis::timing_type $facts $cell $pin $relatedPin $sense] eq "three_state_disable"} {
             dict unset tables $key
@@ -642,8 +710,7 @@ proc ::actis::fit::fitted_only {tables facts} {
     return $tables
 }
 
-# Runs tasks in child tclsh processes, up to jobs at a time. Each task is a list of arguments
-# to bin/actis, and the children write their own result files.
+# Child bin/actis processes, jobs at a time
 proc ::actis::fit::parallel {jobs tasks} {
     variable Running
     set program [file normalize [file join $::actis::libraryDir .. .. bin actis]]
@@ -653,11 +720,14 @@ proc ::actis::fit::parallel {jobs tasks} {
         vwait ::actis::fit::Running
         ParallelFill $jobs $program
     }
+
+    # Failed children
     if {[llength [dict get $Running failures]] > 0} {
         error "fit: [llength [dict get $Running failures]] child processes failed:\n[join [dict get $Running failures] \n]"
     }
 }
 
+# Start queued tasks
 proc ::actis::fit::ParallelFill {jobs program} {
     variable Running
     while {[llength [dict get $Running queue]] > 0 && [dict size [dict get $Running busy]] < $jobs} {
@@ -670,12 +740,15 @@ proc ::actis::fit::ParallelFill {jobs program} {
     }
 }
 
+# Output and exit of a child
 proc ::actis::fit::ParallelDone {pipe} {
     variable Running
     dict set Running busy $pipe output "[dict get $Running busy $pipe output][read $pipe]"
     if {![eof $pipe]} {
         return
     }
+
+    # Exit status
     fconfigure $pipe -blocking 1
     set record [dict get $Running busy $pipe]
     dict unset Running busy $pipe
@@ -684,11 +757,13 @@ proc ::actis::fit::ParallelDone {pipe} {
     }
 }
 
-# Writes one input file per task into a fresh work folder, runs fit-part on each in child
-# processes and returns the output stems in task order, with the children's summed CPU time
+# fit-part of each input in children
 proc ::actis::fit::dispatch {work mode inputs jobs} {
+    # Fresh work folder
     file delete -force $work
     file mkdir $work
+
+    # One task per input
     set tasks {}
     set outputs {}
     set number 0
@@ -699,6 +774,8 @@ proc ::actis::fit::dispatch {work mode inputs jobs} {
         lappend outputs [file join $work $number]
     }
     parallel $jobs $tasks
+
+    # Evaluations and CPU time
     set cpu 0.0
     set evaluations 0
     foreach output $outputs {
@@ -709,11 +786,13 @@ proc ::actis::fit::dispatch {work mode inputs jobs} {
     return [dict create outputs $outputs cpu $cpu evaluations $evaluations]
 }
 
-# CPU seconds of this process so far, from /proc
+# CPU seconds from /proc
 proc ::actis::fit::cpu_seconds {} {
     set channel [open /proc/self/stat r]
     set text [read $channel]
     close $channel
+
+    # Split after the last parenthesis, because the command name may hold spaces.
     set fields [split [string range $text [expr {[string last ")" $text] + 2}] end]]
     set user [lindex $fields 11]
     set system [lindex $fields 12]
@@ -724,7 +803,7 @@ proc ::actis::fit::cpu_seconds {} {
     return [expr {($user + $system) / double($ticks)}]
 }
 
-# Corners of one netlist in a role, as dicts with name, supply and temperature
+# Corners of a netlist by role
 proc ::actis::fit::corners_of {plan netlist roles} {
     set corners {}
     foreach corner [dict get $plan corners] {
@@ -735,11 +814,12 @@ proc ::actis::fit::corners_of {plan netlist roles} {
     return $corners
 }
 
-# The kit's own index vectors of a cell, before any refinement
+# Unrefined kit index of a cell
 proc ::actis::fit::kit_index {facts cell} {
     return [::actis::characterise::cell_grid {} $cell [dict get $facts cells $cell]]
 }
 
+# List files of the children
 proc ::actis::fit::write_list {path value} {
     file mkdir [file dirname $path]
     set channel [open $path w]
@@ -757,7 +837,7 @@ proc ::actis::fit::read_list {path} {
     return $value
 }
 
-# Grid centre and its four corners, by name
+# Centre and corners, by name
 proc ::actis::fit::named_entries {rows columns} {
     set lastRow [expr {$rows - 1}]
     set lastColumn [expr {$columns - 1}]
@@ -766,9 +846,7 @@ proc ::actis::fit::named_entries {rows columns} {
         high_slew_low_load [list $lastRow 0] high_slew_high_load [list $lastRow $lastColumn]]
 }
 
-
-# Child process of one table, writing the chosen variant at every entry, its residuals, the
-# derived figures of every entry at each supply, and the overdrive at each training and target corner
+# Child fit of one table
 proc ::actis::fit::part {input output} {
     variable entryColumns
     variable residualColumns
@@ -779,6 +857,7 @@ proc ::actis::fit::part {input output} {
     set index1 [dict get $table index_1]
     set index2 [dict get $table index_2]
 
+    # Entries, residuals and figures
     set entryRows {}
     set residualRows {}
     set figureRows {}
@@ -792,13 +871,16 @@ proc ::actis::fit::part {input output} {
                 lappend residualRows [concat $key [list $i $j [dict get $corner name] $residual]]
             }
         }
+
+        # Crossover and trend
         set crossover [::actis::alpha::crossover [dict get $item parameters] $slope $scale [dict get $item smooth]]
         set crossings [dict get $crossover crossings]
         set first [expr {[llength $crossings] ? [lindex $crossings 0] : "none"}]
         set trend [dict get {1 hot_slower -1 cold_slower 0 flat} [dict get $crossover trend]]
         foreach supply $supplies {
-            # The plain overdrive has no value at or below threshold, so a supply where V_T at
-            # -40 C reaches it has no figures (a fold or a fit whose training supplies lie higher)
+            # Write empty figures where V_T at -40 C reaches the supply, because the plain
+            # overdrive has no value at or below threshold. A fold or a fit whose training
+            # supplies lie higher can meet this.
             set coldest [expr {$supply - [::actis::alpha::threshold [dict get $item parameters] $::actis::alpha::coldest]}]
             if {![dict get $item smooth] && $coldest <= 0.0} {
                 lappend figureRows [concat $key [list $i $j [lindex $index1 $i] [lindex $index2 $j] $first [llength $crossings] $trend $supply \
@@ -812,6 +894,7 @@ proc ::actis::fit::part {input output} {
         }
     }
 
+    # Overdrive at each target corner
     set overdriveRows {}
     foreach corner $targets {
         set least ""
@@ -833,6 +916,7 @@ proc ::actis::fit::part {input output} {
             [expr {$outside ? "outside" : "inside"}]]]
     }
 
+    # Output files
     ::actis::tsv::write $output.entries.tsv $entryColumns $entryRows
     ::actis::tsv::write $output.residuals.tsv $residualColumns $residualRows
     ::actis::tsv::write $output.figures.tsv $figureColumns $figureRows
@@ -840,12 +924,14 @@ proc ::actis::fit::part {input output} {
     ::actis::fit::write_list $output.cpu [list [dict get $fit evaluations] [cpu_seconds]]
 }
 
+# Dash for an empty value
 proc ::actis::fit::Dash {value} {
     return [expr {$value eq "" ? "-" : $value}]
 }
 
-# The chosen variant of each arc class at every entry of every table, from the training corners
+# Fit of a netlist
 proc ::actis::fit::run {setup netlist jobs} {
+    # Plan and corners
     set plan [dict get $setup plan]
     set choice [dict get $plan fit]
     if {$choice eq ""} {
@@ -856,13 +942,15 @@ proc ::actis::fit::run {setup netlist jobs} {
         error "plan [dict get $plan file]: netlist $netlist has no training corners to fit"
     }
     set targets [corners_of $plan $netlist {training heldout}]
+
+    # Training tables
     set folder [file join [dict get $setup build] $netlist]
     set tables [fitted_only [load_tables [file join $folder direct] [lmap corner $training {dict get $corner name}]] \
         [dict get $setup facts]]
     set started [clock milliseconds]
     set outcome [fit_tables $tables $training $choice [dict get $plan supplies] $targets [file join $folder fit] $jobs]
 
-    # Corners below the lowest training supply take the variants of the edge fold, where they differ
+    # Fit again below the lowest training supply where the edge fold chose other variants
     set below [below_corners $plan $netlist]
     if {[llength $below] > 0 && [choice_at $plan $netlist [lindex $below 0]] ne $choice} {
         set extra [fit_tables $tables $training [choice_at $plan $netlist [lindex $below 0]] [dict get $plan supplies] \
@@ -871,6 +959,8 @@ proc ::actis::fit::run {setup netlist jobs} {
         dict set outcome cpu [expr {[dict get $outcome cpu] + [dict get $extra cpu]}]
         dict incr outcome outside [dict get $extra outside]
     }
+
+    # Summary line
     puts "actis fit [dict get $plan name]/$netlist: [dict size $tables] tables,\
         [dict get $outcome cells] cells, [dict get $outcome evaluations] evaluations, [format %.1f [dict get $outcome cpu]] s CPU time in $jobs processes\
         ([format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s wall);\
@@ -878,7 +968,7 @@ proc ::actis::fit::run {setup netlist jobs} {
     return $outcome
 }
 
-# Held-out corners below the lowest training supply of a netlist
+# Held-out corners below training
 proc ::actis::fit::below_corners {plan netlist} {
     set supplies [lmap corner [corners_of $plan $netlist training] {dict get $corner supply}]
     if {[llength $supplies] == 0} {
@@ -890,16 +980,16 @@ proc ::actis::fit::below_corners {plan netlist} {
     }]
 }
 
-# Variants of a corner's fitted tables, from the plan's fit line, or below the lowest training
-# supply from its fit_below line where the training study wrote one
+# Variants of a corner's tables
 proc ::actis::fit::choice_at {plan netlist corner} {
+    # fit_below line below training
     if {[dict exists $plan fit_below $netlist] && [dict get $corner name] in [lmap other [below_corners $plan $netlist] {dict get $other name}]} {
         return [dict get $plan fit_below $netlist]
     }
     return [dict get $plan fit]
 }
 
-# Folder of the fit that a corner's fitted tables come from
+# Fit folder of a corner
 proc ::actis::fit::folder_at {plan netlist corner folder} {
     if {[choice_at $plan $netlist $corner] ne [dict get $plan fit]} {
         return [file join $folder fit below]
@@ -907,15 +997,15 @@ proc ::actis::fit::folder_at {plan netlist corner folder} {
     return [file join $folder fit]
 }
 
-# The chosen variant of each arc class at every entry of the given tables, fitted on the training
-# corners in child processes. fitFolder gets a file of entries a cell, the residuals, the derived
-# figures and the overdrive at every target corner.
+# Fit of tables in child processes
 proc ::actis::fit::fit_tables {tables training choice supplies targets fitFolder jobs} {
     variable rangeColumns
     variable entryColumns
     variable residualColumns
     variable figureColumns
     variable overdriveColumns
+
+    # One input per table
     set work [file join $fitFolder work]
     set inputs {}
     dict for {key table} $tables {
@@ -924,6 +1014,7 @@ proc ::actis::fit::fit_tables {tables training choice supplies targets fitFolder
     }
     set dispatched [dispatch $work fit $inputs $jobs]
 
+    # Rows of every child
     set byCell {}
     set residualRows {}
     set figureRows {}
@@ -939,6 +1030,8 @@ proc ::actis::fit::fit_tables {tables training choice supplies targets fitFolder
             }
         }
     }
+
+    # Fit folder files
     dict for {cell rows} $byCell {
         ::actis::tsv::write [file join $fitFolder $cell.tsv] $entryColumns $rows
     }
@@ -950,6 +1043,7 @@ proc ::actis::fit::fit_tables {tables training choice supplies targets fitFolder
     ::actis::tsv::write [file join $fitFolder figures_range.tsv] $rangeColumns [dict get $named range]
     file delete -force $work
 
+    # Pairs outside the domain
     set outside 0
     foreach row $overdriveRows {
         if {[lindex $row end] eq "outside"} {
@@ -960,13 +1054,17 @@ proc ::actis::fit::fit_tables {tables training choice supplies targets fitFolder
         cells [dict size $byCell] outside $outside]
 }
 
-# Figures at the five named entries of each table, and their range over every entry
+# Named figures and ranges
 proc ::actis::fit::named_figures {tables figureRows} {
     variable figureColumns
+
+    # Rows by table
     set byTable {}
     foreach row $figureRows {
         dict lappend byTable [lrange $row 0 4] $row
     }
+
+    # Named figures of each table
     set named {}
     set range {}
     dict for {key rows} $byTable {
@@ -982,6 +1080,8 @@ proc ::actis::fit::named_figures {tables figureRows} {
             }
             dict lappend bySupply [dict get $record supply] $record
         }
+
+        # Range at each supply
         dict for {supply records} $bySupply {
             set crossovers {}
             set without 0
@@ -1014,11 +1114,12 @@ proc ::actis::fit::named_figures {tables figureRows} {
     return [dict create named $named range $range]
 }
 
-# Fitted entries of every table written by run, keyed by {cell pin related_pin sense table}.
-# Each holds its slew and load vectors and its entries {i j} as items that predict reads.
+# Fitted tables written by run
 proc ::actis::fit::load_fit {folder cells training} {
     variable entryColumns
     variable residualColumns
+
+    # Residuals of the training corners
     set names [lmap corner $training {dict get $corner name}]
     set residuals {}
     set path [file join $folder residuals.tsv]
@@ -1031,6 +1132,7 @@ proc ::actis::fit::load_fit {folder cells training} {
         dict set residuals $key $position [dict get $row corner] [dict get $row residual]
     }
 
+    # Entries of each cell
     set fits {}
     foreach cell $cells {
         set path [file join $folder $cell.tsv]
@@ -1061,6 +1163,8 @@ proc ::actis::fit::load_fit {folder cells training} {
             dict set fits $key load $j [dict get $row load]
         }
     }
+
+    # Complete tables
     if {[dict size $fits] == 0} {
         error "$folder: no fitted table"
     }
@@ -1074,9 +1178,7 @@ proc ::actis::fit::load_fit {folder cells training} {
     return $fits
 }
 
-# Rows of every fitted table at one corner, with the variant's value, its alpha-power part and
-# the overdrive of each entry. An entry below the least overdrive is outside the model's domain,
-# and its values are still given where the model has them, so that the miss is measured.
+# Fitted rows at one corner
 proc ::actis::fit::tables_at {fits training corner} {
     set supply [dict get $corner supply]
     set temperature [dict get $corner temperature]
@@ -1084,6 +1186,9 @@ proc ::actis::fit::tables_at {fits training corner} {
     dict for {key fit} $fits {
         dict for {position item} [dict get $fit entries] {
             lassign $position i j
+
+            # Values outside the model's domain are given too where the model has them, so that
+            # the miss is measured.
             lassign [values_at $item $training $supply $temperature] drive alpha value
             if {![dict exists $item residuals]} {
                 set value $alpha
@@ -1095,6 +1200,7 @@ proc ::actis::fit::tables_at {fits training corner} {
     return $rows
 }
 
+# Number or dash
 proc ::actis::fit::Number {value} {
     return [expr {$value eq "-" ? "-" : [format %.6g $value]}]
 }

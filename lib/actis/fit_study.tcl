@@ -1,14 +1,20 @@
 # Fit variants compared by leaving one training corner out at a time
 
 namespace eval ::actis::fit_study {
-    namespace export table_rows summarise choose report write_plan positions point_error better
+    namespace export table_rows summarise choose report write_plan positions point_error better \
+        class_of tally part run
+
+    # Base forms and arc classes
     variable bases {plain shared entry smooth}
     variable classes {rise {cell_rise} fall {cell_fall} transition {rise_transition fall_transition}}
+
+    # Study columns and plan markers
     variable columns {cell pin related_pin sense table base fold index_1 index_2 corner direct alpha residual overdrive evaluations}
     variable beginMarker "# Fit variants, written by actis fit-study"
     variable endMarker "# End of fit variants"
 }
 
+# Arc class of a table
 proc ::actis::fit_study::class_of {tableName} {
     variable classes
     dict for {class tables} $classes {
@@ -21,6 +27,7 @@ proc ::actis::fit_study::class_of {tableName} {
 
 # Positions of the kit's index values within a refined index
 proc ::actis::fit_study::positions {index kitIndex what} {
+    # Index values matched to a relative 1e-9
     set positions {}
     foreach value $kitIndex {
         set found -1
@@ -40,13 +47,13 @@ proc ::actis::fit_study::positions {index kitIndex what} {
     return $positions
 }
 
-# All folds of one table at the kit's entries, which are the fit on every training corner and
-# one fit with each corner left out, judged at that corner. Every base form is fitted once with its
-# residual, so its row gives the alpha-power part and the variant with the residual together.
+# Every fold of one table at the kit's entries
 proc ::actis::fit_study::table_rows {key table corners kitIndex1 kitIndex2 {bases ""}} {
     if {$bases eq ""} {
         set bases $::actis::fit_study::bases
     }
+
+    # Kit entries of each corner
     set rowsAt [positions [dict get $table index_1] $kitIndex1 slew]
     set columnsAt [positions [dict get $table index_2] $kitIndex2 load]
     set reduced {}
@@ -62,10 +69,13 @@ proc ::actis::fit_study::table_rows {key table corners kitIndex1 kitIndex2 {base
         lappend reduced $part
     }
 
+    # Fit every base form once with its residual, so that one row gives both the alpha-power
+    # part and the variant with the residual.
     set output {}
     foreach base $bases {
         set variant [expr {$base eq "plain" ? "plain" : "$base+residual"}]
         foreach fold [concat all [lmap corner $corners {dict get $corner name}]] {
+            # Fitted corners and judged corners
             set fitCorners {}
             set fitValues {}
             set judged {}
@@ -77,9 +87,13 @@ proc ::actis::fit_study::table_rows {key table corners kitIndex1 kitIndex2 {base
                     lappend fitValues $values
                 }
             }
+
+            # The all fold judges every corner
             if {$fold eq "all"} {
                 set judged [lmap corner $corners values $reduced {list $corner $values}]
             }
+
+            # Fit, then judge
             set fit [::actis::fit::table $fitCorners $fitValues $variant]
             set evaluations [dict get $fit evaluations]
             foreach pair $judged {
@@ -92,6 +106,8 @@ proc ::actis::fit_study::table_rows {key table corners kitIndex1 kitIndex2 {base
                     lassign [::actis::fit::values_at $item $fitCorners $supply $temperature] overdrive alpha residual
                     lappend output [concat $key [list $base $fold [lindex $rowsAt $i] [lindex $columnsAt $j] \
                         [dict get $corner name] $direct $alpha $residual $overdrive $evaluations]]
+
+                    # Count the fit's evaluations on its first row only
                     set evaluations 0
                 }
             }
@@ -100,13 +116,15 @@ proc ::actis::fit_study::table_rows {key table corners kitIndex1 kitIndex2 {base
     return $output
 }
 
-# Study rows of one file, whose fitted columns may hold '-' where the model has no value
+# Study rows of one file
 proc ::actis::fit_study::read_rows {path} {
     variable columns
+
+    # Fitted columns may hold '-' where the model has no value
     return [::actis::tsv::read $path $columns {index_1 index_2 direct overdrive evaluations}]
 }
 
-# A variant's value at one study row, whether it lies outside the domain, and its error in bounds
+# Value, domain and error of a row
 proc ::actis::fit_study::point_error {row variant} {
     set value [dict get $row [expr {[::actis::fit::has_residual $variant] ? "residual" : "alpha"}]]
     if {$value eq "-"} {
@@ -120,11 +138,9 @@ proc ::actis::fit_study::point_error {row variant} {
     return [list $value $outside [expr {abs($value - $direct) / [::actis::fit::bound $direct]}]]
 }
 
-# A left-out corner is inner when the remaining corners bracket it along its own supply
-# in temperature or along its own temperature in supply, so that the fit interpolates there as
-# it does at a held-out corner inside the training range, and edge otherwise, where it
-# extrapolates. corners are dicts with name, supply and temperature.
+# Inner or edge fold
 proc ::actis::fit_study::fold_kind {fold corners} {
+    # Left-out corner and the others
     set left ""
     set others {}
     foreach corner $corners {
@@ -137,6 +153,10 @@ proc ::actis::fit_study::fold_kind {fold corners} {
     if {$left eq ""} {
         error "fit study: fold $fold is not a training corner"
     }
+
+    # A fold is inner when the other corners bracket it in temperature along its supply, or in
+    # supply along its temperature. The fit then interpolates there as it does at a held-out
+    # corner, and it extrapolates at an edge fold.
     set supply [dict get $left supply]
     set temperature [dict get $left temperature]
     foreach {axis along value} [list temperature supply $temperature supply temperature $supply] {
@@ -160,14 +180,15 @@ proc ::actis::fit_study::fold_kind {fold corners} {
     return edge
 }
 
-# Leave-one-out figures of every variant and arc class from the study rows (dicts with the
-# study's columns). With folds given, only those folds count.
+# Leave-one-out figures of every variant
 proc ::actis::fit_study::summarise {rows {folds ""}} {
     set variants $::actis::fit::variants
     set points {}
     set foldWorst {}
     set foldOutside {}
     set evaluations 0
+
+    # Points of the chosen folds
     foreach row $rows {
         incr evaluations [dict get $row evaluations]
         if {[dict get $row fold] eq "all" || ($folds ne "" && [dict get $row fold] ni $folds)} {
@@ -191,6 +212,7 @@ proc ::actis::fit_study::summarise {rows {folds ""}} {
         }
     }
 
+    # Figures of each variant and class
     set summary {}
     dict for {variantClass list} $points {
         set figures [tally [lmap point $list {
@@ -206,10 +228,9 @@ proc ::actis::fit_study::summarise {rows {folds ""}} {
     return [dict create summary $summary evaluations $evaluations fold_worst $foldWorst fold_outside $foldOutside]
 }
 
-# Counts of points, each {group error outside record}, outside the domain and within the bound,
-# with the errors inside the domain, the record of the largest error, and the groups of which
-# every point is inside and within the bound
+# Counts, worst record and passing groups
 proc ::actis::fit_study::tally {points} {
+    # Each point: group, error, outside flag, record
     set outside 0
     set within 0
     set errors {}
@@ -237,6 +258,8 @@ proc ::actis::fit_study::tally {points} {
             set worst $record
         }
     }
+
+    # Groups with every point inside and within
     set passes 0
     foreach value [dict values $groups] {
         incr passes $value
@@ -245,12 +268,13 @@ proc ::actis::fit_study::tally {points} {
         groups [dict size $groups] passes $passes]
 }
 
-# Per arc class, the variant with the most arc and fold pairs that pass at every entry, then the
-# most left-out points inside the domain and within the bound, then the smaller worst error.
-# Ties go to the earlier variant of the list.
+# Variant of each arc class
 proc ::actis::fit_study::choose {summary} {
     variable classes
     set choice {}
+
+    # Rank by passing pairs, points within the bound, then worst error. Ties go to the earlier
+    # variant of the list.
     foreach class [dict keys $classes] {
         set best ""
         foreach variant $::actis::fit::variants {
@@ -272,7 +296,7 @@ proc ::actis::fit_study::choose {summary} {
     return $choice
 }
 
-# Lexical comparison of two ranks, larger first
+# Larger rank first
 proc ::actis::fit_study::better {rank other} {
     foreach value $rank otherValue $other {
         if {$value > $otherValue} {
@@ -285,7 +309,7 @@ proc ::actis::fit_study::better {rank other} {
     return 0
 }
 
-# The plan's fit line between marker lines, replacing an earlier one
+# Fit line of the plan
 proc ::actis::fit_study::write_plan {planFile choice note} {
     variable beginMarker
     variable endMarker
@@ -293,7 +317,7 @@ proc ::actis::fit_study::write_plan {planFile choice note} {
         "fit -rise [dict get $choice rise] -fall [dict get $choice fall] -transition [dict get $choice transition]"]
 }
 
-# Child process of every fold of one table
+# Child study of one table
 proc ::actis::fit_study::part {input output} {
     variable columns
     lassign [::actis::fit::read_list $input] key table corners kitIndex1 kitIndex2
@@ -302,12 +326,15 @@ proc ::actis::fit_study::part {input output} {
     ::actis::fit::write_list $output.cpu [list 0 [::actis::fit::cpu_seconds]]
 }
 
+# Fit study of a netlist
 proc ::actis::fit_study::run {setup netlist jobs planFile} {
     set plan [dict get $setup plan]
     set training [::actis::fit::corners_of $plan $netlist training]
     if {[llength $training] == 0} {
         error "plan [dict get $plan file]: netlist $netlist has no training corners to study"
     }
+
+    # One input per table
     set folder [file join [dict get $setup build] $netlist]
     set tables [::actis::fit::fitted_only [::actis::fit::load_tables [file join $folder direct] [lmap corner $training {dict get $corner name}]] \
         [dict get $setup facts]]
@@ -316,6 +343,8 @@ proc ::actis::fit_study::run {setup netlist jobs planFile} {
         set kit [::actis::fit::kit_index [dict get $setup facts] [lindex $key 0]]
         lappend inputs [list $key $table $training [dict get $kit index_1] [dict get $kit index_2]]
     }
+
+    # Folds in child processes
     set started [clock milliseconds]
     set dispatched [::actis::fit::dispatch [file join $folder fit_study] study $inputs $jobs]
     set cpu [dict get $dispatched cpu]
@@ -323,6 +352,8 @@ proc ::actis::fit_study::run {setup netlist jobs planFile} {
     foreach output [dict get $dispatched outputs] {
         lappend rows {*}[read_rows $output.tsv]
     }
+
+    # Inner and edge folds
     set wall [expr {([clock milliseconds] - $started) / 1000.0}]
     set inner {}
     set edge {}
@@ -332,6 +363,8 @@ proc ::actis::fit_study::run {setup netlist jobs planFile} {
     if {[llength $inner] == 0} {
         error "fit study: no training corner of [dict get $plan file] is bracketed by the others, so there is no inner fold to judge"
     }
+
+    # Figures, chosen on the inner folds
     set result [summarise $rows $inner]
     set everyFold [summarise $rows]
     dict set result fold_worst [dict get $everyFold fold_worst]
@@ -342,6 +375,8 @@ proc ::actis::fit_study::run {setup netlist jobs planFile} {
     if {[llength $edge] > 0} {
         dict set result edge_summary [dict get [summarise $rows $edge] summary]
     }
+
+    # Plan line and report
     set choice [choose [dict get $result summary]]
     set note "actis fit-study -plan $planFile -netlist $netlist"
     write_plan $planFile $choice $note
@@ -355,6 +390,7 @@ proc ::actis::fit_study::run {setup netlist jobs planFile} {
         wrote $planFile and $path"
 }
 
+# Worst point as text
 proc ::actis::fit_study::Describe {worst} {
     if {$worst eq ""} {
         return "-"
@@ -366,11 +402,14 @@ proc ::actis::fit_study::Describe {worst} {
         [lindex $arc 1] [lindex $arc 2] [lindex $arc 4] $i $j $fold [expr {$value * 1000}] [expr {$direct * 1000}] $relative]
 }
 
+# Study report
 proc ::actis::fit_study::report {result choice training note cpu wall jobs} {
     variable classes
     set summary [dict get $result summary]
     set lines {}
     set count [llength $training]
+
+    # Method and choice rule
     lappend lines "# Fit study, extracted netlist" ""
     lappend lines "Generated by `$note` (lib/actis/fit_study.tcl). Every table of the plan's netlist was fitted at the kit's own 7 x 7 entries\
         from the $count training corners, once on all $count and once with each corner left out. Each fit with a corner left\
@@ -389,6 +428,8 @@ proc ::actis::fit_study::report {result choice training note cpu wall jobs} {
         An arc and fold pair passes when every entry of the arc is inside the domain and within the bound at the left-out corner."
     lappend lines "" "The variant of each class is the one with the most passing arc and fold pairs on the inner folds, then the most points\
         within the bound, then the smaller worst error. At an edge fold the residual is held at its nearest value."
+
+    # Tables of each fold kind
     foreach {heading figuresOf} [list "inner folds, which choose" summary "edge folds, extrapolation figures" edge_summary] {
         if {![dict exists $result $figuresOf]} {
             continue
@@ -412,7 +453,7 @@ proc ::actis::fit_study::report {result choice training note cpu wall jobs} {
         }
     }
 
-    # Worst error of each variant per left-out corner
+    # Worst error per left-out corner
     lappend lines "" "## Worst error per left-out corner" ""
     set header "| Variant |"
     set rule "|---|"

@@ -1,17 +1,20 @@
 # Flat-derate baseline libraries
 
 namespace eval ::actis::flat {
-    namespace export base_corners k_factor factor write
+    namespace export base_corners k_factor factor write coefficients extrapolation rows
 }
 
-# The base (the shipped training corner of the process), the training corner at its temperature
-# with the next lower supply, and the one at its supply with the next higher temperature
+# Base corner and its two neighbours
 proc ::actis::flat::base_corners {plan netlist} {
+    # The base is the shipped training corner of the process. Its neighbours are the training
+    # corner at its temperature with the next lower supply, and the one at its supply with the
+    # next higher temperature.
     set base [::actis::plan::parse_corner [::actis::kit::nominal_corner [dict get $plan process]]]
     set training [::actis::fit::corners_of $plan $netlist training]
     if {[dict get $base name] ni [lmap corner $training {dict get $corner name}]} {
         error "flat derate: the base corner [dict get $base name] is not a training corner of netlist $netlist"
     }
+
     set volt ""
     set temp ""
     foreach corner $training {
@@ -30,12 +33,14 @@ proc ::actis::flat::base_corners {plan netlist} {
     return [list $base $volt $temp]
 }
 
-# One coefficient by least squares over every table entry, each weighted by one over the arc
-# bound of the other corner: other = base (1 + k delta). base and other map each key to a value.
+# Least-squares derate coefficient
 proc ::actis::flat::k_factor {base other delta what} {
     if {$delta == 0} {
         error "flat derate: $what has no step"
     }
+
+    # The model is other = base (1 + k delta), each entry weighted by one over the arc bound at
+    # the other corner.
     set numerator 0.0
     set denominator 0.0
     dict for {key value} $base {
@@ -46,6 +51,8 @@ proc ::actis::flat::k_factor {base other delta what} {
         set numerator [expr {$numerator + $weight * $weight * $value * ([dict get $other $key] - $value)}]
         set denominator [expr {$denominator + $weight * $weight * $value * $value}]
     }
+
+    # Same entries on both sides
     if {[dict size $other] != [dict size $base]} {
         error "flat derate: $what has entries the base has not"
     }
@@ -55,7 +62,7 @@ proc ::actis::flat::k_factor {base other delta what} {
     return [expr {$numerator / ($denominator * $delta)}]
 }
 
-# Where a corner lies outside the supplies and temperatures that the two coefficients were fitted on
+# Corner outside the fitted range
 proc ::actis::flat::extrapolation {coefficients corner} {
     set reasons {}
     foreach {axis unit neighbour form} {supply V volt %.2f temperature C temp %g} {
@@ -69,12 +76,13 @@ proc ::actis::flat::extrapolation {coefficients corner} {
     return $reasons
 }
 
+# Flat factor at a corner
 proc ::actis::flat::factor {kVolt kTemp base corner} {
     return [expr {1.0 + $kVolt * ([dict get $corner supply] - [dict get $base supply]) \
         + $kTemp * ([dict get $corner temperature] - [dict get $base temperature])}]
 }
 
-# Every table entry of a direct result file, keyed by {cell pin related_pin sense table i j}
+# Table entries of a direct result file
 proc ::actis::flat::Entries {path} {
     set entries {}
     foreach row [::actis::tsv::read $path [::actis::liberty_write::table_columns] {index_1 index_2 slew load value}] {
@@ -88,7 +96,7 @@ proc ::actis::flat::Entries {path} {
     return $entries
 }
 
-# k_volt and k_temp of a netlist's direct results, from the base and its two neighbours only
+# Coefficients from the base and two neighbours
 proc ::actis::flat::coefficients {plan netlist directFolder} {
     lassign [base_corners $plan $netlist] base volt temp
     set baseEntries [Entries [file join $directFolder [dict get $base name].tsv]]
@@ -99,8 +107,7 @@ proc ::actis::flat::coefficients {plan netlist directFolder} {
     return [dict create base $base volt $volt temp $temp k_volt $kVolt k_temp $kTemp]
 }
 
-# Writes the flat-derate library of one corner from the base's direct tables and pin capacitances
-#   options: plan netlist corner facts areas direct_folder coefficients output ngspice model
+# Flat-derate library of one corner
 proc ::actis::flat::write {options} {
     set plan [dict get $options plan]
     set netlist [dict get $options netlist]
@@ -111,22 +118,28 @@ proc ::actis::flat::write {options} {
     if {$factor <= 0.0} {
         error "flat derate: the factor at [dict get $corner name] is [format %.4f $factor], not positive"
     }
+
+    # Base tables and pins
     set directFolder [dict get $options direct_folder]
     set tablesFile [file join $directFolder [dict get $base name].tsv]
     set pinsFile [file join $directFolder [dict get $base name].pins.tsv]
 
+    # Tables scaled by the factor
     set tableRows {}
     foreach row [::actis::tsv::read $tablesFile [::actis::liberty_write::table_columns] {index_1 index_2 slew load value}] {
         dict set row corner [dict get $corner name]
         dict set row value [format %.6g [expr {[dict get $row value] * $factor}]]
         lappend tableRows $row
     }
+
+    # Pins as at the base
     set pinRows {}
     foreach row [::actis::tsv::read $pinsFile [::actis::liberty_write::pin_columns] {rise_capacitance fall_capacitance capacitance}] {
         dict set row corner [dict get $corner name]
         lappend pinRows $row
     }
 
+    # Header comment
     set libraryName "actis_${netlist}_flat_[dict get $corner name]"
     set comment [list \
         "Written by actis liberty. Method: flat derate, the direct tables and pin capacitances of [dict get $base name] with every" \
@@ -137,11 +150,12 @@ proc ::actis::flat::write {options} {
     return [::actis::liberty_write::library $options $libraryName $comment $tableRows $pinRows $tablesFile]
 }
 
-# The flat-derate tables at one corner in the fitted columns, as the written library holds them.
-# The flat derate has no model domain, so its overdrive is infinite.
+# Flat-derate rows at one corner
 proc ::actis::flat::rows {coefficients directFolder corner} {
     set base [dict get $coefficients base]
     set factor [factor [dict get $coefficients k_volt] [dict get $coefficients k_temp] $base $corner]
+
+    # The flat derate has no model domain, so its overdrive is infinite.
     set rows {}
     foreach row [::actis::tsv::read [file join $directFolder [dict get $base name].tsv] [::actis::liberty_write::table_columns] {index_1 index_2 slew load value}] {
         set value [format %.6g [expr {[dict get $row value] * $factor}]]

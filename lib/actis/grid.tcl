@@ -1,14 +1,18 @@
 # Table interpolation and the midpoint study that refines index grids
 
 namespace eval ::actis::grid {
-    namespace export bilinear study write_plan
+    namespace export bilinear study write_plan report
+
     # Half the arc bound of 5% or 2 ps
     variable fraction 0.025
     variable floor 1e-12
+
+    # Plan markers
     variable beginMarker "# Refined index grids, written by actis grid-study"
     variable endMarker "# End of refined index grids"
 }
 
+# Interval holding a value
 proc ::actis::grid::Interval {index value what} {
     set count [llength $index]
     if {$count < 2} {
@@ -17,6 +21,8 @@ proc ::actis::grid::Interval {index value what} {
     if {$value < [lindex $index 0] || $value > [lindex $index end]} {
         error "$what $value lies outside the index [lindex $index 0] to [lindex $index end]"
     }
+
+    # The last interval holds the upper end
     for {set position 0} {$position < $count - 2} {incr position} {
         if {$value <= [lindex $index $position+1]} {
             break
@@ -42,12 +48,14 @@ proc ::actis::grid::bilinear {index1 index2 values x y} {
     return [expr {(1 - $u) * (1 - $v) * $f00 + (1 - $u) * $v * $f01 + $u * (1 - $v) * $f10 + $u * $v * $f11}]
 }
 
+# Miss of half the bound
 proc ::actis::grid::Misses {direct interpolated} {
     variable fraction
     variable floor
     return [expr {abs($interpolated - $direct) > max($fraction * abs($direct), $floor)}]
 }
 
+# Slowest value of a group
 proc ::actis::grid::Slowest {context members kept cornerName i j results table} {
     set slowest [::actis::characterise::slowest $context $members $kept $cornerName $i $j $table $results]
     if {$slowest eq ""} {
@@ -56,7 +64,7 @@ proc ::actis::grid::Slowest {context members kept cornerName i j results table} 
     return [lindex $slowest 0]
 }
 
-# Fails on any failed point, naming each
+# Points that must all succeed
 proc ::actis::grid::Run {context points what} {
     set run [::actis::points::run $context $points]
     set failures [dict get $run failures]
@@ -66,10 +74,9 @@ proc ::actis::grid::Run {context points what} {
     return [dict get $run results]
 }
 
-# Simulates the centre of every grid interval and, where interpolation misses half the bound there,
-# the midpoints of its edges to find the axis that needs a point. Returns the misses, the refined
-# index of each cell (at most maxPoints values an axis) and the counts of simulated points.
+# Midpoint study of the grids
 proc ::actis::grid::study {outcome {maxPoints 15}} {
+    # Outcome of the characterisation
     set context [dict get $outcome context]
     set results [dict get $outcome results]
     set kept [dict get $outcome kept]
@@ -82,6 +89,7 @@ proc ::actis::grid::study {outcome {maxPoints 15}} {
     set points [::actis::characterise::kept_points $context $kept $scales $steps 0.5]
     set results [dict merge $results [Run $context $points "interval centres"]]
 
+    # Interpolation at every centre
     set misses {}
     set edgePoints {}
     dict for {groupKey members} $groups {
@@ -97,11 +105,15 @@ proc ::actis::grid::study {outcome {maxPoints 15}} {
                         foreach {ii jj} [list $i $j [expr {$i + 1}] $j $i [expr {$j + 1}] [expr {$i + 1}] [expr {$j + 1}]] {
                             set around [expr {$around + [Slowest $context $members $kept $cornerName $ii $jj $results $table]}]
                         }
+
+                        # Misses at the centre
                         set interpolated [expr {$around / 4.0}]
                         if {![Misses $direct $interpolated]} {
                             continue
                         }
                         lappend misses [list $groupKey $cornerName $table $i $j $direct $interpolated]
+
+                        # Edge midpoints of a miss
                         set edge [::actis::characterise::input_edge [dict get $context arcs [lindex $members 0]] $table]
                         foreach arcId $members {
                             if {[list $arcId $edge] ni [dict get $kept $cornerName]} {
@@ -122,6 +134,7 @@ proc ::actis::grid::study {outcome {maxPoints 15}} {
     # Edges of the intervals that missed
     set results [dict merge $results [Run $context [dict values $edgePoints] "edge midpoints"]]
 
+    # Axis of each miss
     set added {}
     set rows {}
     foreach miss $misses {
@@ -146,10 +159,14 @@ proc ::actis::grid::study {outcome {maxPoints 15}} {
                 set loadEdge 1
             }
         }
+
+        # Both axes where neither edge misses
         if {!$slewEdge && !$loadEdge} {
             set slewEdge 1
             set loadEdge 1
         }
+
+        # New index values
         set grid [dict get $context grids $cell]
         if {$slewEdge} {
             dict set added $cell slew [::actis::points::index_value [dict get $grid index_1] $i.5] 1
@@ -157,6 +174,8 @@ proc ::actis::grid::study {outcome {maxPoints 15}} {
         if {$loadEdge} {
             dict set added $cell load [::actis::points::index_value [dict get $grid index_2] $j.5] 1
         }
+
+        # Row of the miss
         lappend rows [list $cornerName {*}$groupKey $table $i $j \
             [format %.4g [expr {$direct * 1e12}]] [format %.4g [expr {$interpolated * 1e12}]] \
             [expr {$slewEdge ? "slew" : ""}][expr {$slewEdge && $loadEdge ? "+" : ""}][expr {$loadEdge ? "load" : ""}]]
@@ -180,12 +199,13 @@ proc ::actis::grid::study {outcome {maxPoints 15}} {
         }
         dict set refined $cell [dict create index_1 [lindex $axes 0] index_2 [lindex $axes 1]]
     }
+
+    # Misses, grids and counts
     return [dict create misses $rows refined $refined capped $capped \
         centres [llength $points] edges [dict size $edgePoints]]
 }
 
-# Keeps every old value and as many new ones as fit, the new ones taken from the
-# largest interval down, so that the coarsest parts of the axis are split first
+# Keep the old values and the new ones of the widest intervals
 proc ::actis::grid::Cap {old values maxPoints} {
     set room [expr {$maxPoints - [llength $old]}]
     set new {}
@@ -194,6 +214,8 @@ proc ::actis::grid::Cap {old values maxPoints} {
         if {[lsearch -exact -real $old $value] >= 0} {
             continue
         }
+
+        # Width relative to the value
         set width [expr {[lindex $values $position+1] - [lindex $values $position-1]}]
         lappend new [list $value [expr {$width / abs($value)}]]
     }
@@ -201,16 +223,20 @@ proc ::actis::grid::Cap {old values maxPoints} {
     return [lsort -real [concat $old [lmap pair $chosen {lindex $pair 0}]]]
 }
 
-# Short Markdown report of the rounds of a grid study
+# Markdown report of a grid study
 proc ::actis::grid::report {rounds planFile netlist} {
     set last [lindex $rounds end]
     set lines {}
+
+    # Method
     lappend lines "# Grid study of the $netlist netlist" ""
     lappend lines "Generated by `actis grid-study -plan $planFile -netlist $netlist`, which also wrote the refined grids into the plan between its marker lines."
     lappend lines "Each round characterised the plan on its current grids, simulated the centre of every interval of every table for the side states and edges kept at each corner, and compared it with bilinear interpolation of the four entries around it."
     lappend lines "Where interpolation missed max(2.5%, 1 ps), half the arc bound, the four edge midpoints of that interval were simulated as well, and a point was added on the axis whose edge missed, or on both axes where neither edge did."
     lappend lines "A round whose grids gave no miss ends the study, which stops after three rounds at most. An axis holds 15 values at most."
     lappend lines "Transients found in the cache are not counted, so a round that reuses an earlier run counts fewer." ""
+
+    # Rounds
     lappend lines "| Round | Transients simulated for the tables | Interval centres | Edge midpoints | Intervals that missed |" "|---|---|---|---|---|"
     set number 0
     foreach round $rounds {
@@ -218,11 +244,15 @@ proc ::actis::grid::report {rounds planFile netlist} {
         set study [dict get $round study]
         lappend lines "| $number | [dict get $round transients] | [dict get $study centres] | [dict get $study edges] | [llength [dict get $study misses]] |"
     }
+
+    # Last grids
     lappend lines "" "Grids studied in the last round:" ""
     lappend lines "| Cell | Slew index (ns) | Load index (pF) |" "|---|---|---|"
     dict for {cell grid} [dict get $last grids] {
         lappend lines "| $cell | [join [lmap value [dict get $grid index_1] {format %.5g $value}] {, }] | [join [lmap value [dict get $grid index_2] {format %.5g $value}] {, }] |"
     }
+
+    # Intervals that still miss
     set misses [dict get $last study misses]
     if {[llength $misses] == 0} {
         lappend lines "" "No interval of the last round missed half the bound."
@@ -244,10 +274,12 @@ proc ::actis::grid::report {rounds planFile netlist} {
     return $lines
 }
 
-# Replaces the plan's block of refined grids, keeping every other line
+# Plan block of refined grids
 proc ::actis::grid::write_plan {path refined note} {
     variable beginMarker
     variable endMarker
+
+    # One grid line per cell
     set body [list "# $note"]
     dict for {cell grid} $refined {
         set slews [lmap value [dict get $grid index_1] {format %.7g $value}]

@@ -3,7 +3,9 @@
 package require sha256
 
 namespace eval ::actis::liberty_write {
-    namespace export direct table_columns pin_columns library
+    namespace export direct table_columns pin_columns library fitted interpolated_pins files_digest
+
+    # Tables and result columns
     variable tables {cell_rise cell_fall rise_transition fall_transition}
     variable tableColumns {corner cell pin related_pin sense table index_1 index_2 slew load value state}
     variable tableNumeric {index_1 index_2 slew load value}
@@ -11,6 +13,7 @@ namespace eval ::actis::liberty_write {
     variable pinNumeric {rise_capacitance fall_capacitance capacitance}
 }
 
+# Column lists
 proc ::actis::liberty_write::table_columns {} {
     variable tableColumns
     return $tableColumns
@@ -21,6 +24,7 @@ proc ::actis::liberty_write::pin_columns {} {
     return $pinColumns
 }
 
+# Quoted strings and vectors
 proc ::actis::liberty_write::Quote {text} {
     return "\"$text\""
 }
@@ -33,8 +37,7 @@ proc ::actis::liberty_write::Vector {values} {
     return "\"[join $formatted {, }]\""
 }
 
-# Reads the direct results of one corner and writes its library
-#   options: plan netlist corner facts areas tables_file pins_file output ngspice model
+# Direct library of one corner
 proc ::actis::liberty_write::direct {options} {
     variable tableColumns
     variable tableNumeric
@@ -47,9 +50,12 @@ proc ::actis::liberty_write::direct {options} {
     set tablesFile [dict get $options tables_file]
     set pinsFile [dict get $options pins_file]
 
+    # Results and the run they name
     set tableRows [::actis::tsv::read $tablesFile $tableColumns $tableNumeric]
     set pinRows [::actis::tsv::read $pinsFile $pinColumns $pinNumeric]
     set run [sha2::sha256 -hex -- "[Slurp $tablesFile]\n[Slurp $pinsFile]"]
+
+    # Header comment
     set libraryName "actis_${netlist}_$cornerName"
     set comment [list \
         "Written by actis liberty. Method: direct ngspice characterisation of every table." \
@@ -58,9 +64,7 @@ proc ::actis::liberty_write::direct {options} {
     return [library $options $libraryName $comment $tableRows $pinRows $tablesFile]
 }
 
-# Writes the fitted tables of one held-out corner for the cells kept. Returns the library's path,
-# or nothing when no cell is kept and no library is written.
-#   options: plan netlist corner facts areas fitted_file pins fit_run choice kept_cells left_out output ngspice model
+# Fitted library of one held-out corner
 proc ::actis::liberty_write::fitted {options} {
     set plan [dict get $options plan]
     set netlist [dict get $options netlist]
@@ -69,12 +73,13 @@ proc ::actis::liberty_write::fitted {options} {
     set fittedFile [dict get $options fitted_file]
     set kept [dict get $options kept_cells]
 
-    # With no cell kept there is no library, and an older one must not stand in for it
+    # With no cell kept there is no library, and an older one must not stand in for it.
     if {[llength $kept] == 0} {
         file delete -- [dict get $options output]
         return ""
     }
 
+    # Fitted rows of the kept cells
     set tableRows {}
     foreach row [::actis::tsv::read $fittedFile $::actis::validate::fittedColumns $::actis::validate::fittedNumeric] {
         if {[dict get $row cell] ni $kept} {
@@ -97,8 +102,11 @@ proc ::actis::liberty_write::fitted {options} {
         lappend tableRows $row
         set directArcs 1
     }
+
+    # Cells left out
     dict set options skip_cells [lmap cell [::actis::plan::cells_of $plan $netlist] {expr {$cell in $kept ? [continue] : $cell}}]
 
+    # Header comment
     set choice [dict get $options choice]
     set libraryName "actis_${netlist}_fitted_$cornerName"
     set comment [list \
@@ -122,7 +130,7 @@ proc ::actis::liberty_write::fitted {options} {
     return [library $options $libraryName $comment $tableRows [dict get $options pins] $fittedFile]
 }
 
-# Library text from table rows and pin rows (dicts with the table and pin columns)
+# Library text from table and pin rows
 proc ::actis::liberty_write::library {options libraryName comment tableRows pinRows tablesFile} {
     variable tables
     set plan [dict get $options plan]
@@ -131,7 +139,7 @@ proc ::actis::liberty_write::library {options libraryName comment tableRows pinR
     set header [dict get $options facts header]
     set defaults [::actis::liberty_read::library_defaults [dict get $options facts]]
 
-    # Collect entries per timing group
+    # Entries of each timing group
     set groups {}
     foreach row $tableRows {
         if {[dict get $row corner] ne $cornerName} {
@@ -146,6 +154,8 @@ proc ::actis::liberty_write::library {options libraryName comment tableRows pinR
         dict set groups $key index_1 [dict get $row index_1] [dict get $row slew]
         dict set groups $key index_2 [dict get $row index_2] [dict get $row load]
     }
+
+    # Pin capacitances of the corner
     set capacitances {}
     foreach row $pinRows {
         if {[dict get $row corner] eq $cornerName} {
@@ -178,12 +188,13 @@ proc ::actis::liberty_write::library {options libraryName comment tableRows pinR
     }
 
     # The default stands for a pin without a limit of its own, so it takes the tightest cell's
-    # and no cell's tables are read past their largest slew
+    # limit, and no cell's tables are read past their largest slew.
     if {[llength $written] == 0} {
         error "$tablesFile: no cell to write at $cornerName"
     }
     dict set defaults default_max_transition [::tcl::mathfunc::min {*}[lmap cell $written {dict get $slewLimits $cell}]]
 
+    # Header comment
     set lines {}
     lappend lines "/* $libraryName"
     foreach line $comment {
@@ -195,6 +206,8 @@ proc ::actis::liberty_write::library {options libraryName comment tableRows pinR
         }
     }
     lappend lines "   Thresholds, units and index grids are read from the kit Liberty of [dict get $options facts library]. */"
+
+    # Library attributes
     lappend lines "library ($libraryName) {"
     lappend lines "    technology (cmos);"
     lappend lines "    delay_model : table_lookup;"
@@ -213,6 +226,8 @@ proc ::actis::liberty_write::library {options libraryName comment tableRows pinR
     dict for {attribute value} $defaults {
         lappend lines "    $attribute : [format %.7g $value];"
     }
+
+    # Operating conditions and voltages
     set supply [format %.4g [dict get $corner supply]]
     set temperature [format %g [dict get $corner temperature]]
     lappend lines "    nom_process : 1;"
@@ -245,6 +260,7 @@ proc ::actis::liberty_write::library {options libraryName comment tableRows pinR
     }
     lappend lines {*}$cellLines "}"
 
+    # Write through a temporary file
     set output [dict get $options output]
     file mkdir [file dirname $output]
     set temporary $output.[pid].tmp
@@ -255,6 +271,7 @@ proc ::actis::liberty_write::library {options libraryName comment tableRows pinR
     return $output
 }
 
+# Template index 1 to count
 proc ::actis::liberty_write::Count {count} {
     set values {}
     for {set index 1} {$index <= $count} {incr index} {
@@ -263,6 +280,7 @@ proc ::actis::liberty_write::Count {count} {
     return $values
 }
 
+# File text
 proc ::actis::liberty_write::Slurp {path} {
     set channel [open $path r]
     set text [read $channel]
@@ -270,12 +288,15 @@ proc ::actis::liberty_write::Slurp {path} {
     return $text
 }
 
+# Cell group
 proc ::actis::liberty_write::Cell {options cell groups capacitances slewLimits} {
     variable tables
     set cornerName [dict get $options corner name]
     set cellFacts [dict get $options facts cells $cell]
     set slewLimit [format %.7g [dict get $slewLimits $cell]]
     set lines {}
+
+    # Area and power pins
     lappend lines "    cell ($cell) {"
     lappend lines "        area : [format %.6g [dict get $options areas $cell]];"
     foreach {pgPin type} {VGND primary_ground VNB pwell VPB nwell VPWR primary_power} {
@@ -284,6 +305,8 @@ proc ::actis::liberty_write::Cell {options cell groups capacitances slewLimits} 
         lappend lines "            voltage_name : $pgPin;"
         lappend lines "        }"
     }
+
+    # Signal pins
     dict for {pin facts} [dict get $cellFacts pins] {
         set direction [dict get $facts direction]
         lappend lines "        pin ($pin) {"
@@ -291,6 +314,7 @@ proc ::actis::liberty_write::Cell {options cell groups capacitances slewLimits} 
         lappend lines "            related_power_pin : VPWR;"
         lappend lines "            related_ground_pin : VGND;"
         if {$direction eq "input"} {
+            # Input capacitance and slew limit
             if {![dict exists $capacitances $cell $pin]} {
                 error "$cell/$pin: no pin capacitance at $cornerName"
             }
@@ -300,15 +324,19 @@ proc ::actis::liberty_write::Cell {options cell groups capacitances slewLimits} 
             }
             lappend lines "            max_transition : $slewLimit;"
         } else {
+            # Output function
             lappend lines "            function : [Quote [dict get $facts function]];"
             if {[dict exists $facts three_state]} {
-                # Measured with the driver off, and the load index of the pin's tables counts it
+                # The Z capacitance is measured with the driver off, and the load index of the
+                # pin's tables counts it.
                 if {![dict exists $capacitances $cell $pin]} {
                     error "$cell/$pin: no output capacitance at $cornerName"
                 }
                 lappend lines "            three_state : [Quote [dict get $facts three_state]];"
                 lappend lines "            capacitance : [format %.6g [dict get $capacitances $cell $pin capacitance]];"
             }
+
+            # Limits, then timing groups
             set written 0
             dict for {key group} $groups {
                 lassign $key groupCell groupPin relatedPin sense
@@ -334,6 +362,7 @@ proc ::actis::liberty_write::Cell {options cell groups capacitances slewLimits} 
     return $lines
 }
 
+# Timing group
 proc ::actis::liberty_write::Timing {cell pin relatedPin sense timingType group} {
     variable tables
     set slews [dict get $group index_1]
@@ -342,10 +371,13 @@ proc ::actis::liberty_write::Timing {cell pin relatedPin sense timingType group}
     set columnIndices [lsort -integer [dict keys $loads]]
     set size "[llength $rowIndices]x[llength $columnIndices]"
     set lines {}
+
+    # Group header
     lappend lines "            timing () {"
     lappend lines "                related_pin : [Quote $relatedPin];"
     lappend lines "                timing_sense : $sense;"
     lappend lines "                timing_type : $timingType;"
+
     # A disable arc ends at high impedance, so it has delays and no transitions. OpenSTA wants a
     # transition table beside each delay, so a scalar zero stands there, as in the kit.
     set written $tables
@@ -355,6 +387,8 @@ proc ::actis::liberty_write::Timing {cell pin relatedPin sense timingType group}
             lappend lines "                $table (scalar) {" "                    values (\"0\");" "                }"
         }
     }
+
+    # Table values and indices
     foreach table $written {
         set rows {}
         foreach i $rowIndices {
@@ -367,6 +401,8 @@ proc ::actis::liberty_write::Timing {cell pin relatedPin sense timingType group}
             }
             lappend rows [Vector $values]
         }
+
+        # Index vectors
         set slewValues {}
         foreach i $rowIndices {
             lappend slewValues [dict get $slews $i]
@@ -385,11 +421,12 @@ proc ::actis::liberty_write::Timing {cell pin relatedPin sense timingType group}
     return $lines
 }
 
-# Pin capacitances at a held-out corner, interpolated between the training corners as the fit's
-# residual is (temperature along each supply, then supply). pinsFolder holds CORNER.pins.tsv.
+# Pin capacitances at a held-out corner
 proc ::actis::liberty_write::interpolated_pins {pinsFolder training corner} {
     variable pinColumns
     variable pinNumeric
+
+    # Capacitances of each training corner
     set byPin {}
     foreach trainingCorner $training {
         set name [dict get $trainingCorner name]
@@ -405,6 +442,8 @@ proc ::actis::liberty_write::interpolated_pins {pinsFolder training corner} {
             dict set byPin $key $name $row
         }
     }
+
+    # Interpolated as the fit's residual is, temperature along each supply, then supply
     set rows {}
     dict for {key byCorner} $byPin {
         set row [dict create corner [dict get $corner name] cell [lindex $key 0] pin [lindex $key 1]]
@@ -425,7 +464,7 @@ proc ::actis::liberty_write::interpolated_pins {pinsFolder training corner} {
     return $rows
 }
 
-# SHA-256 of the named files' text, in order, naming the run that wrote them
+# SHA-256 naming the run that wrote the files
 proc ::actis::liberty_write::files_digest {paths} {
     if {[llength $paths] == 0} {
         error "liberty: no files to name the run by"

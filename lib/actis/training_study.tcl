@@ -3,26 +3,30 @@
 namespace eval ::actis::training_study {
     namespace export inner_supplies interval_to_split next_candidate fit_and_judge tally run \
         tables temperatures supplies corners_at
+
+    # Plan markers and arc classes
     variable beginMarker "# Training corners, written by actis training-study"
     variable endMarker "# End of training corners"
     variable classes {rise fall transition}
 }
 
-# Supplies with a training supply below and above, which a fold can interpolate
+# Supplies a fold can interpolate
 proc ::actis::training_study::inner_supplies {supplies} {
     set sorted [lsort -real -unique $supplies]
     return [lrange $sorted 1 end-1]
 }
 
-# The interval beside a missed supply that needs a point is, of its two neighbours, the one
-# across which the direct values change most, as the largest |ln y1 / y0| in spread (a dict
-# of {low high} to that figure). Returns {low high}.
+# Interval beside a missed supply
 proc ::actis::training_study::interval_to_split {supplies missed spread} {
+    # Take the neighbouring interval across which the direct values change most. Spread holds the
+    # largest |ln y1 / y0| of each pair of supplies, and a tie goes to the lower interval.
     set sorted [lsort -real -unique $supplies]
     set k [lsearch -exact -real $sorted $missed]
     if {$k <= 0 || $k >= [llength $sorted] - 1} {
         error "training study: supply $missed is not an inner training supply of [join $sorted {, }]"
     }
+
+    # Both neighbours
     set below [list [lindex $sorted $k-1] $missed]
     set above [list $missed [lindex $sorted $k+1]]
     foreach interval [list $below $above] {
@@ -33,11 +37,12 @@ proc ::actis::training_study::interval_to_split {supplies missed spread} {
     return [expr {[dict get $spread $below] >= [dict get $spread $above] ? $below : $above}]
 }
 
-# The candidate nearest the middle of an interval and inside it, "" when there is none. Of two
-# equally near, the lower supply is taken.
+# Candidate nearest the middle
 proc ::actis::training_study::next_candidate {interval candidates} {
     lassign $interval low high
     set middle [expr {($low + $high) / 2.0}]
+
+    # Inside the interval, the lower of two equally near
     set best ""
     foreach candidate [lsort -real $candidates] {
         if {$candidate <= $low || $candidate >= $high} {
@@ -50,10 +55,9 @@ proc ::actis::training_study::next_candidate {interval candidates} {
     return $best
 }
 
-# Largest |ln y(high) / y(low)| over the centre entry of every table and every temperature, for
-# each pair of neighbouring supplies of the given set. tables come from load_tables at corners, in
-# that order.
+# Largest log ratio of neighbouring supplies
 proc ::actis::training_study::spread {tables corners supplies} {
+    # Corners at each supply, in the order of the tables' values
     set bySupply {}
     foreach corner $corners {
         foreach supply $supplies {
@@ -62,6 +66,8 @@ proc ::actis::training_study::spread {tables corners supplies} {
             }
         }
     }
+
+    # Centre entry of every table at each temperature
     set supplies [lsort -real [dict keys $bySupply]]
     set result {}
     foreach low [lrange $supplies 0 end-1] high [lrange $supplies 1 end] {
@@ -87,7 +93,7 @@ proc ::actis::training_study::spread {tables corners supplies} {
     return $result
 }
 
-# Rows of tables_at as dicts in the fitted columns
+# Rows in the fitted columns
 proc ::actis::training_study::Rows {rows} {
     return [lmap row $rows {
         set record {}
@@ -98,11 +104,9 @@ proc ::actis::training_study::Rows {rows} {
     }]
 }
 
-# Fits the chosen variants on the training corners into folder and judges the fit and its
-# alpha-power part at each judged corner against direct entries and centres in directFolders
-# (a dict of corner name to folder). Returns results {CORNER {judge_corner results}} and the
-# fit's evaluations and CPU time.
+# Fit on the training corners, judged elsewhere
 proc ::actis::training_study::fit_and_judge {tables training choice supplies judged folder directFolders jobs} {
+    # Training values of each table
     set names [lmap corner $training {dict get $corner name}]
     set part {}
     dict for {key table} $tables {
@@ -116,8 +120,12 @@ proc ::actis::training_study::fit_and_judge {tables training choice supplies jud
         }
         dict set part $key [dict create index_1 [dict get $table index_1] index_2 [dict get $table index_2] values $values]
     }
+
+    # Fit in child processes
     set outcome [::actis::fit::fit_tables $part $training $choice $supplies [concat $training $judged] $folder $jobs]
     set fits [::actis::fit::load_fit $folder [lsort -unique [lmap key [dict keys $part] {lindex $key 0}]] $training]
+
+    # Fit and alpha-power part at each judged corner
     set results {}
     foreach corner $judged {
         set name [dict get $corner name]
@@ -130,8 +138,7 @@ proc ::actis::training_study::fit_and_judge {tables training choice supplies jud
     return [dict create results $results evaluations [dict get $outcome evaluations] cpu [dict get $outcome cpu]]
 }
 
-# Tables within the bound at every interval, entries within the bound and the worst interval, per
-# method and arc class, over the given judge_corner results
+# Figures per method and arc class
 proc ::actis::training_study::tally {results} {
     set figures {}
     foreach result $results {
@@ -156,6 +163,7 @@ proc ::actis::training_study::tally {results} {
     return $figures
 }
 
+# Every fitted table passes
 proc ::actis::training_study::Passes {results} {
     foreach result $results {
         if {[dict get $result method] eq "fitted" && [dict get $result verdict] ne "pass"} {
@@ -165,6 +173,7 @@ proc ::actis::training_study::Passes {results} {
     return 1
 }
 
+# Worst fitted interval
 proc ::actis::training_study::Worst {results} {
     set worst 0.0
     foreach result $results {
@@ -177,11 +186,11 @@ proc ::actis::training_study::Worst {results} {
     return $worst
 }
 
-# Direct runs of every study corner, each training and candidate supply at the training
-# temperatures, with interval centres, written to build/PLAN/NETLIST/study. Returns the corners,
-# the transients by corner and the totals.
+# Direct runs of the study corners
 proc ::actis::training_study::characterise {setup netlist supplies temperatures jobs} {
     set plan [dict get $setup plan]
+
+    # Each training and candidate supply at the training temperatures
     set corners {}
     foreach supply $supplies {
         foreach temperature $temperatures {
@@ -191,6 +200,8 @@ proc ::actis::training_study::characterise {setup netlist supplies temperatures 
             lappend corners $corner
         }
     }
+
+    # Characterisation into the study folder
     set derived $plan
     dict set derived corners $corners
     set folder [file join [dict get $setup build] $netlist study]
@@ -199,6 +210,8 @@ proc ::actis::training_study::characterise {setup netlist supplies temperatures 
         facts [dict get $setup facts] model [dict get $setup model] netlists [::actis::netlists $setup $netlist] \
         version [::actis::pool::ngspice_version] jobs $jobs run_folder [file join build run] \
         progress_file [file join $folder progress.tsv]]]
+
+    # Failed points
     if {[dict size [dict get $outcome failures]] > 0} {
         set lines {}
         dict for {point reason} [dict get $outcome failures] {
@@ -206,6 +219,8 @@ proc ::actis::training_study::characterise {setup netlist supplies temperatures 
         }
         error "training study: [dict size [dict get $outcome failures]] points failed\n[join $lines \n]"
     }
+
+    # Tables, centres and pins of each corner
     foreach {kind suffix} {tables .tsv centres .centres.tsv pins .pins.tsv} {
         set byCorner {}
         foreach row [dict get $outcome $kind] {
@@ -217,6 +232,7 @@ proc ::actis::training_study::characterise {setup netlist supplies temperatures 
             ::actis::tsv::write [file join $folder $name$suffix] $columns [expr {[dict exists $byCorner $name] ? [dict get $byCorner $name] : {}}]
         }
     }
+
     # Cost of each corner on an empty cache, from the transients every point took when it ran
     set costRows {}
     foreach corner $corners {
@@ -235,7 +251,7 @@ proc ::actis::training_study::characterise {setup netlist supplies temperatures 
     return [dict create corners $corners transients [dict get $outcome transients] cpu [dict get $outcome cpu]]
 }
 
-# Study tables of every corner, each {index_1 index_2 names values} with values per corner name
+# Study tables, values by corner name
 proc ::actis::training_study::tables {setup netlist corners} {
     set names [lmap corner $corners {dict get $corner name}]
     set tables [::actis::fit::fitted_only [::actis::fit::load_tables [file join [dict get $setup build] $netlist study] $names] \
@@ -246,6 +262,7 @@ proc ::actis::training_study::tables {setup netlist corners} {
     return $tables
 }
 
+# Temperatures and supplies of corners
 proc ::actis::training_study::temperatures {corners} {
     return [lsort -real -unique [lmap corner $corners {dict get $corner temperature}]]
 }
@@ -254,23 +271,28 @@ proc ::actis::training_study::supplies {corners} {
     return [lsort -real -unique [lmap corner $corners {dict get $corner supply}]]
 }
 
+# Corners at the given supplies
 proc ::actis::training_study::corners_at {all supplies} {
     return [lmap corner $all {
         expr {[lsearch -exact -real $supplies [dict get $corner supply]] >= 0 ? $corner : [continue]}
     }]
 }
 
-# The study. limit is the number of supplies it may add for this plan, and a further supply that
-# a fold asks for is named in the report for the release only.
+# Training study of a netlist
 proc ::actis::training_study::run {setup netlist jobs planFile limit} {
     variable beginMarker
     variable endMarker
     variable classes
+
+    # The limit is the number of supplies the study may add for this plan. A further supply that
+    # a fold asks for is named in the report for the release only.
     set plan [dict get $setup plan]
     set training [::actis::fit::corners_of $plan $netlist training]
     if {[llength $training] == 0} {
         error "plan [dict get $plan file]: netlist $netlist has no training corners to start the study from"
     }
+
+    # Training corners, candidates and limit
     set temperatures [temperatures $training]
     set supplies [supplies $training]
     foreach supply $supplies {
@@ -309,6 +331,8 @@ proc ::actis::training_study::run {setup netlist jobs planFile limit} {
     while 1 {
         incr round
         set folds {}
+
+            # Fold of each inner supply
         foreach left [inner_supplies $current] {
             set kept [lmap supply $current {expr {abs($supply - $left) < 1e-9 ? [continue] : $supply}}]
             set judged [corners_at $all [list $left]]
@@ -322,6 +346,8 @@ proc ::actis::training_study::run {setup netlist jobs planFile limit} {
             puts "actis training-study round $round: supplies [join $current { }], fold at $left V:\
                 [expr {[Passes $judgedResults] ? "passes" : "misses"}], worst interval [format %.2f [Worst $judgedResults]] bounds"
         }
+
+        # Every inner fold passes
         set missed [lmap fold $folds {expr {[dict get $fold passes] ? [continue] : $fold}}]
         set record [dict create round $round supplies $current folds $folds]
         if {[llength $missed] == 0} {
@@ -340,6 +366,8 @@ proc ::actis::training_study::run {setup netlist jobs planFile limit} {
         set interval [interval_to_split $current [dict get $worstFold supply] [spread $tables $all $current]]
         set remaining [lmap candidate $candidates {expr {[lsearch -exact -real $current $candidate] >= 0 ? [continue] : $candidate}}]
         set next [next_candidate $interval $remaining]
+
+        # No candidate, or past the limit
         if {$next eq ""} {
             dict set record outcome "the fold at [dict get $worstFold supply] V misses and no candidate lies between [join $interval { and }] V"
             lappend rounds $record
@@ -351,18 +379,21 @@ proc ::actis::training_study::run {setup netlist jobs planFile limit} {
             lappend rounds $record
             break
         }
+
+        # Candidate added
         dict set record outcome "the fold at [dict get $worstFold supply] V misses the most, so $next V is added between [join $interval { and }] V"
         lappend rounds $record
         lappend added $next
         set current [lsort -real [concat $current $next]]
     }
 
-    # The variant for corners below the lowest training supply, chosen on the edge fold that leaves it out
+    # Variant below the lowest training supply, chosen on the edge fold that leaves it out
     set lowest [lindex $current 0]
     set kept [lrange $current 1 end]
     set below {}
     set belowRanks {}
     if {[llength $kept] >= 2} {
+        # Every variant on the edge fold
         foreach variant $::actis::fit::variants {
             set variantChoice [dict create rise $variant fall $variant transition $variant]
             set outcome [fit_and_judge $tables [corners_at $all $kept] $variantChoice [dict get $plan supplies] [corners_at $all [list $lowest]] \
@@ -378,6 +409,8 @@ proc ::actis::training_study::run {setup netlist jobs planFile limit} {
                 dict set below $class [dict get $choice $class]
                 continue
             }
+
+            # Rank by passing tables, entries within, then worst interval
             foreach variant $::actis::fit::variants {
                 set figures [dict get $belowRanks $variant [list fitted $class]]
                 set rank [list [dict get $figures passing] [dict get $figures within] [expr {[dict get $figures worst] eq "" ? -Inf : -[dict get $figures worst]}]]
@@ -408,6 +441,7 @@ proc ::actis::training_study::run {setup netlist jobs planFile limit} {
     return $current
 }
 
+# Figure of one cell of the report
 proc ::actis::training_study::Figure {figures key} {
     if {![dict exists $figures $key]} {
         return "-"
@@ -416,10 +450,13 @@ proc ::actis::training_study::Figure {figures key} {
     return "[dict get $figures $key passing] of [dict get $figures $key tables], [if {$worst eq ""} {string cat -} {format %.2f $worst}]"
 }
 
+# Study report
 proc ::actis::training_study::report {note plan netlist supplies candidates temperatures limit rounds current releaseOnly
         lowest below belowRanks studied fitEvaluations fitCpu wall jobs costFile} {
     variable classes
     set lines {}
+
+    # Method
     lappend lines "# Training study, $netlist netlist" ""
     lappend lines "Generated by `$note` (lib/actis/training_study.tcl). The study starts from the plan's training supplies\
         ([join [lmap supply $supplies {format %.2f $supply}] {, }] V at [join $temperatures {, }] C) and may add the candidates\
@@ -432,6 +469,8 @@ proc ::actis::training_study::report {note plan netlist supplies candidates temp
         across which the direct values change most (the largest |ln y1 / y0| at the centre entry of every table), and the\
         candidate nearest that interval's middle is added. A cell gives the fitted tables within the bound, out of all, and the\
         worst interval in bounds."
+
+    # Rounds
     foreach record $rounds {
         lappend lines "" "## Round [dict get $record round]: [join [lmap supply [dict get $record supplies] {format %.2f $supply}] {, }] V" ""
         lappend lines "| Fold | Verdict | Rise | Fall | Transition | Alpha-power part, transition |" "|---|---|---|---|---|---|"
@@ -443,6 +482,8 @@ proc ::actis::training_study::report {note plan netlist supplies candidates temp
         }
         lappend lines "" "Outcome: [dict get $record outcome]."
     }
+
+    # Choice and release supply
     lappend lines "" "## Choice" ""
     lappend lines "The training supplies are [join [lmap supply $current {format %.2f $supply}] {, }] V at [join $temperatures {, }] C\
         ([expr {[llength $current] * [llength $temperatures]}] corners), written into [dict get $plan file] between marker lines."
@@ -451,6 +492,8 @@ proc ::actis::training_study::report {note plan netlist supplies candidates temp
         lappend lines "" "The fold at [format %.2f $fold] V still misses and asks for [format %.2f $next] V between [join $interval { and }] V.\
             This plan may add no more than $limit [expr {$limit == 1 ? "supply" : "supplies"}], so that supply goes to the release plan only."
     }
+
+    # Corners below training
     if {[dict size $below] > 0} {
         lappend lines "" "## Corners below the lowest training supply" ""
         lappend lines "Below [format %.2f $lowest] V the fit extrapolates in supply. The edge fold that leaves out [format %.2f $lowest] V\
@@ -463,6 +506,8 @@ proc ::actis::training_study::report {note plan netlist supplies candidates temp
             lappend lines "| $variant | [Figure $figures {fitted rise}] | [Figure $figures {fitted fall}] | [Figure $figures {fitted transition}] |"
         }
     }
+
+    # Cost
     lappend lines "" "## Cost" ""
     lappend lines "The direct runs took [dict get $studied transients] transients and [format %.0f [dict get $studied cpu]] s of ngspice CPU\
         time (points already in the cache cost none). The fits took $fitEvaluations evaluations and [format %.0f $fitCpu] s of CPU time.\

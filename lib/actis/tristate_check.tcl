@@ -79,8 +79,7 @@ proc ::actis::tristate_check::CapacitanceScale {number unit} {
     return [expr {$number * [dict get {ff 0.001 pf 1.0 nf 1000.0} $unit]}]
 }
 
-# Units, Z's attributes and Z's timing tables in ns and pF, as a dict of time_scale,
-# capacitance_scale, cz and groups ({related_pin timing_type} to table to index_1 index_2 values)
+# Units, attributes and timing tables of Z in ns and pF
 proc ::actis::tristate_check::read_library {path} {
     variable cell
     variable groups
@@ -252,9 +251,9 @@ proc ::actis::tristate_check::opensta {libraryPath library queries folder name} 
     return [parse_sta $output]
 }
 
-# Net (total, driver) and arcs ({type arc} to voltage temperature input load delay slew) by
-# query id. A line that report_net and report_dcalc do not print, a warning included, fails.
+# Net and arcs of each query
 proc ::actis::tristate_check::parse_sta {text} {
+    # A line that report_net and report_dcalc do not print, a warning included, fails.
     set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
     set sections {}
     set id ""
@@ -495,11 +494,13 @@ proc ::actis::tristate_check::last_crossing {times values level direction after}
     return $last
 }
 
-# From TE_B crossing its threshold to the current into the hold source falling for the last time
-# through a tenth of its value at the ramp's start, because it can dip under and come back, or
-# nothing when either never crosses
+# Disable delay of a run
 proc ::actis::tristate_check::disable_delay {times enable current threshold start} {
     variable currentFraction
+
+    # The delay runs from TE_B crossing its threshold to the current into the hold source falling
+    # for the last time through a tenth of its value at the ramp's start, because the current can
+    # dip under and come back. Nothing is returned when either never crosses.
     set before [Interpolate $times $current $start]
     if {abs($before) < 1e-12} {
         error "the driver's current before the edge is [format %.3g $before] A"

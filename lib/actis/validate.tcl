@@ -1,35 +1,37 @@
 # Fitted tables against the direct validation runs at held-out corners
 
 namespace eval ::actis::validate {
-    namespace export judge_table judge_corner key run matrix
+    namespace export judge_table judge_corner key run matrix read_direct left_out_groups kept_cells \
+        timing_type
+
+    # Output columns
     variable fittedColumns {corner cell pin related_pin sense table index_1 index_2 slew load value alpha overdrive}
     variable fittedNumeric {index_1 index_2 slew load overdrive}
     variable arcColumns {method corner cell pin related_pin timing_type sense table verdict worst interval_i interval_j
         entry_i entry_j model direct entries entries_within centres centres_within intervals intervals_within least_overdrive extrapolation}
     variable pointColumns {method corner cell pin related_pin sense table kind index_1 index_2 slew load model direct error}
-    # Kit header facts of the run, for the timing type of each group
+
+    # Kit header facts of the run
     variable facts {}
-    # Rows the last comparison expects on the pending list, key to {figure reason}
+
+    # Expected pending rows, key to figure and reason
     variable expectedRows {}
 }
 
-# Timing type of a group from the kit header facts of the run. A caller without facts (a unit
-# test of combinational tables) gets combinational.
+# Timing type of a group
 proc ::actis::validate::timing_type {cell pin relatedPin sense} {
     variable facts
+
+    # A caller without facts (a unit test of combinational tables) gets combinational
     if {$facts eq ""} {
         return combinational
     }
     return [::actis::timing_type $facts $cell $pin $relatedPin $sense]
 }
 
-# One table against its direct entries and interval centres. model and direct hold the
-# entries as rows over index_1, centres the direct values at the midpoints of every interval.
-# An entry or centre error is |model - direct| over the arc bound there. An interval passes when
-# its largest entry error plus the direct table's own interpolation error at its centre stays
-# within the bound at its smallest direct value, because that bounds every point inside a smoothly
-# curved table. Where the direct values change sign the smallest is zero, so the 2 ps floor holds. Returns the worst of all, in bounds, with where it lies, the counts and the points.
+# One table against the direct run
 proc ::actis::validate::judge_table {index1 index2 model direct centres} {
+    # Shapes and numbers
     set rows [llength $index1]
     set columns [llength $index2]
     if {$rows < 2 || $columns < 2} {
@@ -52,6 +54,7 @@ proc ::actis::validate::judge_table {index1 index2 model direct centres} {
         }
     }
 
+    # Entry errors in bounds
     set points {}
     set worst ""
     set entryWorst ""
@@ -71,6 +74,7 @@ proc ::actis::validate::judge_table {index1 index2 model direct centres} {
         }
     }
 
+    # Centre errors in bounds
     set centresWithin 0
     set intervalsWithin 0
     set intervalWorst ""
@@ -86,7 +90,10 @@ proc ::actis::validate::judge_table {index1 index2 model direct centres} {
                 incr centresWithin
             }
 
-            # A direct table that changes sign inside the interval passes through zero there
+            # An interval passes when its largest entry error plus the direct table's own
+            # interpolation error at its centre stays within the bound at its smallest direct
+            # value, because that bounds every point inside a smoothly curved table. Take the
+            # smallest as zero where the direct values change sign, so that the 2 ps floor holds.
             set largest 0.0
             set smallest [expr {abs($reference)}]
             set signs [expr {$reference < 0 ? "-" : "+"}]
@@ -108,19 +115,22 @@ proc ::actis::validate::judge_table {index1 index2 model direct centres} {
             }
         }
     }
+
+    # Worst interval, counts and points
     return [dict create worst [lindex $intervalWorst 0] interval [lrange $intervalWorst 1 2] \
         entry $entryWorst entries [expr {$rows * $columns}] entries_within $entriesWithin \
         centres [expr {($rows - 1) * ($columns - 1)}] centres_within $centresWithin \
         intervals [expr {($rows - 1) * ($columns - 1)}] intervals_within $intervalsWithin points $points]
 }
 
-# Interpolated pin capacitances against those measured at the held-out corner, as rows of
-# {cell pin interpolated direct difference_pct}. A pin missing from either side is an error.
+# Interpolated against measured pin capacitances
 proc ::actis::validate::pin_differences {interpolated direct what} {
     set measured {}
     foreach row $direct {
         dict set measured [list [dict get $row cell] [dict get $row pin]] [dict get $row capacitance]
     }
+
+    # Every pin on both sides
     set rows {}
     foreach row $interpolated {
         set key [list [dict get $row cell] [dict get $row pin]]
@@ -138,13 +148,12 @@ proc ::actis::validate::pin_differences {interpolated direct what} {
     return $rows
 }
 
-# Pending key of a left-out fitted table, or of an alpha-power part that misses
+# Pending key of a table
 proc ::actis::validate::key {prefix netlist cell pin relatedPin timingType sense table corner} {
     return "$prefix:$netlist/$cell/$pin-$relatedPin/$timingType/$sense/$table/$corner"
 }
 
-# Tables of one validation file as {cell pin related_pin sense table} -> {index_1 index_2 values}.
-# offset 0 reads the entries, 0.5 the interval centres.
+# Tables of a validation file
 proc ::actis::validate::read_direct {path corner offset} {
     set rows [::actis::tsv::read $path [::actis::liberty_write::table_columns] {index_1 index_2 slew load value}]
     set tables {}
@@ -153,6 +162,8 @@ proc ::actis::validate::read_direct {path corner offset} {
             error "$path: a row of corner [dict get $row corner], not $corner"
         }
         set key [list [dict get $row cell] [dict get $row pin] [dict get $row related_pin] [dict get $row sense] [dict get $row table]]
+
+        # Offset 0 reads the entries, 0.5 the interval centres
         set i [expr {[dict get $row index_1] - $offset}]
         set j [expr {[dict get $row index_2] - $offset}]
         if {$i != int($i) || $j != int($j) || $i < 0 || $j < 0} {
@@ -167,7 +178,7 @@ proc ::actis::validate::read_direct {path corner offset} {
     return $tables
 }
 
-# The rows of a table as a matrix, failing on a missing position
+# Table rows as a matrix
 proc ::actis::validate::matrix {entries rows columns what} {
     set matrix {}
     for {set i 0} {$i < $rows} {incr i} {
@@ -183,17 +194,17 @@ proc ::actis::validate::matrix {entries rows columns what} {
     return $matrix
 }
 
-# Every fitted table of one corner, both the variant written and its alpha-power part, against the
-# direct entries and centres. fittedRows are dicts with the fitted columns, and methods pairs each
-# method's name with the column it reads. Each method and table gives its key, method, verdict
-# (pass, miss or outside), the judgement and the least overdrive.
+# Every fitted table of a corner
 proc ::actis::validate::judge_corner {corner fittedRows direct centres {what "fitted tables"} {methods {fitted value alpha alpha}}} {
+    # Rows by table
     set byTable {}
     foreach row $fittedRows {
         set key [list [dict get $row cell] [dict get $row pin] [dict get $row related_pin] [dict get $row sense] [dict get $row table]]
         dict set byTable $key entries [list [dict get $row index_1] [dict get $row index_2]] $row
     }
     set results {}
+
+    # Size and least overdrive
     dict for {key table} $byTable {
         set entries [dict get $table entries]
         set rows 0
@@ -207,12 +218,16 @@ proc ::actis::validate::judge_corner {corner fittedRows direct centres {what "fi
                 set least [dict get $row overdrive]
             }
         }
+
+        # Direct entries and centres
         if {![dict exists $direct $key]} {
             error "$what at $corner: [join $key /] has no direct validation table"
         }
         if {![dict exists $centres $key]} {
             error "$what at $corner: [join $key /] has no direct interval centres"
         }
+
+        # Index vectors
         set index1 {}
         set index2 {}
         for {set i 0} {$i < $rows} {incr i} {
@@ -227,6 +242,8 @@ proc ::actis::validate::judge_corner {corner fittedRows direct centres {what "fi
             }
             lappend index2 [dict get $entries [list 0 $j] load]
         }
+
+        # Each method, from its own column
         set directMatrix [matrix [dict get $direct $key] $rows $columns "direct [join $key /] at $corner"]
         set centreMatrix [matrix [dict get $centres $key] [expr {$rows - 1}] [expr {$columns - 1}] "direct centres of [join $key /] at $corner"]
         foreach {method column} $methods {
@@ -237,12 +254,15 @@ proc ::actis::validate::judge_corner {corner fittedRows direct centres {what "fi
             set model [matrix $values $rows $columns "$what [join $key /] at $corner"]
             set outside [expr {$least < $::actis::fit::minimumOverdrive}]
 
-            # Outside the domain a table is judged where the model still has values, and cut either way
+            # Outside the domain a table is judged where the model still has values, and it is
+            # cut either way.
             if {$outside && "-" in [concat {*}$model]} {
                 lappend results [dict create key $key method $method verdict outside least_overdrive $least \
                     index_1 $index1 index_2 $index2]
                 continue
             }
+
+            # Verdict
             set judgement [judge_table $index1 $index2 $model $directMatrix $centreMatrix]
             set verdict [expr {$outside ? "outside" : [dict get $judgement worst] <= 1.0 ? "pass" : "miss"}]
             lappend results [dict merge $judgement [dict create key $key method $method verdict $verdict \
@@ -252,7 +272,7 @@ proc ::actis::validate::judge_corner {corner fittedRows direct centres {what "fi
     return $results
 }
 
-# Reason of a pending row for one result
+# Reason of a pending row
 proc ::actis::validate::reason {result} {
     set domain [format "outside the model's domain, least V - V_T(T) %.3f V" [dict get $result least_overdrive]]
     if {![dict exists $result worst]} {
@@ -272,9 +292,10 @@ proc ::actis::validate::reason {result} {
         $ei $ej [lindex $index1 $ei] [lindex $index2 $ej] [expr {$value * 1000}] [expr {$reference * 1000}] $relative]
 }
 
-# A cell with any group left out is left out whole, because STA would otherwise find no path
-# through the missing pin. Without every mapping base cell no library is written at all.
+# Kept cells of a netlist
 proc ::actis::validate::kept_cells {results cells base} {
+    # Leave out a cell with any group left out, because STA would otherwise find no path through
+    # the missing pin. Keep no cell at all without every mapping base cell.
     set leftOut [lsort -unique [lmap group [left_out_groups $results] {lindex $group 0}]]
     set kept [lmap cell $cells {expr {$cell in $leftOut ? [continue] : $cell}}]
     foreach cell $base {
@@ -285,7 +306,7 @@ proc ::actis::validate::kept_cells {results cells base} {
     return $kept
 }
 
-# Groups {cell pin related_pin sense} with a fitted table that misses or lies outside the domain
+# Groups left out of the fit
 proc ::actis::validate::left_out_groups {results} {
     set groups {}
     foreach result $results {
@@ -296,14 +317,13 @@ proc ::actis::validate::left_out_groups {results} {
     return [dict keys $groups]
 }
 
-# Compares the misses of one netlist with the pending rows and the written libraries. written maps
-# each corner to the tables its library holds ({cell pin related_pin timing_type sense table}),
-# results each corner to judge_corner's results. A listed miss whose worst figure differs from the
-# one its row gives is a problem too. Returns the problems, one line each.
+# Misses against the pending list
 proc ::actis::validate::compare {netlist results written pendingRows pendingPath} {
     set expected {}
     set figures {}
     set problems {}
+
+    # Expected rows, and misses inside a written library
     dict for {corner cornerResults} $results {
         foreach result $cornerResults {
             lassign [dict get $result key] cell pin relatedPin sense table
@@ -323,6 +343,8 @@ proc ::actis::validate::compare {netlist results written pendingRows pendingPath
             }
         }
     }
+
+    # Figures and reasons
     set pairs {}
     dict for {key text} $expected {
         set figure ""
@@ -332,20 +354,24 @@ proc ::actis::validate::compare {netlist results written pendingRows pendingPath
         dict set pairs $key [list $figure $text]
     }
     set ::actis::validate::expectedRows $pairs
+
+    # A listed miss whose worst figure differs from its row is a problem too
     lappend problems {*}[::actis::pending::reconcile $pairs "^(fit|alpha):[string map {. \\.} $netlist]/" bounds $pendingRows $pendingPath]
     return $problems
 }
 
-# Tables a written library holds, as a dict of {cell pin related_pin timing_type sense table}.
-# A group whose values differ from the fitted rows is a problem too.
+# Tables of a written library
 proc ::actis::validate::WrittenTables {path corner fittedRows {directRows {}}} {
     set library [::actis::liberty_read::own_tables $path]
+
+    # Fitted values
     set values {}
     foreach row $fittedRows {
         dict set values [list [dict get $row cell] [dict get $row pin] [dict get $row related_pin] [dict get $row sense] \
             [dict get $row table]] [list [dict get $row index_1] [dict get $row index_2]] [dict get $row value]
     }
-    # Disable arcs are written from the direct run at every corner
+
+    # Disable arcs come from the direct run at every corner
     foreach row $directRows {
         if {[timing_type [dict get $row cell] [dict get $row pin] [dict get $row related_pin] [dict get $row sense]] ne "three_state_disable"} {
             continue
@@ -353,6 +379,8 @@ proc ::actis::validate::WrittenTables {path corner fittedRows {directRows {}}} {
         dict set values [list [dict get $row cell] [dict get $row pin] [dict get $row related_pin] [dict get $row sense] \
             [dict get $row table]] [list [dict get $row index_1] [dict get $row index_2]] [dict get $row value]
     }
+
+    # Values against the fit
     set present {}
     set problems {}
     dict for {key table} [dict get $library tables] {
@@ -379,16 +407,18 @@ proc ::actis::validate::WrittenTables {path corner fittedRows {directRows {}}} {
     return [list $present $problems]
 }
 
-# Rows in the fitted columns of every table of a written library, for judging it like the fit.
-# The flat derate has no model domain, so its overdrive is infinite.
+# Written library in the fitted columns
 proc ::actis::validate::library_rows {path corner} {
     set rows {}
     dict for {key table} [dict get [::actis::liberty_read::own_tables $path] tables] {
         lassign $key cell pin relatedPin timingType sense tableName
+
         # Disable delays have no interval centres, because they are direct in the fitted libraries.
         if {$timingType eq "three_state_disable"} {
             continue
         }
+
+        # The flat derate has no model domain, so its overdrive is infinite.
         set i 0
         foreach line [dict get $table values] slew [dict get $table index_1] {
             set j 0
@@ -403,14 +433,15 @@ proc ::actis::validate::library_rows {path corner} {
     return $rows
 }
 
-# Judges every held-out corner of one netlist, writes validate/arcs.tsv and validate/points.tsv,
-# prints a summary and fails on any problem
+# Validation of a netlist
 proc ::actis::validate::run {setup netlist pendingPath} {
     variable fittedColumns
     variable fittedNumeric
     variable arcColumns
     variable pointColumns
     variable facts
+
+    # Corners and training tables
     set facts [dict get $setup facts]
     set plan [dict get $setup plan]
     set heldOut [::actis::fit::corners_of $plan $netlist heldout]
@@ -424,6 +455,7 @@ proc ::actis::validate::run {setup netlist pendingPath} {
     set trainingTables [::actis::fit::fitted_only [::actis::fit::load_tables [file join $folder direct] \
         [lmap corner $training {dict get $corner name}]] $facts]
 
+    # Every held-out corner
     set results {}
     set baseline {}
     set written {}
@@ -431,6 +463,7 @@ proc ::actis::validate::run {setup netlist pendingPath} {
     set arcRows {}
     set pointRows {}
     foreach corner $heldOut {
+        # Fitted, flat and interpolated tables
         set name [dict get $corner name]
         set fittedRows [::actis::tsv::read [file join $folder fitted $name.tsv] $fittedColumns $fittedNumeric]
         set direct [read_direct [file join $folder validation $name.tsv] $name 0]
@@ -442,7 +475,9 @@ proc ::actis::validate::run {setup netlist pendingPath} {
         set interpolated [judge_corner $name [::actis::interpolate::tables_at $trainingTables $training $corner] $direct $centres \
             "interpolated tables" {interpolation value}]
         dict set baseline $name [concat $interpolated $flatResults]
-        # No library at all is right only when every group is left out, which the check below finds
+
+        # Written library. Having none is right only when every group is left out, which the
+        # check below finds.
         set present {}
         set libraryProblems {}
         if {[file exists [file join $folder fitted $name.lib]]} {
@@ -453,7 +488,7 @@ proc ::actis::validate::run {setup netlist pendingPath} {
         dict set written $name $present
         lappend problems {*}$libraryProblems
 
-        # Every table of a kept cell is written, and none of a cell left out
+        # Every table of a kept cell, none of a cell left out
         set kept [kept_cells $cornerResults [::actis::plan::cells_of $plan $netlist] [dict get $plan mapping_base]]
         foreach result $cornerResults {
             lassign [dict get $result key] cell pin relatedPin sense table
@@ -469,13 +504,14 @@ proc ::actis::validate::run {setup netlist pendingPath} {
             }
         }
 
-        # Extrapolation of the corner, as a short tag in every row and in words in the log
+        # Extrapolation tag and log lines
         set reasons [::actis::plan::extrapolation $plan $netlist $corner]
         foreach reason $reasons {
             puts "actis validate: $name is an extrapolation: $reason"
         }
         set tag [expr {[llength $reasons] ? [join [lmap reason $reasons {lindex $reason 0}] +] : "-"}]
 
+        # Arc and point rows
         foreach result [concat $cornerResults $interpolated $flatResults] {
             set prefix [concat [list [dict get $result method] $name] [lrange [dict get $result key] 0 2] \
                 [list [timing_type {*}[lrange [dict get $result key] 0 3]]] [lrange [dict get $result key] 3 4]]
@@ -498,7 +534,7 @@ proc ::actis::validate::run {setup netlist pendingPath} {
     }
     ::actis::tsv::write [file join $folder validate arcs.tsv] $arcColumns $arcRows
 
-    # Pin capacitances written into the fitted libraries, against the validation runs
+    # Pin capacitances of the fitted libraries
     set pinRows {}
     foreach corner $heldOut {
         set name [dict get $corner name]
@@ -509,10 +545,13 @@ proc ::actis::validate::run {setup netlist pendingPath} {
         }
     }
     ::actis::tsv::write [file join $folder validate pins.tsv] {corner cell pin interpolated direct difference_pct} $pinRows
+
+    # Points and pending rows
     ::actis::tsv::write [file join $folder validate points.tsv] $pointColumns $pointRows
     lappend problems {*}[compare $netlist $results $written $pendingRows $pendingPath]
     ::actis::pending::write_rows [file join $folder validate rows.txt] $::actis::validate::expectedRows
 
+    # Summary of each method, class and corner
     puts "actis validate [dict get $plan name]/$netlist: tables judged at every entry, centre and interval; passing ones are within the bound at all of them"
     puts [format "  %-13s %-11s %-14s %8s %8s %9s" method class corner passing outside worst]
     foreach method {fitted alpha interpolation flat} {
@@ -541,9 +580,13 @@ proc ::actis::validate::run {setup netlist pendingPath} {
             }
         }
     }
+
+    # Largest pin difference
     set largest [lindex [lsort -real -index end [lmap row $pinRows {list {*}$row [expr {abs([lindex $row end])}]}]] end]
     puts [format "  pin capacitance interpolated between training corners: largest difference %+.2f%% (%s/%s at %s)" \
         [lindex $largest 5] [lindex $largest 1] [lindex $largest 2] [lindex $largest 0]]
+
+    # Problems
     if {[llength $problems] > 0} {
         error "validate: [llength $problems] problems\n[join $problems \n]"
     }

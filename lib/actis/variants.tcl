@@ -1,19 +1,22 @@
 # Held-out errors of every fit variant at the kit's own entries
 
 namespace eval ::actis::variants {
-    namespace export load table_rows summarise report run
+    namespace export load table_rows summarise report run part judged_part
+
+    # Child file columns
     variable columns {cell pin related_pin sense table base index_1 index_2 slew load corner direct alpha residual overdrive}
     variable numeric {index_1 index_2 slew load direct overdrive}
     variable judgedColumns {cell pin related_pin sense table variant corner verdict worst interval_i interval_j least_overdrive}
 }
 
-# Training and validation tables of one netlist folder. Every table must be present in both,
-# on the same index vectors, so that no arc goes unjudged.
+# Training and validation tables
 proc ::actis::variants::load {folder trainingNames heldoutNames facts} {
     set directFolder [file join $folder direct]
     set validationFolder [file join $folder validation]
     set tables [::actis::fit::fitted_only [::actis::fit::load_tables $directFolder $trainingNames] $facts]
     set validation [::actis::fit::fitted_only [::actis::fit::load_tables $validationFolder $heldoutNames] $facts]
+
+    # Every table in both, on the same index vectors, so that no arc goes unjudged
     dict for {key table} $tables {
         if {![dict exists $validation $key]} {
             error "fit variants: $validationFolder has no table [join $key /]"
@@ -32,7 +35,7 @@ proc ::actis::variants::load {folder trainingNames heldoutNames facts} {
     return [dict create tables $tables validation $validation]
 }
 
-# Values of a table at the kit's entries, per corner, with the positions of those entries
+# Values at the kit's entries
 proc ::actis::variants::Reduce {table kitIndex1 kitIndex2} {
     set rowsAt [::actis::fit_study::positions [dict get $table index_1] $kitIndex1 slew]
     set columnsAt [::actis::fit_study::positions [dict get $table index_2] $kitIndex2 load]
@@ -43,14 +46,15 @@ proc ::actis::variants::Reduce {table kitIndex1 kitIndex2} {
     return [dict create rows $rowsAt columns $columnsAt values $reduced]
 }
 
-# One base form fitted with its residual on every training corner and judged at each held-out
-# corner, so one fit gives the base variant's value (alpha) and the +residual variant's
+# One base form at the held-out corners
 proc ::actis::variants::table_rows {key base training table heldout validation kitIndex1 kitIndex2} {
+    # One fit gives both the base variant (alpha) and its +residual variant
     set fitted [Reduce $table $kitIndex1 $kitIndex2]
     set judged [Reduce $validation $kitIndex1 $kitIndex2]
     set variant [expr {$base eq "plain" ? "plain" : "$base+residual"}]
     set fit [::actis::fit::table $training [dict get $fitted values] $variant]
 
+    # Rows at each held-out corner
     set rows {}
     foreach corner $heldout values [dict get $judged values] {
         set supply [dict get $corner supply]
@@ -67,7 +71,7 @@ proc ::actis::variants::table_rows {key base training table heldout validation k
     return [dict create rows $rows evaluations [dict get $fit evaluations]]
 }
 
-# Child process of one table and one base form
+# Child of one table and base form
 proc ::actis::variants::part {input output} {
     variable columns
     lassign [::actis::fit::read_list $input] key base training table heldout validation kitIndex1 kitIndex2
@@ -76,8 +80,7 @@ proc ::actis::variants::part {input output} {
     ::actis::fit::write_list $output.cpu [list [dict get $result evaluations] [::actis::fit::cpu_seconds]]
 }
 
-# Child process of one table and one base form on the refined grid, judged at each held-out corner
-# by the interval rule of actis validate, for the base variant and its +residual variant
+# Child judged by the interval rule
 proc ::actis::variants::judged_part {input output} {
     lassign [::actis::fit::read_list $input] key base training table heldout validation centres
     set variant [expr {$base eq "plain" ? "plain" : "$base+residual"}]
@@ -87,6 +90,7 @@ proc ::actis::variants::judged_part {input output} {
     set rows [llength $index1]
     set columns [llength $index2]
 
+    # Model tables at each held-out corner
     set results {}
     foreach corner $heldout direct [dict get $validation values] {
         set supply [dict get $corner supply]
@@ -109,6 +113,8 @@ proc ::actis::variants::judged_part {input output} {
             lappend alpha $alphaRow
             lappend residual $residualRow
         }
+
+        # Base variant and its +residual variant
         set centreMatrix [::actis::validate::matrix [dict get $centres [dict get $corner name]] [expr {$rows - 1}] [expr {$columns - 1}] \
             "direct centres of [join $key /] at [dict get $corner name]"]
         set judged [list $base $alpha]
@@ -128,13 +134,14 @@ proc ::actis::variants::judged_part {input output} {
                 [format %.4f [dict get $judgement worst]] $i $j [format %.4f $least]]]
         }
     }
+
+    # Output files
     variable judgedColumns
     ::actis::tsv::write $output.tsv $judgedColumns $results
     ::actis::fit::write_list $output.cpu [list [dict get $fit evaluations] [::actis::fit::cpu_seconds]]
 }
 
-# Tables passing by the interval rule and the worst interval, per variant, class and corner and
-# over every corner ("all"), from the judged rows
+# Interval verdicts per variant, class and corner
 proc ::actis::variants::judged_summary {rows} {
     set points {}
     set summary {}
@@ -148,17 +155,21 @@ proc ::actis::variants::judged_summary {rows} {
             dict lappend points [list [dict get $row variant] $class $scope] $point
         }
     }
+
+    # Tally of each scope
     dict for {key list} $points {
         dict set summary $key [::actis::fit_study::tally $list]
     }
     return $summary
 }
 
-# Rows of one child's file. The fitted columns hold '-' where the model has no value.
+# Rows of one child's file
 proc ::actis::variants::read_rows {path} {
     variable columns
     variable numeric
     set rows [::actis::tsv::read $path $columns $numeric]
+
+    # The fitted columns hold '-' where the model has no value
     set lineNumber 1
     foreach row $rows {
         incr lineNumber
@@ -172,7 +183,7 @@ proc ::actis::variants::read_rows {path} {
     return $rows
 }
 
-# Median of a list of numbers, the mean of the middle two for an even count
+# Median, mean of the middle pair
 proc ::actis::variants::Median {values} {
     set count [llength $values]
     if {$count == 0} {
@@ -186,9 +197,9 @@ proc ::actis::variants::Median {values} {
     return [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
 }
 
-# Figures of every variant, arc class and held-out corner, and of each variant and class over
-# all corners together (scope "all"). Rows are dicts with the columns of this namespace.
+# Figures of each variant, class and corner
 proc ::actis::variants::summarise {rows} {
+    # Points of each corner and of scope all
     set points {}
     foreach row $rows {
         set class [::actis::fit_study::class_of [dict get $row table]]
@@ -206,6 +217,7 @@ proc ::actis::variants::summarise {rows} {
         }
     }
 
+    # Figures of each scope
     set summary {}
     dict for {key list} $points {
         set figures [::actis::fit_study::tally [lmap point $list {
@@ -219,7 +231,7 @@ proc ::actis::variants::summarise {rows} {
     return $summary
 }
 
-# Worst error with its arc, entry, fitted and direct values and signed difference
+# Worst error as text
 proc ::actis::variants::Describe {worst} {
     if {$worst eq ""} {
         return "-"
@@ -232,16 +244,19 @@ proc ::actis::variants::Describe {worst} {
         $corner [expr {$value * 1000}] [expr {$direct * 1000}] $relative]
 }
 
-# Two decimals, or '-' for no value. A formatted number is not passed through expr's ?: here,
-# because expr hands back its numeric form and drops the trailing zeros.
+# Two decimals or a dash
 proc ::actis::variants::Fixed {value} {
+    # A formatted number is not passed through expr's ?: here, because expr hands back its
+    # numeric form and drops the trailing zeros.
     if {$value eq ""} {
         return -
     }
     return [format %.2f $value]
 }
 
+# Report of entry errors
 proc ::actis::variants::report {summary choice heldout note planFile size evaluations cpu wall jobs} {
+    # Method and bounds
     set lines {}
     lappend lines "# Held-out errors of the fit variants, extracted netlist" ""
     lappend lines "Generated by `$note` (lib/actis/variants.tcl) from plan $planFile. Every table of the CI sample was fitted\
@@ -260,6 +275,8 @@ proc ::actis::variants::report {summary choice heldout note planFile size evalua
         count neither as within the bound nor towards the median and worst error. An arc passes at a corner when every\
         one of its entries is inside the domain and within the bound there, and over all three corners when it passes\
         at each of them. An entry \[i,j\] is its position in the table's refined grid."
+
+    # Table of each class and scope
     foreach class [dict keys $::actis::fit_study::classes] {
         lappend lines "" "## [string totitle $class] arcs ([join [dict get $::actis::fit_study::classes $class] {, }])"
         set scopes [lmap corner $heldout {dict get $corner name}]
@@ -291,7 +308,7 @@ proc ::actis::variants::report {summary choice heldout note planFile size evalua
     return $lines
 }
 
-# Tables passing by the interval rule and the worst interval, variant by variant
+# Report of interval verdicts
 proc ::actis::variants::judged_report {judged choice heldout} {
     set scopes [concat [lmap corner $heldout {dict get $corner name}] all]
     set lines {}
@@ -335,6 +352,7 @@ proc ::actis::variants::judged_report {judged choice heldout} {
     return $lines
 }
 
+# Held-out errors of every variant
 proc ::actis::variants::run {setup netlist jobs} {
     set plan [dict get $setup plan]
     set choice [dict get $plan fit]
@@ -346,6 +364,8 @@ proc ::actis::variants::run {setup netlist jobs} {
     if {[llength $training] == 0 || [llength $heldout] == 0} {
         error "plan [dict get $plan file]: netlist $netlist needs training and held-out corners"
     }
+
+    # Training and validation tables
     set folder [file join [dict get $setup build] $netlist]
     set loaded [load $folder [lmap corner $training {dict get $corner name}] [lmap corner $heldout {dict get $corner name}] \
         [dict get $setup facts]]
@@ -364,6 +384,8 @@ proc ::actis::variants::run {setup netlist jobs} {
                 [dict get $kit index_1] [dict get $kit index_2]]
         }
     }
+
+    # Entry errors in child processes
     set started [clock milliseconds]
     set dispatched [::actis::fit::dispatch [file join $folder fit_variants] variants $inputs $jobs]
     set rows {}
@@ -384,6 +406,8 @@ proc ::actis::variants::run {setup netlist jobs} {
             dict set centres $key $name $positions
         }
     }
+
+    # One judged task per table and base form
     set inputs {}
     dict for {key table} [dict get $loaded tables] {
         if {![dict exists $centres $key]} {
@@ -393,6 +417,8 @@ proc ::actis::variants::run {setup netlist jobs} {
             lappend inputs [list $key $base $training $table $heldout [dict get $loaded validation $key] [dict get $centres $key]]
         }
     }
+
+    # Judged runs in child processes
     set judgedDispatch [::actis::fit::dispatch [file join $folder fit_variants_judged] judged $inputs $jobs]
     variable judgedColumns
     set judgedRows {}
@@ -403,6 +429,8 @@ proc ::actis::variants::run {setup netlist jobs} {
     incr evaluations [dict get $judgedDispatch evaluations]
     set cpu [expr {$cpu + [dict get $judgedDispatch cpu]}]
     set wall [expr {([clock milliseconds] - $started) / 1000.0}]
+
+    # Report
     set note "actis fit-variants -plan [dict get $plan file] -netlist $netlist -jobs $jobs"
     set lines [report $summary $choice $heldout $note [dict get $plan file] [join $sizes " and "] \
         $evaluations $cpu $wall $jobs]

@@ -2,12 +2,15 @@
 
 namespace eval ::actis::verdict {
     namespace export order sets run
+
+    # Methods and their names in the report
     variable methods {fitted "fit (chosen variants)" alpha "alpha-power part" interpolation "model-free interpolation" flat "flat derate"}
 }
 
-# By default the highest and lowest training supplies join the nested sets first, then the other
-# training supplies from the middle of the range outward, then the candidates in the plan's order.
+# Order of the nested sets
 proc ::actis::verdict::order {training candidates} {
+    # The highest and lowest training supplies come first, then the other training supplies
+    # from the middle of the range outward, then the candidates in the plan's order.
     set sorted [lsort -real -unique $training]
     set order [list [lindex $sorted end] [lindex $sorted 0]]
     set middle [expr {([lindex $sorted 0] + [lindex $sorted end]) / 2.0}]
@@ -23,7 +26,7 @@ proc ::actis::verdict::order {training candidates} {
     return $order
 }
 
-# The first two supplies of the order, then one more at a time
+# Nested sets of supplies
 proc ::actis::verdict::sets {order} {
     if {[llength $order] < 2} {
         error "verdict: [llength $order] supplies, at least two are needed for a fit"
@@ -35,6 +38,7 @@ proc ::actis::verdict::sets {order} {
     return $result
 }
 
+# Verdict of a netlist
 proc ::actis::verdict::run {setup netlist jobs supplyOrder} {
     variable methods
     set plan [dict get $setup plan]
@@ -43,11 +47,15 @@ proc ::actis::verdict::run {setup netlist jobs supplyOrder} {
     if {[llength $heldOut] == 0} {
         error "plan [dict get $plan file]: netlist $netlist has no held-out corner to judge"
     }
+
+    # Temperatures and supply order
     set temperatures [::actis::training_study::temperatures $training]
     set candidates [dict get $plan netlists $netlist candidates]
     if {$supplyOrder eq ""} {
         set supplyOrder [order [::actis::training_study::supplies $training] $candidates]
     }
+
+    # Transient cost of each study corner
     set folder [file join [dict get $setup build] $netlist]
     set studyFolder [file join $folder study]
     set costFile [file join $studyFolder transients.tsv]
@@ -70,12 +78,15 @@ proc ::actis::verdict::run {setup netlist jobs supplyOrder} {
             lappend all $corner
         }
     }
+
+    # Study tables and validation folders
     set tables [::actis::training_study::tables $setup $netlist $all]
     set directFolders {}
     foreach corner $heldOut {
         dict set directFolders [dict get $corner name] [file join $folder validation]
     }
 
+    # Fit of each nested set
     set rows {}
     set started [clock milliseconds]
     set fitCpu 0.0
@@ -85,6 +96,8 @@ proc ::actis::verdict::run {setup netlist jobs supplyOrder} {
         set outcome [::actis::training_study::fit_and_judge $tables $corners [dict get $plan fit] [dict get $plan supplies] $heldOut \
             [file join $folder verdict set-[llength $set]] $directFolders $jobs]
         set fitCpu [expr {$fitCpu + [dict get $outcome cpu]}]
+
+        # Transients of the set
         set transients 0
         foreach corner $corners {
             if {![dict exists $cost [dict get $corner name]]} {
@@ -97,6 +110,8 @@ proc ::actis::verdict::run {setup netlist jobs supplyOrder} {
         set derived $plan
         dict set derived corners [concat [lmap corner $corners {dict merge $corner [dict create role training netlist $netlist]}] $heldOut]
         set flat [::actis::flat::coefficients $derived $netlist $studyFolder]
+
+        # Every method at each held-out corner
         foreach corner $heldOut {
             set name [dict get $corner name]
             set direct [::actis::validate::read_direct [file join $folder validation $name.tsv] $name 0]
@@ -108,6 +123,8 @@ proc ::actis::verdict::run {setup netlist jobs supplyOrder} {
                 expr {[dict exists $tables [list [dict get $row cell] [dict get $row pin] [dict get $row related_pin] [dict get $row sense] [dict get $row table]]] ? $row : [continue]}
             }]
             lappend results {*}[::actis::validate::judge_corner $name $flatRows $direct $centres "flat library" {flat value}]
+
+            # Rows of each method and class
             set figures [::actis::training_study::tally $results]
             dict for {key figure} $figures {
                 lassign $key method class
@@ -118,6 +135,8 @@ proc ::actis::verdict::run {setup netlist jobs supplyOrder} {
         }
         puts "actis verdict: supplies $label ([llength $corners] training corners, $transients transients) judged at [llength $heldOut] held-out corners"
     }
+
+    # Verdict file and report
     set columns {supplies set corners transients corner method class tables_passing tables entries_within entries worst}
     ::actis::tsv::write [file join $folder verdict verdict.tsv] $columns $rows
     set wall [expr {([clock milliseconds] - $started) / 1000.0}]
@@ -141,11 +160,14 @@ proc ::actis::verdict::Subset {tables corners} {
     }]
 }
 
+# Verdict report
 proc ::actis::verdict::report {plan netlist supplyOrder temperatures heldOut rows training fitCpu wall jobs} {
     variable methods
     set note "actis verdict -plan [dict get $plan file] -netlist $netlist -supplies {[join $supplyOrder { }]}"
     set trainingSupplies [::actis::training_study::supplies $training]
     set lines {}
+
+    # Method
     lappend lines "# Verdict against the number of training corners, $netlist netlist" ""
     lappend lines "Generated by `$note` (lib/actis/verdict.tcl) from the direct runs of the training study and the validation\
         runs of the held-out corners. Nested training sets take the supplies in the order [join $supplyOrder {, }] V, each at\
@@ -157,6 +179,8 @@ proc ::actis::verdict::report {plan netlist supplyOrder temperatures heldOut row
         interval in bounds. Transients count the table points of the set's corners and the runs before them, from the training\
         study's run; points that were already in the cache then count as none."
     lappend lines "" "The fits took [format %.0f $fitCpu] s of CPU time, [format %.0f $wall] s wall on $jobs processes."
+
+    # Table of each class
     foreach class {rise fall transition} {
         lappend lines "" "## [string totitle $class] tables" ""
         set header "| Training supplies | Corners | Transients | Corner |"
