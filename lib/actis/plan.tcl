@@ -215,7 +215,7 @@ proc ::actis::plan::CheckCells {} {
     }
 }
 
-# Subcircuit names of a kit's SPICE netlist, as a dict for lookup
+# Subcircuit names of a kit netlist
 proc ::actis::plan::KitCells {kit} {
     variable kitCells
     set file [::actis::kit::spice_file $kit]
@@ -268,8 +268,7 @@ proc ::actis::plan::Corners {plan} {
     return $corners
 }
 
-# Cells characterised on one netlist of the plan, all of the plan's unless its netlist line
-# names them
+# Cells of one netlist
 proc ::actis::plan::cells_of {plan netlist} {
     if {[dict exists $plan netlists $netlist cells]} {
         return [dict get $plan netlists $netlist cells]
@@ -413,12 +412,13 @@ proc ::actis::plan::Command_netlist {name args} {
     dict set lines netlist/$name $line
 }
 
-# Training corners of a netlist as supplies by temperatures, written by the training study.
-# They take the place of the netlist line's -training.
+# Training line of the training study
 proc ::actis::plan::Command_training {name args} {
     variable current
     variable lines
     variable line
+
+    # Supplies by temperatures, in place of the netlist line's -training
     if {![dict exists $current netlists $name]} {
         Fail [list NETLIST $name] "training $name: no netlist line for $name comes before it"
     }
@@ -470,7 +470,7 @@ proc ::actis::plan::Command_fit {args} {
     dict set current fit [Choice fit $args]
 }
 
-# Step divisors of one cell on one netlist, {CORNER DIVISOR ...}, written by the step study
+# Step divisors of the step study
 proc ::actis::plan::Command_steps {name cell divisors} {
     variable current
     variable lines
@@ -491,8 +491,7 @@ proc ::actis::plan::Command_steps {name cell divisors} {
     dict set lines steps/$name/$cell $line
 }
 
-# Fit variant of each arc class at corners below the lowest training supply of a netlist,
-# written by the training study from the edge fold that leaves that supply out
+# Variants below the lowest training supply
 proc ::actis::plan::Command_fit_below {name args} {
     variable current
     if {![dict exists $current netlists $name]} {
@@ -523,8 +522,7 @@ proc ::actis::plan::Choice {command arguments} {
     return $choice
 }
 
-# Replaces the lines between a pair of marker lines, markers included, or appends the block
-# when the plan has neither marker
+# Plan block between marker lines
 proc ::actis::plan::write_block {path beginMarker endMarker body} {
     set channel [open $path r]
     set lines [split [string trimright [::read $channel] \n] \n]
@@ -536,12 +534,16 @@ proc ::actis::plan::write_block {path beginMarker endMarker body} {
         set at [expr {max($begin, $end) + 1}]
         throw {ACTIS PLAN MARKERS} "plan $path:$at: the lines '$beginMarker' and '$endMarker' are not a pair"
     }
+
+    # Replace the block, markers included, or append it when the plan has neither marker
     set block [concat [list $beginMarker] $body [list $endMarker]]
     if {$begin < 0} {
         set lines [concat $lines [list ""] $block]
     } else {
         set lines [lreplace $lines $begin $end {*}$block]
     }
+
+    # Write through a temporary file
     set temporary $path.[pid].tmp
     set channel [open $temporary w]
     puts $channel [join $lines \n]
