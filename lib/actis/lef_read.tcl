@@ -1,6 +1,8 @@
 # Cell area from the kit LEF: width times height of the macro's SIZE
 
-namespace eval ::actis::lef_read {}
+namespace eval ::actis::lef_read {
+    namespace export area
+}
 
 proc ::actis::lef_read::Line {text offset} {
     return [expr {[regexp -all {\n} [string range $text 0 [expr {$offset - 1}]]] + 1}]

@@ -2,6 +2,7 @@
 # and the timing tables of the libraries ACTIS writes
 
 namespace eval ::actis::liberty_read {
+    namespace export read kit_liberty kit_ships library_defaults ramp_full_swing own_tables
     variable numberAttributes {
         input_threshold_pct_rise input_threshold_pct_fall output_threshold_pct_rise output_threshold_pct_fall
         slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall

@@ -1,6 +1,8 @@
 # The pending list: a row each, key then reason
 
-namespace eval ::actis::pending {}
+namespace eval ::actis::pending {
+    namespace export rows waives_accuracy own_checks row_problem reconcile write_rows
+}
 
 # Returns a list of {line key reason}; a row without a reason is an error
 proc ::actis::pending::rows {path} {
