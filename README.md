@@ -339,3 +339,21 @@ Point keys are hashed by coreutils' `sha256sum` in batches, because tcllib's pla
 | `doc/` | the method (`method.rst`) and the design review table |
 | `tools/` | setup, the pending-list check, the generators of the fit and held-out test cases and the pin charge study (`tools/pin_charge.tcl`) |
 | `reports/` | short reports of the grid and fit studies, of every fit variant at the held-out corners and of ebufn_8 from the extracted netlist, and the report of the ci plan in `reports/ci/` |
+
+The package has a file for each stage and for each kind of thing that several stages share. The characteriser is split so that a new arc kind is a table of its own that the point engine reads, rather than a branch in every stage:
+
+| File | Holds |
+|---|---|
+| `commands.tcl` | the command table of `bin/actis`, its option parser and usage text |
+| `stages.tcl` | the stages that write a plan's build folder (characterise, liberty, the studies, check-tristate, run) |
+| `plan.tcl` | the plan reader |
+| `characterise.tcl` | the stages of a direct run, from the time-constant lattice to the table rows |
+| `points.tcl` | the point engine: point ids and names, windows and steps, batch runs, judging and retries, progress |
+| `three_state.tcl` | what is particular to three-state outputs: side states, disable and enable kinds, the Z capacitance and load index |
+| `arcs.tcl`, `deck.tcl`, `pool.tcl`, `cache.tcl` | arcs and side states from functions, decks from templates, the worker pool, the result cache |
+| `extract.tcl` | Magic extraction of the kit layouts |
+| `fit.tcl`, `alpha.tcl`, `interpolate.tcl`, `flat.tcl` | the fit, the alpha-power model and the two baselines |
+| `fit_study.tcl`, `variants.tcl`, `training_study.tcl`, `verdict.tcl`, `grid.tcl` | the studies |
+| `validate.tcl`, `checks.tcl`, `tristate_check.tcl` | the checks against direct runs |
+| `liberty_read.tcl`, `liberty_write.tcl`, `lef_read.tcl`, `tsv.tcl` | file formats |
+| `report.tcl`, `pending.tcl` | the report and the pending list |
