@@ -107,16 +107,15 @@ test below-without-line {without a fit_below line every corner takes the fit lin
 
 set scratch [makeDirectory training_study_cases]
 
-proc studyRun {candidates limit} {
+proc studyRun {candidates limit {runs 1}} {
     global plans scratch
     set planFile [file join $scratch plan_[llength $candidates]_$limit.tcl]
     set channel [open [file join $plans study_candidates.tcl] r]
-    set text [string map [list "-candidates {1.25}" "-candidates {$candidates}" "supplies 1.80 1.40 1.25 1.20 1.10" "supplies 1.80 1.60 1.40 1.25 1.20 1.10"] [read $channel]]
+    set text [string map [list "-candidates {1.25}" "-candidates {$candidates}" "supplies 1.80 1.40 1.25 1.20 1.10" "supplies 1.80 1.60 1.40 1.25 1.20 1.15 1.10"] [read $channel]]
     close $channel
     set channel [open $planFile w]
     puts -nonewline $channel $text
     close $channel
-    set setup [dict create plan [::actis::plan::read $planFile] facts {} build [file join $scratch build]]
     set stubs {characterise Tables fit_and_judge}
     foreach name $stubs {
         rename ::actis::training_study::$name ::actis::training_study::${name}_kept
@@ -156,7 +155,10 @@ proc studyRun {candidates limit} {
     set cwd [pwd]
     cd $scratch
     try {
-        set chosen [::actis::training_study::run $setup extracted 1 $planFile $limit]
+        for {set run 0} {$run < $runs} {incr run} {
+            set setup [dict create plan [::actis::plan::read $planFile] facts {} build [file join $scratch build]]
+            set chosen [::actis::training_study::run $setup extracted 1 $planFile $limit]
+        }
     } finally {
         cd $cwd
         foreach name $stubs {
@@ -174,6 +176,10 @@ proc studyRun {candidates limit} {
 test study-adds-candidate {a missed fold adds the candidate nearest the middle of the interval that changes most, and then every fold passes} -body {
     studyRun {1.60 1.25} 1
 } -output {*} -match glob -result {{1.1 1.25 1.4 1.8} 12 0 1}
+
+test study-rerun {a second study on the plan the first one wrote starts again from the supplies that are not candidates, and chooses the same} -body {
+    studyRun {1.60 1.25 1.15} 1 2
+} -output {*} -match glob -result {{1.1 1.25 1.4 1.8} 12 1 1}
 
 test study-limit {with no supply allowed the asked one goes to the release only and the set stays} -body {
     studyRun {1.60 1.25} 0

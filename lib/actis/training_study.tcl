@@ -287,8 +287,15 @@ proc ::actis::training_study::run {setup netlist jobs planFile limit} {
     set choice [dict get $plan fit]
     set started [clock milliseconds]
 
+    # A rerun starts again from the supplies that are not candidates, so that a candidate which an
+    # earlier study wrote into the training line is chosen again or not on the same evidence.
+    set start [lmap supply $supplies {expr {[lsearch -exact -real $candidates $supply] >= 0 ? [continue] : $supply}}]
+    if {[llength $start] < 2} {
+        error "plan [dict get $plan file]: netlist $netlist keeps fewer than two training supplies that are not candidates"
+    }
+
     # Direct runs of every training and candidate supply, with interval centres
-    set studied [characterise $setup $netlist [lsort -real [concat $supplies $candidates]] $temperatures $jobs]
+    set studied [characterise $setup $netlist [lsort -real -unique [concat $start $candidates]] $temperatures $jobs]
     set all [dict get $studied corners]
     set tables [Tables $setup $netlist $all]
     set folder [file join [dict get $setup build] $netlist study]
@@ -303,7 +310,7 @@ proc ::actis::training_study::run {setup netlist jobs planFile limit} {
     set fitEvaluations 0
     set added {}
     set releaseOnly {}
-    set current $supplies
+    set current $start
     set round 0
     while 1 {
         incr round
@@ -400,7 +407,7 @@ proc ::actis::training_study::run {setup netlist jobs planFile limit} {
     set path [file join reports training_study_$netlist.md]
     file mkdir reports
     set channel [open $path w]
-    puts $channel [join [report $note $plan $netlist $supplies $candidates $temperatures $limit $rounds $current $releaseOnly \
+    puts $channel [join [report $note $plan $netlist $start $candidates $temperatures $limit $rounds $current $releaseOnly \
         $lowest $below $belowRanks $studied $fitEvaluations $fitCpu $wall $jobs [file join $folder transients.tsv]] \n]
     close $channel
     puts "actis training-study: training supplies [join $current { }]; wrote $planFile and $path"

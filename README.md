@@ -161,7 +161,7 @@ The design review's two trial cases are in `tests/cases/heldout/`. Fitted cold w
 
 ## Training corners
 
-The training set is a choice of the method, so it comes from a study on training data alone. A plan names candidate supplies for a netlist (`-candidates`), and `actis training-study -plan FILE -netlist NAME -limit N` characterises every training and candidate supply at the training temperatures directly, with the centre of every interval, into `build/PLAN/NETLIST/study/`. It then leaves out each inner training supply in turn, with all its temperatures, fits the chosen variants on the rest at every entry and judges the supply left out by the interval rule of `actis validate`. A fold passes when every fitted table passes at each of its corners. Where folds miss, the worst one asks for a supply in the neighbouring interval across which the direct values change most (the largest |ln y1 / y0| at the centre entry of every table), and the candidate nearest that interval's middle is added. The study stops when every inner fold passes, when no candidate lies in the interval, or at the limit of added supplies, and a supply asked for beyond the limit is named in the report for the release only. A candidate may not carry a held-out corner, and the plan is refused if one does, so the study can never turn a held-out corner into a training one. The study also fits every variant on the edge fold that leaves out the lowest training supply and writes the best of each class as `fit_below`, which corners below the lowest training supply take (the release's 1.00 V corners), reported as supply extrapolations. The choice goes into the plan between marker lines as `training NETLIST -supplies {...} -temperatures {...}`, with the report in `reports/training_study_NETLIST.md`. The study runs outside CI.
+The training set is a choice of the method, so it comes from a study on training data alone. A plan names candidate supplies for a netlist (`-candidates`), and `actis training-study -plan FILE -netlist NAME -limit N` characterises every training and candidate supply at the training temperatures directly, with the centre of every interval, into `build/PLAN/NETLIST/study/`. It then leaves out each inner training supply in turn, with all its temperatures, fits the chosen variants on the rest at every entry and judges the supply left out by the interval rule of `actis validate`. A fold passes when every fitted table passes at each of its corners. Where folds miss, the worst one asks for a supply in the neighbouring interval across which the direct values change most (the largest |ln y1 / y0| at the centre entry of every table), and the candidate nearest that interval's middle is added. The study stops when every inner fold passes, when no candidate lies in the interval, or at the limit of added supplies, and a supply asked for beyond the limit is named in the report for the release only. The study starts from the training supplies that are not candidates, so a rerun on a plan that an earlier study wrote weighs the same candidates again on the same evidence. A candidate may not carry a held-out corner, and the plan is refused if one does, so the study can never turn a held-out corner into a training one. The study also fits every variant on the edge fold that leaves out the lowest training supply and writes the best of each class as `fit_below`, which corners below the lowest training supply take (the release's 1.00 V corners), reported as supply extrapolations. The choice goes into the plan between marker lines as `training NETLIST -supplies {...} -temperatures {...}`, with the report in `reports/training_study_NETLIST.md`. The study runs outside CI.
 
 `actis verdict -plan FILE -netlist NAME` answers the users' question as a curve. It fits nested training sets, the highest and lowest training supplies first and one more supply at a time (`-supplies` gives another order), and judges every held-out corner of the plan with each set, for the fit, its alpha-power part, the model-free interpolation and the flat derate built from the same corners. Its report, `reports/verdict_NETLIST.md`, gives per class the tables and entries within the bound against the number of training corners, with the transients each set costs on an empty cache. It needs the training study's direct runs and the plan's validation runs, and runs outside CI.
 
