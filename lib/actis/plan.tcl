@@ -9,7 +9,7 @@ namespace eval ::actis::plan {
     # Lowest supply of each kit, in V, and why. We refuse a supply below the threshold of the
     # kit's pull-ups at -40 C, because the pull-up of a cold cell then conducts only subthreshold
     # current, which the alpha-power model does not describe. A pfet_01v8_hvt of inv_1's size
-    # conducts 100 nA x W/L at a gate voltage of 0.957 V in ngspice 45 with the tt models.
+    # conducts 100 nA x W/L at a gate voltage of 0.957 V in ngspice 45 with the tt models (tools/threshold.sh).
     variable supplyFloors {
         sky130_fd_sc_hd {0.96 "the threshold of its pfet_01v8_hvt pull-ups at -40 C"}
     }

@@ -70,7 +70,7 @@ The first six commands and at least one `netlist` line must be given. A fit vari
 
 A corner is named as the kit names its libraries, by process, temperature and supply (`tt_025C_1v80`). The temperature in C has three digits, or below zero an `n` and two digits (`tt_n40C_1v20`), and the supply is written with `v` for the decimal point and two digits after it (`1v20` is 1.20 V). Each corner has exactly one spelling, so `tt_25C_1v80` and `tt_n040C_1v20` are refused. A corner must be of the plan's process, its supply must be listed in `supplies` and its temperature in `temperatures`, and a temperature outside -40 to 125 C needs `allow_extrapolation`.
 
-A supply must be positive and no lower than the kit's floor, which for sky130_fd_sc_hd is 0.96 V. That is the threshold voltage of pfet_01v8_hvt, the pull-up device of every cell in the kit, at -40 C. We ran ngspice 45 on the tt models with a diode-connected device of inv_1's size (W 1.0 um, L 0.15 um) and took the gate voltage at which it conducts 100 nA times W/L, which is 0.957 V at -40 C and 0.817 V at 25 C. Below that supply the pull-up of a cold cell conducts only subthreshold current, which the alpha-power model does not describe. The floor holds at every temperature, because a plan's supplies are shared by all its temperatures and a `training` line puts every supply at every one of them.
+A supply must be positive and no lower than the kit's floor, which for sky130_fd_sc_hd is 0.96 V. That is the threshold voltage of pfet_01v8_hvt, the pull-up device of every cell in the kit, at -40 C. We ran ngspice 45 on the tt models with a diode-connected device of inv_1's size (W 1.0 um, L 0.15 um) and took the gate voltage at which it conducts 100 nA times W/L, which is 0.957 V at -40 C and 0.817 V at 25 C (`sh tools/threshold.sh`). Below that supply the pull-up of a cold cell conducts only subthreshold current, which the alpha-power model does not describe. The floor holds at every temperature, because a plan's supplies are shared by all its temperatures and a `training` line puts every supply at every one of them.
 
 The studies write their lines into the plan between a pair of comment lines (`# Training corners, written by actis training-study` and `# End of training corners`, as in `plans/ci.tcl`), and on their next run they replace what stands between the two.
 
@@ -337,7 +337,7 @@ Point keys are hashed by coreutils' `sha256sum` in batches, because tcllib's pla
 | `signoff/` | signoff configuration, locked limits and `pending` |
 | `tests/` | tcltest files, `tests/cases/` for inputs written here, `tests/built/` for tests of the built libraries, `tests/faults/` for the planted faults |
 | `doc/` | the method (`method.rst`) and the design review table |
-| `tools/` | setup, the pending-list check, the generators of the fit and held-out test cases and the pin charge study (`tools/pin_charge.tcl`) |
+| `tools/` | setup, the pending-list check, the generators of the fit and held-out test cases the pin charge study (`tools/pin_charge.tcl`) and the threshold run behind the supply floor (`tools/threshold.sh`) |
 | `reports/` | short reports of the grid and fit studies, of every fit variant at the held-out corners and of ebufn_8 from the extracted netlist, and the report of the ci plan in `reports/ci/` |
 
 The package has a file for each stage and for each kind of thing that several stages share. The characteriser is split so that a new arc kind is a table of its own that the point engine reads, rather than a branch in every stage:
