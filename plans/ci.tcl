@@ -41,5 +41,18 @@ grid sky130_fd_sc_hd__o2bb2ai_1 -slew {0.01 0.0230506 0.0531329 0.122474 0.20239
 
 # Fit variants, written by actis fit-study
 # actis fit-study -plan plans/ci.tcl -netlist extracted
-fit -rise entry -fall entry -transition smooth+residual
+fit -rise smooth+residual -fall entry -transition shared+residual
 # End of fit variants
+
+# Step divisors, written by actis step-study
+# actis step-study -plan plans/ci.tcl
+steps kit sky130_fd_sc_hd__inv_1 {tt_025C_1v80 50 tt_100C_1v80 50}
+steps kit sky130_fd_sc_hd__nand2_1 {tt_100C_1v80 50 tt_025C_1v80 100}
+steps kit sky130_fd_sc_hd__buf_1 {tt_100C_1v80 100 tt_025C_1v80 200}
+steps kit sky130_fd_sc_hd__o2bb2ai_1 {tt_025C_1v80 200 tt_100C_1v80 200}
+steps kit sky130_fd_sc_hd__ebufn_8 {tt_025C_1v80 200 tt_100C_1v80 200}
+steps extracted sky130_fd_sc_hd__inv_1 {tt_125C_1v40 50 tt_n40C_1v80 50 tt_025C_1v80 50 tt_125C_1v80 50 tt_100C_1v80 50 tt_125C_1v10 100 tt_n40C_1v25 100 tt_025C_1v25 100 tt_125C_1v25 100 tt_n40C_1v40 100 tt_025C_1v40 100 tt_125C_1v20 100 tt_000C_1v20 100 tt_n40C_1v10 200 tt_025C_1v10 200 tt_n40C_1v20 200}
+steps extracted sky130_fd_sc_hd__nand2_1 {tt_125C_1v80 50 tt_100C_1v80 50 tt_n40C_1v10 100 tt_125C_1v10 100 tt_125C_1v25 100 tt_025C_1v40 100 tt_125C_1v40 100 tt_n40C_1v80 100 tt_025C_1v80 100 tt_125C_1v20 100 tt_000C_1v20 100 tt_025C_1v10 200 tt_n40C_1v25 200 tt_025C_1v25 200 tt_n40C_1v40 200 tt_n40C_1v20 200}
+steps extracted sky130_fd_sc_hd__buf_1 {tt_n40C_1v10 200 tt_125C_1v10 200 tt_125C_1v25 200 tt_025C_1v40 200 tt_125C_1v40 200 tt_n40C_1v80 200 tt_025C_1v80 200 tt_125C_1v80 200 tt_100C_1v80 200 tt_125C_1v20 200 tt_025C_1v10 400 tt_n40C_1v25 400 tt_025C_1v25 400 tt_n40C_1v40 400 tt_n40C_1v20 400 tt_000C_1v20 400}
+steps extracted sky130_fd_sc_hd__o2bb2ai_1 {tt_n40C_1v10 200 tt_025C_1v10 200 tt_125C_1v10 200 tt_125C_1v25 200 tt_125C_1v40 200 tt_n40C_1v80 200 tt_025C_1v80 200 tt_125C_1v80 200 tt_100C_1v80 200 tt_125C_1v20 200 tt_n40C_1v25 400 tt_025C_1v25 400 tt_n40C_1v40 400 tt_025C_1v40 400 tt_n40C_1v20 400 tt_000C_1v20 400}
+# End of step divisors

@@ -199,6 +199,22 @@ test verdict-sets {each set contains the one before} -body {
     ::actis::verdict::sets {1.80 1.10 1.40 1.25}
 } -result {{1.10 1.80} {1.10 1.40 1.80} {1.10 1.25 1.40 1.80}}
 
+test verdict-study-corners {the verdict's study corners carry the role the fit writes into its overdrive figures} -body {
+    set folder [makeDirectory verdict_study]
+    foreach name {tt_n40C_1v10 tt_125C_1v10 tt_n40C_1v80 tt_125C_1v80} {
+        makeFile {} $name.tsv $folder
+    }
+    set plan [::actis::plan::read [file join $plans study_candidates.tcl]]
+    lmap corner [::actis::verdict::study_corners $plan $folder {1.80 1.10} {-40 125}] {list [dict get $corner name] [dict get $corner role]}
+} -result {{tt_n40C_1v10 study} {tt_125C_1v10 study} {tt_n40C_1v80 study} {tt_125C_1v80 study}}
+
+test verdict-study-corner-missing {a study corner without its direct run fails, naming the folder} -body {
+    set folder [makeDirectory verdict_study_missing]
+    makeFile {} tt_n40C_1v10.tsv $folder
+    set plan [::actis::plan::read [file join $plans study_candidates.tcl]]
+    ::actis::verdict::study_corners $plan $folder {1.10} {-40 125}
+} -returnCodes error -match glob -result {verdict: no direct run of tt_125C_1v10 in *verdict_study_missing; add its supply*}
+
 test verdict-one-supply {one supply is not a set to fit} -body {
     ::actis::verdict::sets {1.80}
 } -returnCodes error -result {verdict: 1 supplies, at least two are needed for a fit}

@@ -285,7 +285,7 @@ test written-library-values {a fitted library as written holds the fit's values,
 } -result [list 4 {} 1 [list "[file join $folder changed.lib]: made_up__inv/Y/A/combinational/negative_unate/cell_fall \[0,1\] holds 0.0612, the fit gives 0.061"]]
 
 # Trial cases of the design review (R1): one entry fitted cold with the plan's chosen variant from
-# the nine training corners and judged at tt_n40C_1v20. A case that misses stays in as a listed miss.
+# the plan's training corners and judged at tt_n40C_1v20. A case that misses stays in as a listed miss.
 set plan [::actis::plan::read [file join $root plans ci.tcl]]
 set training [::actis::fit::corners_of $plan extracted training]
 set pendingKeys [lmap row [::actis::pending::rows [file join $root signoff pending]] {lindex $row 1}]

@@ -1,7 +1,7 @@
 # The claim's verdict against the number of training corners: nested training sets judged at every held-out corner
 
 namespace eval ::actis::verdict {
-    namespace export order sets run
+    namespace export order sets run study_corners
     variable methods {fitted "fit (chosen variants)" alpha "alpha-power part" interpolation "model-free interpolation" flat "flat derate"}
 }
 
@@ -61,16 +61,7 @@ proc ::actis::verdict::run {setup netlist jobs supplyOrder} {
     }
 
     # Study corners of every supply of the order
-    set all {}
-    foreach supply [lsort -real $supplyOrder] {
-        foreach temperature $temperatures {
-            set corner [::actis::plan::parse_corner [::actis::plan::corner_name [dict get $plan process] $temperature $supply]]
-            if {![file exists [file join $studyFolder [dict get $corner name].tsv]]} {
-                error "verdict: no direct run of [dict get $corner name] in $studyFolder; add its supply to the training study's candidates"
-            }
-            lappend all $corner
-        }
-    }
+    set all [study_corners $plan $studyFolder $supplyOrder $temperatures]
     set tables [::actis::training_study::Tables $setup $netlist $all]
     set directFolders {}
     foreach corner $heldOut {
@@ -128,6 +119,25 @@ proc ::actis::verdict::run {setup netlist jobs supplyOrder} {
     puts $channel [join [report $plan $netlist $supplyOrder $temperatures $heldOut $rows $training $fitCpu $wall $jobs] \n]
     close $channel
     puts "actis verdict: wrote $path"
+}
+
+
+# Study corners of the given supplies, each with its direct run
+# The fit writes each target's role into its overdrive figures, so the corners carry the role
+# that the training study gives them.
+proc ::actis::verdict::study_corners {plan studyFolder supplies temperatures} {
+    set all {}
+    foreach supply [lsort -real $supplies] {
+        foreach temperature $temperatures {
+            set corner [::actis::plan::parse_corner [::actis::plan::corner_name [dict get $plan process] $temperature $supply]]
+            if {![file exists [file join $studyFolder [dict get $corner name].tsv]]} {
+                error "verdict: no direct run of [dict get $corner name] in $studyFolder; add its supply to the training study's candidates"
+            }
+            dict set corner role study
+            lappend all $corner
+        }
+    }
+    return $all
 }
 
 # Tables restricted to the given corners, in their order

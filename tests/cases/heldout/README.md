@@ -1,6 +1,6 @@
 # Held-out trial cases
 
-The two entries of the design review's first finding (R1), at the nine training corners and the three held-out corners of the ci plan, from our own ngspice runs of the extracted netlist (the direct and validation results of `make run`):
+The two entries of the design review's first finding (R1), at the twelve training corners and the four held-out corners of the ci plan, from our own ngspice runs of the extracted netlist (the direct and validation results of `make run`):
 
 | Folder | Arc | Entry |
 |---|---|---|
