@@ -154,6 +154,11 @@ test step-check-partial {a corner without a plan divisor takes the halving test,
     list [lindex $outcome 0] [lindex $outcome 2]
 } -result [list [list $cell {tt_025C_1v80 400}] [list $cell {tt_100C_1v80 800}]]
 
+test step-merge {a cell's planned and studied corners are both kept, in either order of the corners} -body {
+    list [::actis::characterise::merge_steps {inv {tt_025C_1v80 400}} {inv {tt_100C_1v80 800} buf {tt_025C_1v80 200}}] \
+        [::actis::characterise::merge_steps {inv {tt_100C_1v80 800}} {inv {tt_025C_1v80 400}}]
+} -result {{inv {tt_025C_1v80 400 tt_100C_1v80 800} buf {tt_025C_1v80 200}} {inv {tt_100C_1v80 800 tt_025C_1v80 400}}}
+
 # Time constant between lattice points: log T = 1 + 0.3 ln s + 0.5 ln c + 0.1 ln s ln c is
 # bilinear in the logarithms, so the interpolation is exact and every lattice value differs
 

@@ -189,6 +189,14 @@ test study-no-candidate {a fold with no candidate in its interval stops the stud
     studyRun {1.60} 1
 } -output {*} -match glob -result {{1.1 1.4 1.8} 9 0 1}
 
+test study-results-missing {a study corner that characterise gave no tables fails, naming it} -body {
+    set folder [makeDirectory study_results]
+    set row {tt_025C_1v10 made_up__inv Y A negative_unate cell_rise 0 0 0.01 0.0005 0.02 A=0}
+    set pins {tt_025C_1v10 made_up__inv A 0.002 0.002 0.002}
+    set corners [list [dict create name tt_025C_1v10] [dict create name tt_025C_1v80]]
+    ::actis::training_study::write_results $folder $corners [dict create tables [list $row] centres [list $row] pins [list $pins]]
+} -returnCodes error -result {training study: characterise gave no tables at tt_025C_1v80}
+
 # Nested sets of the verdict
 
 test verdict-order {extremes first, then the inner training supplies from the middle out, then the candidates} -body {

@@ -867,7 +867,7 @@ proc ::actis::characterise::run {plan netlist options} {
     set planSteps [expr {[dict exists $plan steps $netlist] ? [dict get $plan steps $netlist] : {}}]
     set study [StepStudy $context $groups $scales $planSteps]
     set check [StepCheck $context $groups $scales $planSteps]
-    set steps [dict merge [dict get $check divisors] [dict get $study divisors]]
+    set steps [merge_steps [dict get $check divisors] [dict get $study divisors]]
     dict set study rows [concat [dict get $study rows] [dict get $check rows]]
     set failures [dict merge $failures [dict get $study failures] [dict get $check failures]]
 
@@ -1320,6 +1320,19 @@ proc ::actis::characterise::StepCheck {context groups scales planSteps} {
         }
     }
     return [dict create divisors $chosen rows $rows failures $failures]
+}
+
+# Divisors by cell and corner from the plan's check and from the halving test
+# A shallow dict merge would let a cell's studied corners replace its planned ones, and those
+# corners would then have no probes and write empty tables.
+proc ::actis::characterise::merge_steps {planned studied} {
+    set steps $planned
+    dict for {cell byCorner} $studied {
+        dict for {cornerName divisor} $byCorner {
+            dict set steps $cell $cornerName $divisor
+        }
+    }
+    return $steps
 }
 
 # Worst relative change between two steps over every probe of one cell and corner,

@@ -176,6 +176,25 @@ proc ::actis::training_study::Worst {results} {
     return $worst
 }
 
+# Tables, centres and pins of each study corner, one file each
+# A corner without rows fails, so that a fold is never fitted on an empty table.
+proc ::actis::training_study::write_results {folder corners outcome} {
+    foreach {kind suffix} {tables .tsv centres .centres.tsv pins .pins.tsv} {
+        set byCorner {}
+        foreach row [dict get $outcome $kind] {
+            dict lappend byCorner [lindex $row 0] $row
+        }
+        set columns [expr {$kind eq "pins" ? [::actis::liberty_write::pin_columns] : [::actis::liberty_write::table_columns]}]
+        foreach corner $corners {
+            set name [dict get $corner name]
+            if {![dict exists $byCorner $name]} {
+                error "training study: characterise gave no $kind at $name"
+            }
+            ::actis::tsv::write [file join $folder $name$suffix] $columns [dict get $byCorner $name]
+        }
+    }
+}
+
 # Direct runs of every study corner, each training and candidate supply at the training
 # temperatures, with interval centres, written to build/PLAN/NETLIST/study. Returns the corners,
 # the transients by corner and the totals.
@@ -205,17 +224,7 @@ proc ::actis::training_study::characterise {setup netlist supplies temperatures 
         }
         error "training study: [dict size [dict get $outcome failures]] points failed\n[join $lines \n]"
     }
-    foreach {kind suffix} {tables .tsv centres .centres.tsv pins .pins.tsv} {
-        set byCorner {}
-        foreach row [dict get $outcome $kind] {
-            dict lappend byCorner [lindex $row 0] $row
-        }
-        set columns [expr {$kind eq "pins" ? [::actis::liberty_write::pin_columns] : [::actis::liberty_write::table_columns]}]
-        foreach corner $corners {
-            set name [dict get $corner name]
-            ::actis::tsv::write [file join $folder $name$suffix] $columns [expr {[dict exists $byCorner $name] ? [dict get $byCorner $name] : {}}]
-        }
-    }
+    write_results $folder $corners $outcome
     # Cost of each corner on an empty cache, from the transients every point took when it ran
     set costRows {}
     foreach corner $corners {
