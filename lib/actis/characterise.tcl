@@ -4,7 +4,7 @@ package require sha256
 
 namespace eval ::actis::characterise {
     namespace export run step_study context arcs_of_cell kit_netlist units cell_grid \
-        input_edge tau kept_points slowest
+        input_edge tau kept_points slowest merge_steps
     variable tables {cell_rise cell_fall rise_transition fall_transition}
     variable edges {rise fall}
 
@@ -46,7 +46,7 @@ proc ::actis::characterise::run {plan netlist options} {
     set planSteps [expr {[dict exists $plan steps $netlist] ? [dict get $plan steps $netlist] : {}}]
     set study [StepStudy $context $groups $scales $planSteps]
     set check [StepCheck $context $groups $scales $planSteps]
-    set steps [dict merge [dict get $check divisors] [dict get $study divisors]]
+    set steps [merge_steps [dict get $check divisors] [dict get $study divisors]]
     set stepRows [concat [dict get $study rows] [dict get $check rows]]
     set failures [dict merge $failures [dict get $study failures] [dict get $check failures]]
 
@@ -537,6 +537,19 @@ proc ::actis::characterise::StepCheck {context groups scales planSteps} {
         }
     }
     return [dict create divisors $chosen rows $rows failures $failures]
+}
+
+# Divisors from the plan's check and the halving test
+# A shallow dict merge would let a cell's studied corners replace its planned ones, and those
+# corners would then have no probes and write empty tables.
+proc ::actis::characterise::merge_steps {planned studied} {
+    set steps $planned
+    dict for {cell byCorner} $studied {
+        dict for {cornerName divisor} $byCorner {
+            dict set steps $cell $cornerName $divisor
+        }
+    }
+    return $steps
 }
 
 # Change between two steps

@@ -2,7 +2,7 @@
 
 namespace eval ::actis::training_study {
     namespace export inner_supplies interval_to_split next_candidate fit_and_judge tally run \
-        tables temperatures supplies corners_at
+        tables temperatures supplies corners_at write_results
 
     # Plan markers and arc classes
     variable beginMarker "# Training corners, written by actis training-study"
@@ -186,6 +186,25 @@ proc ::actis::training_study::Worst {results} {
     return $worst
 }
 
+# Tables, centres and pins of each study corner
+# A corner without rows fails, so that a fold is never fitted on an empty table.
+proc ::actis::training_study::write_results {folder corners outcome} {
+    foreach {kind suffix} {tables .tsv centres .centres.tsv pins .pins.tsv} {
+        set byCorner {}
+        foreach row [dict get $outcome $kind] {
+            dict lappend byCorner [lindex $row 0] $row
+        }
+        set columns [expr {$kind eq "pins" ? [::actis::liberty_write::pin_columns] : [::actis::liberty_write::table_columns]}]
+        foreach corner $corners {
+            set name [dict get $corner name]
+            if {![dict exists $byCorner $name]} {
+                error "training study: characterise gave no $kind at $name"
+            }
+            ::actis::tsv::write [file join $folder $name$suffix] $columns [dict get $byCorner $name]
+        }
+    }
+}
+
 # Direct runs of the study corners
 proc ::actis::training_study::characterise {setup netlist supplies temperatures jobs} {
     set plan [dict get $setup plan]
@@ -221,17 +240,7 @@ proc ::actis::training_study::characterise {setup netlist supplies temperatures 
     }
 
     # Tables, centres and pins of each corner
-    foreach {kind suffix} {tables .tsv centres .centres.tsv pins .pins.tsv} {
-        set byCorner {}
-        foreach row [dict get $outcome $kind] {
-            dict lappend byCorner [lindex $row 0] $row
-        }
-        set columns [expr {$kind eq "pins" ? [::actis::liberty_write::pin_columns] : [::actis::liberty_write::table_columns]}]
-        foreach corner $corners {
-            set name [dict get $corner name]
-            ::actis::tsv::write [file join $folder $name$suffix] $columns [expr {[dict exists $byCorner $name] ? [dict get $byCorner $name] : {}}]
-        }
-    }
+    write_results $folder $corners $outcome
 
     # Cost of each corner on an empty cache, from the transients every point took when it ran
     set costRows {}
