@@ -1,6 +1,6 @@
 # ACTIS
 
-ACTIS characterises sky130_fd_sc_hd standard cells over supply and temperature with ngspice 45 and writes Liberty. It is written in Tcl 8.6 on tcllib. The aim is to test whether the alpha-power delay model, fitted to a few direct runs, gives trustworthy tables at corners the kit does not ship. Today it characterises the mapping base (inv_1, buf_1, nand2_1), o2bb2ai_1 and the three-state ebufn_8 directly from the kit's SPICE netlist at tt_025C_1v80 and tt_100C_1v80, and all but ebufn_8 from netlists that Magic extracts from the kit layouts at the twelve corners of the ci plan. For the extracted netlist it fits the model at the nine training corners, writes fitted tables at the three held-out corners and compares them with direct runs there. So far no fitted timing group meets the bound at every entry and interval (see Validation), so no fitted library is written yet. What is not built yet, and every table that misses, is listed in `signoff/pending`.
+ACTIS characterises sky130_fd_sc_hd standard cells over supply and temperature with ngspice 45 and writes Liberty. It is written in Tcl 8.6 on tcllib. The aim is to test whether the alpha-power delay model, fitted to a few direct runs, gives trustworthy tables at corners the kit does not ship. Today it characterises the mapping base (inv_1, buf_1, nand2_1), o2bb2ai_1 and the three-state ebufn_8 directly from the kit's SPICE netlist at tt_025C_1v80 and tt_100C_1v80, and all but ebufn_8 from netlists that Magic extracts from the kit layouts at the sixteen corners of the ci plan. For the extracted netlist it fits the model at the twelve training corners that the training study chose, writes fitted tables at the four held-out corners and compares them with direct runs there. So far at most two of the eight timing groups of a held-out corner meet the bound at every entry and interval, and no group of the mapping base does (see Validation), so no fitted library is written yet. What is not built yet, and every table that misses, is listed in `signoff/pending`.
 
 ## Commands
 
@@ -13,7 +13,7 @@ An error of `bin/actis` prints its message, and with `ACTIS_TRACE` set in the en
 
 ## Sign-off
 
-The project needs the `signoff` command installed on the machine. `make test` runs `signoff run signoff/ci_kit.toml` and `signoff run signoff/ci_extracted.toml` whole on the libraries it has just built. The extracted configuration points signoff at the same extracted netlists that ACTIS characterised, and holds the fitted libraries of the three held-out corners as corners of their own (`tt_100C_1v80_fitted` and so on), so that tt_100C_1v80's direct library keeps the kit median. Only SIGNOFF PASS on its last line is signed off. Today both give SIGNOFF OPEN. In `ci_kit` signoff's arcs items on ebufn_8's Z tables stand under a `tool:` row (see Three-state cells), and in `ci_extracted` no fitted library is written yet, so its three fitted corners stand on the pending list. The files `signoff/*.limits.toml` are the locked specification and are never edited.
+The project needs the `signoff` command installed on the machine. `make test` runs `signoff run signoff/ci_kit.toml` and `signoff run signoff/ci_extracted.toml` whole on the libraries it has just built. The extracted configuration points signoff at the same extracted netlists that ACTIS characterised, and holds the fitted libraries of the four held-out corners as corners of their own (`tt_100C_1v80_fitted` and so on), so that tt_100C_1v80's direct library keeps the kit median. Only SIGNOFF PASS on its last line is signed off. Today both give SIGNOFF OPEN. In `ci_kit` signoff's arcs items on ebufn_8's Z tables stand under a `tool:` row (see Three-state cells), and in `ci_extracted` no fitted library is written yet, so its four fitted corners stand on the pending list. The files `signoff/*.limits.toml` are the locked specification and are never edited.
 
 `tools/pending.tcl` prints `signoff/pending` in CI and fails on three kinds of row. A row may not waive an accuracy gate (the kit median, a delay or slew item of signoff's arcs check, or `actis validate`). A row may not record a miss in a written library (its reason starts with `miss:`), because such a miss is either fixed or its part is left out of the library and listed by name. A `tool:` row on signoff's arcs items must name the check of ACTIS that judges those items instead (`actis validate` or one of the `actis check-*` commands in the usage of `bin/actis`), and it is then the one row allowed on a delay or slew item.
 
@@ -85,7 +85,7 @@ Z's own capacitance is measured at every corner with the driver off (TE_B high, 
 
 ## Fit
 
-Each table of each timing group is fitted on its own as an arc, from the nine training corners of the extracted netlist. We use Sakurai and Newton's alpha-power delay with an input-slope term, because delay at large input slew and small load is negative at 1.80 V and changes sign at lower supplies. The four parameters are alpha, V_T at 25 C (V_T0), its temperature slope k_T and the mobility exponent m:
+Each table of each timing group is fitted on its own as an arc, from the twelve training corners of the extracted netlist. We use Sakurai and Newton's alpha-power delay with an input-slope term, because delay at large input slew and small load is negative at 1.80 V and changes sign at lower supplies. The four parameters are alpha, V_T at 25 C (V_T0), its temperature slope k_T and the mobility exponent m:
 
     V_T(T)  = V_T0 + k_T (T - 25)
     sigma   = 1/2 - (1 - V_T(T) / V) / (1 + alpha)
@@ -98,7 +98,7 @@ The solve for S_ij and K_ij is held well posed by a limit on each term. Where si
 
 The variants differ in what they share and add. `plain` and `shared` share the four parameters over the whole table, `entry` fits them per entry, and `smooth` does the same with the overdrive V - V_T replaced by 2 n phi_t ln(1 + exp((V - V_T) / (2 n phi_t))), n = 1.5. The `+residual` variants add the fit's residual at the training corners, as a fraction of |S sigma| + |K g|. Between training corners it is interpolated linearly in temperature along each training supply and then in supply, and held constant beyond the training range. Where a corner is left out and its own supply does not bracket it, the supply axis is interpolated first.
 
-`actis fit-study -plan plans/ci.tcl` compares the seven variants on the kit's own 7 x 7 entries of every table. Each is fitted on all nine training corners and once with each corner left out, and judged at the corner left out. Held-out corners are not read. Only the inner folds choose. A left-out corner is an inner fold when the remaining corners bracket it in temperature along its own supply or in supply along its own temperature, so that the fit interpolates there as it does at a held-out corner inside the training range. With three supplies at three temperatures these are 25 C at each training supply and 1.40 V at each training temperature, five folds. The four corners of the training range are edge folds, where the fit extrapolates, and their figures are reported apart from the choice. The three held-out corners of the ci plan had been read in earlier runs before this rule was set, so they do not judge the rule as unseen corners would. The variant of each arc class (rise delay, fall delay, transition) is the one with the most arc and fold pairs that pass at every entry, then the most points within the bound, then the smaller worst error. The choice goes into the plan between marker lines, with the study's report in `reports/fit_study_extracted.md`. The study whose choice is committed ran with the term limit and took 53 million evaluations and 101 CPU minutes (35 minutes on 3 cores, beside a CI run). It chose `entry` for rise and fall delay and `smooth+residual` for transitions, as the earlier study on all nine folds had.
+`actis fit-study -plan plans/ci.tcl` compares the seven variants on the kit's own 7 x 7 entries of every table. Each is fitted on all twelve training corners and once with each corner left out, and judged at the corner left out. Held-out corners are not read. Only the inner folds choose. A left-out corner is an inner fold when the remaining corners bracket it in temperature along its own supply or in supply along its own temperature, so that the fit interpolates there as it does at a held-out corner inside the training range. With four supplies at three temperatures these are 25 C at each training supply and 1.25 and 1.40 V at each training temperature, eight folds. The four corners of the training range are edge folds, where the fit extrapolates, and their figures are reported apart from the choice. The held-out corners tt_100C_1v80, tt_n40C_1v20 and tt_125C_1v20 had been read in earlier runs before this rule was set, so they do not judge the rule as unseen corners would. tt_000C_1v20 was named in the plan before any of its results was read. The variant of each arc class (rise delay, fall delay, transition) is the one with the most arc and fold pairs that pass at every entry, then the most points within the bound, then the smaller worst error. The choice goes into the plan between marker lines, with the study's report in `reports/fit_study_extracted.md`. The study whose choice is committed ran on the twelve training corners and took 69 million evaluations and 9,538 s of CPU time (1,227 s wall on 8 processes). It chose `smooth+residual` for rise delay, `entry` for fall delay and `shared+residual` for transitions. On the nine training corners of the earlier plan it had chosen `entry`, `entry` and `smooth+residual`.
 
 `actis fit` (part of `make run`) refits the chosen variant at every entry of the refined grids. A shared variant searches each table's four parameters from 16 fixed starts. A per-entry variant does the same at the centre entry of each table, and starts every other entry from the optimum of its neighbour one step nearer the centre and from the four fixed starts that score best at their first evaluation. The objective has several basins. With the four extra starts both inv_1 delay tables came within 1% of the cold search on their worst error, where the neighbour alone with 300 evaluations was 4.6% above it on cell_rise (`tests/fit.test`). Entry by entry the two searches still end in different basins: 5 of 49 rise entries and 20 of 49 fall entries of inv_1 end more than 1% above the cold search, and some below it. `actis fit` prints its evaluation count and CPU time. In `.ci/run` on a clean clone of commit 6fde35c it took 6.4 million evaluations and 208 s of CPU time in two processes (108 s wall under `taskset -c 0,1`). No arc fell outside the domain at any training or held-out corner.
 
@@ -141,27 +141,30 @@ Each fitted table is compared with the direct validation runs at every entry and
 
 Beside the fit and the flat derate, `actis validate` judges a model-free interpolation of the same training corners, so that the model has a baseline that uses exactly its data. Per entry it is quadratic in temperature through the three training temperatures at each training supply, then ln y linear in 1/V between the two training supplies that bracket the corner (y itself where one of the two values is not positive). Below or above the training supplies it extends the two nearest and is reported as an extrapolation. It writes no library and its misses are not listed, because it is a baseline (`tests/interpolate.test` holds one entry against a hand calculation).
 
-With the term limit, the chosen variants, their alpha-power part and the interpolation gave these tables within the bound, out of all, and the worst interval in bounds (`.ci/run` on a clean clone of commit 48c620e, on five cores shared with a study run):
+With the twelve training corners and the variants chosen on them, the fit, its alpha-power part and the interpolation gave these tables within the bound, out of all, and the worst interval in bounds (`.ci/run` on a clean clone of commit 47f038f):
 
-| Class | Method | tt_100C_1v80 | tt_n40C_1v20 | tt_125C_1v20 |
-|---|---|---|---|---|
-| rise delay | fitted (`entry`) | 0 of 8, 2.33 | 0 of 8, 4.39 | 0 of 8, 2.67 |
-| rise delay | interpolation | 8 of 8, 0.50 | 0 of 8, 7.30 | 6 of 8, 1.20 |
-| fall delay | fitted (`entry`) | 2 of 8, 2.14 | 1 of 8, 3.34 | 2 of 8, 2.55 |
-| fall delay | interpolation | 4 of 8, 1.60 | 0 of 8, 4.33 | 3 of 8, 1.88 |
-| transition | fitted (`smooth+residual`) | 16 of 16, 0.65 | 0 of 16, 12.75 | 7 of 16, 1.76 |
-| transition | alpha-power part | 0 of 16, 4.05 | 0 of 16, 9.93 | 2 of 16, 5.92 |
-| transition | interpolation | 16 of 16, 0.52 | 0 of 16, 14.48 | 1 of 16, 2.38 |
+| Class | Method | tt_100C_1v80 | tt_n40C_1v20 | tt_125C_1v20 | tt_000C_1v20 |
+|---|---|---|---|---|---|
+| rise delay | fitted (`smooth+residual`) | 8 of 8, 0.65 | 0 of 8, 1.63 | 8 of 8, 0.47 | 1 of 8, 1.17 |
+| rise delay | alpha-power part | 0 of 8, 1.92 | 0 of 8, 2.43 | 0 of 8, 1.88 | 0 of 8, 2.16 |
+| rise delay | interpolation | 8 of 8, 0.50 | 0 of 8, 2.24 | 8 of 8, 0.43 | 0 of 8, 3.16 |
+| fall delay | fitted (`entry`) | 2 of 8, 2.13 | 1 of 8, 2.09 | 3 of 8, 1.90 | 5 of 8, 1.73 |
+| fall delay | interpolation | 4 of 8, 1.60 | 5 of 8, 1.42 | 8 of 8, 0.54 | 5 of 8, 1.47 |
+| transition | fitted (`shared+residual`) | 16 of 16, 0.69 | 0 of 16, 4.05 | 14 of 16, 1.19 | 3 of 16, 3.22 |
+| transition | alpha-power part | 0 of 16, 5.66 | 0 of 16, 8.60 | 0 of 16, 10.47 | 0 of 16, 5.19 |
+| transition | interpolation | 16 of 16, 0.52 | 0 of 16, 5.24 | 14 of 16, 1.10 | 0 of 16, 5.15 |
 
-For the delay variants the alpha-power part is the table written. Every one of the 24 timing groups has a table that misses at each held-out corner, so no fitted library is written, and signoff's three fitted corners carry no library and stand on the pending list. The delays miss by 5 to 20% at tt_n40C_1v20, where the hvt pull-up is near threshold, and by 5 to 12% at the other two corners. The term limit brought the worst transition at tt_n40C_1v20 from 42.7 to 12.75 bounds and at tt_125C_1v20 from 36.0 to 1.76, and left the delays as they were. Away from the cold low-supply corner the interpolation matches or beats the fit on delays, and at tt_n40C_1v20 the fit is ahead of it, which is where the inversion that the model describes lies. The residual of `smooth+residual` turns two transition tables that the alpha-power part passes into misses (o2bb2ai_1 A1_N and A2_N fall_transition at tt_125C_1v20), which is design review finding F2.
+For fall delays the alpha-power part is the table written. The fit keeps two of the eight timing groups at tt_100C_1v80 (nand2_1 B and o2bb2ai_1 B1) and one at tt_125C_1v20 (o2bb2ai_1 B1), and none at the two 1.20 V corners below 25 C. Every other group has a fall delay or transition table that misses, among them the groups of inv_1 and buf_1 at every corner, so no fitted library is written, and signoff's four fitted corners carry no library and stand on the pending list. The flat derate keeps no table at any of the four corners (worst intervals 6.3 to 34.3 bounds). With the nine training corners of commit 48c620e, the worst rise interval at tt_n40C_1v20 was 4.39 bounds and the worst transition 12.75, so the fourth supply and the variants chosen with it brought those to 1.63 and 4.05. On the training lines the interpolation matches or beats the fit, as before. At tt_000C_1v20, which lies off every training line, the fit is ahead of it on rise delay (1.17 against 3.16 bounds) and transitions (3.22 against 5.15), and a little behind it on fall delay (1.73 against 1.47). The residual of `shared+residual` turns 141 of the 15,408 transition entries and centres from a pass into a miss (120 at tt_n40C_1v20, 21 at tt_000C_1v20) and 8,481 the other way, and no transition table passes on the alpha-power part alone, which is design review finding F2.
 
 `actis fit-variants -plan plans/ci.tcl` fits every variant on all nine training corners, first at the kit's 7 x 7 entries with no interval rule and then at every entry of the refined grids, judged by the interval rule exactly as `actis validate` judges the chosen variants (its figures for those repeat the table above). Its report, `reports/fit_variants_heldout_extracted.md`, sets the chosen variants beside the others. By the interval rule `entry+residual` keeps all 8 rise tables at tt_100C_1v80 and tt_125C_1v20, 7 and 8 of the fall tables and 16 and 7 of the transition tables, where the chosen `entry` keeps no rise table at all. No variant keeps a rise or transition table at tt_n40C_1v20, and at most 2 of 8 fall tables. The choice was made by the fit study on the inner folds of the training corners, and it stands, although these held-out figures favour the residual variants. No bound, variant or limit was set from the held-out figures.
 
-The design review's two trial cases are in `tests/cases/heldout/`. Fitted cold with the chosen variant, inv_1 cell_rise at the fastest entry misses tt_n40C_1v20 by -6.0% and o2bb2ai_1 A2_N cell_fall at 1.5 ns and 0.076 pF by +6.1%. Both stay as listed misses.
+The design review's two trial cases are in `tests/cases/heldout/`. Fitted cold from the twelve training corners with the chosen variant, inv_1 cell_rise at the fastest entry gives 129.1 ps at tt_n40C_1v20 against 129.8 ps direct (-0.5%, 0.11 bounds) and o2bb2ai_1 A2_N cell_fall at 1.5 ns and 0.076 pF gives 2,490 ps against 2,400 ps (+3.7%, 0.74 bounds). Both pass, so neither stands on the pending list any more. From the nine training corners of the earlier plan they had missed by -6.0% and +6.1%.
 
 ## Training corners
 
 The training set is a choice of the method, so it comes from a study on training data alone. A plan names candidate supplies for a netlist (`-candidates`), and `actis training-study -plan FILE -netlist NAME -limit N` characterises every training and candidate supply at the training temperatures directly, with the centre of every interval, into `build/PLAN/NETLIST/study/`. It then leaves out each inner training supply in turn, with all its temperatures, fits the chosen variants on the rest at every entry and judges the supply left out by the interval rule of `actis validate`. A fold passes when every fitted table passes at each of its corners. Where folds miss, the worst one asks for a supply in the neighbouring interval across which the direct values change most (the largest |ln y1 / y0| at the centre entry of every table), and the candidate nearest that interval's middle is added. The study stops when every inner fold passes, when no candidate lies in the interval, or at the limit of added supplies, and a supply asked for beyond the limit is named in the report for the release only. The study starts from the training supplies that are not candidates, so a rerun on a plan that an earlier study wrote weighs the same candidates again on the same evidence. A candidate may not carry a held-out corner, and the plan is refused if one does, so the study can never turn a held-out corner into a training one. The study also fits every variant on the edge fold that leaves out the lowest training supply and writes the best of each class as `fit_below`, which corners below the lowest training supply take (the release's 1.00 V corners), reported as supply extrapolations. The choice goes into the plan between marker lines as `training NETLIST -supplies {...} -temperatures {...}`, with the report in `reports/training_study_NETLIST.md`. The study runs outside CI.
+
+On the ci plan the study started from 1.10, 1.40 and 1.80 V at -40, 25 and 125 C, with 1.15, 1.25, 1.30, 1.50 and 1.60 V as candidates (`reports/training_study_extracted.md`). The one inner fold, 1.40 V, missed by 21.95 bounds, and the interval from 1.10 to 1.40 V changed most, so the study added 1.25 V. Both inner folds still miss with it (1.25 V by 12.48 bounds and 1.40 V by 6.23, the worst on transitions), and the 1.15 V that the worse one asks for goes to the release only, because the ci plan may add one supply. The edge fold at 1.10 V chose `smooth+residual` for delays and `shared+residual` for transitions below the lowest training supply, which no ci corner needs. The ci plan therefore trains on 1.10, 1.25, 1.40 and 1.80 V at the three temperatures. Its held-out corners are tt_100C_1v80, tt_n40C_1v20, tt_125C_1v20 and tt_000C_1v20, the last off every training line, and no candidate carries one. On an empty cache the study's 24 corners cost 105,059 transients for the tables and 73,728 for the interval centres.
 
 `actis verdict -plan FILE -netlist NAME` answers the users' question as a curve. It fits nested training sets, the highest and lowest training supplies first and one more supply at a time (`-supplies` gives another order), and judges every held-out corner of the plan with each set, for the fit, its alpha-power part, the model-free interpolation and the flat derate built from the same corners. Its report, `reports/verdict_NETLIST.md`, gives per class the tables and entries within the bound against the number of training corners, with the transients each set costs on an empty cache. It needs the training study's direct runs and the plan's validation runs, and runs outside CI.
 
