@@ -345,8 +345,8 @@ Each finding of the design review is listed below with its failing case, the fix
    * - U3
      - Three training supplies cannot follow the cold pull-up, whose centre rise delay more than triples from 1.40 to 1.10 V at -40 C. A fourth supply at 1.25 V brought the worst interval at tt_n40C_1v20 from 4.39 to 2.43 bounds on rise delays and from 42.7 to 5.74 on transitions, and a fifth at 1.60 V moved it no further.
      - high
-     - ``actis training-study`` chooses the training supplies on inner supply folds from the plan's candidates, on training data alone, and ``actis verdict`` reports the claim against the number of training corners with the model-free interpolation as a second baseline. On the ci plan the fold at 1.40 V missed by 21.95 bounds with 1.10 and 1.80 V alone, the interval from 1.10 to 1.40 V changed most, and the study added 1.25 V. Both inner folds still miss (12.48 and 6.23 bounds), and the 1.15 V they ask for goes to the release only.
-     - ``tests/training_study.test``: inner-supplies, split-larger-spread, candidate-nearest-middle, spread-hand, tally-counts, study-adds-candidate, study-limit, study-no-candidate, verdict-order, verdict-sets. ``reports/training_study_extracted.md`` and ``reports/verdict_extracted.md``. CI runs the study's twelve training corners.
+     - ``actis training-study`` chooses the training supplies on inner supply folds from the plan's candidates, on training data alone, and ``actis verdict`` reports the claim against the number of training corners with the model-free interpolation as a second baseline. On the ci plan the fold at 1.40 V missed by 23.88 bounds with 1.10 and 1.80 V alone, the interval from 1.10 to 1.40 V changed most, and the study added 1.25 V. Both inner folds still miss (7.62 and 7.17 bounds), and the 1.15 V they ask for goes to the release only. The fit study then chose its variants on the twelve corners, and the training study run again with them made the same choice.
+     - ``tests/training_study.test``: inner-supplies, split-larger-spread, candidate-nearest-middle, spread-hand, tally-counts, study-adds-candidate, study-rerun, study-limit, study-no-candidate, study-results-missing, verdict-order, verdict-sets, verdict-study-corners. ``tests/step.test``: step-merge. ``reports/training_study_extracted.md`` and ``reports/verdict_extracted.md``. CI runs the study's twelve training corners.
    * - T4
      - The training study could take 1.20 V, the supply of two CI held-out corners, or add supplies past CI's hour.
      - medium

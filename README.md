@@ -164,9 +164,23 @@ The design review's two trial cases are in `tests/cases/heldout/`. Fitted cold f
 
 The training set is a choice of the method, so it comes from a study on training data alone. A plan names candidate supplies for a netlist (`-candidates`), and `actis training-study -plan FILE -netlist NAME -limit N` characterises every training and candidate supply at the training temperatures directly, with the centre of every interval, into `build/PLAN/NETLIST/study/`. It then leaves out each inner training supply in turn, with all its temperatures, fits the chosen variants on the rest at every entry and judges the supply left out by the interval rule of `actis validate`. A fold passes when every fitted table passes at each of its corners. Where folds miss, the worst one asks for a supply in the neighbouring interval across which the direct values change most (the largest |ln y1 / y0| at the centre entry of every table), and the candidate nearest that interval's middle is added. The study stops when every inner fold passes, when no candidate lies in the interval, or at the limit of added supplies, and a supply asked for beyond the limit is named in the report for the release only. The study starts from the training supplies that are not candidates, so a rerun on a plan that an earlier study wrote weighs the same candidates again on the same evidence. A candidate may not carry a held-out corner, and the plan is refused if one does, so the study can never turn a held-out corner into a training one. The study also fits every variant on the edge fold that leaves out the lowest training supply and writes the best of each class as `fit_below`, which corners below the lowest training supply take (the release's 1.00 V corners), reported as supply extrapolations. The choice goes into the plan between marker lines as `training NETLIST -supplies {...} -temperatures {...}`, with the report in `reports/training_study_NETLIST.md`. The study runs outside CI.
 
-On the ci plan the study started from 1.10, 1.40 and 1.80 V at -40, 25 and 125 C, with 1.15, 1.25, 1.30, 1.50 and 1.60 V as candidates (`reports/training_study_extracted.md`). The one inner fold, 1.40 V, missed by 21.95 bounds, and the interval from 1.10 to 1.40 V changed most, so the study added 1.25 V. Both inner folds still miss with it (1.25 V by 12.48 bounds and 1.40 V by 6.23, the worst on transitions), and the 1.15 V that the worse one asks for goes to the release only, because the ci plan may add one supply. The edge fold at 1.10 V chose `smooth+residual` for delays and `shared+residual` for transitions below the lowest training supply, which no ci corner needs. The ci plan therefore trains on 1.10, 1.25, 1.40 and 1.80 V at the three temperatures. Its held-out corners are tt_100C_1v80, tt_n40C_1v20, tt_125C_1v20 and tt_000C_1v20, the last off every training line, and no candidate carries one. On an empty cache the study's 24 corners cost 105,059 transients for the tables and 73,728 for the interval centres.
+On the ci plan the study started from 1.10, 1.40 and 1.80 V at -40, 25 and 125 C, with 1.15, 1.25, 1.30, 1.50 and 1.60 V as candidates (`reports/training_study_extracted.md`). The one inner fold, 1.40 V, missed by 23.88 bounds, and the interval from 1.10 to 1.40 V changed most, so the study added 1.25 V. Both inner folds still miss with it (1.25 V by 7.62 bounds and 1.40 V by 7.17, the worst on transitions in both), and the 1.15 V that the worse one asks for goes to the release only, because the ci plan may add one supply. The folds were judged with the variants that the fit study chose on the twelve corners. An earlier run of the study with the variants chosen on nine corners made the same choice (21.95 bounds in the first round, 12.48 and 6.23 in the second). The edge fold at 1.10 V chose `smooth+residual` for delays and `shared+residual` for transitions below the lowest training supply, which no ci corner needs. The ci plan therefore trains on 1.10, 1.25, 1.40 and 1.80 V at the three temperatures. Its held-out corners are tt_100C_1v80, tt_n40C_1v20, tt_125C_1v20 and tt_000C_1v20, the last off every training line, and no candidate carries one. On an empty cache the study's 24 corners cost 105,059 transients for the tables and 73,728 for the interval centres.
 
 `actis verdict -plan FILE -netlist NAME` answers the users' question as a curve. It fits nested training sets, the highest and lowest training supplies first and one more supply at a time (`-supplies` gives another order), and judges every held-out corner of the plan with each set, for the fit, its alpha-power part, the model-free interpolation and the flat derate built from the same corners. Its report, `reports/verdict_NETLIST.md`, gives per class the tables and entries within the bound against the number of training corners, with the transients each set costs on an empty cache. It needs the training study's direct runs and the plan's validation runs, and runs outside CI.
+
+On the ci plan the verdict took the supplies in the order 1.80, 1.10, 1.40, 1.25, 1.60, 1.50, 1.30 and 1.15 V (`reports/verdict_extracted.md`, run on the plan as committed, with 6,129 s of fit CPU time). The table gives the tables within the bound over the four held-out corners, out of all, and the worst interval in bounds. Transients are those of the study's run of the set's corners, table points and the runs before them. That run had the plan's step divisors for the twelve training corners and ran the step check there, and the full halving test at the other candidates, so the sets past twelve corners count a little more per corner than the first three.
+
+| Training supplies | Corners | Transients | Rise, fit | Fall, fit | Transition, fit | Rise, interpolation | Fall, interpolation | Transition, interpolation |
+|---|---|---|---|---|---|---|---|---|
+| 1.10 1.80 | 6 | 23,897 | 8 of 32, 17.03 | 3 of 32, 11.08 | 18 of 64, 20.17 | 8 of 32, 14.98 | 4 of 32, 14.31 | 16 of 64, 24.36 |
+| 1.10 1.40 1.80 | 9 | 35,756 | 16 of 32, 5.01 | 9 of 32, 3.34 | 20 of 64, 8.57 | 14 of 32, 7.30 | 7 of 32, 4.33 | 17 of 64, 14.48 |
+| 1.10 1.25 1.40 1.80 | 12 | 47,668 | 17 of 32, 1.63 | 11 of 32, 2.13 | 33 of 64, 4.05 | 16 of 32, 3.16 | 22 of 32, 1.60 | 30 of 64, 5.24 |
+| + 1.60 | 15 | 60,685 | 16 of 32, 1.67 | 8 of 32, 2.33 | 31 of 64, 3.80 | 16 of 32, 3.16 | 22 of 32, 1.60 | 30 of 64, 5.24 |
+| + 1.50 | 18 | 73,767 | 16 of 32, 1.71 | 8 of 32, 2.32 | 32 of 64, 4.09 | 16 of 32, 3.16 | 22 of 32, 1.60 | 30 of 64, 5.24 |
+| + 1.30 | 21 | 86,993 | 16 of 32, 1.70 | 9 of 32, 2.23 | 29 of 64, 3.96 | 16 of 32, 3.16 | 22 of 32, 1.60 | 30 of 64, 5.24 |
+| + 1.15 | 24 | 100,251 | 32 of 32, 0.69 | 8 of 32, 2.38 | 45 of 64, 3.18 | 24 of 32, 2.26 | 28 of 32, 1.60 | 47 of 64, 3.52 |
+
+The flat derate keeps no table with any set (worst 24 to 50 bounds). No set keeps every table of any held-out corner, so for this sample a few direct runs are not yet enough. Supplies above 1.40 V add nothing, and 1.15 V, the one supply below 1.25 V, is what brings every rise table within the bound, which fits a curve that bends where the hvt pull-up nears threshold. Fall delays with `entry` never keep more than 11 of 32 tables, where the model-free interpolation of the same corners keeps 22 and then 28, and neither method keeps every transition table with any set.
 
 ## Flat-derate baseline
 
@@ -250,4 +264,4 @@ Point keys are hashed by coreutils' `sha256sum` in batches, because tcllib's pla
 | `tests/` | tcltest files, `tests/cases/` for inputs written here, `tests/built/` for tests of the built libraries, `tests/faults/` for the planted faults |
 | `doc/` | the method (`method.rst`) and the design review table |
 | `tools/` | setup, the pending-list check and the generators of the fit and held-out test cases |
-| `reports/` | short reports of the grid and fit studies, of every fit variant at the held-out corners and of ebufn_8 from the extracted netlist, and the report of the ci plan in `reports/ci/` |
+| `reports/` | short reports of the grid, fit, training and step studies, of the verdict, of every fit variant at the held-out corners and of ebufn_8 from the extracted netlist, and the report of the ci plan in `reports/ci/` |
