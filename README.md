@@ -241,7 +241,7 @@ With the twelve training corners and the variants chosen on them, the fit, its a
 
 For fall delays the alpha-power part is the table written. The fit keeps two of the eight timing groups at tt_100C_1v80 (nand2_1 B and o2bb2ai_1 B1) and one at tt_125C_1v20 (o2bb2ai_1 B1), and none at the two 1.20 V corners below 25 C. Every other group has a fall delay or transition table that misses, among them the groups of inv_1 and buf_1 at every corner, so no fitted library is written, and signoff's four fitted corners carry no library and stand on the pending list. The flat derate keeps no table at any of the four corners (worst intervals 6.3 to 34.3 bounds). With the nine training corners of commit 48c620e, the worst rise interval at tt_n40C_1v20 was 4.39 bounds and the worst transition 12.75, so the fourth supply and the variants chosen with it brought those to 1.63 and 4.05. On the training lines the interpolation matches or beats the fit, as before. At tt_000C_1v20, which lies off every training line, the fit is ahead of it on rise delay (1.17 against 3.16 bounds) and transitions (3.22 against 5.15), and a little behind it on fall delay (1.73 against 1.47). The residual of `shared+residual` turns 141 of the 15,408 transition entries and centres from a pass into a miss (120 at tt_n40C_1v20, 21 at tt_000C_1v20) and 8,481 the other way, and no transition table passes on the alpha-power part alone, which is design review finding F2.
 
-`actis fit-variants -plan plans/ci.tcl` fits every variant on all nine training corners, first at the kit's 7 x 7 entries with no interval rule and then at every entry of the refined grids, judged by the interval rule exactly as `actis validate` judges the chosen variants (its figures for those repeat the table above). Its report, `reports/fit_variants_heldout_extracted.md`, sets the chosen variants beside the others. By the interval rule `entry+residual` keeps all 8 rise tables at tt_100C_1v80 and tt_125C_1v20, 7 and 8 of the fall tables and 16 and 7 of the transition tables, where the chosen `entry` keeps no rise table at all. No variant keeps a rise or transition table at tt_n40C_1v20, and at most 2 of 8 fall tables. The choice was made by the fit study on the inner folds of the training corners, and it stands, although these held-out figures favour the residual variants. No bound, variant or limit was set from the held-out figures.
+`actis fit-variants -plan plans/ci.tcl` fits every variant on all the training corners, first at the kit's 7 x 7 entries with no interval rule and then at every entry of the refined grids, judged by the interval rule exactly as `actis validate` judges the chosen variants. Its report, `reports/fit_variants_heldout_extracted.md`, sets the chosen variants beside the others. The committed report is from the nine training corners and three held-out corners of commit 48c620e and was not run again on the twelve corners, so its figures describe the earlier plan. There `entry+residual` kept all 8 rise tables at tt_100C_1v80 and tt_125C_1v20, where the then chosen `entry` kept none. The choice was made by the fit study on the inner folds of the training corners. No bound, variant or limit was set from the held-out figures.
 
 The design review's two trial cases are in `tests/cases/heldout/`. Fitted cold from the twelve training corners with the chosen variant, inv_1 cell_rise at the fastest entry gives 129.1 ps at tt_n40C_1v20 against 129.8 ps direct (-0.5%, 0.11 bounds) and o2bb2ai_1 A2_N cell_fall at 1.5 ns and 0.076 pF gives 2,490 ps against 2,400 ps (+3.7%, 0.74 bounds). Both pass, so neither stands on the pending list any more. From the nine training corners of the earlier plan they had missed by -6.0% and +6.1%.
 
