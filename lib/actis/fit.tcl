@@ -88,6 +88,7 @@ proc ::actis::fit::Load {corners targets base} {
 
     # Target weights
     set P(targets) $targets
+    set P(largest) [Largest {*}$targets]
     set P(weights) {}
     foreach ys $targets {
         if {[llength $ys] != [llength $corners]} {
@@ -154,7 +155,7 @@ proc ::actis::fit::Terms {alpha vt0 kt m} {
 }
 
 # Least squares of one entry
-proc ::actis::fit::Solve {sigmas loads ys weights plain} {
+proc ::actis::fit::Solve {sigmas loads ys weights plain {largests {}}} {
     variable termLimit
 
     # Normal equations
@@ -188,13 +189,11 @@ proc ::actis::fit::Solve {sigmas loads ys weights plain} {
     # Hold each term within termLimit times the largest training value. Where sigma and g move
     # almost in proportion over the corners, the free solve gives two huge terms of opposite
     # sign that cancel there and run wild between them.
-    set largest 0.0
-    set sigmaLargest 0.0
-    set loadLargest 0.0
-    foreach sigma $sigmas load $loads y $ys {
-        set largest [expr {max($largest, abs($y))}]
-        set sigmaLargest [expr {max($sigmaLargest, abs($sigma))}]
-        set loadLargest [expr {max($loadLargest, abs($load))}]
+    if {[llength $largests] == 3} {
+        lassign $largests largest sigmaLargest loadLargest
+    } else {
+        lassign [Largest $ys] largest
+        lassign [Largest $sigmas $loads] sigmaLargest loadLargest
     }
     set slopeLimit [expr {$sigmaLargest > 0.0 ? $termLimit * $largest / $sigmaLargest : Inf}]
     set scaleLimit [expr {$termLimit * $largest / $loadLargest}]
@@ -240,6 +239,19 @@ proc ::actis::fit::Solve {sigmas loads ys weights plain} {
     return [lrange $best 1 2]
 }
 
+# Largest magnitude of each list
+proc ::actis::fit::Largest {args} {
+    set result {}
+    foreach values $args {
+        set largest 0.0
+        foreach value $values {
+            set largest [expr {max($largest, abs($value))}]
+        }
+        lappend result $largest
+    }
+    return $result
+}
+
 # Objective of the search
 proc ::actis::fit::Objective {alpha vt0 kt m} {
     variable P
@@ -256,10 +268,12 @@ proc ::actis::fit::Objective {alpha vt0 kt m} {
     }
 
     # Squares or worst error
+    # The largest terms are the same for every entry, so they are taken once an evaluation.
     lassign $terms sigmas loads
+    lassign [Largest $sigmas $loads] sigmaLargest loadLargest
     set total 0.0
-    foreach ys $P(targets) weights $P(weights) {
-        set solution [Solve $sigmas $loads $ys $weights $P(plain)]
+    foreach ys $P(targets) weights $P(weights) largest $P(largest) {
+        set solution [Solve $sigmas $loads $ys $weights $P(plain) [list $largest $sigmaLargest $loadLargest]]
         if {$solution eq ""} {
             return $penalty
         }
