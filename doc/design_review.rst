@@ -351,7 +351,7 @@ Each finding of the design review is listed below with its failing case, the fix
      - The training study could take 1.20 V, the supply of two CI held-out corners, or add supplies past CI's hour.
      - medium
      - A plan whose candidate supply carries a held-out corner is refused when it is read. The study adds at most its ``-limit`` of supplies (1 for the ci plan) and names any further supply it asks for in its report for the release only. The step test moved to a study committed with the plan, and CI checks each divisor at the centre, to make room for the added supply and the held-out corner off every training line.
-     - ``tests/training_study.test``: plan-candidate-heldout, ci-candidates, study-limit. ``tests/step.test``: step-check-holds, step-check-fails, step-check-centre, step-check-partial. The two-core time of ``.ci/run`` in the closing note of issue 21.
+     - ``tests/training_study.test``: plan-candidate-heldout, ci-candidates, study-limit. ``tests/step.test``: step-check-holds, step-check-fails, step-check-centre, step-check-partial. ``.ci/run`` on a clean clone of 7438400 took 3,769 s on two cores, past the hour, and stands on ``signoff/pending`` as ``actis:ci:two_core_hour`` (README, Cost of the ci plan).
    * - T5
      - The release's 1.00 V corners lie below the lowest training supply, yet the variant was chosen on inner folds only, and the model-free interpolation needs two supplies that bracket the corner.
      - medium

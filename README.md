@@ -226,7 +226,7 @@ Each fitted table is compared with the direct validation runs at every entry and
 
 Beside the fit and the flat derate, `actis validate` judges a model-free interpolation of the same training corners, so that the model has a baseline that uses exactly its data. Per entry it is quadratic in temperature through the three training temperatures at each training supply, then ln y linear in 1/V between the two training supplies that bracket the corner (y itself where one of the two values is not positive). Below or above the training supplies it extends the two nearest and is reported as an extrapolation. It writes no library and its misses are not listed, because it is a baseline (`tests/interpolate.test` holds one entry against a hand calculation).
 
-With the twelve training corners and the variants chosen on them, the fit, its alpha-power part and the interpolation gave these tables within the bound, out of all, and the worst interval in bounds (`.ci/run` on a clean clone of commit 47f038f):
+With the twelve training corners and the variants chosen on them, the fit, its alpha-power part and the interpolation gave these tables within the bound, out of all, and the worst interval in bounds (`.ci/run` on clean clones of commits 47f038f and 7438400, which gave the same figures):
 
 | Class | Method | tt_100C_1v80 | tt_n40C_1v20 | tt_125C_1v20 | tt_000C_1v20 |
 |---|---|---|---|---|---|
@@ -326,18 +326,19 @@ The project needs the `signoff` command installed on the machine. `make test` ru
 
 ## Cost of the ci plan
 
-The figures below come from `.ci/run` on a clean clone of commit 790c356, under `taskset -c 0,1` with an empty HOME. `signoff run` gave SIGNOFF OPEN on `ci_kit`, whose Z items of ebufn_8 stand under their `tool:` row, and on `ci_extracted`, whose three fitted corners have no library. Both planted faults were caught. The next commit changed only how the disable current is read, and its `.ci/run` on six cores took 1,822 s.
+The figures below come from `.ci/run` on a clean clone of commit 7438400, under `taskset -c 0,1` with an empty HOME and nothing else running on the machine. It passed, with SIGNOFF OPEN on `ci_kit`, whose Z items of ebufn_8 stand under their `tool:` row, and on `ci_extracted`, whose four fitted corners have no library. Both planted faults were caught.
 
 | Stage | Work | Time |
 |---|---|---|
-| characterise, kit netlist, 2 corners | 9,335 transients (ebufn_8 904 of them), peak ngspice memory 79 MB | 808 s of ngspice CPU |
-| characterise, extracted netlist, 12 corners | 61,115 transients, peak ngspice memory 79 MB | 3,037 s of ngspice CPU |
-| check-tristate, kit netlist | 12 transients | 45 s of ngspice CPU |
-| fit, extracted netlist | 6.4 million evaluations | 190 s of CPU, 98 s wall |
-| check-crossover | 1,472 transients | |
-| signoff faults, both | a copy of the project each, one refit | 248 s wall |
+| unit tests, 2 processes | 559 tests | about 3 minutes (330 s on one process) |
+| characterise, kit netlist, 2 corners | 8,365 transients (ebufn_8 576 of them), peak ngspice memory 79 MB | 742 s of ngspice CPU |
+| characterise, extracted netlist, 16 corners | 75,580 transients, peak ngspice memory 79 MB | 3,964 s of ngspice CPU |
+| check-tristate, kit netlist | 12 transients | 48 s of ngspice CPU |
+| fit, extracted netlist | 3.3 million evaluations | 377 s of CPU, 194 s wall |
+| check-crossover | 1,324 transients | |
+| signoff faults, both | a copy of the project each, one refit | 467 s wall |
 
-The whole of `.ci/run` took 2,880 s on the two cores. Before ebufn_8 joined the plan, commit 7d6c23a took 2,975 s the same way, with 8,431 transients and 611 s of ngspice CPU on the kit netlist. Both runs shared the machine with other work, which moves such times by a few minutes. An ebufn_8 transient takes 0.2 to 0.4 s of ngspice CPU, several times a transient of the other cells, and about half of its transients go to the step-halving test. On the extracted netlist its twelve corners took 6,438 transients and 1,384 s of ngspice CPU (`reports/ebufn_extracted.md`), which would take CI past an hour on two cores, so the ci plan runs it on the kit netlist only.
+The whole of `.ci/run` took 3,769 s on the two cores, 169 s more than the hour that CI is allowed, so the plan's cost stands on the pending list. The step divisors that the plan carries replace the halving ladder with one check at the centre of each cell and corner. On the kit netlist that check ran 88 transients (49 s of ngspice CPU) where the ladder had run 1,386 (281 s) in a run of the same plan without divisors. On the extracted netlist it ran 512 transients (88 s), and the ladder costs about 640 transients (22 s) a corner in the training study's first run, about 10,000 transients and 360 s for the sixteen corners. The unit tests on both cores take about 2.5 minutes less than on one. Taking the largest terms of the fit once an evaluation halved the fit's CPU time, in the run and in signoff's refit, and left every fitted value as it was. An ebufn_8 transient takes 0.2 to 0.4 s of ngspice CPU, several times a transient of the other cells. On the extracted netlist its twelve corners took 6,438 transients and 1,384 s of ngspice CPU (`reports/ebufn_extracted.md`), which would take CI far past an hour on two cores, so the ci plan runs it on the kit netlist only.
 
 Point keys are hashed by coreutils' `sha256sum` in batches, because tcllib's plain-Tcl SHA-256 took about 4 ms a point and came to minutes a run.
 
