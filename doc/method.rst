@@ -1,7 +1,7 @@
 Method
 ======
 
-ACTIS tests one claim: that the alpha-power delay model, fitted to a few direct ngspice runs, gives Liberty tables at corners the kit does not ship that agree with direct simulation. We characterise nine training corners directly, fit the model to every table entry, write the fitted tables at the held-out corners, and then simulate those corners directly as well to see how far the fit is off. Beside each fitted library we write the flat-derate library that the group builds today, so both methods are judged on the same points.
+ACTIS tests one claim: that the alpha-power delay model, fitted to a few direct ngspice runs, gives Liberty tables at corners the kit does not ship that agree with direct simulation. We characterise the training corners that the training study chooses (twelve in the ci plan) directly, fit the model to every table entry, write the fitted tables at the held-out corners, and then simulate those corners directly as well to see how far the fit is off. Beside each fitted library we write the flat-derate library that the group builds today, so both methods are judged on the same points.
 
 Why temperature is hard
 -----------------------
@@ -40,4 +40,4 @@ What the report shows
 - At each shipped corner, the direct tables against the kit, read from signoff's reference file of its last run. The medians there must equal the kit medians that signoff reports, to the hundredth.
 - For every delay table, at the centre of its grid, the fitted parameters, the crossover supply and the temperatures of least and greatest delay at each supply. A star marks an extreme between -40 C and 125 C, an x a supply below the lowest training supply, and the crossovers that ``actis check-crossover`` judged say whether the direct runs confirmed them.
 
-A histogram whose fitted bars sit left of 1.00 and whose flat bars sit right of it would support the claim. In the CI sample the fit is far better than the flat derate at every held-out corner, but it still misses the bound somewhere in every timing group, worst at tt_n40C_1v20, where the hvt pull-up is barely on.
+A histogram whose fitted bars sit left of 1.00 and whose flat bars sit right of it would support the claim. In the CI sample the fit is far better than the flat derate at every held-out corner, but it still misses the bound in most timing groups (it keeps at most two of the eight at a held-out corner), worst at tt_n40C_1v20, where the hvt pull-up is barely on.
