@@ -3,7 +3,7 @@ ACTIS arc deck @CELL@ @NETLIST@ @STATE@
 * Every point alters the ramp, load, supplies and temperature itself and never calls reset,
 * because reset re-reads the circuit and drops an earlier option temp and alter.
 
-.lib "@MODEL@" @PROCESS@
+@MODELS@
 .include "@NETLIST_FILE@"
 
 vvpwr vpwr 0 1.8

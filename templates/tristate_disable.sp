@@ -2,7 +2,7 @@ ACTIS disable deck @CELL@ @NETLIST@ @ARC@
 * Z is held 10% of the supply inside the driven rail through a 0 V ammeter. The TE_B ramp and
 * the ammeter current go to a file, and check-tristate finds both crossings itself.
 
-.lib "@MODEL@" @PROCESS@
+@MODELS@
 .include "@NETLIST_FILE@"
 .temp @TEMP@
 

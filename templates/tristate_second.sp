@@ -2,7 +2,7 @@ ACTIS second deck @CELL@ @NETLIST@ @ARC@
 * One transient of check-tristate, kept apart from the arc decks of the characteriser.
 * Z's starting level comes from the operating point, or from .ic where the driver starts off.
 
-.lib "@MODEL@" @PROCESS@
+@MODELS@
 .include "@NETLIST_FILE@"
 .temp @TEMP@
 

@@ -161,15 +161,98 @@ test model-section-unknown {a section that the model file lacks reaches the file
     llength [::actis::kit::model_files [::actis::kit::model_file libs.tech/combined/sky130.lib.spice] nokit]
 } -result 1
 
+# Sections of a model file written into the deck
+
+test section-tt {the tt section's own lines, each include named by the link to the kit root or in full, and no .lib} -body {
+    set file [::actis::kit::model_file libs.tech/combined/sky130.lib.spice]
+    set linked [split [::actis::kit::section $file tt] \n]
+    set full [split [::actis::kit::section $file tt absolute] \n]
+    set includes [lsearch -all -inline -regexp $linked {^\.include }]
+    list [lindex $linked 0] [llength $includes] \
+        [llength [lsearch -all -inline -regexp $includes {^\.include "actis_kit/libs.tech/combined/[a-z_/]+\.spice"$}]] \
+        [llength [lsearch -all -inline -regexp $linked {^\.lib}]] \
+        [expr {[lsearch -inline -regexp $full {models_fet}] eq ".include \"[file join $kitRoot libs.tech combined continuous models_fet.spice]\""}]
+} -result {{.param MC_MM_SWITCH=0} 13 13 0 1}
+
+test section-missing {a section that the model file lacks is an error naming the file} -body {
+    ::actis::kit::section [::actis::kit::model_file libs.tech/combined/sky130.lib.spice] nokit
+} -returnCodes error -match glob -result {device models: */libs.tech/combined/sky130.lib.spice has no section nokit}
+
+test section-unclosed {a section that no .endl closes is an error naming the line that opens it} -body {
+    set broken [copiedKit unclosed]
+    set file [file join $broken sky130A libs.tech combined sky130.lib.spice]
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    set channel [open $file w]
+    puts -nonewline $channel [join [lrange [split $text \n] 0 71] \n]
+    close $channel
+    ::actis::kit::section $file tt absolute
+} -returnCodes error -match glob -result {device models: */sky130.lib.spice line 49 opens section tt, which no .endl closes}
+
+test section-nested {a section opened inside another is an error naming the line} -body {
+    set broken [copiedKit nested]
+    set file [file join $broken sky130A libs.tech combined sky130.lib.spice]
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    set channel [open $file w]
+    puts -nonewline $channel [string map {".endl tt\n" ""} $text]
+    close $channel
+    ::actis::kit::section $file tt absolute
+} -returnCodes error -match glob -result {device models: */sky130.lib.spice line 75 opens section sf inside section tt}
+
+test section-include-missing {an include of the section that the kit lacks is an error naming the line} -body {
+    set broken [copiedKit noinclude]
+    file delete [file join $broken sky130A libs.tech combined continuous models_bjt.spice]
+    ::actis::kit::section [file join $broken sky130A libs.tech combined sky130.lib.spice] tt absolute
+} -returnCodes error -match glob -result {device models: */sky130.lib.spice line 63 reaches continuous/models_bjt.spice, which is not there}
+
+test section-naming-garbled {a naming other than link or absolute is an error} -body {
+    ::actis::kit::section [::actis::kit::model_file libs.tech/combined/sky130.lib.spice] tt relative
+} -returnCodes error -result {device models: naming 'relative' is neither link nor absolute}
+
+# A second simulation: the same inv_1 deck loading the models by .lib and by the section's lines
+test section-same-values {an inv_1 transient measures the same delays and charges with .lib tt and with the tt section's lines} -body {
+    set model [::actis::kit::model_file libs.tech/combined/sky130.lib.spice]
+    set channel [open [file join $root tests cases decks inv_1_second.sp] r]
+    set template [read $channel]
+    close $channel
+    set text [string map [list @MODEL@ $model @NETLIST@ [dict get $netlists $cell file] \
+        @VDD@ 1.4 @MID@ 0.7 @TEMP@ -40 @HALF@ 3n] $template]
+    set measures {}
+    foreach form {lib section} {
+        if {$form eq "section"} {
+            set text [string map [list ".lib \"$model\" tt" [::actis::kit::section $model tt absolute]] $text]
+        }
+        set deck [file join $scratch section_$form.sp]
+        set channel [open $deck w]
+        puts $channel $text
+        close $channel
+        set output [exec ngspice -b $deck 2>@1]
+        set values {}
+        foreach name {fall_delay rise_delay rise_charge fall_charge} {
+            if {![regexp -line "^$name\\s*=\\s*(\\S+)" $output -> value]} {
+                error "$form deck: no $name in\n$output"
+            }
+            lappend values $value
+        }
+        lappend measures $values
+    }
+    list [expr {[lindex $measures 0] eq [lindex $measures 1]}] [llength [lindex $measures 0]] \
+        [expr {[lindex $measures 0 0] > 1e-12 && [lindex $measures 0 1] > 1e-12}]
+} -result {1 4 1}
+
 test deck-names-kit-link {the deck names the kit root by its link and the checkout's netlist path is not hashed} -body {
     set context [warmContext]
     set arcId [lindex [dict get $context arc_ids] 0]
     set header [dict get $context headers $arcId]
     set keyed [::actis::deck::key_header $header [dict get $netlists $cell file]]
-    list [regexp -line {^\.lib "actis_kit/libs.tech/combined/sky130.lib.spice" tt$} $header] \
+    list [regexp -line {^\.include "actis_kit/libs.tech/combined/continuous/models_fet.spice"$} $header] \
+        [regexp -line {^\.lib } $header] [string first [::actis::kit::root] $header] \
         [string first [dict get $netlists $cell file] $header] [string first $scratch $keyed] \
         [regexp -line {^\.include "actis_netlist.spice"$} $keyed]
-} -match glob -result {1 [0-9]* -1 1}
+} -match glob -result {1 0 -1 [0-9]* -1 1}
 
 # The cost of a point is kept with its values, so a cached run still knows what each corner costs
 

@@ -22,7 +22,7 @@ set point [dict create vdd 1.8 temperature 25]
 # Rendering: a high side input follows the supply of each point
 
 set arc [dict create cell sky130_fd_sc_hd__nand2_1 netlist kit state_name B.A-1 pin B output Y \
-    state {A 1} output_first fall ports {A B VGND VNB VPB VPWR Y} model models.lib process tt \
+    state {A 1} output_first fall ports {A B VGND VNB VPB VPWR Y} models {.include "models.spice"} process tt \
     netlist_file cell.spice thresholds {input_rise 0.5 input_fall 0.5 output_rise 0.5 output_fall 0.5
         slew_lower_rise 0.2 slew_lower_fall 0.2 slew_upper_rise 0.8 slew_upper_fall 0.8}]
 set lowPoint [dict create edge fall vdd 1.1 temperature -40 load_f 2e-15 tfull 1e-10 t1 2e-11 tstop 1e-9 step 1e-12]

@@ -283,7 +283,7 @@ proc ::actis::characterise::context {plan netlist options} {
             dict set arc netlist $netlist
             dict set arc netlist_file [dict get $netlistFacts file]
             dict set arc ports [dict get $netlistFacts ports]
-            dict set arc model [::actis::kit::link [dict get $options model]]
+            dict set arc models [::actis::kit::section [dict get $options model] [dict get $plan process]]
             dict set arc process [dict get $plan process]
             dict set arc thresholds $thresholds
             set arcId "$cell.[dict get $arc output].[dict get $arc state_name]"

@@ -88,8 +88,7 @@ proc ::actis::deck::render_header {arc} {
         PIN [dict get $arc pin] \
         PIN_NODE [Node [dict get $arc pin]] \
         OUT_NODE [Node [dict get $arc output]] \
-        MODEL [dict get $arc model] \
-        PROCESS [dict get $arc process] \
+        MODELS [dict get $arc models] \
         NETLIST_FILE [dict get $arc netlist_file] \
         SIDE_SOURCES [join $sides \n] \
         PORTS [join $ports " "]]

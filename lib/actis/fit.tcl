@@ -164,11 +164,17 @@ proc ::actis::fit::Solve {sigmas loads ys weights plain {largests {}}} {
     set a22 0.0
     set b1 0.0
     set b2 0.0
-    foreach sigma $sigmas load $loads y $ys w $weights {
-        set w2 [expr {$w * $w}]
-        set a22 [expr {$a22 + $w2 * $load * $load}]
-        set b2 [expr {$b2 + $w2 * $load * $y}]
-        if {!$plain} {
+    if {$plain} {
+        foreach load $loads y $ys w $weights {
+            set w2 [expr {$w * $w}]
+            set a22 [expr {$a22 + $w2 * $load * $load}]
+            set b2 [expr {$b2 + $w2 * $load * $y}]
+        }
+    } else {
+        foreach sigma $sigmas load $loads y $ys w $weights {
+            set w2 [expr {$w * $w}]
+            set a22 [expr {$a22 + $w2 * $load * $load}]
+            set b2 [expr {$b2 + $w2 * $load * $y}]
             set a11 [expr {$a11 + $w2 * $sigma * $sigma}]
             set a12 [expr {$a12 + $w2 * $sigma * $load}]
             set b1 [expr {$b1 + $w2 * $sigma * $y}]
@@ -243,9 +249,15 @@ proc ::actis::fit::Solve {sigmas loads ys weights plain {largests {}}} {
 proc ::actis::fit::Largest {args} {
     set result {}
     foreach values $args {
+        # Compares instead of max() and abs(), which are function calls and took half the time
+        # of an evaluation of the fit.
         set largest 0.0
         foreach value $values {
-            set largest [expr {max($largest, abs($value))}]
+            if {$value > $largest} {
+                set largest [expr {double($value)}]
+            } elseif {-$value > $largest} {
+                set largest [expr {-double($value)}]
+            }
         }
         lappend result $largest
     }
@@ -278,12 +290,22 @@ proc ::actis::fit::Objective {alpha vt0 kt m} {
             return $penalty
         }
         lassign $solution slope scale
-        foreach sigma $sigmas load $loads y $ys w $weights {
-            set error [expr {abs(($slope * $sigma + $scale * $load - $y) * $w)}]
-            if {$P(mode) eq "squares"} {
+        # The square of an error needs no abs, and the worst error takes its sign off by hand;
+        # both give the same bits as abs() and save a function call a corner.
+        if {$P(mode) eq "squares"} {
+            foreach sigma $sigmas load $loads y $ys w $weights {
+                set error [expr {($slope * $sigma + $scale * $load - $y) * $w}]
                 set total [expr {$total + $error * $error}]
-            } elseif {$error > $total} {
-                set total $error
+            }
+        } else {
+            foreach sigma $sigmas load $loads y $ys w $weights {
+                set error [expr {($slope * $sigma + $scale * $load - $y) * $w}]
+                if {$error < 0.0} {
+                    set error [expr {-$error}]
+                }
+                if {$error > $total} {
+                    set total $error
+                }
             }
         }
     }

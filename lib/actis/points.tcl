@@ -2,7 +2,8 @@
 
 namespace eval ::actis::points {
     namespace export register kind arc_kind point scaled_point first_settle run id name \
-        index_value group_key reset counts watch tables result_id table_values judge_transient
+        index_value group_key reset counts watch tables result_id table_values judge_transient \
+        chunk_sizes longest_first
 
     # Hooks of each arc kind
     variable kinds {}
@@ -17,6 +18,9 @@ namespace eval ::actis::points {
     # the largest load was still 5% short of the rail after 48 ns, so it gets two more.
     variable firstRetries 5
     variable settleTolerance 0.02
+
+    # Points of one deck at most. An arc's points go into as few decks as this allows, of
+    # equal size, so that no deck of a few points pays a model load of its own.
     variable sessionPoints 600
 
     # Transients longer than this many steps are refused, not run
@@ -342,28 +346,38 @@ proc ::actis::points::run {context points {stage ""}} {
             dict lappend byArc $arcId [list $point $block]
         }
 
-        # Jobs of one arc each
+        # Jobs of one arc each, in equal chunks
+        set costs {}
         dict for {arcId entries} $byArc {
-            for {set first 0} {$first < [llength $entries]} {incr first $sessionPoints} {
-                set chunk [lrange $entries $first [expr {$first + $sessionPoints - 1}]]
+            set first 0
+            foreach size [chunk_sizes [llength $entries] $sessionPoints] {
+                set chunk [lrange $entries $first [expr {$first + $size - 1}]]
                 set jobId "$arcId.r$round.$first"
                 set blocks {}
                 set members {}
                 set index 0
+                set steps 0.0
                 foreach entry $chunk {
                     lassign $entry point block
                     set pointId p$index
                     incr index
                     lappend blocks [string map [list @ID@ $pointId] $block]
                     lappend members $pointId $point
+                    set steps [expr {$steps + [dict get $point tstop] / [dict get $point step]}]
                 }
+                lappend costs [list $steps [llength $jobs]]
                 lappend jobs [list $jobId [::actis::deck::assemble [dict get $context headers $arcId] $blocks]]
                 dict set jobPoints $jobId $members
+                incr first $size
             }
         }
         if {[llength $jobs] == 0} {
             continue
         }
+
+        # Longest first by time steps, so that a round ends on short runs. Every result is
+        # merged in job order below, so the order of runs changes no value.
+        set jobs [lmap position [longest_first $costs] {lindex $jobs $position}]
 
         # Each job is judged as it ends, for the progress lines, and merged in job order
         # afterwards, so that results and retries come out the same whatever finished first.
@@ -380,6 +394,25 @@ proc ::actis::points::run {context points {stage ""}} {
     }
     ProgressEnd $context
     return [dict create results $results failures $failures]
+}
+
+# Sizes of the fewest decks of at most limit points, as equal as whole points allow
+proc ::actis::points::chunk_sizes {count limit} {
+    if {$count <= 0} {
+        return {}
+    }
+    set chunks [expr {($count + $limit - 1) / $limit}]
+    set small [expr {$count / $chunks}]
+    set sizes {}
+    for {set chunk 0} {$chunk < $chunks} {incr chunk} {
+        lappend sizes [expr {$small + ($chunk < $count % $chunks)}]
+    }
+    return $sizes
+}
+
+# Positions of costs {{STEPS POSITION} ...}, most steps first and ties in their given order
+proc ::actis::points::longest_first {costs} {
+    return [lmap cost [lsort -real -decreasing -index 0 $costs] {lindex $cost 1}]
 }
 
 # Results, failures and retries of one finished job

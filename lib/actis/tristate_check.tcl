@@ -600,7 +600,8 @@ proc ::actis::tristate_check::deck {context run attempt} {
     set level [expr {$edge eq "rise" ? 0 : $vdd}]
     set values [dict create CELL [dict get $context cell] NETLIST [dict get $context netlist] \
         ARC "[GroupName [dict get $run group]] [dict get $run edge] at [dict get $corner name]" \
-        MODEL [dict get $context model] PROCESS [dict get $context process] NETLIST_FILE [dict get $context netlist_file] \
+        MODELS [::actis::kit::section [dict get $context model] [dict get $context process] absolute] \
+        NETLIST_FILE [dict get $context netlist_file] \
         TEMP [dict get $corner temperature] VDD $vdd PORTS [string tolower [join [dict get $context ports] " "]] \
         STEP [Seconds $step] TSTOP [Seconds $stop] T_SAMPLE [Seconds [expr {$start / 2}]] T_END [Seconds [expr {$stop - $step}]]]
 

@@ -90,9 +90,9 @@ A plan can carry its divisors instead. `actis step-study -plan FILE` runs the ha
 
 One deck covers one cell, side state and netlist (`templates/arc.sp` with one `templates/arc_point.sp` block per transient). Each transient starts from its DC operating point, so that internal stack nodes start settled. It alters the input ramp (`alter @vin[pwl]`), the load, the supplies and the side inputs held high, then sets `option temp`, runs `tran`, its measures and `destroy all`. The loop never calls `reset`, because in ngspice 45 `reset` re-reads the circuit and drops an earlier `option temp` and `alter`. Dropping it left every delay and slew of a deck identical to six digits. Every transient prints the simulator's temperature and the measured supply, and the run fails if either is off the corner. A measure that finds no crossing, or an output that has not settled to within 2% of its rail, is rerun with four times the window, at most three times. A point whose window is a first guess (a lattice point or a Z capacitance ramp) is rerun at most five times, because its window starts at 0.75 ns and may have far to grow. A transient of more than 200,000 steps is refused before it runs. Failed points get no value and are listed in `build/PLAN/NETLIST/direct/failures.tsv`, and the stage then fails.
 
-Results are cached per point in `build/cache/` under the SHA-256 of the deck's preamble, the point's own block of alters, `option`, `tran` and measures, the netlist text, the text of every model file that the `.lib` section reaches and the ngspice version. A corner added to a plan therefore simulates only its own points. Nothing of the checkout's or the kit's location enters the key. The preamble is hashed with the netlist's path replaced by a fixed name (its text is keyed already), and the decks name the kit root as `actis_kit`, a link that the pool makes in every run folder. The model files are found by following every `.include` and `.lib` from the plan's model file and section (119 files for `tt`), read once a run, and each is keyed by its path below the kit root and its text. So a copy of a checkout, a clean clone elsewhere and a host that mounts the kit at another root all hit, while a kit whose files changed in place misses. A window that was too short is recorded under its point's key, so a rerun goes straight to the longer window. The record holds no value, and the point still needs its successful run. The last attempt of a point that fails is never recorded, and a failed point stores nothing, so it is simulated again on the next run. `tests/cache.test` runs a small plan (`tests/cases/plans/inv_3x3_two.tcl`) in two checkouts that share one cache folder, and the second runs no transient.
+Results are cached per point in `build/cache/` under the SHA-256 of the deck's preamble, the point's own block of alters, `option`, `tran` and measures, the netlist text, the text of every model file that the `.lib` section reaches and the ngspice version. A corner added to a plan therefore simulates only its own points. Nothing of the checkout's or the kit's location enters the key. The preamble is hashed with the netlist's path replaced by a fixed name (its text is keyed already), and the decks name the kit root as `actis_kit`, a link that the pool makes in every run folder. A deck holds the lines of the plan's model section itself, each `.include` named through that link, where it used to hold `.lib FILE SECTION`: given `.lib`, ngspice 45 reads every section of `sky130.lib.spice` and took 3.2 s of CPU to load the models of a run, against 0.24 s for the `tt` section's own lines, with the same measured values (`tests/cache.test`: section-same-values). The model files are found by following every `.include` and `.lib` from the plan's model file and section (119 files for `tt`), read once a run, and each is keyed by its path below the kit root and its text. So a copy of a checkout, a clean clone elsewhere and a host that mounts the kit at another root all hit, while a kit whose files changed in place misses. A window that was too short is recorded under its point's key, so a rerun goes straight to the longer window. The record holds no value, and the point still needs its successful run. The last attempt of a point that fails is never recorded, and a failed point stores nothing, so it is simulated again on the next run. `tests/cache.test` runs a small plan (`tests/cases/plans/inv_3x3_two.tcl`) in two checkouts that share one cache folder, and the second runs no transient.
 
-Entries written by commits up to 036c284, before the key took this form, are never read again, because every key changed. The cache is simply rebuilt on the next run, and the old entries can be removed with `rm -rf build/cache`.
+Entries written by commits up to 036c284, before the key took this form, and by commits up to 1f0b797, whose decks still loaded the models by `.lib`, are never read again, because every key changed. The cache is simply rebuilt on the next run, and the old entries can be removed with `rm -rf build/cache`.
 
 Each run uses one ngspice thread in its own folder, and `actis characterise -jobs N` keeps N runs busy (default: the number of cores).
 
