@@ -5,6 +5,9 @@
 .include "@NETLIST@"
 .temp @TEMP@
 .option temp=@TEMP@
+* One thread, as every run of the project: two runs of two threads each on two cores spin
+* against each other and take 25 times as long.
+.options num_threads=1
 
 * 20 to 80% slew of 0.122474 ns is a 0 to 100% ramp of 0.122474 / 0.6 ns
 .param ramp=0.204123n
