@@ -225,6 +225,114 @@ test arcs-mux2i-1 {mux2i side states match a brute-force truth table} -body {
         [lmap entry $expected {if {[lindex $entry 0] ne "S"} continue; lrange $entry 1 2}]
 } -result {1 {{{A0 0 A1 1} negative_unate} {{A0 1 A1 0} positive_unate}}}
 
+# Kit cells, read from the kit Liberty on first use so that a missing kit fails the test
+proc kitCell {cell} {
+    global kitCells
+    if {![info exists kitCells]} {
+        set path [::actis::liberty_read::kit_liberty sky130_fd_sc_hd tt_025C_1v80]
+        set kitCells [dict get [::actis::liberty_read::read $path \
+            {sky130_fd_sc_hd__a222oi_1 sky130_fd_sc_hd__mux2i_4 sky130_fd_sc_hd__fa_2}] cells]
+    }
+    dict get $kitCells $cell
+}
+
+proc kitFunction {cell pin} {
+    dict get [kitCell $cell] pins $pin function
+}
+
+# Positive and negative states of each pin
+proc senseCounts {states pins} {
+    lmap pin $pins {
+        set senses [sensesOf $states $pin]
+        list [countOf $senses positive_unate] [countOf $senses negative_unate]
+    }
+}
+
+proc groupSizes {states} {
+    lmap group [::actis::arcs::groups $states] {
+        list [dict get $group pin] [dict get $group sense] [llength [dict get $group states]]
+    }
+}
+
+test arcs-kit-functions {the kit functions of a222oi_1, mux2i_4 and fa_2 are the ones counted below} -body {
+    list [kitFunction sky130_fd_sc_hd__a222oi_1 Y] [kitFunction sky130_fd_sc_hd__mux2i_4 Y] \
+        [kitFunction sky130_fd_sc_hd__fa_2 COUT] [kitFunction sky130_fd_sc_hd__fa_2 SUM]
+} -result {{(!A1&!B1&!C1) | (!A1&!B1&!C2) | (!A1&!B2&!C1) | (!A2&!B1&!C1) | (!A1&!B2&!C2) | (!A2&!B1&!C2) | (!A2&!B2&!C1) | (!A2&!B2&!C2)} {(!A0&!S) | (!A1&S)} {(A&B) | (A&CIN) | (B&CIN)} {(A&!B&!CIN) | (!A&B&!CIN) | (!A&!B&CIN) | (A&B&CIN)}}
+
+# a222oi_1
+
+test arcs-a222oi-1 {a222oi_1 has 9 negative states on each of its 6 pins} -body {
+    set inputs {A1 A2 B1 B2 C1 C2}
+    set states [::actis::arcs::side_states [kitFunction sky130_fd_sc_hd__a222oi_1 Y] $inputs]
+    list [llength $states] [senseCounts $states $inputs]
+} -result {54 {{0 9} {0 9} {0 9} {0 9} {0 9} {0 9}}}
+
+test arcs-a222oi-2 {a222oi_1 side states match a brute-force truth table of the AOI222} -body {
+    set inputs {A1 A2 B1 B2 C1 C2}
+    set expected [bruteStates {!(($A1 && $A2) || ($B1 && $B2) || ($C1 && $C2))} $inputs]
+    set states [::actis::arcs::side_states [kitFunction sky130_fd_sc_hd__a222oi_1 Y] $inputs]
+    list [expr {[flatten $states] eq $expected}] [llength $expected] [statesOf $states A1]
+} -result {1 54 {{A2 1 B1 0 B2 0 C1 0 C2 0} {A2 1 B1 0 B2 0 C1 0 C2 1} {A2 1 B1 0 B2 0 C1 1 C2 0} {A2 1 B1 0 B2 1 C1 0 C2 0} {A2 1 B1 0 B2 1 C1 0 C2 1} {A2 1 B1 0 B2 1 C1 1 C2 0} {A2 1 B1 1 B2 0 C1 0 C2 0} {A2 1 B1 1 B2 0 C1 0 C2 1} {A2 1 B1 1 B2 0 C1 1 C2 0}}}
+
+test arcs-a222oi-3 {a222oi_1 gives one negative group of 9 states per pin} -body {
+    groupSizes [::actis::arcs::side_states [kitFunction sky130_fd_sc_hd__a222oi_1 Y] {A1 A2 B1 B2 C1 C2}]
+} -result {{A1 negative_unate 9} {A2 negative_unate 9} {B1 negative_unate 9} {B2 negative_unate 9} {C1 negative_unate 9} {C2 negative_unate 9}}
+
+# mux2i_4
+
+test arcs-mux2i_4-1 {mux2i_4 data pins have 2 negative states, and S one of each sense} -body {
+    set inputs {A0 A1 S}
+    set states [::actis::arcs::side_states [kitFunction sky130_fd_sc_hd__mux2i_4 Y] $inputs]
+    list [llength $states] [senseCounts $states $inputs]
+} -result {6 {{0 2} {0 2} {1 1}}}
+
+test arcs-mux2i_4-2 {mux2i_4 side states match a brute-force truth table} -body {
+    set inputs {A0 A1 S}
+    set expected [bruteStates {$S ? !$A1 : !$A0} $inputs]
+    set states [::actis::arcs::side_states [kitFunction sky130_fd_sc_hd__mux2i_4 Y] $inputs]
+    list [expr {[flatten $states] eq $expected}] \
+        [lmap entry $expected {if {[lindex $entry 0] ne "S"} continue; lrange $entry 1 2}]
+} -result {1 {{{A0 0 A1 1} negative_unate} {{A0 1 A1 0} positive_unate}}}
+
+test arcs-mux2i_4-3 {mux2i_4 gives S a negative and a positive group of one state each} -body {
+    groupSizes [::actis::arcs::side_states [kitFunction sky130_fd_sc_hd__mux2i_4 Y] {A0 A1 S}]
+} -result {{A0 negative_unate 2} {A1 negative_unate 2} {S negative_unate 1} {S positive_unate 1}}
+
+# fa_2, two outputs
+
+test arcs-fa-1 {fa_2 SUM has 2 positive and 2 negative states per pin, COUT 2 positive} -body {
+    set inputs {A B CIN}
+    set sum [::actis::arcs::side_states [kitFunction sky130_fd_sc_hd__fa_2 SUM] $inputs]
+    set carry [::actis::arcs::side_states [kitFunction sky130_fd_sc_hd__fa_2 COUT] $inputs]
+    list [llength $sum] [senseCounts $sum $inputs] [llength $carry] [senseCounts $carry $inputs]
+} -result {12 {{2 2} {2 2} {2 2}} 6 {{2 0} {2 0} {2 0}}}
+
+test arcs-fa-2 {fa_2 side states match brute-force truth tables of the xor and the majority} -body {
+    set inputs {A B CIN}
+    set sum [::actis::arcs::side_states [kitFunction sky130_fd_sc_hd__fa_2 SUM] $inputs]
+    set carry [::actis::arcs::side_states [kitFunction sky130_fd_sc_hd__fa_2 COUT] $inputs]
+    list [expr {[flatten $sum] eq [bruteStates {$A ^ $B ^ $CIN} $inputs]}] \
+        [expr {[flatten $carry] eq [bruteStates {$A + $B + $CIN >= 2} $inputs]}] \
+        [statesOf $carry A]
+} -result {1 1 {{B 0 CIN 1} {B 1 CIN 0}}}
+
+test arcs-fa-3 {fa_2 gives SUM two groups per pin and COUT one} -body {
+    set inputs {A B CIN}
+    list [groupSizes [::actis::arcs::side_states [kitFunction sky130_fd_sc_hd__fa_2 SUM] $inputs]] \
+        [groupSizes [::actis::arcs::side_states [kitFunction sky130_fd_sc_hd__fa_2 COUT] $inputs]]
+} -result {{{A positive_unate 2} {A negative_unate 2} {B positive_unate 2} {B negative_unate 2} {CIN positive_unate 2} {CIN negative_unate 2}} {{A positive_unate 2} {B positive_unate 2} {CIN positive_unate 2}}}
+
+test arcs-fa-cell {the arcs of fa_2 cover both outputs, and COUT shares its state names with SUM} -body {
+    set arcs [::actis::characterise::arcs_of_cell [kitCell sky130_fd_sc_hd__fa_2] sky130_fd_sc_hd__fa_2]
+    set sizes {}
+    foreach arc $arcs {
+        dict incr sizes [::actis::points::group_key $arc]
+    }
+    list [llength $arcs] [lsort -unique [lmap arc $arcs {dict get $arc timing_type}]] \
+        [llength [lsort -unique [lmap arc $arcs {dict get $arc state_name}]]] \
+        [lmap {key count} $sizes {lrange [list {*}$key $count] 1 end}]
+} -result {18 combinational 12 {{COUT A positive_unate 2} {COUT B positive_unate 2} {COUT CIN positive_unate 2} {SUM A positive_unate 2} {SUM A negative_unate 2} {SUM B positive_unate 2} {SUM B negative_unate 2} {SUM CIN positive_unate 2} {SUM CIN negative_unate 2}}}
+
 # Names
 
 test arcs-name-1 {state names are safe in file names} -body {

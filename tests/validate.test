@@ -258,6 +258,83 @@ test pin-differences {an interpolated capacitance against the measured one, in p
         [catch {::actis::validate::pin_differences $interpolated [lrange $direct 0 0] pins.tsv} message] $message
 } -result {{{inv A 0.00210 0.00200 5.00} {nand B 0.00190 0.00200 -5.00}} 1 {pins.tsv: nand/B measured but not interpolated} 1 {pins.tsv: no measured capacitance of inv/A}}
 
+# Held-out files of xor3_1 A to X, both senses at 100 ps direct, with the fit of one sense 6 ps
+# high at cell_rise [1,0]. The alpha-power column holds the direct values, so only fit rows are
+# expected.
+set xor3 sky130_fd_sc_hd__xor3_1
+proc xor3Files {missing} {
+    global folder xor3 slews loads
+    set corner tt_n40C_1v20
+    set fitted {}
+    set direct {}
+    set centres {}
+    foreach sense {positive_unate negative_unate} state {A.B-0.C-0 A.B-0.C-1} {
+        foreach table {cell_rise cell_fall rise_transition fall_transition} {
+            foreach i {0 1} slew $slews {
+                foreach j {0 1} load $loads {
+                    set value [expr {$sense eq $missing && $table eq "cell_rise" && $i == 1 && $j == 0 ? 0.106 : 0.1}]
+                    lappend fitted [list $corner $xor3 X A $sense $table $i $j $slew $load $value 0.1 0.5]
+                    lappend direct [list $corner $xor3 X A $sense $table $i $j $slew $load 0.1 $state]
+                }
+            }
+            lappend centres [list $corner $xor3 X A $sense $table 0.5 0.5 0.02 0.002 0.1 $state]
+        }
+    }
+    set path [file join $folder xor3-$missing]
+    ::actis::tsv::write [file join $path fitted $corner.tsv] $::actis::validate::fittedColumns $fitted
+    ::actis::tsv::write [file join $path validation $corner.tsv] [::actis::liberty_write::table_columns] $direct
+    ::actis::tsv::write [file join $path validation $corner.centres.tsv] [::actis::liberty_write::table_columns] $centres
+    return $path
+}
+proc xor3Judged {path} {
+    set corner tt_n40C_1v20
+    set fitted [::actis::tsv::read [file join $path fitted $corner.tsv] $::actis::validate::fittedColumns $::actis::validate::fittedNumeric]
+    set direct [::actis::validate::read_direct [file join $path validation $corner.tsv] $corner 0]
+    set centres [::actis::validate::read_direct [file join $path validation $corner.centres.tsv] $corner 0.5]
+    ::actis::validate::judge_corner $corner $fitted $direct $centres
+}
+
+# Timing types come from the kit facts of xor3_1
+proc xor3Facts {} {
+    set ::actis::validate::facts [::actis::liberty_read::read \
+        [::actis::liberty_read::kit_liberty sky130_fd_sc_hd tt_025C_1v80] $::xor3]
+}
+set xor3Miss fit:extracted/$xor3/X-A/combinational/negative_unate/cell_rise/tt_n40C_1v20
+set xor3Pass fit:extracted/$xor3/X-A/combinational/positive_unate/cell_rise/tt_n40C_1v20
+set xor3Reason {left out: 1.20 bounds in the interval [0,0] (slew 0.01 to 0.03 ns, load 0.001 to 0.003 pF); worst entry [1,0] (0.03 ns, 0.001 pF) 106.0 ps against 100.0 ps direct (+6.0%)}
+
+test heldout-xor3-keys {xor3_1 A to X: whichever sense misses, the expected rows name that sense alone, and the cell is left out whole} -setup xor3Facts -body {
+    set outcome {}
+    foreach missing {negative_unate positive_unate} {
+        set results [xor3Judged [xor3Files $missing]]
+        ::actis::validate::compare extracted [dict create tt_n40C_1v20 $results] {tt_n40C_1v20 {}} {} signoff/pending
+        lappend outcome [dict keys $::actis::validate::expectedRows] [::actis::validate::left_out_groups $results] \
+            [::actis::validate::kept_cells $results [list $xor3] {}]
+    }
+    set outcome
+} -cleanup {
+    set ::actis::validate::facts {}
+} -result [list [list $xor3Miss] [list [list $xor3 X A negative_unate]] {} \
+    [list $xor3Pass] [list [list $xor3 X A positive_unate]] {}]
+
+test heldout-xor3-pending {a pending list naming the xor3_1 miss alone passes, and one naming neither group or only the passing one fails} -setup xor3Facts -body {
+    set results [dict create tt_n40C_1v20 [xor3Judged [xor3Files negative_unate]]]
+    set outcome {}
+    foreach {name text} [list \
+            alone.pending "# validate rows of extracted\n$xor3Miss  $xor3Reason\n" \
+            neither.pending "actis:cell:$xor3  not characterised yet\n" \
+            passing.pending "$xor3Pass  $xor3Reason\n"] {
+        set path [writeFile $name $text]
+        lappend outcome [::actis::validate::compare extracted $results {tt_n40C_1v20 {}} [::actis::pending::rows $path] $path]
+    }
+    set outcome
+} -cleanup {
+    set ::actis::validate::facts {}
+} -result [list {} \
+    [list "$xor3Miss: a miss without a row in [file join $folder neither.pending]; the row would read: $xor3Miss  $xor3Reason"] \
+    [list "[file join $folder passing.pending]:1: $xor3Pass is listed, but no such miss is found now" \
+        "$xor3Miss: a miss without a row in [file join $folder passing.pending]; the row would read: $xor3Miss  $xor3Reason"]]
+
 # A fitted library written from the fixture rows of one made-up inverter, read back
 test written-library-values {a fitted library as written holds the fit's values, and one changed value is found} -body {
     set cases [file join $root tests cases liberty_write]
