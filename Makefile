@@ -4,7 +4,7 @@ PLAN ?= plans/ci.tcl
 JOBS ?= $(shell nproc)
 TCLSH ?= tclsh
 
-.PHONY: setup run unit built map sta signoff report pending test clean
+.PHONY: setup run unit built map sta signoff report pending test release clean
 
 setup:
 	sh tools/setup.sh
@@ -37,6 +37,16 @@ pending:
 	$(TCLSH) tools/pending.tcl signoff/pending
 
 test: unit run built map sta signoff report pending
+
+# The release plan, or part of it with CELLS="CELL ..."; it resumes from the cache
+CELLS ?=
+RELEASE_CONFIGS = $(if $(strip $(CELLS)),build/release/signoff,signoff)
+
+release: setup
+	ACTIS_CELLS="$(CELLS)" $(TCLSH) bin/actis run -plan plans/release.tcl -jobs $(JOBS)
+	ACTIS_CELLS="$(CELLS)" $(TCLSH) tools/release_signoff.tcl plans/release.tcl $(RELEASE_CONFIGS)
+	signoff run $(RELEASE_CONFIGS)/release_kit.toml
+	signoff run $(RELEASE_CONFIGS)/release_extracted.toml
 
 clean:
 	rm -rf build

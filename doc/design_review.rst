@@ -76,7 +76,7 @@ Each finding of the design review is listed below with its failing case, the fix
      - Fit error and interpolation error add up: a fitted entry 4.9% low beside an interval that interpolation reads 2.5% low is about 7.4% off between entries while every entry passes (issue 9, case 1, a worked case).
      - high
      - Grids refined until interpolation of the direct tables misses no interval centre by half the bound. Validation reads the library by bilinear interpolation at every entry and interval centre. ``make release`` runs ``signoff`` on the release libraries.
-     - The grid study on the extracted CI sample (``reports/grid_study_extracted.md``). ``actis validate`` judges every entry and interval centre of the fitted tables at the held-out corners (``tests/validate.test``: interval-rule, centre-value-last-interval). No fitted library passes yet, so ``signoff`` has none to read, and its three fitted corners stand in ``signoff/pending``. The release is not built yet.
+     - The grid study on the extracted CI sample (``reports/grid_study_ci_extracted.md``). ``actis validate`` judges every entry and interval centre of the fitted tables at the held-out corners (``tests/validate.test``: interval-rule, centre-value-last-interval). No fitted library passes yet, so ``signoff`` has none to read, and its three fitted corners stand in ``signoff/pending``. The release is not built yet.
    * - S2
      - tt_100C_1v80 is shipped and held out, so a direct library 12% slow and a fit 4% low give a fitted library 7.5% off the kit that passes the 10% kit median (issue 9, case 2, a worked case).
      - high
@@ -101,7 +101,7 @@ Each finding of the design review is listed below with its failing case, the fix
      - The kit's 7 by 7 grids miss by up to 20% between entries, and refined grids of about 2.5 times the points would take CI past 60 minutes on 2 cores at the first runs' rate.
      - high
      - No ``reset`` in the loop, window and step from each point's own time constant with the step from a halving test, and side states kept per input edge.
-     - ``tests/step.test``, ``tests/select.test`` (select-per-edge), the three rounds of the grid study (``reports/grid_study_extracted.md``), and ``.ci/run`` on the refined grids in 2,041 s under ``taskset -c 0,1``.
+     - ``tests/step.test``, ``tests/select.test`` (select-per-edge), the three rounds of the grid study (``reports/grid_study_ci_extracted.md``), and ``.ci/run`` on the refined grids in 2,041 s under ``taskset -c 0,1``.
    * - S7
      - When leave-one-out picks the residual variant, the alpha-power part can miss held-out corners while the written table passes, and the k_T fault then goes through.
      - high

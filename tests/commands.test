@@ -109,7 +109,7 @@ set expected {
     check-crossover {plan required netlist extracted pending signoff/pending jobs CORES}
     check-tristate {plan required netlist {} jobs CORES}
     report {plan required}
-    run {plan required jobs CORES}
+    run {plan required jobs CORES pending signoff/pending}
     fit-part {mode {} input {} output {}}
 }
 

@@ -82,4 +82,32 @@ test row-tool-elsewhere {a tool: row on another check is judged as any other row
         [::actis::pending::row_problem ci_kit:reference "tool: seen; actis validate" {validate}]
 } -result {{} {waives an accuracy gate, which can never be pending}}
 
+# Rows a run owns
+
+test owns-cells-corners {a run owns the rows of its own cells and corners, and neither another cell's nor another corner's} -body {
+    set pattern [::actis::pending::owns {fit alpha} extracted {sky130_fd_sc_hd__xor3_1} {tt_050C_1v20 tt_n40C_1v00}]
+    lmap key {
+        fit:extracted/sky130_fd_sc_hd__xor3_1/X-A/combinational/positive_unate/cell_rise/tt_050C_1v20
+        alpha:extracted/sky130_fd_sc_hd__xor3_1/X-A/combinational/negative_unate/cell_fall/tt_n40C_1v00
+        fit:extracted/sky130_fd_sc_hd__inv_1/Y-A/combinational/negative_unate/cell_rise/tt_050C_1v20
+        fit:extracted/sky130_fd_sc_hd__xor3_1/X-A/combinational/positive_unate/cell_rise/tt_n40C_1v20
+        fit:kit/sky130_fd_sc_hd__xor3_1/X-A/combinational/positive_unate/cell_rise/tt_050C_1v20
+        trend:extracted/sky130_fd_sc_hd__xor3_1/X-A/combinational/positive_unate/cell_rise/tt_050C_1v20
+    } {regexp $pattern $key}
+} -result {1 1 0 0 0 0}
+
+test owns-any-corner {without corners every row of the cells is owned, whatever its last part} -body {
+    set pattern [::actis::pending::owns trend extracted {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1}]
+    lmap key {
+        trend:extracted/sky130_fd_sc_hd__buf_1/X-A/combinational/positive_unate/cell_rise/1v10
+        trend:extracted/sky130_fd_sc_hd__inv_1/Y-A/combinational/negative_unate/rise_transition/1v80
+        trend:extracted/sky130_fd_sc_hd__nand2_1/Y-A/combinational/negative_unate/cell_rise/1v10
+    } {regexp $pattern $key}
+} -result {1 1 0}
+
+test owns-quoted {a dot in a name matches only a dot} -body {
+    set pattern [::actis::pending::owns fit extracted {a.b} {tt_000C_1v20}]
+    list [regexp $pattern fit:extracted/a.b/x/tt_000C_1v20] [regexp $pattern fit:extracted/aXb/x/tt_000C_1v20]
+} -result {1 0}
+
 cleanupTests

@@ -21,6 +21,65 @@ test plan-ci {the ci plan runs the kit netlist at two corners and the extracted 
     list [dict get $plan name] [llength [dict get $plan cells]] $roles [llength [dict get $plan mapping_base]]
 } -result {ci 5 {{kit direct} 2 {extracted training} 12 {extracted heldout} 4} 3}
 
+test plan-release {the release plan holds 15 training and 37 held-out corners on each netlist, and nine cells} -body {
+    set plan [::actis::plan::read [file join $root plans release.tcl]]
+    set roles {}
+    foreach corner [dict get $plan corners] {
+        dict incr roles "[dict get $corner netlist] [dict get $corner role]"
+    }
+    list [dict get $plan name] [llength [dict get $plan cells]] $roles [dict get $plan mapping_base]
+} -result {release 9 {{kit training} 15 {kit heldout} 37 {extracted training} 15 {extracted heldout} 37} {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__nand2_1}}
+
+test plan-release-corners {the release's training corners are five supplies at -40, 25 and 125 C, and every other corner of the grid is held out} -body {
+    set plan [::actis::plan::read [file join $root plans release.tcl]]
+    set byRole {}
+    foreach corner [dict get $plan corners] {
+        if {[dict get $corner netlist] eq "extracted"} {
+            dict lappend byRole [dict get $corner role] [dict get $corner name]
+        }
+    }
+    set training [lsort [dict get $byRole training]]
+    set heldout [dict get $byRole heldout]
+    set grid {}
+    foreach supply {1v80 1v60 1v40 1v25 1v20 1v10 1v00} {
+        foreach temperature {n40 000 025 050 075 100 125} {
+            lappend grid tt_${temperature}C_$supply
+        }
+    }
+    set covered [lsort [concat $heldout [lmap name $training {expr {[string match *1v15 $name] ? [continue] : $name}}]]]
+    list $training [llength $heldout] [expr {$covered eq [lsort $grid]}] \
+        [expr {"tt_100C_1v80" in $heldout}] [expr {"tt_025C_1v80" in $training}] [expr {"tt_000C_1v15" in $heldout}]
+} -result {{tt_025C_1v10 tt_025C_1v15 tt_025C_1v25 tt_025C_1v40 tt_025C_1v80 tt_125C_1v10 tt_125C_1v15 tt_125C_1v25 tt_125C_1v40 tt_125C_1v80 tt_n40C_1v10 tt_n40C_1v15 tt_n40C_1v25 tt_n40C_1v40 tt_n40C_1v80} 37 1 1 1 0}
+
+test plan-release-extrapolation {the release's 1.00 V corners are a supply extrapolation of the fit and 1.10 V is not} -body {
+    set plan [::actis::plan::read [file join $root plans release.tcl]]
+    set flags {}
+    foreach corner [dict get $plan corners] {
+        if {[dict get $corner netlist] eq "extracted" && [dict get $corner temperature] == 50} {
+            lappend flags [dict get $corner name] [llength [::actis::plan::extrapolation $plan extracted $corner]]
+        }
+    }
+    set flags
+} -result {tt_050C_1v80 0 tt_050C_1v60 0 tt_050C_1v40 0 tt_050C_1v25 0 tt_050C_1v20 0 tt_050C_1v10 0 tt_050C_1v00 1}
+
+test plan-subset {a subset keeps its own cells, the part of the mapping base it holds, and every corner of a netlist that still has a cell} -body {
+    set plan [::actis::plan::subset [::actis::plan::read [file join $root plans release.tcl]] {sky130_fd_sc_hd__xor3_1 sky130_fd_sc_hd__inv_1}]
+    list [dict get $plan cells] [dict get $plan mapping_base] [::actis::plan::cells_of $plan extracted] [llength [dict get $plan corners]]
+} -result {{sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__xor3_1} sky130_fd_sc_hd__inv_1 {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__xor3_1} 104}
+
+test plan-subset-netlist-gone {a netlist that holds no cell of the subset goes with its corners} -body {
+    set plan [::actis::plan::subset [::actis::plan::read [file join $root plans ci.tcl]] sky130_fd_sc_hd__ebufn_8]
+    list [dict keys [dict get $plan netlists]] [lsort -unique [lmap corner [dict get $plan corners] {dict get $corner netlist}]] [dict get $plan mapping_base]
+} -result {kit kit {}}
+
+test plan-subset-unknown {a subset cell that the plan lacks is an error naming it and the plan} -body {
+    ::actis::plan::subset [::actis::plan::read [file join $root plans ci.tcl]] {sky130_fd_sc_hd__inv_1 nokit_cell}
+} -returnCodes error -match glob -result {plan */plans/ci.tcl: cell nokit_cell of the subset is not one of the plan's cells}
+
+test plan-subset-empty {an empty subset is an error} -body {
+    ::actis::plan::subset [::actis::plan::read [file join $root plans ci.tcl]] {}
+} -returnCodes error -match glob -result {plan */plans/ci.tcl: the cell subset is empty}
+
 test plan-bad-base {a mapping base cell outside the plan's cells is refused} -body {
     ::actis::plan::read [file join $plans bad_base.tcl]
 } -returnCodes error -match glob -result {*mapping base cell sky130_fd_sc_hd__buf_1 is not one of the cells}
@@ -153,7 +212,7 @@ test plans-read {every plan of the project reads} -body {
     lmap path [lsort [glob -directory [file join $root plans] *.tcl]] {
         dict get [::actis::plan::read $path] name
     }
-} -result {ci ebufn_extracted}
+} -result {ci ebufn_extracted release release_grid}
 
 # README examples
 proc readmeText {} {

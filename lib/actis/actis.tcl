@@ -21,6 +21,9 @@ proc ::actis::timing_type {facts cell pin relatedPin sense} {
 # Plan, kit header facts and paths shared by every stage
 proc ::actis::setup {planFile} {
     set plan [::actis::plan::read $planFile]
+    if {[info exists ::env(ACTIS_CELLS)] && [string trim $::env(ACTIS_CELLS)] ne ""} {
+        set plan [::actis::plan::subset $plan $::env(ACTIS_CELLS)]
+    }
     set kit [dict get $plan kit]
     set nominal [::actis::kit::nominal_corner [dict get $plan process]]
     set libertyFile [::actis::liberty_read::kit_liberty $kit $nominal]

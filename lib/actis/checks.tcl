@@ -123,7 +123,7 @@ proc ::actis::checks::trend {setup netlist pendingPath} {
             $tableMismatches $tableChecked $cold $hot $where [expr {$directDifference * 1000}] [expr {$fittedDifference * 1000}]]]
     }
     ::actis::pending::write_rows [file join $folder fit trend_rows.txt] $expected
-    set problems [::actis::pending::reconcile $expected "^trend:[string map {. \\.} $netlist]/" entries \
+    set problems [::actis::pending::reconcile $expected [::actis::pending::owns trend $netlist [::actis::plan::cells_of $plan $netlist]] entries \
         [::actis::pending::rows $pendingPath] $pendingPath]
     if {[llength $problems] > 0} {
         error "check-trend: [llength $problems] problems\n[join $problems \n]"
@@ -442,7 +442,7 @@ proc ::actis::checks::crossover {setup netlist jobs pendingPath} {
     ::actis::tsv::write [file join $folder fit crossover.tsv] $crossoverColumns $rows
     ::actis::pending::write_rows [file join $folder fit crossover_rows.txt] $expected
     puts "actis check-crossover [dict get $plan name]/$netlist: [llength $rows] tables, $Transients transients simulated or read from the cache"
-    set problems [::actis::pending::reconcile $expected "^crossover:[string map {. \\.} $netlist]/" "mV apart" \
+    set problems [::actis::pending::reconcile $expected [::actis::pending::owns crossover $netlist [::actis::plan::cells_of $plan $netlist]] "mV apart" \
         [::actis::pending::rows $pendingPath] $pendingPath]
     if {[llength $problems] > 0} {
         error "check-crossover: [llength $problems] problems\n[join $problems \n]"

@@ -1,7 +1,7 @@
 # The pending list: a row each, key then reason
 
 namespace eval ::actis::pending {
-    namespace export rows waives_accuracy own_checks row_problem reconcile write_rows
+    namespace export rows waives_accuracy own_checks row_problem reconcile write_rows owns
 }
 
 # Returns a list of {line key reason}; a row without a reason is an error
@@ -98,6 +98,18 @@ proc ::actis::pending::row_problem {key reason checks} {
 # reason. Returns the problems: a miss without a row, a row whose miss is gone, a figure that has
 # grown or fallen from the row's by more than half its last printed digit, and a row with a figure
 # for a miss without one or the other way round. A row states the miss as it is measured now.
+# Pattern of the rows that one run of a check owns: its prefixes, its netlist and cells, and
+# where given its corners as the key's last part. Rows of other cells or corners belong to other
+# plans, such as the release's cells beside the ci plan's.
+proc ::actis::pending::owns {prefixes netlist cells {corners {}}} {
+    set quote {text {regsub -all {[][{}()*+?.\\^$|]} $text {\\&}}}
+    set pattern "^([join $prefixes |]):[apply $quote $netlist]/([join [lmap cell $cells {apply $quote $cell}] |])/"
+    if {[llength $corners] > 0} {
+        append pattern ".*/([join [lmap corner $corners {apply $quote $corner}] |])\$"
+    }
+    return $pattern
+}
+
 proc ::actis::pending::reconcile {expected owns figureUnit pendingRows pendingPath} {
     set problems {}
     set listed {}

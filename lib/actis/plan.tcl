@@ -1,7 +1,7 @@
 # Corner plans, read in a safe interpreter
 
 namespace eval ::actis::plan {
-    namespace export read corner_name parse_corner extrapolation cells_of write_block
+    namespace export read corner_name parse_corner extrapolation cells_of write_block subset
 
     # Temperatures of the device models, in C
     variable modelRange {-40 125}
@@ -266,6 +266,41 @@ proc ::actis::plan::Corners {plan} {
         }
     }
     return $corners
+}
+
+# The plan narrowed to some of its cells, for a run of part of a release (ACTIS_CELLS). The
+# mapping base stays only as far as the subset holds it, and a netlist left with no cell goes
+# with its corners.
+proc ::actis::plan::subset {plan cells} {
+    if {[llength $cells] == 0} {
+        throw {ACTIS PLAN SUBSET {}} "plan [dict get $plan file]: the cell subset is empty"
+    }
+    foreach cell $cells {
+        if {$cell ni [dict get $plan cells]} {
+            throw [list ACTIS PLAN SUBSET $cell] "plan [dict get $plan file]: cell $cell of the subset is not one of the plan's cells"
+        }
+    }
+    dict set plan cells [Kept [dict get $plan cells] $cells]
+    dict set plan mapping_base [Kept [dict get $plan mapping_base] $cells]
+    dict for {netlist settings} [dict get $plan netlists] {
+        set kept [Kept [dict get $settings cells] $cells]
+        if {[llength $kept] == 0} {
+            dict unset plan netlists $netlist
+            continue
+        }
+        dict set plan netlists $netlist cells $kept
+    }
+    dict set plan corners [lmap corner [dict get $plan corners] {
+        expr {[dict exists $plan netlists [dict get $corner netlist]] ? $corner : [continue]}
+    }]
+    if {[dict size [dict get $plan netlists]] == 0} {
+        throw {ACTIS PLAN SUBSET} "plan [dict get $plan file]: no netlist holds a cell of the subset [join $cells {, }]"
+    }
+    return $plan
+}
+
+proc ::actis::plan::Kept {items cells} {
+    return [lmap item $items {expr {$item in $cells ? $item : [continue]}}]
 }
 
 # Cells of one netlist

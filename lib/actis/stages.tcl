@@ -128,7 +128,7 @@ proc ::actis::stages::grid_study {setup netlist jobs planFile} {
     }
 
     # Report
-    set report [file join reports grid_study_$netlist.md]
+    set report [file join reports grid_study_[dict get $setup plan name]_$netlist.md]
     file mkdir reports
     set channel [open $report w]
     puts $channel [join [::actis::grid::report $rounds $planFile $netlist] \n]
@@ -266,7 +266,7 @@ proc ::actis::stages::check_tristate {setup requested jobs} {
 }
 
 # Every stage of every netlist
-proc ::actis::stages::run {setup jobs} {
+proc ::actis::stages::run {setup jobs {pending signoff/pending}} {
     set plan [dict get $setup plan]
     foreach netlist [netlists_of $plan ""] {
         set trainingCorners [llength [::actis::fit::corners_of $plan $netlist training]]
@@ -282,11 +282,11 @@ proc ::actis::stages::run {setup jobs} {
             ::actis::tristate_check::run $setup $netlist $jobs
         }
         if {$trainingCorners > 0} {
-            ::actis::checks::trend $setup $netlist signoff/pending
-            ::actis::checks::crossover $setup $netlist $jobs signoff/pending
+            ::actis::checks::trend $setup $netlist $pending
+            ::actis::checks::crossover $setup $netlist $jobs $pending
         }
         if {[llength [::actis::fit::corners_of $plan $netlist heldout]] > 0} {
-            ::actis::validate::run $setup $netlist signoff/pending
+            ::actis::validate::run $setup $netlist $pending
         }
     }
 }

@@ -355,8 +355,16 @@ proc ::actis::validate::compare {netlist results written pendingRows pendingPath
     }
     set ::actis::validate::expectedRows $pairs
 
-    # A listed miss whose worst figure differs from its row is a problem too
-    lappend problems {*}[::actis::pending::reconcile $pairs "^(fit|alpha):[string map {. \\.} $netlist]/" bounds $pendingRows $pendingPath]
+    # A listed miss whose worst figure differs from its row is a problem too. The rows owned are
+    # those of the cells and corners judged here.
+    set cells {}
+    dict for {corner cornerResults} $results {
+        foreach result $cornerResults {
+            dict set cells [lindex [dict get $result key] 0] 1
+        }
+    }
+    set owns [::actis::pending::owns {fit alpha} $netlist [dict keys $cells] [dict keys $results]]
+    lappend problems {*}[::actis::pending::reconcile $pairs $owns bounds $pendingRows $pendingPath]
     return $problems
 }
 

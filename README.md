@@ -120,7 +120,7 @@ The same counts go to `build/PLAN/NETLIST/direct/progress.tsv`, a row a line.
 
 Training corners and shipped corners get a direct library in `lib/`. tt_100C_1v80 is shipped and held out, so it gets a direct library from its validation run, held to the kit by `signoff`, and a fitted one in `fitted/`, held to the direct runs.
 
-`actis grid-study -plan plans/ci.tcl -netlist extracted` simulates the centre of every interval of every table and compares it with bilinear interpolation of the four entries around it. Where that misses half the arc bound (2.5% or 1 ps), it simulates the midpoints of the interval's edges and adds a point on the axis whose edge missed. It writes the refined grids into the plan between marker lines and studies them again, until no interval misses or three rounds have run, with 15 values an axis at most. Its short report goes to `reports/grid_study_extracted.md`. Half the bound is kept for interpolation because a fitted library will carry its fit error on top.
+`actis grid-study -plan plans/ci.tcl -netlist extracted` simulates the centre of every interval of every table and compares it with bilinear interpolation of the four entries around it. Where that misses half the arc bound (2.5% or 1 ps), it simulates the midpoints of the interval's edges and adds a point on the axis whose edge missed. It writes the refined grids into the plan between marker lines and studies them again, until no interval misses or three rounds have run, with 15 values an axis at most. Its short report goes to `reports/grid_study_ci_extracted.md`. Half the bound is kept for interpolation because a fitted library will carry its fit error on top.
 
 ### Pin capacitance
 
