@@ -12,8 +12,7 @@ mapping_base sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__nand
 
 netlist kit -direct {tt_025C_1v80 tt_100C_1v80}
 
-# ebufn_8's twelve extracted corners would take CI past an hour on two cores (see the README's
-# cost of the ci plan), so it runs on the kit netlist only
+# ebufn_8 runs on the kit netlist here and on both netlists in the release plan
 # tt_000C_1v20 lies off every training line, at the low-supply end, and was named here before
 # any of its results was read
 netlist extracted \

@@ -6,6 +6,7 @@ ACTIS characterises sky130_fd_sc_hd standard cells over supply and temperature w
 
     make run     # extract, characterise the ci plan and write its libraries
     make test    # unit tests, the ci plan and its checks, the Yosys mapping and OpenSTA reading checks, signoff and the report
+    make release CELLS="sky130_fd_sc_hd__xor3_1"   # the release plan, or the part of it that holds these cells
 
 Both install what they use on a fresh machine (`tools/setup.sh` installs the Debian packages tcl8.6, tcllib, time and gnuplot-nox when they are missing). ngspice 45, Yosys, OpenSTA and the PDK under `$PDK_ROOT` come with the machine image and are checked, not installed, because Debian's ngspice is version 44.
 
@@ -324,21 +325,27 @@ The project needs the `signoff` command installed on the machine. `make test` ru
 
 `tools/pending.tcl` prints `signoff/pending` in CI and fails on three kinds of row. A row may not waive an accuracy gate (the kit median, a delay or slew item of signoff's arcs check, or `actis validate`). A row may not record a miss in a written library (its reason starts with `miss:`), because such a miss is either fixed or its part is left out of the library and listed by name. A `tool:` row on signoff's arcs items must name the check of ACTIS that judges those items instead (`actis validate` or one of the `actis check-*` commands in the usage of `bin/actis`), and it is then the one row allowed on a delay or slew item.
 
+## Release
+
+`plans/release.tcl` holds the mapping base and the six brief cells on both netlists at 1.00 to 1.80 V (1.80, 1.60, 1.40, 1.25, 1.20, 1.10 and 1.00 V) and -40 to 125 C (-40, 0, 25, 50, 75, 100 and 125 C). Its training corners are 1.10, 1.15, 1.25, 1.40 and 1.80 V at -40, 25 and 125 C: the four supplies that the training study chose on the ci plan and 1.15 V, which the study asked for in its second round and which the ci plan had no room for. 1.15 V is a training supply only. Every other corner of the grid is held out (37 a netlist), and the seven 1.00 V corners lie below the lowest training supply, so their fitted tables are a supply extrapolation and say so. No training study or fit study was run on the release plan itself. The cells that the two plans share keep the ci plan's refined grids, ebufn_8 keeps the kit's, and the grids of the new cells come from `actis grid-study -plan plans/release_grid.tcl`, which holds the release's training corners only.
+
+`make release` runs every stage of the plan (`actis run`) and then `signoff run` on `signoff/release_kit.toml` and `signoff/release_extracted.toml`. Both include the locked limits files of the ci configurations, and both are written by `tools/release_signoff.tcl` from the plan: direct libraries at the training corners and at tt_100C_1v80, fitted libraries at the other held-out corners where `actis liberty` wrote one. With `CELLS="CELL ..."` the run takes those cells only (`ACTIS_CELLS` in the environment of `bin/actis`), keeps the mapping base only as far as the list holds it, and writes its signoff configurations into `build/release/signoff/`. A run resumes from the cache, so a stopped release loses only the decks that were running. The checks of the fit and `actis validate` own only the rows of the cells and corners they judged, so a release run of a cell that the ci plan lacks shares `signoff/pending` with it.
+
 ## Cost of the ci plan
 
-The figures below come from `.ci/run` on a clean clone of commit 7438400, under `taskset -c 0,1` with an empty HOME and nothing else running on the machine. It passed, with SIGNOFF OPEN on `ci_kit`, whose Z items of ebufn_8 stand under their `tool:` row, and on `ci_extracted`, whose four fitted corners have no library. Both planted faults were caught.
+The figures below come from `.ci/run` on a clean clone of commit e038c2b, under `taskset -c 0,1` with an empty HOME, while a release run of xor3_1 kept the machine's other six cores busy. It passed in 3,047 s, with SIGNOFF OPEN on `ci_kit`, whose Z items of ebufn_8 stand under their `tool:` row, and on `ci_extracted`, whose four fitted corners have no library. Both planted faults were caught.
 
 | Stage | Work | Time |
 |---|---|---|
-| unit tests, 2 processes | 559 tests | about 3 minutes (330 s on one process) |
-| characterise, kit netlist, 2 corners | 8,365 transients (ebufn_8 576 of them), peak ngspice memory 79 MB | 742 s of ngspice CPU |
-| characterise, extracted netlist, 16 corners | 75,580 transients, peak ngspice memory 79 MB | 3,964 s of ngspice CPU |
-| check-tristate, kit netlist | 12 transients | 48 s of ngspice CPU |
-| fit, extracted netlist | 3.3 million evaluations | 377 s of CPU, 194 s wall |
+| unit tests, 2 processes | 586 tests | 69 s |
+| characterise, kit netlist, 2 corners | 8,365 transients (ebufn_8 576 of them), peak ngspice memory 59 MB | 451 s of ngspice CPU, 256 s wall |
+| characterise, extracted netlist, 16 corners | 75,580 transients, peak ngspice memory 59 MB | 3,629 s of ngspice CPU, 1,956 s wall |
+| check-tristate, kit netlist | 12 transients | 10 s of ngspice CPU |
+| fit, extracted netlist | 3.3 million evaluations | 320 s of CPU, 164 s wall |
 | check-crossover | 1,324 transients | |
-| signoff faults, both | a copy of the project each, one refit | 467 s wall |
+| signoff faults, both | a copy of the project each, one refit | 446 s wall |
 
-The whole of `.ci/run` took 3,769 s on the two cores, 169 s more than the hour that CI is allowed, so the plan's cost stands on the pending list. The step divisors that the plan carries replace the halving ladder with one check at the centre of each cell and corner. On the kit netlist that check ran 88 transients (49 s of ngspice CPU) where the ladder had run 1,386 (281 s) in a run of the same plan without divisors. On the extracted netlist it ran 512 transients (88 s), and the ladder costs about 640 transients (22 s) a corner in the training study's first run, about 10,000 transients and 360 s for the sixteen corners. The unit tests on both cores take about 2.5 minutes less than on one. Taking the largest terms of the fit once an evaluation halved the fit's CPU time, in the run and in signoff's refit, and left every fitted value as it was. An ebufn_8 transient takes 0.2 to 0.4 s of ngspice CPU, several times a transient of the other cells. On the extracted netlist its twelve corners took 6,438 transients and 1,384 s of ngspice CPU (`reports/ebufn_extracted.md`), which would take CI far past an hour on two cores, so the ci plan runs it on the kit netlist only.
+Three changes brought the run under the hour from 3,769 s on commit 7438400. The decks hold the lines of the model section instead of `.lib FILE SECTION`, because ngspice 45 reads every section of `sky130.lib.spice` that a `.lib` names, which cost 3.2 s of CPU at the start of each run against 0.24 s now. That took the kit netlist's ngspice CPU from 742 to 398 s in a run of its own and the check-tristate decks from 48 to 10 s, with every table the same to the byte. An arc's points go into decks of equal size and the longest decks run first, so that a stage ends on short decks. The fit takes its largest terms and errors without function calls, which cut its CPU time by 22% with the same output. The step divisors that the plan carries replace the halving ladder with one check at the centre of each cell and corner: on the kit netlist that check ran 88 transients where the ladder had run 1,386 in a run of the same plan without divisors, and on the extracted netlist 512 transients where the ladder costs about 640 a corner. An ebufn_8 transient takes several times a transient of the other cells. Its twelve extracted corners took 6,438 transients and 1,384 s of ngspice CPU in the run of 2628b5d, while the decks still loaded the models by `.lib` (`reports/ebufn_extracted.md`), and it runs on both netlists in the release plan.
 
 Point keys are hashed by coreutils' `sha256sum` in batches, because tcllib's plain-Tcl SHA-256 took about 4 ms a point and came to minutes a run.
 
