@@ -78,4 +78,33 @@ test plot-picture {a picture is drawn from two series over the same bins} -const
     list [file exists $path] [file exists $path.dat]
 } -result {1 0}
 
+# Cost of the direct runs
+
+proc progressFile {name lines} {
+    global scratch
+    set path [file join $scratch $name]
+    set channel [open $path w]
+    puts $channel "stage\tpoints_done\tpoints_total\ttransients\tcpu_s\tfailed\tfinal"
+    foreach line $lines {
+        puts $channel [join $line \t]
+    }
+    close $channel
+    return $path
+}
+
+test cost-stages {each finished stage gets what it added since the last one, and the total is the last line's} -body {
+    set path [progressFile progress.tsv {
+        {lattice 10 40 12 3.0 0 0} {lattice 40 40 50 10.5 0 1}
+        {probes 20 20 70 15.0 0 1} {tables 100 300 170 20.0 0 0} {tables 300 300 400 61.0 0 1}}]
+    lrange [::actis::report::cost_lines $path extracted run] 7 end
+} -result {{| lattice | 40 | 50 | 10.5 |} {| probes | 20 | 20 | 4.5 |} {| tables | 300 | 330 | 46.0 |} {| all stages | | 400 | 61.0 |}}
+
+test cost-unfinished {a progress file with no finished stage fails} -body {
+    ::actis::report::cost_lines [progressFile unfinished.tsv {{lattice 10 40 12 3.0 0 0}}] kit run
+} -returnCodes error -match glob -result {report: */unfinished.tsv holds no finished stage}
+
+test cost-missing {a missing progress file fails} -body {
+    ::actis::report::cost_lines [file join $scratch none.tsv] kit run
+} -returnCodes error -match glob -result {*none.tsv*}
+
 cleanupTests

@@ -238,7 +238,7 @@ proc ::actis::report::run {setup} {
         }
 
         # Direct tables against the kit at each shipped corner that signoff compared
-        set config [file join build signoff ci_$netlist models]
+        set config [file join build signoff [dict get $plan name]_$netlist models]
         set kitLines {}
         foreach corner [dict get $plan corners] {
             set cornerName [dict get $corner name]
@@ -247,7 +247,7 @@ proc ::actis::report::run {setup} {
             }
             set errors [kit_errors [file join $config reference.$cornerName.csv]]
             set figures [summary $errors 10.0]
-            same_median [file join build signoff ci_$netlist report.json] \
+            same_median [file join build signoff [dict get $plan name]_$netlist report.json] \
                 "kit_median_error_${cornerName}_[expr {$netlist eq "kit" ? "plain" : $netlist}]_pct" [dict get $figures median]
             lappend kitLines "| $cornerName | [dict get $figures count] | [Fixed [dict get $figures median]] | [Fixed [dict get $figures p95]] |\
                 [Fixed [dict get $figures worst]] | [dict get $figures within] |"
@@ -262,10 +262,13 @@ proc ::actis::report::run {setup} {
             set kitPictures {}
         }
 
-        # Inversion tables from the fit, at each table's centre entry
+        # Inversion tables from the fit, at each table's named entries
         if {[llength [::actis::fit::corners_of $plan $netlist training]] > 0} {
             lappend lines {*}[inversion_lines $plan $netlist $build $name]
         }
+
+        # Cost of the direct runs
+        lappend lines {*}[cost_lines [file join $build direct progress.tsv] $netlist $name]
     }
     set path [file join $folder report.md]
     set channel [open $path w]
@@ -274,7 +277,33 @@ proc ::actis::report::run {setup} {
     return $path
 }
 
-# Parameters, crossover and extreme temperatures at the centre entry of every fitted delay table.
+# Transients and ngspice CPU time of each stage of the direct runs, from the last line of each
+# stage in progress.tsv
+proc ::actis::report::cost_lines {path netlist name} {
+    set rows [::actis::tsv::read $path {stage points_done points_total transients cpu_s failed final}]
+    set lines [list "" "## $netlist netlist, cost of the direct runs" "" "Run: $name. Read from $path; transients and CPU time add up from the first stage." ""]
+    lappend lines "| Stage | Points | Transients | ngspice CPU (s) |" "|---|---|---|---|"
+    set transients 0
+    set cpu 0.0
+    set any 0
+    foreach row $rows {
+        if {[dict get $row final] != 1} {
+            continue
+        }
+        set any 1
+        lappend lines "| [dict get $row stage] | [dict get $row points_done] | [expr {[dict get $row transients] - $transients}] |\
+            [format %.1f [expr {[dict get $row cpu_s] - $cpu}]] |"
+        set transients [dict get $row transients]
+        set cpu [dict get $row cpu_s]
+    }
+    if {!$any} {
+        error "report: $path holds no finished stage"
+    }
+    lappend lines "| all stages | | $transients | [format %.1f $cpu] |"
+    return $lines
+}
+
+# Parameters, crossover and extreme temperatures at the named entries of every fitted delay table.
 # A star marks an extreme between -40 C and 125 C, where the curve is not monotonic, "x" a supply
 # below the lowest training supply, and a crossover that check-crossover did not confirm is named.
 proc ::actis::report::inversion_lines {plan netlist build name} {
@@ -284,42 +313,44 @@ proc ::actis::report::inversion_lines {plan netlist build name} {
     set checked {}
     set crossoverFile [file join $build fit crossover.tsv]
     foreach row [::actis::tsv::read $crossoverFile $::actis::checks::crossoverColumns] {
-        dict set checked [list [dict get $row cell] [dict get $row pin] [dict get $row related_pin] [dict get $row table]] [dict get $row verdict]
+        dict set checked [list [dict get $row cell] [dict get $row pin] [dict get $row related_pin] [dict get $row table] \
+            [expr {double([dict get $row slew])}] [expr {double([dict get $row load])}]] [dict get $row verdict]
     }
     set byTable {}
     foreach row [::actis::tsv::read [file join $build fit figures_named.tsv] [concat entry $::actis::fit::figureColumns]] {
-        if {[dict get $row entry] ne "centre" || [dict get $row table] ni {cell_rise cell_fall}} {
+        if {[dict get $row table] ni {cell_rise cell_fall}} {
             continue
         }
-        dict lappend byTable [list [dict get $row cell] [dict get $row pin] [dict get $row related_pin] [dict get $row sense] [dict get $row table]] $row
+        dict lappend byTable [list [dict get $row cell] [dict get $row pin] [dict get $row related_pin] [dict get $row sense] [dict get $row table] [dict get $row entry]] $row
     }
     set supplies [lsort -real -decreasing [dict get $plan supplies]]
     set lines {}
-    lappend lines "" "## $netlist netlist, temperature inversion at the centre entry" "" "Run: $name."
-    lappend lines "" "Each delay table's alpha-power part at the centre of its grid: the fitted parameters, the crossover supply where\
+    lappend lines "" "## $netlist netlist, temperature inversion at the named entries" "" "Run: $name."
+    lappend lines "" "Each delay table's alpha-power part at the centre of its grid and at its four corners (lowest or highest slew\
+        and load): the fitted parameters, the crossover supply where\
         -40 C and 125 C give equal delay, and at each supply the temperatures of least and greatest delay over -40 to 125 C.\
         A star marks an extreme between the ends, where the curve is not monotonic, and an x a supply below the lowest\
         training supply, where the fit extrapolates. These figures come from the fit alone. check-crossover compares a crossover\
-        with direct runs for the first cell_fall and cell_rise table of each cell." ""
-    set header "| Arc | Table | alpha | V_T0 (V) | k_T (mV/C) | m | Crossover |"
-    set rule "|---|---|---|---|---|---|---|"
+        with direct runs at the centre entry of the first cell_fall and cell_rise table of each cell." ""
+    set header "| Arc | Table | Entry | alpha | V_T0 (V) | k_T (mV/C) | m | Crossover |"
+    set rule "|---|---|---|---|---|---|---|---|"
     foreach supply $supplies {
         append header " [format %.2f $supply] V least, greatest |"
         append rule "---|"
     }
     lappend lines $header $rule
     dict for {key rows} $byTable {
-        lassign $key cell pin relatedPin sense table
+        lassign $key cell pin relatedPin sense table entry
         set first [lindex $rows 0]
-        set item [dict get $fits $key entries [list [dict get $first index_1] [dict get $first index_2]]]
+        set item [dict get $fits [lrange $key 0 4] entries [list [dict get $first index_1] [dict get $first index_2]]]
         lassign [dict get $item parameters] alpha vt0 kt m
         set crossover [dict get $first crossover]
         set crossoverText [expr {$crossover eq "none" ? "none ([string map {_ { }} [dict get $first trend]])" : [format "%.3f V" $crossover]}]
-        set check [list $cell $pin $relatedPin $table]
+        set check [list $cell $pin $relatedPin $table [expr {double([dict get $first slew])}] [expr {double([dict get $first load])}]]
         if {[dict exists $checked $check]} {
             append crossoverText [expr {[dict get $checked $check] eq "pass" ? ", confirmed" : ", not confirmed by direct runs"}]
         }
-        set line "| [string map {sky130_fd_sc_hd__ {}} $cell] $pin-$relatedPin | $table | [format %.3f $alpha] | [format %.3f $vt0] |\
+        set line "| [string map {sky130_fd_sc_hd__ {}} $cell] $pin-$relatedPin $sense | $table | [string map {_ { }} $entry] | [format %.3f $alpha] | [format %.3f $vt0] |\
             [format %.2f [expr {$kt * 1000}]] | [format %.2f $m] | $crossoverText |"
         foreach supply $supplies {
             set found ""
