@@ -49,4 +49,46 @@ test usage-garbled {a run whose usage line from time is garbled fails the pool r
     lassign $kept ::actis::pool::state ::actis::pool::peakKb ::actis::pool::cpuSeconds ::actis::pool::runs
 } -match glob -result {garbled: no usage line from time in */garbled/usage.txt ('Command terminated by signal 9')}
 
+# One process a run folder
+
+proc ownerFile {folder text} {
+    file mkdir $folder
+    set channel [open [file join $folder owner.pid] w]
+    puts $channel $text
+    close $channel
+}
+
+test lock-live-owner {a run folder that a live process holds is refused, naming the process, and its file stays} -setup {
+    set sleeper [exec sleep 30 &]
+    ownerFile [file join $scratch busy] $sleeper
+} -body {
+    list [catch {::actis::pool::run [list [list only "* empty deck\n.end\n"]] 1 [file join $scratch busy]} message] \
+        [string match "pool: run folder * is in use by process $sleeper; run one actis command at a time in a checkout" $message] \
+        [file exists [file join $scratch busy owner.pid]]
+} -cleanup {
+    catch {exec kill $sleeper}
+} -result {1 1 1}
+
+test lock-stale-owner {the file of a process that has ended is taken over, and removed when the run ends} -setup {
+    set ended [exec true &]
+    after 200
+    ownerFile [file join $scratch stale] $ended
+} -body {
+    set results [::actis::pool::run [list [list only "* empty deck\n.end\n"]] 1 [file join $scratch stale]]
+    list [dict exists $results only] [file exists [file join $scratch stale owner.pid]]
+} -result {1 0}
+
+test lock-garbled {an owner file that holds no process id fails, naming the file} -setup {
+    ownerFile [file join $scratch garbled] "twelve"
+} -body {
+    ::actis::pool::run [list [list only "* empty deck\n.end\n"]] 1 [file join $scratch garbled]
+} -returnCodes error -match glob -result {pool: */garbled/owner.pid holds 'twelve', not a process id; remove it if no actis command is running}
+
+test lock-own-process {a run folder this process holds already is used again and kept} -setup {
+    ownerFile [file join $scratch own] [pid]
+} -body {
+    set results [::actis::pool::run [list [list only "* empty deck\n.end\n"]] 1 [file join $scratch own]]
+    list [dict exists $results only] [file exists [file join $scratch own owner.pid]]
+} -result {1 1}
+
 cleanupTests

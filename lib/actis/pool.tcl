@@ -41,6 +41,58 @@ proc ::actis::pool::run {jobs workers folder {onDone ""} {links {}}} {
             error "pool: '$tool' is not on PATH"
         }
     }
+    set owned [Lock $folder]
+    try {
+        return [Run $jobs $workers $folder $onDone $links]
+    } finally {
+        if {$owned} {
+            file delete [file join $folder owner.pid]
+        }
+    }
+}
+
+# A run folder serves one process at a time, because its worker folders hold decks and outputs
+# of fixed names, and a second actis in the same checkout would read the first one's outputs.
+# Returns 1 when this call took the folder, 0 when this process holds it already.
+proc ::actis::pool::Lock {folder} {
+    file mkdir $folder
+    set path [file join $folder owner.pid]
+    for {set attempt 0} {$attempt < 2} {incr attempt} {
+        if {![catch {open $path {WRONLY CREAT EXCL}} channel]} {
+            puts $channel [pid]
+            close $channel
+            return 1
+        }
+        set owner [string trim [Slurp $path]]
+        if {![string is integer -strict $owner] || $owner <= 0} {
+            error "pool: $path holds '$owner', not a process id; remove it if no actis command is running"
+        }
+        if {$owner == [pid]} {
+            return 0
+        }
+        if {[Alive $owner]} {
+            error "pool: run folder $folder is in use by process $owner; run one actis command at a time in a checkout"
+        }
+
+        # The owner has ended without removing its file
+        file delete $path
+    }
+    error "pool: could not take run folder $folder"
+}
+
+# A process that has exited and waits to be reaped counts as ended
+proc ::actis::pool::Alive {process} {
+    if {[catch {open /proc/$process/stat r} channel]} {
+        return 0
+    }
+    set text [read $channel]
+    close $channel
+    set state [lindex [string range $text [expr {[string last ")" $text] + 2}] end] 0]
+    return [expr {$state ne "Z"}]
+}
+
+proc ::actis::pool::Run {jobs workers folder onDone links} {
+    variable state
     set state [dict create queue $jobs busy {} results {} free {} on_done $onDone]
     for {set worker 0} {$worker < $workers} {incr worker} {
         set workerFolder [file normalize [file join $folder worker-$worker]]

@@ -93,6 +93,8 @@ One deck covers one cell, side state and netlist (`templates/arc.sp` with one `t
 
 Results are cached per point in `build/cache/` under the SHA-256 of the deck's preamble, the point's own block of alters, `option`, `tran` and measures, the netlist text, the text of every model file that the `.lib` section reaches and the ngspice version. A corner added to a plan therefore simulates only its own points. Nothing of the checkout's or the kit's location enters the key. The preamble is hashed with the netlist's path replaced by a fixed name (its text is keyed already), and the decks name the kit root as `actis_kit`, a link that the pool makes in every run folder. A deck holds the lines of the plan's model section itself, each `.include` named through that link, where it used to hold `.lib FILE SECTION`: given `.lib`, ngspice 45 reads every section of `sky130.lib.spice` and took 3.2 s of CPU to load the models of a run, against 0.24 s for the `tt` section's own lines, with the same measured values (`tests/cache.test`: section-same-values). The model files are found by following every `.include` and `.lib` from the plan's model file and section (119 files for `tt`), read once a run, and each is keyed by its path below the kit root and its text. So a copy of a checkout, a clean clone elsewhere and a host that mounts the kit at another root all hit, while a kit whose files changed in place misses. A window that was too short is recorded under its point's key, so a rerun goes straight to the longer window. The record holds no value, and the point still needs its successful run. The last attempt of a point that fails is never recorded, and a failed point stores nothing, so it is simulated again on the next run. `tests/cache.test` runs a small plan (`tests/cases/plans/inv_3x3_two.tcl`) in two checkouts that share one cache folder, and the second runs no transient.
 
+The ngspice runs of a checkout go through one run folder, `build/run/worker-N`, whose decks and outputs have fixed names, so only one `bin/actis` command may simulate in a checkout at a time. The pool writes its process id to `build/run/owner.pid` while it runs and refuses a folder that a live process holds, naming it. Two commands at once need two checkouts, which can share `build/cache` by a link as above.
+
 Entries written by commits up to 036c284, before the key took this form, and by commits up to 1f0b797, whose decks still loaded the models by `.lib`, are never read again, because every key changed. The cache is simply rebuilt on the next run, and the old entries can be removed with `rm -rf build/cache`.
 
 Each run uses one ngspice thread in its own folder, and `actis characterise -jobs N` keeps N runs busy (default: the number of cores).
