@@ -76,7 +76,7 @@ Each finding of the design review is listed below with its failing case, the fix
      - Fit error and interpolation error add up: a fitted entry 4.9% low beside an interval that interpolation reads 2.5% low is about 7.4% off between entries while every entry passes (issue 9, case 1, a worked case).
      - high
      - Grids refined until interpolation of the direct tables misses no interval centre by half the bound. Validation reads the library by bilinear interpolation at every entry and interval centre. ``make release`` runs ``signoff`` on the release libraries.
-     - The grid study on the extracted CI sample (``reports/grid_study_ci_extracted.md``). ``actis validate`` judges every entry and interval centre of the fitted tables at the held-out corners (``tests/validate.test``: interval-rule, centre-value-last-interval). No fitted library passes yet, so ``signoff`` has none to read, and its three fitted corners stand in ``signoff/pending``. The release is not built yet.
+     - The grid study on the extracted CI sample (``reports/grid_study_ci_extracted.md``). ``actis validate`` judges every entry and interval centre of the fitted tables at the held-out corners (``tests/validate.test``: interval-rule, centre-value-last-interval). No fitted library passes yet, so ``signoff`` has none to read, and its four fitted corners stand in ``signoff/pending``. ``make release`` runs ``signoff`` on ``signoff/release_kit.toml`` and ``signoff/release_extracted.toml``, which ``tools/release_signoff.tcl`` writes from ``plans/release.tcl`` (``tests/plan.test``: plan-release, plan-release-corners, plan-release-extrapolation).
    * - S2
      - tt_100C_1v80 is shipped and held out, so a direct library 12% slow and a fit 4% low give a fitted library 7.5% off the kit that passes the 10% kit median (issue 9, case 2, a worked case).
      - high
@@ -96,7 +96,7 @@ Each finding of the design review is listed below with its failing case, the fix
      - A miss key without netlist and sense names two xor3_1 groups and both netlists, so no pending list can pass when one misses and the other passes (issue 9, case 5).
      - medium
      - Key ``fit:NETLIST/CELL/PIN-RELATED/TIMING_TYPE/SENSE/TABLE/CORNER``, one row to one table.
-     - ``tests/validate.test``: key-format, opposite-senses (two groups of opposite sense on one pin, only the one that misses is left out and listed).
+     - ``tests/validate.test``: key-format, opposite-senses (two groups of opposite sense on one pin, only the one that misses is left out and listed), heldout-xor3-keys and heldout-xor3-pending (xor3_1's two groups on A, whichever misses, get one row each, and a list naming only the passing one fails).
    * - S6
      - The kit's 7 by 7 grids miss by up to 20% between entries, and refined grids of about 2.5 times the points would take CI past 60 minutes on 2 cores at the first runs' rate.
      - high
@@ -121,7 +121,7 @@ Each finding of the design review is listed below with its failing case, the fix
      - The release budget counted about 3,000 transients a corner, while refined grids, probes and interval centres at 33 held-out corners make about 1.3 million in all.
      - medium
      - Budget as a count times a rate measured on a release cell; the release resumes per cell from the cache.
-     - Not built yet (the release plan).
+     - ``plans/release.tcl`` and ``make release CELLS=...`` (``tests/plan.test``: plan-subset, plan-subset-netlist-gone, plan-subset-unknown, plan-subset-empty). The rate is measured on xor3_1's release run, and the projection of the whole release is in its report.
    * - S11
      - One path for the direct and the fitted library at tt_100C_1v80 let one overwrite the other.
      - low

@@ -246,9 +246,11 @@ test grown-row {a listed miss whose figure grows past its row fails, and one tha
             [list [list 7 $missKey {left out: 1.20 bounds in the interval [0,0]}] $alphaRow] signoff/pending]
 } -result [list [list "signoff/pending:7: $missKey has grown from 1.10 to 1.20 bounds"] {}]
 
-test missing-direct-table {a fitted table without a direct validation table fails} -body {
-    ::actis::validate::judge_corner tt_n40C_1v20 [fittedRows 0.1 0.1] {} {}
-} -returnCodes error -match glob -result {fitted tables at tt_n40C_1v20: xor/X/A/positive_unate/cell_rise has no direct validation table}
+test missing-direct-table {a fitted table without a direct validation table is never a pass: it is left out, and an empty pending list fails} -body {
+    set results [::actis::validate::judge_corner tt_n40C_1v20 [fittedRows 0.1 0.1] {} {}]
+    list [lsort -unique [lmap result $results {dict get $result verdict}]] \
+        [llength [::actis::validate::compare extracted [dict create tt_n40C_1v20 $results] {tt_n40C_1v20 {}} {} signoff/pending]]
+} -result {unjudged 16}
 
 test pin-differences {an interpolated capacitance against the measured one, in percent, and a pin missing on either side fails} -body {
     set interpolated [list [dict create cell inv pin A capacitance 0.00210] [dict create cell nand pin B capacitance 0.00190]]
@@ -334,6 +336,35 @@ test heldout-xor3-pending {a pending list naming the xor3_1 miss alone passes, a
     [list "$xor3Miss: a miss without a row in [file join $folder neither.pending]; the row would read: $xor3Miss  $xor3Reason"] \
     [list "[file join $folder passing.pending]:1: $xor3Pass is listed, but no such miss is found now" \
         "$xor3Miss: a miss without a row in [file join $folder passing.pending]; the row would read: $xor3Miss  $xor3Reason"]]
+
+test heldout-unjudged {a table whose direct run failed is left out unjudged, with a row that says so and no figure; its centres missing alone does the same} -setup xor3Facts -body {
+    set path [xor3Files none]
+    set corner tt_n40C_1v20
+    set fitted [::actis::tsv::read [file join $path fitted $corner.tsv] $::actis::validate::fittedColumns $::actis::validate::fittedNumeric]
+    set direct [::actis::validate::read_direct [file join $path validation $corner.tsv] $corner 0]
+    set centres [::actis::validate::read_direct [file join $path validation $corner.centres.tsv] $corner 0.5]
+    set key [list $xor3 X A positive_unate cell_rise]
+    set results [::actis::validate::judge_corner $corner $fitted [dict remove $direct $key] $centres]
+    set unjudged [lsearch -all -inline -glob [lmap result $results {list [dict get $result verdict] [dict get $result method] [dict get $result key]}] unjudged*]
+    ::actis::validate::compare extracted [dict create $corner $results] [list $corner {}] {} signoff/pending
+    set rows $::actis::validate::expectedRows
+    set noCentres [::actis::validate::judge_corner $corner $fitted $direct [dict remove $centres $key]]
+    list $unjudged [dict keys $rows] [lindex [dict get $rows $xor3Pass] 1] [::actis::validate::left_out_groups $results] \
+        [lsearch -all -inline [lmap result $noCentres {dict get $result verdict}] unjudged]
+} -cleanup {
+    set ::actis::validate::facts {}
+} -result [list [list [list unjudged fitted [list $xor3 X A positive_unate cell_rise]] [list unjudged alpha [list $xor3 X A positive_unate cell_rise]]] \
+    [list $xor3Pass alpha:extracted/$xor3/X-A/combinational/positive_unate/cell_rise/tt_n40C_1v20] \
+    "left out: no direct validation table at tt_n40C_1v20, because its direct run failed" [list [list $xor3 X A positive_unate]] {unjudged unjudged}]
+
+test arc-row-fields {an arcs.tsv row has as many fields as the header, for a judged table, one outside the domain and one without a direct run} -body {
+    set prefix {fitted tt_n40C_1v00 xor X A combinational positive_unate cell_rise}
+    set judged [dict create verdict miss worst 1.2 interval {0 1} entry {1.2 1 0 0.106 0.1} entries 4 entries_within 3 \
+        centres 1 centres_within 1 intervals 1 intervals_within 0 least_overdrive 0.3]
+    lmap result [list $judged [dict create verdict outside least_overdrive 0.05] [dict create verdict unjudged least_overdrive 0.3]] {
+        expr {[llength [::actis::validate::arc_row $prefix $result supply]] == [llength $::actis::validate::arcColumns]}
+    }
+} -result {1 1 1}
 
 # A fitted library written from the fixture rows of one made-up inverter, read back
 test written-library-values {a fitted library as written holds the fit's values, and one changed value is found} -body {

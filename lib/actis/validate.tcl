@@ -1,7 +1,7 @@
 # Fitted tables against the direct validation runs at held-out corners
 
 namespace eval ::actis::validate {
-    namespace export judge_table judge_corner key run matrix read_direct left_out_groups kept_cells \
+    namespace export judge_table judge_corner key run matrix read_direct left_out_groups kept_cells arc_row \
         timing_type
 
     # Output columns
@@ -219,12 +219,15 @@ proc ::actis::validate::judge_corner {corner fittedRows direct centres {what "fi
             }
         }
 
-        # Direct entries and centres
-        if {![dict exists $direct $key]} {
-            error "$what at $corner: [join $key /] has no direct validation table"
-        }
-        if {![dict exists $centres $key]} {
-            error "$what at $corner: [join $key /] has no direct interval centres"
+        # Direct entries and centres. A table whose direct run failed is not judged, and is left
+        # out as a miss without a figure.
+        if {![dict exists $direct $key] || ![dict exists $centres $key]} {
+            set missing [expr {[dict exists $direct $key] ? "interval centres" : "validation table"}]
+            foreach {method column} $methods {
+                lappend results [dict create key $key method $method verdict unjudged least_overdrive $least \
+                    missing "no direct $missing at $corner"]
+            }
+            continue
         }
 
         # Index vectors
@@ -274,6 +277,10 @@ proc ::actis::validate::judge_corner {corner fittedRows direct centres {what "fi
 
 # Reason of a pending row
 proc ::actis::validate::reason {result} {
+    if {[dict get $result verdict] eq "unjudged"} {
+        set lead [expr {[dict get $result method] eq "fitted" ? "left out" : "alpha-power part not judged"}]
+        return "$lead: [dict get $result missing], because its direct run failed"
+    }
     set domain [format "outside the model's domain, least V - V_T(T) %.3f V" [dict get $result least_overdrive]]
     if {![dict exists $result worst]} {
         return "left out: $domain"
@@ -441,6 +448,19 @@ proc ::actis::validate::library_rows {path corner} {
     return $rows
 }
 
+# Row of arcs.tsv. A table outside the domain or without a direct run has dashes for figures.
+proc ::actis::validate::arc_row {prefix result tag} {
+    if {![dict exists $result worst]} {
+        return [concat $prefix [list [dict get $result verdict] {*}[lrepeat 13 -] [dict get $result least_overdrive] $tag]]
+    }
+    lassign [dict get $result interval] i j
+    lassign [dict get $result entry] error ei ej value reference
+    return [concat $prefix [list [dict get $result verdict] [format %.4f [dict get $result worst]] $i $j $ei $ej \
+        $value $reference [dict get $result entries] [dict get $result entries_within] \
+        [dict get $result centres] [dict get $result centres_within] \
+        [dict get $result intervals] [dict get $result intervals_within] [dict get $result least_overdrive] $tag]]
+}
+
 # Validation of a netlist
 proc ::actis::validate::run {setup netlist pendingPath} {
     variable fittedColumns
@@ -523,16 +543,10 @@ proc ::actis::validate::run {setup netlist pendingPath} {
         foreach result [concat $cornerResults $interpolated $flatResults] {
             set prefix [concat [list [dict get $result method] $name] [lrange [dict get $result key] 0 2] \
                 [list [timing_type {*}[lrange [dict get $result key] 0 3]]] [lrange [dict get $result key] 3 4]]
+            lappend arcRows [arc_row $prefix $result $tag]
             if {![dict exists $result worst]} {
-                lappend arcRows [concat $prefix [list outside - - - - - - - - - - - - - - [dict get $result least_overdrive] $tag]]
                 continue
             }
-            lassign [dict get $result interval] i j
-            lassign [dict get $result entry] error ei ej value reference
-            lappend arcRows [concat $prefix [list [dict get $result verdict] [format %.4f [dict get $result worst]] $i $j $ei $ej \
-                $value $reference [dict get $result entries] [dict get $result entries_within] \
-                [dict get $result centres] [dict get $result centres_within] \
-                [dict get $result intervals] [dict get $result intervals_within] [dict get $result least_overdrive] $tag]]
             foreach point [dict get $result points] {
                 lassign $point kind pi pj slew load value reference error
                 lappend pointRows [concat [list [dict get $result method] $name] [dict get $result key] \
@@ -548,6 +562,10 @@ proc ::actis::validate::run {setup netlist pendingPath} {
         set name [dict get $corner name]
         set path [file join $folder validation $name.pins.tsv]
         set direct [::actis::tsv::read $path [::actis::liberty_write::pin_columns] {rise_capacitance fall_capacitance capacitance}]
+        if {[llength $direct] == 0 && [llength [::actis::tsv::read [file join $folder validation $name.tsv] [::actis::liberty_write::table_columns]]] == 0} {
+            puts "actis validate: pin capacitances at $name not compared, because its direct run failed and every table there is left out"
+            continue
+        }
         foreach row [pin_differences [::actis::liberty_write::interpolated_pins [file join $folder direct] $training $corner] $direct $path] {
             lappend pinRows [concat $name $row]
         }
@@ -578,6 +596,7 @@ proc ::actis::validate::run {setup netlist pendingPath} {
                     switch -- [dict get $result verdict] {
                         pass { incr passing }
                         outside { incr outside; continue }
+                        unjudged { continue }
                     }
                     if {$worst eq "" || [dict get $result worst] > $worst} {
                         set worst [dict get $result worst]
