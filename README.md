@@ -34,7 +34,7 @@ Saved as `plans/quick.tcl`, it is run from the top of the checkout, with the PDK
     bin/actis characterise -plan plans/quick.tcl -jobs 2
     bin/actis liberty -plan plans/quick.tcl
 
-`actis characterise` simulates every table entry into `build/quick/kit/direct/`, and `actis liberty` writes one library a corner into `build/quick/kit/lib/`, here `tt_025C_1v80.lib` and `tt_n40C_1v20.lib` (libraries `actis_kit_tt_025C_1v80` and `actis_kit_tt_n40C_1v20`). The results and libraries of a plan go below `build/PLAN/NETLIST/`, where PLAN is the name of the plan file without `.tcl`. On an empty cache this plan runs 974 transients and takes 123 s of ngspice CPU time. Fitted libraries need the `extracted` netlist with training and held-out corners, as in `plans/ci.tcl`, which `make run` takes through every stage.
+`actis characterise` simulates every table entry into `build/quick/kit/direct/`, and `actis liberty` writes one library a corner into `build/quick/kit/lib/`, here `tt_025C_1v80.lib` and `tt_n40C_1v20.lib` (libraries `actis_kit_tt_025C_1v80` and `actis_kit_tt_n40C_1v20`). The results and libraries of a plan go below `build/PLAN/NETLIST/`, where PLAN is the name of the plan file without `.tcl`. On an empty cache this plan runs 974 transients and takes 24 s of ngspice CPU time (a run of commit aa3f9d9 on two cores). Fitted libraries need the `extracted` netlist with training and held-out corners, as in `plans/ci.tcl`, which `make run` takes through every stage.
 
 ## The plan language
 
@@ -99,14 +99,14 @@ Entries written by commits up to 036c284, before the key took this form, and by 
 
 Each run uses one ngspice thread in its own folder, and `actis characterise -jobs N` keeps N runs busy (default: the number of cores).
 
-`actis characterise` prints a progress line for each stage of a netlist (lattice, step test at each divisor, probes, tables, interval centres) as its points finish, at each further tenth of the stage's points but no closer than 30 s to the last line, and a final line when the stage ends. A point counts as done when it has a value or has failed, so a point being rerun with a longer window is not done yet. Transients and ngspice CPU time are counted from the start of the netlist's run. These are the lines of `actis characterise -plan tests/cases/plans/inv_two_temperatures.tcl -netlist kit -jobs 4` on an empty cache, where every stage ended within 30 s of its start:
+`actis characterise` prints a progress line for each stage of a netlist (lattice, step test at each divisor, probes, tables, interval centres) as its points finish, at each further tenth of the stage's points but no closer than 30 s to the last line, and a final line when the stage ends. A point counts as done when it has a value or has failed, so a point being rerun with a longer window is not done yet. Transients and ngspice CPU time are counted from the start of the netlist's run. These are the lines of `actis characterise -plan tests/cases/plans/inv_two_temperatures.tcl -netlist kit -jobs 4` on an empty cache at commit aa3f9d9, where every stage ended within 30 s of its start:
 
-    actis characterise inv_two_temperatures/kit lattice: 36 of 36 points (100%), 54 transients and 12.0 s ngspice CPU time so far, 0 failed, done
-    actis characterise inv_two_temperatures/kit step test at divisor 25: 36 of 36 points (100%), 90 transients and 16.6 s ngspice CPU time so far, 0 failed, done
-    actis characterise inv_two_temperatures/kit step test at divisor 50: 36 of 36 points (100%), 126 transients and 21.2 s ngspice CPU time so far, 0 failed, done
-    actis characterise inv_two_temperatures/kit probes: 20 of 20 points (100%), 126 transients and 21.2 s ngspice CPU time so far, 0 failed, done
-    actis characterise inv_two_temperatures/kit tables: 196 of 196 points (100%), 286 transients and 26.2 s ngspice CPU time so far, 0 failed, done
-    actis characterise inv_two_temperatures/kit: 286 transients, 26.2 s ngspice CPU time, peak ngspice memory 77 MB
+    actis characterise inv_two_temperatures/kit lattice: 36 of 36 points (100%), 54 transients and 2.1 s ngspice CPU time so far, 0 failed, done
+    actis characterise inv_two_temperatures/kit step test at divisor 25: 36 of 36 points (100%), 90 transients and 2.6 s ngspice CPU time so far, 0 failed, done
+    actis characterise inv_two_temperatures/kit step test at divisor 50: 36 of 36 points (100%), 126 transients and 3.3 s ngspice CPU time so far, 0 failed, done
+    actis characterise inv_two_temperatures/kit probes: 20 of 20 points (100%), 126 transients and 3.3 s ngspice CPU time so far, 0 failed, done
+    actis characterise inv_two_temperatures/kit tables: 196 of 196 points (100%), 286 transients and 5.1 s ngspice CPU time so far, 0 failed, done
+    actis characterise inv_two_temperatures/kit: 286 transients, 5.1 s ngspice CPU time, peak ngspice memory 25 MB
 
 The same counts go to `build/PLAN/NETLIST/direct/progress.tsv`, a row a line.
 
