@@ -121,7 +121,7 @@ Each finding of the design review is listed below with its failing case, the fix
      - The release budget counted about 3,000 transients a corner, while refined grids, probes and interval centres at 33 held-out corners make about 1.3 million in all.
      - medium
      - Budget as a count times a rate measured on a release cell; the release resumes per cell from the cache.
-     - ``plans/release.tcl`` and ``make release CELLS=...`` (``tests/plan.test``: plan-subset, plan-subset-netlist-gone, plan-subset-unknown, plan-subset-empty). The rate is measured on xor3_1's release run, and the projection of the whole release is in its report.
+     - ``plans/release.tcl`` and ``make release CELLS=...`` (``tests/plan.test``: plan-subset, plan-subset-netlist-gone, plan-subset-unknown, plan-subset-empty). The rate is measured on xor3_1's release run (``reports/release_xor3_1.md``): 95,809 transients on the extracted netlist and 124,636 on the kit one at 52 corners, and from it ``tools/release_projection.tcl`` projects 2.25 million transients and 12.8 hours on 8 cores for the whole release.
    * - S11
      - One path for the direct and the fitted library at tt_100C_1v80 let one overwrite the other.
      - low

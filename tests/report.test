@@ -107,4 +107,25 @@ test cost-missing {a missing progress file fails} -body {
     ::actis::report::cost_lines [file join $scratch none.tsv] kit run
 } -returnCodes error -match glob -result {*none.tsv*}
 
+# Held-out corners without a direct run
+
+test unjudged-corners {a corner is named when every one of its tables is unjudged, not when one was judged, in either order} -body {
+    lappend auto_path [file join $root lib]
+    set columns $::actis::validate::arcColumns
+    set rows {}
+    foreach {corner verdict} {tt_n40C_1v00 unjudged tt_n40C_1v00 unjudged tt_000C_1v00 unjudged tt_000C_1v00 miss tt_025C_1v00 pass tt_025C_1v00 unjudged} {
+        set row [lrepeat [llength $columns] -]
+        lset row 1 $corner
+        lset row 8 $verdict
+        lappend rows $row
+    }
+    set path [file join $scratch arcs.tsv]
+    ::actis::tsv::write $path $columns $rows
+    ::actis::report::unjudged_corners $path
+} -result tt_n40C_1v00
+
+test unjudged-corners-missing {a missing arcs file fails} -body {
+    ::actis::report::unjudged_corners [file join $scratch none-arcs.tsv]
+} -returnCodes error -match glob -result {*none-arcs.tsv*}
+
 cleanupTests

@@ -70,12 +70,12 @@ set lines {}
 set totalTransients 0
 set totalCpu 0.0
 foreach netlist [dict keys [dict get $plan netlists]] {
-    if {$measured ni [::actis::plan::cells_of $plan $netlist]} {
+    set paths [lsort [glob -nocomplain [file join build [dict get $plan name] $netlist direct progress*.tsv]]]
+    if {[llength $paths] == 0} {
         continue
     }
     set corners [llength [::actis::fit::corners_of $plan $netlist {training heldout direct}]]
     set heldout [llength [::actis::fit::corners_of $plan $netlist heldout]]
-    set paths [lsort [glob -nocomplain [file join build [dict get $plan name] $netlist direct progress*.tsv]]]
     lassign [finished $paths] stages transients cpu
     lassign [shape $plan $facts $measured] states entries intervals
 
@@ -98,6 +98,10 @@ foreach netlist [dict keys [dict get $plan netlists]] {
         ([format %.3f $secondsEach] s a transient)." ""
     lappend lines "| Cell | Arc states | Grid entries | Transients | ngspice CPU (s) |" "|---|---|---|---|---|"
     set netlistTransients 0
+    # A measured cell that the plan now leaves out of this netlist is shown apart
+    if {$measured ni [::actis::plan::cells_of $plan $netlist]} {
+        lappend lines "| [string map {sky130_fd_sc_hd__ {}} $measured] (measured, left out of this netlist) | $states | $entries | $transients | [format %.0f $cpu] |"
+    }
     foreach cell [::actis::plan::cells_of $plan $netlist] {
         lassign [shape $plan $facts $cell] cellStates cellEntries cellIntervals
         set count [expr {round($cellStates * ($perState + $perEntry * $cellEntries + $perCentre * $cellIntervals))}]

@@ -68,6 +68,21 @@ proc ::actis::report::summary {values limit} {
         worst [lindex [lsort -real $values] end] within $within]
 }
 
+# Held-out corners whose every table validate left out unjudged, because the direct run failed
+proc ::actis::report::unjudged_corners {path} {
+    set verdicts {}
+    foreach row [::actis::tsv::read $path $::actis::validate::arcColumns] {
+        dict lappend verdicts [dict get $row corner] [dict get $row verdict]
+    }
+    set corners {}
+    dict for {corner list} $verdicts {
+        if {[lsort -unique $list] eq "unjudged"} {
+            lappend corners $corner
+        }
+    }
+    return $corners
+}
+
 # Errors in bounds of one method at one held-out corner, entries and interval centres together
 proc ::actis::report::heldout_errors {points method corner} {
     set errors {}
@@ -210,11 +225,16 @@ proc ::actis::report::run {setup} {
         # Fitted and flat errors at each held-out corner
         if {[llength $heldOut] > 0} {
             set points [::actis::tsv::read [file join $build validate points.tsv] $::actis::validate::pointColumns {error}]
+            set unjudged [unjudged_corners [file join $build validate arcs.tsv]]
             lappend lines "" "## $netlist netlist, held-out corners" "" "Run: $name." ""
             lappend lines "| Corner | Method | Points | Median | 95th percentile | Worst | Within the bound |" "|---|---|---|---|---|---|---|"
             set histogramLines {}
             foreach corner $heldOut {
                 set cornerName [dict get $corner name]
+                if {$cornerName in $unjudged} {
+                    lappend lines "| $cornerName | every method | 0 | - | - | - | 0 (the direct run failed, so every table is left out unjudged) |"
+                    continue
+                }
                 set series {}
                 foreach {method label} {fitted "fitted (chosen variants)" alpha "alpha-power part"
                         interpolation "model-free interpolation" flat "flat derate"} {

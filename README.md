@@ -329,9 +329,11 @@ The project needs the `signoff` command installed on the machine. `make test` ru
 
 ## Release
 
-`plans/release.tcl` holds the mapping base and the six brief cells on both netlists at 1.00 to 1.80 V (1.80, 1.60, 1.40, 1.25, 1.20, 1.10 and 1.00 V) and -40 to 125 C (-40, 0, 25, 50, 75, 100 and 125 C). Its training corners are 1.10, 1.15, 1.25, 1.40 and 1.80 V at -40, 25 and 125 C: the four supplies that the training study chose on the ci plan and 1.15 V, which the study asked for in its second round and which the ci plan had no room for. 1.15 V is a training supply only. Every other corner of the grid is held out (37 a netlist), and the seven 1.00 V corners lie below the lowest training supply, so their fitted tables are a supply extrapolation and say so. No training study or fit study was run on the release plan itself. The cells that the two plans share keep the ci plan's refined grids, ebufn_8 keeps the kit's, and the grids of the new cells come from `actis grid-study -plan plans/release_grid.tcl`, which holds the release's training corners only.
+`plans/release.tcl` holds the mapping base and the six brief cells on both netlists (xor3_1 on the extracted one only, see below) at 1.00 to 1.80 V (1.80, 1.60, 1.40, 1.25, 1.20, 1.10 and 1.00 V) and -40 to 125 C (-40, 0, 25, 50, 75, 100 and 125 C). Its training corners are 1.10, 1.15, 1.25, 1.40 and 1.80 V at -40, 25 and 125 C: the four supplies that the training study chose on the ci plan and 1.15 V, which the study asked for in its second round and which the ci plan had no room for. 1.15 V is a training supply only. Every other corner of the grid is held out (37 a netlist), and the seven 1.00 V corners lie below the lowest training supply, so their fitted tables are a supply extrapolation and say so. No training study or fit study was run on the release plan itself. The cells that the two plans share keep the ci plan's refined grids. ebufn_8 and the four new cells keep the kit's 7 x 7 grids for now: their grids are to come from `actis grid-study -plan plans/release_grid.tcl`, which holds the release's training corners only, and whose first run, on xor3_1, was stopped in its first round.
 
 `make release` runs every stage of the plan (`actis run`) and then `signoff run` on `signoff/release_kit.toml` and `signoff/release_extracted.toml`. Both include the locked limits files of the ci configurations, and both are written by `tools/release_signoff.tcl` from the plan: direct libraries at the training corners and at tt_100C_1v80, fitted libraries at the other held-out corners where `actis liberty` wrote one. With `CELLS="CELL ..."` the run takes those cells only (`ACTIS_CELLS` in the environment of `bin/actis`), keeps the mapping base only as far as the list holds it, and writes its signoff configurations into `build/release/signoff/`. A run resumes from the cache, so a stopped release loses only the decks that were running. The checks of the fit and `actis validate` own only the rows of the cells and corners they judged, so a release run of a cell that the ci plan lacks shares `signoff/pending` with it.
+
+So far only xor3_1 has been run through the release plan (`reports/release_xor3_1.md`, code of commits 61024b3 to 7526fde). Its 52 corners took 95,809 transients and 13,885 s of ngspice CPU on the extracted netlist and 124,636 transients and 22,316 s on the kit netlist. At tt_n40C_1v00 the halving test had not settled at divisor 800 on either netlist, so that corner has no direct run and its tables are left out unjudged. No fitted library of xor3_1 is written at any held-out corner. Between 1.10 and 1.80 V the fit keeps 149 of 180 rise tables, 49 of 180 fall tables and 275 of 360 transition tables of the extracted netlist, where model-free interpolation keeps 75, 85 and 155 and the flat derate 1, 3 and 2. `signoff` gives SIGNOFF OPEN on the extracted configuration (kit median 4.22% and 4.02%, arcs 816 of 816) and SIGNOFF FAIL on the kit one, because xor3_1's tables from the kit's SPICE netlist, which has no wiring capacitance, are 26.05% and 27.44% from the kit's (limit 25%). A kit median cannot be pending, so xor3_1 is left out of the release plan's kit netlist and listed by name. From xor3_1's rates and each cell's arc states and grid, the whole release would take about 2.25 million transients and 367,500 s of ngspice CPU, 12.8 hours on 8 cores (`tools/release_projection.tcl`).
 
 ## Cost of the ci plan
 
