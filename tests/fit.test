@@ -629,4 +629,12 @@ test fitted-garbled {a parameter that is not a number fails with its file and li
     ::actis::fit::load_fit $fitFolder made_up__inv $fitTraining
 } -returnCodes error -match glob -result {*made_up__inv.tsv:3: alpha 'fast' is not a number}
 
+test largest-magnitude {the largest magnitude of each list, negative or positive, whatever the order} -body {
+    ::actis::fit::Largest {1 -3 2} {2 1 -3} {-3 2 1} {0.5 -0.25} {-0.25 0.5} {}
+} -result {3.0 3.0 3.0 0.5 0.5 0.0}
+
+test largest-garbled {a value that is not a number fails} -body {
+    ::actis::fit::Largest {1 x}
+} -returnCodes error -match glob -result {*}
+
 cleanupTests
