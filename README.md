@@ -1,6 +1,6 @@
 # ACTIS
 
-ACTIS characterises sky130_fd_sc_hd standard cells over supply and temperature with ngspice 45 and writes Liberty. It is written in Tcl 8.6 on tcllib. The aim is to test whether the alpha-power delay model, fitted to a few direct runs, gives trustworthy tables at corners the kit does not ship. Today it characterises the mapping base (inv_1, buf_1, nand2_1), o2bb2ai_1 and the three-state ebufn_8 directly from the kit's SPICE netlist at tt_025C_1v80 and tt_100C_1v80, and all but ebufn_8 from netlists that Magic extracts from the kit layouts at the sixteen corners of the ci plan. For the extracted netlist it fits the model at the twelve training corners that the training study chose, writes fitted tables at the four held-out corners and compares them with direct runs there. So far at most two of the eight timing groups of a held-out corner meet the bound at every entry and interval, and no group of the mapping base does (see Validation), so no fitted library is written yet. What is not built yet, and every table that misses, is listed in `signoff/pending`.
+ACTIS characterises sky130_fd_sc_hd standard cells over supply and temperature with ngspice 45 and writes Liberty. It is written in Tcl 8.6 on tcllib. The aim is to test whether the alpha-power delay model, fitted to a few direct runs, gives trustworthy tables at corners the kit does not ship. Today it characterises the mapping base (inv_1, buf_1, nand2_1), o2bb2ai_1 and the three-state ebufn_8 directly from the kit's SPICE netlist at tt_025C_1v80 and tt_100C_1v80, and all but ebufn_8 from netlists that Magic extracts from the kit layouts at the sixteen corners of the ci plan. For the extracted netlist it fits the model at the twelve training corners that the training study chose, writes fitted tables at the four held-out corners and compares them with direct runs there. So far at most two of the eight timing groups of a held-out corner meet the bound at every entry and interval, and no group of the mapping base does (see Validation), so no fitted library is written yet. xor3_1 has been run through the release plan on both netlists, and its figures and the projected cost of the whole release are in `reports/release_xor3_1.md` (see Release). What is not built yet, and every table that misses, is listed in `signoff/pending`.
 
 ## Commands
 
@@ -363,11 +363,11 @@ Point keys are hashed by coreutils' `sha256sum` in batches, because tcllib's pla
 | `plans/` | corner plans |
 | `synth/` | Yosys mapping check (`synth/map.tcl`) and its design |
 | `sta/` | OpenSTA reading check of the libraries signoff does not read (`sta/read_all.tcl`) |
-| `signoff/` | signoff configuration, locked limits and `pending` |
+| `signoff/` | signoff configurations of the ci and release plans, locked limits and `pending` |
 | `tests/` | tcltest files, `tests/cases/` for inputs written here, `tests/built/` for tests of the built libraries, `tests/faults/` for the planted faults |
 | `doc/` | the method (`method.rst`) and the design review table |
-| `tools/` | setup, the pending-list check, the generators of the fit and held-out test cases, the pin charge study (`tools/pin_charge.tcl`) and the threshold run behind the supply floor (`tools/threshold.sh`) |
-| `reports/` | short reports of the grid, fit, training and step studies, of the verdict, of every fit variant at the held-out corners and of ebufn_8 from the extracted netlist, and the report of the ci plan in `reports/ci/` |
+| `tools/` | setup, the pending-list check, the generators of the fit and held-out test cases, the pin charge study (`tools/pin_charge.tcl`), the threshold run behind the supply floor (`tools/threshold.sh`), and for the release its signoff configurations (`tools/release_signoff.tcl`), its projected cost (`tools/release_projection.tcl`) and a summary of held-out errors (`tools/heldout_summary.tcl`) |
+| `reports/` | short reports of the grid, fit, training and step studies, of the verdict, of every fit variant at the held-out corners, of ebufn_8 from the extracted netlist and of xor3_1's release run, and the report of the ci plan in `reports/ci/` |
 
 The package has a file for each stage and for each kind of thing that several stages share. The characteriser is split so that a new arc kind is a table of its own that the point engine reads, rather than a branch in every stage:
 
