@@ -319,7 +319,7 @@ Two faults are planted by `signoff run signoff/ci_extracted.toml`, each a patch 
 
 ## Report
 
-`actis report -plan plans/ci.tcl` writes `build/ci/report/report.md` and its pictures (gnuplot PNG, from Debian's gnuplot-nox), and `make report` copies them to `reports/ci/`. For each netlist and held-out corner it gives the errors of the fitted tables, of their alpha-power part, of the model-free interpolation and of the flat-derate library as median, 95th percentile and worst, with their histograms side by side as a picture and as a table of counts. At each shipped corner it gives the direct tables against the kit, read from signoff's `models/reference.CORNER.csv` of its last run, and fails unless the median equals the kit median signoff reports. For every delay table it gives, at the centre of the grid, the fitted parameters, the crossover supply and the temperatures of least and greatest delay at each supply, marking extremes between -40 C and 125 C and supplies below the lowest training supply. Every figure names the run that made it. The method behind it is in `doc/method.rst`.
+`actis report -plan plans/ci.tcl` writes `build/ci/report/report.md` and its pictures (gnuplot PNG, from Debian's gnuplot-nox), and `make report` copies them to `reports/ci/`. For each netlist and held-out corner it gives the errors of the fitted tables, of their alpha-power part, of the model-free interpolation and of the flat-derate library as median, 95th percentile and worst, with their histograms side by side as a picture and as a table of counts. At each shipped corner it gives the direct tables against the kit, read from signoff's `models/reference.CORNER.csv` of its last run, and fails unless the median equals the kit median signoff reports. For every delay table it gives, at the centre of the grid and at its four corners, the fitted parameters, the crossover supply and the temperatures of least and greatest delay at each supply, marking extremes between -40 C and 125 C and supplies below the lowest training supply, and check-crossover's verdict on the entry it ran. For each netlist it gives the transients and ngspice CPU time of each stage of the direct runs, and a held-out corner whose direct run failed is named as such. Every figure names the run that made it. The method behind it is in `doc/method.rst`.
 
 ## Sign-off
 
