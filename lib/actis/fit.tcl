@@ -290,7 +290,7 @@ proc ::actis::fit::Objective {alpha vt0 kt m} {
             return $penalty
         }
         lassign $solution slope scale
-        # The square of an error needs no abs, and the worst error takes its sign off by hand;
+        # The square of an error needs no abs, and the worst error drops its sign with a compare;
         # both give the same bits as abs() and save a function call a corner.
         if {$P(mode) eq "squares"} {
             foreach sigma $sigmas load $loads y $ys w $weights {

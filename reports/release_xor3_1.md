@@ -7,7 +7,7 @@ xor3_1 was taken through `plans/release.tcl` alone (`make release CELLS=sky130_f
 | extracted | 95,809 | 13,885 s | 37 min on 6 cores, stopped, then 12 min on 8 from the cache | 2.0 million evaluations, 233 s of CPU |
 | kit | 124,636 | 22,316 s | 60 min on 8 cores | 2.0 million evaluations, 280 s of CPU |
 
-The extracted run was stopped once by hand and resumed from the cache, so its cost adds the two runs' progress files. On both netlists the halving test at tt_n40C_1v00 still moved a delay or slew by more than a tenth of the arc bound at divisor 800, the last of its ladder, so that corner has no direct run, and its 24 tables are left out unjudged. Every other point of both netlists has a value.
+The extracted run was stopped once and resumed from the cache, so its cost adds the two runs' progress files. On both netlists the halving test at tt_n40C_1v00 still moved a delay or slew by more than a tenth of the arc bound at divisor 800, the last of its ladder, so that corner has no direct run, and its 24 tables are left out unjudged. Every other point of both netlists has a value.
 
 No fitted library of xor3_1 is written at any held-out corner, on either netlist: at every corner at least one of its six timing groups misses, and the cell goes with it. The direct libraries of the training corners and of tt_100C_1v80 are written.
 
