@@ -500,6 +500,19 @@ test study-rows-garbled {a study file whose direct value is not a number fails w
     removeFile study_rows.tsv
 } -returnCodes error -match glob -result {*study_rows.tsv:2: direct 'x' is not a number}
 
+test study-no-inner-fold {a study whose training corners bracket none of each other fails, naming the plan} -setup {
+    set build [makeDirectory fit_study_edges]
+    foreach name {tt_n40C_1v80 tt_125C_1v80} {
+        writeCase [file join $build extracted direct] $name {}
+    }
+} -body {
+    set corners [lmap name {tt_n40C_1v80 tt_125C_1v80} {dict merge [::actis::plan::parse_corner $name] {role training netlist extracted}}]
+    set setup [dict create plan [dict create file plans/edges.tcl corners $corners] build $build facts {}]
+    ::actis::fit_study::run $setup extracted 1 [file join $build edges.tcl]
+} -cleanup {
+    removeDirectory fit_study_edges
+} -returnCodes error -result {fit study: no training corner of plans/edges.tcl is bracketed by the others, so there is no inner fold to judge}
+
 # Child processes of actis fit: one good task and one whose input is garbled
 test dispatch-children {children write their outputs, and a failing child fails the run naming its task} -setup {
     set work [makeDirectory fit_dispatch]

@@ -52,6 +52,12 @@ test k-factor-missing {an entry missing from the other corner fails} -body {
     ::actis::flat::k_factor {a 0.1 b 0.2} {a 0.12} -0.4 tt_025C_1v40
 } -returnCodes error -result {flat derate: tt_025C_1v40 has no value at b}
 
+test k-factor-step {a step of zero fails, and a step of one is an ordinary step} -body {
+    # the sums of k-factor-hand over a step of 1: 119.556 / 533.778 = 0.22398
+    list [catch {::actis::flat::k_factor {a 0.1 b 0.2} {a 0.12 b 0.25} 0 tt_025C_1v80} message] $message \
+        [format %.4f [::actis::flat::k_factor {a 0.1 b 0.2} {a 0.12 b 0.25} 1 tt_026C_1v80]]
+} -result {1 {flat derate: tt_025C_1v80 has no step} 0.2240}
+
 test factor-hand {the factor at tt_n40C_1v20 from k_volt -1.25 /V and k_temp -0.0002 /C is 1 + 0.75 + 0.013} -body {
     format %.4f [::actis::flat::factor -1.25 -0.0002 [::actis::plan::parse_corner tt_025C_1v80] [::actis::plan::parse_corner tt_n40C_1v20]]
 } -result 1.7630

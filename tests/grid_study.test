@@ -98,11 +98,11 @@ proc outcome {} {
         steps_chosen $steps groups [dict create $groupKey [list $arcId]]]
 }
 
-proc study {bendSet {missing {}}} {
+proc study {bendSet {missing {}} {maxPoints 15}} {
     global bends leftOut
     set bends $bendSet
     set leftOut $missing
-    ::actis::grid::study [outcome]
+    ::actis::grid::study [outcome] $maxPoints
 }
 
 # Miss row without its ps figures
@@ -151,6 +151,13 @@ test study-both-axes {a bent centre on straight edges adds a midpoint on both ax
     list [missShape $result] [dict get $result refined]
 } -result [list {{tt_100C_1v80 sky130_fd_sc_hd__inv_1 Y A negative_unate cell_fall 1 0 slew+load}} \
     {sky130_fd_sc_hd__inv_1 {index_1 {0.1 0.3 0.5 0.7} index_2 {0.005 0.0125 0.02 0.05}}}]
+
+test study-cap-limit {a slew axis that reaches four values with a limit of four is kept whole, with a limit of three it is capped} -body {
+    set four [study $slewBend {} 4]
+    set three [study $slewBend {} 3]
+    list [dict get $four capped] [dict get $four refined] [dict get $three capped] [dict get $three refined]
+} -result [list {} {sky130_fd_sc_hd__inv_1 {index_1 {0.1 0.3 0.5 0.7} index_2 {0.005 0.02 0.05}}} \
+    {{sky130_fd_sc_hd__inv_1 slew}} [dict get $context grids]]
 
 # Hand figures in ps
 # Slew case: base(0.5, 0.0125) 257.5 x 1.25 at 100 C = 321.875 interpolated, / 0.9745 = 330.30 direct

@@ -128,4 +128,23 @@ test unjudged-corners-missing {a missing arcs file fails} -body {
     ::actis::report::unjudged_corners [file join $scratch none-arcs.tsv]
 } -returnCodes error -match glob -result {*none-arcs.tsv*}
 
+# Temperature inversion at the named entries
+
+test inversion-one-supply {with one supply in the plan each named entry's row takes its fit and crossover from that supply's figures} -body {
+    set build [file join $scratch inversion]
+    set fitFolder [file join $build fit]
+    file mkdir $fitFolder
+    set arc {made_up__inv Y A negative_unate cell_rise}
+    ::actis::tsv::write [file join $fitFolder made_up__inv.tsv] $::actis::fit::entryColumns \
+        [list [concat $arc {plain 0 0 0.01 0.001 2.0 0.45 -0.001 1.5 0.1 0.02 0.5 100}]]
+    ::actis::tsv::write [file join $fitFolder residuals.tsv] $::actis::fit::residualColumns {}
+    ::actis::tsv::write [file join $fitFolder figures_named.tsv] [concat entry $::actis::fit::figureColumns] \
+        [list [concat centre $arc {0 0 0.01 0.001 0.95 1 hot_slower 1.8 -40 0 - 125 0 -}]]
+    ::actis::tsv::write [file join $fitFolder crossover.tsv] $::actis::checks::crossoverColumns \
+        [list [concat $arc {0.01 0.001 0.95 0.96 0.01 pass 12}]]
+    set corner [dict merge [::actis::plan::parse_corner tt_025C_1v80] {role training netlist extracted}]
+    set plan [dict create cells made_up__inv supplies 1.8 corners [list $corner]]
+    lindex [::actis::report::inversion_lines $plan extracted $build sample] end
+} -result {| made_up__inv Y-A negative_unate | cell_rise | centre | 2.000 | 0.450 | -1.00 | 1.50 | 0.950 V, confirmed | -40, 125 |}
+
 cleanupTests

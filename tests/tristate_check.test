@@ -69,6 +69,10 @@ test library-disable-load {a disable table that changes along index_2 fails} -bo
     ::actis::tristate_check::read_library [variant disable_load.lib {values ("0.0398, 0.0398, 0.0398, 0.0398"} {values ("0.0398, 0.0399, 0.0398, 0.0398"}]
 } -returnCodes error -match glob -result {*three_state_disable cell_rise: the row at 0.02 ns changes along index_2*}
 
+test group-names {the group column of a check row names Z, the related pin, the timing type and the sense} -body {
+    lmap key [list $combinational $enable $disable] {::actis::tristate_check::GroupName $key}
+} -result {Z-A/combinational/positive_unate Z-TE_B/three_state_enable/negative_unate Z-TE_B/three_state_disable/positive_unate}
+
 test run-missing-library {the check fails on a corner without its library, before any simulation} -body {
     ::actis::tristate_check::run [scratchSetup empty] kit 2
 } -returnCodes error -match glob -result {*empty/kit/lib/tt_025C_1v80.lib: no library}
