@@ -4,7 +4,7 @@ PLAN ?= plans/ci.tcl
 JOBS ?= $(shell nproc)
 TCLSH ?= tclsh
 
-.PHONY: setup run unit built map sta signoff report pending test release clean
+.PHONY: setup run unit built map paths sta signoff report pending test release clean
 
 setup:
 	sh tools/setup.sh
@@ -21,8 +21,15 @@ built: run
 map: run
 	$(TCLSH) synth/map.tcl build/ci/kit/lib/*.lib build/ci/extracted/lib/*.lib $(wildcard build/ci/extracted/fitted/*.lib) build/ci/extracted/flat/*.lib
 
-sta: run
-	$(TCLSH) sta/read_all.tcl build/ci/extracted/flat/*.lib
+# Timed paths of the mapped adder at the corners named here and at every fitted corner written
+PATH_LIBRARIES = build/ci/kit/lib/tt_025C_1v80.lib build/ci/extracted/lib/tt_025C_1v80.lib \
+	build/ci/extracted/lib/tt_n40C_1v10.lib build/ci/extracted/lib/tt_125C_1v10.lib
+
+paths: run
+	$(TCLSH) bin/actis check-paths -plan $(PLAN) -jobs $(JOBS) -libraries "$(PATH_LIBRARIES) $(wildcard build/ci/extracted/fitted/*.lib)"
+
+sta: paths
+	$(TCLSH) sta/read_all.tcl build/ci/extracted/flat/*.lib -sdf build/ci/paths/sdf.tsv
 
 signoff: run
 	signoff run signoff/ci_kit.toml
@@ -36,7 +43,7 @@ report: signoff
 pending:
 	$(TCLSH) tools/pending.tcl signoff/pending
 
-test: unit run built map sta signoff report pending
+test: unit run built map paths sta signoff report pending
 
 # The release plan, or part of it with CELLS="CELL ..."; it resumes from the cache
 CELLS ?=

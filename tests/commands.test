@@ -108,6 +108,7 @@ set expected {
     check-trend {plan required netlist extracted pending signoff/pending}
     check-crossover {plan required netlist extracted pending signoff/pending jobs CORES}
     check-tristate {plan required netlist {} jobs CORES}
+    check-paths {plan required libraries required jobs CORES}
     report {plan required}
     run {plan required jobs CORES pending signoff/pending}
     fit-part {mode {} input {} output {}}
@@ -204,6 +205,6 @@ test own-checks {the pending list finds the check commands in the command table}
     lappend ::auto_path [file join $root lib]
     package require actis
     ::actis::pending::own_checks [file join $root bin actis]
-} -result {check-crossover check-trend check-tristate validate}
+} -result {check-crossover check-paths check-trend check-tristate validate}
 
 cleanupTests

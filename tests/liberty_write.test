@@ -30,6 +30,44 @@ test write-library {name, conditions and voltage map follow the corner} -body {
         [regexp {default_operating_conditions : tt_025C_1v80;} $text]
 } -result {1 1 1 1 1}
 
+proc writeStates {states} {
+    global plan corner facts cases scratch
+    ::actis::liberty_write::direct [dict create plan $plan netlist kit corner $corner facts $facts \
+        areas {made_up__inv 1.25} tables_file [file join $cases tables.tsv] pins_file [file join $cases pins.tsv] \
+        states_file [file join $cases $states] output [file join $scratch states.lib] ngspice ngspice-45 \
+        model libs.tech/combined/sky130.lib.spice]
+}
+
+test write-states {each side state gets a conditional group with when and sdf_cond, beside the group without when} -body {
+    set read [::actis::liberty_read::own_tables [writeStates states.tsv]]
+    list [dict get $read tables {made_up__inv Y A combinational negative_unate cell_rise} values] \
+        [lsort [dict keys [dict get $read conditional]]] \
+        [dict get $read conditional {made_up__inv Y A combinational negative_unate B&C cell_rise} values]
+} -result [list {{0.011 0.021} {0.031 0.041}} \
+    [lsort [concat [lmap table {cell_rise cell_fall rise_transition fall_transition} {list made_up__inv Y A combinational negative_unate {B&!C} $table}] \
+        [lmap table {cell_rise cell_fall rise_transition fall_transition} {list made_up__inv Y A combinational negative_unate {B&C} $table}]]] \
+    {{0.0077 0.0147} {0.0217 0.0287}}]
+
+test write-states-sdf {the sdf_cond of a state names every side input's level} -body {
+    set channel [open [writeStates states.tsv] r]
+    set text [read $channel]
+    close $channel
+    list [regexp {when : "B&!C";\s+sdf_cond : "B == 1'b1 && C == 1'b0";} $text] [regexp -all {when :} $text]
+} -result {1 2}
+
+test write-states-twice {a state entry given twice fails with its line} -body {
+    catch {writeStates states_twice.tsv} message
+    string map [list $cases CASES] $message
+} -result {CASES/states_twice.tsv:34: state A.B-1.C-0 of made_up__inv Y A negative_unate cell_rise [0,0] is given twice}
+
+test condition-garbled {a state name whose side level is not 0 or 1 fails} -body {
+    ::actis::liberty_write::condition A.B-2
+} -returnCodes error -result {state 'A.B-2': 'B-2' is not PIN-0 or PIN-1}
+
+test condition-no-side {a state name without side inputs fails} -body {
+    ::actis::liberty_write::condition A
+} -returnCodes error -result {state 'A' names no side input}
+
 test write-table-order {rows follow index_1 and columns index_2} -body {
     regexp {cell_rise \(delay_template_2x2\) \{\s+index_1 \("0.1, 1"\);\s+index_2 \("0.001, 0.01"\);\s+values \("0.011, 0.021", \\\s+"0.031, 0.041"\);} $text
 } -result 1

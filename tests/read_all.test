@@ -125,4 +125,41 @@ test judge-warning {a warning line in OpenSTA's output fails, whatever its case}
         [::actis::read_all::judge x.lib 0 "read_all: cells 0\nread_all: read [file normalize x.lib]"]
 } -result {{Warning: x.lib line 3, unknown attribute} {} {OpenSTA did not reach the end of its script: nothing} {OpenSTA found no cell in the library}}
 
+test sdf-list-empty {an SDF list without a row fails} -body {
+    set path [file join $scratch empty_sdf.tsv]
+    set channel [open $path w]
+    puts $channel "sdf\tverilog\tliberty"
+    close $channel
+    catch {::actis::read_all::sdf_list $path} message
+    string map [list $scratch SCRATCH] $message
+} -result {SCRATCH/empty_sdf.tsv: no SDF file listed}
+
+test sdf-missing-file {an SDF that is not there fails before OpenSTA runs} -body {
+    ::actis::read_all::read_sdf [file join $scratch none.sdf] [file join $scratch none.v] $good
+} -returnCodes error -match glob -result {*none.sdf: file not found}
+
+test sdf-read-back {an SDF that OpenSTA wrote is read back with no warning, and a garbled one fails} -body {
+    set verilog [file join $scratch one.v]
+    set channel [open $verilog w]
+    puts $channel "module one (a, y);\n  input a;\n  output y;\n  made_up__inv u1 (.A(a), .Y(y));\nendmodule"
+    close $channel
+    set sdf [file join $scratch one.sdf]
+    set script [file join $scratch one.tcl]
+    set channel [open $script w]
+    puts $channel "read_liberty [list $good]\nread_verilog [list $verilog]\nlink_design one\nwrite_sdf [list $sdf]"
+    close $channel
+    exec sta -no_init -no_splash -exit $script 2>@1
+    lassign [::actis::read_all::read_sdf $sdf $verilog $good] status output
+    set clean [::actis::read_all::judge $sdf $status $output]
+    set channel [open $sdf r]
+    set text [read $channel]
+    close $channel
+    set garbled [file join $scratch garbled.sdf]
+    set channel [open $garbled w]
+    puts $channel [string map {IOPATH IOPAHT} $text]
+    close $channel
+    lassign [::actis::read_all::read_sdf $garbled $verilog $good] status output
+    list $clean [expr {[::actis::read_all::judge $garbled $status $output] ne ""}]
+} -result {{} 1}
+
 cleanupTests

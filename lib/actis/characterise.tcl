@@ -59,11 +59,14 @@ proc ::actis::characterise::run {plan netlist options} {
     set selection [Selection $context $groups $results]
     set kept [dict get $selection kept]
 
-    # Full grids
-    set outcome [::actis::points::run $context [kept_points $context $kept $scales $steps 0] "tables"]
+    # Full grids of every state, because each state of a group of several gets a conditional
+    # timing group of its own. The kept states alone make the group's default tables.
+    set every [EveryState $context $kept]
+    set outcome [::actis::points::run $context [kept_points $context $every $scales $steps 0] "tables"]
     set results [dict merge $results [dict get $outcome results]]
     set failures [dict merge $failures [dict get $outcome failures]]
     set tableRows [TableRows $context $groups $kept $corners $results]
+    set stateRows [StateRows $context $groups $every $corners $results]
     set pinRows [PinRows $context [dict get $context arc_ids] $corners $results]
 
     # Interval centres
@@ -76,7 +79,7 @@ proc ::actis::characterise::run {plan netlist options} {
     set centreRows [TableRows $context $groups $heldOut $corners $results 0.5]
 
     set counts [::actis::points::counts]
-    return [dict create tables $tableRows centres $centreRows pins $pinRows probes [dict get $selection rows] \
+    return [dict create tables $tableRows states $stateRows centres $centreRows pins $pinRows probes [dict get $selection rows] \
         steps $stepRows failures $failures transients [dict get $counts transients] \
         cell_transients [dict get $counts cell_transients] corner_transients [dict get $counts corner_transients] \
         corner_cost [dict get $counts corner_cost] cpu [expr {$::actis::pool::cpuSeconds - $startCpu}] \
@@ -756,6 +759,72 @@ proc ::actis::characterise::kept_points {context kept scales steps offset} {
         }
     }
     return $points
+}
+
+# Every state and input edge at each corner that has kept states
+proc ::actis::characterise::EveryState {context kept} {
+    set every {}
+    foreach cornerName [dict keys $kept] {
+        foreach arcId [dict get $context arc_ids] {
+            foreach edge [dict get $context arcs $arcId input_edges] {
+                dict lappend every $cornerName [list $arcId $edge]
+            }
+        }
+    }
+    return $every
+}
+
+# States that share a table of one group, by group and table
+proc ::actis::characterise::shared_states {context groups} {
+    variable tables
+    set shared {}
+    dict for {groupKey members} $groups {
+        foreach table $tables {
+            set givers [lmap arcId $members {
+                expr {[input_edge [dict get $context arcs $arcId] $table] ne "" ? $arcId : [continue]}
+            }]
+            if {[llength $givers] > 1} {
+                dict set shared $groupKey $table $givers
+            }
+        }
+    }
+    return $shared
+}
+
+# Rows of every state of the tables that several states share, one state a row
+proc ::actis::characterise::StateRows {context groups every corners results} {
+    set units [dict get $context units]
+    set rows {}
+    dict for {groupKey byTable} [shared_states $context $groups] {
+        lassign $groupKey cell output pin sense
+        set grid [dict get $context grids $cell]
+        foreach corner $corners {
+            set cornerName [dict get $corner name]
+            if {![dict exists $every $cornerName]} {
+                continue
+            }
+            dict for {table givers} $byTable {
+                foreach arcId $givers {
+                    set arc [dict get $context arcs $arcId]
+                    set edge [input_edge $arc $table]
+                    for {set i 0} {$i < [llength [dict get $grid index_1]]} {incr i} {
+                        for {set j 0} {$j < [llength [dict get $grid index_2]]} {incr j} {
+                            # An entry with a failed state is left out, and the failure is listed
+                            set id [::actis::points::result_id $arc $arcId $cornerName $i $j $edge]
+                            if {![dict exists $results $id]} {
+                                continue
+                            }
+                            set value [dict get [::actis::points::table_values $context $arc $edge [dict get $results $id values]] $table]
+                            lappend rows [list $cornerName $cell $output $pin $sense $table $i $j \
+                                [format %.10g [lindex [dict get $grid index_1] $i]] [format %.10g [lindex [dict get $grid index_2] $j]] \
+                                [format %.6g [expr {$value / [dict get $units time]}]] [dict get $arc state_name]]
+                        }
+                    }
+                }
+            }
+        }
+    }
+    return $rows
 }
 
 # Kept states at the held-out and study corners

@@ -712,6 +712,7 @@ proc ::actis::liberty_read::ramp_full_swing {header edge} {
 
 # Timing tables of a library that ACTIS wrote, values included: tables, a dict keyed by
 # {cell pin related_pin timing_type timing_sense table} holding index_1, index_2 and values (rows),
+# conditional, the same for groups with a when, whose key has the when before the table,
 # and the attributes of the library's header and of each pin (pins {CELL {PIN {NAME VALUE}}})
 proc ::actis::liberty_read::own_tables {path} {
     variable File
@@ -736,6 +737,7 @@ proc ::actis::liberty_read::own_tables {path} {
             Fail $position "a closed library group expected"
         }
         set tables {}
+        set conditional {}
         set header [dict map {name statement} [Named $statements] {lindex $statement 2}]
         set pins {}
         foreach cell $statements {
@@ -761,13 +763,20 @@ proc ::actis::liberty_read::own_tables {path} {
                     }
                     set prefix [list $cellName $pinName [lindex [dict get $named related_pin] 2] \
                         [lindex [dict get $named timing_type] 2] [lindex [dict get $named timing_sense] 2]]
+
+                    # A conditional group's tables go apart, keyed by its when as well
+                    set target tables
+                    if {[dict exists $named when]} {
+                        set target conditional
+                        lappend prefix [lindex [dict get $named when] 2]
+                    }
                     foreach table [lindex $timing 4] {
                         lassign $table tableKind tableName tableArguments tableAt children
                         if {$tableKind ne "group" || $tableName ni $timingTables} {
                             continue
                         }
                         set key [concat $prefix $tableName]
-                        if {[dict exists $tables $key]} {
+                        if {[dict exists [set $target] $key]} {
                             Fail $tableAt "[join $key /] is given twice"
                         }
                         # The zero transitions of a disable arc are the only scalar tables written
@@ -804,7 +813,7 @@ proc ::actis::liberty_read::own_tables {path} {
                             Fail [lindex $statement 3] "[join $key /] has [llength $rows] rows for [llength [dict get $entry index_1]] slews"
                         }
                         dict set entry values $rows
-                        dict set tables $key $entry
+                        dict set $target $key $entry
                     }
                 }
             }
@@ -813,5 +822,5 @@ proc ::actis::liberty_read::own_tables {path} {
         set Whole ""
         set Text ""
     }
-    return [dict create library [lindex $libraryArguments 0] tables $tables header $header pins $pins]
+    return [dict create library [lindex $libraryArguments 0] tables $tables conditional $conditional header $header pins $pins]
 }

@@ -55,6 +55,13 @@ proc ::actis::liberty_write::direct {options} {
     set pinRows [::actis::tsv::read $pinsFile $pinColumns $pinNumeric]
     set run [sha2::sha256 -hex -- "[Slurp $tablesFile]\n[Slurp $pinsFile]"]
 
+    # Tables of each side state, where several states share a table
+    if {[dict exists $options states_file]} {
+        set statesFile [dict get $options states_file]
+        dict set options state_groups [state_groups $statesFile \
+            [::actis::tsv::read $statesFile $tableColumns $tableNumeric] $cornerName]
+    }
+
     # Header comment
     set libraryName "actis_${netlist}_$cornerName"
     set comment [list \
@@ -271,6 +278,46 @@ proc ::actis::liberty_write::library {options libraryName comment tableRows pinR
     return $output
 }
 
+# Entries of each side state of each timing group, keyed {cell pin related_pin sense} and state
+proc ::actis::liberty_write::state_groups {path rows cornerName} {
+    set groups {}
+    set lineNumber 1
+    foreach row $rows {
+        incr lineNumber
+        if {[dict get $row corner] ne $cornerName} {
+            continue
+        }
+        set key [list [dict get $row cell] [dict get $row pin] [dict get $row related_pin] [dict get $row sense]]
+        set state [dict get $row state]
+        set entry [list [dict get $row table] [dict get $row index_1] [dict get $row index_2]]
+        if {[dict exists $groups $key $state $entry]} {
+            error "$path:$lineNumber: state $state of $key [dict get $row table] \[[dict get $row index_1],[dict get $row index_2]\] is given twice"
+        }
+        dict set groups $key $state $entry [dict get $row value]
+        dict set groups $key $state index_1 [dict get $row index_1] [dict get $row slew]
+        dict set groups $key $state index_2 [dict get $row index_2] [dict get $row load]
+    }
+    return $groups
+}
+
+# Liberty when and sdf_cond of a side state named PIN.OTHER-LEVEL.OTHER-LEVEL
+proc ::actis::liberty_write::condition {stateName} {
+    set parts [split $stateName .]
+    if {[llength $parts] < 2} {
+        error "state '$stateName' names no side input"
+    }
+    set terms {}
+    set sdf {}
+    foreach part [lrange $parts 1 end] {
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)-([01])$} $part -> pin level]} {
+            error "state '$stateName': '$part' is not PIN-0 or PIN-1"
+        }
+        lappend terms [expr {$level ? $pin : "!$pin"}]
+        lappend sdf "$pin == 1'b$level"
+    }
+    return [list [join $terms &] [join $sdf " && "]]
+}
+
 # Template index 1 to count
 proc ::actis::liberty_write::Count {count} {
     set values {}
@@ -349,8 +396,15 @@ proc ::actis::liberty_write::Cell {options cell groups capacitances slewLimits} 
                     lappend lines "            max_transition : $slewLimit;"
                     set written 1
                 }
-                lappend lines {*}[Timing $cell $pin $relatedPin $sense \
-                    [::actis::arcs::timing_type $facts $relatedPin $sense] $group]
+                set timingType [::actis::arcs::timing_type $facts $relatedPin $sense]
+                lappend lines {*}[Timing $cell $pin $relatedPin $sense $timingType $group]
+
+                # One conditional group a side state, which OpenSTA picks under case analysis
+                if {[dict exists $options state_groups $key]} {
+                    dict for {state stateGroup} [dict get $options state_groups $key] {
+                        lappend lines {*}[Timing $cell $pin $relatedPin $sense $timingType $stateGroup [condition $state]]
+                    }
+                }
             }
             if {!$written} {
                 error "$cell/$pin: no timing group at $cornerName"
@@ -363,7 +417,7 @@ proc ::actis::liberty_write::Cell {options cell groups capacitances slewLimits} 
 }
 
 # Timing group
-proc ::actis::liberty_write::Timing {cell pin relatedPin sense timingType group} {
+proc ::actis::liberty_write::Timing {cell pin relatedPin sense timingType group {condition {}}} {
     variable tables
     set slews [dict get $group index_1]
     set loads [dict get $group index_2]
@@ -377,6 +431,11 @@ proc ::actis::liberty_write::Timing {cell pin relatedPin sense timingType group}
     lappend lines "                related_pin : [Quote $relatedPin];"
     lappend lines "                timing_sense : $sense;"
     lappend lines "                timing_type : $timingType;"
+    if {[llength $condition]} {
+        lassign $condition when sdfCondition
+        lappend lines "                when : [Quote $when];"
+        lappend lines "                sdf_cond : [Quote $sdfCondition];"
+    }
 
     # A disable arc ends at high impedance, so it has delays and no transitions. OpenSTA wants a
     # transition table beside each delay, so a scalar zero stands there, as in the kit.
@@ -388,7 +447,10 @@ proc ::actis::liberty_write::Timing {cell pin relatedPin sense timingType group}
         }
     }
 
-    # Table values and indices
+    # Table values and indices. A conditional group holds the tables its state gives.
+    if {[llength $condition]} {
+        set written [lmap table $written {expr {[dict exists $group [list $table [lindex [dict keys $slews] 0] [lindex [dict keys $loads] 0]]] ? $table : [continue]}}]
+    }
     foreach table $written {
         set rows {}
         foreach i $rowIndices {

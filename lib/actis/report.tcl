@@ -290,6 +290,9 @@ proc ::actis::report::run {setup} {
         # Cost of the direct runs
         lappend lines {*}[cost_lines [file join $build direct progress.tsv] $netlist $name]
     }
+    # Timed paths
+    lappend lines {*}[path_lines [file join [dict get $setup build] paths paths.tsv] $folder [run_name $plan "every netlist"]]
+
     set path [file join $folder report.md]
     set channel [open $path w]
     puts $channel [join $lines \n]
@@ -393,4 +396,75 @@ proc ::actis::report::inversion_lines {plan netlist build name} {
         lappend lines $line
     }
     return $lines
+}
+
+# Path errors of actis check-paths by library, and a picture of OpenSTA against ngspice
+proc ::actis::report::path_lines {path folder name} {
+    set lines [list "" "## Timed paths" ""]
+    if {![file exists $path]} {
+        return [concat $lines [list "No timed paths were run for this plan (no $path)."]]
+    }
+    set rows [::actis::tsv::read $path $::actis::paths::resultColumns]
+    lappend lines "Run: $name. Read from $path. The error is (OpenSTA - ngspice) / ngspice of the delay from the input's\
+        50% to the output's 50%, over the paths of synth/adder_mux_paths.tsv, and the bound is 10%." ""
+    lappend lines "| Netlist | Library | Corner | Paths | Failed | Median % | Worst % | Worst path |" "|---|---|---|---|---|---|---|---|"
+    set byLibrary {}
+    foreach row $rows {
+        dict lappend byLibrary [list [dict get $row netlist] [dict get $row role] [dict get $row corner]] $row
+    }
+    set data {}
+    dict for {key libraryRows} $byLibrary {
+        lassign $key netlist role corner
+        set judged [lmap row $libraryRows {expr {[dict get $row verdict] in {pass miss} ? $row : [continue]}}]
+        set failed [expr {[llength $libraryRows] - [llength $judged]}]
+        set errors [lmap row $judged {dict get $row error_pct}]
+        set worst [::actis::paths::worst [lmap row $judged {dict create name [dict get $row path] error_pct [dict get $row error_pct]}]]
+        set median [expr {[llength $errors] ? [format %+.2f [median $errors]] : "-"}]
+        lappend lines "| $netlist | $role | $corner | [llength $libraryRows] | $failed | $median |\
+            [expr {$worst eq "" ? "-" : [format %+.2f [dict get $worst error_pct]]}] | [expr {$worst eq "" ? "-" : [dict get $worst name]}] |"
+        foreach row $judged {
+            dict lappend data "$netlist $role $corner" [list [dict get $row spice_ns] [dict get $row sta_ns]]
+        }
+    }
+    if {[dict size $data] > 0} {
+        set picture [plot_paths [file join $folder paths.png] "Timed paths: OpenSTA against ngspice\n$name" $data]
+        lappend lines "" "Picture: `[file tail $picture]`."
+    }
+    return $lines
+}
+
+# Scatter of OpenSTA's path delay against ngspice's, one series a library, with the 10% bounds
+proc ::actis::report::plot_paths {path title data} {
+    if {[auto_execok gnuplot] eq ""} {
+        error "report: gnuplot is not on PATH"
+    }
+    set files {}
+    set plots {}
+    set largest 0.0
+    set index 0
+    dict for {name points} $data {
+        set file $path.[incr index].dat
+        set channel [open $file w]
+        foreach point $points {
+            puts $channel [join $point \t]
+            set largest [expr {max($largest, [lindex $point 0], [lindex $point 1])}]
+        }
+        close $channel
+        lappend files $file
+        lappend plots "'$file' using 1:2 with points pointtype 7 pointsize 0.8 title '$name'"
+    }
+    set top [expr {1.1 * $largest}]
+    lappend plots "x with lines dashtype 1 linecolor 'black' title 'equal'" \
+        "1.1 * x with lines dashtype 2 linecolor 'gray' title '10%'" "0.9 * x with lines dashtype 2 linecolor 'gray' notitle"
+    set script [list "set terminal png size 760,560" "set output '$path'" "set title \"[string map {\n \\n} $title]\" noenhanced" \
+        "set xlabel 'ngspice path delay (ns)'" "set ylabel 'OpenSTA path delay (ns)'" "set xrange \[0:$top\]" "set yrange \[0:$top\]" \
+        "set key top left" "set grid" "plot [join $plots {, }]"]
+    set status [catch {exec gnuplot << [join $script \n] 2>@1} output]
+    foreach file $files {
+        file delete $file
+    }
+    if {$status || ![file exists $path]} {
+        error "report: gnuplot failed for $path: $output"
+    }
+    return $path
 }

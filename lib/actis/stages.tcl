@@ -34,6 +34,10 @@ proc ::actis::stages::characterise {setup netlist jobs} {
     foreach row [dict get $outcome tables] {
         dict lappend byCorner [lindex $row 0] $row
     }
+    set statesByCorner {}
+    foreach row [dict get $outcome states] {
+        dict lappend statesByCorner [lindex $row 0] $row
+    }
     set centresByCorner {}
     foreach row [dict get $outcome centres] {
         dict lappend centresByCorner [lindex $row 0] $row
@@ -54,6 +58,8 @@ proc ::actis::stages::characterise {setup netlist jobs} {
         set results [file join $folder [::actis::results_folder $corner]]
         ::actis::tsv::write [file join $results $name.tsv] [::actis::liberty_write::table_columns] $rows
         ::actis::tsv::write [file join $results $name.pins.tsv] [::actis::liberty_write::pin_columns] $pinRows
+        set stateRows [expr {[dict exists $statesByCorner $name] ? [dict get $statesByCorner $name] : {}}]
+        ::actis::tsv::write [file join $results $name.states.tsv] [::actis::liberty_write::table_columns] $stateRows
         if {[dict get $corner role] eq "heldout"} {
             set centreRows [expr {[dict exists $centresByCorner $name] ? [dict get $centresByCorner $name] : {}}]
             ::actis::tsv::write [file join $results $name.centres.tsv] [::actis::liberty_write::table_columns] $centreRows
@@ -163,7 +169,7 @@ proc ::actis::stages::liberty {setup netlist} {
         if {[dict get $corner role] ne "heldout" || [::actis::liberty_read::kit_ships [dict get $plan kit] $name]} {
             set output [::actis::liberty_write::direct [dict merge $common [dict create corner $corner extrapolation $temperatureOnly \
                 tables_file [file join $results $name.tsv] pins_file [file join $results $name.pins.tsv] \
-                output [file join $folder lib $name.lib]]]]
+                states_file [file join $results $name.states.tsv] output [file join $folder lib $name.lib]]]]
             puts "actis liberty: wrote $output"
         }
         if {[dict get $corner role] ne "heldout"} {

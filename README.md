@@ -5,7 +5,7 @@ ACTIS characterises sky130_fd_sc_hd standard cells over supply and temperature w
 ## Commands
 
     make run     # extract, characterise the ci plan and write its libraries
-    make test    # unit tests, the ci plan and its checks, the Yosys mapping and OpenSTA reading checks, signoff and the report
+    make test    # unit tests, the ci plan and its checks, the Yosys mapping, the timed paths, the OpenSTA reading checks, signoff and the report
     make release CELLS="sky130_fd_sc_hd__xor3_1"   # the release plan, or the part of it that holds these cells
 
 Both install what they use on a fresh machine (`tools/setup.sh` installs the Debian packages tcl8.6, tcllib, time and gnuplot-nox when they are missing). ngspice 45, Yosys, OpenSTA and the PDK under `$PDK_ROOT` come with the machine image and are checked, not installed, because Debian's ngspice is version 44.
@@ -79,7 +79,9 @@ The studies write their lines into the plan between a pair of comment lines (`# 
 
 A plan (`plans/ci.tcl`) names the process, supplies, temperatures, cells and netlists. It is read in a safe interpreter, so it can only call the plan commands. The thresholds, slew derate, units, driver waveform and index grids are read from the kit's Liberty header at the nominal corner. Table values of the kit's Liberty are never read.
 
-Arcs come from each output's Boolean function. Every assignment of the other inputs under which the output depends on a pin is a side state. Every side state is simulated at the centre of the grid and its four corners, both input edges, at each corner of the plan. A state is kept for one input edge when it comes within 1% of the slowest state at any of those probes, on either table of the output edge it drives (cell_fall and fall_transition for the rising input of an inverting arc). Kept states are simulated over the whole grid for that edge, and each table entry takes the slowest of them. The margin of every dropped state goes to `probes.tsv`.
+Arcs come from each output's Boolean function. Every assignment of the other inputs under which the output depends on a pin is a side state. Every side state is simulated at the centre of the grid and its four corners, both input edges, at each corner of the plan. A state is kept for one input edge when it comes within 1% of the slowest state at any of those probes, on either table of the output edge it drives (cell_fall and fall_transition for the rising input of an inverting arc). Kept states make the timing group's tables, in which each entry takes the slowest of them. The margin of every dropped state goes to `probes.tsv`.
+
+Where several side states give the same table of a group, every one of them is also simulated over the whole grid and written to `CORNER.states.tsv`, and the direct library carries one conditional timing group per state beside the group's own (`when : "A2_N&!B1&B2"` with its `sdf_cond`). OpenSTA picks the conditional group whose `when` holds under case analysis and the group without `when` otherwise. We added them because the slowest state alone made OpenSTA 12.5 to 17.6% slow on a timed path through o2bb2ai_1 (A2_N to Y falling, with both B inputs high), beyond the path bound (see Timed paths). Of the CI cells only o2bb2ai_1 has such groups, three states on each of its four pins. Fitted and flat-derate libraries carry the groups without `when` only.
 
 Each transient gets a window and a step from its own output time constant, the sum of its delay and 20 to 80% transition. Before the probes, the first side state of each timing group is run once at the nine points of a 3 by 3 lattice (the grid's corners, edge midpoints and centre) at a generous first-guess window. The time constant of any other entry is interpolated between these in the logarithms of slew, load and time. The window is the input ramp plus three time constants, and the step is the time constant over a divisor. A single constant per corner was not enough, because a fast edge at the smallest load switches many times faster than the centre, and at 1.10 V and -40 C the rise of o2bb2ai_1 is several times slower than its fall.
 
@@ -317,9 +319,19 @@ Two faults are planted by `signoff run signoff/ci_extracted.toml`, each a patch 
 
 `tests/built/fault_targets.test` runs after `make run` and shows that the first fault has something to catch: the direct tt_n40C_1v10 library holds all 32 tables, and inv_1 cell_rise at its centre entry is 1,139 ps there against 335 ps at tt_125C_1v10.
 
+## Timed paths
+
+`make paths` holds whole paths of a mapped design to ngspice. For each library it names, `actis check-paths` maps `synth/adder_mux.v` (a 4-bit adder whose sum is multiplexed against a third operand) with Yosys and ABC, times a fixed list of paths in OpenSTA and simulates the same mapped netlist in ngspice at transistor level, with the same cell netlists that made the library, at the library's `nom_voltage` and `nom_temperature`. Both tools see the same input slew (0.1 ns, as a straight ramp of the header's thresholds and derate in ngspice) and the same load on every output (5 fF). A path's delay runs from its input's 50% to its output's 50%, and the check fails when |OpenSTA - ngspice| / ngspice exceeds 10% on any path of any library. A path whose ngspice run fails, whose output does not go from one rail to the other, crosses its threshold a second time (a glitch) or never crosses it, or that OpenSTA does not find or times on other edges, fails the check as well. The results go to `build/ci/paths/paths.tsv`, and OpenSTA writes the mapped design's SDF at each library, which `sta/read_all.tcl -sdf build/ci/paths/sdf.tsv` reads back.
+
+The 52 paths of `synth/adder_mux_paths.tsv` are written by `tools/path_list.tcl` with a fixed seed and committed (`tests/paths.test` checks that the file is what the generator writes). They are the carry chain from each of the nine adder inputs to y[4] with every bit above the input propagating, each sum bit from its two inputs, each multiplexer data input and the select to every output, all at both input edges. The side inputs of each path are drawn until the named output follows the named input, and OpenSTA holds the same levels by `set_case_analysis`. At every library of the CI run, 53 of the 57 mapped cells lie on a timed path, every input and output is used, and the longest logical path of the design (cin to y[4]) is timed from both edges.
+
+CI times four libraries: tt_025C_1v80 on both netlists and the extracted direct libraries at tt_n40C_1v10 and tt_125C_1v10, plus every fitted library that the run writes (none so far). In the run recorded below the worst errors were +5.39% (kit, tt_025C_1v80), +3.95% (extracted, tt_025C_1v80), +6.21% (tt_n40C_1v10) and -6.93% (tt_125C_1v10), and the 208 path runs took 123 s of ngspice CPU time. Each deck's step is a hundredth of OpenSTA's arrival in a window of four arrivals after the ramp, which moved no delay of the kit netlist at tt_025C_1v80 by more than 0.15% against a step of a 400th in a window of eight, at a sixth of the CPU time.
+
+ACTIS writes Liberty (direct, fitted and flat-derate libraries) and, through OpenSTA, the SDF of the mapped design at each timed library. It writes no SPEF.
+
 ## Report
 
-`actis report -plan plans/ci.tcl` writes `build/ci/report/report.md` and its pictures (gnuplot PNG, from Debian's gnuplot-nox), and `make report` copies them to `reports/ci/`. For each netlist and held-out corner it gives the errors of the fitted tables, of their alpha-power part, of the model-free interpolation and of the flat-derate library as median, 95th percentile and worst, with their histograms side by side as a picture and as a table of counts. At each shipped corner it gives the direct tables against the kit, read from signoff's `models/reference.CORNER.csv` of its last run, and fails unless the median equals the kit median signoff reports. For every delay table it gives, at the centre of the grid and at its four corners, the fitted parameters, the crossover supply and the temperatures of least and greatest delay at each supply, marking extremes between -40 C and 125 C and supplies below the lowest training supply, and check-crossover's verdict on the entry it ran. For each netlist it gives the transients and ngspice CPU time of each stage of the direct runs, and a held-out corner whose direct run failed is named as such. Every figure names the run that made it. The method behind it is in `doc/method.rst`.
+`actis report -plan plans/ci.tcl` writes `build/ci/report/report.md` and its pictures (gnuplot PNG, from Debian's gnuplot-nox), and `make report` copies them to `reports/ci/`. For each netlist and held-out corner it gives the errors of the fitted tables, of their alpha-power part, of the model-free interpolation and of the flat-derate library as median, 95th percentile and worst, with their histograms side by side as a picture and as a table of counts. At each shipped corner it gives the direct tables against the kit, read from signoff's `models/reference.CORNER.csv` of its last run, and fails unless the median equals the kit median signoff reports. For every delay table it gives, at the centre of the grid and at its four corners, the fitted parameters, the crossover supply and the temperatures of least and greatest delay at each supply, marking extremes between -40 C and 125 C and supplies below the lowest training supply, and check-crossover's verdict on the entry it ran. For each netlist it gives the transients and ngspice CPU time of each stage of the direct runs, and a held-out corner whose direct run failed is named as such. It ends with the timed paths by library (median, worst and the worst path by name) and a picture of OpenSTA's delay against ngspice's. Every figure names the run that made it. The method behind it is in `doc/method.rst`.
 
 ## Sign-off
 
@@ -361,12 +373,12 @@ Point keys are hashed by coreutils' `sha256sum` in batches, because tcllib's pla
 | `lib/actis/` | Tcl package |
 | `templates/` | SPICE deck templates |
 | `plans/` | corner plans |
-| `synth/` | Yosys mapping check (`synth/map.tcl`) and its design |
-| `sta/` | OpenSTA reading check of the libraries signoff does not read (`sta/read_all.tcl`) |
+| `synth/` | Yosys mapping check (`synth/map.tcl`), its design and the list of its timed paths |
+| `sta/` | OpenSTA reading check of the libraries signoff does not read and of the SDF files (`sta/read_all.tcl`) |
 | `signoff/` | signoff configurations of the ci and release plans, locked limits and `pending` |
 | `tests/` | tcltest files, `tests/cases/` for inputs written here, `tests/built/` for tests of the built libraries, `tests/faults/` for the planted faults |
 | `doc/` | the method (`method.rst`) and the design review table |
-| `tools/` | setup, the pending-list check, the generators of the fit and held-out test cases, the pin charge study (`tools/pin_charge.tcl`), the threshold run behind the supply floor (`tools/threshold.sh`), and for the release its signoff configurations (`tools/release_signoff.tcl`), its projected cost (`tools/release_projection.tcl`) and a summary of held-out errors (`tools/heldout_summary.tcl`) |
+| `tools/` | setup, the pending-list check, the generators of the fit and held-out test cases and of the timed path list (`tools/path_list.tcl`), the pin charge study (`tools/pin_charge.tcl`), the threshold run behind the supply floor (`tools/threshold.sh`), and for the release its signoff configurations (`tools/release_signoff.tcl`), its projected cost (`tools/release_projection.tcl`) and a summary of held-out errors (`tools/heldout_summary.tcl`) |
 | `reports/` | short reports of the grid, fit, training and step studies, of the verdict, of every fit variant at the held-out corners, of ebufn_8 from the extracted netlist and of xor3_1's release run, and the report of the ci plan in `reports/ci/` |
 
 The package has a file for each stage and for each kind of thing that several stages share. The characteriser is split so that a new arc kind is a table of its own that the point engine reads, rather than a branch in every stage:
@@ -383,6 +395,6 @@ The package has a file for each stage and for each kind of thing that several st
 | `extract.tcl` | Magic extraction of the kit layouts |
 | `fit.tcl`, `alpha.tcl`, `interpolate.tcl`, `flat.tcl` | the fit, the alpha-power model and the two baselines |
 | `fit_study.tcl`, `variants.tcl`, `training_study.tcl`, `verdict.tcl`, `grid.tcl` | the studies |
-| `validate.tcl`, `checks.tcl`, `tristate_check.tcl` | the checks against direct runs |
+| `validate.tcl`, `checks.tcl`, `tristate_check.tcl`, `paths.tcl` | the checks against direct runs |
 | `liberty_read.tcl`, `liberty_write.tcl`, `lef_read.tcl`, `tsv.tcl` | file formats |
 | `report.tcl`, `pending.tcl` | the report and the pending list |
