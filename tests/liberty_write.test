@@ -60,6 +60,10 @@ test write-states-twice {a state entry given twice fails with its line} -body {
     string map [list $cases CASES] $message
 } -result {CASES/states_twice.tsv:34: state A.B-1.C-0 of made_up__inv Y A negative_unate cell_rise [0,0] is given twice}
 
+test write-states-partial {a conditional group that lacks a table fails, because OpenSTA would lose the arc under its when} -body {
+    writeStates states_partial.tsv
+} -returnCodes error -result {made_up__inv/Y from A (negative_unate, when B&C): cell_fall [0,0] has no value}
+
 test condition-garbled {a state name whose side level is not 0 or 1 fails} -body {
     ::actis::liberty_write::condition A.B-2
 } -returnCodes error -result {state 'A.B-2': 'B-2' is not PIN-0 or PIN-1}

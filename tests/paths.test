@@ -187,6 +187,34 @@ test hand-first-stage {the first stage's lookup agrees with the figures worked b
     format %.5f [::actis::grid::bilinear [dict get $entry index_1] [dict get $entry index_2] [dict get $entry values] 0.12 0.0021]
 } -result 0.05631
 
+# SDF order
+
+set sdfBlock {  (CELLTYPE "o2bb2ai")
+  (INSTANCE u1)
+  (DELAY
+   (ABSOLUTE
+    (INTERCONNECT a u1/A1_N (0.0::0.0))
+    (COND A2_N == 1'b1 && B1 == 1'b1
+     (IOPATH A1_N Y (0.13::0.13) (0.14::0.14)))
+    (COND A2_N == 1'b1 && B1 == 1'b0
+     (IOPATH A1_N Y (0.15::0.15) (0.16::0.16)))
+    (IOPATH A1_N Y (0.15::0.15) (0.16::0.16))
+   )
+  )}
+
+test sdf-order {each IOPATH without COND goes ahead of the conditional entries, which keep their order} -body {
+    set lines [lmap line [split [::actis::paths::reorder_sdf $sdfBlock] \n] {string trim $line}]
+    lrange $lines 4 9
+} -result {{(INTERCONNECT a u1/A1_N (0.0::0.0))} {(IOPATH A1_N Y (0.15::0.15) (0.16::0.16))} {(COND A2_N == 1'b1 && B1 == 1'b1} {(IOPATH A1_N Y (0.13::0.13) (0.14::0.14)))} {(COND A2_N == 1'b1 && B1 == 1'b0} {(IOPATH A1_N Y (0.15::0.15) (0.16::0.16)))}}
+
+test sdf-order-garbled {an unknown line in a block fails with its number} -body {
+    ::actis::paths::reorder_sdf [string map {"(INTERCONNECT" "(PORT"} $sdfBlock]
+} -returnCodes error -result {SDF line 5: unparsed line in an ABSOLUTE block '(PORT a u1/A1_N (0.0::0.0))'}
+
+test sdf-order-cond-alone {a COND entry without its IOPATH fails} -body {
+    ::actis::paths::reorder_sdf [string map {"(COND A2_N == 1'b1 && B1 == 1'b0\n     (IOPATH A1_N Y (0.15::0.15) (0.16::0.16)))" "(COND A2_N == 1'b1 && B1 == 1'b0"} $sdfBlock]
+} -returnCodes error -result {SDF line 9: a COND entry has no IOPATH}
+
 # The path list and the mapped netlist
 
 test list-garbled-side {a side level that is not 0 or 1 fails with its line} -body {

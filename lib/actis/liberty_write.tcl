@@ -447,17 +447,15 @@ proc ::actis::liberty_write::Timing {cell pin relatedPin sense timingType group 
         }
     }
 
-    # Table values and indices. A conditional group holds the tables its state gives.
-    if {[llength $condition]} {
-        set written [lmap table $written {expr {[dict exists $group [list $table [lindex [dict keys $slews] 0] [lindex [dict keys $loads] 0]]] ? $table : [continue]}}]
-    }
+    # Table values and indices. A conditional group must hold every table, because OpenSTA drops
+    # the group without when wherever a when holds, and a missing table would lose its arc there.
     foreach table $written {
         set rows {}
         foreach i $rowIndices {
             set values {}
             foreach j $columnIndices {
                 if {![dict exists $group [list $table $i $j]]} {
-                    error "$cell/$pin from $relatedPin ($sense): $table \[$i,$j\] has no value"
+                    error "$cell/$pin from $relatedPin ($sense[expr {[llength $condition] ? ", when [lindex $condition 0]" : ""}]): $table \[$i,$j\] has no value"
                 }
                 lappend values [dict get $group [list $table $i $j]]
             }

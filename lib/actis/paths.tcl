@@ -7,7 +7,7 @@ namespace eval ::actis::paths {
     namespace export read_list library_facts library_role spice_netlist sta_script parse_sta stage_rows \
         render_deck judge_path worst gate run
     variable columns {path input input_edge output output_edge sides slew load}
-    variable resultColumns {library netlist role corner path input input_edge output output_edge sta_ns spice_ns error_pct verdict reason}
+    variable resultColumns {library netlist role corner path input input_edge output output_edge sta_ns spice_ns error_pct sdf_ns sdf_error_pct verdict reason}
     variable top adder_mux
     variable here [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable listFile [file join $here synth adder_mux_paths.tsv]
@@ -15,10 +15,11 @@ namespace eval ::actis::paths {
     # The gate
     variable bound 0.10
 
-    # Deck timing. The window is the input ramp plus eight of OpenSTA's arrivals, so a path that
-    # finds no crossing in it is at least eight times slower than the library says. Halving the
-    # step from a 400th of the arrival moved no path delay of tt_025C_1v80 or tt_n40C_1v10 by
-    # more than 0.1%.
+    # Deck timing. The window is the input ramp plus four of OpenSTA's arrivals, so a path that
+    # finds no crossing in it is at least four times slower than the library says. Against a step
+    # of a 400th of the arrival in a window of eight, a step of a 100th moved no path delay of
+    # the kit netlist at tt_025C_1v80 by more than 0.15%, and against a 1000th none of the
+    # extracted netlist at tt_n40C_1v10 by more than 0.38%.
     variable start 0.05
     variable windowArrivals 4
     variable divisor 100
@@ -227,13 +228,18 @@ proc ::actis::paths::Port {port} {
 }
 
 # OpenSTA script that times every path of the list and writes the design's SDF
-proc ::actis::paths::sta_script {library verilog paths sdf} {
+# With sdf_mode write, the script writes the SDF after the paths; with read, it reads the SDF
+# back before them, so the paths are timed on its delays.
+proc ::actis::paths::sta_script {library verilog paths sdf {sdfMode write}} {
     variable top
     set lines [list \
         "set_cmd_units -time ns -capacitance pF" \
         "read_liberty [list [file normalize $library]]" \
         "read_verilog [list [file normalize $verilog]]" \
         "link_design $top"]
+    if {$sdfMode eq "read"} {
+        lappend lines "read_sdf [list [file normalize $sdf]]"
+    }
     foreach path $paths {
         set id [dict get $path path]
         lappend lines "puts {actis-paths begin $id}" \
@@ -251,8 +257,79 @@ proc ::actis::paths::sta_script {library verilog paths sdf} {
     }
 
     # SDF at the path list's slew and load, all cases released
-    lappend lines "write_sdf -digits 6 [list [file normalize $sdf]]" "puts {actis-paths done}"
+    if {$sdfMode eq "write"} {
+        lappend lines "write_sdf -digits 6 [list [file normalize $sdf]]"
+    }
+    lappend lines "puts {actis-paths done}"
     return [join $lines \n]
+}
+
+# SDF with each unconditional IOPATH ahead of the COND entries of the same pins. OpenSTA writes it
+# after them, and its reader lets a later IOPATH without COND replace every conditional delay of
+# those pins, which put the slowest side state back on o2bb2ai_1's paths (12.5 to 17.5% slow).
+proc ::actis::paths::reorder_sdf {text} {
+    set output {}
+    set block {}
+    set inBlock 0
+    set lineNumber 0
+    foreach line [split $text \n] {
+        incr lineNumber
+        if {[regexp {^\s*\(ABSOLUTE\s*$} $line]} {
+            lappend output $line
+            set inBlock 1
+            set block {}
+            continue
+        }
+        if {!$inBlock} {
+            lappend output $line
+            continue
+        }
+
+        # Entries of the block: a COND line with its IOPATH line, or an IOPATH or INTERCONNECT
+        # line alone
+        if {[regexp {^\s*\(COND } $line]} {
+            lappend block [list cond $line]
+            continue
+        }
+        if {[regexp {^\s*\(INTERCONNECT } $line]} {
+            lappend block [list plain $line]
+            continue
+        }
+        if {[regexp {^\s*\(IOPATH } $line]} {
+            # The IOPATH of a COND closes the COND as well
+            set open [expr {[llength $block] && [lindex $block end 0] eq "cond" && [llength [lindex $block end]] == 2}]
+            set balance [expr {[regexp -all {\(} $line] - [regexp -all {\)} $line]}]
+            if {$open != ($balance == -1) || $balance ni {0 -1}} {
+                error "SDF line $lineNumber: [expr {$open ? "a COND entry has no IOPATH" : "an IOPATH closes a COND that is not open"}]"
+            }
+            if {$open} {
+                lset block end [list cond [lindex $block end 1] $line]
+            } else {
+                lappend block [list plain $line]
+            }
+            continue
+        }
+        if {![regexp {^\s*\)\s*$} $line]} {
+            error "SDF line $lineNumber: unparsed line in an ABSOLUTE block '[string trim $line]'"
+        }
+
+        # Plain entries first, then the conditional ones
+        foreach entry $block {
+            if {[lindex $entry 0] eq "cond" && [llength $entry] != 3} {
+                error "SDF line $lineNumber: a COND entry of this block has no IOPATH"
+            }
+        }
+        foreach kind {plain cond} {
+            foreach entry $block {
+                if {[lindex $entry 0] eq $kind} {
+                    lappend output {*}[lrange $entry 1 end]
+                }
+            }
+        }
+        lappend output $line
+        set inBlock 0
+    }
+    return [join $output \n]
 }
 
 # One report of report_checks: arrival and stages, or an error that names the path
@@ -422,9 +499,11 @@ proc ::actis::paths::render_deck {context paths} {
         lappend sources "v$node $node 0 pwl(0 0 1 0)"
     }
     set loads {}
+    set loadNames {}
     set index 0
     dict for {port node} [dict get $context outputs] {
         lappend loads "cload[incr index] $node 0 [Number [expr {[dict get [lindex $paths 0] load] * 1e-12}]]"
+        lappend loadNames cload$index
     }
 
     # Blocks of the paths
@@ -441,7 +520,7 @@ proc ::actis::paths::render_deck {context paths} {
         set t1 [expr {$start * 1e-9}]
         set stop [expr {$t1 + $ramp + $windowArrivals * $arrival}]
         set step [expr {$arrival / $divisor}]
-        set alters {}
+        set alters [lmap name $loadNames {string cat "alter $name c=" [Number [expr {[dict get $path load] * 1e-12}]]}]
         dict for {port node} [dict get $context inputs] {
             if {$port eq [dict get $path input]} {
                 lassign [expr {$edge eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] from to
@@ -599,6 +678,31 @@ proc ::actis::paths::prepare {setup library paths folder} {
         error "$library: OpenSTA wrote no SDF"
     }
 
+    # The SDF read back and timed again
+    set channel [open $sdf r]
+    set text [read $channel]
+    close $channel
+    if {[catch {reorder_sdf $text} reordered]} {
+        error "$sdf: $reordered"
+    }
+    set channel [open $sdf w]
+    puts -nonewline $channel $reordered
+    close $channel
+    set script [file join $work sta_sdf.tcl]
+    set channel [open $script w]
+    puts $channel [sta_script $library [dict get $mapped netlist] $paths $sdf read]
+    close $channel
+    set status [catch {exec sta -no_init -no_splash -exit $script 2>@1} output]
+    set channel [open [file join $work sta_sdf.log] w]
+    puts -nonewline $channel $output
+    close $channel
+    if {$status} {
+        error "$library: OpenSTA failed on the SDF: [string trim $output]"
+    }
+    if {[catch {parse_sta $output $paths} sdfReports]} {
+        error "$sdf: $sdfReports"
+    }
+
     set plan [dict get $setup plan]
     return [dict create name $name library [file normalize $library] library_name [dict get $facts name] \
         netlist [dict get $role netlist] role [dict get $role role] corner [dict get $role corner] \
@@ -608,6 +712,7 @@ proc ::actis::paths::prepare {setup library paths folder} {
         includes [lsort -unique [lmap cell [dict get $design cells] {dict get $netlists $cell file}]] \
         instances [dict get $design instances] inputs [dict get $design inputs] outputs [dict get $design outputs] \
         arrivals [dict map {id report} $reports {dict get $report arrival}] reports $reports \
+        sdf_arrivals [dict map {id report} $sdfReports {dict get $report arrival}] \
         verilog [file normalize [dict get $mapped netlist]] sdf [file normalize $sdf] cells [dict get $mapped total]]
 }
 
@@ -679,14 +784,20 @@ proc ::actis::paths::run {setup libraries jobs} {
             if {$runError ne "" || [catch {judge_path $path $values [dict get $context supply] [dict get $context temperature]} spice]} {
                 set reason [expr {$runError ne "" ? "$runError" : $spice}]
                 lappend failures "[dict get $context corner] ([dict get $context netlist] [dict get $context role]): $reason"
-                lappend rows [concat $fields [list - - failed $reason]]
+                lappend rows [concat $fields [list - - [dict get $context sdf_arrivals $id] - failed $reason]]
                 continue
             }
+            # The Liberty and the SDF read back are held to the same bound
+            set sdfArrival [dict get $context sdf_arrivals $id]
             lassign [gate $sta $spice] errorPct verdict
-            lappend rows [concat $fields [list [format %.6g $spice] [format %.3f $errorPct] $verdict -]]
+            lassign [gate $sdfArrival $spice] sdfErrorPct sdfVerdict
+            if {$sdfVerdict eq "miss"} {
+                set verdict miss
+            }
+            lappend rows [concat $fields [list [format %.6g $spice] [format %.3f $errorPct] $sdfArrival [format %.3f $sdfErrorPct] $verdict -]]
             lappend judged [dict create library $name \
                 name "[dict get $context netlist] [dict get $context role] [dict get $context corner] $id" \
-                error_pct $errorPct verdict $verdict]
+                error_pct [expr {abs($sdfErrorPct) > abs($errorPct) ? $sdfErrorPct : $errorPct}] verdict $verdict]
         }
     }
     ::actis::tsv::write [file join $folder paths.tsv] $resultColumns $rows

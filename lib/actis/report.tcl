@@ -291,7 +291,8 @@ proc ::actis::report::run {setup} {
         lappend lines {*}[cost_lines [file join $build direct progress.tsv] $netlist $name]
     }
     # Timed paths
-    lappend lines {*}[path_lines [file join [dict get $setup build] paths paths.tsv] $folder [run_name $plan "every netlist"]]
+    lappend lines {*}[path_lines [file join [dict get $setup build] paths paths.tsv] $folder \
+        [run_name $plan [join [dict keys [dict get $plan netlists]] " and "]]]
 
     set path [file join $folder report.md]
     set channel [open $path w]
@@ -419,9 +420,13 @@ proc ::actis::report::path_lines {path folder name} {
         set failed [expr {[llength $libraryRows] - [llength $judged]}]
         set errors [lmap row $judged {dict get $row error_pct}]
         set worst [::actis::paths::worst [lmap row $judged {dict create name [dict get $row path] error_pct [dict get $row error_pct]}]]
-        set median [expr {[llength $errors] ? [format %+.2f [median $errors]] : "-"}]
-        lappend lines "| $netlist | $role | $corner | [llength $libraryRows] | $failed | $median |\
-            [expr {$worst eq "" ? "-" : [format %+.2f [dict get $worst error_pct]]}] | [expr {$worst eq "" ? "-" : [dict get $worst name]}] |"
+        set median -
+        set worstText "- | -"
+        if {[llength $errors]} {
+            set median [format %+.2f [median $errors]]
+            set worstText "[format %+.2f [dict get $worst error_pct]] | [dict get $worst name]"
+        }
+        lappend lines "| $netlist | $role | $corner | [llength $libraryRows] | $failed | $median | $worstText |"
         foreach row $judged {
             dict lappend data "$netlist $role $corner" [list [dict get $row spice_ns] [dict get $row sta_ns]]
         }
@@ -441,6 +446,7 @@ proc ::actis::report::plot_paths {path title data} {
     set files {}
     set plots {}
     set largest 0.0
+    set least Inf
     set index 0
     dict for {name points} $data {
         set file $path.[incr index].dat
@@ -448,16 +454,19 @@ proc ::actis::report::plot_paths {path title data} {
         foreach point $points {
             puts $channel [join $point \t]
             set largest [expr {max($largest, [lindex $point 0], [lindex $point 1])}]
+            set least [expr {min($least, [lindex $point 0], [lindex $point 1])}]
         }
         close $channel
         lappend files $file
-        lappend plots "'$file' using 1:2 with points pointtype 7 pointsize 0.8 title '$name'"
+        lappend plots "'$file' using 1:2 with points pointtype 7 pointsize 0.8 title '$name' noenhanced"
     }
-    set top [expr {1.1 * $largest}]
+    # Both axes are logarithmic, because the paths span from tens of ps to ns
+    set top [expr {1.25 * $largest}]
+    set bottom [expr {0.8 * $least}]
     lappend plots "x with lines dashtype 1 linecolor 'black' title 'equal'" \
         "1.1 * x with lines dashtype 2 linecolor 'gray' title '10%'" "0.9 * x with lines dashtype 2 linecolor 'gray' notitle"
     set script [list "set terminal png size 760,560" "set output '$path'" "set title \"[string map {\n \\n} $title]\" noenhanced" \
-        "set xlabel 'ngspice path delay (ns)'" "set ylabel 'OpenSTA path delay (ns)'" "set xrange \[0:$top\]" "set yrange \[0:$top\]" \
+        "set xlabel 'ngspice path delay (ns)'" "set ylabel 'OpenSTA path delay (ns)'" "set logscale xy" "set xrange \[$bottom:$top\]" "set yrange \[$bottom:$top\]" \
         "set key top left" "set grid" "plot [join $plots {, }]"]
     set status [catch {exec gnuplot << [join $script \n] 2>@1} output]
     foreach file $files {
