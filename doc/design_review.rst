@@ -378,6 +378,61 @@ Each finding of the design review is listed below with its failing case, the fix
      - A point is keyed on the deck's preamble and its own block only, as built.
      - ``tests/cache.test``: added-corner (a plan with one more corner runs exactly as many transients as that corner alone costs, and the first corner's tables do not change).
 
+Fourth round
+------------
+
+The fourth round was found by measuring the landings of 0755318, not by a reviewer. Its rows keep the plan's names with the round before them, because the project's table above already holds rows V1 to V10 of another reviewer. The timed-path gate of 4-V1 changed the architecture (a conditional timing group per side state), so it was read by one fresh reviewer who saw only the requirements, the plan and a description of what was built, and who worked its cases with short OpenSTA, Yosys and ngspice runs. That reviewer's findings are rows P1 to P7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 4-V1
+     - Nothing in CI compared a path delay with a simulation. Once it did, OpenSTA on the direct libraries was 12.5% (extracted) and 12.75% (kit) slow on the path from c[0] falling to y[0] at tt_025C_1v80 and 17.55% slow at tt_125C_1v10, through o2bb2ai_1 from A2_N to Y, because each timing group held the slowest side state (B1 or B2 alone high) and the path had both B inputs high.
+     - high
+     - ``actis check-paths`` in ``make paths`` times 52 sensitised paths of the mapped adder in OpenSTA and ngspice at tt_025C_1v80 on both netlists, tt_n40C_1v10 and tt_125C_1v10 extracted and every fitted library written, and fails above 10%. Every side state of a group with several states is simulated over the whole grid, and the direct libraries carry a conditional group per state (``when`` and ``sdf_cond``) beside the group without ``when``. signoff judges each conditional group at the slowest state its ``when`` allows (192 items of o2bb2ai_1 on ``ci_kit``, all passing).
+     - ``tests/paths.test`` (the gate just past 10% both ways, the worst path in both orders, a missing measure, a glitch, a garbled and a missing OpenSTA report, a path added up by hand from the tables within 0.5% of OpenSTA's arrival, and the first stage against a hand calculation). The four CI libraries pass, worst +5.39%, +3.95%, +6.21% and -6.93% in the run of a8b772e. The table_swap patch applied to a copy fails the check at tt_n40C_1v10 on every path (34 miss, worst -74.13%, and 18 find no crossing within four arrivals).
+   * - P1
+     - OpenSTA writes each IOPATH without COND after the COND entries of the same pins, and its reader then applies it to every arc of those pins, so the SDF read back put the slowest state back (data_c0_fall_y0 +12.47% to +17.54%) while ``read_all.tcl`` saw no warning.
+     - high
+     - ``check-paths`` moves each unconditional IOPATH ahead of the COND entries and times every path again on the SDF read back, under the same 10% bound.
+     - ``tests/paths.test``: sdf-order, sdf-order-garbled, sdf-order-cond-alone. In the run of a8b772e the SDF arrivals equal the Liberty arrivals within 3 fs on all 208 path runs.
+   * - P2
+     - Fitted and flat-derate libraries carry the groups without ``when`` only. With the conditional groups stripped from the direct libraries (a perfect fit of the default groups), data_c0_fall_y0 is +15.6% at tt_100C_1v80 and +17.1 to +17.5% at 125 C, so the first fitted library that holds o2bb2ai_1 will fail the gate.
+     - high
+     - Not fixed: the side states would have to be fitted as tables of their own, at about two and a half times the fit's CPU time in CI. No fitted library is written today, so the gate has nothing to miss yet, and when one is written the gate fails CI rather than standing on the list.
+     - ``signoff/pending``: actis:liberty:fitted_state_groups.
+   * - P3
+     - A conditional group whose state lacked the fall tables was written with the rise tables alone, and OpenSTA then lost the fall arc wherever its ``when`` held.
+     - medium
+     - A conditional group must hold every table of its group, or the writer fails.
+     - ``tests/liberty_write.test``: write-states-partial.
+   * - P4
+     - The state groups had no unit tests.
+     - medium
+     - Tests of the writer, the ``when`` and ``sdf_cond`` strings, a state given twice, a garbled state name and the reader's ``conditional`` key.
+     - ``tests/liberty_write.test``: write-states, write-states-sdf, write-states-twice, write-states-partial, condition-garbled, condition-no-side.
+   * - P5
+     - Each deck set every output's load from its first path, though the list accepts a load per path.
+     - low
+     - Each path alters the output loads to its own.
+     - The deck of every path holds its ``alter cloadN`` lines (``build/ci/paths/run``).
+   * - P6
+     - The deck-timing comment of ``paths.tcl`` named a window and step that the code did not use.
+     - low
+     - The comment states the step of a hundredth of the arrival, the window of four arrivals and what each was measured against (0.15% at tt_025C_1v80 on the kit netlist, 0.38% at tt_n40C_1v10 on the extracted one against a thousandth).
+     - none
+   * - P7
+     - The table_swap fault was shown to fail the path check only on a copy, and the path list times 13 of o2bb2ai_1's 24 conditional tables under constant side inputs, so a swapped ``when`` between two of A1_N's states (3.6% apart) would pass both signoff and the paths.
+     - low
+     - Not fixed. A second ``[[fault]]`` entry would add about a minute to CI. The untimed states are judged by signoff's arcs items on each conditional group.
+     - The run on a copy in 4-V1.
+
 Survivors of the fault draw
 ---------------------------
 
@@ -440,3 +495,28 @@ A second draw (seed 1223) changed one operator or constant twenty times on the p
      - ``tests/checks.test``: trend-run
 
 A garbled usage line from ``time`` was read as no CPU time and no memory. It now fails the pool run with the file's name (``tests/pool.test``: usage-garbled).
+
+A third draw (seed 1224) changed one operator or constant twenty times on the package of commit 0755318. Twelve copies failed the unit tests and eight passed. Three of the eight are equivalent to the original: a loop condition of 1 changed to 2 at ``alpha.tcl`` line 180, ``>`` changed to ``>=`` when taking the largest magnitude at ``fit.tcl`` line 258, and ``> 0`` changed to ``> 1`` on a cache entry's key count at ``points.tcl`` line 340, because an entry that reaches that line is either empty or holds ``temper``, ``supply`` and usually ``transients`` (``cache.tcl`` refuses a short-window record with values, and ``Judge`` refuses a point without a numeric temperature and supply). The other five changed behaviour, and each now has a test that fails on it, applied to a copy of ``lib/actis`` in the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 30 35
+
+   * - Change that survived
+     - Where it is now
+     - Test that fails on it
+   * - The named-entry table of the report taking the second row of each table instead of the first
+     - ``::actis::report::inversion_lines``
+     - ``tests/report.test``: inversion-one-supply (a plan of one supply, where each entry has one row)
+   * - The flat derate's "has no step" error raised for a step of 1 instead of 0
+     - ``::actis::flat::k_factor``
+     - ``tests/flat.test``: k-factor-step
+   * - An axis of the grid study capped when it holds exactly the largest count of points
+     - ``::actis::grid::study``
+     - ``tests/grid_study.test``: study-cap-limit (a limit of four keeps four points, a limit of three caps them)
+   * - The fit study's "no inner fold" error raised when there are inner folds
+     - ``::actis::fit_study::run``
+     - ``tests/fit.test``: study-no-inner-fold
+   * - The group name of a check-tristate row repeating the pin
+     - ``::actis::tristate_check::GroupName``
+     - ``tests/tristate_check.test``: group-names
