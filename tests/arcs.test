@@ -340,4 +340,36 @@ test arcs-name-1 {state names are safe in file names} -body {
     ::actis::arcs::state_name [lindex $states 0]
 } -result {A1_N.A2_N-1.B1-0.B2-1}
 
+# States that share a table, which get conditional groups of their own
+
+proc sharedOf {pins cell} {
+    set context [dict create arcs {} arc_ids {}]
+    set groups {}
+    foreach arc [::actis::characterise::arcs_of_cell $pins $cell] {
+        set arcId "$cell.[dict get $arc output].[dict get $arc state_name]"
+        dict set context arcs $arcId $arc
+        dict lappend context arc_ids $arcId
+        dict lappend groups [::actis::points::group_key $arc] $arcId
+    }
+    set shared [::actis::characterise::shared_states $context $groups]
+    set counts {}
+    dict for {group byTable} $shared {
+        dict for {table givers} $byTable {
+            lappend counts "[lindex $group 2] $table [llength $givers]"
+        }
+    }
+    return $counts
+}
+
+test arcs-shared-o2bb2ai {every table of each o2bb2ai pin is shared by its three states} -body {
+    set counts [sharedOf {pins {A1_N {direction input} A2_N {direction input} B1 {direction input} B2 {direction input}
+        Y {direction output function "(!B1&!B2) | (A1_N&A2_N)"}}} case__o2bb2ai]
+    list [llength $counts] [lsort -unique [lmap count $counts {lindex $count end}]] [lindex $counts 0]
+} -result {16 3 {A1_N cell_rise 3}}
+
+test arcs-shared-single {an inverter and a three-state buffer share no table between states} -body {
+    list [sharedOf {pins {A {direction input} Y {direction output function "!A"}}} case__inv] \
+        [sharedOf {pins {A {direction input} TE_B {direction input} Z {direction output function (A) three_state (TE_B)}}} case__ebufn]
+} -result {{} {}}
+
 cleanupTests

@@ -59,10 +59,11 @@ proc ::actis::characterise::run {plan netlist options} {
     set selection [Selection $context $groups $results]
     set kept [dict get $selection kept]
 
-    # Full grids of every state, because each state of a group of several gets a conditional
-    # timing group of its own. The kept states alone make the group's default tables.
-    set every [EveryState $context $kept]
-    set outcome [::actis::points::run $context [kept_points $context $every $scales $steps 0] "tables"]
+    # Full grids of the kept states, and of every state where a direct library is written, because
+    # each state of a group of several gets a conditional timing group of its own there. The kept
+    # states alone make the group's default tables.
+    set every [EveryState $context $kept [dict get $plan kit]]
+    set outcome [::actis::points::run $context [kept_points $context [dict merge $kept $every] $scales $steps 0] "tables"]
     set results [dict merge $results [dict get $outcome results]]
     set failures [dict merge $failures [dict get $outcome failures]]
     set tableRows [TableRows $context $groups $kept $corners $results]
@@ -761,10 +762,14 @@ proc ::actis::characterise::kept_points {context kept scales steps offset} {
     return $points
 }
 
-# Every state and input edge at each corner that has kept states
-proc ::actis::characterise::EveryState {context kept} {
+# Every state and input edge at each corner that has kept states and gets a direct library. A
+# held-out corner that the kit does not ship gets none, so its kept states are enough there.
+proc ::actis::characterise::EveryState {context kept kit} {
     set every {}
     foreach cornerName [dict keys $kept] {
+        if {[dict get $context corner_facts $cornerName role] eq "heldout" && ![::actis::liberty_read::kit_ships $kit $cornerName]} {
+            continue
+        }
         foreach arcId [dict get $context arc_ids] {
             foreach edge [dict get $context arcs $arcId input_edges] {
                 dict lappend every $cornerName [list $arcId $edge]
