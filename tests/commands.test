@@ -46,13 +46,13 @@ test usage-unknown-command {a wrong command names itself and prints the usage} -
 
 test usage-help {-help and -? print the usage line of the command, as cmdline did} -body {
     list [actis liberty -help] [actis fit-part -?]
-} -result {{2 {usage: actis liberty -plan FILE ?-netlist NAME?}} {2 {usage: actis fit-part ?-mode NAME? ?-input FILE? ?-output STEM?}}}
+} -result {{2 {usage: actis liberty -plan FILE ?-netlist NAME? ?-corners LIST?}} {2 {usage: actis fit-part ?-mode NAME? ?-input FILE? ?-output STEM?}}}
 
 # Option errors
 test unknown-option {an unknown option is refused naming the command, with its usage line} -body {
     actis liberty -plan $plan -jobs 2
 } -result {2 {actis liberty: unknown option -jobs
-usage: actis liberty -plan FILE ?-netlist NAME?}}
+usage: actis liberty -plan FILE ?-netlist NAME? ?-corners LIST?}}
 
 test missing-value {an option without its value is refused} -body {
     actis characterise -plan $plan -jobs
@@ -89,21 +89,22 @@ test trace {ACTIS_TRACE adds the Tcl trace of an error} -setup {
 
 # Options and defaults of every command
 # The expected table is that of the option lists bin/actis had before its command table, with
-# "required" for -plan, which was "" there and failed in ::actis::setup.
+# "required" for -plan, which was "" there and failed in ::actis::setup. fit -cells and liberty
+# -corners came later, and their empty defaults keep the whole run.
 namespace eval ::actis::pool {
     proc cores {} { return CORES }
 }
 set expected {
     extract {plan required jobs CORES}
     characterise {plan required netlist {} jobs CORES}
-    liberty {plan required netlist {}}
+    liberty {plan required netlist {} corners {}}
     grid-study {plan required netlist extracted jobs CORES}
     fit-study {plan required netlist extracted jobs CORES}
     fit-variants {plan required netlist extracted jobs CORES}
     step-study {plan required jobs CORES}
     training-study {plan required netlist extracted jobs CORES limit 1}
     verdict {plan required netlist extracted jobs CORES supplies {}}
-    fit {plan required netlist extracted jobs CORES}
+    fit {plan required netlist extracted jobs CORES cells {}}
     validate {plan required netlist extracted pending signoff/pending}
     check-trend {plan required netlist extracted pending signoff/pending}
     check-crossover {plan required netlist extracted pending signoff/pending jobs CORES}

@@ -584,6 +584,56 @@ test part-outputs {entries, residuals, figures and overdrive of one table} -setu
     removeDirectory fit_part
 } -result {49 441 98 10 tt_n40C_1v20 1}
 
+# A fit of some cells, with the fit of the others kept
+proc fitFiles {folder} {
+    lmap path [lsort [glob -directory $folder *.tsv]] {
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+        list [file tail $path] $text
+    }
+}
+
+test fit-cells-kept {a fit of one cell leaves the other cell's file alone and gives the files of a whole fit} -setup {
+    set folder [makeDirectory fit_cells]
+} -body {
+    # 3 x 3 corner of inv_1 cell_rise, under its own name and a made-up one
+    set tables [::actis::fit::load_tables [file join $root tests cases fit inv_1_cell_rise] $trainingNames]
+    set key [lindex [dict keys $tables] 0]
+    set table [dict get $tables $key]
+    dict set table index_1 [lrange [dict get $table index_1] 0 2]
+    dict set table index_2 [lrange [dict get $table index_2] 0 2]
+    dict set table values [lmap matrix [dict get $table values] {lmap line [lrange $matrix 0 2] {lrange $line 0 2}}]
+    set tables [dict create $key $table [lreplace $key 0 0 made_up__inv] $table]
+    set targets [lmap corner $training {dict set corner role training}]
+    set choice {rise plain fall plain transition plain}
+    set whole [::actis::fit::fit_tables $tables $training $choice {1.80} $targets $folder 2]
+    set before [fitFiles $folder]
+    file mtime [file join $folder sky130_fd_sc_hd__inv_1.tsv] 1000000000
+    set part [::actis::fit::fit_tables $tables $training $choice {1.80} $targets $folder 2 made_up__inv]
+    list [dict get $whole tables] [dict get $part tables] [dict get $part cells] [expr {[fitFiles $folder] eq $before}] \
+        [file mtime [file join $folder sky130_fd_sc_hd__inv_1.tsv]]
+} -cleanup {
+    removeDirectory fit_cells
+} -result {2 1 1 1 1000000000}
+
+test fit-cells-nothing-kept {a fit of some cells fails before fitting when another cell has no fit to keep} -setup {
+    set folder [makeDirectory fit_cells_empty]
+} -body {
+    set tables [::actis::fit::load_tables [file join $root tests cases fit inv_1_cell_rise] $trainingNames]
+    set key [lindex [dict keys $tables] 0]
+    dict set tables [lreplace $key 0 0 made_up__inv] [dict get $tables $key]
+    ::actis::fit::fit_tables $tables $training {rise plain fall plain transition plain} {1.80} $training $folder 1 made_up__inv
+} -cleanup {
+    removeDirectory fit_cells_empty
+} -returnCodes error -match glob -result {fit: *sky130_fd_sc_hd__inv_1.tsv is missing, so sky130_fd_sc_hd__inv_1 has no fit to keep; fit every cell first}
+
+test fit-cells-unknown {a cell that is not on the netlist fails naming it} -body {
+    set setup [dict create plan [dict create file plans/sample.tcl cells made_up__inv]]
+    catch {::actis::fit::run $setup extracted 1 {made_up__inv made_up__nor}} message options
+    list [dict get $options -errorcode] $message
+} -result {{ACTIS FIT CELL made_up__nor} {actis fit: made_up__nor is not a cell of netlist extracted in plan plans/sample.tcl}}
+
 test cpu-seconds {this process's CPU time reads as a number} -body {
     string is double -strict [::actis::fit::cpu_seconds]
 } -result 1

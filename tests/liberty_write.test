@@ -277,5 +277,44 @@ test header-extrapolation {an extrapolated corner says so in the library's heade
         [regexp {Extrapolation} [lindex $texts 1]]
 } -result {1 0}
 
+# Libraries of some corners, from direct results at two corners
+proc cornerPlan {} {
+    set corners [lmap name {tt_025C_1v80 tt_100C_1v80} {
+        dict merge [::actis::plan::parse_corner $name] {netlist kit role direct}
+    }]
+    return [dict create name sample file plans/sample.tcl process tt kit sky130_fd_sc_hd \
+        model libs.tech/combined/sky130.lib.spice cells made_up__inv mapping_base {} \
+        netlists {kit {cells made_up__inv}} corners $corners]
+}
+proc writeCorners {build only} {
+    global facts cases
+    set plan [cornerPlan]
+    foreach corner [dict get $plan corners] {
+        set name [dict get $corner name]
+        foreach {file suffix columns} [list tables.tsv "" [::actis::liberty_write::table_columns] \
+                pins.tsv .pins [::actis::liberty_write::pin_columns]] {
+            set rows [lmap row [::actis::tsv::read [file join $cases $file] $columns] {dict values [dict replace $row corner $name]}]
+            ::actis::tsv::write [file join $build kit direct $name$suffix.tsv] $columns $rows
+        }
+    }
+    ::actis::stages::liberty [dict create plan $plan facts $facts areas {made_up__inv 1.25} build $build] kit $only
+}
+
+test liberty-some-corners {with corners named only their libraries are written, and the others stay as they were} -body {
+    set build [file join $scratch build]
+    writeCorners $build {}
+    set libraries [lmap name {tt_025C_1v80 tt_100C_1v80} {file join $build kit lib $name.lib}]
+    foreach path $libraries {
+        file mtime $path 1000000000
+    }
+    writeCorners $build tt_100C_1v80
+    lmap path $libraries {file mtime $path}
+} -match glob -result {1000000000 1[1-9]*}
+
+test liberty-unknown-corner {a corner that no netlist of the run has fails naming it} -body {
+    catch {::actis::stages::named_corners [cornerPlan] kit {tt_100C_1v80 tt_000C_1v20}} message options
+    list [dict get $options -errorcode] $message
+} -result {{ACTIS CORNER tt_000C_1v20} {plan plans/sample.tcl: tt_000C_1v20 is not a corner of netlist kit}}
+
 file delete -force $scratch
 cleanupTests

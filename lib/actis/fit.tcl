@@ -965,10 +965,18 @@ proc ::actis::fit::Dash {value} {
     return [expr {$value eq "" ? "-" : $value}]
 }
 
-# Fit of a netlist
-proc ::actis::fit::run {setup netlist jobs} {
-    # Plan and corners
+# Fit of a netlist, or of some of its cells with the other cells' fit kept as it stands
+proc ::actis::fit::run {setup netlist jobs {cells {}}} {
+    # Plan and cells
     set plan [dict get $setup plan]
+    set planCells [::actis::plan::cells_of $plan $netlist]
+    foreach cell $cells {
+        if {$cell ni $planCells} {
+            throw [list ACTIS FIT CELL $cell] "actis fit: $cell is not a cell of netlist $netlist in plan [dict get $plan file]"
+        }
+    }
+
+    # Variants and corners
     set choice [dict get $plan fit]
     if {$choice eq ""} {
         error "plan [dict get $plan file]: no fit line; run actis fit-study first"
@@ -984,20 +992,20 @@ proc ::actis::fit::run {setup netlist jobs} {
     set tables [fitted_only [load_tables [file join $folder direct] [lmap corner $training {dict get $corner name}]] \
         [dict get $setup facts]]
     set started [clock milliseconds]
-    set outcome [fit_tables $tables $training $choice [dict get $plan supplies] $targets [file join $folder fit] $jobs]
+    set outcome [fit_tables $tables $training $choice [dict get $plan supplies] $targets [file join $folder fit] $jobs $cells]
 
     # Fit again below the lowest training supply where the edge fold chose other variants
     set below [below_corners $plan $netlist]
     if {[llength $below] > 0 && [choice_at $plan $netlist [lindex $below 0]] ne $choice} {
         set extra [fit_tables $tables $training [choice_at $plan $netlist [lindex $below 0]] [dict get $plan supplies] \
-            [concat $training $below] [file join $folder fit below] $jobs]
+            [concat $training $below] [file join $folder fit below] $jobs $cells]
         dict incr outcome evaluations [dict get $extra evaluations]
         dict set outcome cpu [expr {[dict get $outcome cpu] + [dict get $extra cpu]}]
         dict incr outcome outside [dict get $extra outside]
     }
 
     # Summary line
-    puts "actis fit [dict get $plan name]/$netlist: [dict size $tables] tables,\
+    puts "actis fit [dict get $plan name]/$netlist: [dict get $outcome tables] tables,\
         [dict get $outcome cells] cells, [dict get $outcome evaluations] evaluations, [format %.1f [dict get $outcome cpu]] s CPU time in $jobs processes\
         ([format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s wall);\
         [dict get $outcome outside] arc and corner pairs outside the model's domain"
@@ -1033,18 +1041,28 @@ proc ::actis::fit::folder_at {plan netlist corner folder} {
     return [file join $folder fit]
 }
 
-# Fit of tables in child processes
-proc ::actis::fit::fit_tables {tables training choice supplies targets fitFolder jobs} {
+# Fit of tables in child processes. With cells given, only their tables are fitted, and the
+# rows of every other table come from the files already in the fit folder.
+proc ::actis::fit::fit_tables {tables training choice supplies targets fitFolder jobs {cells {}}} {
     variable rangeColumns
     variable entryColumns
     variable residualColumns
     variable figureColumns
     variable overdriveColumns
 
+    # Kept fit of the other cells
+    set kept {}
+    if {[llength $cells] > 0} {
+        set kept [KeptRows $tables $cells $fitFolder]
+    }
+
     # One input per table
     set work [file join $fitFolder work]
     set inputs {}
     dict for {key table} $tables {
+        if {[llength $cells] > 0 && [lindex $key 0] ni $cells} {
+            continue
+        }
         set variant [dict get $choice [::actis::fit_study::class_of [lindex $key end]]]
         lappend inputs [list $key $table $training $variant $supplies $targets]
     }
@@ -1063,6 +1081,22 @@ proc ::actis::fit::fit_tables {tables training choice supplies targets fitFolder
                 overdriveRows overdrive $overdriveColumns] {
             foreach row [::actis::tsv::read $output.$suffix.tsv $columns] {
                 lappend $name [dict values $row]
+            }
+        }
+    }
+
+    # Rows in table order, the kept ones beside the new
+    if {[llength $cells] > 0} {
+        foreach name {residualRows figureRows overdriveRows} {
+            set byTable [dict get $kept $name]
+            foreach row [set $name] {
+                dict lappend byTable [lrange $row 0 4] $row
+            }
+            set $name {}
+            foreach key [dict keys $tables] {
+                if {[dict exists $byTable $key]} {
+                    lappend $name {*}[dict get $byTable $key]
+                }
             }
         }
     }
@@ -1087,7 +1121,40 @@ proc ::actis::fit::fit_tables {tables training choice supplies targets fitFolder
         }
     }
     return [dict create evaluations [dict get $dispatched evaluations] cpu [dict get $dispatched cpu] \
-        cells [dict size $byCell] outside $outside]
+        tables [llength $inputs] cells [dict size $byCell] outside $outside]
+}
+
+# Rows of the fit folder's shared files that belong to tables of other cells, by table
+proc ::actis::fit::KeptRows {tables cells fitFolder} {
+    variable residualColumns
+    variable figureColumns
+    variable overdriveColumns
+
+    # Every other cell must have its fit already
+    foreach cell [lsort -unique [lmap key [dict keys $tables] {lindex $key 0}]] {
+        if {$cell ni $cells && ![file exists [file join $fitFolder $cell.tsv]]} {
+            error "fit: [file join $fitFolder $cell.tsv] is missing, so $cell has no fit to keep; fit every cell first"
+        }
+    }
+
+    # Shared files without the rows of the cells fitted again
+    set kept {}
+    foreach {name file columns} [list residualRows residuals.tsv $residualColumns figureRows figures.tsv $figureColumns \
+            overdriveRows overdrive.tsv $overdriveColumns] {
+        set byTable {}
+        set path [file join $fitFolder $file]
+        if {![file exists $path]} {
+            error "fit: $path is missing, so the other cells have no fit to keep; fit every cell first"
+        }
+        foreach row [::actis::tsv::read $path $columns] {
+            if {[dict get $row cell] ni $cells} {
+                set row [dict values $row]
+                dict lappend byTable [lrange $row 0 4] $row
+            }
+        }
+        dict set kept $name $byTable
+    }
+    return $kept
 }
 
 # Named figures and ranges

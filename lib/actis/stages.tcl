@@ -1,7 +1,7 @@
 # Stages of actis that write a plan's build folder and reports
 
 namespace eval ::actis::stages {
-    namespace export netlists_of characterise liberty grid_study step_study check_tristate run
+    namespace export netlists_of named_corners characterise liberty grid_study step_study check_tristate run
 }
 
 # Netlists of the plan, or the one requested
@@ -137,8 +137,25 @@ proc ::actis::stages::grid_study {setup netlist jobs planFile} {
     puts "actis grid-study: [llength $rounds] rounds, [llength [dict get $last misses]] intervals missed in the last; wrote $planFile and $report"
 }
 
-# Direct, flat-derate and fitted libraries of one netlist
-proc ::actis::stages::liberty {setup netlist} {
+# Corners named by -corners, each a corner of one of the netlists run
+proc ::actis::stages::named_corners {plan netlists names} {
+    set known {}
+    foreach corner [dict get $plan corners] {
+        if {[dict get $corner netlist] in $netlists} {
+            lappend known [dict get $corner name]
+        }
+    }
+    foreach name $names {
+        if {$name ni $known} {
+            throw [list ACTIS CORNER $name] "plan [dict get $plan file]: $name is not a corner of netlist [join $netlists {, }]"
+        }
+    }
+    return $names
+}
+
+# Direct, flat-derate and fitted libraries of one netlist, at every corner or at those named.
+# The libraries of other corners are left as they are.
+proc ::actis::stages::liberty {setup netlist {only {}}} {
     set plan [dict get $setup plan]
     set folder [file join [dict get $setup build] $netlist]
     set common [dict create plan $plan netlist $netlist facts [dict get $setup facts] areas [dict get $setup areas] \
@@ -151,6 +168,9 @@ proc ::actis::stages::liberty {setup netlist} {
             continue
         }
         set name [dict get $corner name]
+        if {[llength $only] > 0 && $name ni $only} {
+            continue
+        }
         set results [file join $folder [::actis::results_folder $corner]]
 
         # Direct library
