@@ -34,7 +34,7 @@ Saved as `plans/quick.tcl`, it is run from the top of the checkout, with the PDK
     bin/actis characterise -plan plans/quick.tcl -jobs 2
     bin/actis liberty -plan plans/quick.tcl
 
-`actis characterise` simulates every table entry into `build/quick/kit/direct/`, and `actis liberty` writes one library a corner into `build/quick/kit/lib/`, here `tt_025C_1v80.lib` and `tt_n40C_1v20.lib` (libraries `actis_kit_tt_025C_1v80` and `actis_kit_tt_n40C_1v20`). The results and libraries of a plan go below `build/PLAN/NETLIST/`, where PLAN is the name of the plan file without `.tcl`. On an empty cache this plan runs 974 transients and takes 24 s of ngspice CPU time (a run of commit aa3f9d9 on two cores). Fitted libraries need the `extracted` netlist with training and held-out corners, as in `plans/ci.tcl`, which `make run` takes through every stage.
+`actis characterise` simulates every table entry into `build/quick/kit/direct/`, and `actis liberty` writes one library a corner into `build/quick/kit/lib/`, here `tt_025C_1v80.lib` and `tt_n40C_1v20.lib` (libraries `actis_kit_tt_025C_1v80` and `actis_kit_tt_n40C_1v20`). The results and libraries of a plan go below `build/PLAN/NETLIST/`, where PLAN is the name of the plan file without `.tcl`. On an empty cache this plan runs 974 transients and takes 24 s of ngspice CPU time (a run of commit aa3f9d9 on two cores). Fitted libraries need the `extracted` netlist with training and held-out corners, as in `plans/ci.tcl`, which `make run` takes through every stage. `actis liberty -corners "CORNER ..."` writes the libraries of the named corners only and leaves those of the other corners as they are.
 
 ## The plan language
 
@@ -188,7 +188,7 @@ The variants differ in what they share and add. `plain` and `shared` share the f
 
 `actis fit-study -plan plans/ci.tcl` compares the seven variants on the kit's own 7 x 7 entries of every table. Each is fitted on all twelve training corners and once with each corner left out, and judged at the corner left out. Held-out corners are not read. Only the inner folds choose. A left-out corner is an inner fold when the remaining corners bracket it in temperature along its own supply or in supply along its own temperature, so that the fit interpolates there as it does at a held-out corner inside the training range. With four supplies at three temperatures these are 25 C at each training supply and 1.25 and 1.40 V at each training temperature, eight folds. The four corners of the training range are edge folds, where the fit extrapolates, and their figures are reported apart from the choice. The held-out corners tt_100C_1v80, tt_n40C_1v20 and tt_125C_1v20 had been read in earlier runs before this rule was set, so they do not judge the rule as unseen corners would. tt_000C_1v20 was named in the plan before any of its results was read. The variant of each arc class (rise delay, fall delay, transition) is the one with the most arc and fold pairs that pass at every entry, then the most points within the bound, then the smaller worst error. The choice goes into the plan between marker lines, with the study's report in `reports/fit_study_extracted.md`. The study whose choice is committed ran on the twelve training corners and took 69 million evaluations and 9,538 s of CPU time (1,227 s wall on 8 processes). It chose `smooth+residual` for rise delay, `entry` for fall delay and `shared+residual` for transitions. On the nine training corners of the earlier plan it had chosen `entry`, `entry` and `smooth+residual`.
 
-`actis fit` (part of `make run`) refits the chosen variant at every entry of the refined grids. A shared variant searches each table's four parameters from 16 fixed starts. A per-entry variant does the same at the centre entry of each table, and starts every other entry from the optimum of its neighbour one step nearer the centre and from the four fixed starts that score best at their first evaluation. The objective has several basins. With the four extra starts both inv_1 delay tables came within 1% of the cold search on their worst error, where the neighbour alone with 300 evaluations was 4.6% above it on cell_rise (`tests/fit.test`). Entry by entry the two searches still end in different basins: 5 of 49 rise entries and 20 of 49 fall entries of inv_1 end more than 1% above the cold search, and some below it. `actis fit` prints its evaluation count and CPU time. In `.ci/run` on a clean clone of commit 6fde35c it took 6.4 million evaluations and 208 s of CPU time in two processes (108 s wall under `taskset -c 0,1`). No arc fell outside the domain at any training or held-out corner.
+`actis fit` (part of `make run`) refits the chosen variant at every entry of the refined grids. A shared variant searches each table's four parameters from 16 fixed starts. A per-entry variant does the same at the centre entry of each table, and starts every other entry from the optimum of its neighbour one step nearer the centre and from the four fixed starts that score best at their first evaluation. The objective has several basins. With the four extra starts both inv_1 delay tables came within 1% of the cold search on their worst error, where the neighbour alone with 300 evaluations was 4.6% above it on cell_rise (`tests/fit.test`). Entry by entry the two searches still end in different basins: 5 of 49 rise entries and 20 of 49 fall entries of inv_1 end more than 1% above the cold search, and some below it. `actis fit` prints its evaluation count and CPU time. In `.ci/run` on a clean clone of commit 6fde35c it took 6.4 million evaluations and 208 s of CPU time in two processes (108 s wall under `taskset -c 0,1`). No arc fell outside the domain at any training or held-out corner. `actis fit -cells "CELL ..."` refits the tables of the named cells only and keeps the fit of the other cells as it stands in `fit/`, so it needs a whole fit first. Each table is fitted on its own, so the files come out as a whole fit writes them: a refit of buf_1 alone on the ci plan left every file of `fit/` the same to the byte.
 
 | Class | Chosen | Passing arc and fold pairs | Median error | Worst error |
 |---|---|---|---|---|
@@ -308,12 +308,14 @@ Each of these checks, and `actis validate`, writes the rows its misses need and 
 
 A temperature outside -40 to 125 C, the range of the device models, and for fitted and flat tables a supply below the lowest training supply, is an extrapolation. `actis liberty` and `actis validate` print it, the library header says so, and `validate/arcs.tsv` carries it in its last column. No corner of the ci plan is one. A flat library also names where its corner lies outside the supplies and temperatures its factor was fitted on (1.40 to 1.80 V and 25 to 125 C), as at tt_n40C_1v20 and tt_125C_1v20.
 
-Two faults are planted by `signoff run signoff/ci_extracted.toml`, each a patch under `tests/faults/` that signoff applies to a copy of the project:
+Two faults are planted by `signoff run signoff/ci_extracted.toml`, each a patch under `tests/faults/` that signoff applies to a copy of the project. The copy holds the results already built, and each fault's build remakes only what its check reads:
 
 | Fault | Build | Caught by |
 |---|---|---|
-| `table_swap`: the writer puts the 125 C tables of 1.10 V into the direct tt_n40C_1v10 library | `actis liberty` | signoff's `arcs` item of inv_1 rise delay at tt_n40C_1v10 (-73.4% in a trial run) |
-| `zero_temperature_term`: the fit sets k_T to zero | `actis fit` and `actis liberty` | `actis validate`, which must print that a listed figure has grown (the worst rise table at tt_100C_1v80 grew from 2.33 to 6.64 bounds in a trial run) |
+| `table_swap`: the writer puts the 125 C tables of 1.10 V into the direct tt_n40C_1v10 library | `actis liberty -corners tt_n40C_1v10` | signoff's `arcs` item of inv_1 rise delay at tt_n40C_1v10 (-73.4% in a trial run) |
+| `zero_temperature_term`: the fit sets k_T to zero | `actis fit -cells sky130_fd_sc_hd__buf_1`, then `actis liberty` at the four held-out corners | `actis validate`, which must print that a listed figure has grown (buf_1's alpha-power cell_rise at tt_100C_1v80 grew from 1.82 to 9.33 bounds in a trial run) |
+
+The second fault refits buf_1 alone because its four tables are the cheapest of the plan to fit (see Cost of the ci plan). A fault's build gets one process, because signoff sets `OMP_NUM_THREADS` to 1 and `nproc`, the default of `-jobs`, follows it. The other cells keep their clean fit, so every problem that `actis validate` prints under the fault is one of buf_1's tables (23 grown figures, 2 fallen and 2 new misses in the trial run).
 
 `tests/built/fault_targets.test` runs after `make run` and shows that the first fault has something to catch: the direct tt_n40C_1v10 library holds all 32 tables, and inv_1 cell_rise at its centre entry is 1,139 ps there against 335 ps at tt_125C_1v10.
 
@@ -347,9 +349,11 @@ The figures below come from `.ci/run` on a clean clone of commit e038c2b, under 
 | check-tristate, kit netlist | 12 transients | 10 s of ngspice CPU |
 | fit, extracted netlist | 3.3 million evaluations | 320 s of CPU, 164 s wall |
 | check-crossover | 1,324 transients | |
-| signoff faults, both | a copy of the project each, one refit | 446 s wall |
+| signoff faults, both | a copy of the project each, one refit of every cell | 446 s wall |
 
 Three changes brought the run under the hour from 3,769 s on commit 7438400. The decks hold the lines of the model section instead of `.lib FILE SECTION`, because ngspice 45 reads every section of `sky130.lib.spice` that a `.lib` names, which cost 3.2 s of CPU at the start of each run against 0.24 s now. That took the kit netlist's ngspice CPU from 742 to 398 s in a run of its own and the check-tristate decks from 48 to 10 s, with every table the same to the byte. An arc's points go into decks of equal size and the longest decks run first, so that a stage ends on short decks. The fit takes its largest terms and errors without function calls, which cut its CPU time by 22% with the same output. The step divisors that the plan carries replace the halving ladder with one check at the centre of each cell and corner: on the kit netlist that check ran 88 transients where the ladder had run 1,386 in a run of the same plan without divisors, and on the extracted netlist 512 transients where the ladder costs about 640 a corner. An ebufn_8 transient takes several times a transient of the other cells. Its twelve extracted corners took 6,438 transients and 1,384 s of ngspice CPU in the run of 2628b5d, while the decks still loaded the models by `.lib` (`reports/ebufn_extracted.md`), and it runs on both netlists in the release plan.
+
+The faults' builds have since been cut down to what their checks read (see Checks of the fit). In `signoff run signoff/ci_extracted.toml` under `taskset -c 6,7` on commit 5e96f38, with the machine's other cores busy, the faults check took 413 s, of which the refit of all four cells took 313 s and the two library writes 20 s and 22 s. Two runs with the narrowed builds, the second on commit d0b37b3, took 85 s and 113 s, with 20 to 25 s for the refit of buf_1 and 1 to 4 s and 7 to 11 s for the library writes. The rest did not change: the copies of the project, `actis validate` under the fault and on a clean copy (8 to 12 s each) and signoff's own simulation of the arcs item (4 to 7 s).
 
 Point keys are hashed by coreutils' `sha256sum` in batches, because tcllib's plain-Tcl SHA-256 took about 4 ms a point and came to minutes a run.
 
