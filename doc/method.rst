@@ -20,7 +20,7 @@ Every table entry (i, j) of every timing group is fitted on its own. With V the 
     g        = V (T_K / 298.15)^m / (V - V_T(T))^alpha
     y_ij     = S_ij sigma + K_ij g
 
-The load term K g is Sakurai and Newton's alpha-power current turned into a delay. The slope term S sigma carries the input ramp, which makes delay negative at large slew and small load and lets it change sign with supply. For given alpha, V_T0, k_T and m, S and K follow by weighted least squares, each training corner weighted by one over its arc bound max(5% of the value, 2 ps). Nelder-Mead searches the four parameters, first on the sum of squares and then on the worst error, from fixed starts and with counted evaluations. The variant of each arc class (rise delay, fall delay, transition) was chosen by ``actis fit-study`` on the training corners alone, leaving one corner out at a time. The chosen ``smooth+residual`` variant of the transitions adds the fit's residual at the training corners, interpolated between them.
+The load term K g is Sakurai and Newton's alpha-power current turned into a delay. The slope term S sigma carries the input ramp, which makes delay negative at large slew and small load and lets it change sign with supply. For given alpha, V_T0, k_T and m, S and K follow by weighted least squares, each training corner weighted by one over its arc bound max(5% of the value, 2 ps). Nelder-Mead searches the four parameters, first on the sum of squares and then on the worst error, from fixed starts and with counted evaluations. The variant of each arc class (rise delay, fall delay, transition) was chosen by ``actis fit-study`` on the training corners alone, leaving one corner out at a time. The plan fits rise delays with ``smooth+residual``, fall delays with ``entry`` and transitions with ``shared+residual``. The two residual variants add the fit's residual at the training corners, interpolated between them.
 
 An entry is inside the model's domain where V - V_T(T) is at least 0.1 V. The derived figures come from the alpha-power part alone: the crossover supply, where -40 C and 125 C give equal delay, and at each supply the temperatures of least and greatest delay from a 1 C scan.
 
