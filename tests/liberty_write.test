@@ -334,7 +334,7 @@ proc writeCorners {build only} {
     foreach corner [dict get $plan corners] {
         set name [dict get $corner name]
         foreach {file suffix columns} [list tables.tsv "" [::actis::liberty_write::table_columns] \
-                pins.tsv .pins [::actis::liberty_write::pin_columns]] {
+                pins.tsv .pins [::actis::liberty_write::pin_columns] states.tsv .states [::actis::liberty_write::table_columns]] {
             set rows [lmap row [::actis::tsv::read [file join $cases $file] $columns] {dict values [dict replace $row corner $name]}]
             ::actis::tsv::write [file join $build kit direct $name$suffix.tsv] $columns $rows
         }
