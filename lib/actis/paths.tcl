@@ -655,25 +655,9 @@ proc ::actis::paths::prepare {setup library paths folder} {
     set netlists [::actis::netlists $setup [dict get $role netlist]]
     set design [spice_netlist [file rootname [dict get $mapped netlist]].json $netlists]
 
-    # OpenSTA
-    if {[auto_execok sta] eq ""} {
-        error "OpenSTA (sta) is not on PATH"
-    }
+    # OpenSTA on the Liberty, writing the SDF
     set sdf [file join $work adder_mux.sdf]
-    set script [file join $work sta.tcl]
-    set channel [open $script w]
-    puts $channel [sta_script $library [dict get $mapped netlist] $paths $sdf]
-    close $channel
-    set status [catch {exec sta -no_init -no_splash -exit $script 2>@1} output]
-    set channel [open [file join $work sta.log] w]
-    puts -nonewline $channel $output
-    close $channel
-    if {$status} {
-        error "$library: OpenSTA failed: [string trim $output]"
-    }
-    if {[catch {parse_sta $output $paths} reports]} {
-        error "$library: $reports"
-    }
+    set reports [RunSta [file join $work sta] [sta_script $library [dict get $mapped netlist] $paths $sdf] $paths $library]
     if {![file exists $sdf]} {
         error "$library: OpenSTA wrote no SDF"
     }
@@ -688,20 +672,7 @@ proc ::actis::paths::prepare {setup library paths folder} {
     set channel [open $sdf w]
     puts -nonewline $channel $reordered
     close $channel
-    set script [file join $work sta_sdf.tcl]
-    set channel [open $script w]
-    puts $channel [sta_script $library [dict get $mapped netlist] $paths $sdf read]
-    close $channel
-    set status [catch {exec sta -no_init -no_splash -exit $script 2>@1} output]
-    set channel [open [file join $work sta_sdf.log] w]
-    puts -nonewline $channel $output
-    close $channel
-    if {$status} {
-        error "$library: OpenSTA failed on the SDF: [string trim $output]"
-    }
-    if {[catch {parse_sta $output $paths} sdfReports]} {
-        error "$sdf: $sdfReports"
-    }
+    set sdfReports [RunSta [file join $work sta_sdf] [sta_script $library [dict get $mapped netlist] $paths $sdf read] $paths $sdf]
 
     set plan [dict get $setup plan]
     return [dict create name $name library [file normalize $library] library_name [dict get $facts name] \
@@ -714,6 +685,27 @@ proc ::actis::paths::prepare {setup library paths folder} {
         arrivals [dict map {id report} $reports {dict get $report arrival}] reports $reports \
         sdf_arrivals [dict map {id report} $sdfReports {dict get $report arrival}] \
         verilog [file normalize [dict get $mapped netlist]] sdf [file normalize $sdf] cells [dict get $mapped total]]
+}
+
+# Reports of one OpenSTA script, kept beside its log
+proc ::actis::paths::RunSta {stem script paths what} {
+    if {[auto_execok sta] eq ""} {
+        error "OpenSTA (sta) is not on PATH"
+    }
+    set channel [open $stem.tcl w]
+    puts $channel $script
+    close $channel
+    set status [catch {exec sta -no_init -no_splash -exit $stem.tcl 2>@1} output]
+    set channel [open $stem.log w]
+    puts -nonewline $channel $output
+    close $channel
+    if {$status} {
+        error "$what: OpenSTA failed: [string trim $output]"
+    }
+    if {[catch {parse_sta $output $paths} reports]} {
+        error "$what: $reports"
+    }
+    return $reports
 }
 
 # Share of the mapped instances that lie on a timed path
