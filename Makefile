@@ -4,7 +4,7 @@ PLAN ?= plans/ci.tcl
 JOBS ?= $(shell nproc)
 TCLSH ?= tclsh
 
-.PHONY: setup run unit built map paths sta signoff report pending test release clean
+.PHONY: setup run unit built map paths sta signoff report pending test release peer clean
 
 setup:
 	sh tools/setup.sh
@@ -54,6 +54,17 @@ release: setup
 	ACTIS_CELLS="$(CELLS)" $(TCLSH) tools/release_signoff.tcl plans/release.tcl $(RELEASE_CONFIGS)
 	signoff run $(RELEASE_CONFIGS)/release_kit.toml
 	signoff run $(RELEASE_CONFIGS)/release_extracted.toml
+
+# CharLib on the cells of plans/peer.tcl beside ACTIS's direct tables; not part of test
+PEER_VENV = build/peer/venv
+
+peer: setup
+	test -x $(PEER_VENV)/bin/python || python3 -m venv $(PEER_VENV)
+	$(PEER_VENV)/bin/pip install --quiet --disable-pip-version-check -r peer/requirements.txt
+	$(TCLSH) bin/actis characterise -plan plans/peer.tcl -jobs $(JOBS)
+	$(TCLSH) bin/actis liberty -plan plans/peer.tcl
+	$(TCLSH) tools/peer.tcl run plans/peer.tcl $(PEER_VENV)/bin/python
+	$(TCLSH) tools/peer.tcl report plans/peer.tcl
 
 clean:
 	rm -rf build

@@ -4,7 +4,7 @@ namespace eval ::actis {
     variable libraryDir [file dirname [file normalize [info script]]]
 }
 
-foreach part {kit plan tsv pending liberty_read lef_read arcs deck cache pool extract points three_state characterise grid liberty_write alpha fit fit_study variants interpolate validate flat checks tristate_check paths report training_study verdict} {
+foreach part {kit plan tsv pending liberty_read lef_read arcs deck cache pool extract points three_state characterise grid liberty_write alpha fit fit_study variants interpolate validate flat checks tristate_check paths report training_study verdict peer} {
     source [file join $::actis::libraryDir $part.tcl]
 }
 unset part

@@ -2,7 +2,7 @@
 # and the timing tables of the libraries ACTIS writes
 
 namespace eval ::actis::liberty_read {
-    namespace export read kit_liberty kit_ships library_defaults ramp_full_swing own_tables
+    namespace export read kit_liberty kit_ships library_defaults ramp_full_swing own_tables cell_tables
     variable numberAttributes {
         input_threshold_pct_rise input_threshold_pct_fall output_threshold_pct_rise output_threshold_pct_fall
         slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
@@ -823,4 +823,111 @@ proc ::actis::liberty_read::own_tables {path} {
         set Text ""
     }
     return [dict create library [lindex $libraryArguments 0] tables $tables conditional $conditional header $header pins $pins]
+}
+
+# Timing tables of the named cells of any library, the kit's or another tool's, values
+# included: a dict keyed by {cell pin related_pin table} holding index_1, index_2 and values
+# (rows). Cells are found without regard to case and keyed as the caller names them. Groups with
+# a when and scalar tables are passed over, and a cell that is not there is an error.
+proc ::actis::liberty_read::cell_tables {path cells} {
+    variable File
+    variable Whole
+    variable Text
+    variable Base
+    variable timingTables
+    set whole [Slurp $path]
+
+    try {
+        set File $path
+        set Whole $whole
+        set starts {}
+        set offsets {}
+        foreach {match name} [regexp -all -indices -inline {\mcell\s*\(\s*"?([^"\s)]+)"?\s*\)\s*\{} $whole] {
+            set upper [string toupper [string range $whole {*}$name]]
+            if {![dict exists $starts $upper]} {
+                dict set starts $upper [lindex $match 0]
+            }
+            lappend offsets [lindex $match 0]
+        }
+        lappend offsets [string length $whole]
+
+        set tables {}
+        foreach cell $cells {
+            if {![dict exists $starts [string toupper $cell]]} {
+                error "$path: cell $cell not found"
+            }
+            set Base [dict get $starts [string toupper $cell]]
+            set end [lindex $offsets [lsearch -sorted -integer -exact $offsets $Base]+1]
+            set Text [string range $whole $Base $end-1]
+            lassign [Statement 0] group next closed
+            if {!$closed} {
+                Fail 0 "cell $cell is not closed"
+            }
+            foreach pin [lindex $group 4] {
+                if {[lindex $pin 0] ne "group" || [lindex $pin 1] ne "pin"} {
+                    continue
+                }
+                set pinName [lindex $pin 2 0]
+                foreach timing [lindex $pin 4] {
+                    if {[lindex $timing 0] ne "group" || [lindex $timing 1] ne "timing"} {
+                        continue
+                    }
+                    set named [Named [lindex $timing 4]]
+                    if {[dict exists $named when]} {
+                        continue
+                    }
+                    if {![dict exists $named related_pin]} {
+                        Fail [lindex $timing 3] "$cell/$pinName: timing group without related_pin"
+                    }
+                    set related [lindex [dict get $named related_pin] 2]
+                    foreach table [lindex $timing 4] {
+                        lassign $table tableKind tableName tableArguments tableAt children
+                        if {$tableKind ne "group" || $tableName ni $timingTables || [lindex $tableArguments 0] eq "scalar"} {
+                            continue
+                        }
+                        set key [list $cell $pinName $related $tableName]
+                        if {[dict exists $tables $key]} {
+                            Fail $tableAt "[join $key /] is given twice"
+                        }
+                        dict set tables $key [TableValues $tableAt [join $key /] [Named $children]]
+                    }
+                }
+            }
+        }
+    } finally {
+        set Whole ""
+        set Text ""
+    }
+    return $tables
+}
+
+# Index vectors and rows of one table group, every row as long as index_2
+proc ::actis::liberty_read::TableValues {position what named} {
+    foreach attribute {index_1 index_2 values} {
+        if {![dict exists $named $attribute]} {
+            Fail $position "$what has no $attribute"
+        }
+    }
+    set entry {}
+    foreach attribute {index_1 index_2} {
+        set statement [dict get $named $attribute]
+        dict set entry $attribute [Index [lindex $statement 3] "$what $attribute" [lindex $statement 2]]
+    }
+    set statement [dict get $named values]
+    set rows {}
+    foreach text [lindex $statement 2] {
+        set row {}
+        foreach field [split $text ,] {
+            lappend row [Number [lindex $statement 3] "$what values" $field]
+        }
+        if {[llength $row] != [llength [dict get $entry index_2]]} {
+            Fail [lindex $statement 3] "$what has a row of [llength $row] values for [llength [dict get $entry index_2]] loads"
+        }
+        lappend rows $row
+    }
+    if {[llength $rows] != [llength [dict get $entry index_1]]} {
+        Fail [lindex $statement 3] "$what has [llength $rows] rows for [llength [dict get $entry index_1]] slews"
+    }
+    dict set entry values $rows
+    return $entry
 }

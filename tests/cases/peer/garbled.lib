@@ -1,0 +1,26 @@
+/* The CharLib case with its middle row one value short, for the peer comparison tests */
+library (case_charlib) {
+  time_unit : "1ns";
+  capacitive_load_unit : "1pF";
+  cell (CASE__INV) {
+    area : 0;
+    pin (A) {
+      direction : input;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      timing () {
+        related_pin : "A";
+        cell_rise (delay_template_3x3) {
+          index_1 ("0.0125, 0.625, 1.875");
+          index_2 ("0.001, 0.01, 0.1");
+          values ( \
+            "0.021000, 0.049000, 0.420000", \
+            "0.084000, 0.121000", \
+            "0.190000, 0.257600, 0.574000");
+        }
+      }
+    }
+  }
+}
