@@ -397,12 +397,13 @@ proc ::actis::peer::summary {entries} {
 }
 
 proc ::actis::peer::Percent {value} {
-    return [format %+.1f%% $value]
+    return [format %+.2f%% $value]
 }
 
 proc ::actis::peer::Worst {summary} {
-    lassign [lindex $summary 3] slew load
-    return "[Percent [lindex $summary 2]] at [format %.4g $slew] ns, [format %.4g [expr {$load * 1e3}]] fF"
+    lassign [lindex $summary 3] slew load reference peer
+    set difference [format %+.1f [expr {($peer - $reference) * 1e3}]]
+    return "[Percent [lindex $summary 2]] ($difference ps) at [format %.4g $slew] ns, [format %.4g [expr {$load * 1e3}]] fF"
 }
 
 # CPU seconds a transient of the last characterise run, or a note where the cache served it all
@@ -420,6 +421,9 @@ proc ::actis::peer::report {setup corners folder command} {
     variable tables
     set plan [dict get $setup plan]
     set settings [settings [dict get $setup facts header]]
+    if {[dict get $settings time] ne "ns" || [dict get $settings capacitance] ne "pF"} {
+        error "the report reads tables in ns and pF, and the header gives [dict get $settings time] and [dict get $settings capacitance]"
+    }
     set cells [::actis::plan::cells_of $plan kit]
     set kit [dict get $plan kit]
     set build [dict get $setup build]

@@ -7,6 +7,7 @@ ACTIS characterises sky130_fd_sc_hd standard cells over supply and temperature w
     make run     # extract, characterise the ci plan and write its libraries
     make test    # unit tests, the ci plan and its checks, the Yosys mapping, the timed paths, the OpenSTA reading checks, signoff and the report
     make release CELLS="sky130_fd_sc_hd__xor3_1"   # the release plan, or the part of it that holds these cells
+    make peer    # CharLib on the cells of plans/peer.tcl beside our direct tables (see CharLib as a peer)
 
 Both install what they use on a fresh machine (`tools/setup.sh` installs the Debian packages tcl8.6, tcllib, time and gnuplot-nox when they are missing). ngspice 45, Yosys, OpenSTA and the PDK under `$PDK_ROOT` come with the machine image and are checked, not installed, because Debian's ngspice is version 44.
 
@@ -349,6 +350,30 @@ The project needs the `signoff` command installed on the machine. `make test` ru
 
 So far only xor3_1 has been run through the release plan (`reports/release_xor3_1.md`, code of commits 61024b3 to 7526fde). Its 52 corners took 95,809 transients and 13,885 s of ngspice CPU on the extracted netlist and 124,636 transients and 22,316 s on the kit netlist. At tt_n40C_1v00 the halving test had not settled at divisor 800 on either netlist, so that corner has no direct run and its tables are left out unjudged. No fitted library of xor3_1 is written at any held-out corner. Between 1.10 and 1.80 V the fit keeps 149 of 180 rise tables, 49 of 180 fall tables and 275 of 360 transition tables of the extracted netlist, where model-free interpolation keeps 75, 85 and 155 and the flat derate 1, 3 and 2. `signoff` gives SIGNOFF OPEN on the extracted configuration (kit median 4.22% and 4.02%, arcs 816 of 816) and SIGNOFF FAIL on the kit one, because xor3_1's tables from the kit's SPICE netlist, which has no wiring capacitance, are 26.05% and 27.44% from the kit's (limit 25%). A kit median cannot be pending, so xor3_1 is left out of the release plan's kit netlist and listed by name. From xor3_1's rates and each cell's arc states and grid, the whole release would take about 2.25 million transients and 367,500 s of ngspice CPU, 12.8 hours on 8 cores (`tools/release_projection.tcl`).
 
+## CharLib as a peer
+
+`make peer` runs CharLib, another open-source characteriser that drives ngspice, on inv_1, buf_1, nand2_1 and o2bb2ai_1 from the kit netlist, at tt_025C_1v80, which the kit ships, and at tt_n40C_1v20, which it does not. It then compares CharLib's tables with our direct tables of the same netlist and, at tt_025C_1v80, with the kit's shipped tables, in `reports/peer_charlib.md`. CharLib is slow, so the target is not part of `make test`. Its unit tests (`tests/peer.test`) are, and they need neither CharLib nor a network.
+
+The target first makes a virtual environment in `build/peer/venv` with `python3 -m venv` and installs `peer/requirements.txt` into it from PyPI. That file pins CharLib 1.0.0 and every package it runs on. CharLib pins numpy below 2.0 (numpy 1.26.4 is installed) and liberty-parser 0.0.16, and it imports PySpice without declaring it. Its README asks for a customised fork of PySpice that no package registry serves, so PySpice 1.5, the nearest version that PyPI serves, stands in for it. With PySpice 1.5 the transients run, but the shared-mode run does not hand ngspice's `.meas` results back, and CharLib stops with `IndexError: prop_in_out`. `peer/charlib_measures.py` wraps that run, reads the `name = value` lines that ngspice prints into the analysis and then starts CharLib's own command line. Nothing else in CharLib is changed.
+
+Our side comes from `plans/peer.tcl`: the kit netlist with both corners direct, the ci plan's grids for the four cells and its step divisors at tt_025C_1v80, so that the cache serves every point the ci plan has run. `make peer` runs `actis characterise` and `actis liberty` on it, and then `tclsh tools/peer.tcl run plans/peer.tcl PYTHON`. That writes CharLib's configuration of each cell and corner into `build/peer/charlib/CORNER/CELL/` and runs CharLib once for each, in its own process, because its transients grow slower within one process (0.45 s of CPU each for inv_1, 1.4 s for o2bb2ai_1 at tt_025C_1v80). A run that fails prints CharLib's own error, the last line it wrote to stderr, and the target fails after the last run. Our numbers never stand in for a failed run, and every such cell and corner goes on the pending list with its error.
+
+CharLib's configuration is written from the same header facts of the kit's nominal Liberty that our own runs use:
+
+| CharLib setting | Value |
+|---|---|
+| `logic_thresholds` low and high | `slew_lower_threshold_pct` and `slew_upper_threshold_pct` (0.2 and 0.8) |
+| `logic_thresholds` low_to_high and high_to_low | `input_threshold_pct_rise` and `_fall` (0.5), which must equal the output thresholds |
+| `slews` | each Liberty slew times derate / ((upper - lower) / 100), 1/0.6 for the kit, because CharLib's ramp runs from 0 to 100% over the time it is given |
+| `loads` | the load index in pF |
+| `named_nodes`, `temperature` | VPWR at the corner's supply, VGND at 0 V, the corner's temperature |
+| `models` | the lines of the `tt` section with every file named in full, as our decks hold them |
+| `netlist` | a wrapper subcircuit, then the kit's own |
+
+Each cell runs on a 3 x 3 grid, the first, middle and last slew and load of its grid in the plan (or of the kit header's where the plan has none). CharLib ties every port other than the inputs, outputs and two supplies to one floating node, so the wrapper ties VNB to VGND and VPB to VPWR. CharLib picks a cell by a substring of the `.subckt` line, so the wrapper comes first in the file. CharLib evaluates a function as Python with `~` read as `not`, which binds looser than `&`, so every negated pin is written in parentheses (`((~B1)&(~B2))|(A1_N&A2_N)` for o2bb2ai_1). It measures delay at 50% and transition from 20 to 80%, which the report divides by the derate (1.0) to compare. It writes area 0 and no power tables, so the report compares timing tables only.
+
+In a run of `make peer` on commit COMMIT from an empty build folder under `taskset -c 0,1`, CharLib ran every cell at both corners. Against our direct tables the median difference of every table lies within 0.2% and the worst entry within 4.4%, except inv_1 fall_transition at tt_025C_1v80 (+12.6%, 0.6 ps) and buf_1 fall_transition (+5.8%). Every worst entry is at the smallest load, mostly at the fastest slew, where a transition of a few ps meets CharLib's largest time step of a quarter of its fastest ramp (4.2 ps). Against the kit's tables both tools differ alike, with medians from -21.6% to +24.2%, because both simulate the kit netlist, whose tables are not the kit's. CharLib took 1.16 s of CPU a transient at tt_025C_1v80 and 1.59 s at tt_n40C_1v20, where our run took 0.058 s of ngspice CPU a transient over its lattice, step tests, probes and tables.
+
 ## Cost of the ci plan
 
 The figures below come from `.ci/run` on a clean clone of commit e038c2b, under `taskset -c 0,1` with an empty HOME, while a release run of xor3_1 kept the machine's other six cores busy. It passed in 3,047 s, with SIGNOFF OPEN on `ci_kit`, whose Z items of ebufn_8 stand under their `tool:` row, and on `ci_extracted`, whose four fitted corners have no library. Both planted faults were caught.
@@ -380,10 +405,11 @@ Point keys are hashed by coreutils' `sha256sum` in batches, because tcllib's pla
 | `synth/` | Yosys mapping check (`synth/map.tcl`), its design and the list of its timed paths |
 | `sta/` | OpenSTA reading check of the libraries signoff does not read and of the SDF files (`sta/read_all.tcl`) |
 | `signoff/` | signoff configurations of the ci and release plans, locked limits and `pending` |
+| `peer/` | the pinned packages of `make peer` and CharLib's PySpice wrapper |
 | `tests/` | tcltest files, `tests/cases/` for inputs written here, `tests/built/` for tests of the built libraries, `tests/faults/` for the planted faults |
 | `doc/` | the method (`method.rst`) and the design review table |
-| `tools/` | setup, the pending-list check, the generators of the fit and held-out test cases and of the timed path list (`tools/path_list.tcl`), the pin charge study (`tools/pin_charge.tcl`), the threshold run behind the supply floor (`tools/threshold.sh`), and for the release its signoff configurations (`tools/release_signoff.tcl`), its projected cost (`tools/release_projection.tcl`) and a summary of held-out errors (`tools/heldout_summary.tcl`) |
-| `reports/` | short reports of the grid, fit, training and step studies, of the verdict, of every fit variant at the held-out corners, of ebufn_8 from the extracted netlist and of xor3_1's release run, and the report of the ci plan in `reports/ci/` |
+| `tools/` | setup, the pending-list check, the generators of the fit and held-out test cases and of the timed path list (`tools/path_list.tcl`), the pin charge study (`tools/pin_charge.tcl`), the threshold run behind the supply floor (`tools/threshold.sh`), and for the release its signoff configurations (`tools/release_signoff.tcl`), its projected cost (`tools/release_projection.tcl`) and a summary of held-out errors (`tools/heldout_summary.tcl`), and the CharLib runs and report of `make peer` (`tools/peer.tcl`) |
+| `reports/` | short reports of the grid, fit, training and step studies, of the verdict, of every fit variant at the held-out corners, of ebufn_8 from the extracted netlist, of xor3_1's release run and of CharLib beside ACTIS, and the report of the ci plan in `reports/ci/` |
 
 The package has a file for each stage and for each kind of thing that several stages share. The characteriser is split so that a new arc kind is a table of its own that the point engine reads, rather than a branch in every stage:
 
@@ -402,3 +428,4 @@ The package has a file for each stage and for each kind of thing that several st
 | `validate.tcl`, `checks.tcl`, `tristate_check.tcl`, `paths.tcl` | the checks against direct runs |
 | `liberty_read.tcl`, `liberty_write.tcl`, `lef_read.tcl`, `tsv.tcl` | file formats |
 | `report.tcl`, `pending.tcl` | the report and the pending list |
+| `peer.tcl` | CharLib's configuration, its runs and the comparison of `make peer` |
