@@ -212,7 +212,7 @@ test plans-read {every plan of the project reads} -body {
     lmap path [lsort [glob -directory [file join $root plans] *.tcl]] {
         dict get [::actis::plan::read $path] name
     }
-} -result {ci ebufn_extracted release release_grid}
+} -result {ci ebufn_extracted peer release release_grid}
 
 # README examples
 proc readmeText {} {
