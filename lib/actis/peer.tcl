@@ -1,4 +1,4 @@
-# CharLib as a peer: its configuration from our header facts, its runs and the comparison
+# CharLib beside ACTIS, with its configuration from our header facts, its runs and the comparison
 
 namespace eval ::actis::peer {
     namespace export subset grid settings function wrapped_netlist config configs run \
@@ -6,7 +6,6 @@ namespace eval ::actis::peer {
     # Supply ports that CharLib drives, and the body ports that the wrapper ties to them
     variable supplies {VPWR VGND}
     variable bodies {VNB VGND VPB VPWR}
-    variable tables {cell_rise cell_fall rise_transition fall_transition}
 }
 
 # First, middle and last value of an index axis
@@ -418,7 +417,6 @@ proc ::actis::peer::ActisCpu {build} {
 
 # The report of make peer, as Markdown text
 proc ::actis::peer::report {setup corners folder command} {
-    variable tables
     set plan [dict get $setup plan]
     set settings [settings [dict get $setup facts header]]
     if {[dict get $settings time] ne "ns" || [dict get $settings capacitance] ne "pF"} {

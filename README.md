@@ -356,7 +356,7 @@ So far only xor3_1 has been run through the release plan (`reports/release_xor3_
 
 The target first makes a virtual environment in `build/peer/venv` with `python3 -m venv` and installs `peer/requirements.txt` into it from PyPI. That file pins CharLib 1.0.0 and every package it runs on. CharLib pins numpy below 2.0 (numpy 1.26.4 is installed) and liberty-parser 0.0.16, and it imports PySpice without declaring it. Its README asks for a customised fork of PySpice that no package registry serves, so PySpice 1.5, the nearest version that PyPI serves, stands in for it. With PySpice 1.5 the transients run, but the shared-mode run does not hand ngspice's `.meas` results back, and CharLib stops with `IndexError: prop_in_out`. `peer/charlib_measures.py` wraps that run, reads the `name = value` lines that ngspice prints into the analysis and then starts CharLib's own command line. Nothing else in CharLib is changed.
 
-Our side comes from `plans/peer.tcl`: the kit netlist with both corners direct, the ci plan's grids for the four cells and its step divisors at tt_025C_1v80, so that the cache serves every point the ci plan has run. `make peer` runs `actis characterise` and `actis liberty` on it, and then `tclsh tools/peer.tcl run plans/peer.tcl PYTHON`. That writes CharLib's configuration of each cell and corner into `build/peer/charlib/CORNER/CELL/` and runs CharLib once for each, in its own process, because its transients grow slower within one process (0.45 s of CPU each for inv_1, 1.4 s for o2bb2ai_1 at tt_025C_1v80). A run that fails prints CharLib's own error, the last line it wrote to stderr, and the target fails after the last run. Our numbers never stand in for a failed run, and every such cell and corner goes on the pending list with its error.
+Our side comes from `plans/peer.tcl`: the kit netlist with both corners direct, the ci plan's grids for the four cells and its step divisors at tt_025C_1v80, so that the cache serves every point the ci plan has run. `make peer` runs `actis characterise` and `actis liberty` on it, and then `tclsh tools/peer.tcl run plans/peer.tcl PYTHON`. That writes CharLib's configuration of each cell and corner into `build/peer/charlib/CORNER/CELL/` and runs CharLib once for each, in its own process, because its transients grow slower within one process (0.45 s of CPU each for inv_1, 1.4 s for o2bb2ai_1 at tt_025C_1v80). A run that fails prints CharLib's own error, the last line it wrote to stderr, and the target fails after the last run. Our numbers never stand in for a failed run, and a cell or corner whose run fails is listed in `signoff/pending` with its error.
 
 CharLib's configuration is written from the same header facts of the kit's nominal Liberty that our own runs use:
 
