@@ -356,7 +356,7 @@ So far only xor3_1 has been run through the release plan (`reports/release_xor3_
 
 The target first makes a virtual environment in `build/peer/venv` with `python3 -m venv` and installs `peer/requirements.txt` into it from PyPI. That file pins CharLib 1.0.0 and every package it runs on. CharLib pins numpy below 2.0 (numpy 1.26.4 is installed) and liberty-parser 0.0.16, and it imports PySpice without declaring it. Its README asks for a customised fork of PySpice that no package registry serves, so PySpice 1.5, the nearest version that PyPI serves, stands in for it. With PySpice 1.5 the transients run, but the shared-mode run does not hand ngspice's `.meas` results back, and CharLib stops with `IndexError: prop_in_out`. `peer/charlib_measures.py` wraps that run, reads the `name = value` lines that ngspice prints into the analysis and then starts CharLib's own command line. Nothing else in CharLib is changed.
 
-Our side comes from `plans/peer.tcl`: the kit netlist with both corners direct, the ci plan's grids for the four cells and its step divisors at tt_025C_1v80, so that the cache serves every point the ci plan has run. `make peer` runs `actis characterise` and `actis liberty` on it, and then `tclsh tools/peer.tcl run plans/peer.tcl PYTHON`. That writes CharLib's configuration of each cell and corner into `build/peer/charlib/CORNER/CELL/` and runs CharLib once for each, in its own process, because its transients grow slower within one process (0.45 s of CPU each for inv_1, 1.4 s for o2bb2ai_1 at tt_025C_1v80). A run that fails prints CharLib's own error, the last line it wrote to stderr, and the target fails after the last run. Our numbers never stand in for a failed run, and a cell or corner whose run fails is listed in `signoff/pending` with its error.
+Our side comes from `plans/peer.tcl`: the kit netlist with both corners direct, the ci plan's grids for the four cells and its step divisors at tt_025C_1v80, so that the cache serves every point the ci plan has run. `make peer` runs `actis characterise` and `actis liberty` on it, and then `tclsh tools/peer.tcl run plans/peer.tcl PYTHON`. That writes CharLib's configuration of each cell and corner into `build/peer/charlib/CORNER/CELL/` and runs CharLib once for each, in its own process, because PySpice keeps every circuit it loads in the one ngspice of its process. At tt_025C_1v80 a transient took 0.61 s of CPU on average for inv_1 (18 in its process) and 1.8 s for o2bb2ai_1 (216). A run that fails prints CharLib's own error, the last line it wrote to stderr, and the target fails after the last run. Our numbers never stand in for a failed run, and a cell or corner whose run fails is listed in `signoff/pending` with its error.
 
 CharLib's configuration is written from the same header facts of the kit's nominal Liberty that our own runs use:
 
@@ -372,7 +372,7 @@ CharLib's configuration is written from the same header facts of the kit's nomin
 
 Each cell runs on a 3 x 3 grid, the first, middle and last slew and load of its grid in the plan (or of the kit header's where the plan has none). CharLib ties every port other than the inputs, outputs and two supplies to one floating node, so the wrapper ties VNB to VGND and VPB to VPWR. CharLib picks a cell by a substring of the `.subckt` line, so the wrapper comes first in the file. CharLib evaluates a function as Python with `~` read as `not`, which binds looser than `&`, so every negated pin is written in parentheses (`((~B1)&(~B2))|(A1_N&A2_N)` for o2bb2ai_1). It measures delay at 50% and transition from 20 to 80%, which the report divides by the derate (1.0) to compare. It writes area 0 and no power tables, so the report compares timing tables only.
 
-In a run of `make peer` on commit COMMIT from an empty build folder under `taskset -c 0,1`, CharLib ran every cell at both corners. Against our direct tables the median difference of every table lies within 0.2% and the worst entry within 4.4%, except inv_1 fall_transition at tt_025C_1v80 (+12.6%, 0.6 ps) and buf_1 fall_transition (+5.8%). Every worst entry is at the smallest load, mostly at the fastest slew, where a transition of a few ps meets CharLib's largest time step of a quarter of its fastest ramp (4.2 ps). Against the kit's tables both tools differ alike, with medians from -21.6% to +24.2%, because both simulate the kit netlist, whose tables are not the kit's. CharLib took 1.16 s of CPU a transient at tt_025C_1v80 and 1.59 s at tt_n40C_1v20, where our run took 0.058 s of ngspice CPU a transient over its lattice, step tests, probes and tables.
+In a run of `make peer` on commit 0ed3843 from an empty build folder under `taskset -c 0,1`, CharLib ran every cell at both corners. Against our direct tables the median difference of every table lies within 0.2%, and the worst entry within 4.4% except the fall_transition of inv_1 (+12.6%, 0.6 ps) and of buf_1 (+5.8%, 0.5 ps) at tt_025C_1v80. The largest differences are transitions at the fastest slew and the smallest load, where the output edge lasts a few ps and CharLib's largest time step is a quarter of its fastest ramp (4.2 ps). Against the kit's tables CharLib's medians run from -21.6% to +24.2%. Because the two tools agree, our tables of the kit netlist, which has no wiring capacitance, are as far from the kit's. CharLib took 1.50 s of CPU a transient at tt_025C_1v80 and 1.48 s at tt_n40C_1v20, and our run took 0.051 s of ngspice CPU a transient (9,034 transients over the lattice, step tests, probes and tables of both corners, 463.6 s). An earlier run of the same configurations gave CharLib the same tables to the last digit at 1.16 and 1.59 s a transient.
 
 ## Cost of the ci plan
 

@@ -86,6 +86,6 @@ CharLib's figure is the user and system time of its whole Python process, with n
 
 | Tool | Corners | Transients | CPU (s) | CPU a transient (s) |
 |---|---|---|---|---|
-| CharLib | tt_025C_1v80 | 288 | 333.8 | 1.159 |
-| CharLib | tt_n40C_1v20 | 288 | 457.7 | 1.589 |
-| ACTIS | last run of the plan | 4796 | 276.1 | 0.058 |
+| CharLib | tt_025C_1v80 | 288 | 430.5 | 1.495 |
+| CharLib | tt_n40C_1v20 | 288 | 425.7 | 1.478 |
+| ACTIS | last run of the plan | 9034 | 463.6 | 0.051 |
