@@ -260,10 +260,10 @@ proc ::actis::peer::run {python wrapper corner folders} {
         set status [catch {
             exec env PYTHONHASHSEED=0 MPLBACKEND=Agg time -f "%U %S" -o [file join $cellFolder usage.txt] \
                 $python $wrapper run $cellFolder >[file join $cellFolder stdout.txt] 2>[file join $cellFolder stderr.txt]
-        }]
+        } execError]
         set error ""
         if {$status} {
-            set error [LastLine [file join $cellFolder stderr.txt]]
+            set error [LastLine [file join $cellFolder stderr.txt] $execError]
         } elseif {![file readable $library]} {
             set error "CharLib wrote no $library"
         }
@@ -287,9 +287,10 @@ proc ::actis::peer::run {python wrapper corner folders} {
     return $failures
 }
 
-proc ::actis::peer::LastLine {path} {
+# Last line of CharLib's stderr, or the error of the command where CharLib wrote none
+proc ::actis::peer::LastLine {path otherwise} {
     if {![file readable $path]} {
-        return "no stderr at $path"
+        return $otherwise
     }
     set channel [open $path r]
     set lines [split [string trim [read $channel]] \n]
@@ -299,7 +300,7 @@ proc ::actis::peer::LastLine {path} {
             return [string trim [lindex $lines $index]]
         }
     }
-    return "CharLib failed and wrote nothing to stderr"
+    return $otherwise
 }
 
 # CharLib's tables in our terms: slews back from its ramp time to Liberty slews, and
