@@ -397,6 +397,11 @@ The fourth round was found by measuring the landings of 0755318, not by a review
      - high
      - ``actis check-paths`` in ``make paths`` times 52 sensitised paths of the mapped adder in OpenSTA and ngspice at tt_025C_1v80 on both netlists, tt_n40C_1v10 and tt_125C_1v10 extracted and every fitted library written, and fails above 10%. Every side state of a group with several states is simulated over the whole grid, and the direct libraries carry a conditional group per state (``when`` and ``sdf_cond``) beside the group without ``when``. signoff judges each conditional group at the slowest state its ``when`` allows (192 items of o2bb2ai_1 on ``ci_kit``, all passing).
      - ``tests/paths.test`` (the gate just past 10% both ways, the worst path in both orders, a missing measure, a glitch, a garbled and a missing OpenSTA report, a path added up by hand from the tables within 0.5% of OpenSTA's arrival, and the first stage against a hand calculation). The four CI libraries pass, worst +5.39%, +3.95%, +6.21% and -6.93% in the run of a8b772e. The table_swap patch applied to a copy fails the check at tt_n40C_1v10 on every path (34 miss, worst -74.13%, and 18 find no crossing within four arrivals).
+   * - 4-V4
+     - CI took 2,799 to 3,196 s on two cores, and the planted faults alone about 440 s, because each fault's build refitted or rewrote every table while its check read one library or the held-out corners.
+     - medium
+     - ``actis fit -cells`` and ``actis liberty -corners`` remake part of a netlist and keep the rest. table_swap rewrites the tt_n40C_1v10 library alone, and zero_temperature_term refits buf_1 and rewrites the four held-out corners. Both are still caught by the same item and message.
+     - Clean clones under two cores with the other cores partly busy: 0755318 passed in 3,132 s with 488 s of faults, dce6b28 (with the timed paths and the state tables) in 3,023 s with 110 s of faults. ``tests/fit.test`` and ``tests/liberty_write.test`` hold the options' tests.
    * - P1
      - OpenSTA writes each IOPATH without COND after the COND entries of the same pins, and its reader then applies it to every arc of those pins, so the SDF read back put the slowest state back (data_c0_fall_y0 +12.47% to +17.54%) while ``read_all.tcl`` saw no warning.
      - high

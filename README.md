@@ -376,17 +376,20 @@ In a run of `make peer` on commit 0ed3843 from an empty build folder under `task
 
 ## Cost of the ci plan
 
-The figures below come from `.ci/run` on a clean clone of commit e038c2b, under `taskset -c 0,1` with an empty HOME, while a release run of xor3_1 kept the machine's other six cores busy. It passed in 3,047 s, with SIGNOFF OPEN on `ci_kit`, whose Z items of ebufn_8 stand under their `tool:` row, and on `ci_extracted`, whose four fitted corners have no library. Both planted faults were caught.
+The figures below come from `.ci/run` on a clean clone of commit dce6b28, under `taskset -c 2,3` with an empty HOME, while other runs kept four of the machine's other six cores busy. It passed in 3,023 s, with SIGNOFF OPEN on `ci_kit`, whose Z items of ebufn_8 stand under their `tool:` row, and on `ci_extracted`, whose four fitted corners have no library. Both planted faults were caught. A clean clone of 0755318, the commit before the timed paths, the state tables and the narrowed fault builds, passed in 3,132 s under `taskset -c 0,1` in the same conditions, with 488 s of faults.
 
 | Stage | Work | Time |
 |---|---|---|
-| unit tests, 2 processes | 586 tests | 69 s |
-| characterise, kit netlist, 2 corners | 8,365 transients (ebufn_8 576 of them), peak ngspice memory 59 MB | 451 s of ngspice CPU, 256 s wall |
-| characterise, extracted netlist, 16 corners | 75,580 transients, peak ngspice memory 59 MB | 3,629 s of ngspice CPU, 1,956 s wall |
-| check-tristate, kit netlist | 12 transients | 10 s of ngspice CPU |
-| fit, extracted netlist | 3.3 million evaluations | 320 s of CPU, 164 s wall |
+| unit tests, 2 processes | 666 tests | |
+| characterise, kit netlist, 2 corners | 9,055 transients (ebufn_8 576, o2bb2ai_1 5,966 of them), peak ngspice memory 59 MB | 504 s of ngspice CPU |
+| characterise, extracted netlist, 16 corners | 79,720 transients, peak ngspice memory 59 MB | 3,878 s of ngspice CPU |
+| check-tristate, kit netlist | 12 transients | 8 s of ngspice CPU |
+| fit, extracted netlist | 3.3 million evaluations | 387 s of CPU, 200 s wall |
 | check-crossover | 1,324 transients | |
-| signoff faults, both | a copy of the project each, one refit of every cell | 446 s wall |
+| check-paths, 4 libraries | 208 path runs | 164 s of ngspice CPU, 87 s wall |
+| signoff faults, both | a copy of the project each, one refit of buf_1 | 110 s wall |
+
+The state tables of o2bb2ai_1 (every side state over the whole grid where a direct library is written) added 690 transients on the kit netlist and 4,140 on the extracted one, against the run of 0755318.
 
 Three changes brought the run under the hour from 3,769 s on commit 7438400. The decks hold the lines of the model section instead of `.lib FILE SECTION`, because ngspice 45 reads every section of `sky130.lib.spice` that a `.lib` names, which cost 3.2 s of CPU at the start of each run against 0.24 s now. That took the kit netlist's ngspice CPU from 742 to 398 s in a run of its own and the check-tristate decks from 48 to 10 s, with every table the same to the byte. An arc's points go into decks of equal size and the longest decks run first, so that a stage ends on short decks. The fit takes its largest terms and errors without function calls, which cut its CPU time by 22% with the same output. The step divisors that the plan carries replace the halving ladder with one check at the centre of each cell and corner: on the kit netlist that check ran 88 transients where the ladder had run 1,386 in a run of the same plan without divisors, and on the extracted netlist 512 transients where the ladder costs about 640 a corner. An ebufn_8 transient takes several times a transient of the other cells. Its twelve extracted corners took 6,438 transients and 1,384 s of ngspice CPU in the run of 2628b5d, while the decks still loaded the models by `.lib` (`reports/ebufn_extracted.md`), and it runs on both netlists in the release plan.
 
