@@ -224,6 +224,18 @@ test outside-no-value {a table outside the domain without model values is left o
     list [dict get $result verdict] [::actis::validate::reason $result]
 } -result {outside {left out: outside the model's domain, least V - V_T(T) 0.050 V}}
 
+test kept-cells-unfitted {a cell with conditional groups is left out of a fitted library, and a mapping base cell among them leaves nothing} -body {
+    set results [judged 0.1 0.1]
+    list [::actis::validate::kept_cells $results {xor inv} {} {xor}] [::actis::validate::kept_cells $results {xor inv} {inv} {xor}] \
+        [::actis::validate::kept_cells $results {xor inv} {inv} {inv}]
+} -result {inv inv {}}
+
+test conditional-cells {o2bb2ai_1 has groups whose side states share a table, inv_1 and nand2_1 have none} -body {
+    set path [::actis::liberty_read::kit_liberty sky130_fd_sc_hd tt_025C_1v80]
+    set cells {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__o2bb2ai_1}
+    ::actis::characterise::conditional_cells [::actis::liberty_read::read $path $cells] $cells
+} -result sky130_fd_sc_hd__o2bb2ai_1
+
 test kept-cells {a cell with one group left out is left out whole, and without a mapping base cell nothing is kept} -body {
     set results [judged 0.1 0.106]
     list [::actis::validate::kept_cells $results {xor inv} {}] [::actis::validate::kept_cells $results {inv xor} {inv}] \

@@ -762,6 +762,24 @@ proc ::actis::characterise::kept_points {context kept scales steps offset} {
     return $points
 }
 
+# Cells with a timing group whose side states share a table, which get conditional groups
+proc ::actis::characterise::conditional_cells {facts cells} {
+    set found {}
+    foreach cell $cells {
+        set context [dict create arcs {} arc_ids {}]
+        set groups {}
+        foreach arc [arcs_of_cell [dict get $facts cells $cell] $cell] {
+            set arcId "$cell.[dict get $arc output].[dict get $arc state_name]"
+            dict set context arcs $arcId $arc
+            dict lappend groups [::actis::points::group_key $arc] $arcId
+        }
+        if {[dict size [shared_states $context $groups]] > 0} {
+            lappend found $cell
+        }
+    }
+    return $found
+}
+
 # Every state and input edge at each corner that has kept states and gets a direct library. A
 # held-out corner that the kit does not ship gets none, so its kept states are enough there.
 proc ::actis::characterise::EveryState {context kept kit} {

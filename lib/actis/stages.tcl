@@ -224,7 +224,8 @@ proc ::actis::stages::liberty {setup netlist {only {}}} {
             [::actis::validate::read_direct [file join $results $name.tsv] $name 0] \
             [::actis::validate::read_direct [file join $results $name.centres.tsv] $name 0.5]]
         set leftOut [::actis::validate::left_out_groups $judged]
-        set kept [::actis::validate::kept_cells $judged [::actis::plan::cells_of $plan $netlist] [dict get $plan mapping_base]]
+        set kept [::actis::validate::kept_cells $judged [::actis::plan::cells_of $plan $netlist] [dict get $plan mapping_base] \
+            [::actis::characterise::conditional_cells [dict get $setup facts] [::actis::plan::cells_of $plan $netlist]]]
         set output [::actis::liberty_write::fitted [dict merge $common [dict create corner $corner extrapolation $extrapolation \
             fitted_file $fittedFile left_out $leftOut kept_cells $kept choice [::actis::fit::choice_at $plan $netlist $corner] fit_run $fitRun \
             direct_file [file join $results $name.tsv] \

@@ -300,10 +300,12 @@ proc ::actis::validate::reason {result} {
 }
 
 # Kept cells of a netlist
-proc ::actis::validate::kept_cells {results cells base} {
+proc ::actis::validate::kept_cells {results cells base {unfitted {}}} {
     # Leave out a cell with any group left out, because STA would otherwise find no path through
-    # the missing pin. Keep no cell at all without every mapping base cell.
-    set leftOut [lsort -unique [lmap group [left_out_groups $results] {lindex $group 0}]]
+    # the missing pin. Leave out a cell whose direct library has conditional groups as well,
+    # because the fit holds its slowest state alone, which made a timed path through o2bb2ai_1
+    # 17.7% slow at tt_125C_1v20. Keep no cell at all without every mapping base cell.
+    set leftOut [lsort -unique [concat [lmap group [left_out_groups $results] {lindex $group 0}] $unfitted]]
     set kept [lmap cell $cells {expr {$cell in $leftOut ? [continue] : $cell}}]
     foreach cell $base {
         if {$cell ni $kept} {
@@ -480,6 +482,7 @@ proc ::actis::validate::run {setup netlist pendingPath} {
     set pendingRows [::actis::pending::rows $pendingPath]
 
     set training [::actis::fit::corners_of $plan $netlist training]
+    set unfitted [::actis::characterise::conditional_cells $facts [::actis::plan::cells_of $plan $netlist]]
     set trainingTables [::actis::fit::fitted_only [::actis::fit::load_tables [file join $folder direct] \
         [lmap corner $training {dict get $corner name}]] $facts]
 
@@ -517,7 +520,7 @@ proc ::actis::validate::run {setup netlist pendingPath} {
         lappend problems {*}$libraryProblems
 
         # Every table of a kept cell, none of a cell left out
-        set kept [kept_cells $cornerResults [::actis::plan::cells_of $plan $netlist] [dict get $plan mapping_base]]
+        set kept [kept_cells $cornerResults [::actis::plan::cells_of $plan $netlist] [dict get $plan mapping_base] $unfitted]
         foreach result $cornerResults {
             lassign [dict get $result key] cell pin relatedPin sense table
             set tableKey [list $cell $pin $relatedPin [timing_type $cell $pin $relatedPin $sense] $sense $table]
