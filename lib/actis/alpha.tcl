@@ -1,7 +1,7 @@
 # Alpha-power delay model with an input-slope term, and the figures derived from it
 
 namespace eval ::actis::alpha {
-    namespace export threshold overdrive terms value extremes crossover temperature_figures
+    namespace export threshold overdrive terms value ramp extremes crossover temperature_figures
     variable reference 298.15
     variable kelvin 273.15
     # Boltzmann constant over the electron charge, V/K
@@ -59,7 +59,18 @@ proc ::actis::alpha::value {parameters slope scale supply temperature {smooth 0}
         error "alpha-power model: overdrive at [format %.3f $supply] V and $temperature C is not positive (V_T [format %.4f [threshold $parameters $temperature]] V)"
     }
     lassign $terms sigma load
-    return [expr {$slope * $sigma + $scale * $load}]
+    return [expr {[ramp $parameters $slope $sigma $supply $temperature] + $scale * $load}]
+}
+
+# Slope part of an entry. A slope of one number is S sigma. A slope of three numbers {S D0 D1} is
+# the switching-threshold form S (V_S(T) / V - 1/2), with the stage's own switching threshold
+# V_S(T) = (D0 + D1 (T - 25)) / S, written through D0 and D1 so that S may pass through zero.
+proc ::actis::alpha::ramp {parameters slope sigma supply temperature} {
+    lassign $slope weight offset drift
+    if {$offset eq ""} {
+        return [expr {$weight * $sigma}]
+    }
+    return [expr {($offset + $drift * ($temperature - 25.0)) / $supply - 0.5 * $weight}]
 }
 
 # Worst-temperature selection over a sampled curve. Returns the temperatures of the least and

@@ -8,7 +8,7 @@ namespace eval ::actis::fit {
         kit_index cpu_seconds dispatch part fit_tables load_fit tables_at choice_at folder_at
 
     # Fit variants
-    variable variants {plain shared entry smooth shared+residual entry+residual smooth+residual}
+    variable variants {plain shared entry smooth shared+residual entry+residual smooth+residual threshold threshold+residual}
 
     # Validation bound
     variable fraction 0.05
@@ -38,7 +38,7 @@ namespace eval ::actis::fit {
     variable minimumOverdrive 0.1
 
     # Output columns
-    variable entryColumns {cell pin related_pin sense table variant index_1 index_2 slew load alpha vt0 kt m slope scale worst evaluations}
+    variable entryColumns {cell pin related_pin sense table variant index_1 index_2 slew load alpha vt0 kt m slope slope_offset slope_drift scale worst evaluations}
     variable residualColumns {cell pin related_pin sense table index_1 index_2 corner residual}
     variable figureColumns {cell pin related_pin sense table index_1 index_2 slew load crossover crossings trend supply min_temperature min_interior min_stationary max_temperature max_interior max_stationary}
     variable overdriveColumns {cell pin related_pin sense table corner role min_overdrive max_overdrive entries_outside domain}
@@ -104,6 +104,10 @@ proc ::actis::fit::Load {corners targets base} {
     # Search state
     set P(plain) [expr {$base eq "plain"}]
     set P(smooth) [expr {$base eq "smooth"}]
+    set P(threshold) [expr {$base eq "threshold"}]
+    if {$P(threshold)} {
+        ThresholdLoad
+    }
     set P(mode) squares
     set P(count) 0
     set P(budget) 0
@@ -279,6 +283,15 @@ proc ::actis::fit::Objective {alpha vt0 kt m} {
         return $penalty
     }
 
+    # Switching-threshold form
+    if {$P(threshold)} {
+        set total [ThresholdTotal $terms]
+        if {$total eq ""} {
+            return $penalty
+        }
+        return [Best $total [list $alpha $vt0 $kt $m]]
+    }
+
     # Squares or worst error
     # The largest terms are the same for every entry, so they are taken once an evaluation.
     lassign $terms sigmas loads
@@ -310,12 +323,300 @@ proc ::actis::fit::Objective {alpha vt0 kt m} {
         }
     }
 
-    # Best point seen
+    return [Best $total [list $alpha $vt0 $kt $m]]
+}
+
+# Best point seen
+proc ::actis::fit::Best {total point} {
+    variable P
     if {$P(best) eq "" || $total < $P(best)} {
         set P(best) $total
-        set P(bestAt) [list $alpha $vt0 $kt $m]
+        set P(bestAt) $point
     }
     return $total
+}
+
+# Fixed terms of the switching-threshold form
+proc ::actis::fit::ThresholdLoad {} {
+    variable P
+    variable termLimit
+
+    # The ramp part S (V_S(T) / V - 1/2) is linear in S, S V_S0 and S k_S, on the columns
+    # -1/2, 1/V and (T - 25) / V, which do not depend on the searched parameters. Their normal
+    # equations are therefore solved once an entry, and an evaluation adds only the load term.
+    set P(columns) {}
+    foreach supply $P(supplies) offset $P(offsets) {
+        lappend P(columns) [list -0.5 [expr {1.0 / $supply}] [expr {$offset / $supply}]]
+    }
+    set columnLargests [lmap index {0 1 2} {
+        ::tcl::mathfunc::max {*}[lmap row $P(columns) {expr {abs([lindex $row $index])}}]
+    }]
+
+    set P(fixed) {}
+    foreach ys $P(targets) weights $P(weights) largest $P(largest) {
+        set matrix [lrepeat 3 [lrepeat 3 0.0]]
+        set vector [lrepeat 3 0.0]
+        foreach row $P(columns) y $ys w $weights {
+            set w2 [expr {$w * $w}]
+            for {set a 0} {$a < 3} {incr a} {
+                lset vector $a [expr {[lindex $vector $a] + $w2 * [lindex $row $a] * $y}]
+                for {set b 0} {$b < 3} {incr b} {
+                    lset matrix $a $b [expr {[lindex $matrix $a $b] + $w2 * [lindex $row $a] * [lindex $row $b]}]
+                }
+            }
+        }
+
+        # Inverse by columns, and the solution without the load term
+        set inverse {}
+        foreach unit {{1.0 0.0 0.0} {0.0 1.0 0.0} {0.0 0.0 1.0}} {
+            set column [Gauss $matrix $unit]
+            if {$column eq ""} {
+                error "fit: the columns of the switching-threshold form are collinear at these training corners"
+            }
+            lappend inverse $column
+        }
+        set limits [lmap columnLargest $columnLargests {expr {$termLimit * $largest / $columnLargest}}]
+        lappend P(fixed) [dict create matrix $matrix vector $vector inverse $inverse \
+            base [Gauss $matrix $vector] limits $limits]
+    }
+}
+
+# Squares or worst error of the switching-threshold form
+proc ::actis::fit::ThresholdTotal {terms} {
+    variable P
+    lassign $terms sigmas loads
+    lassign [Largest $loads] loadLargest
+    set total 0.0
+    foreach ys $P(targets) weights $P(weights) largest $P(largest) fixed $P(fixed) {
+        set solution [SolveThreshold $fixed $loads $ys $weights $largest $loadLargest]
+        if {$solution eq ""} {
+            return {}
+        }
+        lassign $solution slope offset drift scale
+        foreach row $P(columns) load $loads y $ys w $weights {
+            lassign $row half inverse drifted
+            set error [expr {($slope * $half + $offset * $inverse + $drift * $drifted + $scale * $load - $y) * $w}]
+            if {$P(mode) eq "squares"} {
+                set total [expr {$total + $error * $error}]
+            } elseif {$error > $total} {
+                set total $error
+            } elseif {-$error > $total} {
+                set total [expr {-$error}]
+            }
+        }
+    }
+    return $total
+}
+
+# Least squares of the switching-threshold form, S, S V_S0, S k_S and K, each term held within
+# termLimit times the largest training value as in Solve; empty where the terms are collinear
+proc ::actis::fit::SolveThreshold {fixed loads ys weights largest loadLargest} {
+    variable P
+    variable termLimit
+
+    # Load column against the fixed columns
+    set gg 0.0
+    set gy 0.0
+    set g0 0.0
+    set g1 0.0
+    set g2 0.0
+    foreach row $P(columns) load $loads y $ys w $weights {
+        lassign $row c0 c1 c2
+        set weighted [expr {$w * $w * $load}]
+        set gg [expr {$gg + $weighted * $load}]
+        set gy [expr {$gy + $weighted * $y}]
+        set g0 [expr {$g0 + $weighted * $c0}]
+        set g1 [expr {$g1 + $weighted * $c1}]
+        set g2 [expr {$g2 + $weighted * $c2}]
+    }
+    if {$gg <= 0.0} {
+        return {}
+    }
+
+    # Load scale by the Schur complement of the fixed columns
+    lassign [dict get $fixed inverse] r0 r1 r2
+    set z0 [expr {[lindex $r0 0] * $g0 + [lindex $r0 1] * $g1 + [lindex $r0 2] * $g2}]
+    set z1 [expr {[lindex $r1 0] * $g0 + [lindex $r1 1] * $g1 + [lindex $r1 2] * $g2}]
+    set z2 [expr {[lindex $r2 0] * $g0 + [lindex $r2 1] * $g1 + [lindex $r2 2] * $g2}]
+    set complement [expr {$gg - $z0 * $g0 - $z1 * $g1 - $z2 * $g2}]
+    if {$complement <= 1e-12 * $gg} {
+        return {}
+    }
+    lassign [dict get $fixed vector] v0 v1 v2
+    set scale [expr {($gy - $z0 * $v0 - $z1 * $v1 - $z2 * $v2) / $complement}]
+    lassign [dict get $fixed base] b0 b1 b2
+    set solution [list [expr {$b0 - $z0 * $scale}] [expr {$b1 - $z1 * $scale}] [expr {$b2 - $z2 * $scale}] $scale]
+
+    # Within the limits, or the best point of the box
+    set limits [concat [dict get $fixed limits] [expr {$termLimit * $largest / $loadLargest}]]
+    if {[Inside $solution $limits]} {
+        return $solution
+    }
+    set matrix {}
+    foreach row [dict get $fixed matrix] g [list $g0 $g1 $g2] {
+        lappend matrix [concat $row $g]
+    }
+    lappend matrix [list $g0 $g1 $g2 $gg]
+    return [BoxSolve $matrix [concat [dict get $fixed vector] $gy] $limits]
+}
+
+# Quadratic least squares within a box, by the clamped sets in order of size. The first set
+# whose free part lies inside the box and whose clamped part pushes outward is the optimum,
+# because the problem is convex.
+proc ::actis::fit::BoxSolve {matrix vector limits} {
+    set count [llength $vector]
+    set free [Gauss $matrix $vector]
+    if {$free eq ""} {
+        return {}
+    }
+    if {[Inside $free $limits]} {
+        return $free
+    }
+
+    foreach pattern [ClampPatterns $count] {
+        # Clamped values
+        set fixed {}
+        set skip 0
+        foreach {index sign} $pattern {
+            set limit [lindex $limits $index]
+            if {$limit == Inf} {
+                set skip 1
+                break
+            }
+            dict set fixed $index [expr {$sign * $limit}]
+        }
+        if {$skip} {
+            continue
+        }
+
+        # Free part given the clamped values
+        set open {}
+        for {set a 0} {$a < $count} {incr a} {
+            if {![dict exists $fixed $a]} {
+                lappend open $a
+            }
+        }
+        set reduced {}
+        set right {}
+        foreach a $open {
+            lappend reduced [lmap b $open {lindex $matrix $a $b}]
+            set value [lindex $vector $a]
+            dict for {b fixedValue} $fixed {
+                set value [expr {$value - [lindex $matrix $a $b] * $fixedValue}]
+            }
+            lappend right $value
+        }
+        set solution [lrepeat $count 0.0]
+        dict for {b fixedValue} $fixed {
+            lset solution $b $fixedValue
+        }
+        if {[llength $open] > 0} {
+            set part [Gauss $reduced $right]
+            if {$part eq ""} {
+                continue
+            }
+            foreach a $open value $part {
+                lset solution $a $value
+            }
+            if {![Inside $solution $limits]} {
+                continue
+            }
+        }
+
+        # Clamped values must push against their limits
+        set pushes 1
+        dict for {b fixedValue} $fixed {
+            set gradient [expr {-[lindex $vector $b]}]
+            for {set a 0} {$a < $count} {incr a} {
+                set gradient [expr {$gradient + [lindex $matrix $b $a] * [lindex $solution $a]}]
+            }
+            set scale [expr {abs([lindex $vector $b]) + abs([lindex $matrix $b $b] * $fixedValue)}]
+            if {$fixedValue > 0.0 ? $gradient > 1e-9 * $scale : $gradient < -1e-9 * $scale} {
+                set pushes 0
+                break
+            }
+        }
+        if {$pushes} {
+            return $solution
+        }
+    }
+    return {}
+}
+
+# Inside the box
+proc ::actis::fit::Inside {solution limits} {
+    foreach value $solution limit $limits {
+        if {abs($value) > $limit} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Clamped sets of a box, fewest first, each a list of index and sign
+proc ::actis::fit::ClampPatterns {count} {
+    variable Patterns
+    if {[info exists Patterns($count)]} {
+        return $Patterns($count)
+    }
+    set sets {{}}
+    for {set index 0} {$index < $count} {incr index} {
+        set grown {}
+        foreach pattern $sets {
+            lappend grown $pattern [concat $pattern [list $index 1.0]] [concat $pattern [list $index -1.0]]
+        }
+        set sets $grown
+    }
+    set sized {}
+    foreach pattern [lrange $sets 1 end] {
+        lappend sized [list [llength $pattern] $pattern]
+    }
+    set Patterns($count) [lmap item [lsort -integer -index 0 $sized] {lindex $item 1}]
+    return $Patterns($count)
+}
+
+# Gaussian elimination with partial pivoting; empty where a pivot vanishes against its diagonal
+proc ::actis::fit::Gauss {matrix vector} {
+    set count [llength $vector]
+    set diagonal {}
+    for {set a 0} {$a < $count} {incr a} {
+        lappend diagonal [expr {abs([lindex $matrix $a $a])}]
+        lset matrix $a [concat [lindex $matrix $a] [list [lindex $vector $a]]]
+    }
+    for {set column 0} {$column < $count} {incr column} {
+        set pivot $column
+        for {set a [expr {$column + 1}]} {$a < $count} {incr a} {
+            if {abs([lindex $matrix $a $column]) > abs([lindex $matrix $pivot $column])} {
+                set pivot $a
+            }
+        }
+        if {abs([lindex $matrix $pivot $column]) <= 1e-12 * [lindex $diagonal $column]} {
+            return {}
+        }
+        if {$pivot != $column} {
+            set swap [lindex $matrix $pivot]
+            lset matrix $pivot [lindex $matrix $column]
+            lset matrix $column $swap
+        }
+        set head [lindex $matrix $column]
+        set lead [lindex $head $column]
+        for {set a [expr {$column + 1}]} {$a < $count} {incr a} {
+            set factor [expr {[lindex $matrix $a $column] / $lead}]
+            if {$factor == 0.0} {
+                continue
+            }
+            lset matrix $a [lmap value [lindex $matrix $a] top $head {expr {$value - $factor * $top}}]
+        }
+    }
+    set solution [lrepeat $count 0.0]
+    for {set a [expr {$count - 1}]} {$a >= 0} {incr a -1} {
+        set value [lindex $matrix $a $count]
+        for {set b [expr {$a + 1}]} {$b < $count} {incr b} {
+            set value [expr {$value - [lindex $matrix $a $b] * [lindex $solution $b]}]
+        }
+        lset solution $a [expr {$value / [lindex $matrix $a $a]}]
+    }
+    return $solution
 }
 
 # Nelder-Mead under an evaluation budget
@@ -419,6 +720,17 @@ proc ::actis::fit::Coefficients {parameters} {
     lassign $terms sigmas loads
     set result {}
     foreach ys $P(targets) weights $P(weights) {
+        # The switching-threshold form keeps S, D0 and D1 together as its slope
+        if {$P(threshold)} {
+            set solution [SolveThreshold [lindex $P(fixed) [llength $result]] $loads $ys $weights \
+                [lindex $P(largest) [llength $result]] [lindex [Largest $loads] 0]]
+            if {$solution eq ""} {
+                error "fit: ramp and load terms are collinear at [list $parameters]"
+            }
+            lassign $solution slope offset drift scale
+            lappend result [list [list $slope $offset $drift] $scale]
+            continue
+        }
         set solution [Solve $sigmas $loads $ys $weights $P(plain)]
         if {$solution eq ""} {
             error "fit: slope and load terms are collinear at [list $parameters]"
@@ -554,9 +866,12 @@ proc ::actis::fit::table {corners values variant {cold 0}} {
 proc ::actis::fit::residuals {corners ys parameters slope scale smooth} {
     set result {}
     foreach corner $corners y $ys {
-        lassign [::actis::alpha::terms $parameters [dict get $corner supply] [dict get $corner temperature] $smooth] sigma load
-        set size [expr {abs($slope * $sigma) + abs($scale * $load)}]
-        lappend result [expr {($y - $slope * $sigma - $scale * $load) / $size}]
+        set supply [dict get $corner supply]
+        set temperature [dict get $corner temperature]
+        lassign [::actis::alpha::terms $parameters $supply $temperature $smooth] sigma load
+        set ramp [::actis::alpha::ramp $parameters $slope $sigma $supply $temperature]
+        set size [expr {abs($ramp) + abs($scale * $load)}]
+        lappend result [expr {($y - $ramp - $scale * $load) / $size}]
     }
     return $result
 }
@@ -634,7 +949,8 @@ proc ::actis::fit::predict {item corners supply temperature} {
     # Scaled residual
     lassign [dict get $item coefficients] slope scale
     lassign [::actis::alpha::terms [dict get $item parameters] $supply $temperature [dict get $item smooth]] sigma load
-    set size [expr {abs($slope * $sigma) + abs($scale * $load)}]
+    set ramp [::actis::alpha::ramp [dict get $item parameters] $slope $sigma $supply $temperature]
+    set size [expr {abs($ramp) + abs($scale * $load)}]
     return [expr {$value + $size * [interpolate $corners [dict get $item residuals] $supply $temperature]}]
 }
 
@@ -900,8 +1216,9 @@ proc ::actis::fit::part {input output} {
     dict for {position item} [dict get $fit entries] {
         lassign $position i j
         lassign [dict get $item coefficients] slope scale
+        lassign [concat $slope 0.0 0.0] weight offset drift
         lappend entryRows [concat $key [list $variant $i $j [lindex $index1 $i] [lindex $index2 $j]] \
-            [dict get $item parameters] [list $slope $scale [dict get $item worst] [dict get $item evaluations]]]
+            [dict get $item parameters] [list $weight $offset $drift $scale [dict get $item worst] [dict get $item evaluations]]]
         if {[dict exists $item residuals]} {
             foreach corner $corners residual [dict get $item residuals] {
                 lappend residualRows [concat $key [list $i $j [dict get $corner name] $residual]]
@@ -1172,7 +1489,7 @@ proc ::actis::fit::load_fit {folder cells training} {
     set fits {}
     foreach cell $cells {
         set path [file join $folder $cell.tsv]
-        set numeric {index_1 index_2 slew load alpha vt0 kt m slope scale worst evaluations}
+        set numeric {index_1 index_2 slew load alpha vt0 kt m slope slope_offset slope_drift scale worst evaluations}
         foreach row [::actis::tsv::read $path $entryColumns $numeric] {
             set key [list [dict get $row cell] [dict get $row pin] [dict get $row related_pin] [dict get $row sense] [dict get $row table]]
             set i [dict get $row index_1]
@@ -1181,9 +1498,10 @@ proc ::actis::fit::load_fit {folder cells training} {
             if {[dict exists $fits $key entries [list $i $j]]} {
                 error "$path: two rows for [join $key /] \[$i,$j\]"
             }
+            set slope [Slope $path $row [base $variant]]
             set item [dict create variant $variant smooth [expr {[base $variant] eq "smooth"}] \
                 parameters [list [dict get $row alpha] [dict get $row vt0] [dict get $row kt] [dict get $row m]] \
-                coefficients [list [dict get $row slope] [dict get $row scale]]]
+                coefficients [list $slope [dict get $row scale]]]
             if {[has_residual $variant]} {
                 set values {}
                 foreach name $names {
@@ -1212,6 +1530,21 @@ proc ::actis::fit::load_fit {folder cells training} {
         }
     }
     return $fits
+}
+
+# Slope of a fit file row
+proc ::actis::fit::Slope {path row base} {
+    if {$base eq "threshold"} {
+        return [list [dict get $row slope] [dict get $row slope_offset] [dict get $row slope_drift]]
+    }
+
+    # Other forms have no threshold shift, so anything else there is a damaged file.
+    foreach column {slope_offset slope_drift} {
+        if {[dict get $row $column] != 0.0} {
+            error "$path: $column of [dict get $row cell] [dict get $row pin]-[dict get $row related_pin] [dict get $row table]                \[[dict get $row index_1],[dict get $row index_2]\] is [dict get $row $column], but variant [dict get $row variant] has no threshold shift"
+        }
+    }
+    return [dict get $row slope]
 }
 
 # Fitted rows at one corner

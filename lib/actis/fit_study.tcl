@@ -5,7 +5,7 @@ namespace eval ::actis::fit_study {
         class_of tally part run
 
     # Base forms and arc classes
-    variable bases {plain shared entry smooth}
+    variable bases {plain shared entry smooth threshold}
     variable classes {rise {cell_rise} fall {cell_fall} transition {rise_transition fall_transition}}
 
     # Study columns and plan markers
@@ -272,28 +272,36 @@ proc ::actis::fit_study::tally {points} {
 proc ::actis::fit_study::choose {summary} {
     variable classes
     set choice {}
-
-    # Rank by passing pairs, points within the bound, then worst error. Ties go to the earlier
-    # variant of the list.
     foreach class [dict keys $classes] {
-        set best ""
-        foreach variant $::actis::fit::variants {
-            set key [list $variant $class]
-            if {![dict exists $summary $key]} {
-                error "fit study: no leave-one-out result for $variant on $class arcs"
-            }
-            set figures [dict get $summary $key]
-            set worst [dict get $figures worst]
-            set rank [list [dict get $figures arc_fold_passes] [dict get $figures within] \
-                [expr {$worst eq "" ? -Inf : -[lindex $worst 0]}]]
-            if {$best eq "" || [better $rank $bestRank]} {
-                set best $variant
-                set bestRank $rank
-            }
-        }
-        dict set choice $class $best
+        dict set choice $class [lindex [ranking $summary $class] 0]
     }
     return $choice
+}
+
+# Variants of a class, best first
+proc ::actis::fit_study::ranking {summary class} {
+    # Rank by passing pairs, points within the bound, then worst error. Ties go to the earlier
+    # variant of the list.
+    set ranked {}
+    foreach variant $::actis::fit::variants {
+        set key [list $variant $class]
+        if {![dict exists $summary $key]} {
+            error "fit study: no leave-one-out result for $variant on $class arcs"
+        }
+        set figures [dict get $summary $key]
+        set worst [dict get $figures worst]
+        set rank [list [dict get $figures arc_fold_passes] [dict get $figures within] \
+            [expr {$worst eq "" ? -Inf : -[lindex $worst 0]}]]
+        set position 0
+        foreach item $ranked {
+            if {[better $rank [lindex $item 1]]} {
+                break
+            }
+            incr position
+        }
+        set ranked [linsert $ranked $position [list $variant $rank]]
+    }
+    return [lmap item $ranked {lindex $item 0}]
 }
 
 # Larger rank first
@@ -451,6 +459,22 @@ proc ::actis::fit_study::report {result choice training note cpu wall jobs} {
                     [if {$median eq ""} {string cat -} {format %.2f $median}] | [Describe [dict get $figures worst]] |"
             }
         }
+    }
+
+    # Margin of each choice
+    lappend lines "" "## Margin of each choice" ""
+    lappend lines "The winner and the runner-up of each class on the inner folds, by the rule above." ""
+    lappend lines "| Class | Chosen | Passing pairs | Within bound | Runner-up | Passing pairs | Within bound |"
+    lappend lines "|---|---|---|---|---|---|---|"
+    foreach class [dict keys $classes] {
+        lassign [ranking $summary $class] first second
+        set line "| $class |"
+        foreach variant [list $first $second] {
+            set figures [dict get $summary [list $variant $class]]
+            append line " $variant | [dict get $figures arc_fold_passes] of [dict get $figures arc_folds] |\
+                [dict get $figures within] of [dict get $figures points] |"
+        }
+        lappend lines $line
     }
 
     # Worst error per left-out corner
