@@ -449,6 +449,11 @@ test choose-missing {a variant without results fails} -body {
     ::actis::fit_study::choose [dict remove [summaryOf {1 1 1.0} {1 1 1.0}] {plain rise}]
 } -returnCodes error -result {fit study: no leave-one-out result for plain on rise arcs}
 
+test ranking-runner-up {the ranking puts the winner first and the runner-up second, with ties to the earlier variant} -body {
+    list [lrange [::actis::fit_study::ranking [summaryOf {3 10 5.0} {4 9 9.0}] rise] 0 1] \
+        [lrange [::actis::fit_study::ranking [summaryOf {3 10 4.0} {3 10 4.0}] rise] 0 1]
+} -result {{smooth entry} {entry smooth}}
+
 # Leave-one-out summary from study rows
 proc studyRow {base fold table i direct alpha residual overdrive} {
     dict create cell sky130_fd_sc_hd__inv_1 pin Y related_pin A sense negative_unate table $table base $base \
@@ -594,7 +599,7 @@ proc writeFit {{residualRows ""}} {
     global fitFolder
     set entries {}
     foreach j {0 1} load {0.001 0.002} vt0 {0.45 1.15} {
-        lappend entries [list made_up__inv Y A negative_unate cell_rise entry+residual 0 $j 0.01 $load 2.0 $vt0 0.0 0.0 0.1 0.02 0.5 100]
+        lappend entries [list made_up__inv Y A negative_unate cell_rise entry+residual 0 $j 0.01 $load 2.0 $vt0 0.0 0.0 0.1 0.0 0.0 0.02 0.5 100]
     }
     ::actis::tsv::write [file join $fitFolder made_up__inv.tsv] $::actis::fit::entryColumns $entries
     if {$residualRows eq ""} {

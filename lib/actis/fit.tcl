@@ -1541,7 +1541,8 @@ proc ::actis::fit::Slope {path row base} {
     # Other forms have no threshold shift, so anything else there is a damaged file.
     foreach column {slope_offset slope_drift} {
         if {[dict get $row $column] != 0.0} {
-            error "$path: $column of [dict get $row cell] [dict get $row pin]-[dict get $row related_pin] [dict get $row table]                \[[dict get $row index_1],[dict get $row index_2]\] is [dict get $row $column], but variant [dict get $row variant] has no threshold shift"
+            error "$path: $column of [dict get $row cell] [dict get $row pin]-[dict get $row related_pin] [dict get $row table]\
+                \[[dict get $row index_1],[dict get $row index_2]\] is [dict get $row $column], but variant [dict get $row variant] has no threshold shift"
         }
     }
     return [dict get $row slope]
