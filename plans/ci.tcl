@@ -40,7 +40,7 @@ grid sky130_fd_sc_hd__o2bb2ai_1 -slew {0.01 0.0230506 0.0531329 0.122474 0.20239
 
 # Fit variants, written by actis fit-study
 # actis fit-study -plan plans/ci.tcl -netlist extracted
-fit -rise smooth+residual -fall entry -transition shared+residual
+fit -rise threshold+residual -fall threshold+residual -transition threshold+residual
 # End of fit variants
 
 # Step divisors, written by actis step-study
