@@ -65,6 +65,14 @@ test scan-supplies {the scan runs 0.4 V either side of the fitted crossover at 2
     list [llength $supplies] [lindex $supplies 0] [lindex $supplies end] [llength [::actis::checks::scan_supplies 1.2]]
 } -result {20 1.4610 1.9360 33}
 
+test scan-in-domain {a scan keeps the supplies 0.1 V or more above the higher threshold of the two temperatures, and a smooth fit keeps them all} -body {
+    # V_T 0.6 V at 25 C and -2 mV/C gives 0.73 V at -40 C, so the scan starts at 0.83 V
+    set supplies {0.78 0.805 0.83 0.855 1.2}
+    set item [dict create parameters {1.3 0.6 -0.002 1.0} smooth 0]
+    list [::actis::checks::in_domain $item $supplies -40 125] \
+        [::actis::checks::in_domain [dict replace $item smooth 1] $supplies -40 125]
+} -result {{0.83 0.855 1.2} {0.78 0.805 0.83 0.855 1.2}}
+
 test bracket-nearest {of two sign changes the one nearer the fitted crossover is taken, whichever comes first} -body {
     set supplies {1.0 1.1 1.2 1.3 1.4 1.5}
     list [::actis::checks::bracket $supplies {1 -1 -2 -3 2 3} 1.42] [::actis::checks::bracket $supplies {1 -1 -2 -3 2 3} 1.08] \
@@ -105,7 +113,7 @@ proc trendSetup {} {
         ::actis::tsv::write [file join $folder direct $corner.tsv] [::actis::liberty_write::table_columns] $rows
     }
     set rows [lmap {i j} {0 0 0 1 1 0 1 1} {
-        list $cell Y A negative_unate cell_rise plain $i $j [lindex {0.01 0.1} $i] [lindex {0.001 0.01} $j] 1.5 0.4 -0.001 1.0 0.05 0.5 0.01 100
+        list $cell Y A negative_unate cell_rise plain $i $j [lindex {0.01 0.1} $i] [lindex {0.001 0.01} $j] 1.5 0.4 -0.001 1.0 0.05 0.0 0.0 0.5 0.01 100
     }]
     ::actis::tsv::write [file join $folder fit $cell.tsv] $::actis::fit::entryColumns $rows
     ::actis::tsv::write [file join $folder fit residuals.tsv] $::actis::fit::residualColumns {}

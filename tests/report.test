@@ -136,7 +136,7 @@ test inversion-one-supply {with one supply in the plan each named entry's row ta
     file mkdir $fitFolder
     set arc {made_up__inv Y A negative_unate cell_rise}
     ::actis::tsv::write [file join $fitFolder made_up__inv.tsv] $::actis::fit::entryColumns \
-        [list [concat $arc {plain 0 0 0.01 0.001 2.0 0.45 -0.001 1.5 0.1 0.02 0.5 100}]]
+        [list [concat $arc {plain 0 0 0.01 0.001 2.0 0.45 -0.001 1.5 0.1 0.0 0.0 0.02 0.5 100}]]
     ::actis::tsv::write [file join $fitFolder residuals.tsv] $::actis::fit::residualColumns {}
     ::actis::tsv::write [file join $fitFolder figures_named.tsv] [concat entry $::actis::fit::figureColumns] \
         [list [concat centre $arc {0 0 0.01 0.001 0.95 1 hot_slower 1.8 -40 0 - 125 0 -}]]

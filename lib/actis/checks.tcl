@@ -175,6 +175,19 @@ proc ::actis::checks::scan_range {low high} {
     return $supplies
 }
 
+# Supplies of a scan where the model has a value at both temperatures. The plain overdrive has
+# none at or below threshold, so the scan starts where the fitted crossover was searched from,
+# 0.1 V above the higher of the two thresholds.
+proc ::actis::checks::in_domain {item supplies cold hot} {
+    if {[dict get $item smooth]} {
+        return $supplies
+    }
+    set parameters [dict get $item parameters]
+    set edge [expr {max([::actis::alpha::threshold $parameters $cold], [::actis::alpha::threshold $parameters $hot]) \
+        + $::actis::alpha::minimumOverdrive}]
+    return [lmap supply $supplies {expr {$supply >= $edge - 1e-9 ? $supply : [continue]}}]
+}
+
 # Count in words
 proc ::actis::checks::Times {count} {
     switch -- $count {
@@ -390,6 +403,7 @@ proc ::actis::checks::crossover {setup netlist jobs pendingPath} {
         } else {
             set supplies [scan_supplies $fitted]
         }
+        set supplies [in_domain $item $supplies $cold $hot]
         set conditions {}
         foreach supply $supplies {
             lappend conditions $supply $cold $supply $hot
