@@ -186,19 +186,32 @@ For given parameters the slope weight S_ij and load scale K_ij of an entry come 
 
 The solve for S_ij and K_ij is held well posed by a limit on each term. Where sigma and g move almost in proportion over the training corners, free least squares makes both terms huge and of opposite sign. They cancel at the training corners and run wild between them (inv_1 fall_transition at 1.5 ns and 3.6 fF came out at S = -9,285 ns and K = 1,044 ns and gave -174 ps at tt_n40C_1v20 against 230 ps direct). So |S_ij sigma| and |K_ij g| must each stay within ten times the largest |y| of the entry at every training corner, and a free solution past that is replaced by the least squares on the edge of that box. The value ten comes from the fit of the ci plan before the limit, on training corners only: the median entry's larger term was 0.96 times its largest value and 99.5% of the 4,200 entries stayed below 9.9 times, while the rest ran up to 4,500 times. The limit thus leaves the bulk of the entries as they were and stops the cancelling ones. With it, the entry above has S = 0.68 ns and K = 0.12 ns, and its written value at tt_n40C_1v20 is 229.3 ps against 229.7 ps direct. The cost of a fit did not change measurably.
 
-The variants differ in what they share and add. `plain` and `shared` share the four parameters over the whole table, `entry` fits them per entry, and `smooth` does the same with the overdrive V - V_T replaced by 2 n phi_t ln(1 + exp((V - V_T) / (2 n phi_t))), n = 1.5. The `+residual` variants add the fit's residual at the training corners, as a fraction of |S sigma| + |K g|. Between training corners it is interpolated linearly in temperature along each training supply and then in supply, and held constant beyond the training range. Where a corner is left out and its own supply does not bracket it, the supply axis is interpolated first.
+The variants differ in what they share and add. `plain` and `shared` share the four parameters over the whole table, `entry` fits them per entry, and `smooth` does the same with the overdrive V - V_T replaced by 2 n phi_t ln(1 + exp((V - V_T) / (2 n phi_t))), n = 1.5. `threshold` fits per entry as `entry` does, but its ramp part follows the stage's own switching threshold instead of the load term's V_T(T):
 
-`actis fit-study -plan plans/ci.tcl` compares the seven variants on the kit's own 7 x 7 entries of every table. Each is fitted on all twelve training corners and once with each corner left out, and judged at the corner left out. Held-out corners are not read. Only the inner folds choose. A left-out corner is an inner fold when the remaining corners bracket it in temperature along its own supply or in supply along its own temperature, so that the fit interpolates there as it does at a held-out corner inside the training range. With four supplies at three temperatures these are 25 C at each training supply and 1.25 and 1.40 V at each training temperature, eight folds. The four corners of the training range are edge folds, where the fit extrapolates, and their figures are reported apart from the choice. The held-out corners tt_100C_1v80, tt_n40C_1v20 and tt_125C_1v20 had been read in earlier runs before this rule was set, so they do not judge the rule as unseen corners would. tt_000C_1v20 was named in the plan before any of its results was read. The variant of each arc class (rise delay, fall delay, transition) is the one with the most arc and fold pairs that pass at every entry, then the most points within the bound, then the smaller worst error. The choice goes into the plan between marker lines, with the study's report in `reports/fit_study_extracted.md`. The study whose choice is committed ran on the twelve training corners and took 69 million evaluations and 9,538 s of CPU time (1,227 s wall on 8 processes). It chose `smooth+residual` for rise delay, `entry` for fall delay and `shared+residual` for transitions. On the nine training corners of the earlier plan it had chosen `entry`, `entry` and `smooth+residual`.
+    V_S(T)  = V_S0 + k_S (T - 25)
+    y_ij    = S_ij (V_S(T) / V - 1/2) + K_ij g
 
-`actis fit` (part of `make run`) refits the chosen variant at every entry of the refined grids. A shared variant searches each table's four parameters from 16 fixed starts. A per-entry variant does the same at the centre entry of each table, and starts every other entry from the optimum of its neighbour one step nearer the centre and from the four fixed starts that score best at their first evaluation. The objective has several basins. With the four extra starts both inv_1 delay tables came within 1% of the cold search on their worst error, where the neighbour alone with 300 evaluations was 4.6% above it on cell_rise (`tests/fit.test`). Entry by entry the two searches still end in different basins: 5 of 49 rise entries and 20 of 49 fall entries of inv_1 end more than 1% above the cold search, and some below it. `actis fit` prints its evaluation count and CPU time. In `.ci/run` on a clean clone of commit 6fde35c it took 6.4 million evaluations and 208 s of CPU time in two processes (108 s wall under `taskset -c 0,1`). No arc fell outside the domain at any training or held-out corner.
+A slow input ramp into a small load makes the output follow the input through the stage's gain, so the delay is the time the ramp takes from its 50% point to V_S, and V_S moves with V and T as both devices set it. The ramp part is linear in S, S V_S0 and S k_S, which the fit file holds as `slope`, `slope_offset` and `slope_drift` (the other variants write zero in the last two, and a reader refuses anything else). It contains S sigma for every alpha and V_T(T). Each of its three terms and K g is held within ten times the entry's largest training value, as below. doc/method.rst gives the study of the training corners that led to it (`reports/large_slew_extracted.md`, by `tclsh tools/large_slew_study.tcl plans/ci.tcl extracted`). The `+residual` variants add the fit's residual at the training corners, as a fraction of |S sigma| + |K g|. Between training corners it is interpolated linearly in temperature along each training supply and then in supply, and held constant beyond the training range. Where a corner is left out and its own supply does not bracket it, the supply axis is interpolated first.
 
-| Class | Chosen | Passing arc and fold pairs | Median error | Worst error |
-|---|---|---|---|---|
-| rise delay | `entry` | 9 of 40 | 0.42 | 6.02 (inv_1 cell_rise at 1.5 ns and 0.5 fF, tt_125C_1v40 left out) |
-| fall delay | `entry` | 17 of 40 | 0.25 | 11.56 (nand2_1 Y-B cell_fall at 1.5 ns and 0.5 fF, tt_025C_1v80 left out) |
-| transition | `smooth+residual` | 25 of 80 | 0.46 | 15.68 (nand2_1 Y-A rise_transition at 0.28 ns and 0.5 fF, tt_n40C_1v40 left out) |
+`actis fit-study -plan plans/ci.tcl` compares the nine variants on the kit's own 7 x 7 entries of every table. Each is fitted on all twelve training corners and once with each corner left out, and judged at the corner left out. Held-out corners are not read. Only the inner folds choose. A left-out corner is an inner fold when the remaining corners bracket it in temperature along its own supply or in supply along its own temperature, so that the fit interpolates there as it does at a held-out corner inside the training range. With four supplies at three temperatures these are 25 C at each training supply and 1.25 and 1.40 V at each training temperature, eight folds. The four corners of the training range are edge folds, where the fit extrapolates, and their figures are reported apart from the choice. The held-out corners tt_100C_1v80, tt_n40C_1v20 and tt_125C_1v20 had been read in earlier runs before this rule was set, so they do not judge the rule as unseen corners would. tt_000C_1v20 was named in the plan before any of its results was read. The variant of each arc class (rise delay, fall delay, transition) is the one with the most arc and fold pairs that pass at every entry, then the most points within the bound, then the smaller worst error. The choice goes into the plan between marker lines, with the study's report in `reports/fit_study_extracted.md`. The study whose choice is committed ran on the twelve training corners with the nine variants (`actis fit-study -plan plans/ci.tcl -netlist extracted -jobs 2`, code of commit cc7d4e0, under `taskset -c 4,5`) and took 101.6 million evaluations and 6,282 s of CPU time (3,474 s wall on 2 processes). It chose `threshold+residual` for all three classes. The seven older variants gave exactly the figures of the study before, which had chosen `smooth+residual` for rise delay, `entry` for fall delay and `shared+residual` for transitions. Every held-out corner of the ci plan, tt_000C_1v20 included, had been read in earlier runs before the switching-threshold form was written, and the analysis that pointed at the slope term judged misses there, so these corners do not judge the new variants as unseen corners would. The study itself reads no held-out corner. On the inner folds it gave these arc and fold pairs that pass at every entry and points within the bound:
 
-These are inner-fold figures on the training corners only. Most points lie within the bound, but an arc passes a fold only when every entry does, and few do. The hardest fold is tt_n40C_1v40, whose only neighbours at -40 C are 1.80 V and 1.10 V, where the hvt pull-up bends the curve most. The edge folds are worse (rise `entry` passes 0 of 32 with a worst of 17.2 bounds, fall 0 of 32 and 20.0), because the fit extrapolates there. The held-out corners lie inside the training range, and their comparison follows under Validation.
+| Variant | Rise delay | Fall delay | Transition |
+|---|---|---|---|
+| `plain` | 0 of 64, 1,038 of 3,136 | 0 of 64, 616 of 3,136 | 0 of 128, 1,735 of 6,272 |
+| `shared` | 3 of 64, 1,174 | 0 of 64, 1,466 | 1 of 128, 2,284 |
+| `entry` | 20 of 64, 2,617 | 37 of 64, 2,888 | 24 of 128, 5,120 |
+| `smooth` | 21 of 64, 2,726 | 36 of 64, 2,877 | 25 of 128, 5,379 |
+| `shared+residual` | 18 of 64, 2,023 | 25 of 64, 2,513 | 48 of 128, 4,275 |
+| `entry+residual` | 30 of 64, 2,711 | 36 of 64, 2,904 | 47 of 128, 5,266 |
+| `smooth+residual` | 31 of 64, 2,800 | 36 of 64, 2,892 | 47 of 128, 5,531 |
+| `threshold` | 29 of 64, 2,922 | 43 of 64, 2,832 | 52 of 128, 5,551 |
+| `threshold+residual` | 35 of 64, 2,940 | 46 of 64, 2,862 | 62 of 128, 5,591 |
+
+The margins are 35 against 31 pairs over `smooth+residual` on rise delay, 46 against 43 over `threshold` on fall delay (and 37 for `entry`, the choice before), and 62 against 52 over `threshold` on transitions (48 for `shared+residual`). The worst inner-fold error went from 3.26 to 2.30 bounds on rise delay and from 11.93 to 8.17 on fall delay, and rose from 10.09 to 10.44 on transitions (nand2_1 B rise_transition at 1.075 ns and 1.3 fF, tt_025C_1v10 left out).
+
+`actis fit` (part of `make run`) refits the chosen variant at every entry of the refined grids. A shared variant searches each table's four parameters from 16 fixed starts. A per-entry variant does the same at the centre entry of each table, and starts every other entry from the optimum of its neighbour one step nearer the centre and from the four fixed starts that score best at their first evaluation. The objective has several basins. With the four extra starts both inv_1 delay tables came within 1% of the cold search on their worst error, where the neighbour alone with 300 evaluations was 4.6% above it on cell_rise (`tests/fit.test`). Entry by entry the two searches still end in different basins: 5 of 49 rise entries and 20 of 49 fall entries of inv_1 end more than 1% above the cold search, and some below it. `actis fit` prints its evaluation count and CPU time. In `.ci/run` on a clean clone of commit 6fde35c it took 6.4 million evaluations and 208 s of CPU time in two processes (108 s wall under `taskset -c 0,1`). On the same machine under `taskset -c 4,5` and with nothing else on those cores, the fit of the variants chosen before (commit a8b772e) took 3.30 million evaluations and 349 s of CPU time (214 s wall), and `threshold+residual` in every class 6.45 million evaluations and 372 s (193 s wall). The switching-threshold form needs more evaluations than `shared+residual`, which it replaces on the transitions, but each costs about as much as one of `entry`, while an evaluation of a shared variant covers a whole table. No arc fell outside the domain at any training or held-out corner.
+
+The edge folds, where the fit extrapolates, are in the study's report. The held-out corners lie inside the training range, and their comparison follows under Validation.
 
 
 | Output | Contents |
@@ -231,24 +244,25 @@ Each fitted table is compared with the direct validation runs at every entry and
 
 Beside the fit and the flat derate, `actis validate` judges a model-free interpolation of the same training corners, so that the model has a baseline that uses exactly its data. Per entry it is quadratic in temperature through the three training temperatures at each training supply, then ln y linear in 1/V between the two training supplies that bracket the corner (y itself where one of the two values is not positive). Below or above the training supplies it extends the two nearest and is reported as an extrapolation. It writes no library and its misses are not listed, because it is a baseline (`tests/interpolate.test` holds one entry against a hand calculation).
 
-With the twelve training corners and the variants chosen on them, the fit, its alpha-power part and the interpolation gave these tables within the bound, out of all, and the worst interval in bounds (`.ci/run` on clean clones of commits 47f038f and 7438400, which gave the same figures):
+With the twelve training corners and `threshold+residual` in every class, the fit, its alpha-power part and the interpolation gave these tables within the bound, out of all, and the worst interval in bounds (`actis fit`, `actis liberty` and `actis validate -plan plans/ci.tcl -netlist extracted` on commit 12e1b8f under `taskset -c 4,5`, from the direct and validation runs of a full CI run of commit a8b772e):
 
 | Class | Method | tt_100C_1v80 | tt_n40C_1v20 | tt_125C_1v20 | tt_000C_1v20 |
 |---|---|---|---|---|---|
-| rise delay | fitted (`smooth+residual`) | 8 of 8, 0.65 | 0 of 8, 1.63 | 8 of 8, 0.47 | 1 of 8, 1.17 |
-| rise delay | alpha-power part | 0 of 8, 1.92 | 0 of 8, 2.43 | 0 of 8, 1.88 | 0 of 8, 2.16 |
+| rise delay | fitted | 8 of 8, 0.60 | 6 of 8, 1.01 | 8 of 8, 0.37 | 8 of 8, 0.41 |
+| rise delay | alpha-power part | 8 of 8, 0.75 | 5 of 8, 1.07 | 8 of 8, 0.58 | 8 of 8, 0.64 |
 | rise delay | interpolation | 8 of 8, 0.50 | 0 of 8, 2.24 | 8 of 8, 0.43 | 0 of 8, 3.16 |
-| fall delay | fitted (`entry`) | 2 of 8, 2.13 | 1 of 8, 2.09 | 3 of 8, 1.90 | 5 of 8, 1.73 |
+| fall delay | fitted | 5 of 8, 1.43 | 7 of 8, 1.04 | 8 of 8, 0.39 | 8 of 8, 0.47 |
+| fall delay | alpha-power part | 4 of 8, 1.52 | 6 of 8, 1.33 | 8 of 8, 0.52 | 8 of 8, 0.63 |
 | fall delay | interpolation | 4 of 8, 1.60 | 5 of 8, 1.42 | 8 of 8, 0.54 | 5 of 8, 1.47 |
-| transition | fitted (`shared+residual`) | 16 of 16, 0.69 | 0 of 16, 4.05 | 14 of 16, 1.19 | 3 of 16, 3.22 |
-| transition | alpha-power part | 0 of 16, 5.66 | 0 of 16, 8.60 | 0 of 16, 10.47 | 0 of 16, 5.19 |
+| transition | fitted | 16 of 16, 0.55 | 7 of 16, 3.45 | 16 of 16, 0.71 | 9 of 16, 1.55 |
+| transition | alpha-power part | 9 of 16, 3.10 | 5 of 16, 4.87 | 11 of 16, 1.72 | 8 of 16, 2.39 |
 | transition | interpolation | 16 of 16, 0.52 | 0 of 16, 5.24 | 14 of 16, 1.10 | 0 of 16, 5.15 |
 
-For fall delays the alpha-power part is the table written. The fit keeps two of the eight timing groups at tt_100C_1v80 (nand2_1 B and o2bb2ai_1 B1) and one at tt_125C_1v20 (o2bb2ai_1 B1), and none at the two 1.20 V corners below 25 C. Every other group has a fall delay or transition table that misses, among them the groups of inv_1 and buf_1 at every corner, so no fitted library is written, and signoff's four fitted corners carry no library and stand on the pending list. The flat derate keeps no table at any of the four corners (worst intervals 6.3 to 34.3 bounds). With the nine training corners of commit 48c620e, the worst rise interval at tt_n40C_1v20 was 4.39 bounds and the worst transition 12.75, so the fourth supply and the variants chosen with it brought those to 1.63 and 4.05. On the training lines the interpolation matches or beats the fit, as before. At tt_000C_1v20, which lies off every training line, the fit is ahead of it on rise delay (1.17 against 3.16 bounds) and transitions (3.22 against 5.15), and a little behind it on fall delay (1.73 against 1.47). The residual of `shared+residual` turns 141 of the 15,408 transition entries and centres from a pass into a miss (120 at tt_n40C_1v20, 21 at tt_000C_1v20) and 8,481 the other way, and no transition table passes on the alpha-power part alone, which is design review finding F2.
+At tt_125C_1v20 every table passes, so the first fitted library is written there, with all four cells. At tt_100C_1v80 the fall delays of inv_1 and nand2_1 (both pins) miss at the largest slew and smallest load, by 1.24 to 1.43 bounds, and take three of the eight timing groups out, inv_1 among them. At tt_n40C_1v20 every group has a table that misses, most of them rise transitions (worst 3.45 bounds), and at tt_000C_1v20 six groups miss on transitions alone. No fitted library is written at those three corners, and signoff's rows for them stay on the pending list. With the variants chosen before (`smooth+residual`, `entry` and `shared+residual`, `.ci/run` on clean clones of commits 47f038f and 7438400) the fit had kept 2, 1, 3 and 5 of 8 fall tables and 16, 0, 14 and 3 of 16 transition tables at the four corners, with worst intervals of 2.13, 2.09, 1.90 and 1.73 bounds on fall delay, and no fitted library at all. The alpha-power part now keeps every rise table at three corners, where it kept none, and the fit keeps at least as many tables as the model-free interpolation in every class at every corner. The flat derate still keeps no table (worst intervals 6.3 to 34.3 bounds).
 
 `actis fit-variants -plan plans/ci.tcl` fits every variant on all the training corners, first at the kit's 7 x 7 entries with no interval rule and then at every entry of the refined grids, judged by the interval rule exactly as `actis validate` judges the chosen variants. Its report, `reports/fit_variants_heldout_extracted.md`, sets the chosen variants beside the others. The committed report is from the nine training corners and three held-out corners of commit 48c620e and was not run again on the twelve corners, so its figures describe the earlier plan. There `entry+residual` kept all 8 rise tables at tt_100C_1v80 and tt_125C_1v20, where the then chosen `entry` kept none. The choice was made by the fit study on the inner folds of the training corners. No bound, variant or limit was set from the held-out figures.
 
-The design review's two trial cases are in `tests/cases/heldout/`. Fitted cold from the twelve training corners with the chosen variant, inv_1 cell_rise at the fastest entry gives 129.1 ps at tt_n40C_1v20 against 129.8 ps direct (-0.5%, 0.11 bounds) and o2bb2ai_1 A2_N cell_fall at 1.5 ns and 0.076 pF gives 2,490 ps against 2,400 ps (+3.7%, 0.74 bounds). Both pass, so neither stands on the pending list any more. From the nine training corners of the earlier plan they had missed by -6.0% and +6.1%.
+The design review's two trial cases are in `tests/cases/heldout/`. Fitted cold from the twelve training corners with the chosen variant, inv_1 cell_rise at the fastest entry gives 128.5 ps at tt_n40C_1v20 against 129.8 ps direct (-1.0%, 0.20 bounds) and o2bb2ai_1 A2_N cell_fall at 1.5 ns and 0.076 pF gives 2,417 ps against 2,400 ps (+0.7%, 0.14 bounds). Both pass, so neither stands on the pending list any more. From the nine training corners of the earlier plan they had missed by -6.0% and +6.1%.
 
 ## Training corners
 
