@@ -270,7 +270,7 @@ The training set is a choice of the method, so it comes from a study on training
 
 On the ci plan the study started from 1.10, 1.40 and 1.80 V at -40, 25 and 125 C, with 1.15, 1.25, 1.30, 1.50 and 1.60 V as candidates (`reports/training_study_extracted.md`). The one inner fold, 1.40 V, missed by 23.88 bounds, and the interval from 1.10 to 1.40 V changed most, so the study added 1.25 V. Both inner folds still miss with it (1.25 V by 7.62 bounds and 1.40 V by 7.17, the worst on transitions in both), and the 1.15 V that the worse one asks for goes to the release only, because the ci plan may add one supply. The folds were judged with the variants that the fit study chose on the twelve corners. An earlier run of the study with the variants chosen on nine corners made the same choice (21.95 bounds in the first round, 12.48 and 6.23 in the second). The edge fold at 1.10 V chose `smooth+residual` for delays and `shared+residual` for transitions below the lowest training supply, which no ci corner needs. The ci plan therefore trains on 1.10, 1.25, 1.40 and 1.80 V at the three temperatures. Its held-out corners are tt_100C_1v80, tt_n40C_1v20, tt_125C_1v20 and tt_000C_1v20, the last off every training line, and no candidate carries one. On an empty cache the study's 24 corners cost 105,059 transients for the tables and 73,728 for the interval centres.
 
-`actis verdict -plan FILE -netlist NAME` answers the users' question as a curve. It fits nested training sets, the highest and lowest training supplies first and one more supply at a time (`-supplies` gives another order), and judges every held-out corner of the plan with each set, for the fit, its alpha-power part, the model-free interpolation and the flat derate built from the same corners. Its report, `reports/verdict_NETLIST.md`, gives per class the tables and entries within the bound against the number of training corners, with the transients each set costs on an empty cache. It needs the training study's direct runs and the plan's validation runs, and runs outside CI.
+`actis verdict -plan FILE -netlist NAME` answers the users' question as a curve. It fits nested training sets, the highest and lowest training supplies first and one more supply at a time (`-supplies` gives another order), and judges every held-out corner of the plan with each set, for the fit, its alpha-power part, the model-free interpolation and the flat derate built from the same corners. Its report, `reports/verdict_NETLIST.md`, gives per class the tables and entries within the bound against the number of training corners, with the transients each set costs on an empty cache. It needs the training study's direct runs and the plan's validation runs, and runs outside CI. The committed report was made with the variants chosen before the switching-threshold form and has not been run again with `threshold+residual`.
 
 On the ci plan the verdict took the supplies in the order 1.80, 1.10, 1.40, 1.25, 1.60, 1.50, 1.30 and 1.15 V (`reports/verdict_extracted.md`, run on the plan as committed, with 6,129 s of fit CPU time). The table gives the tables within the bound over the four held-out corners, out of all, and the worst interval in bounds. Transients are those of the study's run of the set's corners, table points and the runs before them. That run had the plan's step divisors for the twelve training corners and ran the step check there, and the full halving test at the other candidates, so the sets past twelve corners count a little more per corner than the first three.
 
