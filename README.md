@@ -1,6 +1,6 @@
 # ACTIS
 
-ACTIS characterises sky130_fd_sc_hd standard cells over supply and temperature with ngspice 45 and writes Liberty. It is written in Tcl 8.6 on tcllib. The aim is to test whether the alpha-power delay model, fitted to a few direct runs, gives trustworthy tables at corners the kit does not ship. Today it characterises the mapping base (inv_1, buf_1, nand2_1), o2bb2ai_1 and the three-state ebufn_8 directly from the kit's SPICE netlist at tt_025C_1v80 and tt_100C_1v80, and all but ebufn_8 from netlists that Magic extracts from the kit layouts at the sixteen corners of the ci plan. For the extracted netlist it fits the model at the twelve training corners that the training study chose, writes fitted tables at the four held-out corners and compares them with direct runs there. So far at most two of the eight timing groups of a held-out corner meet the bound at every entry and interval, and no group of the mapping base does (see Validation), so no fitted library is written yet. xor3_1 has been run through the release plan on both netlists, and its figures and the projected cost of the whole release are in `reports/release_xor3_1.md` (see Release). What is not built yet, and every table that misses, is listed in `signoff/pending`.
+ACTIS characterises sky130_fd_sc_hd standard cells over supply and temperature with ngspice 45 and writes Liberty. It is written in Tcl 8.6 on tcllib. The aim is to test whether the alpha-power delay model, fitted to a few direct runs, gives trustworthy tables at corners the kit does not ship. Today it characterises the mapping base (inv_1, buf_1, nand2_1), o2bb2ai_1 and the three-state ebufn_8 directly from the kit's SPICE netlist at tt_025C_1v80 and tt_100C_1v80, and all but ebufn_8 from netlists that Magic extracts from the kit layouts at the sixteen corners of the ci plan. For the extracted netlist it fits the model at the twelve training corners that the training study chose, writes fitted tables at the four held-out corners and compares them with direct runs there. With the switching-threshold slope form that the fit study chose, every table passes at tt_125C_1v20, where the first fitted library is written (with the mapping base, see Validation), while the other three held-out corners still lose groups of the mapping base and have none. xor3_1 has been run through the release plan on both netlists, and its figures and the projected cost of the whole release are in `reports/release_xor3_1.md` (see Release). What is not built yet, and every table that misses, is listed in `signoff/pending`.
 
 ## Commands
 
@@ -259,7 +259,7 @@ With the twelve training corners and `threshold+residual` in every class, the fi
 | transition | alpha-power part | 9 of 16, 3.10 | 5 of 16, 4.87 | 11 of 16, 1.72 | 8 of 16, 2.39 |
 | transition | interpolation | 16 of 16, 0.52 | 0 of 16, 5.24 | 14 of 16, 1.10 | 0 of 16, 5.15 |
 
-At tt_125C_1v20 every table passes, so the first fitted library is written there, with all four cells. Yosys maps the adder with it, OpenSTA reads it cleanly and signoff's arcs check passes on it (2,256 of 2,256 items of `signoff/ci_extracted.toml`, which now names it), but `actis check-paths` finds data_c0_fall_y0 (o2bb2ai_1 A2_N to Y) 17.73% slow against ngspice there, its only path past 10% (the direct libraries stay within 6.93%). A fitted library carries only the slowest side state of each group, which made the direct libraries 12.5 to 17.6% slow on the same path before they got their conditional groups, so `make paths` fails while this library is written, until the side states are fitted too. At tt_100C_1v80 the fall delays of inv_1 and nand2_1 (both pins) miss at the largest slew and smallest load, by 1.24 to 1.43 bounds, and take three of the eight timing groups out, inv_1 among them. At tt_n40C_1v20 every group has a table that misses, most of them rise transitions (worst 3.45 bounds), and at tt_000C_1v20 six groups miss on transitions alone. No fitted library is written at those three corners, and signoff's rows for them stay on the pending list. With the variants chosen before (`smooth+residual`, `entry` and `shared+residual`, `.ci/run` on clean clones of commits 47f038f and 7438400) the fit had kept 2, 1, 3 and 5 of 8 fall tables and 16, 0, 14 and 3 of 16 transition tables at the four corners, with worst intervals of 2.13, 2.09, 1.90 and 1.73 bounds on fall delay, and no fitted library at all. The alpha-power part now keeps every rise table at three corners, where it kept none, and the fit keeps at least as many tables as the model-free interpolation in every class at every corner. The flat derate still keeps no table (worst intervals 6.3 to 34.3 bounds).
+At tt_125C_1v20 every table passes, so the first fitted library is written there. With all four cells in it, `actis check-paths` found data_c0_fall_y0 (o2bb2ai_1 A2_N to Y) 17.73% slow against ngspice, its only path past 10%, because a fitted library carries only the slowest side state of each group, which had made the direct libraries 12.5 to 17.6% slow on the same path before they got their conditional groups. So a cell whose direct library has conditional groups is left out of the fitted libraries until its side states are fitted too, and o2bb2ai_1 stands on the pending list by name at that corner. The library of the mapping base is read cleanly by OpenSTA and Yosys, signoff's arcs check passes on it (2,220 of 2,220 items of both configurations' run on commit 12dc4bc), and its 52 timed paths are within 6.21% of ngspice. At tt_100C_1v80 the fall delays of inv_1 and nand2_1 (both pins) miss at the largest slew and smallest load, by 1.24 to 1.43 bounds, and take three of the eight timing groups out, inv_1 among them. At tt_n40C_1v20 every group has a table that misses, most of them rise transitions (worst 3.45 bounds), and at tt_000C_1v20 six groups miss on transitions alone. No fitted library is written at those three corners, and signoff's rows for them stay on the pending list. With the variants chosen before (`smooth+residual`, `entry` and `shared+residual`, `.ci/run` on clean clones of commits 47f038f and 7438400) the fit had kept 2, 1, 3 and 5 of 8 fall tables and 16, 0, 14 and 3 of 16 transition tables at the four corners, with worst intervals of 2.13, 2.09, 1.90 and 1.73 bounds on fall delay, and no fitted library at all. The alpha-power part now keeps every rise table at three corners, where it kept none, and the fit keeps at least as many tables as the model-free interpolation in every class at every corner. The flat derate still keeps no table (worst intervals 6.3 to 34.3 bounds).
 
 `actis fit-variants -plan plans/ci.tcl` fits every variant on all the training corners, first at the kit's 7 x 7 entries with no interval rule and then at every entry of the refined grids, judged by the interval rule exactly as `actis validate` judges the chosen variants. Its report, `reports/fit_variants_heldout_extracted.md`, sets the chosen variants beside the others. The committed report is from the nine training corners and three held-out corners of commit 48c620e and was not run again on the twelve corners, so its figures describe the earlier plan. There `entry+residual` kept all 8 rise tables at tt_100C_1v80 and tt_125C_1v20, where the then chosen `entry` kept none. The choice was made by the fit study on the inner folds of the training corners. No bound, variant or limit was set from the held-out figures.
 
@@ -352,7 +352,7 @@ ACTIS writes Liberty (direct, fitted and flat-derate libraries) and, through Ope
 
 ## Sign-off
 
-The project needs the `signoff` command installed on the machine. `make test` runs `signoff run signoff/ci_kit.toml` and `signoff run signoff/ci_extracted.toml` whole on the libraries it has just built. The extracted configuration points signoff at the same extracted netlists that ACTIS characterised, and holds the fitted libraries of the four held-out corners as corners of their own (`tt_100C_1v80_fitted` and so on), so that tt_100C_1v80's direct library keeps the kit median. Only SIGNOFF PASS on its last line is signed off. Today both give SIGNOFF OPEN. In `ci_kit` signoff's arcs items on ebufn_8's Z tables stand under a `tool:` row (see Three-state cells), and in `ci_extracted` no fitted library is written yet, so its four fitted corners stand on the pending list. The files `signoff/*.limits.toml` are the locked specification and are never edited.
+The project needs the `signoff` command installed on the machine. `make test` runs `signoff run signoff/ci_kit.toml` and `signoff run signoff/ci_extracted.toml` whole on the libraries it has just built. The extracted configuration points signoff at the same extracted netlists that ACTIS characterised, and holds the fitted libraries of the four held-out corners as corners of their own (`tt_100C_1v80_fitted` and so on), so that tt_100C_1v80's direct library keeps the kit median. Only SIGNOFF PASS on its last line is signed off. Today both give SIGNOFF OPEN. In `ci_kit` signoff's arcs items on ebufn_8's Z tables stand under a `tool:` row (see Three-state cells), and in `ci_extracted` three of the four fitted corners have no library and stand on the pending list, as does o2bb2ai_1 at the fourth. The files `signoff/*.limits.toml` are the locked specification and are never edited.
 
 `tools/pending.tcl` prints `signoff/pending` in CI and fails on three kinds of row. A row may not waive an accuracy gate (the kit median, a delay or slew item of signoff's arcs check, or `actis validate`). A row may not record a miss in a written library (its reason starts with `miss:`), because such a miss is either fixed or its part is left out of the library and listed by name. A `tool:` row on signoff's arcs items must name the check of ACTIS that judges those items instead (`actis validate` or one of the `actis check-*` commands in the usage of `bin/actis`), and it is then the one row allowed on a delay or slew item.
 
