@@ -259,7 +259,7 @@ With the twelve training corners and `threshold+residual` in every class, the fi
 | transition | alpha-power part | 9 of 16, 3.10 | 5 of 16, 4.87 | 11 of 16, 1.72 | 8 of 16, 2.39 |
 | transition | interpolation | 16 of 16, 0.52 | 0 of 16, 5.24 | 14 of 16, 1.10 | 0 of 16, 5.15 |
 
-At tt_125C_1v20 every table passes, so the first fitted library is written there. With all four cells in it, `actis check-paths` found data_c0_fall_y0 (o2bb2ai_1 A2_N to Y) 17.73% slow against ngspice, its only path past 10%, because a fitted library carries only the slowest side state of each group, which had made the direct libraries 12.5 to 17.6% slow on the same path before they got their conditional groups. So a cell whose direct library has conditional groups is left out of the fitted libraries until its side states are fitted too, and o2bb2ai_1 stands on the pending list by name at that corner. The library of the mapping base is read cleanly by OpenSTA and Yosys, signoff's arcs check passes on it (2,220 of 2,220 items of both configurations' run on commit 12dc4bc), and its 52 timed paths are within 6.21% of ngspice. At tt_100C_1v80 the fall delays of inv_1 and nand2_1 (both pins) miss at the largest slew and smallest load, by 1.24 to 1.43 bounds, and take three of the eight timing groups out, inv_1 among them. At tt_n40C_1v20 every group has a table that misses, most of them rise transitions (worst 3.45 bounds), and at tt_000C_1v20 six groups miss on transitions alone. No fitted library is written at those three corners, and signoff's rows for them stay on the pending list. With the variants chosen before (`smooth+residual`, `entry` and `shared+residual`, `.ci/run` on clean clones of commits 47f038f and 7438400) the fit had kept 2, 1, 3 and 5 of 8 fall tables and 16, 0, 14 and 3 of 16 transition tables at the four corners, with worst intervals of 2.13, 2.09, 1.90 and 1.73 bounds on fall delay, and no fitted library at all. The alpha-power part now keeps every rise table at three corners, where it kept none, and the fit keeps at least as many tables as the model-free interpolation in every class at every corner. The flat derate still keeps no table (worst intervals 6.3 to 34.3 bounds).
+At tt_125C_1v20 every table passes, so the first fitted library is written there. With all four cells in it, `actis check-paths` found data_c0_fall_y0 (o2bb2ai_1 A2_N to Y) 17.73% slow against ngspice, its only path past 10%, because a fitted library carries only the slowest side state of each group, which had made the direct libraries 12.5 to 17.6% slow on the same path before they got their conditional groups. So a cell whose direct library has conditional groups is left out of the fitted libraries until its side states are fitted too, and o2bb2ai_1 stands on the pending list by name at that corner. The library of the mapping base is read cleanly by OpenSTA and Yosys, signoff's arcs check passes (2,220 of 2,220 items of `signoff run signoff/ci_extracted.toml` on commit 12dc4bc, its corner included), and its 52 timed paths are within 6.21% of ngspice. At tt_100C_1v80 the fall delays of inv_1 and nand2_1 (both pins) miss at the largest slew and smallest load, by 1.24 to 1.43 bounds, and take three of the eight timing groups out, inv_1 among them. At tt_n40C_1v20 every group has a table that misses, most of them rise transitions (worst 3.45 bounds), and at tt_000C_1v20 six groups miss on transitions alone. No fitted library is written at those three corners, and signoff's rows for them stay on the pending list. With the variants chosen before (`smooth+residual`, `entry` and `shared+residual`, `.ci/run` on clean clones of commits 47f038f and 7438400) the fit had kept 2, 1, 3 and 5 of 8 fall tables and 16, 0, 14 and 3 of 16 transition tables at the four corners, with worst intervals of 2.13, 2.09, 1.90 and 1.73 bounds on fall delay, and no fitted library at all. The alpha-power part now keeps every rise table at three corners, where it kept none, and the fit keeps at least as many tables as the model-free interpolation in every class at every corner. The flat derate still keeps no table (worst intervals 6.3 to 34.3 bounds).
 
 `actis fit-variants -plan plans/ci.tcl` fits every variant on all the training corners, first at the kit's 7 x 7 entries with no interval rule and then at every entry of the refined grids, judged by the interval rule exactly as `actis validate` judges the chosen variants. Its report, `reports/fit_variants_heldout_extracted.md`, sets the chosen variants beside the others. The committed report is from the nine training corners and three held-out corners of commit 48c620e and was not run again on the twelve corners, so its figures describe the earlier plan. There `entry+residual` kept all 8 rise tables at tt_100C_1v80 and tt_125C_1v20, where the then chosen `entry` kept none. The choice was made by the fit study on the inner folds of the training corners. No bound, variant or limit was set from the held-out figures.
 
