@@ -381,7 +381,7 @@ Each finding of the design review is listed below with its failing case, the fix
 Fourth round
 ------------
 
-The fourth round was found by measuring the landings of 0755318, not by a reviewer. Its rows keep the plan's names with the round before them, because the project's table above already holds rows V1 to V10 of another reviewer. The timed-path gate of 4-V1 changed the architecture (a conditional timing group per side state), so it was read by one fresh reviewer who saw only the requirements, the plan and a description of what was built, and who worked its cases with short OpenSTA, Yosys and ngspice runs. That reviewer's findings are rows P1 to P7.
+The fourth round was found by measuring the landings of 0755318, not by a reviewer, and its four rows follow with the work that covers them. Its rows keep the plan's names with the round before them, because the project's table above already holds rows V1 to V10 of another reviewer. The timed-path gate of 4-V1 changed the architecture (a conditional timing group per side state), so it was read by one fresh reviewer who saw only the requirements, the plan and a description of what was built, and who worked its cases with short OpenSTA, Yosys and ngspice runs. That reviewer's findings are rows P1 to P7.
 
 .. list-table::
    :header-rows: 1
@@ -397,6 +397,16 @@ The fourth round was found by measuring the landings of 0755318, not by a review
      - high
      - ``actis check-paths`` in ``make paths`` times 52 sensitised paths of the mapped adder in OpenSTA and ngspice at tt_025C_1v80 on both netlists, tt_n40C_1v10 and tt_125C_1v10 extracted and every fitted library written, and fails above 10%. Every side state of a group with several states is simulated over the whole grid, and the direct libraries carry a conditional group per state (``when`` and ``sdf_cond``) beside the group without ``when``. signoff judges each conditional group at the slowest state its ``when`` allows (192 items of o2bb2ai_1 on ``ci_kit``, all passing).
      - ``tests/paths.test`` (the gate just past 10% both ways, the worst path in both orders, a missing measure, a glitch, a garbled and a missing OpenSTA report, a path added up by hand from the tables within 0.5% of OpenSTA's arrival, and the first stage against a hand calculation). The four CI libraries pass, worst +5.39%, +3.95%, +6.21% and -6.93% in the run of a8b772e. The table_swap patch applied to a copy fails the check at tt_n40C_1v10 on every path (34 miss, worst -74.13%, and 18 find no crossing within four arrivals).
+   * - 4-V2
+     - The fit's form missed at large input slew: 27% of the entries of a per-entry fit without residual missed a training corner and held 99% of its held-out misses, and fall kept 1 to 5 of 8 tables at every held-out corner. On the twelve training corners alone, S sigma + K g missed its own training corners at 20 of 32 rise, 27 of 32 fall and 49 of 64 transition entries at the two largest slews and smallest loads, and its fall error changed sign with supply in a different order at -40 C and 125 C.
+     - high
+     - Variants ``threshold`` and ``threshold+residual`` give each entry a switching threshold V_S(T) = V_S0 + k_S (T - 25) of its own for the ramp part, S (V_S(T) / V - 1/2), which contains S sigma. Each term is held within ten times the entry's largest training value. The fit study chose ``threshold+residual`` for all three classes, and the plan takes it. Transitions at the cold 1.20 V corners still miss (worst 3.45 bounds at tt_n40C_1v20), and the gain of a stage at a slow ramp is followed only in part.
+     - ``reports/large_slew_extracted.md`` (``tools/large_slew_study.tcl``), ``reports/fit_study_extracted.md`` (code of cc7d4e0). ``tests/slope.test``: toy-recovered, toy-old-form, collinear-limited, file-garbled, file-missing. At the held-out corners the fit keeps every table at tt_125C_1v20, where the first fitted library is written. The verdict was not run again on the new variants and stands on the pending list.
+   * - 4-V3
+     - The fit study chose fall by 37 against 36 of 64 arc and fold pairs, and the report gave no margin.
+     - low
+     - The study's report gives the winner and the runner-up of each class with their passing pairs. The new study won rise by 35 against 31 (``smooth+residual``), fall by 46 against 43 (``threshold``) and transitions by 62 against 52 (``threshold``).
+     - ``reports/fit_study_extracted.md``, its margin table; ``tests/fit.test``: ranking-runner-up.
    * - 4-V4
      - CI took 2,799 to 3,196 s on two cores, and the planted faults alone about 440 s, because each fault's build refitted or rewrote every table while its check read one library or the held-out corners.
      - medium
