@@ -381,7 +381,7 @@ Each finding of the design review is listed below with its failing case, the fix
 Fourth round
 ------------
 
-The fourth round was found by measuring the landings of 0755318, not by a reviewer, and its four rows follow with the work that covers them. Its rows keep the plan's names with the round before them, because the project's table above already holds rows V1 to V10 of another reviewer. The timed-path gate of 4-V1 changed the architecture (a conditional timing group per side state), so it was read by one fresh reviewer who saw only the requirements, the plan and a description of what was built, and who worked its cases with short OpenSTA, Yosys and ngspice runs. That reviewer's findings are rows P1 to P7.
+The fourth round was found by measuring the landings of 0755318, not by a reviewer, and its four rows follow with the work that covers them. Its rows keep the plan's names with the round before them, because the project's table above already holds rows V1 to V10 of another reviewer. The timed-path gate of 4-V1 changed the architecture (a conditional timing group per side state), so it was read by one fresh reviewer who saw only the requirements, the plan and a description of what was built, and who worked its cases with short OpenSTA, Yosys and ngspice runs. That reviewer's findings are rows P1 to P7. The slope-term variants of 4-V2 were read the same way by another fresh reviewer, whose findings are rows Q1 to Q4.
 
 .. list-table::
    :header-rows: 1
@@ -407,6 +407,26 @@ The fourth round was found by measuring the landings of 0755318, not by a review
      - low
      - The study's report gives the winner and the runner-up of each class with their passing pairs. The new study won rise by 35 against 31 (``smooth+residual``), fall by 46 against 43 (``threshold``) and transitions by 62 against 52 (``threshold``).
      - ``reports/fit_study_extracted.md``, its margin table; ``tests/fit.test``: ranking-runner-up.
+   * - Q1
+     - The switching-threshold form gives every entry a temperature slope k_S of its own, so zeroing k_T (the planted fault) no longer removes the inversion. Refitted with k_T = 0, buf_1 fall_transition keeps a crossover in 30 of 63 entries (0 of 63 with ``entry``), and the fault's build is caught mainly at tt_n40C_1v20 (rise_transition 1.15 to 10.45 bounds) instead of tt_100C_1v80. Temperature then enters the model by a route that the brief's alpha-power model does not have.
+     - high
+     - Not fixed in this landing. The fault is still caught (``signoff run signoff/ci_extracted.toml`` on 12dc4bc, faults 2 of 2). The fix is to tie k_S to k_T (the switching threshold moves with the devices' thresholds) and run the fit study again.
+     - ``signoff/pending``: actis:fit:threshold_temperature.
+   * - Q2
+     - With ``threshold+residual``, 58 of 4,200 entries sit at k_T = 0 and 70 cross over twice. inv_1 cell_fall at 0.467 ns and 2.45 fF crosses at 0.527 V and 1.889 V, and the figures report 0.527 V, far below the lowest training supply, without a mark.
+     - medium
+     - Not fixed. Crossovers outside the training supplies are to be marked, and an entry at a parameter limit flagged.
+     - ``signoff/pending``: actis:fit:threshold_crossovers.
+   * - Q3
+     - S is negative in 2,155 of 4,200 entries and V_S0 spans -6 to 10 V, so the form works as three free linear columns rather than a ramp time and a threshold.
+     - low
+     - Not fixed. ``doc/method.rst`` describes its origin; the entries do not hold to the physical reading.
+     - none
+   * - Q4
+     - The fit_below line was chosen among the seven older variants, so the release's 1.00 V corners rest on a choice that never compared the threshold forms (one fold of buf_1 gave ``threshold+residual`` worst errors of 13 to 4,262 bounds there).
+     - low
+     - Not fixed. The training study's below-supply fold is to be run with all nine variants.
+     - ``signoff/pending``: actis:fit:threshold_below.
    * - 4-V4
      - CI took 2,799 to 3,196 s on two cores, and the planted faults alone about 440 s, because each fault's build refitted or rewrote every table while its check read one library or the held-out corners.
      - medium
