@@ -330,7 +330,7 @@ Two faults are planted by `signoff run signoff/ci_extracted.toml`, each a patch 
 | Fault | Build | Caught by |
 |---|---|---|
 | `table_swap`: the writer puts the 125 C tables of 1.10 V into the direct tt_n40C_1v10 library | `actis liberty -corners tt_n40C_1v10` | signoff's `arcs` item of inv_1 rise delay at tt_n40C_1v10 (-73.4% in a trial run) |
-| `zero_temperature_term`: the fit sets k_T to zero | `actis fit -cells sky130_fd_sc_hd__buf_1`, then `actis liberty` at the four held-out corners | `actis validate`, which must print that a listed figure has grown (buf_1's alpha-power cell_rise at tt_100C_1v80 grew from 1.82 to 9.33 bounds in a trial run) |
+| `zero_temperature_term`: the fit sets k_T to zero | `actis fit -cells sky130_fd_sc_hd__buf_1`, then `actis liberty` at the four held-out corners | `actis validate`, which must print that a listed figure has grown (buf_1's alpha-power cell_rise at tt_100C_1v80 grew from 1.82 to 9.33 bounds in a trial run with the variants chosen before; with `threshold+residual` the catch comes mostly from tt_n40C_1v20, where buf_1's rise_transition grew from 1.15 to 10.45 bounds in a run on a copy of 12dc4bc, because the switching threshold's own temperature slope keeps part of the inversion, see `signoff/pending`) |
 
 The second fault refits buf_1 alone because its four tables are the cheapest of the plan to fit (see Cost of the ci plan). A fault's build gets one process, because signoff sets `OMP_NUM_THREADS` to 1 and `nproc`, the default of `-jobs`, follows it. The other cells keep their clean fit, so every problem that `actis validate` prints under the fault is one of buf_1's tables (23 grown figures, 2 fallen and 2 new misses in the trial run).
 
