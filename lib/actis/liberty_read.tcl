@@ -786,34 +786,7 @@ proc ::actis::liberty_read::own_tables {path} {
                             }
                             continue
                         }
-                        set tableNamed [Named $children]
-                        set entry {}
-                        foreach attribute {index_1 index_2 values} {
-                            if {![dict exists $tableNamed $attribute]} {
-                                Fail $tableAt "[join $key /] has no $attribute"
-                            }
-                        }
-                        foreach attribute {index_1 index_2} {
-                            set statement [dict get $tableNamed $attribute]
-                            dict set entry $attribute [Index [lindex $statement 3] "[join $key /] $attribute" [lindex $statement 2]]
-                        }
-                        set statement [dict get $tableNamed values]
-                        set rows {}
-                        foreach text [lindex $statement 2] {
-                            set row {}
-                            foreach field [split $text ,] {
-                                lappend row [Number [lindex $statement 3] "[join $key /] values" $field]
-                            }
-                            if {[llength $row] != [llength [dict get $entry index_2]]} {
-                                Fail [lindex $statement 3] "[join $key /] has a row of [llength $row] values for [llength [dict get $entry index_2]] loads"
-                            }
-                            lappend rows $row
-                        }
-                        if {[llength $rows] != [llength [dict get $entry index_1]]} {
-                            Fail [lindex $statement 3] "[join $key /] has [llength $rows] rows for [llength [dict get $entry index_1]] slews"
-                        }
-                        dict set entry values $rows
-                        dict set $target $key $entry
+                        dict set $target $key [TableValues $tableAt [join $key /] [Named $children]]
                     }
                 }
             }
