@@ -110,7 +110,7 @@ Each finding of the design review is listed below with its failing case, the fix
    * - S8
      - The kit's three-state Z tables count Z's own capacitance in their load index, and OpenSTA adds the pin capacitance to the net, so simulating the index value as the external load made ebufn_8 A to Z 10 to 22% slow.
      - high
-     - External load is the index less the Z capacitance measured with the driver off at that corner, and the same capacitance is written on Z. ``signoff``'s arcs deck sets ``cload_z`` to the index value itself, so its Z items stand under a ``tool:`` row that names ``actis check-tristate``, which runs one entry of every Z table at every corner at the external load and compares it with OpenSTA's lookup. On the kit netlist the capacitance at tt_025C_1v80 must lie within 10% of the kit's offset. The extracted netlist gives 16.6 fF against 9.75 fF, so the limit is applied to the kit netlist only and the find stands in ``signoff/pending``.
+     - External load is the index less the Z capacitance measured with the driver off at that corner, and the same capacitance is written on Z. ``signoff``'s arcs deck sets ``cload_z`` to the index value itself, so its Z items stand under a ``tool:`` row that names ``actis check-tristate``, which runs one entry of every Z table at every corner at the external load and compares it with OpenSTA's lookup. On the kit netlist the capacitance at tt_025C_1v80 with A low must lie within 10% of the kit's offset, and the written value, that of A high, is not held to it (X5). The extracted netlist gave 16.6 fF with A low against 9.75 fF, so the limit is applied to the kit netlist only and the find stands in ``signoff/pending``.
      - ``tests/built/three_state.test``: convention (OpenSTA at a port load against a deck at that external load passes, a library indexed by the port load alone misses). ``tests/three_state.test``: zcap-second-deck. ``actis check-tristate`` in CI.
    * - S9
      - Entries and interval centres within the bound do not bound the points between them (+4.9% and 0% entries beside a 2% centre give 5.2% a fifth of the way across).
@@ -273,10 +273,10 @@ Each finding of the design review is listed below with its failing case, the fix
      - The script counts the cells OpenSTA loaded and fails on none.
      - ``tests/read_all.test``: judge-warning.
    * - X1
-     - Nothing judges ebufn_8's Z tables between entries. signoff's between-point Z items stand under the ``tool:`` row, ``actis check-tristate`` runs the centre entry of each table only, and ebufn_8 keeps the kit's 7 x 7 grid, which the grid study never refined.
+     - A Z table of ebufn_8 fails between entries: at tt_100C_1v80 its three_state_enable cell_rise misses the bound at large input slew, between the 0.65 and 1.5 ns entries (44.6 ps interpolated against 52.3 ps direct at the centre of the first load interval, 2.96 times the bound). Nothing in CI sees it: signoff's between-point Z items stand under the ``tool:`` row, ``actis check-tristate`` runs the centre entry of each table only, and ebufn_8 keeps the kit's 7 x 7 grid, which the grid study never refined.
      - high
-     - None in this change. The grid study was not run on ebufn_8, and the row ``actis:grid:ebufn_8`` in ``signoff/pending`` says that its Z tables are judged between entries by nothing in CI.
-     - ``signoff/pending``.
+     - None in this change. The grid study was not run on ebufn_8, and the row ``actis:grid:ebufn_8`` in ``signoff/pending`` lists the miss with its figures until the grid is refined.
+     - ``signoff/pending``. The figures come from a direct run of the kit netlist at that interval's centre, outside CI, on afe8a01.
    * - X2
      - With ebufn_8 on the kit netlist only, CI never compares its extracted tables with the kit, never runs ``actis check-tristate`` on extracted corners, and never writes or reads its fitted and flat libraries.
      - high

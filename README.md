@@ -170,7 +170,7 @@ An enable transient must start with Z at the other rail. A switch holds Z there 
 
 A disable delay is measured with Z held by a source 10% of the supply inside the driven rail, from TE_B crossing its threshold to the current into that source falling to 10% of its value before the edge. The current is taken with the sign it has while the driver holds Z, because the end of TE_B's ramp couples a short current of the other sign into Z, and the delay ends at its last fall through 10%. A pull resistor would make the delay a property of the resistor, and at low supply it cannot hold Z near the rail at all. The delay can be negative at large input slews and is kept. The current's fall time from 90% to 10% sets the window and step as a transition would, and a point is rerun with a longer window until the current at the end is within 2% of zero. The delay does not depend on the load, so it is simulated in the first load column and written in every column. Disable delays are direct at every corner and never fitted, and a fitted library takes them from the direct validation run of its corner and says so in its header. Their transition tables are scalar zeros, as in the kit, because OpenSTA warns about a delay without a transition.
 
-Z's own capacitance is measured at every corner with the driver off (TE_B high, A low). A source ramps Z up and down in 100 ps with no load, and the mean of the two charges over swing is written on Z with `three_state`. The kit's Z tables count this capacitance in their load index (their index_2 is the power index_2 plus 9.75 fF), and OpenSTA adds the driver pin's capacitance to the net, so every Z entry is simulated at an external load of the index less the capacitance measured at that corner. Without a grid in the plan, the load index is the kit's external loads plus the largest capacitance over the netlist's corners, because the capacitance grows with temperature and the smallest entry must keep a positive external load everywhere. On the kit netlist a capacitance at tt_025C_1v80 more than 10% from the kit's 9.75 fF stops the run. The extracted netlist carries Magic's junction and wiring capacitance and gives 16.6 fF (+70%), so it is not held to the kit's offset. Its value must not fall below the kit netlist's at the same corner. Where a plan runs ebufn_8 on both netlists, `actis characterise` compares the two at every corner they share, prints both and stops the run on an extracted value below the kit's.
+Z's own capacitance is measured at every corner with the driver off (TE_B high), at both levels of A. A source ramps Z up and down in 100 ps with no load, and the mean of the two charges over swing is taken in each state. The larger mean, that of A high, is written on Z with `three_state`, because that is the load a disabled driver puts on another driver's net. The kit's Z tables count this capacitance in their load index (their index_2 is the power index_2 plus 9.75 fF), and OpenSTA adds the driver pin's capacitance to the net, so every Z entry is simulated at an external load of the index less the written capacitance at that corner. Without a grid in the plan, the load index is the kit's external loads plus the largest written capacitance over the netlist's corners that are not held out, because the capacitance grows with temperature and the smallest entry must keep a positive external load everywhere. On the kit netlist an A-low value at tt_025C_1v80 more than 10% from the kit's 9.75 fF stops the run. The written A-high value is not held to that offset: in the ci plan's kit-netlist library at tt_025C_1v80 (`.ci/run` on a clean clone of afe8a01) Z carries 12.29 fF, 26% above 9.75 fF, where A low gives 10.49 fF, 7.5% above it. The extracted netlist carries Magic's junction and wiring capacitance and writes 17.86 fF at tt_025C_1v80 (`reports/ebufn_extracted.md`), so it is not held to the kit's offset. Its written value must not fall below the kit netlist's at the same corner. Where a plan runs ebufn_8 on both netlists, `actis characterise` compares the two at every corner they share, prints both and stops the run on an extracted value below the kit's.
 
 `actis check-tristate` runs in `make run` at every corner with a direct library. For the centre entry of every Z table it runs a second deck at the external load, written apart from the product's (the enable precharge by `.ic`, the disable delay from waveforms written by `wrdata` through a 0 V ammeter and read in Tcl), and compares it with OpenSTA's lookup in the ACTIS library at the same port load, within 5% or 2 ps. It also checks that OpenSTA's total load is the port load plus Z's capacitance. signoff's own arcs deck loads Z with the index value itself, so its Z items stand under a `tool:` row that names this check. ebufn_8 runs on the kit netlist only in CI (see Cost of the ci plan), and `plans/ebufn_extracted.tcl` runs it from the extracted netlist through the fit and validation outside CI.
 
