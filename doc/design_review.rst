@@ -140,8 +140,8 @@ Each finding of the design review is listed below with its failing case, the fix
    * - F2
      - A residual that passes through every training corner can turn a pass into a miss: inv_1 cell_fall at 1.5 ns and 0.5 fF at tt_n40C_1v20 came to -1.12 bounds with the residual and +0.33 with the alpha-power part alone (a trial fit on the kit netlist).
      - medium
-     - None yet. ``actis validate`` gives the alpha-power part and the written variant side by side at every entry and centre. In the CI run the residual of ``smooth+residual`` turned o2bb2ai_1 A1_N and A2_N fall_transition at tt_125C_1v20 from a pass (0.72 and 0.80 bounds) into a miss (1.08 and 1.05), and 144 of 11,556 transition points from a pass into a miss, while 933 went the other way (143 and 933 with the term limit of U2). A smoothed residual would be a further variant of the study.
-     - ``build/ci/extracted/validate/arcs.tsv`` and ``points.tsv`` of the CI run. The finding stands in ``signoff/pending`` as ``actis:fit:exact_residual``.
+     - None yet. ``actis validate`` gives the alpha-power part and the written variant side by side at every entry and centre. In the CI run of a62830e the residual of ``threshold+residual`` turned inv_1 fall_transition at tt_n40C_1v20 from a pass (0.99 bounds) into a miss (1.02), and 13 of 15,408 transition entries and centres from a pass into a miss, all at tt_n40C_1v20, while 507 went the other way. A smoothed residual would be a further variant of the study.
+     - ``build/ci/extracted/validate/arcs.tsv`` and ``points.tsv`` of the CI run of a62830e, counted outside the product. The finding stands in ``signoff/pending`` as ``actis:fit:exact_residual``.
    * - F3
      - Without a domain limit the search put V_T within microvolts of the 1.10 V supply and followed the slowdown near threshold with the pole of g (inv_1 rise_transition at 0.28 ns and 1.34 fF in a trial fit). In the first CI-sample fit, 60 of 384 table and corner pairs had an entry below 0.1 V of overdrive at a training corner.
      - high
@@ -273,10 +273,10 @@ Each finding of the design review is listed below with its failing case, the fix
      - The script counts the cells OpenSTA loaded and fails on none.
      - ``tests/read_all.test``: judge-warning.
    * - X1
-     - A Z table of ebufn_8 fails between entries: at tt_100C_1v80 its three_state_enable cell_rise misses the bound at large input slew, between the 0.65 and 1.5 ns entries (44.6 ps interpolated against 52.3 ps direct at the centre of the first load interval, 2.96 times the bound). Nothing in CI sees it: signoff's between-point Z items stand under the ``tool:`` row, ``actis check-tristate`` runs the centre entry of each table only, and ebufn_8 keeps the kit's 7 x 7 grid, which the grid study never refined.
+     - A Z table of ebufn_8 fails between entries: at tt_100C_1v80 its three_state_enable cell_rise misses the bound at large input slew, between the 0.65 and 1.5 ns entries (figures in ``actis:grid:ebufn_8``). Nothing in CI sees it: signoff's between-point Z items stand under the ``tool:`` row, ``actis check-tristate`` runs the centre entry of each table only, and ebufn_8 keeps the kit's 7 x 7 grid, which the grid study never refined.
      - high
      - None in this change. The grid study was not run on ebufn_8, and the row ``actis:grid:ebufn_8`` in ``signoff/pending`` lists the miss with its figures until the grid is refined.
-     - ``signoff/pending``. The figures come from a direct run of the kit netlist at that interval's centre, outside CI, on afe8a01.
+     - ``signoff/pending``, whose row names the direct run outside CI that found it.
    * - X2
      - With ebufn_8 on the kit netlist only, CI never compares its extracted tables with the kit, never runs ``actis check-tristate`` on extracted corners, and never writes or reads its fitted and flat libraries.
      - high
